@@ -1,0 +1,29 @@
+# mudlark-tiles: the cells that `make layout` draws (run inside Magic with the kit's rc file).
+# Leaf cells for every unit of the table, and the sample tilings that signoff/rx.toml lists.
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# name  tiler  type  unit  parameter  rows
+set tiles::samples {
+    nmir14_x1  mirror n ml {1 4} 1
+    nmir14_x2  mirror n ml {2 8} 2
+    pmir12_x1  mirror p ml {1 2} 1
+    pmir12_x2  mirror p ml {2 4} 1
+    ppair_x2   ccpair p wi 2     1
+    ppair_x4   ccpair p wi 4     2
+}
+
+proc tiles::build_all {} {
+    variable units
+    variable samples
+    set made {}
+    foreach type {n p} {
+        foreach unit [dict keys $units] {
+            lappend made [dict get [leaf $type $unit] cell]
+        }
+    }
+    foreach {name tiler type unit par rows} $samples {
+        lappend made [dict get [$tiler $name $type $unit $par $rows] cell]
+    }
+    return $made
+}

@@ -1,0 +1,228 @@
+# mudlark-tiles: placement logic of the tilers (pure Tcl: runs in tclsh and in Magic).
+#
+# A placement is a list of rows; a row is a list of slots; a slot is a device index
+# (0, 1, ...) or "D" for an end dummy. Every row starts and ends with "D".
+# The unit table is in units.tcl; drawing is in draw.tcl; netlists in spice.tcl.
+
+namespace eval tiles {
+    variable lib_dir [file dirname [file normalize [info script]]]
+}
+source [file join $tiles::lib_dir units.tcl]
+
+# Stop with a clear error unless $v is a whole number >= $min.
+proc tiles::need_count {what v {min 1}} {
+    if {![string is integer -strict $v]} {
+        error "tiles: $what must be a whole number, got '$v'"
+    }
+    if {$v < $min} {
+        error "tiles: $what must be at least $min, got $v"
+    }
+    return $v
+}
+
+proc tiles::need_unit {unit} {
+    variable units
+    if {![dict exists $units $unit]} {
+        error "tiles: unknown unit '$unit' (known: [join [dict keys $units] {, }])"
+    }
+    return [dict get $units $unit]
+}
+
+proc tiles::need_type {type} {
+    if {$type ni {n p}} {
+        error "tiles: device type must be n or p, got '$type'"
+    }
+    return $type
+}
+
+proc tiles::need_rows {rows} {
+    need_count rows $rows
+    if {$rows > 2} {
+        error "tiles: rows must be 1 or 2, got $rows"
+    }
+    return $rows
+}
+
+# Spread counts over a sequence: the device with the fewest units is placed at
+# evenly spaced slots first, so that no device bunches at one end.
+proc tiles::interleave {counts} {
+    set total 0
+    foreach c $counts { incr total $c }
+    set seq [lrepeat $total {}]
+    # fewest units first; ties by index, so the result is fixed
+    set order {}
+    set i 0
+    foreach c $counts { lappend order [list $c $i]; incr i }
+    set order [lsort -integer -index 0 [lsort -integer -index 1 $order]]
+    set last [lindex $order end 1]
+    foreach pair [lrange $order 0 end-1] {
+        lassign $pair c dev
+        set free {}
+        set k 0
+        foreach s $seq { if {$s eq {}} { lappend free $k }; incr k }
+        set nfree [llength $free]
+        for {set j 0} {$j < $c} {incr j} {
+            set at [expr {int(floor(($j + 0.5) * $nfree / double($c)))}]
+            lset seq [lindex $free $at] $dev
+        }
+    }
+    set k 0
+    foreach s $seq {
+        if {$s eq {}} { lset seq $k $last }
+        incr k
+    }
+    return $seq
+}
+
+# Common-centroid arrangement of unit counts (one count a device) in 1 or 2 rows.
+# rows 1: a palindrome (at most one count may be odd; it takes the centre);
+# rows 2: each row holds half of every count, the second row is the first reversed.
+# Returns the placement with one dummy at each end of every row.
+proc tiles::arrange {counts rows} {
+    need_rows $rows
+    if {[llength $counts] < 2} {
+        error "tiles: a tiling needs at least two devices, got [llength $counts]"
+    }
+    set i 0
+    foreach c $counts { need_count "unit count of device $i" $c; incr i }
+    if {$rows == 1} {
+        set odd {}
+        set half {}
+        set i 0
+        foreach c $counts {
+            if {$c % 2} { lappend odd $i }
+            lappend half [expr {$c / 2}]
+            incr i
+        }
+        if {[llength $odd] > 1} {
+            error "tiles: counts {$counts} have no common centroid in one row\
+                   (more than one odd count); double them or use rows 2 with even counts"
+        }
+        set left {}
+        set hsum 0
+        foreach h $half { incr hsum $h }
+        if {$hsum > 0} {
+            # devices with no unit in the half drop out of the interleave
+            set hc {}; set map {}
+            set i 0
+            foreach h $half { if {$h > 0} { lappend hc $h; lappend map $i }; incr i }
+            if {[llength $hc] == 1} {
+                set left [lrepeat [lindex $hc 0] [lindex $map 0]]
+            } else {
+                foreach s [interleave $hc] { lappend left [lindex $map $s] }
+            }
+        }
+        set row $left
+        if {[llength $odd] == 1} { lappend row [lindex $odd 0] }
+        set row [concat $row [lreverse $left]]
+        return [list [concat D $row D]]
+    }
+    set half {}
+    set i 0
+    foreach c $counts {
+        if {$c % 2} {
+            error "tiles: rows 2 needs an even unit count for every device; device $i has $c"
+        }
+        lappend half [expr {$c / 2}]
+        incr i
+    }
+    set row0 [interleave $half]
+    return [list [concat D $row0 D] [concat D [lreverse $row0] D]]
+}
+
+# Slots of device $dev as {x y} pairs (x: slot index in its row, y: row index).
+proc tiles::slots_of {placement dev} {
+    set out {}
+    set y 0
+    foreach row $placement {
+        set x 0
+        foreach s $row {
+            if {$s eq $dev} { lappend out [list $x $y] }
+            incr x
+        }
+        incr y
+    }
+    return $out
+}
+
+# Centroid {x y} of a device, or of the whole array with dev = "*" (every slot).
+proc tiles::centroid {placement dev} {
+    set sx 0.0; set sy 0.0; set n 0
+    set y 0
+    foreach row $placement {
+        set x 0
+        foreach s $row {
+            if {$dev eq "*" || $s eq $dev} {
+                set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]; incr n
+            }
+            incr x
+        }
+        incr y
+    }
+    if {$n == 0} { error "tiles: device '$dev' has no slot" }
+    return [list [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+
+# Units of each device, in device order.
+proc tiles::counts_of {placement ndev} {
+    set out {}
+    for {set d 0} {$d < $ndev} {incr d} {
+        lappend out [llength [slots_of $placement $d]]
+    }
+    return $out
+}
+
+# Mirror: ratio is a list of unit counts, the first the diode-connected input.
+# Returns a dict: placement, nets (one a device: {d g s b}), dummy net, ports.
+proc tiles::mirror_plan {type unit ratio {rows 1}} {
+    need_type $type
+    need_unit $unit
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set nets {}
+    set ports [list in]
+    set i 0
+    foreach c $ratio {
+        if {$i == 0} {
+            lappend nets [list in in $rail $rail]
+        } else {
+            set o [expr {[llength $ratio] == 2 ? "out" : "out$i"}]
+            lappend nets [list $o in $rail $rail]
+            lappend ports $o
+        }
+        incr i
+    }
+    lappend ports $rail
+    set placement [arrange $ratio $rows]
+    return [dict create type $type unit $unit placement $placement nets $nets \
+                dummy $rail ports $ports]
+}
+
+# Common-centroid pair: n units a side (A, then B). Dummies tie to the body b.
+proc tiles::ccpair_plan {type unit n {rows 1}} {
+    need_type $type
+    need_unit $unit
+    need_count "units a side" $n
+    need_rows $rows
+    if {$rows == 1 && $n % 2} {
+        error "tiles: a pair in one row needs an even count a side (ABBA), got $n"
+    }
+    if {$rows == 2 && $n % 2} {
+        error "tiles: a pair in two rows needs an even count a side, got $n"
+    }
+    # ABBA ABBA ... in one row (a palindrome); in two rows ABBA over BAAB
+    # (the second row swaps A and B, so each side has the array's centroid).
+    set k [expr {$rows == 1 ? $n : $n / 2}]
+    set row0 {}
+    for {set i 0} {$i < $k} {incr i} {
+        lappend row0 {*}[expr {$i % 2 ? {1 0} : {0 1}}]
+    }
+    set placement [list [concat D $row0 D]]
+    if {$rows == 2} {
+        set row1 {}
+        foreach s $row0 { lappend row1 [expr {1 - $s}] }
+        lappend placement [concat D $row1 D]
+    }
+    set nets [list {da ga s b} {db gb s b}]
+    return [dict create type $type unit $unit placement $placement nets $nets \
+                dummy b ports {ga gb da db s b}]
+}

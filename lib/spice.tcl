@@ -1,0 +1,62 @@
+# mudlark-tiles: netlists of leaf cells and tilings, written from the same parameters
+# as the layout (pure Tcl). Every unit, dummies included, is one device line.
+
+namespace eval tiles {
+    variable models {n sg13_lv_nmos p sg13_lv_pmos}
+}
+
+proc tiles::model_of {type} {
+    variable models
+    need_type $type
+    return [dict get $models $type]
+}
+
+# One device line: name, nets {d g s b}, type, unit.
+proc tiles::device_line {name nets type unit} {
+    set u [need_unit $unit]
+    lassign $nets d g s b
+    return [format "X%s %s %s %s %s %s w=%gu l=%gu ng=1 m=1" \
+                $name $d $g $s $b [model_of $type] [dict get $u w] [dict get $u l]]
+}
+
+# Netlist text of a tiling plan (see place.tcl): devices in placement order,
+# row by row, left to right; dummies carry the plan's dummy net on every pin.
+proc tiles::plan_netlist {cell plan} {
+    set type [dict get $plan type]
+    set unit [dict get $plan unit]
+    set nets [dict get $plan nets]
+    set dn [dict get $plan dummy]
+    set lines [list "* $cell: written by lib/spice.tcl from the tiler's parameters" \
+                   "* rows: [dict get $plan placement]" \
+                   ".subckt $cell [dict get $plan ports]"]
+    set r 0
+    foreach row [dict get $plan placement] {
+        set x 0
+        foreach s $row {
+            if {$s eq "D"} {
+                lappend lines [device_line "D${r}_$x" [list $dn $dn $dn $dn] $type $unit]
+            } else {
+                lappend lines [device_line "M${r}_${x}" [lindex $nets $s] $type $unit]
+            }
+            incr x
+        }
+        incr r
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
+proc tiles::leaf_netlist {cell type unit} {
+    return [join [list "* $cell: written by lib/spice.tcl from the unit table" \
+                      ".subckt $cell d g s b" \
+                      [device_line M1 {d g s b} $type $unit] \
+                      ".ends $cell"] \n]\n
+}
+
+proc tiles::write_text {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
