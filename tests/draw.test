@@ -1,0 +1,140 @@
+# Tests of the drawn tilings, read back from the layout that Magic extracts (not from the
+# generator's plan): unit counts per net, an end dummy tied off at both ends of every row,
+# and each device's centroid at the array's. Runs inside Magic via tests/draw.tcl.
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib draw.tcl]
+set tiles::build_dir [file join [pwd] build tests]
+
+# Draw a tiling into build/tests, extract it, and return its devices as a list of
+# {x y gate terminals} read from the .ext file (coordinates in Magic's internal units).
+proc drawn_devices {cell body} {
+    uplevel #0 $body
+    set dir [file join $tiles::build_dir mag]
+    set top [pwd]
+    cd $dir
+    load $cell -silent
+    extract no all
+    extract all
+    cd $top
+    set f [open [file join $dir $cell.ext]]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {![string match "device msubckt *" $line]} { continue }
+        set w [regexp -all -inline {"[^"]*"|\S+} $line]
+        set x [lindex $w 3]; set y [lindex $w 4]
+        set nets {}
+        foreach t $w { if {[string match {"*"} $t]} { lappend nets [string trim $t \"] } }
+        # nets: substrate, gate, then each diffusion terminal
+        lappend out [list $x $y [lindex $nets 1] [lsort -unique [lrange $nets 2 end]]]
+    }
+    if {$out eq {}} { error "no device in $cell.ext" }
+    return $out
+}
+
+# Group devices into rows by y, each row sorted by x.
+proc rows_of {devs} {
+    set rows {}
+    foreach d $devs { dict lappend rows [lindex $d 1] $d }
+    set out {}
+    foreach y [lsort -integer [dict keys $rows]] {
+        lappend out [lsort -integer -index 0 [dict get $rows $y]]
+    }
+    return $out
+}
+
+# Problems with a drawn tiling: rail = dummy net; classes = dict net -> expected count,
+# keyed by the drain net (for a pair) or the diffusion net that is not the rail.
+proc check_drawn {devs rail expect} {
+    set bad {}
+    set sx 0.0; set sy 0.0
+    foreach d $devs { set sx [expr {$sx + [lindex $d 0]}]; set sy [expr {$sy + [lindex $d 1]}] }
+    set cx [expr {$sx / [llength $devs]}]; set cy [expr {$sy / [llength $devs]}]
+    foreach row [rows_of $devs] {
+        foreach end [list [lindex $row 0] [lindex $row end]] {
+            if {[lindex $end 2] ne $rail || [lindex $end 3] ne [list $rail]} {
+                lappend bad "row end at x=[lindex $end 0] y=[lindex $end 1] is not a dummy tied to $rail: $end"
+            }
+        }
+    }
+    dict for {net n} $expect {
+        set mine {}
+        foreach d $devs { if {$net in [lindex $d 3]} { lappend mine $d } }
+        if {[llength $mine] != $n} { lappend bad "$net has [llength $mine] units, expected $n" ; continue }
+        set mx 0.0; set my 0.0
+        foreach d $mine { set mx [expr {$mx + [lindex $d 0]}]; set my [expr {$my + [lindex $d 1]}] }
+        set mx [expr {$mx / $n}]; set my [expr {$my / $n}]
+        # within one internal unit (0.005 um) of the array's centroid
+        if {abs($mx - $cx) > 1 || abs($my - $cy) > 1} {
+            lappend bad "$net centroid ($mx, $my) is not the array's ($cx, $cy)"
+        }
+    }
+    return [join $bad \n]
+}
+
+# The checker itself, on made-up device lists {x y gate terminals}: each fault it must name.
+set good {{0 0 vss vss} {10 0 in {in vss}} {20 0 in {out vss}} {30 0 in {in vss}} {40 0 vss vss}}
+test checker-good "a clean made-up row passes" -body { check_drawn $good vss {in 2 out 1} } -result {}
+test checker-right-dummy "a row missing only its right-hand dummy fails" -body {
+    check_drawn [lrange $good 0 end-1] vss {in 2 out 1}
+} -match glob -result {*row end at x=30 y=0 is not a dummy*}
+test checker-left-dummy "a row missing only its left-hand dummy fails" -body {
+    check_drawn [lrange $good 1 end] vss {in 2 out 1}
+} -match glob -result {*row end at x=10 y=0 is not a dummy*}
+test checker-untied "a dummy whose gate is not tied to the rail fails" -body {
+    check_drawn [lreplace $good 0 0 {0 0 in vss}] vss {in 2 out 1}
+} -match glob -result {*row end at x=0 y=0*}
+test checker-count "a unit count one short fails" -body {
+    check_drawn $good vss {in 2 out 2}
+} -match glob -result {*out has 1 units, expected 2*}
+test checker-centroid "an off-centre device fails, whichever side it lies" -body {
+    set l [check_drawn {{0 0 vss vss} {10 0 in {in vss}} {20 0 in {in vss}} {30 0 in {out vss}} {40 0 vss vss}} vss {in 2 out 1}]
+    set r [check_drawn {{0 0 vss vss} {10 0 in {out vss}} {20 0 in {in vss}} {30 0 in {in vss}} {40 0 vss vss}} vss {in 2 out 1}]
+    list [string match "*out centroid (30.0, 0.0)*" $l] [string match "*out centroid (10.0, 0.0)*" $r]
+} -result {1 1}
+
+test drawn-nmir14 "N mirror 1:4: 1 input, 4 outputs, dummies at the ends, common centroid" -body {
+    check_drawn [drawn_devices t_nmir14 {tiles::mirror t_nmir14 n ml {1 4}}] vss {in 1 out 4}
+} -result {}
+
+test drawn-nmir28r2 "N mirror 2:8 in two rows" -body {
+    check_drawn [drawn_devices t_nmir28 {tiles::mirror t_nmir28 n ml {2 8} 2}] vss {in 2 out 8}
+} -result {}
+
+test drawn-pmir24 "P mirror 2:4 in one row" -body {
+    check_drawn [drawn_devices t_pmir24 {tiles::mirror t_pmir24 p ml {2 4}}] vdd {in 2 out 4}
+} -result {}
+
+test drawn-ppair4 "P pair 4 a side in two rows, ABBA over BAAB" -body {
+    check_drawn [drawn_devices t_ppair4 {tiles::ccpair t_ppair4 p wi 4 2}] b {da 4 db 4}
+} -result {}
+
+test drawn-nmos-gates "each unit of a pair has its own side's gate" -body {
+    set g {}
+    foreach d [lindex [rows_of [drawn_devices t_npair2 {tiles::ccpair t_npair2 n wi 2}]] 0] {
+        lappend g [lindex $d 2]
+    }
+    set g
+} -result {b ga gb gb ga b}
+
+test drawn-returns "a tiler returns its box and ports" -body {
+    set r [tiles::mirror t_ret p ml {1 2}]
+    list [dict get $r ports] [llength [dict get $r bbox]]
+} -result {{in out vdd} 4}
+
+test drawn-bad-ratio "a bad ratio stops before drawing" -body {
+    tiles::mirror t_bad n ml {1 0}
+} -returnCodes error -match glob -result {*must be at least 1, got 0*}
+
+test drawn-bad-unit "an unknown unit stops before drawing" -body {
+    tiles::ccpair t_bad2 p huge 2
+} -returnCodes error -match glob -result {*unknown unit 'huge'*}
+
+test drawn-missing-ext "reading a cell that was never drawn fails" -body {
+    drawn_devices t_none {}
+} -returnCodes error -match glob -result {*}
+
+cleanupTests

@@ -1,0 +1,114 @@
+# Tests of the tilers' placement logic (lib/place.tcl), run by tests/all.tcl in tclsh.
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib place.tcl]
+
+# Every device's centroid equals the whole array's, and counts equal the request.
+proc check_plan {placement counts} {
+    set all [tiles::centroid $placement *]
+    set out {}
+    for {set d 0} {$d < [llength $counts]} {incr d} {
+        lassign [tiles::centroid $placement $d] x y
+        lassign $all ax ay
+        if {abs($x - $ax) > 1e-9 || abs($y - $ay) > 1e-9} {
+            lappend out "device $d centroid {$x $y} != array {$ax $ay}"
+        }
+    }
+    if {[tiles::counts_of $placement [llength $counts]] ne $counts} {
+        lappend out "counts [tiles::counts_of $placement [llength $counts]] != $counts"
+    }
+    foreach row $placement {
+        if {[lindex $row 0] ne "D" || [lindex $row end] ne "D"} {
+            lappend out "row without an end dummy: $row"
+        }
+        if {[llength [lsearch -all $row D]] != 2} {
+            lappend out "row with a dummy inside: $row"
+        }
+    }
+    return [join $out \n]
+}
+
+foreach {name counts rows} {
+    n14      {1 4} 1
+    n41      {4 1} 1
+    n28r1    {2 8} 1
+    n28r2    {2 8} 2
+    p12      {1 2} 1
+    p21      {2 1} 1
+    p24      {2 4} 1
+    c11r2    {2 2} 2
+    three    {1 2 4} 1
+    three_b  {4 2 1} 1
+    three_r2 {2 4 8} 2
+    big      {4 16} 1
+} {
+    test place-centroid-$name "common centroid, counts and end dummies: $counts in $rows row(s)" \
+        -body { check_plan [tiles::arrange $counts $rows] $counts } -result {}
+}
+
+foreach {n rows} {2 1 4 1 6 1 2 2 4 2} {
+    test ccpair-$n-$rows "pair of $n units a side in $rows row(s)" -body {
+        set p [dict get [tiles::ccpair_plan p wi $n $rows] placement]
+        check_plan $p [list $n $n]
+    } -result {}
+}
+
+test ccpair-abba "one row is ABBA" -body {
+    dict get [tiles::ccpair_plan n wi 2 1] placement
+} -result {{D 0 1 1 0 D}}
+
+test ccpair-cross "two rows are ABBA over BAAB" -body {
+    dict get [tiles::ccpair_plan p wi 4 2] placement
+} -result {{D 0 1 1 0 D} {D 1 0 0 1 D}}
+
+test mirror-14 "1:4 puts the input in the centre" -body {
+    dict get [tiles::mirror_plan n ml {1 4}] placement
+} -result {{D 1 1 0 1 1 D}}
+
+test mirror-ports "mirror ports and rail follow the type" -body {
+    list [dict get [tiles::mirror_plan n ml {1 4}] ports] \
+         [dict get [tiles::mirror_plan p ml {1 2}] ports] \
+         [dict get [tiles::mirror_plan n ml {1 2 2}] ports]
+} -result {{in out vss} {in out vdd} {in out1 out2 vss}}
+
+test interleave-order "the fewer units spread out, whichever comes first" -body {
+    list [tiles::interleave {1 4}] [tiles::interleave {4 1}] [tiles::interleave {2 6}]
+} -result {{1 1 0 1 1} {0 0 1 0 0} {1 1 0 1 1 1 0 1}}
+
+# Limits: just inside passes, just past fails.
+test rows-2-ok "rows 2 is the largest" -body { llength [tiles::arrange {2 2} 2] } -result 2
+test rows-3 "rows 3 is refused" -body { tiles::arrange {2 2} 3 } \
+    -returnCodes error -match glob -result {*rows must be 1 or 2, got 3*}
+test rows-0 "rows 0 is refused" -body { tiles::arrange {2 2} 0 } \
+    -returnCodes error -match glob -result {*rows must be at least 1, got 0*}
+test count-1-ok "a count of 1 is the least" -body { tiles::counts_of [tiles::arrange {1 2} 1] 2 } -result {1 2}
+test ratio-zero "a ratio with 0 stops" -body { tiles::mirror_plan n ml {0 4} } \
+    -returnCodes error -match glob -result {*unit count of device 0 must be at least 1, got 0*}
+test ratio-negative "a negative ratio stops" -body { tiles::mirror_plan n ml {1 -4} } \
+    -returnCodes error -match glob -result {*unit count of device 1 must be at least 1, got -4*}
+test ratio-fraction "a ratio that is not whole stops" -body { tiles::mirror_plan n ml {1 2.5} } \
+    -returnCodes error -match glob -result {*unit count of device 1 must be a whole number, got '2.5'*}
+test ratio-word "a ratio that is not a number stops" -body { tiles::mirror_plan n ml {one 4} } \
+    -returnCodes error -match glob -result {*must be a whole number, got 'one'*}
+test ratio-single "a mirror needs two devices" -body { tiles::mirror_plan n ml {4} } \
+    -returnCodes error -match glob -result {*needs at least two devices*}
+test ratio-empty "an empty ratio stops" -body { tiles::mirror_plan n ml {} } \
+    -returnCodes error -match glob -result {*needs at least two devices*}
+test unit-unknown "an unknown unit stops" -body { tiles::mirror_plan n xx {1 4} } \
+    -returnCodes error -match glob -result {*unknown unit 'xx'*}
+test type-unknown "an unknown device type stops" -body { tiles::ccpair_plan q wi 2 } \
+    -returnCodes error -match glob -result {*type must be n or p, got 'q'*}
+test odd-one-row "two odd counts have no centroid in one row" -body { tiles::arrange {1 3} 1 } \
+    -returnCodes error -match glob -result {*no common centroid in one row*}
+test odd-two-rows "rows 2 needs even counts" -body { tiles::arrange {1 4} 2 } \
+    -returnCodes error -match glob -result {*device 0 has 1*}
+test pair-odd "a pair in one row needs an even count" -body { tiles::ccpair_plan p wi 3 1 } \
+    -returnCodes error -match glob -result {*even count a side (ABBA), got 3*}
+test pair-odd-r2 "a pair in two rows needs an even count" -body { tiles::ccpair_plan p wi 1 2 } \
+    -returnCodes error -match glob -result {*even count a side, got 1*}
+test pair-zero "a pair of 0 units stops" -body { tiles::ccpair_plan p wi 0 } \
+    -returnCodes error -match glob -result {*units a side must be at least 1, got 0*}
+test centroid-missing "the centroid of a device with no slot is an error" -body { tiles::centroid {{D 0 D}} 1 } \
+    -returnCodes error -match glob -result {*has no slot*}
+
+cleanupTests

@@ -1,0 +1,35 @@
+# Tests of the netlists written from the tilers' parameters (lib/spice.tcl), in tclsh.
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib place.tcl]
+source [file join $here .. lib spice.tcl]
+
+proc devices {text} {
+    set out {}
+    foreach line [split $text \n] { if {[string match X* $line]} { lappend out $line } }
+    return $out
+}
+
+test netlist-mirror "a 1:4 mirror lists 5 units and 2 dummies, input diode-connected" -body {
+    set t [tiles::plan_netlist m [tiles::mirror_plan n ml {1 4}]]
+    set d [devices $t]
+    list [llength $d] [lindex $d 0] [lindex $d 3] [lindex $d 1] \
+        [string match "*.subckt m in out vss*" $t]
+} -result {7 {XD0_0 vss vss vss vss sg13_lv_nmos w=4u l=20u ng=1 m=1} {XM0_3 in in vss vss sg13_lv_nmos w=4u l=20u ng=1 m=1} {XM0_1 out in vss vss sg13_lv_nmos w=4u l=20u ng=1 m=1} 1}
+
+test netlist-pair "a pair ties its dummies to the body" -body {
+    set d [devices [tiles::plan_netlist pr [tiles::ccpair_plan p wi 2 1]]]
+    list [llength $d] [lindex $d 0] [lindex $d 1] [lindex $d 2]
+} -result {6 {XD0_0 b b b b sg13_lv_pmos w=16u l=5u ng=1 m=1} {XM0_1 da ga s b sg13_lv_pmos w=16u l=5u ng=1 m=1} {XM0_2 db gb s b sg13_lv_pmos w=16u l=5u ng=1 m=1}}
+
+test netlist-leaf "a leaf has ports d g s b in that order" -body {
+    lindex [split [tiles::leaf_netlist nmos_u_ml n ml] \n] 1
+} -result {.subckt nmos_u_ml d g s b}
+
+test netlist-type "an unknown type stops" -body { tiles::leaf_netlist x nokit ml } \
+    -returnCodes error -match glob -result {*type must be n or p*}
+test netlist-unit "an unknown unit stops" -body { tiles::leaf_netlist x n big } \
+    -returnCodes error -match glob -result {*unknown unit 'big'*}
+
+cleanupTests
