@@ -1,0 +1,46 @@
+# mudlark-tiles
+
+A Magic Tcl library of analog layout primitives for IHP SG13G2 1.2 V CMOS (`sg13_lv_nmos`,
+`sg13_lv_pmos`, `cap_cmim`), and the first block drawn with it: an adaptive pulsed-light receiver
+for optical slot and hole detectors (log photoreceptor, weak-inversion OTA-C phase and lowpass
+filters, comparator with mirror-ratio hysteresis). Everything is Tcl, SPICE and Make: Magic
+scripts draw, tclsh sizes and tests, ngspice simulates, `signoff` signs off.
+
+## What it needs
+- Magic (8.3.573 or newer) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+- netgen, KLayout, ngspice (with the kit's OSDI models), OpenVAF (for the Verilog-A view, later)
+- tclsh with tcltest
+- `signoff`, the project's sign-off command (on the machine's PATH). Its last line is the verdict:
+  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means all that fails is on `signoff/pending`.
+
+## Commands
+On a fresh machine, from the project's root:
+
+    make          # the main job: draws every cell, writes GDS and netlists, runs `signoff run signoff/rx.toml`
+    make test     # the tests: draws the cells, runs the tcltest suites and one sign-off run;
+                  # prints signoff/pending and tests/misses and ends with `N passed, N failed`
+
+`make layout` draws only; `make clean` removes `build/`. CI runs `.ci/run`, which installs what is
+missing and calls `make test`.
+
+## Library
+- `lib/units.tcl`: the unit table (`wi`: W/L 16/5 um, weak-inversion matching unit; `ml`: 4/20 um,
+  long-L mirror unit; 80 um2 each, one finger, so each unit is one simulated instance).
+- `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
+  source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
+  the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
+  diode-connected input; one dummy at each end of every row, tied off) and
+  `tiles::ccpair CELL TYPE UNIT N ?ROWS?` (ABBA in one row, ABBA over BAAB in two). Each returns
+  its bounding box and ports and writes `build/spice/CELL.spice` from the same parameters.
+- `lib/place.tcl`: the placement logic (pure Tcl), `lib/spice.tcl`: the netlists,
+  `lib/cells.tcl`: the cells that `make layout` draws and `signoff/rx.toml` lists.
+
+Routing of a tiling: sources and drains drop in metal1 to metal2 tracks under the row, gates rise
+in metal2 to metal3 tracks over it, and a net with more than one track is joined by a metal4 spine
+left of the rows. Ports are labelled on those tracks.
+
+## Sign-off
+`signoff/rx.toml` includes the locked specification `signoff/rx.limits.toml` (a copy of the
+project's lock, made with `rsync -rl --exclude pending ../shared/lock/ .` and compared by
+`signoff run`). `signoff/pending` lists every row, cell, bench, fault and view not met or not
+built yet, with its reason; `tests/misses` lists failing test cases kept in.
