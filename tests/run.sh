@@ -13,39 +13,20 @@ MAGICRC=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 passed=0
 failed=0
 missed=0
-misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF {print $1}')
 
-# Count one tcltest log: $1 suite name, $2 log file.
+# Count one tcltest log (tests/count.tcl): $1 suite name, $2 log file.
 count_suite() {
-    local name=$1 log=$2 total p f
-    read -r total p f < <(awk '/Total[ \t]+[0-9]+[ \t]+Passed[ \t]+[0-9]+[ \t]+Skipped[ \t]+[0-9]+[ \t]+Failed[ \t]+[0-9]+/ {
-        for (i = 1; i <= NF; i++) { if ($i == "Total") t = $(i+1); if ($i == "Passed") p = $(i+1); if ($i == "Failed") f = $(i+1) }
-        n++ } END { if (n == 1) print t, p, f }' "$log")
-    if [ -z "${total:-}" ]; then
-        echo "FAIL suite $name: no single tcltest summary line in $log"
+    local name=$1 log=$2 out p f m
+    if ! out=$(tclsh tests/count.tcl "$log" tests/misses); then
+        echo "FAIL suite $name: $out"
         tail -20 "$log"
         failed=$((failed + 1))
         return
     fi
-    passed=$((passed + p))
-    local fails
-    fails=$(sed -n 's/^==== \([^ ]*\) FAILED$/\1/p' "$log")
-    local nf=0
-    for t in $fails; do
-        nf=$((nf + 1))
-        if printf '%s\n' $misses | grep -qx -- "$t"; then
-            echo "MISS $t (listed in tests/misses)"
-            missed=$((missed + 1))
-        else
-            echo "FAIL $t"
-            failed=$((failed + 1))
-        fi
-    done
-    if [ "$nf" -ne "$f" ]; then
-        echo "FAIL suite $name: summary says $f failed, $nf failure lines found"
-        failed=$((failed + 1))
-    fi
-    echo "suite $name: $total cases, $p passed, $f failed"
+    printf '%s\n' "$out" | grep -v '^counted '
+    read -r p f m < <(printf '%s\n' "$out" | sed -n 's/^counted //p')
+    passed=$((passed + p)); failed=$((failed + f)); missed=$((missed + m))
+    echo "suite $name: $p passed, $f failed, $m missed"
 }
 
 tclsh tests/all.tcl > build/tests/tclsh.log 2>&1
