@@ -1,0 +1,35 @@
+pmir12_x2: ratio error and gate-referred mismatch of the P mirror 2:4 (ml units)
+* Input 50 nA: a bias branch of the receiver, whose supply row allows 3 uA in all, so a
+* mirror input carries tens of nA (50 nA in, 100 nA out of a 2:4). Output held at vdd/2:
+* the OTA's mirror outputs sit near mid-rail, with equal room to either rail.
+* Figures:
+*   ratio_err_pct = 100*(I_out/(2*I_in) - 1), output at vdd/2
+*   eref_mv       = ln(I_out/(2*I_in))/(gm/I), the error referred to the gate; gm/I of the
+*                   input diode from a +-5 % step of I_in, in the same run
+*   err_vdseq_pct = ratio error of a second copy whose output is held at its own input's
+*                   voltage (information: what is left without the drain-voltage difference)
+* Hand calculation of sigma(eref): the kit draws delvto for each device with
+* sigma = 2.2 mV*um/sqrt(WL); a unit is 80 um2; input 2 units (160 um2), output 4 (320 um2):
+*   sigma = 2.2*sqrt(1/160 + 1/320) = 0.213 mV
+* that is A_VT*sqrt((1/A_in + 1/A_out)/2) with the pair's A_VT = sqrt(2)*2.2 = 3.11 mV*um.
+* The current-factor term (factuo, 0.33 %*um/sqrt(WL) a device) is 0.032 % of current,
+* about 0.02 mV at the gate: under 1 % of sigma in quadrature.
+.options reltol=1e-5
+.dc Iin 47.5n 52.5n 2.5n
+Vdd vdd 0 {vdd}
+Iin in 0 DC 50n
+Vo out 0 {vdd/2}
+Xdut in out vdd pmir12_x2
+Iin2 in2 0 DC 50n
+E2 x2 0 in2 0 1
+Vo2 out2 x2 0
+Xdut2 in2 out2 vdd pmir12_x2
+.meas dc vg_lo find v(in) at=47.5n
+.meas dc vg_hi find v(in) at=52.5n
+.meas dc iout find i(vo) at=50n
+.meas dc iout2 find i(vo2) at=50n
+.meas dc gm_over_i param='ln(52.5/47.5)/(vg_lo-vg_hi)'
+.meas dc ratio_err_pct param='100*(iout/(2*50n)-1)'
+.meas dc err_vdseq_pct param='100*(iout2/(2*50n)-1)'
+.meas dc eref_mv param='1000*ln(iout/(2*50n))/gm_over_i'
+.end
