@@ -5,7 +5,7 @@ The benches, their operating points and the hand calculations are in benches/ (o
 each cell; the hand calculation is in the deck's header).
 
 All figures below come from `signoff run signoff/rx.toml --only spec` at commit aea187c
-(signoff 1.6c, ngspice-45, the kit's PSP 103 models, extracted netlists). The column
+(the same files stand in main as commit 37a2eb5; signoff 1.6c, ngspice-45, the kit's PSP 103 models, extracted netlists). The column
 "Vds equal" and the input voltage come from `signoff sim signoff/rx.toml BENCH` (BENCH one of the
 four mirrors) at the same commit.
 
@@ -64,3 +64,23 @@ Simulations these rows add to a whole run: 4 mirror benches x (6 corners + 30 sa
 tt_0) + 2 pair benches x 30 samples = 144 + 60 = 204 ngspice runs, each a short DC sweep.
 `signoff run signoff/rx.toml --only spec` took 8.3 s of wall time on this 8-core machine
 (41.8 s of CPU), which includes the locked rx_top rows failing at once for want of benches.
+
+## The tiling's own ratio error (rows `*_ratio_vdseq`, six corners, bound -0.5 % to +0.5 %)
+
+The "Vds equal" copy became a row of its own: what is left of the ratio error when the output
+is held at the input's voltage is the layout's (unit counts, centroid, dummies, routing). The
+bound is a fifth of the 2.5 % a mirror may take. From `signoff run signoff/rx.toml` at commit
+cd24286:
+
+| Row | Range over the six corners | Status |
+|---|---|---|
+| nmir14_x1_ratio_vdseq | -0.065 to -0.005 % | met |
+| nmir14_x2_ratio_vdseq | -0.066 to -0.005 % | met |
+| pmir12_x1_ratio_vdseq | -0.258 to -0.056 % (worst ff_85) | met |
+| pmir12_x2_ratio_vdseq | -0.282 to -0.061 % (worst ff_85) | met |
+
+The P mirrors' residue grows at 85 C and at ff, where junction leakage is largest; at 50 nA a
+quarter of a nA of leakage is 0.25 %. That reading is an inference: the leakage was not
+measured in a run of its own. A bench that measures it (the output node's diffusion against
+the n-well, at ff_85) belongs to the bias and OTA steps, where currents fall to a few nA
+(architecture, section 13).
