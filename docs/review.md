@@ -13,7 +13,7 @@ order of work (architecture, section 12) that will. "Open" rows also stand in `s
 | DR-5 | large pulses leave the OTAs' range | budget report of signed swings per node and corner; dc_shift row | open, steps 5 and 10 |
 | DR-6 | CI and faults ran on layouts never drawn | `make test` depends on `layout`; `.ci/run` on a clean clone draws all ten cells before `signoff run` (run of this step, below) | handled for step 1; the faults' `build = "make layout"` comes with steps 3, 8, 9 |
 | DR-7 | P-diode photoreceptor leaves saturation or weak inversion | photorec rows: slope at 30 nA ff_85 and 15 uA ss_0, V_DS at 10 nA | open, step 6 |
-| DR-8 | G does not divide the offsets; area and topology must | first figures: the pair's offset sigma over 30 seeds against A_VT/sqrt(WL) (`signoff/char.toml`, docs/characterisation.md); the OTA's sigma per instance | partly, step 1 (pair, mirrors); open, steps 2 and 5 |
+| DR-8 | G does not divide the offsets; area and topology must | first figures: the pair's and mirrors' sigma over 30 seeds against the hand value (`signoff/char.toml`, docs/characterisation.md); the OTA's sigma per instance. Found on the way: the kit's 3.9 and 2.2 mV*um are one device's sigma, so a pair's A_VT is sqrt(2) larger (5.52, 3.11 mV*um), and every sigma of the plan's budget that used them as a pair's is sqrt(2) low; and a bare N mirror at L = 20 um misses its ratio by 16-37 % with 0.4 V between its drains, so the OTA's cascodes are needed | partly, step 1 (pair, mirrors); open, steps 2 and 5 |
 | DR-9 | falling trip below the offset lets OUT rest high | idle row with OUT forced high (see also the second review's case 2) | open, step 10 |
 | DR-10 | a listed miss could let its row read as a pass | `tests/run.sh` prints `signoff/pending` and `tests/misses` on every run; a miss in a gating measurement adds a `measure:NAME` pending row | handled in the runner; no measurement miss exists yet |
 | DR-11 | CI count had no time per simulated period | seconds per period measured on the extracted OTA (`docs/ci-budget.md`) | open, step 2 (pending `plan:budget:ci`) |
