@@ -13,9 +13,9 @@ outside the repository that held a copy of the kit's ngspice start-up file::
     cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
 
 No receiver block exists yet. Only the unit MOS cells and the tilers are built. Where a case
-needs a block that is not built, its rule and a pending row are given here. The rules belong in
-the block's description in the architecture, and the rows belong in the sign-off pending list.
-This branch changes neither.
+needs a block that is not built, its rule and a pending row are given here; the rows stand in
+``signoff/pending`` under ``plan:`` keys (the project's own), and each block's rule stays here
+until the block's own description is written with it.
 
 All three cases held. None was wrong. In cases 1 and 3 the simulated numbers differ from the
 issue's hand numbers as stated below.
@@ -105,7 +105,7 @@ A larger G needs the splitter to change, in one of these ways:
 Whichever is chosen must leave row 2 (phase, 10 Hz–1 kHz) as it is. The row below decides.
 
 **Pending row.**
-``rx:own:bg_move  not built yet (splitter, budget.tcl): background ramps 30 nA->3 uA (pulses amp 4) and 3 uA->30 nA (pulses amp 1) in 10 ms, 35 kHz pulses at amp x the background under them; bench bg_move.spice, figure bg_move.pulses_missed = 0 by the locked good-cycle rule over the ramp and 10 ms after it; six corners; issue 6 case 1``
+``plan:row:bg_move  not built yet (splitter, budget.tcl): background ramps 30 nA->3 uA (pulses amp 4) and 3 uA->30 nA (pulses amp 1) in 10 ms, 35 kHz pulses at amp x the background under them; bench bg_move.spice, figure bg_move.pulses_missed = 0 by the locked good-cycle rule over the ramp and 10 ms after it; six corners; issue 6 case 1``
 
 This costs 12 runs of 700 periods, about 8 400 periods. budget.tcl must carry them in the CI
 count of architecture §9, which grows from about 11 500 to about 19 900 periods. If the total
@@ -140,8 +140,8 @@ definition (architecture §2, project rows, *idle*) must be replaced by the rule
    +1 mV. The fault must fail the row, and the unpatched part must pass.
 
 **Pending rows.**
-``rx:own:idle_forced  not built yet (comparator): load nodes forced to the OUT-high state by bench switches, OUT > out_hi*vdd before release, OUT < out_lo*vdd before t_start, background alone, ibg 30 nA and 3 uA, 30 seeds at tt_0 and tt_85; replaces the .nodeset start; issue 6 case 2``
-``rx:fault:idle_straddle  not built yet (comparator): planted copy with trips at -0.5 mV and +1 mV must fail rx:own:idle_forced; issue 6 case 2``
+``plan:row:idle_forced  not built yet (comparator): load nodes forced to the OUT-high state by bench switches, OUT > out_hi*vdd before release, OUT < out_lo*vdd before t_start, background alone, ibg 30 nA and 3 uA, 30 seeds at tt_0 and tt_85; replaces the .nodeset start; issue 6 case 2``
+``plan:fault:idle_straddle  not built yet (comparator): planted copy with trips at -0.5 mV and +1 mV must fail plan:row:idle_forced; issue 6 case 2``
 
 Case 3: mismatch can remove the hysteresis, and no row measures its width
 ==========================================================================
@@ -203,7 +203,7 @@ a larger spread than the issue's hand numbers.
   10⁻⁸ for each independent sample.
 
 **Pending row.**
-``rx:own:hysteresis_width  not built yet (comparator, budget.tcl): rising minus falling trip of the extracted comparator (slow differential triangle, 30 seeds at tt_0 and tt_85), mean - 3 sigma >= 8 x rms noise at the decision point (rx_top .noise of pf_out - lp_out, 10 Hz-1 MHz, ibg 30 nA and 3 uA, plus the comparator's input noise); the unity-ratio fault must also fail it; issue 6 case 3``
+``plan:row:hysteresis_width  not built yet (comparator, budget.tcl): rising minus falling trip of the extracted comparator (slow differential triangle, 30 seeds at tt_0 and tt_85), mean - 3 sigma >= 8 x rms noise at the decision point (rx_top .noise of pf_out - lp_out, 10 Hz-1 MHz, ibg 30 nA and 3 uA, plus the comparator's input noise); the unity-ratio fault must also fail it; issue 6 case 3``
 
 The width is measured on the comparator cell because d stays near zero for slow light changes:
 the two paths match in phase below 1 kHz. Offsets ahead of the comparator's ratio stages move
@@ -223,7 +223,14 @@ ngspice-45 with these models they do not: ``reset`` re-reads the netlist and dra
   1.00476 at 20 nA;
 * with ``setseed 5`` before the ``reset``, the ratio is 0.997335 at 40 nA and 0.997276 at 20 nA.
 
-The offset bench's trim search must therefore call ``setseed`` before each step.
+The offset bench's trim search must therefore call ``setseed`` before each step when it runs
+in plain ngspice. Under ``signoff sim`` the sample is kept: deck
+``benches/study_reset_signoff.spice`` (its header gives the scratch configuration), run as
+``signoff sim CONFIG rs --corner tt_0 --samples 3`` on the main line after the merge of this
+study, gave ratio_a = 1.1635..1.1878 (σ 0.0126) before two resets and ratio_c =
+1.1635..1.1878 (σ 0.0126) after them, so signoff restores each sample's seed itself, as its
+manual says. The offset bench (step 10) is run under signoff; a plain-ngspice copy of it must
+use ``setseed``.
 
 What was run and what was not
 =============================
