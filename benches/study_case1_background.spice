@@ -30,7 +30,7 @@
 *        ceiling ~ VDD - V_SG - 4 UT (tail saturated), floor ~ V_GS,n - V_SG + 4 UT
 *        (input device saturated above an N-MOS load diode). A rough guide only.
 *
-* How to run (from a run folder outside the repository, e.g. /tmp/case6run):
+* How to run (from a run folder outside the repository):
 *   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
 *   for p in ss tt ff; do

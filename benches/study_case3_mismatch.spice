@@ -28,7 +28,7 @@
 *   compared with 1.35 mV and 1.5 mV of designed width, and the device area that would make
 *   3 sigma equal to 1.35 mV (sigma scales as 1/sqrt(area)) is printed.
 *
-* How to run (from a run folder outside the repository, e.g. /tmp/case6run):
+* How to run (from a run folder outside the repository):
 *   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
 *   ngspice -b $REPO/benches/study_case3_mismatch.spice > c3.log

@@ -9,7 +9,7 @@
 *   sample, the ratio would stay that of sample 5 every time.
 *   Result lines start with "rs ".
 *
-* How to run (from a run folder outside the repository, e.g. /tmp/case6run):
+* How to run (from a run folder outside the repository):
 *   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
 *   ngspice -b $REPO/benches/study_reset_mismatch.spice | grep '^rs '

@@ -32,10 +32,10 @@ W/L = 20/1 µm. This is the size that §3.1 measured. Neither library unit is a 
 ``wi`` is 16/5 and ``ml`` is 4/20. Drain at VDD, gate at 1.2 V or 1.0 V, bulk at VSS, PH with
 0.5 pF. The runs covered ss, tt and ff at 0 and 85 °C: DC at 30 nA, 60 nA, 3 µA and 15 µA, and a
 31 ms transient with a 10 ms ramp 30 nA → 3 µA, a hold, then a 10 ms ramp back down. Deck
-``benches/study_case1_background.spice``, commit ``d876819``::
+``benches/study_case1_background.spice``, commit ``6865e06``::
 
     for p in ss tt ff; do
-      git -C $REPO show d876819:benches/study_case1_background.spice \
+      git -C $REPO show 6865e06:benches/study_case1_background.spice \
         | sed "s/mos_ss/mos_$p/" > c1_$p.spice
       ngspice -b c1_$p.spice > c1_$p.log
     done; grep '^c1 ' c1_*.log
@@ -154,9 +154,9 @@ ratio at 3.9/√100 = 0.39 mV and the width's σ at 0.55 mV, so that 3σ = 1.65 
 and one ``wi`` unit per side (80 µm²) at 20 nA. Both devices are saturated at equal V_DS. The
 ratio error is referred to the gate through nUT, taken from a copy without mismatch. The run
 used seeds 1–30 at tt_0 and tt_85 (the CI count), then seeds 1–300. Deck
-``benches/study_case3_mismatch.spice``, commit ``d876819``::
+``benches/study_case3_mismatch.spice``, commit ``6865e06``::
 
-    git -C $REPO show d876819:benches/study_case3_mismatch.spice > c3.spice
+    git -C $REPO show 6865e06:benches/study_case3_mismatch.spice > c3.spice
     ngspice -b c3.spice > c3.log
     sed 's/^set nseed = 30/set nseed = 300/' c3.spice > c3_300.spice
     ngspice -b c3_300.spice > c3_300.log; grep '^c3 ' c3*.log
@@ -215,7 +215,7 @@ Noted on the way: ``reset`` draws a new mismatch sample
 Architecture §2 (offset) expects ``alterparam`` and ``reset`` to keep a sample's mismatch. In
 ngspice-45 with these models they do not: ``reset`` re-reads the netlist and draws again. With
 ``setseed N`` before every ``reset``, sample N is reproduced. Deck
-``benches/study_reset_mismatch.spice``, commit ``d35cdbf``, run as
+``benches/study_reset_mismatch.spice``, commit ``2af1b99``, run as
 ``ngspice -b study_reset_mismatch.spice | grep '^rs '``:
 
 * sample 5 has ratio 0.997276;

@@ -4,8 +4,8 @@ The rows of signoff/char.toml (included by the sign-off configuration) and what 
 The benches, their operating points and the hand calculations are in benches/ (one deck for
 each cell; the hand calculation is in the deck's header).
 
-All figures below come from `signoff run signoff/rx.toml --only spec` at commit aea187c
-(the same files stand in main as commit 37a2eb5; signoff 1.6c, ngspice-45, the kit's PSP 103 models, extracted netlists). The column
+All figures below come from `signoff run signoff/rx.toml --only spec` at commit 37a2eb5
+(signoff 1.6c, ngspice-45, the kit's PSP 103 models, extracted netlists). The column
 "Vds equal" and the input voltage come from `signoff sim signoff/rx.toml BENCH` (BENCH one of the
 four mirrors) at the same commit.
 
