@@ -13,6 +13,7 @@ MAGICRC=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 passed=0
 failed=0
 missed=0
+seen_misses=""
 
 # Count one tcltest log (tests/count.tcl): $1 suite name, $2 log file.
 count_suite() {
@@ -24,6 +25,7 @@ count_suite() {
         return
     fi
     printf '%s\n' "$out" | grep -v '^counted '
+    seen_misses="$seen_misses $(printf '%s\n' "$out" | sed -n 's/^MISS //p' | tr '\n' ' ')"
     read -r p f m < <(printf '%s\n' "$out" | sed -n 's/^counted //p')
     passed=$((passed + p)); failed=$((failed + f)); missed=$((missed + m))
     echo "suite $name: $p passed, $f failed, $m missed"
@@ -34,6 +36,14 @@ count_suite tclsh build/tests/tclsh.log
 
 magic -dnull -noconsole -rcfile "$MAGICRC" tests/draw.tcl > build/tests/magic.log 2>&1
 count_suite magic build/tests/magic.log
+
+# A case listed in tests/misses that no longer fails must leave the list.
+for t in $(grep -v '^#' tests/misses | awk 'NF {print $1}'); do
+    case " $seen_misses " in
+        *" $t "*) ;;
+        *) echo "FAIL tests/misses lists $t, which did not fail in this run: remove it"; failed=$((failed + 1)) ;;
+    esac
+done
 
 # One whole sign-off run: OPEN (all that failed is pending) or PASS.
 signoff run signoff/rx.toml > build/tests/signoff.log 2>&1
