@@ -96,6 +96,28 @@ test checker-centroid "an off-centre device fails, whichever side it lies" -body
     list [string match "*out centroid (30.0, 0.0)*" $l] [string match "*out centroid (10.0, 0.0)*" $r]
 } -result {1 1}
 
+# A leaf: one device of the table's size, body on its own port b (the P unit's n-well tie).
+proc leaf_device {type unit} {
+    set cell [dict get [tiles::leaf $type $unit] cell]
+    set dir [file join $tiles::build_dir mag]
+    set top [pwd]
+    cd $dir
+    load $cell -silent
+    extract all
+    cd $top
+    set f [open [file join $dir $cell.ext]]; set text [read $f]; close $f
+    set devs [regexp -all -inline -line {^device msubckt (\S+) .* l=(\d+) w=(\d+) "([^"]*)" "([^"]*)"} $text]
+    set ports [lmap {- name} [regexp -all -inline -line {^port "([^"]*)"} $text] {set name}]
+    return [list [expr {[llength $devs] / 6}] {*}[lrange $devs 1 5] [lsort $ports]]
+}
+# Magic's internal unit is 0.005 um: l and w in the .ext are 200 a micron.
+test leaf-nmos-ml "nmos_u_ml: one sg13_lv_nmos, W 4 um, L 20 um, body b" -body {
+    leaf_device n ml
+} -result {1 sg13_lv_nmos 4000 800 b g {b d g s}}
+test leaf-pmos-wi "pmos_u_wi: one sg13_lv_pmos, W 16 um, L 5 um, body b (n-well)" -body {
+    leaf_device p wi
+} -result {1 sg13_lv_pmos 1000 3200 b g {b d g s}}
+
 test drawn-nmir14 "N mirror 1:4: 1 input, 4 outputs, dummies at the ends, common centroid" -body {
     check_drawn [drawn_devices t_nmir14 {tiles::mirror t_nmir14 n ml {1 4}}] vss {in 1 out 4}
 } -result {}
