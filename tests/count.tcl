@@ -3,9 +3,11 @@
 # last `counted P F M` (passed, failed, missed). Exits 1, printing why, on a log it cannot
 # read: a missing file, no summary line or more than one, or failure lines that disagree
 # with the summary's count.
-proc count_log {log misses_file} {
-    if {![file readable $log]} { error "no log $log" }
-    set f [open $log]; set text [read $f]; close $f
+#   tclsh tests/count.tcl --stale MISSES NAME ...   prints each case that MISSES lists but that
+#   is not among the NAMEs that missed in this run (it passes now: it must leave the list).
+
+# Names listed in a misses file (first word of each line; # comments and blank lines skipped).
+proc read_misses {misses_file} {
     set misses {}
     if {[file readable $misses_file]} {
         set f [open $misses_file]
@@ -16,6 +18,19 @@ proc count_log {log misses_file} {
         }
         close $f
     }
+    return $misses
+}
+
+proc stale_misses {misses_file seen} {
+    set out {}
+    foreach t [read_misses $misses_file] { if {$t ni $seen} { lappend out $t } }
+    return $out
+}
+
+proc count_log {log misses_file} {
+    if {![file readable $log]} { error "no log $log" }
+    set f [open $log]; set text [read $f]; close $f
+    set misses [read_misses $misses_file]
     set sums [regexp -all -inline -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text]
     if {[llength $sums] != 5} {
         error "[expr {[llength $sums] / 5}] tcltest summary lines in $log, expected 1"
@@ -35,6 +50,10 @@ proc count_log {log misses_file} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "count.tcl"} {
+    if {[lindex $argv 0] eq "--stale" && [llength $argv] >= 2} {
+        foreach t [stale_misses [lindex $argv 1] [lrange $argv 2 end]] { puts $t }
+        exit 0
+    }
     if {[llength $argv] != 2} { puts "usage: tclsh tests/count.tcl LOG MISSES"; exit 1 }
     if {[catch {count_log {*}$argv} r]} { puts "count: $r"; exit 1 }
     puts $r

@@ -39,5 +39,19 @@ test count-no-misses-file "no misses file: every failure fails" -body {
     count_log [put i "==== b-case FAILED\nTotal 1 Passed 0 Skipped 0 Failed 1\n"] [file join $tmp none]
 } -result "FAIL b-case\ncounted 0 1 0"
 
+test stale-none "a listed case that missed is not stale" -body {
+    stale_misses $misses {b-case}
+} -result {}
+test stale-one "a listed case that did not miss is stale" -body {
+    stale_misses $misses {a-case}
+} -result {b-case}
+test stale-both-orders "two listed cases, one missed: the other is stale, in either order" -body {
+    set m2 [put m2 "x-case one\ny-case two\n"]
+    list [stale_misses $m2 {x-case}] [stale_misses $m2 {y-case}]
+} -result {y-case x-case}
+test stale-no-file "no misses file: nothing is stale" -body {
+    stale_misses [file join $tmp none] {a-case}
+} -result {}
+
 removeDirectory count_tmp
 cleanupTests

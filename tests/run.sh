@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# mudlark-tiles test runner (`make test`): the tcltest suites in tclsh and in Magic, the
-# layout-independent checks, then one whole `signoff run`. Prints signoff/pending and
+# mudlark-tiles test runner (`make test`): the tcltest suites in tclsh and in Magic, then
+# one whole `signoff run`. Prints signoff/pending and
 # tests/misses, and ends with the line `N passed, N failed`.
 # A failing case named in tests/misses is a miss (printed, not failed); a suite whose
 # summary line is missing, or a sign-off run that does not end OPEN or PASS, fails.
@@ -38,11 +38,12 @@ magic -dnull -noconsole -rcfile "$MAGICRC" tests/draw.tcl > build/tests/magic.lo
 count_suite magic build/tests/magic.log
 
 # A case listed in tests/misses that no longer fails must leave the list.
-for t in $(grep -v '^#' tests/misses | awk 'NF {print $1}'); do
-    case " $seen_misses " in
-        *" $t "*) ;;
-        *) echo "FAIL tests/misses lists $t, which did not fail in this run: remove it"; failed=$((failed + 1)) ;;
-    esac
+if ! stale=$(tclsh tests/count.tcl --stale tests/misses $seen_misses); then
+    echo "FAIL tests/misses could not be read: $stale"; failed=$((failed + 1)); stale=""
+fi
+for t in $stale; do
+    echo "FAIL tests/misses lists $t, which did not fail in this run: remove it"
+    failed=$((failed + 1))
 done
 
 # One whole sign-off run: OPEN (all that failed is pending) or PASS.

@@ -3,7 +3,8 @@
 The design of each block is the architecture's (section 3.3). This page holds the rules that
 reviews added after the architecture was written, so that each block's issue starts from them.
 Each rule has a row in `signoff/pending` until the block and its row exist. The evidence is in
-doc/design_review.rst (second review of the plan, cases 1 to 3).
+doc/design_review.rst (second review of the plan, cases 1 to 3) and docs/characterisation.md;
+every figure below comes from a run named there (command and commit).
 
 ## splitter (gainamp -G, then gainamp -1) and sizing/budget.tcl
 - The background may move over its whole range, 30 nA to 3 uA, within 10 ms, either way. The

@@ -21,5 +21,5 @@ order of work (architecture, section 12) that will. "Open" rows also stand in `s
 | DR-13 | issues bundled too much | one deliverable an issue | handled by the order of work; step 1 held to its frame and first cells |
 | DR-14 | supply shares met at tt fail at ff_85 | supply row at ff_85; bias row I_ref(ff_85)/I_ref(tt) | open, steps 6 and 10 |
 
-The run that shows DR-6: `.ci/run` on a clean clone of main with an empty HOME (commit and wall
-time in the closing note of step 1).
+The run that shows DR-6: `bash .ci/run` on a clean clone of main at commit ed7c650, with HOME
+unset: all ten cells drawn before `signoff run`, 73 passed, 0 failed, 9.4 s wall on 8 cores.
