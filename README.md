@@ -44,3 +44,18 @@ left of the rows. Ports are labelled on those tracks.
 project's lock, made with `rsync -rl --exclude pending ../shared/lock/ .` and compared by
 `signoff run`). `signoff/pending` lists every row, cell, bench, fault and view not met or not
 built yet, with its reason; `tests/misses` lists failing test cases kept in.
+
+`signoff/crossings.toml` adds the crossing corners (ff_85 at 1.08 V, the capacitors at wcs and bcs
+against ff_85 and ss_0, sf_0 and fs_85) to the specification's six. It is run by hand, bench by
+bench, once for each block before its corners count as closed:
+`signoff sim signoff/crossings.toml BENCH --corner NAME`.
+
+## Documents
+Everything written about the design is in `doc/`:
+
+| file | what it holds |
+|---|---|
+| `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
+| `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
+| `doc/blocks.md` | rules for the blocks not built yet |
+| `doc/studies/` | simulation studies behind the review's findings, each naming its deck, commit and command |
