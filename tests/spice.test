@@ -27,6 +27,32 @@ test netlist-leaf "a leaf has ports d g s b in that order" -body {
     lindex [split [tiles::leaf_netlist nmos_u_ml n ml] \n] 1
 } -result {.subckt nmos_u_ml d g s b}
 
+# .subckt and .ends lines of a netlist text, as {subckt-name ends-name} pairs
+proc blocks_of {text} {
+    set out {}
+    set open {}
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $w 0]] {
+            .subckt { set open [lindex $w 1] }
+            .ends { lappend out [list $open [lindex $w 1]]; set open {} }
+        }
+    }
+    return $out
+}
+
+test netlist-ends-leaf "a leaf's .ends names its .subckt" -body {
+    blocks_of [tiles::leaf_netlist pmos_u_wi p wi]
+} -result {{pmos_u_wi pmos_u_wi}}
+
+test netlist-ends-plan "a tiling's .ends names its .subckt" -body {
+    blocks_of [tiles::plan_netlist nmir14_x2 [tiles::mirror_plan n ml {2 8} 2]]
+} -result {{nmir14_x2 nmir14_x2}}
+
+test netlist-ends-reader "the reader sees a .ends that names another cell" -body {
+    blocks_of ".subckt a x y\nR1 x y 1k\n.ends ab\n"
+} -result {{a ab}}
+
 test netlist-type "an unknown type stops" -body { tiles::leaf_netlist x nokit ml } \
     -returnCodes error -match glob -result {*type must be n or p*}
 test netlist-unit "an unknown unit stops" -body { tiles::leaf_netlist x n big } \
