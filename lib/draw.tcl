@@ -141,7 +141,9 @@ proc tiles::via1_down {x ytop yt} {
     rect v1 [expr {$x - 0.10}] [expr {$yt - 0.10}] [expr {$x + 0.10}] [expr {$yt + 0.10}]
 }
 
-# Draw a tiling plan (place.tcl) as cell $cell; write its netlist.
+# Draw a tiling plan (place.tcl) as cell $cell; write its netlist. Returns the cell's
+# bbox and ports, and for a router its pins (port -> {layer x0 y0 x1 y1}, the labelled
+# rectangle), tracks ({net layer x0 y0 x1 y1}) and spines ({net x0 y0 x1 y1}), in um.
 proc tiles::draw_plan {cell plan} {
     variable MARGIN
     variable TPITCH
@@ -225,7 +227,7 @@ proc tiles::draw_plan {cell plan} {
             incr k
         }
     }
-    set labelled {}
+    set drawn {}
     foreach t $tracks {
         lassign $t n layer yt tx0 tx1
         if {[dict exists $spined $n]} {
@@ -241,18 +243,27 @@ proc tiles::draw_plan {cell plan} {
             dict lappend spine_y $n $yt
         }
         rect $layer $tx0 [expr {$yt - 0.13}] $tx1 [expr {$yt + 0.13}]
+        lappend drawn [list $n $layer [snap $tx0] [snap [expr {$yt - 0.13}]] [snap $tx1] [snap [expr {$yt + 0.13}]]]
     }
+    set spines {}
     dict for {n xs} $spined {
         set ys [lsort -real [dict get $spine_y $n]]
-        rect m4 [expr {$xs - 0.13}] [expr {[lindex $ys 0] - 0.15}] [expr {$xs + 0.13}] [expr {[lindex $ys end] + 0.15}]
+        set y0 [expr {[lindex $ys 0] - 0.15}]
+        set y1 [expr {[lindex $ys end] + 0.15}]
+        rect m4 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $y1
+        lappend spines [list $n [snap [expr {$xs - 0.13}]] [snap $y0] [snap [expr {$xs + 0.13}]] [snap $y1]]
     }
+
     # port labels on the rightmost stretch of each port's first track
+    set pins {}
     set index 1
     foreach p [dict get $plan ports] {
         foreach t $tracks {
             lassign $t n layer yt tx0 tx1
             if {$n eq $p} {
-                port_label $p $layer [expr {$tx1 - 0.40}] [expr {$yt - 0.13}] $tx1 [expr {$yt + 0.13}] $index
+                set r [list [expr {$tx1 - 0.40}] [expr {$yt - 0.13}] $tx1 [expr {$yt + 0.13}]]
+                port_label $p $layer {*}$r $index
+                dict set pins $p [list $layer {*}[lmap v $r {snap $v}]]
                 break
             }
         }
@@ -260,7 +271,8 @@ proc tiles::draw_plan {cell plan} {
     }
     set bb [save_cell $cell]
     write_text [file join $build_dir spice $cell.spice] [plan_netlist $cell $plan]
-    return [dict create cell $cell bbox $bb ports [dict get $plan ports]]
+    return [dict create cell $cell bbox $bb ports [dict get $plan ports] pins $pins \
+                tracks $drawn spines $spines]
 }
 
 proc tiles::mirror {cell type unit ratio {rows 1}} {

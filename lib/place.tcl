@@ -172,8 +172,81 @@ proc tiles::counts_of {placement ndev} {
     return $out
 }
 
+# A tiling given slot by slot. placement: rows as above; nets: one {d g s b} a device,
+# in index order; dummy: the net of the end dummies; ports: the cell's ports in order.
+# Every row's tap strap is tied to its dummies, so every body must be the dummy net.
+proc tiles::plan {type unit placement nets dummy ports} {
+    need_type $type
+    need_unit $unit
+    set ndev [llength $nets]
+    if {$dummy eq {}} {
+        error "tiles: a plan needs a dummy net"
+    }
+    if {[llength $placement] == 0} {
+        error "tiles: a plan needs at least one row"
+    }
+
+    # rows and slots
+    set used {}
+    set r 0
+    foreach row $placement {
+        if {[lindex $row 0] ne "D" || [lindex $row end] ne "D"} {
+            error "tiles: row $r must start and end with D, got {$row}"
+        }
+        set x 0
+        set devices 0
+        foreach s $row {
+            if {$s ne "D"} {
+                if {![regexp {^(0|[1-9][0-9]*)$} $s] || $s >= $ndev} {
+                    error "tiles: slot $x of row $r is '$s', neither D nor a device index\
+                           (0 to [expr {$ndev - 1}])"
+                }
+                dict set used $s 1
+                incr devices
+            }
+            incr x
+        }
+        if {$devices == 0} {
+            error "tiles: row $r holds no device, got {$row}"
+        }
+        incr r
+    }
+
+    # devices
+    set netsused [list $dummy]
+    for {set i 0} {$i < $ndev} {incr i} {
+        set dev [lindex $nets $i]
+        if {[llength $dev] != 4} {
+            error "tiles: device $i needs four nets {d g s b}, got {$dev}"
+        }
+        if {![dict exists $used $i]} {
+            error "tiles: device $i has no unit in the placement"
+        }
+        set body [lindex $dev 3]
+        if {$body ne $dummy} {
+            error "tiles: body of device $i is '$body', not the dummy net '$dummy'\
+                   (a row's tap strap is tied to its dummies)"
+        }
+        lappend netsused {*}$dev
+    }
+
+    # ports
+    set seen {}
+    foreach p $ports {
+        if {$p in $seen} {
+            error "tiles: port '$p' is listed twice"
+        }
+        lappend seen $p
+        if {$p ni $netsused} {
+            error "tiles: port '$p' is used by no device"
+        }
+    }
+    return [dict create type $type unit $unit placement $placement nets $nets \
+                dummy $dummy ports $ports]
+}
+
 # Mirror: ratio is a list of unit counts, the first the diode-connected input.
-# Returns a dict: placement, nets (one a device: {d g s b}), dummy net, ports.
+# Returns a plan (tiles::plan).
 proc tiles::mirror_plan {type unit ratio {rows 1}} {
     need_type $type
     need_unit $unit
@@ -192,9 +265,7 @@ proc tiles::mirror_plan {type unit ratio {rows 1}} {
         incr i
     }
     lappend ports $rail
-    set placement [arrange $ratio $rows]
-    return [dict create type $type unit $unit placement $placement nets $nets \
-                dummy $rail ports $ports]
+    return [plan $type $unit [arrange $ratio $rows] $nets $rail $ports]
 }
 
 # Common-centroid pair: n units a side (A, then B). Dummies tie to the body b.
@@ -222,7 +293,5 @@ proc tiles::ccpair_plan {type unit n {rows 1}} {
         foreach s $row0 { lappend row1 [expr {1 - $s}] }
         lappend placement [concat D $row1 D]
     }
-    set nets [list {da ga s b} {db gb s b}]
-    return [dict create type $type unit $unit placement $placement nets $nets \
-                dummy b ports {ga gb da db s b}]
+    return [plan $type $unit $placement {{da ga s b} {db gb s b}} b {ga gb da db s b}]
 }

@@ -147,6 +147,67 @@ test drawn-returns "a tiler returns its box and ports" -body {
     list [dict get $r ports] [llength [dict get $r bbox]]
 } -result {{in out vdd} 4}
 
+# Ports as Magic extracts them: dict name -> {layer x0 y0 x1 y1} in um.
+proc extracted_ports {cell} {
+    set f [open [file join $tiles::build_dir mag $cell.ext]]
+    set text [read $f]
+    close $f
+    regexp -line {^scale \S+ \S+ (\S+)} $text - lambda
+    set um [expr {$lambda / 100.0}]
+    set out {}
+    foreach {- name x0 y0 x1 y1 layer} [regexp -all -inline -line {^port "([^"]*)" \d+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) (\S+)} $text] {
+        dict set out $name [list $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3f [expr {$v * $um}]}]]
+    }
+    return $out
+}
+
+# The P output mirror of ota_wr: a plan whose rows hold 6 and 4 slots.
+proc pout_plan {} {
+    tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
+        {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {pc pe x out vdd}
+}
+
+test drawn-plan-rows "a plan's rows keep their own lengths, each with a dummy tied at both ends" -body {
+    set rows [rows_of [drawn_devices t_pout [list tiles::draw_plan t_pout [pout_plan]]]]
+    list [lmap r $rows {llength $r}] [lmap r $rows {lmap d $r {lindex $d 2}}] \
+        [lmap r $rows {lmap d $r {lindex $d 3}}]
+} -result {{6 4} {{vdd pc pc pc pc vdd} {vdd x x vdd}} {{vdd {pe vdd} {pc vdd} {pc vdd} {pe vdd} vdd} {vdd {pc x} {out pe} vdd}}}
+
+test drawn-plan-pins "a tiler returns each port's labelled rectangle and layer, as extracted" -body {
+    set r [tiles::draw_plan t_pins [pout_plan]]
+    drawn_devices t_pins {}
+    set ext [extracted_ports t_pins]
+    set bad {}
+    foreach p [dict get $r ports] {
+        set mine [dict get $r pins $p]
+        set got [dict get $ext $p]
+        if {[lindex $mine 0] ne [lindex $got 0] ||
+            [lmap v [lrange $mine 1 end] {format %.3f $v}] ne [lrange $got 1 end]} {
+            lappend bad "$p: returned {$mine}, extracted {$got}"
+        }
+    }
+    list [lsort [dict keys [dict get $r pins]]] $bad
+} -result {{out pc pe vdd x} {}}
+
+test drawn-plan-tracks "each pin lies on a returned track of its own net and layer" -body {
+    set r [tiles::draw_plan t_pins2 [pout_plan]]
+    set bad {}
+    dict for {p pin} [dict get $r pins] {
+        lassign $pin layer x0 y0 x1 y1
+        set on 0
+        foreach t [dict get $r tracks] {
+            lassign $t n l tx0 ty0 tx1 ty1
+            if {$n eq $p && $l eq $layer && $x0 >= $tx0 && $x1 <= $tx1 && $y0 >= $ty0 && $y1 <= $ty1} { set on 1 }
+        }
+        if {!$on} { lappend bad $p }
+    }
+    set bad
+} -result {}
+
+test drawn-bad-plan "a bad plan stops before drawing" -body {
+    tiles::draw_plan t_bad3 [tiles::plan p ml {{D 0 1}} {{a a v v} {b a v v}} v {a b}]
+} -returnCodes error -match glob -result {*row 0 must start and end with D*}
+
 test drawn-bad-ratio "a bad ratio stops before drawing" -body {
     tiles::mirror t_bad n ml {1 0}
 } -returnCodes error -match glob -result {*must be at least 1, got 0*}

@@ -108,6 +108,64 @@ test pair-odd-r2 "a pair in two rows needs an even count" -body { tiles::ccpair_
     -returnCodes error -match glob -result {*even count a side, got 1*}
 test pair-zero "a pair of 0 units stops" -body { tiles::ccpair_plan p wi 0 } \
     -returnCodes error -match glob -result {*units a side must be at least 1, got 0*}
+# Plans given slot by slot: the P output mirror of ota_wr, rows of 6 and 4 slots.
+set pout_rows {{D 1 0 0 1 D} {D 2 3 D}}
+set pout_nets {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}}
+
+test plan-good "a plan keeps its rows, nets, dummy net and ports" -body {
+    set p [tiles::plan p ml $pout_rows $pout_nets vdd {x out vdd}]
+    list [dict get $p placement] [dict get $p nets] [dict get $p dummy] [dict get $p ports] \
+        [tiles::counts_of [dict get $p placement] 4]
+} -result [list $pout_rows $pout_nets vdd {x out vdd} {2 2 1 1}]
+test plan-inner-dummy "a dummy inside a row is allowed" -body {
+    dict get [tiles::plan n ml {{D 0 D 1 D}} {{a a v v} {b a v v}} v {a b}] placement
+} -result {{D 0 D 1 D}}
+test plan-wrappers "mirror and ccpair plans are checked plans" -body {
+    list [dict keys [tiles::mirror_plan n ml {1 4}]] [dict get [tiles::ccpair_plan p wi 2] dummy]
+} -result {{type unit placement nets dummy ports} b}
+
+test plan-row-end "a row without its right-hand D stops" -body {
+    tiles::plan p ml {{D 1 0 0 1 D} {D 2 3}} $pout_nets vdd {x out vdd}
+} -returnCodes error -match glob -result {*row 1 must start and end with D, got {D 2 3}*}
+test plan-row-start "a row without its left-hand D stops" -body {
+    tiles::plan p ml {{1 0 0 1 D} {D 2 3 D}} $pout_nets vdd {x out vdd}
+} -returnCodes error -match glob -result {*row 0 must start and end with D, got {1 0 0 1 D}*}
+test plan-row-empty "a row of dummies alone stops" -body {
+    tiles::plan p ml {{D 1 0 0 1 D} {D D} {D 2 3 D}} $pout_nets vdd {x out vdd}
+} -returnCodes error -match glob -result {*row 1 holds no device*}
+test plan-no-rows "a plan with no row stops" -body {
+    tiles::plan p ml {} $pout_nets vdd {x out vdd}
+} -returnCodes error -match glob -result {*needs at least one row*}
+test plan-slot-past "a slot one past the last device index stops" -body {
+    tiles::plan p ml {{D 1 0 0 1 D} {D 2 4 D}} $pout_nets vdd {x out vdd}
+} -returnCodes error -match glob -result {*slot 2 of row 1 is '4', neither D nor a device index (0 to 3)*}
+foreach {name slot} {negative -1 word A lower d padded 03} {
+    test plan-slot-$name "a slot '$slot' stops" -body {
+        tiles::plan p ml [list {D 1 0 0 1 D} [list D 2 $slot D]] $pout_nets vdd {x out vdd}
+    } -returnCodes error -match glob -result "*slot 2 of row 1 is '$slot', neither D nor a device index*"
+}
+test plan-no-unit "a device that no slot holds stops" -body {
+    tiles::plan p ml {{D 1 0 0 1 D} {D 2 2 D}} $pout_nets vdd {x out vdd}
+} -returnCodes error -match glob -result {*device 3 has no unit in the placement*}
+test plan-body "a body net other than the dummy net stops" -body {
+    tiles::plan p ml $pout_rows [lreplace $pout_nets 3 3 {out x pe pe}] vdd {x out vdd}
+} -returnCodes error -match glob -result {*body of device 3 is 'pe', not the dummy net 'vdd'*}
+test plan-body-case "body nets compare exactly" -body {
+    tiles::plan p ml $pout_rows [lreplace $pout_nets 0 0 {pc pc vdd VDD}] vdd {x out vdd}
+} -returnCodes error -match glob -result {*body of device 0 is 'VDD'*}
+test plan-port-unused "a port that no device uses stops" -body {
+    tiles::plan p ml $pout_rows $pout_nets vdd {x out vdd in}
+} -returnCodes error -match glob -result {*port 'in' is used by no device*}
+test plan-port-twice "a port listed twice stops" -body {
+    tiles::plan p ml $pout_rows $pout_nets vdd {x out x}
+} -returnCodes error -match glob -result {*port 'x' is listed twice*}
+test plan-nets-three "a device with three nets stops" -body {
+    tiles::plan p ml $pout_rows [lreplace $pout_nets 2 2 {x x pc}] vdd {x out vdd}
+} -returnCodes error -match glob -result {*device 2 needs four nets {d g s b}, got {x x pc}*}
+test plan-type "a plan of an unknown type stops" -body {
+    tiles::plan q ml $pout_rows $pout_nets vdd {x out vdd}
+} -returnCodes error -match glob -result {*type must be n or p, got 'q'*}
+
 test centroid-missing "the centroid of a device with no slot is an error" -body { tiles::centroid {{D 0 D}} 1 } \
     -returnCodes error -match glob -result {*has no slot*}
 

@@ -23,6 +23,13 @@ test netlist-pair "a pair ties its dummies to the body" -body {
     list [llength $d] [lindex $d 0] [lindex $d 1] [lindex $d 2]
 } -result {6 {XD0_0 b b b b sg13_lv_pmos w=16u l=5u ng=1 m=1} {XM0_1 da ga s b sg13_lv_pmos w=16u l=5u ng=1 m=1} {XM0_2 db gb s b sg13_lv_pmos w=16u l=5u ng=1 m=1}}
 
+test netlist-plan "a plan netlists row by row, each device with its own nets" -body {
+    set t [tiles::plan_netlist pout [tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
+        {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {x out vdd}]]
+    set d [devices $t]
+    list [llength $d] [lindex [split $t \n] 2] [lindex $d 1] [lindex $d 2] [lindex $d 6] [lindex $d 7] [lindex $d 8] [lindex $d 9]
+} -result {10 {.subckt pout x out vdd} {XM0_1 pe pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1} {XM0_2 pc pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1} {XD1_0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1} {XM1_1 x x pc vdd sg13_lv_pmos w=4u l=20u ng=1 m=1} {XM1_2 out x pe vdd sg13_lv_pmos w=4u l=20u ng=1 m=1} {XD1_3 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1}}
+
 test netlist-leaf "a leaf has ports d g s b in that order" -body {
     lindex [split [tiles::leaf_netlist nmos_u_ml n ml] \n] 1
 } -result {.subckt nmos_u_ml d g s b}
