@@ -1,0 +1,292 @@
+# ota_wr: layout of the wide-range OTA, ota_wr_s1 and ota_wr_s2 (Magic Tcl, after lib/draw.tcl)
+
+namespace eval ota_wr {
+    variable GAP 1.0        ;# between tilings with no n-well of another net facing
+    variable WELLGAP 2.0    ;# between tilings whose n-wells differ in net (NW.b1 is 1.8)
+    variable STEP 1.0       ;# least distance between block verticals of different nets
+    variable KEEPOUT 0.45   ;# from a block vertical's centre to a tiling's spine
+    variable ports {inp inn out ib vdd vss}
+}
+
+# Tilings, slot by slot as blocks/ota_wr/ota_wr.spice lists its devices.
+proc ota_wr::plans {} {
+    # tail mirror
+    dict set p tail [tiles::plan p ml {{D 1 0 1 D}} \
+        {{ib ib vdd vdd} {t ib vdd vdd}} vdd {ib t vdd}]
+
+    # input pair
+    dict set p pair_s1 [tiles::plan p wi {{D 0 1 1 0 D}} \
+        {{da inp t t} {db inn t t}} t {inp inn da db t}]
+    dict set p pair_s2 [tiles::plan p wi {{D 3 1 0 2 2 0 1 3 D}} \
+        {{da inp xa t} {db inn xb t} {xa xa t t} {xb xb t t}} t {inp inn da db t}]
+
+    # N mirrors
+    dict set p nmir [tiles::plan n ml {{D 3 1 0 2 2 0 1 3 D} {D 4 5 6 7 D}} \
+        {{ca ca vss vss} {ea ca vss vss} {cb cb vss vss} {eb cb vss vss}
+         {da da ca vss} {out da ea vss} {x db eb vss} {db db cb vss}} vss {da db out x vss}]
+
+    # P mirror
+    dict set p pmir [tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
+        {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {x out vdd}]
+    return $p
+}
+
+# Right end of the top row and the top of the rows below it, where they reach further
+# (the corner left free by a shorter top row), in the tiling's own coordinates.
+proc ota_wr::shoulder {tiling} {
+    set tracks [dict get $tiling tracks]
+    set top [lindex [lsort -real -decreasing -index 5 $tracks] 0]
+    set xs [lindex $top 4]
+    set ys {}
+    foreach t $tracks {
+        if {[lindex $t 4] > $xs + 0.01} { lappend ys [lindex $t 5] }
+    }
+    if {$ys eq {}} { return {} }
+    # gate stubs end 0.02 above their track
+    return [list $xs [expr {[tcl::mathfunc::max {*}$ys] + 0.02}]]
+}
+
+# Place a tiling as instance $name with its origin at (x, y) in the edit cell.
+proc ota_wr::place {name tiling x y} {
+    getcell [dict get $tiling cell] child 0 0 parent [tiles::snap $x] [tiles::snap $y]
+    identify $name
+    set r [dict create name $name tiling $tiling dx [tiles::snap $x] dy [tiles::snap $y]]
+    lassign [dict get $tiling bbox] x0 y0 x1 y1
+    dict set r bbox [list [expr {$x0 + $x}] [expr {$y0 + $y}] [expr {$x1 + $x}] [expr {$y1 + $y}]]
+    return $r
+}
+
+# Origin that puts a tiling's lower-left bbox corner at (x, y).
+proc ota_wr::origin {tiling x y} {
+    lassign [dict get $tiling bbox] x0 y0
+    return [list [expr {$x - $x0}] [expr {$y - $y0}]]
+}
+
+# The tilings of one OTA, placed; returns a list of placed tilings.
+proc ota_wr::floorplan {pair tiles} {
+    variable GAP
+    variable WELLGAP
+    set nmir [dict get $tiles nmir]
+    set pmir [dict get $tiles pmir]
+    set tail [dict get $tiles tail]
+    set pr [dict get $tiles $pair]
+
+    # N mirrors at the bottom, the P mirror over them, left edges aligned
+    lassign [dict get $nmir bbox] nx0 ny0 nx1 ny1
+    set N [place nmir $nmir 0 0]
+    set P [place pmir $pmir {*}[origin $pmir $nx0 [expr {$ny1 + $GAP}]]]
+
+    # input pair in the corner beside the N mirrors' short second row
+    lassign [shoulder $nmir] sx sy
+    set px [expr {max($sx, [lindex [dict get $P bbox] 2]) + $WELLGAP}]
+    set I [place pair $pr {*}[origin $pr $px [expr {$sy + $GAP}]]]
+
+    # tail mirror beside the P mirror's short second row, over the pair
+    lassign [shoulder $pmir] qx qy
+    set tx [expr {[dict get $P dx] + $qx + $GAP}]
+    set ty [expr {max([dict get $P dy] + $qy + $GAP, [lindex [dict get $I bbox] 3] + $WELLGAP)}]
+    set T [place tail $tail {*}[origin $tail $tx $ty]]
+    return [list $N $P $I $T]
+}
+
+# A placed tiling's tracks {net layer x0 y0 x1 y1} in the block's coordinates.
+proc ota_wr::tracks_of {placed} {
+    set dx [dict get $placed dx]
+    set dy [dict get $placed dy]
+    set out {}
+    foreach t [dict get $placed tiling tracks] {
+        lassign $t n layer x0 y0 x1 y1
+        lappend out [list $n $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+    return $out
+}
+
+# Keep-outs {x0 y0 x1 y1} of a placed tiling's spines for block verticals.
+proc ota_wr::spine_blocks {placed} {
+    variable KEEPOUT
+    set dx [dict get $placed dx]
+    set dy [dict get $placed dy]
+    set out {}
+    foreach s [dict get $placed tiling spines] {
+        lassign $s n x0 y0 x1 y1
+        lappend out [list [expr {$x0 + $dx - $KEEPOUT}] [expr {$y0 + $dy}] [expr {$x1 + $dx + $KEEPOUT}] [expr {$y1 + $dy}]]
+    }
+    return $out
+}
+
+# Keep-outs of the tiling's own vias on a track: source and drain vias on an m2 track,
+# gate vias on an m3 track. A tap there would stack on them.
+proc ota_wr::via_blocks {placed track} {
+    lassign $track n layer x0 y0 x1 y1
+    set g [tiles::unit_geom [dict get $placed tiling unit]]
+    set cols [expr {$layer eq "m2" ? [list [dict get $g sx] [dict get $g dx]] : [list [dict get $g gx]]}]
+    set out {}
+    for {set i 0} {$i < [dict get $placed tiling slots]} {incr i} {
+        foreach c $cols {
+            set x [expr {[dict get $placed dx] + $i * [dict get $g pitch] + $c}]
+            lappend out [list [expr {$x - 0.45}] $y0 [expr {$x + 0.45}] $y1]
+        }
+    }
+    return $out
+}
+
+# The x range a tap may use on a track: clear of the spines and of both ends.
+proc ota_wr::tap_range {placed track} {
+    lassign $track n layer x0 y0 x1 y1
+    return [list [expr {max($x0, [dict get $placed dx] - 0.35) + 0.50}] [expr {$x1 - 0.50}]]
+}
+
+# One track of net n in each placed tiling that has it, as {placed track} pairs. Of all
+# choices, those whose ranges share an x come first, then the shortest in y.
+proc ota_wr::taps_of {n placed} {
+    set choices {{}}
+    foreach pl $placed {
+        if {$n ni [dict get $pl tiling ports]} { continue }
+        set ts [lmap t [tracks_of $pl] {expr {[lindex $t 0] eq $n ? $t : [continue]}}]
+        set next {}
+        foreach c $choices { foreach t $ts { lappend next [concat $c [list [list $pl $t]]] } }
+        set choices $next
+    }
+    set best {}
+    foreach c $choices {
+        set ranges [lmap tp $c {tap_range {*}$tp}]
+        set lo [tcl::mathfunc::max {*}[lmap r $ranges {lindex $r 0}]]
+        set hi [tcl::mathfunc::min {*}[lmap r $ranges {lindex $r 1}]]
+        set ys [lmap tp $c {lindex $tp 1 3}]
+        set score [expr {($lo <= $hi ? 0 : 1000) + [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+        if {$best eq {} || $score < $bscore} { set best $c; set bscore $score }
+    }
+    return $best
+}
+
+# Nearest free x to target in [lo, hi] for a vertical from y0 to y1, or {} if none.
+proc ota_wr::free_x {target lo hi y0 y1 blocked} {
+    set best {}
+    for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi} {set x [expr {$x + 0.05}]} {
+        set ok 1
+        foreach b $blocked {
+            lassign $b bx0 by0 bx1 by1
+            if {$x > $bx0 && $x < $bx1 && $y1 >= $by0 && $y0 <= $by1} { set ok 0; break }
+        }
+        if {$ok && ($best eq {} || abs($x - $target) < abs($best - $target))} { set best $x }
+    }
+    return $best
+}
+
+# Via stack from a tiling's track up to an m4 pad at (x, y). The pads are 0.6 um
+# long to give the 0.144 um2 of M3.d and M4.d.
+proc ota_wr::tap {layer x y} {
+    if {$layer eq "m2"} {
+        tiles::rect v2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+        tiles::rect m3 [expr {$x - 0.30}] [expr {$y - 0.15}] [expr {$x + 0.30}] [expr {$y + 0.15}]
+    } else {
+        tiles::rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    tiles::rect v3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    tiles::rect m4 [expr {$x - 0.15}] [expr {$y - 0.30}] [expr {$x + 0.15}] [expr {$y + 0.30}]
+}
+
+# A bus height near y, at least 1 um from every bus drawn so far.
+proc ota_wr::bus_y {y buses} {
+    for {set k 0} {1} {incr k} {
+        foreach cand [list [expr {$y + $k * 0.5}] [expr {$y - $k * 0.5}]] {
+            set ok 1
+            foreach b $buses { if {abs($cand - $b) < 1.0} { set ok 0 } }
+            if {$ok} { return [tiles::snap $cand] }
+        }
+    }
+}
+
+# Route every net between the placed tilings: an m4 vertical from each tap and, where
+# the taps share no x, an m5 bus joining the verticals. Labels the block's ports.
+proc ota_wr::route {placed} {
+    variable STEP
+    variable ports
+    set blocked {}
+    foreach pl $placed { lappend blocked {*}[spine_blocks $pl] }
+    set nets $ports
+    foreach pl $placed {
+        foreach p [dict get $pl tiling ports] { if {$p ni $nets} { lappend nets $p } }
+    }
+
+    set buses {}
+    foreach n $nets {
+        set taps [taps_of $n $placed]
+        set ranges [lmap tp $taps {tap_range {*}$tp}]
+        set ys [lmap tp $taps {expr {([lindex $tp 1 3] + [lindex $tp 1 5]) / 2.0}}]
+        set lo [tcl::mathfunc::max {*}[lmap r $ranges {lindex $r 0}]]
+        set hi [tcl::mathfunc::min {*}[lmap r $ranges {lindex $r 1}]]
+        set target [expr {($lo + $hi) / 2.0}]
+        set vias {}
+        foreach tp $taps { lappend vias {*}[via_blocks {*}$tp] }
+
+        # one vertical through every tap where their ranges overlap
+        set columns {}
+        if {$lo <= $hi} {
+            set y0 [tcl::mathfunc::min {*}$ys]
+            set y1 [tcl::mathfunc::max {*}$ys]
+            set x [free_x $target $lo $hi $y0 $y1 [concat $blocked $vias]]
+            if {$x ne {}} {
+                foreach y $ys { lappend columns [list $x $y $y0 $y1] }
+            }
+        }
+
+        # otherwise a vertical for each tap, joined by an m5 bus at the taps' mean y
+        if {$columns eq {}} {
+            set yb [bus_y [expr {[tcl::mathop::+ {*}$ys] / double([llength $ys])}] $buses]
+            foreach r $ranges y $ys {
+                set y0 [expr {min($y, $yb)}]
+                set y1 [expr {max($y, $yb)}]
+                set x [free_x $target {*}$r $y0 $y1 [concat $blocked $vias]]
+                if {$x eq {}} { error "ota_wr: no free column for net $n" }
+                lappend columns [list $x $y $y0 $y1]
+            }
+            set xs [lmap c $columns {lindex $c 0}]
+            tiles::rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yb - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yb + 0.15}]
+            foreach x $xs {
+                tiles::rect v4 [expr {$x - 0.10}] [expr {$yb - 0.10}] [expr {$x + 0.10}] [expr {$yb + 0.10}]
+            }
+            lappend buses $yb
+        }
+
+        # taps and verticals
+        foreach c $columns tp $taps {
+            lassign $c x y y0 y1
+            tap [lindex $tp 1 1] $x $y
+            tiles::rect m4 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+            lappend blocked [list [expr {$x - $STEP}] [expr {$y0 - 1.0}] [expr {$x + $STEP}] [expr {$y1 + 1.0}]]
+        }
+
+        # ports
+        if {$n in $ports} {
+            lassign [lindex $columns 0] x y
+            tiles::port_label $n m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] \
+                [expr {[lsearch $ports $n] + 1}]
+        }
+    }
+}
+
+# Draw both cells: the tilings once, then each OTA as a cell holding them.
+proc ota_wr::build {} {
+    set plans [plans]
+    set tiles {}
+    foreach {name plan} $plans {
+        set r [tiles::draw_plan ota_wr_$name $plan]
+        dict set r unit [dict get $plan unit]
+        dict set r slots [tcl::mathfunc::max {*}[lmap row [dict get $plan placement] {llength $row}]]
+        dict set tiles $name $r
+    }
+    set made [lmap {name r} $tiles {dict get $r cell}]
+    foreach {cell pair} {ota_wr_s1 pair_s1 ota_wr_s2 pair_s2} {
+        tiles::new_cell $cell
+        set placed [floorplan $pair $tiles]
+        route $placed
+        set bb [tiles::save_cell $cell]
+        lassign $bb x0 y0 x1 y1
+        puts [format "ota_wr: %s %.2f x %.2f um, %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+                  [expr {($x1 - $x0) * ($y1 - $y0)}]]
+        lappend made $cell
+    }
+    return $made
+}
