@@ -10,7 +10,7 @@ all: signoff
 
 # Every cell of lib/cells.tcl into build/mag, build/gds; netlists into build/spice.
 layout: build/layout.stamp
-build/layout.stamp: $(wildcard lib/*.tcl) scripts/layout.tcl
+build/layout.stamp: $(wildcard lib/*.tcl) $(wildcard blocks/*/*.tcl) scripts/layout.tcl
 	@mkdir -p build
 	$(MAGIC) scripts/layout.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@tail -1 build/layout.log

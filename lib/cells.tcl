@@ -1,7 +1,14 @@
 # mudlark-tiles: the cells that `make layout` draws (run inside Magic with the kit's rc file).
-# Leaf cells for every unit of the table, and the sample tilings that signoff/rx.toml lists.
+# Leaf cells for every unit of the table, the sample tilings and the blocks that signoff/rx.toml lists.
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# blocks: blocks/NAME/NAME.tcl defines NAME::build
+set tiles::blocks {}
+foreach script [lsort [glob -nocomplain [file join $tiles::lib_dir .. blocks * *.tcl]]] {
+    source $script
+    lappend tiles::blocks [file rootname [file tail $script]]
+}
 
 # name  tiler  type  unit  parameter  rows
 set tiles::samples {
@@ -16,6 +23,7 @@ set tiles::samples {
 proc tiles::build_all {} {
     variable units
     variable samples
+    variable blocks
     set made {}
     foreach type {n p} {
         foreach unit [dict keys $units] {
@@ -24,6 +32,9 @@ proc tiles::build_all {} {
     }
     foreach {name tiler type unit par rows} $samples {
         lappend made [dict get [$tiler $name $type $unit $par $rows] cell]
+    }
+    foreach block $blocks {
+        lappend made {*}[${block}::build]
     }
     return $made
 }
