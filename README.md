@@ -30,14 +30,38 @@ missing and calls `make test`.
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
   diode-connected input; one dummy at each end of every row, tied off) and
-  `tiles::ccpair CELL TYPE UNIT N ?ROWS?` (ABBA in one row, ABBA over BAAB in two). Each returns
-  its bounding box and ports and writes `build/spice/CELL.spice` from the same parameters.
+  `tiles::ccpair CELL TYPE UNIT N ?ROWS?` (ABBA in one row, ABBA over BAAB in two), both drawn by
+  `tiles::draw_plan CELL PLAN`. Each returns its bounding box and ports, each port's labelled
+  rectangle and layer (`pins`), its tracks and spines, and writes `build/spice/CELL.spice` from the
+  same parameters.
+- `tiles::plan TYPE UNIT PLACEMENT NETS DUMMY PORTS` (in `lib/place.tcl`): a tiling given slot by
+  slot, for rows that the two tilers cannot express. Each row is a list of slots that starts and
+  ends with `D`; each device has its nets `{d g s b}`. A row's tap strap is tied to its dummies, so
+  every device's body must be the dummy net. For example, the P output mirror of `ota_wr`:
+
+      tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
+          {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {x out vdd}
 - `lib/place.tcl`: the placement logic (pure Tcl), `lib/spice.tcl`: the netlists,
   `lib/cells.tcl`: the cells that `make layout` draws and `signoff/rx.toml` lists.
 
 Routing of a tiling: sources and drains drop in metal1 to metal2 tracks under the row, gates rise
 in metal2 to metal3 tracks over it, and a net with more than one track is joined by a metal4 spine
 left of the rows. Ports are labelled on those tracks.
+
+## Blocks
+Each block has a hand-written schematic `blocks/NAME/NAME.spice`, the reference for LVS, and a
+layout script `blocks/NAME/NAME.tcl` that defines `NAME::build`; `lib/cells.tcl` sources every
+block script, so `make layout` draws the blocks after the library's cells.
+
+`ota_wr` draws `ota_wr_s1` and `ota_wr_s2` from five tilings, in the schematic's slot order: the
+tail mirror, the input pair of each cell, the N mirrors and the P output mirror. The tail and the
+two mirrors are one cell each, shared by both OTAs. The N mirrors lie at the bottom with the P
+mirror over them. The pair sits in the corner beside the N mirrors' shorter second row, and the
+tail sits beside the P mirror's shorter second row, over the pair. The pair's n-well is the tail node,
+so it is placed at least 2 um from the wells at vdd (NW.b1 is 1.8 um). The block is routed over the
+tilings on metal4 and metal5 only: a metal4 vertical rises from a via stack on each tiling's
+track, clear of the tilings' metal4 spines, and where the tracks of one net share no x, a metal5
+bus joins the verticals. The six ports are labelled on metal4 in the top cell.
 
 ## Sign-off
 `signoff/rx.toml` includes the locked specification `signoff/rx.limits.toml` (a copy of the
