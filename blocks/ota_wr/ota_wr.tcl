@@ -69,24 +69,24 @@ proc ota_wr::floorplan {pair tiles} {
     set nmir [dict get $tiles nmir]
     set pmir [dict get $tiles pmir]
     set tail [dict get $tiles tail]
-    set pr [dict get $tiles $pair]
+    set input [dict get $tiles $pair]
 
     # N mirrors at the bottom, the P mirror over them, left edges aligned
     lassign [dict get $nmir bbox] nx0 ny0 nx1 ny1
-    set N [place nmir $nmir 0 0]
-    set P [place pmir $pmir {*}[origin $pmir $nx0 [expr {$ny1 + $GAP}]]]
+    set at_nmir [place nmir $nmir 0 0]
+    set at_pmir [place pmir $pmir {*}[origin $pmir $nx0 [expr {$ny1 + $GAP}]]]
 
     # input pair in the corner beside the N mirrors' short second row
     lassign [shoulder $nmir] sx sy
-    set px [expr {max($sx, [lindex [dict get $P bbox] 2]) + $WELLGAP}]
-    set I [place pair $pr {*}[origin $pr $px [expr {$sy + $GAP}]]]
+    set px [expr {max($sx, [lindex [dict get $at_pmir bbox] 2]) + $WELLGAP}]
+    set at_pair [place pair $input {*}[origin $input $px [expr {$sy + $GAP}]]]
 
     # tail mirror beside the P mirror's short second row, over the pair
     lassign [shoulder $pmir] qx qy
-    set tx [expr {[dict get $P dx] + $qx + $GAP}]
-    set ty [expr {max([dict get $P dy] + $qy + $GAP, [lindex [dict get $I bbox] 3] + $WELLGAP)}]
-    set T [place tail $tail {*}[origin $tail $tx $ty]]
-    return [list $N $P $I $T]
+    set tx [expr {[dict get $at_pmir dx] + $qx + $GAP}]
+    set ty [expr {max([dict get $at_pmir dy] + $qy + $GAP, [lindex [dict get $at_pair bbox] 3] + $WELLGAP)}]
+    set at_tail [place tail $tail {*}[origin $tail $tx $ty]]
+    return [list $at_nmir $at_pmir $at_pair $at_tail]
 }
 
 # A placed tiling's tracks {net layer x0 y0 x1 y1} in the block's coordinates.
@@ -119,10 +119,10 @@ proc ota_wr::spine_blocks {placed} {
 proc ota_wr::via_blocks {placed track} {
     lassign $track n layer x0 y0 x1 y1
     set g [tiles::unit_geom [dict get $placed tiling unit]]
-    set cols [expr {$layer eq "m2" ? [list [dict get $g sx] [dict get $g dx]] : [list [dict get $g gx]]}]
+    set columns [expr {$layer eq "m2" ? [list [dict get $g sx] [dict get $g dx]] : [list [dict get $g gx]]}]
     set out {}
     for {set i 0} {$i < [dict get $placed tiling slots]} {incr i} {
-        foreach c $cols {
+        foreach c $columns {
             set x [expr {[dict get $placed dx] + $i * [dict get $g pitch] + $c}]
             lappend out [list [expr {$x - 0.45}] $y0 [expr {$x + 0.45}] $y1]
         }
@@ -140,21 +140,26 @@ proc ota_wr::tap_range {placed track} {
 # choices, those whose ranges share an x come first, then the shortest in y.
 proc ota_wr::taps_of {n placed} {
     set choices {{}}
-    foreach pl $placed {
-        if {$n ni [dict get $pl tiling ports]} { continue }
-        set ts [lmap t [tracks_of $pl] {expr {[lindex $t 0] eq $n ? $t : [continue]}}]
+    foreach inst $placed {
+        if {$n ni [dict get $inst tiling ports]} { continue }
+        set tracks [lmap t [tracks_of $inst] {expr {[lindex $t 0] eq $n ? $t : [continue]}}]
         set next {}
-        foreach c $choices { foreach t $ts { lappend next [concat $c [list [list $pl $t]]] } }
+        foreach choice $choices {
+            foreach t $tracks { lappend next [concat $choice [list [list $inst $t]]] }
+        }
         set choices $next
     }
     set best {}
-    foreach c $choices {
-        set ranges [lmap tp $c {tap_range {*}$tp}]
-        set lo [tcl::mathfunc::max {*}[lmap r $ranges {lindex $r 0}]]
-        set hi [tcl::mathfunc::min {*}[lmap r $ranges {lindex $r 1}]]
-        set ys [lmap tp $c {lindex $tp 1 3}]
+    foreach choice $choices {
+        set ranges [lmap tap $choice {tap_range {*}$tap}]
+        set lo [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 0}]]
+        set hi [tcl::mathfunc::min {*}[lmap range $ranges {lindex $range 1}]]
+        set ys [lmap tap $choice {lindex $tap 1 3}]
         set score [expr {($lo <= $hi ? 0 : 1000) + [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
-        if {$best eq {} || $score < $bscore} { set best $c; set bscore $score }
+        if {$best eq {} || $score < $best_score} {
+            set best $choice
+            set best_score $score
+        }
     }
     return $best
 }
@@ -175,7 +180,7 @@ proc ota_wr::free_x {target lo hi y0 y1 blocked} {
 
 # Via stack from a tiling's track up to an m4 pad at (x, y). The pads are 0.6 um
 # long to give the 0.144 um2 of M3.d and M4.d.
-proc ota_wr::tap {layer x y} {
+proc ota_wr::via_stack {layer x y} {
     if {$layer eq "m2"} {
         tiles::rect v2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
         tiles::rect m3 [expr {$x - 0.30}] [expr {$y - 0.15}] [expr {$x + 0.30}] [expr {$y + 0.15}]
@@ -189,10 +194,10 @@ proc ota_wr::tap {layer x y} {
 # A bus height near y, at least 1 um from every bus drawn so far.
 proc ota_wr::bus_y {y buses} {
     for {set k 0} {1} {incr k} {
-        foreach cand [list [expr {$y + $k * 0.5}] [expr {$y - $k * 0.5}]] {
+        foreach candidate [list [expr {$y + $k * 0.5}] [expr {$y - $k * 0.5}]] {
             set ok 1
-            foreach b $buses { if {abs($cand - $b) < 1.0} { set ok 0 } }
-            if {$ok} { return [tiles::snap $cand] }
+            foreach b $buses { if {abs($candidate - $b) < 1.0} { set ok 0 } }
+            if {$ok} { return [tiles::snap $candidate] }
         }
     }
 }
@@ -203,22 +208,22 @@ proc ota_wr::route {placed} {
     variable STEP
     variable ports
     set blocked {}
-    foreach pl $placed { lappend blocked {*}[spine_blocks $pl] }
+    foreach inst $placed { lappend blocked {*}[spine_blocks $inst] }
     set nets $ports
-    foreach pl $placed {
-        foreach p [dict get $pl tiling ports] { if {$p ni $nets} { lappend nets $p } }
+    foreach inst $placed {
+        foreach p [dict get $inst tiling ports] { if {$p ni $nets} { lappend nets $p } }
     }
 
     set buses {}
     foreach n $nets {
         set taps [taps_of $n $placed]
-        set ranges [lmap tp $taps {tap_range {*}$tp}]
-        set ys [lmap tp $taps {expr {([lindex $tp 1 3] + [lindex $tp 1 5]) / 2.0}}]
-        set lo [tcl::mathfunc::max {*}[lmap r $ranges {lindex $r 0}]]
-        set hi [tcl::mathfunc::min {*}[lmap r $ranges {lindex $r 1}]]
+        set ranges [lmap tap $taps {tap_range {*}$tap}]
+        set ys [lmap tap $taps {expr {([lindex $tap 1 3] + [lindex $tap 1 5]) / 2.0}}]
+        set lo [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 0}]]
+        set hi [tcl::mathfunc::min {*}[lmap range $ranges {lindex $range 1}]]
         set target [expr {($lo + $hi) / 2.0}]
         set vias {}
-        foreach tp $taps { lappend vias {*}[via_blocks {*}$tp] }
+        foreach tap $taps { lappend vias {*}[via_blocks {*}$tap] }
 
         # one vertical through every tap where their ranges overlap
         set columns {}
@@ -233,27 +238,27 @@ proc ota_wr::route {placed} {
 
         # otherwise a vertical for each tap, joined by an m5 bus at the taps' mean y
         if {$columns eq {}} {
-            set yb [bus_y [expr {[tcl::mathop::+ {*}$ys] / double([llength $ys])}] $buses]
-            foreach r $ranges y $ys {
-                set y0 [expr {min($y, $yb)}]
-                set y1 [expr {max($y, $yb)}]
-                set x [free_x $target {*}$r $y0 $y1 [concat $blocked $vias]]
+            set ybus [bus_y [expr {[tcl::mathop::+ {*}$ys] / double([llength $ys])}] $buses]
+            foreach range $ranges y $ys {
+                set y0 [expr {min($y, $ybus)}]
+                set y1 [expr {max($y, $ybus)}]
+                set x [free_x $target {*}$range $y0 $y1 [concat $blocked $vias]]
                 if {$x eq {}} { error "ota_wr: no free column for net $n" }
                 lappend columns [list $x $y $y0 $y1]
             }
             set xs [lmap c $columns {lindex $c 0}]
-            tiles::rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yb - 0.15}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yb + 0.15}]
+            tiles::rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ybus - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ybus + 0.15}]
             foreach x $xs {
-                tiles::rect v4 [expr {$x - 0.10}] [expr {$yb - 0.10}] [expr {$x + 0.10}] [expr {$yb + 0.10}]
+                tiles::rect v4 [expr {$x - 0.10}] [expr {$ybus - 0.10}] [expr {$x + 0.10}] [expr {$ybus + 0.10}]
             }
-            lappend buses $yb
+            lappend buses $ybus
         }
 
         # taps and verticals
-        foreach c $columns tp $taps {
-            lassign $c x y y0 y1
-            tap [lindex $tp 1 1] $x $y
+        foreach column $columns tap $taps {
+            lassign $column x y y0 y1
+            via_stack [lindex $tap 1 1] $x $y
             tiles::rect m4 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
             lappend blocked [list [expr {$x - $STEP}] [expr {$y0 - 1.0}] [expr {$x + $STEP}] [expr {$y1 + 1.0}]]
         }
