@@ -1,13 +1,16 @@
-nmir14_x2: ratio error and gate-referred mismatch of the N mirror 2:8 (ml units, two rows)
+nmir14_x2: ratio error and gate-referred mismatch of the cascoded N mirror 2:8 (ml units, two rows a level)
 * Input 50 nA: a bias branch of the receiver, whose supply row allows 3 uA in all, so a
 * mirror input carries tens of nA (50 nA in, 200 nA out of a 2:8). Output held at vdd/2:
 * the OTA's mirror outputs sit near mid-rail, with equal room to either rail.
 * Figures:
 *   ratio_err_pct = 100*(I_out/(4*I_in) - 1), output at vdd/2
-*   eref_mv       = ln(I_out/(4*I_in))/(gm/I), the error referred to the gate; gm/I of the
-*                   input diode from a +-5 % step of I_in, in the same run
+*   eref_mv       = ln(I_out/(4*I_in))/(gm/I), the error referred to the lower devices' gate
+*                   (inner node a); gm/I of the lower input diode from a +-5 % step of I_in,
+*                   in the same run
 *   err_vdseq_pct = ratio error of a second copy whose output is held at its own input's
 *                   voltage (information: what is left without the drain-voltage difference)
+* The cascodes hold each lower device at the input's drain voltage, so the lower devices set
+* the ratio and its mismatch; the hand value counts them alone.
 * Hand calculation of sigma(eref): the kit draws delvto for each device with
 * sigma = 3.9 mV*um/sqrt(WL); a unit is 80 um2; input 2 units (160 um2), output 8 (640 um2):
 *   sigma = 3.9*sqrt(1/160 + 1/640) = 0.345 mV
@@ -24,8 +27,8 @@ Iin2 vdd in2 DC 50n
 E2 x2 0 in2 0 1
 Vo2 x2 out2 0
 Xdut2 in2 out2 0 nmir14_x2
-.meas dc vg_lo find v(in) at=47.5n
-.meas dc vg_hi find v(in) at=52.5n
+.meas dc vg_lo find v(xdut.a) at=47.5n
+.meas dc vg_hi find v(xdut.a) at=52.5n
 .meas dc iout find i(vo) at=50n
 .meas dc iout2 find i(vo2) at=50n
 .meas dc gm_over_i param='ln(52.5/47.5)/(vg_hi-vg_lo)'

@@ -12,8 +12,8 @@ foreach script [lsort [glob -nocomplain [file join $tiles::lib_dir .. blocks * *
 
 # name  tiler  type  unit  parameter  rows
 set tiles::samples {
-    nmir14_x1  mirror n ml {1 4} 1
-    nmir14_x2  mirror n ml {2 8} 2
+    nmir14_x1  cascode n ml {1 4} 1
+    nmir14_x2  cascode n ml {2 8} 2
     pmir12_x1  mirror p ml {1 2} 1
     pmir12_x2  mirror p ml {2 4} 1
     ppair_x2   ccpair p wi 2     1

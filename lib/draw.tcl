@@ -279,6 +279,10 @@ proc tiles::mirror {cell type unit ratio {rows 1}} {
     return [draw_plan $cell [mirror_plan $type $unit $ratio $rows]]
 }
 
+proc tiles::cascode {cell type unit ratio {rows 1}} {
+    return [draw_plan $cell [cascode_plan $type $unit $ratio $rows]]
+}
+
 proc tiles::ccpair {cell type unit n {rows 1}} {
     return [draw_plan $cell [ccpair_plan $type $unit $n $rows]]
 }

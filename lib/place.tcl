@@ -269,6 +269,45 @@ proc tiles::mirror_plan {type unit ratio {rows 1}} {
 }
 
 # Common-centroid pair: n units a side (A, then B). Dummies tie to the body b.
+# Cascoded mirror: the lower devices as tiles::mirror_plan places them, the cascodes in
+# rows of their own above them in the same arrangement. The input branch stacks two
+# diodes (lower gate at its drain a, cascode gate at in), so each lower output device
+# sits at the input's drain voltage whatever the output does.
+proc tiles::cascode_plan {type unit ratio {rows 1}} {
+    need_type $type
+    need_unit $unit
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set ndev [llength $ratio]
+    set lower {}
+    set upper {}
+    set ports [list in]
+    set i 0
+    foreach c $ratio {
+        if {$i == 0} {
+            lappend lower [list a a $rail $rail]
+            lappend upper [list in in a $rail]
+        } else {
+            set o [expr {$ndev == 2 ? "out" : "out$i"}]
+            set mid [expr {$ndev == 2 ? "b" : "b$i"}]
+            lappend lower [list $mid a $rail $rail]
+            lappend upper [list $o in $mid $rail]
+            lappend ports $o
+        }
+        incr i
+    }
+    lappend ports $rail
+    set below [arrange $ratio $rows]
+    set above {}
+    foreach row $below {
+        set shifted {}
+        foreach s $row {
+            lappend shifted [expr {$s eq "D" ? "D" : $s + $ndev}]
+        }
+        lappend above $shifted
+    }
+    return [plan $type $unit [concat $below $above] [concat $lower $upper] $rail $ports]
+}
+
 proc tiles::ccpair_plan {type unit n {rows 1}} {
     need_type $type
     need_unit $unit
