@@ -166,6 +166,20 @@ test plan-type "a plan of an unknown type stops" -body {
     tiles::plan q ml $pout_rows $pout_nets vdd {x out vdd}
 } -returnCodes error -match glob -result {*type must be n or p, got 'q'*}
 
+# cascoded mirror
+test cascode-rows "the cascodes repeat the lower rows above them" -body {
+    dict get [tiles::cascode_plan n ml {2 8} 2] placement
+} -result {{D 1 1 0 1 1 D} {D 1 1 0 1 1 D} {D 3 3 2 3 3 D} {D 3 3 2 3 3 D}}
+test cascode-nets "stacked diodes in the input branch, each cascode on its lower device" -body {
+    set p [tiles::cascode_plan n ml {1 4}]
+    list [dict get $p nets] [dict get $p ports] [dict get $p dummy]
+} -result {{{a a vss vss} {b a vss vss} {in in a vss} {out in b vss}} {in out vss} vss}
+test cascode-outputs "three outputs each get a middle node of their own" -body {
+    dict get [tiles::cascode_plan p ml {2 2 2}] nets
+} -result {{a a vdd vdd} {b1 a vdd vdd} {b2 a vdd vdd} {in in a vdd} {out1 in b1 vdd} {out2 in b2 vdd}}
+test cascode-odd "two odd counts in one row stop" -body { tiles::cascode_plan n ml {1 3} } \
+    -returnCodes error -match glob -result {*no common centroid in one row*}
+
 test centroid-missing "the centroid of a device with no slot is an error" -body { tiles::centroid {{D 0 D}} 1 } \
     -returnCodes error -match glob -result {*has no slot*}
 
