@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all layout signoff test clean
+.PHONY: all layout signoff test ci-budget clean
 all: signoff
 
 # Every cell of lib/cells.tcl into build/mag, build/gds; netlists into build/spice.
@@ -22,6 +22,32 @@ signoff: layout
 # tcltest suites, then one whole sign-off run; ends with the line `N passed, N failed`.
 test: layout
 	bash tests/run.sh
+
+# Cost of the ota_wr_speed transient on one ota_wr_s1, for the CI budget.
+# CI_NETLIST=blocks/ota_wr/ota_wr.spice times the schematic instead of the extraction.
+CI_NETLIST ?= build/extracted/ota_wr_s1.spice
+CI_BUDGET := build/ci-budget
+ci-budget: layout
+	signoff extract signoff/rx.toml ota_wr_s1
+	@mkdir -p $(CI_BUDGET)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/timing/ota_wr_speed_timing.spice $(CI_BUDGET)/
+	cp $(CI_NETLIST) $(CI_BUDGET)/ota_wr_s1.spice
+	@cd $(CI_BUDGET) && \
+	start=$$(date +%s.%N) && \
+	PDK_ROOT=$(PDK_ROOT) OMP_NUM_THREADS=1 ngspice -b ota_wr_speed_timing.spice > timing.log 2>&1 && \
+	end=$$(date +%s.%N) && \
+	instances=$$(awk '/^\.subckt ota_wr_s1 /{on=1} /^\.ends/{on=0} on && /sg13_lv_[np]mos/{n++} END{print n}' ota_wr_s1.spice) && \
+	awk -v start=$$start -v end=$$end -v instances=$$instances -v netlist=$(CI_NETLIST) ' \
+	    /^Transient analysis time/ {tran = $$NF} \
+	    /^Transient timepoints/ {points = $$NF} \
+	    /^tau_us = / {tau = $$3} \
+	    /^periods = / {periods = $$3} \
+	    END { \
+	        if (!periods) { print "ci-budget: no result, see $(CI_BUDGET)/timing.log"; exit 1 } \
+	        wall = end - start; \
+	        printf "ci-budget: %s, tau %.2f us, %d time points\n", netlist, tau, points; \
+	        printf "ci-budget: wall %.2f s (transient %.2f s), %d PSP instances, %g periods of 28.6 us\n", wall, tran, instances, periods; \
+	        printf "ci-budget: %.5f s per period per PSP instance\n", wall/periods/instances }' timing.log
 
 clean:
 	rm -rf build

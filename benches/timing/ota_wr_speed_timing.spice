@@ -1,0 +1,52 @@
+ota_wr_speed_timing: cost of the ota_wr_speed transient on one ota_wr_s1, outside signoff
+* The circuit, stimulus and transient settings of benches/ota_wr_speed.spice at tt_0 and
+* I_B = 5 nA, without its n fit and AC point, so that every PSP instance simulated is the cell's.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ota_wr_s1.spice
+.temp 0
+.options reltol=1e-4
+.param vdd = 1.2
+.param ibias = 5n
+
+* stimulus
+.param t_step = 20u
+.param t_start = 400u
+.param t_edge = 200n
+.param fpulse = 35k
+.param duty = 0.25
+.param ncycles = 16
+.param t_stop = {t_start + ncycles/fpulse}
+.csparam t_step = {t_step}
+.csparam t_start = {t_start}
+.csparam t_stop = {t_stop}
+.csparam fpulse = {fpulse}
+
+* follower-integrator
+Vdd vdd 0 {vdd}
+Iib ib 0 DC {ibias/2}
+Vstep base 0 PWL(0 0.398 {t_step} 0.398 {t_step + t_edge} 0.4)
+Vpulse inp base PULSE(0 20m {t_start} {t_edge} {t_edge} {duty/fpulse - t_edge} {1/fpulse})
+Xdut inp out out ib vdd 0 ota_wr_s1
+Vload out load 0
+Xload load 0 cap_cmim w=43.2u l=43.2u m=1
+
+.control
+* ngspice evaluates devices on two threads unless told otherwise, and the kit's .spiceinit
+* sets no thread count; one thread is what signoff and the budget count.
+set num_threads=1
+tran 100n $&t_stop 0 100n
+rusage trantime tranpoints traniter
+
+* same circuit as the bench
+meas tran v_before find v(out) at=t_step
+meas tran v_after find v(out) at=t_start
+let unsettled = 1 - (v(out) - v_before)/(v_after - v_before)
+meas tran area integ unsettled from=t_step to=t_start
+let tau_us = 1e6*area
+let periods = t_stop*fpulse
+echo "tau_us = $&tau_us"
+echo "periods = $&periods"
+.endc
+.end
