@@ -20,8 +20,9 @@ On a fresh machine, from the project's root:
     make test     # the tests: draws the cells, runs the tcltest suites and one sign-off run;
                   # prints signoff/pending and tests/misses and ends with `N passed, N failed`
 
-`make layout` draws only; `make clean` removes `build/`. CI runs `.ci/run`, which installs what is
-missing and calls `make test`.
+`make layout` draws only; `make clean` removes `build/`. `make ci-budget` times one transient of the
+extracted `ota_wr_s1` and prints its cost per simulated period and PSP instance. CI runs `.ci/run`,
+which installs what is missing and calls `make test`.
 
 ## Library
 - `lib/units.tcl`: the unit table (`wi`: W/L 16/5 um, weak-inversion matching unit; `ml`: 4/20 um,
@@ -81,5 +82,6 @@ Everything written about the design is in `doc/`:
 |---|---|
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
+| `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
 | `doc/studies/` | simulation studies behind the review's findings, each naming its deck, commit and command |
