@@ -44,6 +44,8 @@ Vload out load 0
 Xload load 0 cap_cmim w=43.2u l=43.2u m=1
 
 * one pair unit
+* Its source is swept, not fed a current: a current forced into the source also settles near
+* -2 V, where gate-induced drain leakage carries it (seen at I_B = 20 nA, tt_0).
 Vgate gate 0 0.4
 Vunit unit 0 0.6
 XPunit drain gate unit unit sg13_lv_pmos w=16u l=5u ng=1 m=1
