@@ -74,11 +74,11 @@ meas dc out_hi_s2 when a2=60 cross=1 from=0.4 to=1.2
 
 * sweep the input level, output following it
 alter vd dc = 0.5m
-dc vcm 0 1.0 2m
+dc vcm 0 1.2 2m
 let ip3 = i(vo3)
 let ip4 = i(vo4)
 alter vd dc = -0.5m
-dc vcm 0 1.0 2m
+dc vcm 0 1.2 2m
 let gm3 = (dc4.ip3 - i(vo3))/1m
 let gm4 = (dc4.ip4 - i(vo4))/1m
 
@@ -88,8 +88,8 @@ meas dc gm4_ref find gm4 at=0.4
 let gm3_90 = 0.9*gm3_ref
 let gm4_90 = 0.9*gm4_ref
 meas dc icmr_lo_s1 when gm3=$&gm3_90 cross=last from=0 to=0.4
-meas dc icmr_hi_s1 when gm3=$&gm3_90 cross=1 from=0.4 to=1.0
+meas dc icmr_hi_s1 when gm3=$&gm3_90 cross=1 from=0.4 to=1.2
 meas dc icmr_lo_s2 when gm4=$&gm4_90 cross=last from=0 to=0.4
-meas dc icmr_hi_s2 when gm4=$&gm4_90 cross=1 from=0.4 to=1.0
+meas dc icmr_hi_s2 when gm4=$&gm4_90 cross=1 from=0.4 to=1.2
 .endc
 .end

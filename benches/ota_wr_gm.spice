@@ -76,10 +76,12 @@ let n = $fit_n
 * 70 % points
 let g1_70 = 0.7*gm1
 let g2_70 = 0.7*gm2
-meas dc v1_lo when g1=$&g1_70 rise=1
-meas dc v1_hi when g1=$&g1_70 fall=1
-meas dc v2_lo when g2=$&g2_70 rise=1
-meas dc v2_hi when g2=$&g2_70 fall=1
+* The derivative carries solver noise, so near a 70 % point it can cross more than once:
+* take the crossing nearest vd = 0 on each side.
+meas dc v1_lo when g1=$&g1_70 cross=last from=-0.3 to=0
+meas dc v1_hi when g1=$&g1_70 cross=1 from=0 to=0.3
+meas dc v2_lo when g2=$&g2_70 cross=last from=-0.3 to=0
+meas dc v2_hi when g2=$&g2_70 cross=1 from=0 to=0.3
 let lr1 = (v1_hi - v1_lo)/2
 let lr2 = (v2_hi - v2_lo)/2
 

@@ -1,5 +1,5 @@
 ota_wr_offset: input offset of ota_wr_s1 and ota_wr_s2
-* I_B = 20 nA, inputs centred on vref = 0.4 V, outputs held at 0.4 V. Figures vos_s1_mv and
+* I_B = ibias (20 nA unless a row sets it), inputs centred on vref = 0.4 V, outputs held at 0.4 V. Figures vos_s1_mv and
 * vos_s2_mv: the differential input vd = inp - inn at which the output current is zero, from a
 * DC sweep of +-20 mV in 50 uV steps (linear interpolation between points).
 * Hand calculation of sigma(vos), from the kit's delvto of each device (2.2 mV*um P, 3.9 mV*um N,
@@ -9,6 +9,7 @@ ota_wr_offset: input offset of ota_wr_s1 and ota_wr_s2
 *   s2: sqrt(0.246^2 + (n*0.246)^2 + D^2*(2*0.436^2 + 0.246^2)) = 1.52 mV, n = 1.21, D = 1 + n
 * In ota_wr_s2 a mirror's current error is referred through the degenerated gm, so it weighs D
 * times more; a diode's threshold moves its input device's source, worth n times at the gate.
+.param ibias = 20n
 .dc Vd -20m 20m 0.05m
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.4
@@ -17,14 +18,14 @@ Vd vd 0 0
 * ota_wr_s1
 Ep1 inp1 cm vd 0 0.5
 En1 inn1 cm vd 0 -0.5
-Ib1 ib1 0 10n
+Ib1 ib1 0 {ibias/2}
 Vo1 out1 0 0.4
 X1 inp1 inn1 out1 ib1 vdd 0 ota_wr_s1
 
 * ota_wr_s2
 Ep2 inp2 cm vd 0 0.5
 En2 inn2 cm vd 0 -0.5
-Ib2 ib2 0 10n
+Ib2 ib2 0 {ibias/2}
 Vo2 out2 0 0.4
 X2 inp2 inn2 out2 ib2 vdd 0 ota_wr_s2
 
