@@ -83,8 +83,9 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        strong-inversion mirrors. The last is impossible at these currents (DR-20), and the σ
        figures are √2 low because they took the kit's per-device mismatch as a pair's (DR-15).
      - σ rows of ``signoff/char.toml`` at 37a2eb5, simulated/hand 0.91 to 1.09 with the pair
-       A_VT 5.52 and 3.11 mV·µm. OTA σ per instance against 30 seeds: pending
-       ``plan:block:ota_wr``, ``plan:sizing:budget``.
+       A_VT 5.52 and 3.11 mV·µm. OTA offset σ rows ``ota_wr_s1_offset_sigma`` and
+       ``ota_wr_s2_offset_sigma`` met at 588acb2, 300 samples 1.02 and 0.94 of the hand value
+       (``doc/ota_wr.md``). The decision budget: pending ``plan:sizing:budget``.
    * - DR-9
      - With a +4 mV offset and V− = 3 mV both states are stable, so OUT can power up high and
        the first pulse gives no rise.
@@ -108,7 +109,9 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - medium
      - CI budget in simulated periods (about 11 000) against measured seconds per period
        (architecture, sections 4 and 9). The count was superseded by DR-24's, about 17 500.
-     - Seconds per period on the extracted OTA. Pending ``plan:budget:ci``.
+     - Seconds per period on the extracted OTA: 3.0 ms per simulated period per PSP instance,
+       ``make ci-budget`` at 1c59cf5 (``doc/ci-budget.md``), so about 80 instances fit the
+       limit. Pending ``plan:budget:instances``, ``plan:sizing:budget``.
    * - DR-12
      - At a 0.2 µA share, C_pf of 0.4 to 0.66 pF meets 0.1 to 0.5 pF of gates on pf_out, so
        f0 is off 25 to 100 % and the phase 5 to 20° at 1 kHz.
@@ -172,10 +175,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Signal-carrying N mirrors are cascoded or run at equal drain voltages, and a cascoded
        sample closes the ratio rows (architecture, section 13).
-     - Ratio rows of ``signoff/char.toml`` at 37a2eb5, equal-drain rows met within 0.07 % at
-       cd24286. The same miss at every crossing corner (``doc/characterisation.md``, crossings at
-       2b10130). Pending ``rx:spec:nmir14_x1_ratio``, ``rx:spec:nmir14_x2_ratio``,
-       ``plan:crossing:nmir14_x1_ratio``, ``plan:crossing:nmir14_x2_ratio``.
+     - Ratio rows of ``signoff/char.toml``. Cascoded samples since 0443ee7: nmir14_x1 met at
+       every corner and crossing (+0.08 to +1.29 %), nmir14_x2 +3.59 % at ff_85 at 588acb2
+       (``doc/characterisation.md``). The OTA's N mirrors lose their cascode at 85 °C by the
+       same low V_GS (``doc/ota_wr.md``). Pending ``rx:spec:nmir14_x2_ratio``,
+       ``plan:crossing:nmir14_x2_ratio``, ``rx:spec:ota_wr_s1_gain``.
    * - DR-20
      - Strong-inversion mirrors need about 0.6 µA a branch against tails of a few nA. At full
        weight the decision σ is 1.5 mV at 160 µm² (3σ 4.5 mV) against a 3 mV window.
@@ -198,8 +202,9 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Weak-inversion loads (DR-20), and budget.tcl takes each OTA's input range from its
        bench as drawn (architecture, sections 3.1 and 3.3).
-     - ota_wr input-range rows and the bg_move row. Pending ``plan:block:ota_wr``,
-       ``plan:row:bg_move``.
+     - ota_wr input-range rows at 588acb2: ``ota_wr_s1`` 0.05 to 0.18 V up to 0.80 V or more,
+       met; ``ota_wr_s2`` tops out at 0.431 V at ss_0, 100 nA. Pending
+       ``rx:spec:ota_wr_s2_icmr_hi``, ``plan:crossing:ota_wr``, ``plan:row:bg_move``.
    * - DR-23
      - At V− = 4.5 mV and σ = 1.67 mV, 0.35 % of parts can rest high, and the idle row on 30
        draws still passes 90 % of the time.
@@ -213,5 +218,6 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - medium
      - Full table, bg_move held 1 ms after the ramp, offset search shared with idle_margin,
        about 17 500 periods (architecture, section 9).
-     - budget.tcl's CI table against measured seconds per period. Pending
-       ``plan:sizing:budget``, ``plan:budget:ci``.
+     - budget.tcl's CI table against measured seconds per period (3.0 ms a period per PSP
+       instance, ``doc/ci-budget.md``). Pending ``plan:sizing:budget``,
+       ``plan:budget:instances``.

@@ -62,7 +62,8 @@ tail sits beside the P mirror's shorter second row, over the pair. The pair's n-
 so it is placed at least 2 um from the wells at vdd (NW.b1 is 1.8 um). The block is routed over the
 tilings on metal4 and metal5 only: a metal4 vertical rises from a via stack on each tiling's
 track, clear of the tilings' metal4 spines, and where the tracks of one net share no x, a metal5
-bus joins the verticals. The six ports are labelled on metal4 in the top cell.
+bus joins the verticals. The six ports are labelled on metal4 in the top cell. Its benches are
+`benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
 
 ## Sign-off
 `signoff/rx.toml` includes the locked specification `signoff/rx.limits.toml` (a copy of the
@@ -82,6 +83,7 @@ Everything written about the design is in `doc/`:
 |---|---|
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
+| `doc/ota_wr.md` | the wide-range OTA: circuit, layout, benches, figures against the hand values, and where it misses |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
 | `doc/studies/` | simulation studies behind the review's findings, each naming its deck, commit and command |

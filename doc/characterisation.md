@@ -1,15 +1,16 @@
 # Characterisation of the sample cells
 
-The library's sample cells are two N mirrors (1:4 of `ml` units, in one row and in two), two P
-mirrors (1:2 of `ml` units) and two P-input pairs (2 and 4 `wi` units a side). Each has a bench of
+The library's sample cells are two N cascode mirrors (1:4 of `ml` units with stacked-diode
+cascodes, in one tiling and in two), two P mirrors (1:2 of `ml` units) and two P-input pairs (2 and 4 `wi` units a side). Each has a bench of
 its own under `benches/`, and its rows are in `signoff/char.toml`. The rows check three things that
 every block built from the tilers depends on: that the kit's mismatch agrees with the hand value, that
 a mirror keeps its ratio, and that the tiling adds no ratio error of its own. The operating point and
 the hand calculation of each bench are in the deck's header.
 
 Unless a section says otherwise, the figures come from `signoff run signoff/rx.toml --only spec` at
-commit 37a2eb5 (signoff 1.6c, ngspice-45, the kit's PSP 103 models, extracted netlists). The column
-"Vds equal" and the input voltages come from `signoff sim signoff/rx.toml BENCH` at the same commit.
+commit 588acb2 (signoff 1.6c, ngspice-45, the kit's PSP 103 models, extracted netlists). The N
+mirrors were bare 1:4 mirrors until commit 0443ee7 and are cascoded since. The figures of the bare
+mirrors, from commit 37a2eb5, are kept where the text compares the two.
 
 ## Hand values of mismatch
 
@@ -34,36 +35,46 @@ below would be 1.29 to 1.53, so four of the six rows would fail their window.
 
 | row | simulated σ | hand | simulated / hand | status |
 |---|---|---|---|---|
-| nmir14_x1_sigma (1:4, 80 / 320 µm²) | 0.504 mV | 0.488 mV | 1.03 | met |
-| nmir14_x2_sigma (2:8, 160 / 640 µm²) | 0.315 mV | 0.345 mV | 0.91 | met |
+| nmir14_x1_sigma (1:4, 80 / 320 µm²) | 0.342 mV | 0.488 mV | 0.70 | met |
+| nmir14_x2_sigma (2:8, 160 / 640 µm²) | 0.313 mV | 0.345 mV | 0.91 | met |
 | pmir12_x1_sigma (1:2, 80 / 160 µm²) | 0.319 mV | 0.301 mV | 1.06 | met |
 | pmir12_x2_sigma (2:4, 160 / 320 µm²) | 0.231 mV | 0.213 mV | 1.09 | met |
 | ppair_x2_sigma (160 µm² a side) | 0.253 mV | 0.246 mV | 1.03 | met |
 | ppair_x4_sigma (320 µm² a side) | 0.164 mV | 0.174 mV | 0.94 | met |
 
 For a mirror the figure is the ratio error referred to the gate, ln(I_out/(ratio·I_in))/(gm/I),
-with gm/I of the input diode measured in the same run by a ±5 % step of the 50 nA input. For a
-pair it is the differential gate voltage at which the two drain currents are equal (50 nA tail,
-drains at 0.2 V). With 30 samples the estimate of σ itself scatters by about 13 %.
+with gm/I of the input diode measured in the same run by a ±5 % step of the 50 nA input. In the
+cascoded N mirrors the gate is the lower devices' gate (inner node a), and the hand value counts
+the lower devices alone. For a pair the figure is the differential gate voltage at which the two
+drain currents are equal (50 nA tail, drains at 0.2 V). With 30 samples the estimate of σ itself
+scatters by about 13 %.
+
+nmir14_x1's 30 samples sit at the window's lower edge (0.341 mV). With 300 samples,
+`signoff sim signoff/rx.toml nmir14_x1 --corner tt_0 --samples 300` at 588acb2 gives 0.469 mV,
+0.96 of the hand value, and nmir14_x2 gives 0.334 mV, 0.97, so the 30-sample figure is a low draw
+and not a fault of the hand value.
 
 ## Ratio rows
 
 50 nA in, output at vdd/2, six corners, bound −2.5 % to +2.5 %.
 
-| row | worst | range over the six corners | Vds equal | status |
-|---|---|---|---|---|
-| nmir14_x1_ratio | +24.3 % at ff_85 | +16.4 to +24.3 % | −0.06 to 0.00 % | missed |
-| nmir14_x2_ratio | +37.0 % at ff_85 | +19.2 to +37.0 % | −0.07 to 0.00 % | missed |
-| pmir12_x1_ratio | +0.18 % at tt_85 | +0.14 to +0.18 % | −0.26 to −0.06 % | met |
-| pmir12_x2_ratio | +0.21 % at tt_85 | +0.16 to +0.21 % | −0.28 to −0.06 % | met |
+| row | worst | range over the six corners | status |
+|---|---|---|---|
+| nmir14_x1_ratio | +1.29 % at ff_85 | +0.08 to +1.29 % | met |
+| nmir14_x2_ratio | +3.59 % at ff_85 | +0.12 to +3.59 % | missed |
+| pmir12_x1_ratio | +0.18 % at tt_85 | +0.14 to +0.18 % | met |
+| pmir12_x2_ratio | +0.21 % at tt_85 | +0.16 to +0.21 % | met |
 
-The N mirrors miss by a factor of 7 to 15 because of the drain voltage. The input diode sits at
-0.19 V (nmir14_x1) and 0.16 V (nmir14_x2) at tt_0 and the output at 0.6 V, and `sg13_lv_nmos` at
-L = 20 µm in weak inversion still gains current with drain voltage. A second copy in the same bench,
-with its output held at its own input's voltage ("Vds equal"), is within 0.07 % at every corner, so
-tiling and matching are not the cause. The P mirrors' input sits at a source-gate voltage near
-0.4 V, closer to the 0.6 V across the output, and the P device is flatter. The bound was not
-widened. The two rows are on the pending list until the cascoded mirror exists.
+As bare 1:4 mirrors, at 37a2eb5, the N mirrors missed by +16.4 to +37.0 %. Their input diode sat at
+0.19 V and their output at 0.6 V, and `sg13_lv_nmos` at L = 20 µm in weak inversion still gains
+current with drain voltage. The stacked-diode cascodes now hold each lower output device at its
+input's drain voltage. nmir14_x2 still misses at ff_85. Its lower input diode carries 25 nA a unit
+and sits at 70 mV (2.3 UT) at ff_85, with the stacked cascode diode above it at 79 mV, so neither is
+saturated and the output branch holds its lower devices 8.5 mV higher than the input branch. A
+cascode gate biased from its own branch, or a narrower cascode unit, would hold them equal. The row
+stands in `signoff/pending`. The same low V_GS of `sg13_lv_nmos` at 85 °C is what limits the OTA's
+mirrors (`doc/ota_wr.md`). The P mirrors' input sits at a source-gate voltage near 0.4 V, and the P
+device is flatter, so they need no cascode at this point.
 
 ## The tiling's own ratio error
 
@@ -74,8 +85,8 @@ may take.
 
 | row | range over the six corners | status |
 |---|---|---|
-| nmir14_x1_ratio_vdseq | −0.065 to −0.005 % | met |
-| nmir14_x2_ratio_vdseq | −0.066 to −0.005 % | met |
+| nmir14_x1_ratio_vdseq | −0.133 to −0.011 % (cascoded, 588acb2) | met |
+| nmir14_x2_ratio_vdseq | −0.130 to −0.011 % (cascoded, 588acb2) | met |
 | pmir12_x1_ratio_vdseq | −0.258 to −0.056 % (worst ff_85) | met |
 | pmir12_x2_ratio_vdseq | −0.282 to −0.061 % (worst ff_85) | met |
 
@@ -87,7 +98,8 @@ n-well, at ff_85) belongs to the bias and OTA steps, where currents fall to a fe
 ## Crossings
 
 Every sample cell's bench was run once at each crossing corner of `signoff/crossings.toml`
-(architecture, section 9), outside CI, at commit 2b10130:
+(architecture, section 9), outside CI, at commit 2b10130, and the cascoded N mirrors again at
+588acb2 with the same command:
 
     for b in nmir14_x1 nmir14_x2 pmir12_x1 pmir12_x2 ppair_x2 ppair_x4; do
       for c in ss_0 ff_85_lv ff_85_capwcs ss_0_capbcs sf_0 fs_85; do
@@ -108,8 +120,8 @@ Ratio error at vdd/2 (`ratio_err_pct`), a row of −2.5 to +2.5 %:
 
 | cell | ss_0 | ff_85_lv | ff_85_capwcs | ss_0_capbcs | sf_0 | fs_85 | status |
 |---|---|---|---|---|---|---|---|
-| nmir14_x1 | +16.37 % | +22.31 % | +24.30 % | +16.37 % | +16.88 % | +21.72 % | missed |
-| nmir14_x2 | +19.24 % | +34.63 % | +36.99 % | +19.24 % | +19.74 % | +31.31 % | missed |
+| nmir14_x1 | +0.095 % | +1.138 % | +1.287 % | +0.095 % | +0.106 % | +0.837 % | met |
+| nmir14_x2 | +0.141 % | +3.328 % | +3.588 % | +0.141 % | +0.151 % | +2.276 % | missed |
 | pmir12_x1 | +0.139 % | +0.083 % | +0.144 % | +0.139 % | +0.175 % | +0.181 % | met |
 | pmir12_x2 | +0.161 % | +0.109 % | +0.166 % | +0.161 % | +0.182 % | +0.209 % | met |
 
@@ -117,8 +129,8 @@ Ratio error with equal drain voltages (`err_vdseq_pct`), a row of −0.5 to +0.5
 
 | cell | ss_0 | ff_85_lv | ff_85_capwcs | ss_0_capbcs | sf_0 | fs_85 | status |
 |---|---|---|---|---|---|---|---|
-| nmir14_x1 | −0.005 % | −0.065 % | −0.065 % | −0.005 % | −0.008 % | −0.035 % | met |
-| nmir14_x2 | −0.005 % | −0.066 % | −0.066 % | −0.005 % | −0.008 % | −0.036 % | met |
+| nmir14_x1 | −0.011 % | −0.133 % | −0.133 % | −0.011 % | −0.018 % | −0.074 % | met |
+| nmir14_x2 | −0.011 % | −0.130 % | −0.130 % | −0.011 % | −0.019 % | −0.072 % | met |
 | pmir12_x1 | −0.059 % | −0.258 % | −0.258 % | −0.059 % | −0.150 % | −0.083 % | met |
 | pmir12_x2 | −0.067 % | −0.282 % | −0.282 % | −0.067 % | −0.170 % | −0.090 % | met |
 
@@ -126,25 +138,28 @@ Ratio error with equal drain voltages (`err_vdseq_pct`), a row of −0.5 to +0.5
 
 | cell | ss_0 | ff_85_lv | ff_85_capwcs | ss_0_capbcs | sf_0 | fs_85 | status |
 |---|---|---|---|---|---|---|---|
-| nmir14_x1 | 0.504 mV | 0.446 mV | 0.445 mV | 0.504 mV | 0.504 mV | 0.465 mV | met |
-| nmir14_x2 | 0.315 mV | 0.246 mV | 0.246 mV | 0.315 mV | 0.315 mV | 0.264 mV | met |
+| nmir14_x1 | 0.343 mV | 0.294 mV | 0.294 mV | 0.343 mV | 0.343 mV | 0.310 mV | missed |
+| nmir14_x2 | 0.313 mV | 0.232 mV | 0.232 mV | 0.313 mV | 0.313 mV | 0.254 mV | missed |
 | pmir12_x1 | 0.319 mV | 0.319 mV | 0.319 mV | 0.319 mV | 0.319 mV | 0.320 mV | met |
 | pmir12_x2 | 0.231 mV | 0.229 mV | 0.229 mV | 0.231 mV | 0.231 mV | 0.229 mV | met |
 | ppair_x2 | 0.253 mV | 0.252 mV | 0.252 mV | 0.253 mV | 0.253 mV | 0.252 mV | met |
 | ppair_x4 | 0.164 mV | 0.165 mV | 0.165 mV | 0.164 mV | 0.164 mV | 0.165 mV | met |
 
-Every cell works at every crossing, and every row but the two N mirrors' ratio rows is met. Those
-two miss at the crossings as they do at the six corners, by the same drain-voltage cause. The
-worst is ff_85_capwcs, which for these benches is ff_85 itself, with the output at 0.6 V. They
-stand in `signoff/pending` as `plan:crossing:nmir14_x1_ratio` and `plan:crossing:nmir14_x2_ratio`.
-No crossing is worse than the specification's own corners by a new cause.
+Every cell works at every crossing. The cascoded nmir14_x1 meets its ratio rows at every
+crossing. nmir14_x2 misses its ratio at ff_85_lv (+3.33 %) and ff_85_capwcs (+3.59 %), as at ff_85
+and by the same cause, and meets it at fs_85 (+2.28 %). These misses stand in `signoff/pending` as
+`plan:crossing:nmir14_x2_ratio`.
+
+The cascoded N mirrors' σ falls below its window at the 85 °C crossings, by 14 to 26 % against the
+tt_0 figure (the bare mirrors fell by 10 to 20 % and stayed inside). The figure divides the ratio
+error by gm/I of the lower input diode, which at 85 °C sits near or below 4 UT, so the reading at 85 °C is
+not the hand value's case. The σ rows gate only at tt_0, where the hand value holds. The cause was
+not studied further, and the misses stand in `signoff/pending` as `plan:crossing:nmir14_sigma`.
 
 Note that these benches are DC sweeps with no passive element, so the two passive crossings give
 the same figures as their MOS corner (ss_0_capbcs equals ss_0). The passive crossings start to
 matter with the capacitor arrays and the filters. The pairs' benches print only their mismatch
-figure, so the pairs have no nominal figure at a crossing. The N mirrors' σ falls by 10 to 20 % at
-85 °C and stays inside its window. Its cause was not studied. The hand value has no temperature
-term, and the σ rows gate only at tt_0.
+figure, so the pairs have no nominal figure at a crossing.
 
 ## Cost
 
@@ -152,4 +167,4 @@ The rows add 4 mirror benches × (6 corners + 30 samples at tt_0) + 2 pair bench
 = 204 ngspice runs to a whole sign-off run, each a short DC sweep. `signoff run signoff/rx.toml
 --only spec` took 8.3 s of wall time on an 8-core machine (41.8 s of CPU) at commit 37a2eb5,
 including the locked rx_top rows, which fail at once for want of benches. The 36 crossing runs took
-about 3 s each.
+about 3 s each. With the OTA's rows (`doc/ota_wr.md`) the same command took 57 s at 588acb2.
