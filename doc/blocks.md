@@ -58,3 +58,8 @@ transconductance, with a crossover at or below 1 Hz. Its own row bounds the resi
 - Every mirror runs in weak inversion at these currents, so its mismatch counts at full weight.
 - A bare N-MOS mirror of `ml` units misses its ratio by 16 to 37 % with 0.4 V between its drains
   (rows `nmir14_*_ratio`), so mirrors whose drain voltages differ need cascodes.
+- At 85 °C an `ml` unit of `sg13_lv_nmos` carries about 2 nA at V_GS = 0, so at a few nA to a few
+  tens of nA a unit its V_GS is 0 to 100 mV, under 4 UT. A stacked-diode cascode then holds the
+  lower devices below saturation and stops shielding them: `ota_wr` loses its gain, its output
+  range and its offset there (`doc/ota_wr.md`). An N mirror at these currents needs its lower
+  drains held near 4 UT by a bias that does not come from its own V_GS.
