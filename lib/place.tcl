@@ -268,7 +268,6 @@ proc tiles::mirror_plan {type unit ratio {rows 1}} {
     return [plan $type $unit [arrange $ratio $rows] $nets $rail $ports]
 }
 
-# Common-centroid pair: n units a side (A, then B). Dummies tie to the body b.
 # Cascoded mirror: the lower devices as tiles::mirror_plan places them, the cascodes in
 # rows of their own above them in the same arrangement. The input branch stacks two
 # diodes (lower gate at its drain a, cascode gate at in), so each lower output device
@@ -308,6 +307,7 @@ proc tiles::cascode_plan {type unit ratio {rows 1}} {
     return [plan $type $unit [concat $below $above] [concat $lower $upper] $rail $ports]
 }
 
+# Common-centroid pair: n units a side (A, then B). Dummies tie to the body b.
 proc tiles::ccpair_plan {type unit n {rows 1}} {
     need_type $type
     need_unit $unit
