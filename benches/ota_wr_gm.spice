@@ -11,7 +11,7 @@ ota_wr_gm: transconductance and input linear range of ota_wr_s1 and ota_wr_s2
 *
 * Hand values:
 *   gm at vd = 0      I_B/(2 n UT) (ota_wr_s1),  I_B/(2 n UT (1 + n)) (ota_wr_s2)
-*   linear range      1.2154 n UT D, D = 1 and 1 + n; the tanh's gm falls to 70 % at
+*   linear range      1.2302 n UT D, D = 1 and 1 + n; the tanh's gm falls to 70 % at
 *                     vd = 2 acosh(1/sqrt(0.7)) n UT D
 * Figures:
 *   gm_ratio_s1, gm_ratio_s2   gm from a +-0.5 mV step at vd = 0 over its hand value
@@ -88,7 +88,7 @@ let lr2 = (v2_hi - v2_lo)/2
 * hand values
 let gm1_hand = ib/(2*n*kt)
 let gm2_hand = gm1_hand/(1 + n)
-let lr1_hand = 1.2154*n*kt
+let lr1_hand = 1.2302*n*kt
 let lr2_hand = lr1_hand*(1 + n)
 
 * figures

@@ -31,7 +31,7 @@ so out rises with inp.
 | vdd, vss | supply | 1.2 V, ground |
 
 With the pair in weak inversion, gm = I_B/(2 n UT D) and the current is a tanh of
-v_d/(2 n UT D). The tanh's slope falls to 70 % at v_d = 1.2154 n UT D, which is the linear range
+v_d/(2 n UT D). The tanh's slope falls to 70 % at v_d = 1.2302 n UT D, which is the linear range
 used below. In `ota_wr_s2` each input device's source sits one diode below the tail, and with the
 wells at the tail this gives D = 1 + n, about 2.2 to 2.3.
 
@@ -74,8 +74,8 @@ on the extracted netlists, at the six corners and at I_B = 5, 20 and 100 nA.
 | gm/I_B at 20 nA | 17.6 /V | 12.6 /V | | |
 | gm over I_B/(2 n UT), `ota_wr_s1` | 1.00 | 0.96 | 0.82 (ff_85, 5 nA) to 1.00 | met |
 | gm over I_B/(2 n UT (1 + n)), `ota_wr_s2` | 1.02 | 0.98 | 0.91 (tt_85, 5 nA) to 1.04 | met |
-| linear range, `ota_wr_s1`, at 20 nA | 34.9 mV | 45.7 mV | ratio to 1.2154 n UT: 0.96 to 1.03 | met |
-| linear range, `ota_wr_s2`, at 20 nA | 75.0 mV | 100.3 mV | ratio to 1.2154 n UT (1 + n): 0.91 to 1.06 | met |
+| linear range, `ota_wr_s1`, at 20 nA | 34.9 mV | 45.7 mV | ratio to 1.2302 n UT: 0.96 to 1.03 | met |
+| linear range, `ota_wr_s2`, at 20 nA | 75.0 mV | 100.3 mV | ratio to 1.2302 n UT (1 + n): 0.91 to 1.06 | met |
 
 The fitted n is 1.20 to 1.28. D measured as the ratio of the two linear ranges is 2.15 at tt_0 and
 2.20 at tt_85, against 1 + n = 2.21 and 2.24. The gm ratio drops to 0.82 at 85 °C and 5 nA because
