@@ -74,10 +74,12 @@ on the extracted netlists, at the six corners and at I_B = 5, 20 and 100 nA.
 | gm/I_B at 20 nA | 17.6 /V | 12.6 /V | | |
 | gm over I_B/(2 n UT), `ota_wr_s1` | 1.00 | 0.96 | 0.82 (ff_85, 5 nA) to 1.00 | met |
 | gm over I_B/(2 n UT (1 + n)), `ota_wr_s2` | 1.02 | 0.98 | 0.91 (tt_85, 5 nA) to 1.04 | met |
-| linear range, `ota_wr_s1`, at 20 nA | 34.9 mV | 45.7 mV | ratio to 1.2302 n UT: 0.96 to 1.03 | met |
-| linear range, `ota_wr_s2`, at 20 nA | 75.0 mV | 100.3 mV | ratio to 1.2302 n UT (1 + n): 0.91 to 1.06 | met |
+| linear range, `ota_wr_s1`, at 20 nA | 34.9 mV | 45.7 mV | ratio to 1.2302 n UT: 0.95 to 1.02 | met |
+| linear range, `ota_wr_s2`, at 20 nA | 75.0 mV | 100.3 mV | ratio to 1.2302 n UT (1 + n): 0.90 to 1.05 | met |
 
-The fitted n is 1.20 to 1.28. D measured as the ratio of the two linear ranges is 2.15 at tt_0 and
+The linear-range ratios come from the same command at 1112322, where the hand value's constant was
+corrected from 1.2154 to 1.2302 (2·acosh(1/√0.7)); no circuit changed. The fitted n is 1.20 to
+1.28. D measured as the ratio of the two linear ranges is 2.15 at tt_0 and
 2.20 at tt_85, against 1 + n = 2.21 and 2.24. The gm ratio drops to 0.82 at 85 °C and 5 nA because
 the N mirrors lose gain there (below).
 
