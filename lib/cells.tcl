@@ -20,9 +20,18 @@ set tiles::samples {
     ppair_x4   ccpair p wi 4     2
 }
 
+# Guard-ring samples: a sample tiling above placed inside a ring. The name ends in the
+# ring's type, which is how checks/rings.tcl knows the ring that the cell asks for.
+# name            type  around
+set tiles::ring_samples {
+    nmir14_x1_ptap  ptap  nmir14_x1
+    ppair_x2_ntap   ntap  ppair_x2
+}
+
 proc tiles::build_all {} {
     variable units
     variable samples
+    variable ring_samples
     variable blocks
     set made {}
     foreach type {n p} {
@@ -31,7 +40,11 @@ proc tiles::build_all {} {
         }
     }
     foreach {name tiler type unit par rows} $samples {
-        lappend made [dict get [$tiler $name $type $unit $par $rows] cell]
+        dict set drawn $name [$tiler $name $type $unit $par $rows]
+        lappend made $name
+    }
+    foreach {name type around} $ring_samples {
+        lappend made [dict get [ring_around $name $type [dict get $drawn $around]] cell]
     }
     foreach block $blocks {
         lappend made {*}[${block}::build]

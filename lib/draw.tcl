@@ -286,3 +286,96 @@ proc tiles::cascode {cell type unit ratio {rows 1}} {
 proc tiles::ccpair {cell type unit n {rows 1}} {
     return [draw_plan $cell [ccpair_plan $type $unit $n $rows]]
 }
+
+# Paint a ring plan (place.tcl) into the edit cell and label its strap as a port.
+proc tiles::draw_ring {plan index} {
+    set type [dict get $plan type]
+    set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
+    set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
+    set half [expr {[dict get $plan cut] / 2.0}]
+    dict for {side r} [dict get $plan well] {
+        rect nwell {*}$r
+    }
+    dict for {side r} [dict get $plan sides] {
+        rect $diffusion {*}$r
+        rect m1 {*}$r
+    }
+    foreach c [dict get $plan contacts] {
+        lassign $c x y
+        rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+
+    # port label on the middle of the bottom side
+    lassign [dict get $plan sides bottom] x0 y0 x1 y1
+    set xm [expr {($x0 + $x1) / 2.0}]
+    set pin [list [expr {$xm - 0.20}] $y0 [expr {$xm + 0.20}] $y1]
+    port_label [dict get $plan net] m1 {*}$pin $index
+    return [list m1 {*}[lmap v $pin {snap $v}]]
+}
+
+# A guard ring alone around box {x0 y0 x1 y1} (um): TYPE ptap or ntap, options -pitch and
+# -space (tiles::ring_plan). Its netlist holds only the port: the ring is a tie.
+proc tiles::ring {cell type box args} {
+    variable build_dir
+    set plan [ring_plan $type $box {*}$args]
+    set net [dict get $plan net]
+    new_cell $cell
+    set pin [draw_ring $plan 1]
+    set bb [save_cell $cell]
+    write_text [file join $build_dir spice $cell.spice] [ring_netlist $cell $plan {}]
+    return [dict create cell $cell bbox $bb ports [list $net] pins [dict create $net $pin] ring $plan]
+}
+
+# Join the ring to a tiling's pin of its net on metal2: the pin's track goes on to the
+# ring's right side and drops onto its strap. A ptap ring would also reach the tiling's
+# vss through the substrate, but an n-well ring reaches nothing without it.
+proc tiles::ring_tie {plan pin} {
+    lassign $pin layer x0 y0 x1 y1
+    if {$layer ne "m2"} {
+        error "tiles: a ring joins a port on m2 only; its pin is on $layer"
+    }
+    lassign [dict get $plan sides right] rx0 - rx1
+    set xc [expr {($rx0 + $rx1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    rect m2 $x0 $y0 $rx1 $y1
+    rect v1 [expr {$xc - 0.10}] [expr {$yc - 0.10}] [expr {$xc + 0.10}] [expr {$yc + 0.10}]
+}
+
+# A tiling (what a tiler returns) placed as instance core, with a guard ring around its
+# bbox. Its ports are labelled again in this cell on the same rectangles; the ring's net
+# is the last port unless the tiling has it already, and then the ring is joined to it.
+proc tiles::ring_around {cell type tiling args} {
+    variable build_dir
+    set plan [ring_plan $type [dict get $tiling bbox] {*}$args]
+    set net [dict get $plan net]
+    set inner [dict get $tiling cell]
+    new_cell $cell
+
+    # enclosed tiling
+    getcell $inner child 0 0 parent 0 0
+    identify core
+    set ports [dict get $tiling ports]
+    set pins {}
+    set index 1
+    foreach p $ports {
+        lassign [dict get $tiling pins $p] layer x0 y0 x1 y1
+        port_label $p $layer $x0 $y0 $x1 $y1 $index
+        dict set pins $p [dict get $tiling pins $p]
+        incr index
+    }
+
+    # guard ring
+    set ring_index [expr {$net in $ports ? [lsearch $ports $net] + 1 : $index}]
+    set pin [draw_ring $plan $ring_index]
+    if {$net in $ports} {
+        ring_tie $plan [dict get $pins $net]
+    } else {
+        lappend ports $net
+        dict set pins $net $pin
+    }
+    set bb [save_cell $cell]
+    set sub [read_text [file join $build_dir spice $inner.spice]]
+    write_text [file join $build_dir spice $cell.spice] \
+        [ring_netlist $cell $plan [list $inner [dict get $tiling ports] $sub]]
+    return [dict create cell $cell bbox $bb ports $ports pins $pins ring $plan]
+}

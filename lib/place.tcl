@@ -334,3 +334,145 @@ proc tiles::ccpair_plan {type unit n {rows 1}} {
     }
     return [plan $type $unit $placement {{da ga s b} {db gb s b}} b {ga gb da db s b}]
 }
+
+# Guard ring: a band of tap diffusion around a box, its Metal1 strap over the whole band
+# and contact cuts on the band's centre line, one at each corner and every pitch between.
+# ptap: p+ tap in the substrate, tied to vss. ntap: n+ tap in an n-well of its own, tied
+# to vdd. space: from the box to the ring's diffusion (ptap) or to its n-well (ntap).
+namespace eval tiles {
+    variable ring_rules {
+        width 0.30 cut 0.16 cut_space 0.18 well_enclosure 0.24 pitch 0.50
+        space {ptap 0.50 ntap 1.80}
+    }
+}
+
+proc tiles::need_ring_type {type} {
+    if {$type ni {ptap ntap}} {
+        error "tiles: ring type must be ptap or ntap, got '$type'"
+    }
+    return $type
+}
+
+# Whole steps of Magic's 0.005 um grid in a length in um; round is down, up or exact
+# (an off-grid length is an error).
+proc tiles::grid_steps {what v {round exact}} {
+    if {![string is double -strict $v]} {
+        error "tiles: $what must be a length in um, got '$v'"
+    }
+    set steps [expr {$v * 200.0}]
+    switch -- $round {
+        down { return [expr {int(floor($steps + 1e-6))}] }
+        up { return [expr {int(ceil($steps - 1e-6))}] }
+    }
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "tiles: $what $v um is off the 0.005 um grid"
+    }
+    return [expr {round($steps)}]
+}
+
+# Rectangle {x0 y0 x1 y1} in um from grid steps.
+proc tiles::um_rect {x0 y0 x1 y1} {
+    return [lmap v [list $x0 $y0 $x1 $y1] {format %.3f [expr {$v / 200.0}]}]
+}
+
+# Four sides of a band between an outer and an inner rectangle (grid steps): bottom and
+# top span the whole width, left and right lie between them.
+proc tiles::band_sides {outer inner} {
+    lassign $outer x0 y0 x1 y1
+    lassign $inner i0 j0 i1 j1
+    return [dict create \
+                bottom [um_rect $x0 $y0 $x1 $j0] top [um_rect $x0 $j1 $x1 $y1] \
+                left [um_rect $x0 $j0 $i0 $j1] right [um_rect $i1 $j0 $x1 $j1]]
+}
+
+# Geometry of a ring around box {x0 y0 x1 y1} (um), as a dict: type, net, pitch, the
+# diffusion's outer and inner edges and its four sides (the strap has the same), the
+# contacts' centres, the n-well's sides (ntap) and the bbox. The centre line's sides are
+# whole multiples of the pitch, so every contact lies exactly one pitch from the next.
+proc tiles::ring_plan {type box args} {
+    variable ring_rules
+    need_ring_type $type
+    dict with ring_rules {}
+    set pitch_um $pitch
+    set space_um [dict get $space $type]
+    if {[llength $args] % 2} {
+        error "tiles: ring option '[lindex $args end]' has no value"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -pitch { set pitch_um $value }
+            -space { set space_um $value }
+            default { error "tiles: unknown ring option '$option' (known: -pitch, -space)" }
+        }
+    }
+    if {[llength $box] != 4} {
+        error "tiles: a ring's box is {x0 y0 x1 y1}, got {$box}"
+    }
+    lassign $box bx0 by0 bx1 by1
+    set bx0 [grid_steps "box corner" $bx0 down]
+    set by0 [grid_steps "box corner" $by0 down]
+    set bx1 [grid_steps "box corner" $bx1 up]
+    set by1 [grid_steps "box corner" $by1 up]
+    if {$bx1 <= $bx0 || $by1 <= $by0} {
+        error "tiles: the ring's box {$box} has no area"
+    }
+    set p [grid_steps pitch $pitch_um]
+    set least [grid_steps "contact pitch" [expr {$cut + $cut_space}]]
+    if {$p < $least} {
+        error "tiles: contact pitch $pitch_um um is below the contact rules\
+               ([format %.2f [expr {$cut + $cut_space}]] um: a $cut um cut, $cut_space um apart)"
+    }
+    set s [grid_steps space $space_um up]
+    if {$s < 0} {
+        error "tiles: a ring's space must not be negative, got $space_um"
+    }
+    set w [grid_steps width $width]
+    set half [expr {$w / 2}]
+    set e [expr {$type eq "ntap" ? [grid_steps "well enclosure" $well_enclosure] : 0}]
+
+    # centre line, each side grown to a whole number of pitches
+    set xl [expr {$bx0 - $s - $e - $half}]
+    set xr [expr {$bx1 + $s + $e + $half}]
+    set yb [expr {$by0 - $s - $e - $half}]
+    set yt [expr {$by1 + $s + $e + $half}]
+    set nx [expr {($xr - $xl + $p - 1) / $p}]
+    set ny [expr {($yt - $yb + $p - 1) / $p}]
+    set grow [expr {$nx * $p - ($xr - $xl)}]
+    set xl [expr {$xl - $grow / 2}]
+    set xr [expr {$xl + $nx * $p}]
+    set grow [expr {$ny * $p - ($yt - $yb)}]
+    set yb [expr {$yb - $grow / 2}]
+    set yt [expr {$yb + $ny * $p}]
+
+    # diffusion band and strap
+    set outer [list [expr {$xl - $half}] [expr {$yb - $half}] [expr {$xr + $half}] [expr {$yt + $half}]]
+    set inner [list [expr {$xl + $half}] [expr {$yb + $half}] [expr {$xr - $half}] [expr {$yt - $half}]]
+
+    # contacts: corners, then every pitch along each side
+    set contacts {}
+    for {set i 0} {$i <= $nx} {incr i} {
+        foreach y [list $yb $yt] {
+            lappend contacts [lmap v [list [expr {$xl + $i * $p}] $y] {format %.3f [expr {$v / 200.0}]}]
+        }
+    }
+    for {set j 1} {$j < $ny} {incr j} {
+        foreach x [list $xl $xr] {
+            lappend contacts [lmap v [list $x [expr {$yb + $j * $p}]] {format %.3f [expr {$v / 200.0}]}]
+        }
+    }
+
+    # n-well around an ntap band
+    set well {}
+    set bbox $outer
+    if {$type eq "ntap"} {
+        set wo [lmap v $outer d {-1 -1 1 1} {expr {$v + $d * $e}}]
+        set wi [lmap v $inner d {1 1 -1 -1} {expr {$v + $d * $e}}]
+        set well [band_sides $wo $wi]
+        set bbox $wo
+    }
+    return [dict create type $type net [expr {$type eq "ptap" ? "vss" : "vdd"}] \
+                pitch [format %.3f [expr {$p / 200.0}]] cut $cut \
+                outer [um_rect {*}$outer] inner [um_rect {*}$inner] \
+                sides [band_sides $outer $inner] contacts $contacts well $well \
+                bbox [um_rect {*}$bbox]]
+}

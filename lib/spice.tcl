@@ -60,3 +60,29 @@ proc tiles::write_text {path text} {
     close $f
     return $path
 }
+
+# Netlist of a guard ring cell: the ring is a tie, so it adds only its net. inner is
+# {cell ports netlist} of an enclosed tiling, or empty for a ring alone.
+proc tiles::ring_netlist {cell plan inner} {
+    set net [dict get $plan net]
+    set lines [list "* $cell: written by lib/spice.tcl from the ring's parameters"]
+    if {$inner eq {}} {
+        lappend lines "* [dict get $plan type] guard ring tied to $net, no device" \
+            ".subckt $cell $net" ".ends $cell"
+        return [join $lines \n]\n
+    }
+    lassign $inner sub ports text
+    set all $ports
+    if {$net ni $all} { lappend all $net }
+    lappend lines "* [dict get $plan type] guard ring tied to $net around $sub; the ring adds no device" \
+        "" [string trimright $text] "" \
+        ".subckt $cell $all" "Xcore $ports $sub" ".ends $cell"
+    return [join $lines \n]\n
+}
+
+proc tiles::read_text {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
