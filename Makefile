@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all layout signoff test ci-budget clean
+.PHONY: all layout check-layout signoff test ci-budget clean
 all: signoff
 
 # Every cell of lib/cells.tcl into build/mag, build/gds; netlists into build/spice.
@@ -15,6 +15,21 @@ build/layout.stamp: $(wildcard lib/*.tcl) $(wildcard blocks/*/*.tcl) scripts/lay
 	$(MAGIC) scripts/layout.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@tail -1 build/layout.log
 	@touch $@
+
+# The layout checks on every cell that `make layout` drew, as its log names them.
+# Each checks/NAME.tcl runs as `$(MAGIC) checks/NAME.tcl CELL...` from the root, reads build/mag/CELL.mag and exits non-zero on a failure.
+check-layout: layout
+	@cells=$$(sed -n 's/^layout: drew [0-9]* cells: //p' build/layout.log); \
+	if [ -z "$$cells" ]; then echo "check-layout: build/layout.log names no cell"; exit 1; fi; \
+	mkdir -p build/checks; \
+	status=0; \
+	for check in checks/*.tcl; do \
+	    name=$$(basename $$check .tcl); \
+	    if $(MAGIC) $$check $$cells > build/checks/$$name.log 2>&1; then failed=0; else failed=1; status=1; fi; \
+	    sed -n '/^Loading ".*" from command line/,$$p' build/checks/$$name.log | tail -n +2; \
+	    [ $$failed -eq 0 ] || echo "check-layout: $$check failed (build/checks/$$name.log)"; \
+	done; \
+	exit $$status
 
 signoff: layout
 	signoff run signoff/rx.toml

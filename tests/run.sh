@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# mudlark-tiles test runner (`make test`): the tcltest suites in tclsh and in Magic, then
-# one whole `signoff run`. Prints signoff/pending and
+# mudlark-tiles test runner (`make test`): the tcltest suites in tclsh and in Magic, the
+# layout checks (`make check-layout`), then one whole `signoff run`. Prints signoff/pending and
 # tests/misses, and ends with the line `N passed, N failed`.
 # A failing case named in tests/misses is a miss (printed, not failed); a suite whose
 # summary line is missing, or a sign-off run that does not end OPEN or PASS, fails.
@@ -36,6 +36,19 @@ count_suite tclsh build/tests/tclsh.log
 
 magic -dnull -noconsole -rcfile "$MAGICRC" tests/draw.tcl > build/tests/magic.log 2>&1
 count_suite magic build/tests/magic.log
+
+magic -dnull -noconsole -rcfile "$MAGICRC" tests/rings.tcl > build/tests/rings.log 2>&1
+count_suite magic-rings build/tests/rings.log
+
+# The layout checks of checks/ on every drawn cell: one item.
+if make -s check-layout > build/tests/check-layout.log 2>&1; then
+    passed=$((passed + 1))
+    echo "check-layout: passed"
+else
+    failed=$((failed + 1))
+    grep -i fail build/tests/check-layout.log
+    echo "FAIL check-layout (build/tests/check-layout.log)"
+fi
 
 # A case listed in tests/misses that no longer fails must leave the list.
 if ! stale=$(tclsh tests/count.tcl --stale tests/misses $seen_misses); then

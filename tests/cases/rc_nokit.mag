@@ -1,0 +1,6 @@
+magic
+tech nokit
+timestamp 0
+<< psubdiff >>
+rect 0 0 1030 30
+<< end >>
