@@ -17,10 +17,12 @@ scripts draw, tclsh sizes and tests, ngspice simulates, `signoff` signs off.
 On a fresh machine, from the project's root:
 
     make          # the main job: draws every cell, writes GDS and netlists, runs `signoff run signoff/rx.toml`
-    make test     # the tests: draws the cells, runs the tcltest suites and one sign-off run;
-                  # prints signoff/pending and tests/misses and ends with `N passed, N failed`
+    make test     # the tests: draws the cells, runs the tcltest suites, the layout checks and one
+                  # sign-off run; prints signoff/pending and tests/misses and ends with `N passed, N failed`
 
-`make layout` draws only; `make clean` removes `build/`. `make ci-budget` times one transient of the
+`make layout` draws only; `make check-layout` runs our own layout checks (`checks/*.tcl`, see
+Layout checks) on every cell that `make layout` drew and fails if any check fails; `make test`
+counts it as one item. `make clean` removes `build/`. `make ci-budget` times one transient of the
 extracted `ota_wr_s1` and prints its cost per simulated period and PSP instance. CI runs `.ci/run`,
 which installs what is missing and calls `make test`.
 
@@ -42,6 +44,25 @@ which installs what is missing and calls `make test`.
 
       tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
           {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {x out vdd}
+- `tiles::ring CELL TYPE BOX ?-pitch P? ?-space S?`: a closed guard ring around `BOX`
+  `{x0 y0 x1 y1}` (um). `ptap` is p+ tap in the substrate, tied to `vss`; `ntap` is n+ tap in an
+  n-well of its own, tied to `vdd`. The ring is a 0.30 um band of tap diffusion under a Metal1
+  strap of the same width, with a contact on its centre line at each corner and every `P`
+  (0.50 um; at least 0.34 um, one 0.16 um cut and the 0.18 um space), and its sides are grown to
+  whole pitches. `S` runs from the box to the ring's diffusion (ptap, 0.50 um) or to its n-well
+  (ntap, 1.80 um, so that it clears a well of another net by NW.b1). The strap carries the port.
+  A ring is a tie, so its netlist holds no device. `tiles::ring_around CELL TYPE TILING ?options?`
+  places what a tiler returned as instance `core`, draws the ring around its bbox, labels its
+  ports again in the new cell and writes the tiling's netlist with one instance of it. Where the
+  tiling has the ring's net as a port, the port's metal2 track goes on to the ring and drops
+  onto its strap, because an n-well ring reaches its net through no substrate.
+- Ring samples (`lib/cells.tcl`), each named after its tiling and its ring's type, which is how
+  `checks/rings.tcl` knows the ring a cell asks for. `nmir14_x1_ptap` holds the substrate at vss
+  around the N mirror, and its ring is joined to the mirror's vss track. `ppair_x2_ntap`
+  puts an n-well ring at vdd around the P pair: the pair's n-well is its body `b` (the tail node
+  in `ota_wr`), so a ring at vdd cannot share it, and a well ring of its own collects the
+  electrons that diffuse through the substrate (photo-generated in the receiver, or injected by
+  N devices) before the pair's well junction takes them into the tail.
 - `lib/place.tcl`: the placement logic (pure Tcl), `lib/spice.tcl`: the netlists,
   `lib/cells.tcl`: the cells that `make layout` draws and `signoff/rx.toml` lists.
 
@@ -64,6 +85,32 @@ tilings on metal4 and metal5 only: a metal4 vertical rises from a via stack on e
 track, clear of the tilings' metal4 spines, and where the tracks of one net share no x, a metal5
 bus joins the verticals. The six ports are labelled on metal4 in the top cell. Its benches are
 `benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
+
+## Layout checks
+Each `checks/NAME.tcl` runs in Magic as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl
+CELL...` from the project's root, reads `build/mag/CELL.mag`, prints a line for each failure and
+a summary, and exits non-zero on any failure. A layout it cannot read (a missing file, a subcell
+that no file holds, a garbled line, another kit) fails.
+
+`checks/rings.tcl` flattens each cell in Magic and takes every connected piece of ptap or ntap
+diffusion that is not a plain rectangle for a guard ring (a row's tap bar is a rectangle). A ring
+must be one closed rectangular loop, so a gap of one grid step fails. Metal1 must cover its
+diffusion wholly, and neighbouring contacts may lie at most 0.50 um apart, measured along the
+ring's centre line. A cell whose name ends in `_ptap` or `_ntap` asks for a ring of that
+diffusion: it must hold one, no ring of the other kind, and every transistor must lie inside it.
+Other cells without a ring are reported and pass. `-dir DIR` before the cells reads another
+folder, as its tests do. Each failure names the cell and the place in the cell's um. For
+example, the planted fault `tests/faults/ring_segment.patch` erases the top side of
+`nmir14_x1_ptap`'s ring, and the check then prints (`signoff run signoff/rx.toml --only faults`
+at f2005ae)
+
+    rings: FAIL nmir14_x1_ptap: ptap ring is open, no diffusion from (-4.615, 18.245) to (150.585, 18.245)
+
+The check does not look at the kit's rules (enclosures, spaces, wells: signoff's drc), at the
+ring's net or whether its strap reaches the rest of the circuit (lvs), or at the size of the
+contact cuts. In a cell whose name asks for no ring, it judges neither the ring's diffusion nor
+what the ring encloses, and a ring cut into straight pieces there reads as tap bars and is not
+seen. A closed loop that is not rectangular is reported as a failure but not measured.
 
 ## Sign-off
 `signoff/rx.toml` includes the locked specification `signoff/rx.limits.toml` (a copy of the
