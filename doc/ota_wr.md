@@ -118,9 +118,11 @@ devices settle at different V_DS, which gives the systematic offset. At 0 °C th
 at about 3.3 UT and the OTA mostly meets its rows. The same cause gives the `nmir14_x2` sample its
 +3.6 % ratio error at ff_85.
 
-The remedy is a mirror whose lower drains are held near 4 UT independently of their V_GS, for
-example a cascode gate set by a P-MOS level shift with the lower gates driven through a follower.
-It has not been drawn or simulated. The misses stand in `signoff/pending` with these causes.
+The study *The OTA's N devices at 85 °C* (`doc/studies/ota_n_devices.md`) measured the `ml` N
+unit's Early voltage at about 2 V, which also bounds the gain at 0 °C, and tried a folded-cascode
+arrangement in which only P devices mirror the signal. The trial keeps the offset within ±0.4 mV
+at every corner and raises the gain at 85 °C and 5 nA by about 26 dB, at 1.8 times the supply
+current. It is not drawn. The misses stand in `signoff/pending` with these causes.
 
 The upper end of `ota_wr_s2`'s input range is lower than `ota_wr_s1`'s by one diode's V_SG, because
 the diode sits between the tail and the input device. A smaller D or a tail of `wi` units would
