@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all layout signoff test ci-budget clean
+.PHONY: all layout check-layout signoff test ci-budget clean
 all: signoff
 
 # Every cell of lib/cells.tcl into build/mag, build/gds; netlists into build/spice.
@@ -15,6 +15,17 @@ build/layout.stamp: $(wildcard lib/*.tcl) $(wildcard blocks/*/*.tcl) scripts/lay
 	$(MAGIC) scripts/layout.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@tail -1 build/layout.log
 	@touch $@
+
+# Our own layout checks on every cell of build/mag: magic ... checks/NAME.tcl CELL ...
+# Each check's lines start with its name; its whole log is build/checks/NAME.log.
+check-layout: layout
+	@mkdir -p build/checks
+	@cells=$$(cd build/mag && ls *.mag | sed 's/\.mag$$//'); status=0; \
+	for check in checks/*.tcl; do \
+	    name=$$(basename $$check .tcl); \
+	    $(MAGIC) $$check $$cells > build/checks/$$name.log 2>&1 || status=1; \
+	    grep "^$$name: " build/checks/$$name.log || tail -20 build/checks/$$name.log; \
+	done; exit $$status
 
 signoff: layout
 	signoff run signoff/rx.toml

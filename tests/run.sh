@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# mudlark-tiles test runner (`make test`): the tcltest suites in tclsh and in Magic, then
-# one whole `signoff run`. Prints signoff/pending and
+# mudlark-tiles test runner (`make test`): the tcltest suites in tclsh and in Magic,
+# `make check-layout`, then one whole `signoff run`. Prints signoff/pending and
 # tests/misses, and ends with the line `N passed, N failed`.
 # A failing case named in tests/misses is a miss (printed, not failed); a suite whose
 # summary line is missing, or a sign-off run that does not end OPEN or PASS, fails.
@@ -36,6 +36,19 @@ count_suite tclsh build/tests/tclsh.log
 
 magic -dnull -noconsole -rcfile "$MAGICRC" tests/draw.tcl > build/tests/magic.log 2>&1
 count_suite magic build/tests/magic.log
+
+magic -dnull -noconsole -rcfile "$MAGICRC" tests/draw.tcl dummies.test > build/tests/dummies.log 2>&1
+count_suite dummies build/tests/dummies.log
+
+# Our own layout checks on every drawn cell, counted as one item.
+if make -s check-layout > build/tests/check-layout.log 2>&1; then
+    passed=$((passed + 1))
+    grep -E '^[a-z]+: (PASS|FAIL)' build/tests/check-layout.log
+else
+    failed=$((failed + 1))
+    echo "FAIL make check-layout"
+    cat build/tests/check-layout.log
+fi
 
 # A case listed in tests/misses that no longer fails must leave the list.
 if ! stale=$(tclsh tests/count.tcl --stale tests/misses $seen_misses); then
