@@ -20,7 +20,8 @@ On a fresh machine, from the project's root:
     make test     # the tests: draws the cells, runs the tcltest suites and one sign-off run;
                   # prints signoff/pending and tests/misses and ends with `N passed, N failed`
 
-`make layout` draws only; `make clean` removes `build/`. `make ci-budget` times one transient of the
+`make layout` draws only; `make check-layout` runs our own layout checks (`checks/*.tcl`) on every
+cell in `build/mag`; `make clean` removes `build/`. `make ci-budget` times one transient of the
 extracted `ota_wr_s1` and prints its cost per simulated period and PSP instance. CI runs `.ci/run`,
 which installs what is missing and calls `make test`.
 
@@ -64,6 +65,30 @@ tilings on metal4 and metal5 only: a metal4 vertical rises from a via stack on e
 track, clear of the tilings' metal4 spines, and where the tracks of one net share no x, a metal5
 bus joins the verticals. The six ports are labelled on metal4 in the top cell. Its benches are
 `benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
+
+## Layout checks
+`signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
+is a Magic script run as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a
+CELL is a name in `build/mag` or a path ending in `.mag`. It prints one line a failure, naming the
+cell and the place in the cell's um, and a summary line, and exits non-zero on any failure.
+
+`checks/dummies.tcl` flattens each cell, lets Magic extract its devices and connectivity, and reads
+nothing but that geometry:
+
+- A row is a line of MOS devices of one model and size whose channels start at the same y. It ends
+  where the next device lies more than 1.5 times the line's smallest pitch away, and it holds at least
+  two devices. The device at each end of every row must be a dummy: gate and both diffusions on its
+  body's net, which the tilers tie to the row's rail.
+- A capacitor array is a group of two or more `cap_cmim` units of one size on one grid, each within
+  1.5 pitches of a neighbour in x and in y. Every unit must lie on the grid (within 0.005 um), and
+  every border position of the grid must hold a dummy unit, its Metal5 bottom plate and its mimcap top
+  plate on one net. `tiles::caparray` is to draw its dummy ring from the same units as the array.
+- A cell with no row and no array is reported as a leaf and passes. A missing file, an unknown cell,
+  a used cell with no file, a layout of another kit or a line Magic cannot read fails.
+
+It does not look at the devices inside a row or an array (their order, centroid or nets), at the
+net a dummy is tied to beyond its own body, at whether the ring's units share one net, at a device
+alone on its line or a capacitor alone, or at anything signoff checks.
 
 ## Sign-off
 `signoff/rx.toml` includes the locked specification `signoff/rx.limits.toml` (a copy of the
