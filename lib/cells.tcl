@@ -20,9 +20,16 @@ set tiles::samples {
     ppair_x4   ccpair p wi 4     2
 }
 
+# name  capacitors  unit counts
+set tiles::cap_samples {
+    caparray_11 {a b} {8 8}
+    caparray_14 {a b} {2 8}
+}
+
 proc tiles::build_all {} {
     variable units
     variable samples
+    variable cap_samples
     variable blocks
     set made {}
     foreach type {n p} {
@@ -30,8 +37,12 @@ proc tiles::build_all {} {
             lappend made [dict get [leaf $type $unit] cell]
         }
     }
+    lappend made [dict get [cap_leaf] cell]
     foreach {name tiler type unit par rows} $samples {
         lappend made [dict get [$tiler $name $type $unit $par $rows] cell]
+    }
+    foreach {name names counts} $cap_samples {
+        lappend made [dict get [caparray $name $names $counts] cell]
     }
     foreach block $blocks {
         lappend made {*}[${block}::build]

@@ -13,6 +13,7 @@
 
 source [file join [file dirname [file normalize [info script]]] place.tcl]
 source [file join $tiles::lib_dir spice.tcl]
+source [file join $tiles::lib_dir cap.tcl]
 
 namespace eval tiles {
     variable COL 0.38      ;# S/D column: 0.11 gate gap (Cnt.f), 0.16 contact, 0.11

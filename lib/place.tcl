@@ -334,3 +334,161 @@ proc tiles::ccpair_plan {type unit n {rows 1}} {
     }
     return [plan $type $unit $placement {{da ga s b} {db gb s b}} b {ga gb da db s b}]
 }
+
+# Capacitor array: NAMES are the capacitors, RATIOS their unit counts. The units fill a
+# rectangle of rows x columns, point-symmetric about its centre, so every capacitor's
+# centroid is the centre: half of each count goes to half of the slots, taken in a snake
+# from the bottom row up, and each slot's mirror through the centre takes the same
+# capacitor. An odd count takes the centre slot, so at most one count may be odd and only
+# when both sides are odd. A ring of dummy slots "D" encloses the rectangle.
+proc tiles::cap_arrange {counts {rows {}}} {
+    set total 0
+    set i 0
+    foreach c $counts {
+        need_count "unit count of capacitor $i" $c
+        incr total $c
+        incr i
+    }
+    if {$total == 0} {
+        error "tiles: a capacitor array needs at least one capacitor"
+    }
+
+    # rows x columns: the most nearly square divisor pair, unless rows is given
+    if {$rows eq {}} {
+        set rows 1
+        for {set r 1} {$r * $r <= $total} {incr r} {
+            if {$total % $r == 0} { set rows $r }
+        }
+    } else {
+        need_count rows $rows
+        if {$total % $rows} {
+            error "tiles: $rows rows do not divide $total units"
+        }
+    }
+    set cols [expr {$total / $rows}]
+
+    # odd counts: only the centre slot can hold one
+    set odd {}
+    set i 0
+    foreach c $counts {
+        if {$c % 2} { lappend odd $i }
+        incr i
+    }
+    if {[llength $odd] > 1 || ([llength $odd] == 1 && $total % 2 == 0)} {
+        error "tiles: counts {$counts} have no common centroid in $rows x $cols\
+               (an odd count needs the centre slot, which only an odd x odd array has, and\
+               only one capacitor can take it)"
+    }
+
+    # half of the slots in snake order, each with its mirror through the centre
+    set half {}
+    for {set r 0} {$r < $rows / 2} {incr r} {
+        set line {}
+        for {set c 0} {$c < $cols} {incr c} { lappend line [list $r $c] }
+        if {$r % 2} { set line [lreverse $line] }
+        lappend half {*}$line
+    }
+    if {$rows % 2} {
+        set r [expr {$rows / 2}]
+        set line {}
+        for {set c 0} {$c < $cols / 2} {incr c} { lappend line [list $r $c] }
+        if {$r % 2} { set line [lreverse $line] }
+        lappend half {*}$line
+    }
+    set grid [lrepeat $rows [lrepeat $cols {}]]
+    if {[llength $half] > 0} {
+        set seq [interleave [lmap c $counts {expr {$c / 2}}]]
+        foreach slot $half cap $seq {
+            lassign $slot r c
+            lset grid $r $c $cap
+            lset grid [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}] $cap
+        }
+    }
+    if {[llength $odd] == 1} {
+        lset grid [expr {$rows / 2}] [expr {$cols / 2}] [lindex $odd 0]
+    }
+
+    # dummy ring
+    set ring [lrepeat [expr {$cols + 2}] D]
+    set placement [list $ring]
+    foreach line $grid {
+        lappend placement [concat D $line D]
+    }
+    lappend placement $ring
+    return $placement
+}
+
+# Dummy slots on the border of a placement that are not "D", as {x y} pairs (empty when
+# the ring is complete).
+proc tiles::ring_gaps {placement} {
+    set out {}
+    set last [expr {[llength $placement] - 1}]
+    set y 0
+    foreach row $placement {
+        set end [expr {[llength $row] - 1}]
+        set x 0
+        foreach s $row {
+            if {($y == 0 || $y == $last || $x == 0 || $x == $end) && $s ne "D"} {
+                lappend out [list $x $y]
+            }
+            incr x
+        }
+        incr y
+    }
+    return $out
+}
+
+# A capacitor array's plan. names: one net a capacitor, its own bottom plate (Metal5);
+# ratios: unit counts in the same order. Options: -top NET (the net of every top plate,
+# default top), -dummy NET (both plates of every dummy, default vss; it may be one of the
+# names), -rows N (rows of capacitor units inside the ring).
+proc tiles::caparray_plan {names ratios args} {
+    set options {-top top -dummy vss -rows {}}
+    if {[llength $args] % 2} {
+        error "tiles: option '[lindex $args end]' has no value"
+    }
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "tiles: unknown option '$key' (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    set top [dict get $options -top]
+    set dummy [dict get $options -dummy]
+
+    if {[llength $names] == 0} {
+        error "tiles: a capacitor array needs at least one capacitor"
+    }
+    if {[llength $names] != [llength $ratios]} {
+        error "tiles: [llength $names] names and [llength $ratios] unit counts differ in length"
+    }
+    foreach net [concat $names [list $top $dummy]] {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+            error "tiles: net name '$net' is not a plain word"
+        }
+    }
+    set seen {}
+    foreach n $names {
+        if {$n in $seen} {
+            error "tiles: capacitor '$n' is named twice"
+        }
+        lappend seen $n
+    }
+    if {$top in $names} {
+        error "tiles: the top plate net '$top' is also a capacitor's bottom plate"
+    }
+    # A dummy tied to the shared top plate would load the node that the ratio is seen from.
+    if {$dummy eq $top} {
+        error "tiles: dummies must not be tied to the top plate net '$top'"
+    }
+    set i 0
+    foreach c $ratios {
+        need_count "unit count of capacitor $i ([lindex $names $i])" $c
+        incr i
+    }
+    set placement [cap_arrange $ratios [dict get $options -rows]]
+    set ports [concat [list $top] $names]
+    if {$dummy ni $names} { lappend ports $dummy }
+    return [dict create names $names counts $ratios top $top dummy $dummy \
+                placement $placement ports $ports]
+}

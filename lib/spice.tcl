@@ -53,6 +53,46 @@ proc tiles::leaf_netlist {cell type unit} {
                       ".ends $cell"] \n]\n
 }
 
+# One unit cap_cmim: top plate first, as the kit's model and LVS expect.
+proc tiles::cap_line {name top bottom} {
+    variable CAP_SIDE
+    return [format "X%s %s %s cap_cmim w=%gu l=%gu m=1" $name $top $bottom $CAP_SIDE $CAP_SIDE]
+}
+
+proc tiles::cap_leaf_netlist {cell} {
+    return [join [list "* $cell: written by lib/spice.tcl from the unit table" \
+                      ".subckt $cell top bot" \
+                      [cap_line C1 top bot] \
+                      ".ends $cell"] \n]\n
+}
+
+# Netlist text of a capacitor array plan (see place.tcl): units row by row from the bottom,
+# left to right; a dummy has the dummy net on both plates.
+proc tiles::caparray_netlist {cell plan} {
+    set names [dict get $plan names]
+    set top [dict get $plan top]
+    set dn [dict get $plan dummy]
+    set lines [list "* $cell: written by lib/spice.tcl from the tiler's parameters" \
+                   "* capacitors: $names, units [dict get $plan counts]" \
+                   "* rows: [dict get $plan placement]" \
+                   ".subckt $cell [dict get $plan ports]"]
+    set r 0
+    foreach row [dict get $plan placement] {
+        set x 0
+        foreach s $row {
+            if {$s eq "D"} {
+                lappend lines [cap_line "D${r}_$x" $dn $dn]
+            } else {
+                lappend lines [cap_line "C${r}_$x" $top [lindex $names $s]]
+            }
+            incr x
+        }
+        incr r
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
 proc tiles::write_text {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]

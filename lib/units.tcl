@@ -5,10 +5,14 @@
 #   name  w (um)  l (um)  what it is for
 #   wi    16      5       weak-inversion matching unit: 80 um2, W/L = 3.2 (input pairs, comparator)
 #   ml    4       20      long-L mirror unit: 80 um2, W/L = 0.2 (mirrors toward strong inversion)
+#
+# The capacitor unit is one cap_cmim of CAP_SIDE x CAP_SIDE um: 10 x 10, 151.6 fF
+# (1.5 fF/um2 and 40 aF/um of edge in the kit's model).
 
 namespace eval tiles {
     variable units {
         wi {w 16.0 l 5.0}
         ml {w 4.0 l 20.0}
     }
+    variable CAP_SIDE 10.0
 }

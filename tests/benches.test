@@ -239,4 +239,19 @@ test benches-absent "an absent stand-in file gives no figures" -body {
         }]
 } -result {0 {0 0 0}}
 
+# capacitor array benches
+# caparray_11: ca = 1000 fF, cb = 995 fF, so 100*(995/1000 - 1) = -0.5 %;
+# caparray_14: ca = 300 fF, cb = 1212 fF, so 100*(1212/1200 - 1) = +1.0 %
+test benches-caparray-11 "each capacitor from its top plate, couplings to the other ports left out" -body {
+    misfits [bench cap11 caparray_11 caparray_ideal.spice] {
+        ca_ff 1000 0.01 cb_ff 995 0.01 ratio_err_pct -0.5 0.001
+    }
+} -result {}
+
+test benches-caparray-14 "the 1:4 ratio error is against four times the smaller capacitor" -body {
+    misfits [bench cap14 caparray_14 caparray_ideal.spice] {
+        ca_ff 300 0.01 cb_ff 1212 0.01 ratio_err_pct 1.0 0.001
+    }
+} -result {}
+
 cleanupTests

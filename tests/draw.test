@@ -204,6 +204,142 @@ test drawn-plan-tracks "each pin lies on a returned track of its own net and lay
     set bad
 } -result {}
 
+# Capacitor arrays, read back from the extracted layout: each cap_cmim as {x y top bottom}
+# (its MIM's lower-left corner in Magic's internal units, its two plates' nets).
+proc drawn_caps {cell body} {
+    uplevel #0 $body
+    set dir [file join $tiles::build_dir mag]
+    set top [pwd]
+    cd $dir
+    load $cell -silent
+    extract no all
+    extract all
+    cd $top
+    set f [open [file join $dir $cell.ext]]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {![string match "device csubckt cap_cmim *" $line]} { continue }
+        set w [regexp -all -inline {"[^"]*"|\S+} $line]
+        set nets {}
+        foreach t $w { if {[string match {"*"} $t]} { lappend nets [string trim $t \"] } }
+        # nets: substrate, top plate (the MIM), bottom plate (Metal5)
+        lappend out [list [lindex $w 3] [lindex $w 4] [lindex $nets 1] [lindex $nets 2]]
+    }
+    if {$out eq {}} { error "no cap_cmim in $cell.ext" }
+    return $out
+}
+
+# Problems with a drawn array: units off the grid of $pitch (internal units), a border unit
+# that is not tied to $dummy on both plates, an inner unit not on $top, a count other than
+# $expect (bottom net -> units) or a capacitor's centroid off the array's centre.
+proc check_caps {devs pitch dummy top expect} {
+    set bad {}
+    set xs [lmap d $devs {lindex $d 0}]
+    set ys [lmap d $devs {lindex $d 1}]
+    set x0 [tcl::mathfunc::min {*}$xs]; set x1 [tcl::mathfunc::max {*}$xs]
+    set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
+    set cx [expr {($x0 + $x1) / 2.0}]; set cy [expr {($y0 + $y1) / 2.0}]
+    set slots [expr {(($x1 - $x0) / $pitch + 1) * (($y1 - $y0) / $pitch + 1)}]
+    if {[llength $devs] != $slots} { lappend bad "[llength $devs] units for $slots slots" }
+    set sums {}
+    foreach d $devs {
+        lassign $d x y t b
+        if {($x - $x0) % $pitch || ($y - $y0) % $pitch} {
+            lappend bad "unit at ($x, $y) is off the grid"
+            continue
+        }
+        if {$x == $x0 || $x == $x1 || $y == $y0 || $y == $y1} {
+            if {$t ne $dummy || $b ne $dummy} {
+                lappend bad "border unit at ($x, $y) is not a dummy tied to $dummy: $t $b"
+            }
+            continue
+        }
+        if {$t ne $top} { lappend bad "unit at ($x, $y) has top plate $t, not $top" }
+        dict incr count $b
+        dict set sums $b [list {*}[expr {[dict exists $sums $b] ? [dict get $sums $b] : {0 0}}]]
+        lassign [dict get $sums $b] sx sy
+        dict set sums $b [list [expr {$sx + $x}] [expr {$sy + $y}]]
+    }
+    dict for {net n} $expect {
+        if {![dict exists $count $net] || [dict get $count $net] != $n} {
+            lappend bad "$net has [expr {[dict exists $count $net] ? [dict get $count $net] : 0}] units, expected $n"
+            continue
+        }
+        lassign [dict get $sums $net] sx sy
+        if {abs($sx / double($n) - $cx) > 1 || abs($sy / double($n) - $cy) > 1} {
+            lappend bad "$net centroid ([expr {$sx / double($n)}], [expr {$sy / double($n)}]) is not the array's ($cx, $cy)"
+        }
+    }
+    return [join $bad \n]
+}
+
+# The checker itself, on a made-up 4 x 3 array of pitch 10: each fault it must name.
+set ring {{0 0 v v} {10 0 v v} {20 0 v v} {30 0 v v} {0 10 v v} {30 10 v v}
+          {0 20 v v} {10 20 v v} {20 20 v v} {30 20 v v}}
+set caps [concat $ring {{10 10 t a} {20 10 t a}}]
+test cap-checker-good "a clean made-up array passes" -body {
+    check_caps $caps 10 v t {a 2}
+} -result {}
+test cap-checker-untied "a border unit with its top plate on another net fails" -body {
+    check_caps [lreplace $caps 4 4 {0 10 t v}] 10 v t {a 2}
+} -match glob -result {*border unit at (0, 10) is not a dummy tied to v: t v*}
+test cap-checker-missing "a missing border unit fails" -body {
+    check_caps [lreplace $caps 9 9] 10 v t {a 2}
+} -match glob -result {*11 units for 12 slots*}
+test cap-checker-grid "a unit off the grid fails" -body {
+    check_caps [lreplace $caps 10 10 {12 10 t a}] 10 v t {a 1}
+} -match glob -result {*unit at (12, 10) is off the grid*}
+test cap-checker-centroid "an off-centre capacitor fails" -body {
+    check_caps [concat $ring {{10 10 t a} {20 10 t b}}] 10 v t {a 1 b 1}
+} -match glob -result {*a centroid (10.0, 10.0) is not the array's (15.0, 10.0)*}
+
+# Magic's internal unit is 0.005 um: 10 um is 2000, the 13 um pitch 2600.
+test leaf-cmim "cmim_u: one cap_cmim of 10 x 10 um, top plate on top, bottom on bot" -body {
+    set r [tiles::cap_leaf]
+    set d [drawn_caps cmim_u {}]
+    list [dict get $r ports] $d [lsort [dict keys [extracted_ports cmim_u]]] \
+        [lmap p {top bot} {lindex [dict get [extracted_ports cmim_u] $p] 0}]
+} -result {{top bot} {{0 0 top bot}} {bot top} {m6 m5}}
+
+test drawn-cap11 "1:1 array: 8 units each on the shared top, a complete ring tied to vss" -body {
+    check_caps [drawn_caps t_cap11 {tiles::caparray t_cap11 {a b} {8 8}}] 2600 vss top {a 8 b 8}
+} -result {}
+
+test drawn-cap14 "1:4 array: 2 and 8 units, common centroid, ring tied to vss" -body {
+    check_caps [drawn_caps t_cap14 {tiles::caparray t_cap14 {a b} {2 8}}] 2600 vss top {a 2 b 8}
+} -result {}
+
+test drawn-cap41 "4:1 array: the order of the counts is the order of the names" -body {
+    check_caps [drawn_caps t_cap41 {tiles::caparray t_cap41 {a b} {4 1}}] 2600 vss top {a 4 b 1}
+} -result {}
+
+test drawn-cap-nets "-top, -dummy and three capacitors reach the layout" -body {
+    check_caps [drawn_caps t_cap3 {tiles::caparray t_cap3 {p q r} {2 2 4} -top x -dummy gnd}] \
+        2600 gnd x {p 2 q 2 r 4}
+} -result {}
+
+test drawn-cap-pins "a capacitor array returns each port's labelled rectangle, as extracted" -body {
+    set r [tiles::caparray t_cappins {a b} {2 8}]
+    drawn_caps t_cappins {}
+    set ext [extracted_ports t_cappins]
+    set bad {}
+    foreach p [dict get $r ports] {
+        set mine [dict get $r pins $p]
+        set got [dict get $ext $p]
+        if {[lindex $mine 0] ne [lindex $got 0] ||
+            [lmap v [lrange $mine 1 end] {format %.3f $v}] ne [lrange $got 1 end]} {
+            lappend bad "$p: returned {$mine}, extracted {$got}"
+        }
+    }
+    list [dict get $r ports] $bad
+} -result {{top a b vss} {}}
+
+test drawn-cap-bad "a bad capacitor array stops before drawing" -body {
+    tiles::caparray t_capbad {a b} {8 8} -pitch 12
+} -returnCodes error -match glob -result {*unknown option '-pitch'*}
+
 test drawn-bad-plan "a bad plan stops before drawing" -body {
     tiles::draw_plan t_bad3 [tiles::plan p ml {{D 0 1}} {{a a v v} {b a v v}} v {a b}]
 } -returnCodes error -match glob -result {*row 0 must start and end with D*}

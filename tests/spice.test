@@ -60,6 +60,26 @@ test netlist-ends-reader "the reader sees a .ends that names another cell" -body
     blocks_of ".subckt a x y\nR1 x y 1k\n.ends ab\n"
 } -result {{a ab}}
 
+# capacitors
+test netlist-cmim "the unit is one cap_cmim of 10 x 10 um, top plate first" -body {
+    devices [tiles::cap_leaf_netlist cmim_u]
+} -result {{XC1 top bot cap_cmim w=10u l=10u m=1}}
+
+test netlist-caparray "1:4 array: 28 units, 18 dummies on vss, top plate first on every unit" -body {
+    set t [tiles::caparray_netlist c14 [tiles::caparray_plan {a b} {2 8}]]
+    set d [devices $t]
+    set bottoms {}
+    foreach line $d { dict incr bottoms [lindex $line 2] }
+    list [llength $d] [lsort -stride 2 $bottoms] [llength [lsearch -all -glob $d {XD* vss vss *}]] \
+        [llength [lsearch -all -glob $d {XC* top *}]] [string match "*.subckt c14 top a b vss\n*" $t] \
+        [blocks_of $t]
+} -result {28 {a 2 b 8 vss 18} 18 10 1 {{c14 c14}}}
+
+test netlist-caparray-nets "-top and -dummy reach the device lines" -body {
+    set d [devices [tiles::caparray_netlist c [tiles::caparray_plan {a} {1} -top x -dummy a]]]
+    list [lindex $d 0] [lindex $d 4]
+} -result {{XD0_0 a a cap_cmim w=10u l=10u m=1} {XC1_1 x a cap_cmim w=10u l=10u m=1}}
+
 test netlist-type "an unknown type stops" -body { tiles::leaf_netlist x nokit ml } \
     -returnCodes error -match glob -result {*type must be n or p*}
 test netlist-unit "an unknown unit stops" -body { tiles::leaf_netlist x n big } \

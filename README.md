@@ -26,7 +26,8 @@ which installs what is missing and calls `make test`.
 
 ## Library
 - `lib/units.tcl`: the unit table (`wi`: W/L 16/5 um, weak-inversion matching unit; `ml`: 4/20 um,
-  long-L mirror unit; 80 um2 each, one finger, so each unit is one simulated instance).
+  long-L mirror unit; 80 um2 each, one finger, so each unit is one simulated instance) and the
+  capacitor unit, one `cap_cmim` of 10 x 10 um (151.6 fF in the kit's model).
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
@@ -42,12 +43,39 @@ which installs what is missing and calls `make test`.
 
       tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
           {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {x out vdd}
+- `lib/cap.tcl`: the leaf `cmim_u`, one capacitor unit painted by hand: the MIM with its Vmim cuts
+  under a TopMetal1 pad (the top plate, port `top`), Metal5 0.6 um around it (the bottom plate)
+  and a Metal5 tab below it as its strap (port `bot`). The tiler
+  `tiles::caparray CELL NAMES RATIOS ?-top NET? ?-dummy NET? ?-rows N?` draws a common-centroid
+  array of such units for the named capacitors, with their unit counts, inside a complete ring of
+  dummy units. Every capacitor shares the top plate net (`top` by default), and each capacitor's
+  bottom plate is the port of its name, so the shared plate is the node that a ratio is seen
+  from, such as the gain stage's summing node. The placement is `tiles::caparray_plan` in
+  `lib/place.tcl`: point-symmetric about the array's centre, so at most one count may be odd.
+  For example, the gain stage's 1:4 sample:
+
+      tiles::caparray caparray_14 {a b} {2 8}    ;# ports top a b vss, 4 x 7 units on a 13 um grid
+
+  A dummy unit is a unit whose two plates are both on the dummy net (`vss` unless `-dummy` names
+  another, which may be one of the capacitors). It is drawn as a TopMetal1 tongue from its pad
+  down over its own Metal5 tab, joined to it by one TopVia1. The units sit on a grid of 13 um in
+  both directions (the MIMs' lower-left corners), and the ring is the grid's outer rows and
+  columns.
 - `lib/place.tcl`: the placement logic (pure Tcl), `lib/spice.tcl`: the netlists,
   `lib/cells.tcl`: the cells that `make layout` draws and `signoff/rx.toml` lists.
 
 Routing of a tiling: sources and drains drop in metal1 to metal2 tracks under the row, gates rise
 in metal2 to metal3 tracks over it, and a net with more than one track is joined by a metal4 spine
 left of the rows. Ports are labelled on those tracks.
+
+Routing of a capacitor array: each unit's tab drops through a Via4 and a metal4 stub to a metal3
+track of its bottom plate's net under its own row of plates, where the plates shield the tracks
+from the top plates, and metal4 spines left of the array join a net's tracks. The capacitor units'
+top plates are one TopMetal1 mesh. Every unit has a strap on each of its four sides, to its
+neighbour or halfway to the dummy beside it, so that every unit has the same TopMetal1 over its own
+bottom plate's edge. The mesh drops through a TopVia1 and a Via4 in the channel under the top dummy
+row, from a unit of the capacitor with the most units, to a track of its own under that row. Ports
+are labelled on metal3 at the right-hand end of each net's lowest track.
 
 ## Blocks
 Each block has a hand-written schematic `blocks/NAME/NAME.spice`, the reference for LVS, and a
