@@ -1,7 +1,7 @@
 # Characterisation of the sample cells
 
 The library's sample cells are two N cascode mirrors (1:4 of `ml` units with stacked-diode
-cascodes, in one tiling and in two), two P mirrors (1:2 of `ml` units) and two P-input pairs (2 and 4 `wi` units a side). Each has a bench of
+cascodes, in one tiling and in two), two P mirrors (1:2 of `ml` units), two P-input pairs (2 and 4 `wi` units a side) and two capacitor arrays (1:1 and 1:4 of `cmim_u` units). Each has a bench of
 its own under `benches/`, and its rows are in `signoff/char.toml`. The rows check three things that
 every block built from the tilers depends on: that the kit's mismatch agrees with the hand value, that
 a mirror keeps its ratio, and that the tiling adds no ratio error of its own. The operating point and
@@ -160,6 +160,47 @@ Note that these benches are DC sweeps with no passive element, so the two passiv
 the same figures as their MOS corner (ss_0_capbcs equals ss_0). The passive crossings start to
 matter with the capacitor arrays and the filters. The pairs' benches print only their mismatch
 figure, so the pairs have no nominal figure at a crossing.
+
+## Capacitor arrays
+
+`caparray_11` holds two capacitors, a and b, of 8 units each in a 4 × 4 checkerboard inside a ring
+of 20 dummy units (6 × 6 units, 6 127 µm²). `caparray_14` holds the gain stage's 1:4: a has 2 units
+in the middle column and b has 8 around them, inside a ring of 18 dummies (4 × 7 units, 4 745 µm²).
+Both pass drc, lvs and pex. Each capacitor is measured from the shared top plate, with every other
+port at AC ground, so the figure is the capacitance that sets a ratio at the summing node. The
+kit's model gives a unit 151.6 fF (1.5 fF/µm² of area and 40 aF/µm of edge). The figures come from
+`make test` (its `signoff run signoff/rx.toml`) at commit 5f17e33, and the per-capacitor values and
+the crossings from the same commit with
+
+    for b in caparray_11 caparray_14; do
+      for c in tt_0 tt_85 ff_0 ff_85 ss_0 ss_85; do signoff sim signoff/rx.toml $b --corner $c; done
+      for c in ff_85_capwcs ss_0_capbcs; do signoff sim signoff/crossings.toml $b --corner $c; done
+    done
+
+| cell | capacitor | units | hand | extracted, tt_0 | wiring a unit |
+|---|---|---|---|---|---|
+| caparray_11 | a | 8 | 1212.8 fF | 1220.1 fF | 0.91 fF |
+| caparray_11 | b | 8 | 1212.8 fF | 1220.2 fF | 0.93 fF |
+| caparray_14 | a | 2 | 303.2 fF | 305.1 fF | 0.96 fF |
+| caparray_14 | b | 8 | 1212.8 fF | 1219.9 fF | 0.89 fF |
+
+The wiring's share is the extracted value less the hand value, over the unit count. Most of it is
+the TopMetal1 pad's and straps' fringe to the unit's own bottom plate. The mesh gives every unit a
+strap on each side, so this share is nearly the same for every unit. The top plate's drop to its
+track adds a little to one unit, which is why the drop is placed on the capacitor with the most
+units.
+
+Ratio rows, bound −0.5 % to +0.5 % (the reason is written above the rows in `signoff/char.toml`):
+
+| row | six corners | ff_85_capwcs | ss_0_capbcs | status |
+|---|---|---|---|---|
+| caparray_11_ratio | +0.0070 % | +0.0063 % | +0.0077 % | met |
+| caparray_14_ratio | −0.0405 % | −0.0369 % | −0.0449 % | met |
+
+The MOS corners do not reach the capacitors, and the model's temperature term raises both
+capacitors of an array alike (by 0.03 % at 85 °C), so the six corners agree to the fourth digit. The
+capacitor corners scale every unit by about ±10 % (1340.5 fF and 1100.1 fF for caparray_11's a) while
+the wiring stays put, so the wiring's share, and with it the ratio error, changes by under 0.005 %.
 
 ## Cost
 
