@@ -1,5 +1,5 @@
 # checks/rings.tcl: guard rings of drawn cells, read from their .mag files (Magic Tcl)
-#   magic -dnull -noconsole -rcfile <kit rc> checks/rings.tcl [-dir DIR] CELL...
+#   magic -dnull -noconsole -rcfile <kit rc> checks/rings.tcl [-dir DIR] CELL|PATH.mag...
 
 namespace eval rings {
     variable pitch 0.50        ;# most distance between neighbouring contacts along a ring (um)
@@ -612,19 +612,24 @@ proc rings::main {arguments} {
         set arguments [lrange $arguments 2 end]
     }
     if {$arguments eq {}} {
-        say "FAIL no cell given: checks/rings.tcl \[-dir DIR\] CELL..."
+        say "FAIL no cell given: checks/rings.tcl \[-dir DIR\] CELL|PATH.mag..."
         return 1
     }
     set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set scratch [file join $tmp rings-[pid]]
     file mkdir $scratch
     foreach cell $arguments {
-        if {[catch {check_cell $dir $cell $scratch} err]} {
+        set from $dir
+        if {[file extension $cell] eq ".mag"} {
+            set from [file dirname $cell]
+            set cell [file rootname [file tail $cell]]
+        }
+        if {[catch {check_cell $from $cell $scratch} err]} {
             fail $cell "check stopped: $err"
         }
     }
     file delete -force $scratch
-    say "$cells cells, $rings rings, $failures failures"
+    say "[expr {$failures ? "FAIL" : "PASS"}], $cells cells, $rings rings, $failures failures"
     return [expr {$failures > 0}]
 }
 

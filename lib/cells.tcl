@@ -28,10 +28,17 @@ set tiles::ring_samples {
     ppair_x2_ntap   ntap  ppair_x2
 }
 
+# name  capacitors  unit counts
+set tiles::cap_samples {
+    caparray_11 {a b} {8 8}
+    caparray_14 {a b} {2 8}
+}
+
 proc tiles::build_all {} {
     variable units
     variable samples
     variable ring_samples
+    variable cap_samples
     variable blocks
     set made {}
     foreach type {n p} {
@@ -39,12 +46,16 @@ proc tiles::build_all {} {
             lappend made [dict get [leaf $type $unit] cell]
         }
     }
+    lappend made [dict get [cap_leaf] cell]
     foreach {name tiler type unit par rows} $samples {
         dict set drawn $name [$tiler $name $type $unit $par $rows]
         lappend made $name
     }
     foreach {name type around} $ring_samples {
         lappend made [dict get [ring_around $name $type [dict get $drawn $around]] cell]
+    }
+    foreach {name names counts} $cap_samples {
+        lappend made [dict get [caparray $name $names $counts] cell]
     }
     foreach block $blocks {
         lappend made {*}[${block}::build]

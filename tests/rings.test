@@ -1,6 +1,6 @@
 # Tests of checks/rings.tcl on hand-painted rings (tests/cases/rings.tcl) and hand-written
 # .mag files, and of the ring tiler's cells as the check reads them. Runs inside Magic via
-# tests/rings.tcl; the check itself runs as its own Magic process, as make check-layout runs it.
+# tests/draw.tcl; the check itself runs as its own Magic process, as make check-layout runs it.
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -34,11 +34,11 @@ proc check {dir args} {
 # clean rings
 test rings-clean-ptap "a closed ptap ring with its strap and contacts 0.50 um apart passes" -body {
     check $painted rc_clean_ptap
-} -result {0 {{ok rc_clean_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300) closed, strap whole, 64 contacts at most 0.500 um apart} {1 cells, 1 rings, 0 failures}}}
+} -result {0 {{ok rc_clean_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300) closed, strap whole, 64 contacts at most 0.500 um apart} {PASS, 1 cells, 1 rings, 0 failures}}}
 
 test rings-clean-ntap "a closed ntap ring in its n-well passes" -body {
     check $painted rc_clean_ntap
-} -result {0 {{ok rc_clean_ntap: ntap ring (0.000, 0.000)-(10.300, 6.300) closed, strap whole, 64 contacts at most 0.500 um apart} {1 cells, 1 rings, 0 failures}}}
+} -result {0 {{ok rc_clean_ntap: ntap ring (0.000, 0.000)-(10.300, 6.300) closed, strap whole, 64 contacts at most 0.500 um apart} {PASS, 1 cells, 1 rings, 0 failures}}}
 
 test rings-hier "a ring in a subcell is found, in the parent's coordinates" -body {
     check $painted rc_hier_ptap
@@ -47,46 +47,46 @@ test rings-hier "a ring in a subcell is found, in the parent's coordinates" -bod
 # gaps
 test rings-gap-top "a gap of one grid step across the top side fails, naming the place" -body {
     check $painted rc_gap_ptap
-} -result {1 {{FAIL rc_gap_ptap: ptap ring is open, no diffusion from (5.400, 6.300) to (5.405, 6.300)} {1 cells, 1 rings, 1 failures}}}
+} -result {1 {{FAIL rc_gap_ptap: ptap ring is open, no diffusion from (5.400, 6.300) to (5.405, 6.300)} {FAIL, 1 cells, 1 rings, 1 failures}}}
 
 test rings-gap-left "a gap of one grid step across the left side of an ntap ring fails" -body {
     check $painted rc_gapleft_ntap
-} -result {1 {{FAIL rc_gapleft_ntap: ntap ring is open, no diffusion from (0.000, 3.400) to (0.000, 3.405)} {1 cells, 1 rings, 1 failures}}}
+} -result {1 {{FAIL rc_gapleft_ntap: ntap ring is open, no diffusion from (0.000, 3.400) to (0.000, 3.405)} {FAIL, 1 cells, 1 rings, 1 failures}}}
 
 test rings-open-side "a ring without one side fails in a cell that asks for no ring" -body {
     check $painted rc_open
-} -result {1 {{FAIL rc_open: ptap ring is open, no diffusion from (0.300, 6.000) to (10.000, 6.000)} {1 cells, 1 rings, 1 failures}}}
+} -result {1 {{FAIL rc_open: ptap ring is open, no diffusion from (0.300, 6.000) to (10.000, 6.000)} {FAIL, 1 cells, 1 rings, 1 failures}}}
 
 # contacts and strap
 test rings-pitch "contacts one grid step over the pitch fail" -body {
     check $painted rc_pitch_ptap
-} -result {1 {{FAIL rc_pitch_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300): contacts at (4.650, 0.150) and (5.155, 0.150) lie 0.505 um apart along it, over 0.500} {1 cells, 1 rings, 1 failures}}}
+} -result {1 {{FAIL rc_pitch_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300): contacts at (4.650, 0.150) and (5.155, 0.150) lie 0.505 um apart along it, over 0.500} {FAIL, 1 cells, 1 rings, 1 failures}}}
 
 test rings-strap "a strap with a gap fails, naming the bare stretch" -body {
     check $painted rc_strap_ptap
-} -result {1 {{FAIL rc_strap_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300): no Metal1 strap over (10.000, 3.350)-(10.300, 3.450)} {1 cells, 1 rings, 1 failures}}}
+} -result {1 {{FAIL rc_strap_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300): no Metal1 strap over (10.000, 3.350)-(10.300, 3.450)} {FAIL, 1 cells, 1 rings, 1 failures}}}
 
 # diffusion the cell asks for
 test rings-wrong "a closed ring of the wrong diffusion fails" -body {
     check $painted rc_wrong_ptap
-} -result {1 {{FAIL rc_wrong_ptap: ntap ring (0.000, 0.000)-(10.300, 6.300), where the name asks for ptap} {FAIL rc_wrong_ptap: no ptap ring in (-0.240, -0.240)-(10.540, 6.540), where the name asks for one} {1 cells, 1 rings, 2 failures}}}
+} -result {1 {{FAIL rc_wrong_ptap: ntap ring (0.000, 0.000)-(10.300, 6.300), where the name asks for ptap} {FAIL rc_wrong_ptap: no ptap ring in (-0.240, -0.240)-(10.540, 6.540), where the name asks for one} {FAIL, 1 cells, 1 rings, 2 failures}}}
 
 test rings-outside "a transistor outside the ring that the name asks for fails" -body {
     check $painted rc_outside_ptap
-} -result {1 {{ok rc_outside_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300) closed, strap whole, 64 contacts at most 0.500 um apart} {FAIL rc_outside_ptap: transistor (11.000, 4.000)-(13.000, 4.500) lies outside its ptap ring} {1 cells, 1 rings, 1 failures}}}
+} -result {1 {{ok rc_outside_ptap: ptap ring (0.000, 0.000)-(10.300, 6.300) closed, strap whole, 64 contacts at most 0.500 um apart} {FAIL rc_outside_ptap: transistor (11.000, 4.000)-(13.000, 4.500) lies outside its ptap ring} {FAIL, 1 cells, 1 rings, 1 failures}}}
 
 test rings-bare "a cell without a ring is reported and passes" -body {
     check $painted rc_bare
-} -result {0 {{rc_bare: no guard ring} {1 cells, 0 rings, 0 failures}}}
+} -result {0 {{rc_bare: no guard ring} {PASS, 1 cells, 0 rings, 0 failures}}}
 
 test rings-bare-asks "a cell without a ring fails where its name asks for one" -body {
     check $painted rc_bare_ptap
-} -result {1 {{FAIL rc_bare_ptap: no ptap ring in (0.000, 0.000)-(6.000, 0.300), where the name asks for one} {1 cells, 0 rings, 1 failures}}}
+} -result {1 {{FAIL rc_bare_ptap: no ptap ring in (0.000, 0.000)-(6.000, 0.300), where the name asks for one} {FAIL, 1 cells, 0 rings, 1 failures}}}
 
 # inputs it cannot read
 test rings-missing "a missing layout file fails" -body {
     check $written rc_absent
-} -match glob -result {1 {{FAIL rc_absent: cannot read its layout: no layout file */tests/cases/rc_absent.mag} {1 cells, 0 rings, 1 failures}}}
+} -match glob -result {1 {{FAIL rc_absent: cannot read its layout: no layout file */tests/cases/rc_absent.mag} {FAIL, 1 cells, 0 rings, 1 failures}}}
 
 test rings-unknown-cell "a layout that uses a cell no file holds fails" -body {
     check $written rc_orphan
@@ -99,6 +99,10 @@ test rings-garbled "a garbled layout fails, naming the line" -body {
 test rings-nokit "a layout of another kit fails" -body {
     check $written rc_nokit
 } -match glob -result {1 {{FAIL rc_nokit: cannot read its layout: * is drawn for kit 'nokit', not 'ihp-sg13g2'} *}}
+
+test rings-path "a cell given as a path to its .mag file is read from that folder" -body {
+    check [file join $root build mag] [file join $painted rc_clean_ptap.mag] [file join $written rc_absent.mag]
+} -match glob -result {1 {{ok rc_clean_ptap: *} {FAIL rc_absent: cannot read its layout: no layout file */tests/cases/rc_absent.mag} {FAIL, 2 cells, 1 rings, 1 failures}}}
 
 test rings-no-cell "no cell given fails" -body {
     check $written
@@ -113,7 +117,7 @@ test rings-tiler "tiles::ring draws a ptap and an ntap ring that pass" -body {
     tiles::ring t_ring_ptap ptap {0 0 20 8}
     tiles::ring t_ring_ntap ntap {0 0 20 8}
     lindex [check [file join $tiles::build_dir mag] t_ring_ptap t_ring_ntap] 1 end
-} -result {2 cells, 2 rings, 0 failures}
+} -result {PASS, 2 cells, 2 rings, 0 failures}
 
 test rings-tiler-pitch "a ring drawn at a pitch one grid step over the check's fails" -body {
     tiles::ring t_ring_wide_ptap ptap {0 0 20 8} -pitch 0.505

@@ -21,14 +21,15 @@ On a fresh machine, from the project's root:
                   # sign-off run; prints signoff/pending and tests/misses and ends with `N passed, N failed`
 
 `make layout` draws only; `make check-layout` runs our own layout checks (`checks/*.tcl`, see
-Layout checks) on every cell that `make layout` drew and fails if any check fails; `make test`
-counts it as one item. `make clean` removes `build/`. `make ci-budget` times one transient of the
+Layout checks) on every cell that `make layout` drew, as its log names them, and fails if any
+check fails; `make test` counts it as one item. `make clean` removes `build/`. `make ci-budget` times one transient of the
 extracted `ota_wr_s1` and prints its cost per simulated period and PSP instance. CI runs `.ci/run`,
 which installs what is missing and calls `make test`.
 
 ## Library
 - `lib/units.tcl`: the unit table (`wi`: W/L 16/5 um, weak-inversion matching unit; `ml`: 4/20 um,
-  long-L mirror unit; 80 um2 each, one finger, so each unit is one simulated instance).
+  long-L mirror unit; 80 um2 each, one finger, so each unit is one simulated instance) and the
+  capacitor unit, one `cap_cmim` of 10 x 10 um (151.6 fF in the kit's model).
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
@@ -63,12 +64,39 @@ which installs what is missing and calls `make test`.
   in `ota_wr`), so a ring at vdd cannot share it, and a well ring of its own collects the
   electrons that diffuse through the substrate (photo-generated in the receiver, or injected by
   N devices) before the pair's well junction takes them into the tail.
+- `lib/cap.tcl`: the leaf `cmim_u`, one capacitor unit painted by hand: the MIM with its Vmim cuts
+  under a TopMetal1 pad (the top plate, port `top`), Metal5 0.6 um around it (the bottom plate)
+  and a Metal5 tab below it as its strap (port `bot`). The tiler
+  `tiles::caparray CELL NAMES RATIOS ?-top NET? ?-dummy NET? ?-rows N?` draws a common-centroid
+  array of such units for the named capacitors, with their unit counts, inside a complete ring of
+  dummy units. Every capacitor shares the top plate net (`top` by default), and each capacitor's
+  bottom plate is the port of its name, so the shared plate is the node that a ratio is seen
+  from, such as the gain stage's summing node. The placement is `tiles::caparray_plan` in
+  `lib/place.tcl`: point-symmetric about the array's centre, so at most one count may be odd.
+  For example, the gain stage's 1:4 sample:
+
+      tiles::caparray caparray_14 {a b} {2 8}    ;# ports top a b vss, 4 x 7 units on a 13 um grid
+
+  A dummy unit is a unit whose two plates are both on the dummy net (`vss` unless `-dummy` names
+  another, which may be one of the capacitors). It is drawn as a TopMetal1 tongue from its pad
+  down over its own Metal5 tab, joined to it by one TopVia1. The units sit on a grid of 13 um in
+  both directions (the MIMs' lower-left corners), and the ring is the grid's outer rows and
+  columns.
 - `lib/place.tcl`: the placement logic (pure Tcl), `lib/spice.tcl`: the netlists,
   `lib/cells.tcl`: the cells that `make layout` draws and `signoff/rx.toml` lists.
 
 Routing of a tiling: sources and drains drop in metal1 to metal2 tracks under the row, gates rise
 in metal2 to metal3 tracks over it, and a net with more than one track is joined by a metal4 spine
 left of the rows. Ports are labelled on those tracks.
+
+Routing of a capacitor array: each unit's tab drops through a Via4 and a metal4 stub to a metal3
+track of its bottom plate's net under its own row of plates, where the plates shield the tracks
+from the top plates, and metal4 spines left of the array join a net's tracks. The capacitor units'
+top plates are one TopMetal1 mesh. Every unit has a strap on each of its four sides, to its
+neighbour or halfway to the dummy beside it, so that every unit has the same TopMetal1 over its own
+bottom plate's edge. The mesh drops through a TopVia1 and a Via4 in the channel under the top dummy
+row, from a unit of the capacitor with the most units, to a track of its own under that row. Ports
+are labelled on metal3 at the right-hand end of each net's lowest track.
 
 ## Blocks
 Each block has a hand-written schematic `blocks/NAME/NAME.spice`, the reference for LVS, and a
@@ -87,10 +115,29 @@ bus joins the verticals. The six ports are labelled on metal4 in the top cell. I
 `benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
 
 ## Layout checks
-Each `checks/NAME.tcl` runs in Magic as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl
-CELL...` from the project's root, reads `build/mag/CELL.mag`, prints a line for each failure and
-a summary, and exits non-zero on any failure. A layout it cannot read (a missing file, a subcell
-that no file holds, a garbled line, another kit) fails.
+`signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
+is a Magic script run as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a
+CELL is a name in `build/mag` or a path ending in `.mag`. It prints one line a failure, naming the
+cell and the place in the cell's um, and a summary line, and exits non-zero on any failure. A layout
+it cannot read (a missing file, a subcell that no file holds, a garbled line, another kit) fails.
+
+`checks/dummies.tcl` flattens each cell, lets Magic extract its devices and connectivity, and reads
+nothing but that geometry:
+
+- A row is a line of MOS devices of one model and size whose channels start at the same y. It ends
+  where the next device lies more than 1.5 times the line's smallest pitch away, and it holds at least
+  two devices. The device at each end of every row must be a dummy: gate and both diffusions on its
+  body's net, which the tilers tie to the row's rail.
+- A capacitor array is a group of two or more `cap_cmim` units of one size on one grid, each within
+  1.5 pitches of a neighbour in x and in y. Every unit must lie on the grid (within 0.005 um), and
+  every border position of the grid must hold a dummy unit, its Metal5 bottom plate and its mimcap top
+  plate on one net. `tiles::caparray` is to draw its dummy ring from the same units as the array.
+- A cell with no row and no array is reported as a leaf and passes. A missing file, an unknown cell,
+  a used cell with no file, a layout of another kit or a line Magic cannot read fails.
+
+It does not look at the devices inside a row or an array (their order, centroid or nets), at the
+net a dummy is tied to beyond its own body, at whether the ring's units share one net, at a device
+alone on its line or a capacitor alone, or at anything signoff checks.
 
 `checks/rings.tcl` flattens each cell in Magic and takes every connected piece of ptap or ntap
 diffusion that is not a plain rectangle for a guard ring (a row's tap bar is a rectangle). A ring
@@ -98,8 +145,8 @@ must be one closed rectangular loop, so a gap of one grid step fails. Metal1 mus
 diffusion wholly, and neighbouring contacts may lie at most 0.50 um apart, measured along the
 ring's centre line. A cell whose name ends in `_ptap` or `_ntap` asks for a ring of that
 diffusion: it must hold one, no ring of the other kind, and every transistor must lie inside it.
-Other cells without a ring are reported and pass. `-dir DIR` before the cells reads another
-folder, as its tests do. Each failure names the cell and the place in the cell's um. For
+Other cells without a ring are reported and pass. `-dir DIR` before the cells reads names from
+another folder. Each failure names the cell and the place in the cell's um. For
 example, the planted fault `tests/faults/ring_segment.patch` erases the top side of
 `nmir14_x1_ptap`'s ring, and the check then prints (`signoff run signoff/rx.toml --only faults`
 at f2005ae)
