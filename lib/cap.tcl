@@ -191,6 +191,7 @@ proc tiles::draw_caparray {cell plan} {
 
     # spines left of the array for nets with tracks in more than one row
     set spined {}
+    set spine_y {}
     set k 0
     dict for {n rs} $rows_of {
         if {[llength $rs] > 1} {
@@ -212,14 +213,7 @@ proc tiles::draw_caparray {cell plan} {
         rect m3 $x0 [expr {$y - 0.13}] $xright [expr {$y + 0.13}]
         lappend drawn [list $n m3 [snap $x0] [snap [expr {$y - 0.13}]] [snap $xright] [snap [expr {$y + 0.13}]]]
     }
-    set spines {}
-    dict for {n xs} $spined {
-        set ys [lsort -real [dict get $spine_y $n]]
-        set y0 [expr {[lindex $ys 0] - 0.15}]
-        set y1 [expr {[lindex $ys end] + 0.15}]
-        rect m4 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $y1
-        lappend spines [list $n [snap [expr {$xs - 0.13}]] [snap $y0] [snap [expr {$xs + 0.13}]] [snap $y1]]
-    }
+    set spines [draw_spines $spined $spine_y]
 
     # port labels on the right-hand end of each port's lowest track
     set pins {}

@@ -142,6 +142,20 @@ proc tiles::via1_down {x ytop yt} {
     rect v1 [expr {$x - 0.10}] [expr {$yt - 0.10}] [expr {$x + 0.10}] [expr {$yt + 0.10}]
 }
 
+# Metal4 spines: one a net at x from spined, over the y of its tracks in spine_y.
+# Returns each spine as {net x0 y0 x1 y1}.
+proc tiles::draw_spines {spined spine_y} {
+    set spines {}
+    dict for {n xs} $spined {
+        set ys [lsort -real [dict get $spine_y $n]]
+        set y0 [expr {[lindex $ys 0] - 0.15}]
+        set y1 [expr {[lindex $ys end] + 0.15}]
+        rect m4 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $y1
+        lappend spines [list $n [snap [expr {$xs - 0.13}]] [snap $y0] [snap [expr {$xs + 0.13}]] [snap $y1]]
+    }
+    return $spines
+}
+
 # Draw a tiling plan (place.tcl) as cell $cell; write its netlist. Returns the cell's
 # bbox and ports, and for a router its pins (port -> {layer x0 y0 x1 y1}, the labelled
 # rectangle), tracks ({net layer x0 y0 x1 y1}) and spines ({net x0 y0 x1 y1}), in um.
@@ -217,6 +231,7 @@ proc tiles::draw_plan {cell plan} {
 
     # a spine (m4, left of the rows) for every net with more than one track
     set spined {}
+    set spine_y {}
     foreach t $tracks {
         set n [lindex $t 0]
         dict incr count $n
@@ -246,14 +261,7 @@ proc tiles::draw_plan {cell plan} {
         rect $layer $tx0 [expr {$yt - 0.13}] $tx1 [expr {$yt + 0.13}]
         lappend drawn [list $n $layer [snap $tx0] [snap [expr {$yt - 0.13}]] [snap $tx1] [snap [expr {$yt + 0.13}]]]
     }
-    set spines {}
-    dict for {n xs} $spined {
-        set ys [lsort -real [dict get $spine_y $n]]
-        set y0 [expr {[lindex $ys 0] - 0.15}]
-        set y1 [expr {[lindex $ys end] + 0.15}]
-        rect m4 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $y1
-        lappend spines [list $n [snap [expr {$xs - 0.13}]] [snap $y0] [snap [expr {$xs + 0.13}]] [snap $y1]]
-    }
+    set spines [draw_spines $spined $spine_y]
 
     # port labels on the rightmost stretch of each port's first track
     set pins {}
