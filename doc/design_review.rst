@@ -63,9 +63,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - ``make test`` depends on ``layout``, and each fault has ``build = "make layout"``
        (architecture, sections 6 and 11).
      - ``bash .ci/run`` on a clean clone of main at ed7c650, HOME unset: ten cells drawn before
-       ``signoff run``, 73 passed, 0 failed, 9.4 s wall on 8 cores. The faults' rebuild is pending with them:
-       ``plan:fault:ring_segment``, ``plan:fault:dummy_removed``,
-       ``plan:fault:lowpass_halved``, ``plan:fault:unity_ratio``.
+       ``signoff run``, 73 passed, 0 failed, 9.4 s wall on 8 cores. The faults ``ring_segment``
+       and ``dummy_removed`` rebuild with ``make layout`` and are caught by ``make
+       check-layout``: faults check 2 of 2 in ``.ci/run`` on a clean clone at 89880c8 (258
+       passed, 0 failed). Pending with their blocks: ``plan:fault:lowpass_halved``,
+       ``plan:fault:unity_ratio``.
    * - DR-7
      - A wide P-diode receptor has V_SG ≈ 40 mV < 4 UT at 30 nA and 85 °C (1× pulse 10 to
        15 mV at ff_85), and a W/L = 10 one leaks 4 to 5 mV at 3 µA.
