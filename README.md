@@ -114,6 +114,26 @@ track, clear of the tilings' metal4 spines, and where the tracks of one net shar
 bus joins the verticals. The six ports are labelled on metal4 in the top cell. Its benches are
 `benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
 
+## Sizing
+`tclsh sizing/size.tcl COMMAND ARGS...` runs one sizing command and prints `name = value` lines.
+Arguments may carry SPICE suffixes (`5k`, `100n`). Names ending in `_mv`, `_db` and `_deg` are in
+those units, the others in SI. The phase commands are in `sizing/phase.tcl`, and
+`doc/sizing_phase.md` gives their formulas and their check against `benches/study_phase_filter.spice`:
+
+| command | prints |
+|---|---|
+| `allpass-lowpass-identity F0` | the largest difference between the allpass and the second-order lowpass, both with knee F0, over 1 Hz to 1 MHz, and its frequency |
+| `phase-filter R2_OVER_R1` | the reference thesis's phase filter: `alpha`, the gain above the knee, and the largest deviation from the allpass with its knee at 1/(R1 C), with its f/f0, over f/f0 = 0.001 to 1000 |
+| `phase-filter-gm GM1_OVER_GM2 ASYMMETRY CP_OVER_CPF F_TOP_OVER_F0` | the same figures for the receiver's phase filter, over f/f0 = 0.001 to `F_TOP_OVER_F0` |
+| `lowpass ORDER F0 F` | gain and phase at F of a first- or second-order lowpass (coincident poles) with knee F0 |
+
+The arguments of `phase-filter-gm` are Gm1/Gm2 (at least 0 and below 1/ASYMMETRY), the splitter's
+asymmetry as vp's gain over vn's (1.122 when vn is 1 dB low), pf_out's capacitance outside C_pf
+over C_pf (at least 0), and the top of the searched band over the knee f0 = Gm1/(2π C_pf)
+(0.001 to 1000). For example, row 2's band ends at f/f0 = 0.2 for a knee of 5 kHz:
+
+    tclsh sizing/size.tcl phase-filter-gm 0.05 1 0.1 0.2    ;# deviation_deg = -1.09102 at f/f0 = 0.2
+
 ## Layout checks
 `signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
 is a Magic script run as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a
@@ -180,4 +200,5 @@ Everything written about the design is in `doc/`:
 | `doc/ota_wr.md` | the wide-range OTA: circuit, layout, benches, figures against the hand values, and where it misses |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
+| `doc/sizing_phase.md` | the phase sizing code: the allpass, the phase filter and the lowpass, worked examples, and its check against an AC simulation |
 | `doc/studies/` | simulation studies behind the review's findings, each naming its deck, commit and command |
