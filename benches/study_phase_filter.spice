@@ -20,8 +20,9 @@ Cp pf_out 0 {parasitic*cpf}
 
 .control
 * cases: Gm1/Gm2, vp's gain over vn's, C_p/C_pf, top of the searched band in f/f0
+* ngspice keeps six digits of a number in a list, so none is given more.
 set ratios = ( 0.05 0.036 0.036 0.036 0.05 0.05 1e-4 )
-set asymmetries = ( 1 1 0.891251 1.122018 1 1 1 )
+set asymmetries = ( 1 1 0.891251 1.12202 1 1 1 )
 set parasitics = ( 0 0 0 0 0.1 0.1 0.1 )
 set tops = ( 1000 1000 1000 1000 0.2 1000 1000 )
 let case = 1
