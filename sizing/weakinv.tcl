@@ -1,0 +1,292 @@
+# Weak-inversion sizing: gm, C from f0, linear range, OTA offset, comparator trips, unit fits.
+
+namespace eval weakinv {
+    variable here [file dirname [file normalize [info script]]]
+    variable fixture [file join $here units.fixture]
+    variable kit ihp-sg13g2
+    variable types {n p}
+    variable units {wi ml}
+    variable k_over_q 8.617333262e-5
+    variable pi [expr {acos(-1)}]
+
+    # Pelgrom A_VT of a pair in V*um: the kit's one-device sigma (3.9 and 2.2 mV*um) times sqrt(2)
+    variable avt_n 5.52e-3
+    variable avt_p 3.11e-3
+
+    # the tanh's gm is 70 % of its peak at this many n UT D: 2 acosh(1/sqrt(0.7))
+    variable linear_constant [expr {2 * log(1/sqrt(0.7) + sqrt(1/0.7 - 1))}]
+}
+
+# Fails, naming the argument, unless each VALUE is at least (-atleast) or above (-above) LIMIT.
+proc weakinv::require {relation limit args} {
+    foreach {name value} $args {
+        if {$relation eq "-atleast" && !($value >= $limit)} {
+            error "$name must be at least $limit, got $value"
+        }
+        if {$relation eq "-above" && !($value > $limit)} {
+            error "$name must be above $limit, got $value"
+        }
+    }
+}
+
+# thermal voltage
+proc weakinv::ut {temp_c} {
+    variable k_over_q
+    require -above -273.15 TEMP_C $temp_c
+    return [expr {$k_over_q * ($temp_c + 273.15)}]
+}
+
+# transconductance
+proc weakinv::gm_weak {current n ut} {
+    require -above 0 I $current UT $ut
+    require -atleast 1 N $n
+    return [expr {$current / ($n * $ut)}]
+}
+
+proc weakinv::gm_pair {tail n ut} {
+    require -above 0 IB $tail UT $ut
+    require -atleast 1 N $n
+    return [expr {$tail / (2 * $n * $ut)}]
+}
+
+# C from f0. The node's parasitic capacitance is part of the total, so the drawn
+# capacitor is what is left of gm/(2 pi f0).
+proc weakinv::cap {f0 gm cpar} {
+    variable pi
+    require -above 0 F0 $f0 GM $gm
+    require -atleast 0 CPAR $cpar
+    set total [expr {$gm / (2 * $pi * $f0)}]
+    if {$cpar >= $total} {
+        error [format "the parasitics alone (%.4g F) reach the total %.4g F of gm/(2 pi f0): no capacitor to draw" \
+            $cpar $total]
+    }
+    return [list c_draw [expr {$total - $cpar}] c_total $total]
+}
+
+# Linear range of the wide-range OTA. The output current is I_B tanh(v/(2 n UT D)) (Mead,
+# Analog VLSI and Neural Systems; the reference thesis, section 4.4), so its gm falls to
+# 70 % of I_B/(2 n UT D) at v = 2 acosh(1/sqrt(0.7)) n UT D = 1.2302 n UT D.
+proc weakinv::linear_range {tail n ut degeneration} {
+    variable linear_constant
+    require -above 0 IB $tail UT $ut
+    require -atleast 1 N $n D $degeneration
+    return [list v_lin_mv [expr {1e3 * $linear_constant * $n * $ut * $degeneration}] \
+        gm [expr {$tail / (2 * $n * $ut * $degeneration)}]]
+}
+
+# Offset sigma of a P-input ota_wr instance, in mV. Areas in um2: the pair and the degeneration
+# diode a side (0 for none), and the lower devices of each N mirror and of the P mirror.
+# Each mirror's threshold error is referred to the input through its gm/I over the pair's:
+# (n_P/n_N) 2/(1 + sqrt(1 + 4 IC)) for an N mirror (the EKV interpolation of gm/I), 1 in weak
+# inversion with n_P = n_N, as the OTA's hand values take it. Degeneration by D divides the
+# pair's gm, so the mirrors weigh D times more, and a degeneration diode's threshold moves its
+# input device's source, worth n times at the gate.
+proc weakinv::offset_ota {pair_area diode_area degeneration n nmir_in nmir_out pmir_in pmir_out
+                          {ic_n 0} {ic_p 0} {n_ratio 1}} {
+    variable avt_n
+    variable avt_p
+    require -above 0 A_PAIR $pair_area A_NIN $nmir_in A_NOUT $nmir_out A_PIN $pmir_in \
+        A_POUT $pmir_out N_RATIO $n_ratio
+    require -atleast 0 A_DEG $diode_area IC_N $ic_n IC_P $ic_p
+    require -atleast 1 D $degeneration N $n
+
+    # one term a part, mV
+    set pair [expr {1e3 * $avt_p / sqrt($pair_area)}]
+    set diode [expr {$diode_area > 0 ? 1e3 * $n * $avt_p / sqrt($diode_area) : 0.0}]
+    set weight_n [expr {$n_ratio * 2 / (1 + sqrt(1 + 4*$ic_n))}]
+    set weight_p [expr {2 / (1 + sqrt(1 + 4*$ic_p))}]
+    set nmir [expr {1e3 * $degeneration * $weight_n * $avt_n * sqrt((1.0/$nmir_in + 1.0/$nmir_out) / 2)}]
+    set pmir [expr {1e3 * $degeneration * $weight_p * $avt_p * sqrt((1.0/$pmir_in + 1.0/$pmir_out) / 2)}]
+
+    # the two N mirrors and the P mirror
+    set sigma [expr {sqrt($pair**2 + $diode**2 + 2*$nmir**2 + $pmir**2)}]
+    return [list sigma_mv $sigma pair_mv $pair diode_mv $diode nmir_mv $nmir pmir_mv $pmir]
+}
+
+proc weakinv::offset_ota_default {pair_area diode_area degeneration n nmir_in nmir_out pmir_in pmir_out} {
+    return [offset_ota $pair_area $diode_area $degeneration $n $nmir_in $nmir_out $pmir_in $pmir_out]
+}
+
+# Comparator trips from its two trip-mirror ratios (the reference thesis, section 5.2.1).
+# v is the differential input, + minus -. As v rises, OUT switches where v crosses the rising
+# trip, and as v falls, it switches back where v crosses the falling trip. Each switch comes
+# where the input device that carried the smaller current carries r times the other's, r
+# being the ratio of the trip mirror whose diode loads the other device. Below the rising trip
+# that is the - input's device in the thesis's N-input figure 5.1 and the + input's device in
+# a P-input pair. So in weak inversion
+#   rising trip = +n UT ln(r_rise),  falling trip = -n UT ln(r_fall),
+# a ratio of 1 puts its trip at zero and a ratio below 1 moves it across zero, and the width
+# n UT ln(r_rise r_fall) is the thesis's (5.9) for equal ratios. n is the input devices'.
+# The loop latches only while r_rise r_fall > 1; otherwise there is no hysteresis.
+proc weakinv::check_ratios {rise fall} {
+    require -above 0 R_RISE $rise R_FALL $fall
+    if {!($rise * $fall > 1)} {
+        error "no hysteresis: R_RISE*R_FALL = [format %.6g [expr {$rise * $fall}]] must be above 1"
+    }
+}
+
+proc weakinv::trips_weak {n ut rise fall} {
+    require -atleast 1 N $n
+    require -above 0 UT $ut
+    check_ratios $rise $fall
+    set rising [expr {1e3 * $n * $ut * log($rise)}]
+    set falling [expr {1e3 * $n * $ut * log(1.0 / $fall)}]
+    return [list rise_mv $rising fall_mv $falling width_mv [expr {$rising - $falling}]]
+}
+
+# The same trips with weak-inversion loads whose own current is not negligible. I0_RISE and
+# I0_FALL are the I0 of each trip mirror's diode (the fixture's, times the units in parallel,
+# over the units in series), N_LOAD the loads' n. Below the rising trip, node a (the drain of
+# the input device with the smaller current I_a) is held low by the rising mirror's output
+# device in its linear region, which carries r_rise I_Db (1 - exp(-x)), x = V_a/UT, with I_Db
+# the current of the diode on node b. The falling mirror's diode on node a carries
+# I0_fall exp(x/n_load) (1 - exp(-x)), and its output device takes r_fall I0_fall exp(x/n_load)
+# from node b. Node a's balance gives I_a at each x:
+#   I_a (1 + r_rise e) = e (r_rise I_B - (r_rise r_fall - 1) I0_fall exp(x/n_load)),  e = 1 - exp(-x)
+# The state folds where I_a/I_b along this curve is greatest, and the rising trip is
+# n UT ln of that greatest ratio. It is below n UT ln(r_rise) and equals it for I0_fall = 0.
+# The falling trip is the same with the mirrors exchanged. x is searched over 0 to 40 in
+# steps of 0.005. Loads so leaky that the rising trip does not lie above the falling one
+# leave no hysteresis, and the circuit then switches without a jump.
+proc weakinv::fold_ratio {tail rise fall leak n_load} {
+    set best 0.0
+    for {set k 1} {$k <= 8000} {incr k} {
+        set x [expr {0.005 * $k}]
+        set e [expr {1 - exp(-$x)}]
+        set low [expr {$e * ($rise*$tail - ($rise*$fall - 1) * $leak * exp($x / $n_load)) / (1 + $rise*$e)}]
+        if {$low > 0 && $low < $tail} {
+            set ratio [expr {$low / ($tail - $low)}]
+            if {$ratio > $best} { set best $ratio }
+        }
+    }
+    return $best
+}
+
+proc weakinv::trips_loads {n ut rise fall tail i0_rise i0_fall n_load} {
+    require -atleast 1 N $n N_LOAD $n_load
+    require -above 0 UT $ut IB $tail
+    require -atleast 0 I0_RISE $i0_rise I0_FALL $i0_fall
+    check_ratios $rise $fall
+    set up [fold_ratio $tail $rise $fall $i0_fall $n_load]
+    set down [fold_ratio $tail $fall $rise $i0_rise $n_load]
+    if {$up <= 0 || $down <= 0} {
+        error "no fold: the loads' own current reaches the trip current"
+    }
+    set rising [expr {1e3 * $n * $ut * log($up)}]
+    set falling [expr {1e3 * $n * $ut * log(1.0 / $down)}]
+    if {!($rising > $falling)} {
+        error [format "no hysteresis with these loads: the rising trip %.4g mV is not above the falling trip %.4g mV" \
+            $rising $falling]
+    }
+    return [list rise_mv $rising fall_mv $falling width_mv [expr {$rising - $falling}]]
+}
+
+# In strong inversion, with both input devices saturated and I = (beta/2) V_ov^2, the currents
+# at the rising trip are I_B/(1 + r) and r I_B/(1 + r) (the thesis's 5.1 and 5.2), and the trip
+# is the difference of their overdrives:
+#   rising trip  = +sqrt(2 I_B/beta) (sqrt(r_rise) - 1)/sqrt(1 + r_rise)
+#   falling trip = -sqrt(2 I_B/beta) (sqrt(r_fall) - 1)/sqrt(1 + r_fall)
+# beta is one input device's mu Cox W/L. With equal ratios the width is twice the rising
+# trip, the thesis's (5.8), whose plain-text copy prints sqrt(r - 1) where the derivation
+# gives sqrt(r) - 1.
+proc weakinv::trips_strong {beta tail rise fall} {
+    require -above 0 BETA $beta IB $tail
+    check_ratios $rise $fall
+    set scale [expr {1e3 * sqrt(2 * $tail / $beta)}]
+    set rising [expr {$scale * (sqrt($rise) - 1) / sqrt(1 + $rise)}]
+    set falling [expr {$scale * (1 - sqrt($fall)) / sqrt(1 + $fall)}]
+    return [list rise_mv $rising fall_mv $falling width_mv [expr {$rising - $falling}]]
+}
+
+# The n and I0 fixture (sizing/units.fixture, written by sizing/fit/units.tcl), as a dict
+# CORNER -> TYPE -> UNIT -> {n i0 err_pct}. A missing file, a line of another form, a line
+# given twice, another kit or a corner without all four units fails.
+proc weakinv::read_fixture {{path ""}} {
+    variable fixture
+    variable kit
+    variable types
+    variable units
+    if {$path eq ""} { set path $fixture }
+    if {![file readable $path]} {
+        error "no fixture at $path"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+
+    set fits {}
+    set fixture_kit ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[lindex $fields 0] eq "kit" && [llength $fields] == 2} {
+            set fixture_kit [lindex $fields 1]
+            continue
+        }
+        lassign $fields corner type unit n i0 err
+        if {[llength $fields] != 6 || $type ni $types || $unit ni $units
+                || ![string is double -strict $n] || ![string is double -strict $i0]
+                || ![string is double -strict $err] || !($n >= 1) || !($i0 > 0) || !($err >= 0)} {
+            error "$path:$number: not CORNER TYPE UNIT N I0 ERR_PCT: '[string trim $line]'"
+        }
+        if {[dict exists $fits $corner $type $unit]} {
+            error "$path:$number: $corner $type $unit given twice"
+        }
+        dict set fits $corner $type $unit [dict create n $n i0 $i0 err_pct $err]
+    }
+    if {$fixture_kit ne $kit} {
+        error "$path: fixture of kit '$fixture_kit', not $kit"
+    }
+    if {[dict size $fits] == 0} {
+        error "$path: no fits"
+    }
+    dict for {corner by_type} $fits {
+        foreach type $types {
+            foreach unit $units {
+                if {![dict exists $by_type $type $unit]} {
+                    error "$path: corner $corner has no $type $unit line"
+                }
+            }
+        }
+    }
+    return $fits
+}
+
+# One unit's fit: {n N i0 I0 err_pct E}.
+proc weakinv::unit_fit {corner type unit {path ""}} {
+    variable types
+    variable units
+    set fits [read_fixture $path]
+    if {![dict exists $fits $corner]} {
+        error "unknown corner '$corner' (fixture has [join [dict keys $fits] {, }])"
+    }
+    if {$type ni $types} {
+        error "unknown device type '$type' (n or p)"
+    }
+    if {$unit ni $units} {
+        error "unknown unit '$unit' ([join $units { or }])"
+    }
+    return [dict get $fits $corner $type $unit]
+}
+
+# commands
+proc weakinv::command_ut {temp_c} { list ut [ut $temp_c] }
+proc weakinv::command_gm_weak {current n ut} { list gm [gm_weak $current $n $ut] }
+proc weakinv::command_gm_pair {tail n ut} { list gm [gm_pair $tail $n $ut] }
+
+size::command ut {TEMP_C} weakinv::command_ut
+size::command gm-weak {I N UT} weakinv::command_gm_weak
+size::command gm-pair {IB N UT} weakinv::command_gm_pair
+size::command cap {F0 GM CPAR} weakinv::cap
+size::command linear-range {IB N UT D} weakinv::linear_range
+size::command offset-ota {A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM2 A_POUT_UM2} \
+    weakinv::offset_ota_default
+size::command offset-ota-ic {A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM2 A_POUT_UM2 IC_N IC_P N_P_OVER_N_N} \
+    weakinv::offset_ota
+size::command trips-weak {N UT R_RISE R_FALL} weakinv::trips_weak
+size::command trips-loads {N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD} weakinv::trips_loads
+size::command trips-strong {BETA IB R_RISE R_FALL} weakinv::trips_strong

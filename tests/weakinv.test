@@ -1,0 +1,353 @@
+# Tests of the weak-inversion sizing (sizing/weakinv.tcl) and of the fit behind its fixture, in tclsh.
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. sizing size.tcl]
+source [file join $here .. sizing fit units.tcl]
+
+# name = value lines of one command, as a dict of numbers
+proc sized {args} {
+    set out {}
+    foreach line [size::run $args] {
+        lassign [split $line =] name value
+        dict set out [string trim $name] [string trim $value]
+    }
+    return $out
+}
+
+# values of a dict rounded to DIGITS decimals
+proc rounded {values digits} {
+    set out {}
+    dict for {name value} $values { lappend out $name [format %.${digits}f $value] }
+    return $out
+}
+
+test weakinv-commands "every command is registered with the front end" -body {
+    set names [dict keys $size::commands]
+    lmap name {ut gm-weak gm-pair cap linear-range offset-ota offset-ota-ic trips-weak trips-loads trips-strong} {
+        expr {$name in $names}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# thermal voltage
+test weakinv-ut "UT = kT/q at 0 and 85 C" -body {
+    list [dict get [rounded [sized ut 0] 6] ut] [dict get [rounded [sized ut 85] 6] ut]
+} -result {0.023538 0.030863}
+
+test weakinv-ut-zero "absolute zero fails, just above it passes" -body {
+    list [catch {weakinv::ut -273.15} message] $message [expr {[weakinv::ut -273.14] > 0}]
+} -result {1 {TEMP_C must be above -273.15, got -273.15} 1}
+
+# transconductance
+test weakinv-gm-weak "gm of one device, I/(n UT)" -body {
+    rounded [sized gm-weak 5n 1.2 25m] 12
+} -result {gm 0.000000166667}
+
+test weakinv-gm-pair "gm of a pair, I_B/(2 n UT): half of one device's at I_B" -body {
+    rounded [sized gm-pair 20n 1.2 25m] 12
+} -result {gm 0.000000333333}
+
+test weakinv-gm-n-one "n just below 1 fails, 1 passes" -body {
+    list [catch {weakinv::gm_weak 5e-9 0.999 0.025} message] $message \
+        [format %.4g [weakinv::gm_weak 5e-9 1 0.025]]
+} -result {1 {N must be at least 1, got 0.999} 2e-07}
+
+test weakinv-gm-no-current "a zero current fails" -body {
+    size::run {gm-pair 0 1.2 25m}
+} -returnCodes error -result {IB must be above 0, got 0.0}
+
+# C from f0
+set total [expr {100e-9 / (2 * acos(-1) * 5e3)}]
+
+test weakinv-cap "C from f0 less the parasitics" -body {
+    rounded [sized cap 5k 100n 1p] 16
+} -result {c_draw 0.0000000000021831 c_total 0.0000000000031831}
+
+test weakinv-cap-equal "parasitics equal to the total fail" -body {
+    weakinv::cap 5e3 100e-9 $total
+} -returnCodes error -match glob -result {the parasitics alone (3.183e-12 F) reach the total 3.183e-12 F*}
+
+test weakinv-cap-above "parasitics just above the total fail" -body {
+    weakinv::cap 5e3 100e-9 [expr {$total * 1.000001}]
+} -returnCodes error -match glob -result {the parasitics alone*}
+
+test weakinv-cap-below "parasitics just below the total leave a small capacitor" -body {
+    set c [weakinv::cap 5e3 100e-9 [expr {$total * 0.999999}]]
+    list [expr {[dict get $c c_draw] > 0 && [dict get $c c_draw] < 1e-17}] [dict get $c c_total]
+} -result [list 1 $total]
+
+test weakinv-cap-one-line "the reason is one line through the command line" -body {
+    set status [catch {exec tclsh [file join $here .. sizing size.tcl] cap 5k 100n 4p} out]
+    list $status [llength [split [string trim $out] \n]] [string match "size: the parasitics*" $out]
+} -result {1 1 1}
+
+# linear range
+test weakinv-linear-constant "2 acosh(1/sqrt(0.7)), as in benches/ota_wr_gm.spice" -body {
+    format %.4f $weakinv::linear_constant
+} -result 1.2302
+
+test weakinv-linear-range "1.2302 n UT D and I_B/(2 n UT D), D = 1 and 2" -body {
+    list [rounded [sized linear-range 20n 1.2 25m 1] 12] [rounded [sized linear-range 20n 1.2 25m 2] 12]
+} -result {{v_lin_mv 36.907300000000 gm 0.000000333333} {v_lin_mv 73.814600000000 gm 0.000000166667}}
+
+test weakinv-linear-d-one "D just below 1 fails" -body {
+    size::run {linear-range 20n 1.2 25m 0.999}
+} -returnCodes error -result {D must be at least 1, got 0.999}
+
+# offset of an OTA instance
+test weakinv-offset-s1 "ota_wr_s1's hand value, 0.708 mV (benches/ota_wr_offset.spice)" -body {
+    rounded [sized offset-ota 160 0 1 1.21 160 160 160 160] 3
+} -result {sigma_mv 0.708 pair_mv 0.246 diode_mv 0.000 nmir_mv 0.436 pmir_mv 0.246}
+
+test weakinv-offset-s2 "ota_wr_s2's hand value, 1.52 mV, D = 1 + n" -body {
+    dict get [rounded [sized offset-ota 160 160 2.21 1.21 160 160 160 160] 2] sigma_mv
+} -result 1.52
+
+test weakinv-offset-weights "an N mirror's weight: n_P/n_N, and 1/2 at IC = 2; the P mirror's stays 1" -body {
+    set plain [weakinv::offset_ota 160 0 1 1.21 160 160 160 160]
+    set ratio [weakinv::offset_ota 160 0 1 1.21 160 160 160 160 0 0 0.8]
+    set strong [sized offset-ota-ic 160 0 1 1.21 160 160 160 160 2 0 1]
+    list [format %.3f [expr {[dict get $ratio nmir_mv] / [dict get $plain nmir_mv]}]] \
+        [format %.3f [expr {[dict get $strong nmir_mv] / [dict get $plain nmir_mv]}]] \
+        [format %.3f [expr {[dict get $strong pmir_mv] / [dict get $plain pmir_mv]}]]
+} -result {0.800 0.500 1.000}
+
+test weakinv-offset-mirror-areas "a mirror's areas in and out enter alike" -body {
+    set a [weakinv::offset_ota 160 0 1 1.21 80 320 160 160]
+    set b [weakinv::offset_ota 160 0 1 1.21 320 80 160 160]
+    expr {[dict get $a sigma_mv] == [dict get $b sigma_mv]}
+} -result 1
+
+test weakinv-offset-limits "D just below 1, a zero pair area or a negative diode area fails" -body {
+    lmap arguments {
+        {160 0 0.999 1.21 160 160 160 160}
+        {0 0 1 1.21 160 160 160 160}
+        {160 -1 1 1.21 160 160 160 160}
+    } { catch {weakinv::offset_ota {*}$arguments} message; set message }
+} -result {{D must be at least 1, got 0.999} {A_PAIR must be above 0, got 0} {A_DEG must be at least 0, got -1}}
+
+# comparator trips, weak inversion
+set nut [expr {1.25 * 0.024}]
+
+test weakinv-trips-weak "rising +n UT ln r_rise, falling -n UT ln r_fall, width between" -body {
+    rounded [sized trips-weak 1.25 24m 3 2] 4
+} -result {rise_mv 32.9584 fall_mv -20.7944 width_mv 53.7528}
+
+test weakinv-trips-weak-swapped "the ratios swapped swap the trips' sizes" -body {
+    rounded [sized trips-weak 1.25 24m 2 3] 4
+} -result {rise_mv 20.7944 fall_mv -32.9584 width_mv 53.7528}
+
+test weakinv-trips-weak-one "a ratio of 1 puts its trip at zero, either ratio" -body {
+    list [rounded [sized trips-weak 1.25 24m 1 2] 4] [rounded [sized trips-weak 1.25 24m 2 1] 4]
+} -result {{rise_mv 0.0000 fall_mv -20.7944 width_mv 20.7944} {rise_mv 20.7944 fall_mv 0.0000 width_mv 20.7944}}
+
+test weakinv-trips-weak-below-one "a ratio below 1 moves its trip across zero, either ratio" -body {
+    list [rounded [sized trips-weak 1.25 24m 3 0.5] 4] [rounded [sized trips-weak 1.25 24m 0.5 3] 4]
+} -result {{rise_mv 32.9584 fall_mv 20.7944 width_mv 12.1640} {rise_mv -20.7944 fall_mv -32.9584 width_mv 12.1640}}
+
+test weakinv-trips-product-one "r_rise r_fall = 1 has no hysteresis and fails" -body {
+    size::run {trips-weak 1.25 24m 2 0.5}
+} -returnCodes error -result {no hysteresis: R_RISE*R_FALL = 1 must be above 1}
+
+test weakinv-trips-product-limit "a product just below 1 fails, just above passes" -body {
+    list [catch {weakinv::trips_weak 1.25 0.024 0.999 1} message] $message \
+        [expr {[dict get [weakinv::trips_weak 1.25 0.024 1.001 1] width_mv] > 0}]
+} -result {1 {no hysteresis: R_RISE*R_FALL = 0.999 must be above 1} 1}
+
+test weakinv-trips-zero-ratio "a ratio of 0 fails" -body {
+    size::run {trips-weak 1.25 24m 0 3}
+} -returnCodes error -result {R_RISE must be above 0, got 0.0}
+
+# comparator trips, weak inversion with leaky loads
+test weakinv-trips-loads-law "loads without current of their own give the law" -body {
+    rounded [sized trips-loads 1.25 24m 3 2 20n 0 0 1.25] 4
+} -result {rise_mv 32.9584 fall_mv -20.7944 width_mv 53.7528}
+
+test weakinv-trips-loads "single ml loads at 20 nA, tt_0, against the fold computed apart from weakinv.tcl" -body {
+    rounded [sized trips-loads 1.2047 23.5382m 3 2 20n 100.95p 100.95p 1.2383] 2
+} -result {rise_mv 22.89 fall_mv -10.72 width_mv 33.61}
+
+test weakinv-trips-loads-swapped "the mirrors swapped swap the trips' sizes, in both orders" -body {
+    list [rounded [sized trips-loads 1.25 24m 3 2 20n 50p 100p 1.25] 3] \
+        [rounded [sized trips-loads 1.25 24m 2 3 20n 100p 50p 1.25] 3]
+} -result {{rise_mv 24.329 fall_mv -14.394 width_mv 38.724} {rise_mv 14.394 fall_mv -24.329 width_mv 38.724}}
+
+test weakinv-trips-loads-order "a leakier load lowers the trip it sets, whichever comes first" -body {
+    set a [weakinv::trips_loads 1.25 0.024 3 2 20e-9 10e-12 20e-12 1.25]
+    set b [weakinv::trips_loads 1.25 0.024 3 2 20e-9 10e-12 40e-12 1.25]
+    set c [weakinv::trips_loads 1.25 0.024 3 2 20e-9 40e-12 20e-12 1.25]
+    list [expr {[dict get $b rise_mv] < [dict get $a rise_mv]}] [expr {[dict get $c fall_mv] > [dict get $a fall_mv]}]
+} -result {1 1}
+
+test weakinv-trips-loads-below-one "a falling ratio below 1 keeps the falling trip above zero" -body {
+    rounded [sized trips-loads 1.2047 23.5382m 3 0.666667 100n 25.2375p 75.7125p 1.2383] 2
+} -result {rise_mv 29.92 fall_mv 12.46 width_mv 17.46}
+
+test weakinv-trips-loads-none "loads so leaky that the trips cross leave no hysteresis and fail" -body {
+    size::run {trips-loads 1.2461 30.863m 3 2 20n 2.7395n 2.7395n 1.2441}
+} -returnCodes error -result {no hysteresis with these loads: the rising trip -21.69 mV is not above the falling trip 49.81 mV}
+
+test weakinv-trips-loads-negative "a negative load current fails" -body {
+    size::run {trips-loads 1.25 24m 3 2 20n -1p 0 1.25}
+} -returnCodes error -result {I0_RISE must be at least 0, got -1e-12}
+
+# comparator trips, strong inversion
+test weakinv-trips-strong "sqrt(2 I_B/beta) (sqrt(r) - 1)/sqrt(1 + r): 200 mV at r = 4, beta 200 uA/V2, 20 uA" -body {
+    rounded [sized trips-strong 200u 20u 4 4] 4
+} -result {rise_mv 200.0000 fall_mv -200.0000 width_mv 400.0000}
+
+test weakinv-trips-strong-swapped "rising and falling swapped, in both orders, with a ratio of 1" -body {
+    list [rounded [sized trips-strong 200u 20u 4 1] 4] [rounded [sized trips-strong 200u 20u 1 4] 4]
+} -result {{rise_mv 200.0000 fall_mv 0.0000 width_mv 200.0000} {rise_mv 0.0000 fall_mv -200.0000 width_mv 200.0000}}
+
+test weakinv-trips-strong-below-one "a falling ratio below 1 puts the falling trip above zero" -body {
+    rounded [sized trips-strong 200u 20u 4 0.5625] 3
+} -result {rise_mv 200.000 fall_mv 89.443 width_mv 110.557}
+
+test weakinv-trips-strong-no-hysteresis "r_rise r_fall = 1 fails in strong inversion too" -body {
+    size::run {trips-strong 200u 20u 4 0.25}
+} -returnCodes error -result {no hysteresis: R_RISE*R_FALL = 1 must be above 1}
+
+# the front end's own checks, once
+test weakinv-run-missing "a missing argument fails" -body {
+    size::run {gm-pair 20n 1.2}
+} -returnCodes error -result {gm-pair takes 3 arguments (IB N UT), got 2}
+
+test weakinv-run-garbled "a garbled argument fails" -body {
+    size::run {cap 5k 100nS 1p}
+} -returnCodes error -result {cap: GM: not a number: '100nS'}
+
+# the n and I0 fixture
+test weakinv-fixture "the committed fixture holds the six corners, each with four units" -body {
+    set fits [weakinv::read_fixture]
+    list [lsort [dict keys $fits]] [lsort [dict keys [dict get $fits ss_85]]] \
+        [lsort [dict keys [dict get $fits ss_85 p]]]
+} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {n p} {ml wi}}
+
+test weakinv-fixture-values "n of every fit between 1.1 and 1.4, i0 positive" -body {
+    set out {}
+    dict for {corner by_type} [weakinv::read_fixture] {
+        dict for {type by_unit} $by_type {
+            dict for {unit fit} $by_unit {
+                set n [dict get $fit n]
+                if {$n < 1.1 || $n > 1.4 || [dict get $fit i0] <= 0} { lappend out "$corner $type $unit" }
+            }
+        }
+    }
+    set out
+} -result {}
+
+test weakinv-unit-fit "one unit's fit from a fixture" -body {
+    weakinv::unit_fit tt_0 p wi [file join $cases units_tt0.fixture]
+} -result {n 1.2047 i0 1.1248e-12 err_pct 0.21}
+
+test weakinv-fixture-n-one "n of exactly 1 is read" -body {
+    dict get [weakinv::unit_fit tt_0 p wi [file join $cases units_n_one.fixture]] n
+} -result 1.0000
+
+test weakinv-fixture-missing "a missing fixture fails" -body {
+    weakinv::read_fixture [file join $cases units_absent.fixture]
+} -returnCodes error -match glob -result {no fixture at */units_absent.fixture}
+
+test weakinv-fixture-garbled "a garbled number fails, naming the line" -body {
+    weakinv::read_fixture [file join $cases units_garbled.fixture]
+} -returnCodes error -match glob -result {*units_garbled.fixture:6: not CORNER TYPE UNIT N I0 ERR_PCT: 'tt_0   p wi 1.2O47 1.1248e-12 0.21'}
+
+test weakinv-fixture-short "a line one field short fails" -body {
+    weakinv::read_fixture [file join $cases units_short.fixture]
+} -returnCodes error -match glob -result {*units_short.fixture:4: not CORNER TYPE UNIT*}
+
+test weakinv-fixture-n-below-one "n just below 1 fails" -body {
+    weakinv::read_fixture [file join $cases units_n_below_one.fixture]
+} -returnCodes error -match glob -result {*units_n_below_one.fixture:5: not CORNER*}
+
+test weakinv-fixture-nokit "a fixture of another kit fails" -body {
+    weakinv::read_fixture [file join $cases units_nokit.fixture]
+} -returnCodes error -match glob -result {*units_nokit.fixture: fixture of kit 'nokit', not ihp-sg13g2}
+
+test weakinv-fixture-incomplete "a corner without one of its units fails" -body {
+    weakinv::read_fixture [file join $cases units_incomplete.fixture]
+} -returnCodes error -match glob -result {*units_incomplete.fixture: corner tt_0 has no p ml line}
+
+test weakinv-fixture-twice "a line given twice fails" -body {
+    weakinv::read_fixture [file join $cases units_twice.fixture]
+} -returnCodes error -match glob -result {*units_twice.fixture:7: tt_0 p wi given twice}
+
+test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
+    weakinv::unit_fit tt_85 p wi [file join $cases units_tt0.fixture]
+} -returnCodes error -result {unknown corner 'tt_85' (fixture has tt_0)}
+
+test weakinv-fixture-unknown-unit "an unknown unit or device type fails" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::unit_fit tt_0 p xl $path} unit] $unit [catch {weakinv::unit_fit tt_0 q wi $path} type] $type
+} -result {1 {unknown unit 'xl' (wi or ml)} 1 {unknown device type 'q' (n or p)}}
+
+# the fit behind the fixture
+# An exponential of n = 1.25 and i0 = 2 pA, a leakage floor below 1 nA and a bend above 10 nA,
+# which the fit must leave out.
+proc synthetic_sweep {} {
+    set ut 0.025
+    set volts {}
+    set currents {}
+    for {set k -300} {$k <= 600} {incr k} {
+        set v [expr {$k * 1e-3}]
+        set i [expr {2e-12 * exp($v / (1.25 * $ut))}]
+        if {$i < 0.8e-9} { set i [expr {$i + 1e-10}] }
+        if {$i > 1.2e-8} { set i [expr {$i * ($i/1.2e-8)**-0.3}] }
+        lappend volts $v
+        lappend currents $i
+    }
+    return [list $volts $currents]
+}
+
+test fit-units-exponential "the fit returns n and i0 of an exponential and leaves out the ends" -body {
+    lassign [synthetic_sweep] volts currents
+    set fit [fit_units::fit $volts $currents 0.025]
+    list [format %.6f [dict get $fit n]] [format %.6g [dict get $fit i0]] \
+        [expr {[dict get $fit err_pct] < 1e-6}] [dict get $fit points]
+} -result {1.250000 2e-12 1 72}
+
+test fit-units-range-ends "points at exactly 1 and 10 nA are in the range, points just past are not" -body {
+    set ut 0.025
+    set volts {0 1 2 3 4 5 6 7 8 9 10 11}
+    set currents {0.999e-9 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9 10.001e-9}
+    dict get [fit_units::fit $volts $currents $ut] points
+} -result 10
+
+test fit-units-too-few "nine points in range fail, ten pass" -body {
+    set volts {}
+    set currents {}
+    for {set k 0} {$k < 9} {incr k} {
+        lappend volts [expr {0.01 * $k}]
+        lappend currents [expr {1e-9 * exp(0.25 * $k)}]
+    }
+    set nine [catch {fit_units::fit $volts $currents 0.025} message]
+    lappend volts 0.09
+    lappend currents [expr {1e-9 * exp(0.25 * 9)}]
+    list $nine $message [dict get [fit_units::fit $volts $currents 0.025] points]
+} -result {1 {9 points between 1 and 10 nA, need 10} 10}
+
+test fit-units-falling "a current that falls with V_GS fails" -body {
+    set volts {}
+    set currents {}
+    for {set k 0} {$k < 20} {incr k} {
+        lappend volts [expr {0.01 * $k}]
+        lappend currents [expr {9e-9 * exp(-0.1 * $k)}]
+    }
+    fit_units::fit $volts $currents 0.025
+} -returnCodes error -result {current does not rise with V_GS between 1 and 10 nA}
+
+test fit-units-sweep "a sweep file reads as rows of five numbers" -body {
+    set rows [fit_units::read_sweep [file join $cases units_sweep.dat]]
+    list [llength $rows] [lindex $rows 1]
+} -result {3 {1.1e-01 1.4e-09 2.8e-10 4.2e-12 5.6e-13}}
+
+test fit-units-sweep-bad "a missing, garbled, short or misnamed sweep fails" -body {
+    lmap name {units_absent.dat units_sweep_garbled.dat units_sweep_short.dat units_sweep_header.dat} {
+        catch {fit_units::read_sweep [file join $cases $name]} message
+        regsub {^.*/} $message {} 
+    }
+} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 4 fields, not 5} {units_sweep_header.dat: header 'v-sweep n_wi n_ml p_wi q_ml' is not v-sweep n_wi n_ml p_wi p_ml}}
+
+cleanupTests
