@@ -14,6 +14,8 @@ study_trips: trips of a P-input comparator with cross-coupled N trip mirrors, ag
 *   cw2  as cw1 with r_fall = 2/3, so both trips are positive
 *   cu1  I_B = 20 nA, pair 1 wi unit a side, each load device 1 ml unit, r_rise 3, r_fall 2
 *   cs1  I_B = 10 uA, pair 1 wi unit a side, each load device 1 wi unit, r_rise 3, r_fall 2
+*   cr1  I_B = 100 nA, pair 2 wi units a side, ml loads: diodes of 4 (b) and 8 (a) units,
+*        r_rise = 5/4 and r_fall = 7/8, the trips of architecture section 3.2
 * At 0 C cw1 and cw2 come close to the law's assumption: the cross-coupled device saturates
 * before the diode on its drain carries a noticeable share of the node's current. A load device of 4 ml units
 * in series has a quarter of one unit's I0. cu1 is the same stage with single ml units and
@@ -25,7 +27,7 @@ study_trips: trips of a P-input comparator with cross-coupled N trip mirrors, ag
 * strong inversion +-sqrt(2 I_B/beta) (sqrt(r) - 1)/sqrt(1 + r), beta of one P wi unit fitted here.
 * Figures, mV, at 0 and 85 C: each comparator's rising trip from a DC sweep of its own vd =
 * inp - inn up from -150 mV, and its falling trip from a sweep down from +150 mV, 0.1 mV
-* steps, as the zero crossing of its state. beta_rise and beta_fall (uA/V2) of one P wi unit,
+* steps (cr1 +-40 mV, 0.02 mV steps), as the zero crossing of its state. beta_rise and beta_fall (uA/V2) of one P wi unit,
 * 2 (d sqrt(I)/dV_SG)^2 between the input currents at cs1's trips (I_B/4 and 3 I_B/4,
 * I_B/3 and 2 I_B/3), at V_SD = 0.5 V.
 * Each comparator has a vd of its own. A step past a trip fails to converge and ngspice
@@ -112,6 +114,41 @@ XRs1b1 as1 bs1 0 0 sg13_lv_nmos w=16u l=5u ng=1 m=1
 XRs1b2 as1 bs1 0 0 sg13_lv_nmos w=16u l=5u ng=1 m=1
 XRs1b3 as1 bs1 0 0 sg13_lv_nmos w=16u l=5u ng=1 m=1
 
+* cr1
+Vdr1 vdr1 0 0
+Vcr1 cmr1 0 0.4
+Epr1 inpr1 cmr1 vdr1 0 0.5
+Enr1 innr1 cmr1 vdr1 0 -0.5
+Ir1 vdd tr1 100n
+XPr1a1 ar1 innr1 tr1 tr1 sg13_lv_pmos w=16u l=5u ng=1 m=1
+XPr1a2 ar1 innr1 tr1 tr1 sg13_lv_pmos w=16u l=5u ng=1 m=1
+XPr1b1 br1 inpr1 tr1 tr1 sg13_lv_pmos w=16u l=5u ng=1 m=1
+XPr1b2 br1 inpr1 tr1 tr1 sg13_lv_pmos w=16u l=5u ng=1 m=1
+XDr1a1 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1a2 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1a3 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1a4 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1a5 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1a6 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1a7 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1a8 ar1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1b1 br1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1b2 br1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1b3 br1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XDr1b4 br1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XFr1a1 br1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XFr1a2 br1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XFr1a3 br1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XFr1a4 br1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XFr1a5 br1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XFr1a6 br1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XFr1a7 br1 ar1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XRr1b1 ar1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XRr1b2 ar1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XRr1b3 ar1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XRr1b4 ar1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+XRr1b5 ar1 br1 0 0 sg13_lv_nmos w=4u l=20u ng=1 m=1
+
 * one P wi unit for beta
 Vsb sb 0 1.2
 Vgb gb 0 0.4
@@ -152,6 +189,19 @@ foreach celsius 0 85
     let fall_mv = 1e3*fall
     echo "trips $celsius C: c$name rise $rise_text fall $&fall_mv mV"
   end
+
+  * cr1, finer steps
+  dc Vdr1 -40m 40m 0.02m
+  let state = v(ar1) - v(br1)
+  meas dc rise when state=0 rise=1
+  let rise_mv = 1e3*rise
+  set rise_text = $&rise_mv
+
+  dc Vdr1 40m -40m -0.02m
+  let state = v(ar1) - v(br1)
+  meas dc fall when state=0 fall=1
+  let fall_mv = 1e3*fall
+  echo "trips $celsius C: cr1 rise $rise_text fall $&fall_mv mV"
 end
 .endc
 .end
