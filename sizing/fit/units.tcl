@@ -146,6 +146,7 @@ proc fit_units::main {path} {
     variable high
     global env
 
+    # The kit's .spiceinit loads the PSP model through PDK_ROOT and PDK.
     if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
     set env(PDK) ihp-sg13g2
     set env(OMP_NUM_THREADS) 1

@@ -114,6 +114,29 @@ track, clear of the tilings' metal4 spines, and where the tracks of one net shar
 bus joins the verticals. The six ports are labelled on metal4 in the top cell. Its benches are
 `benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
 
+## Sizing
+The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is the front end, and it sources every
+other `sizing/*.tcl`, each of which registers its commands with `size::command`:
+
+    tclsh sizing/size.tcl COMMAND ARGS...     # e.g. gm-pair 20n 1.2047 23.5382m  ->  gm = 3.52653e-07
+
+Arguments are SPICE numbers, and each figure prints as a `name = value` line. A bad argument prints
+one line to stderr and exits 1.
+
+- `sizing/weakinv.tcl`: gm of a device and of a pair, the capacitor for an f0 less the node's
+  parasitics, the wide-range OTA's linear range with degeneration D, the offset σ of an `ota_wr`
+  instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
+  same with the trip mirrors' own current, and strong inversion).
+
+`sizing/units.fixture` holds n and I0 of the four unit devices at the six corners, fitted in weak
+inversion (1 to 10 nA, |V_DS| = 0.3 V). It is generated, and after a change of the kit or of
+`sizing/fit/units.spice` it is regenerated with
+
+    tclsh sizing/fit/units.tcl      # runs ngspice in build/fit_units/CORNER, rewrites sizing/units.fixture
+
+`weakinv::unit_fit CORNER TYPE UNIT` reads it. The formulas, worked examples and their checks
+against simulation are in `doc/sizing.md`.
+
 ## Layout checks
 `signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
 is a Magic script run as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a
@@ -178,6 +201,7 @@ Everything written about the design is in `doc/`:
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
 | `doc/ota_wr.md` | the wide-range OTA: circuit, layout, benches, figures against the hand values, and where it misses |
+| `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
 | `doc/studies/` | simulation studies behind the review's findings, each naming its deck, commit and command |

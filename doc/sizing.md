@@ -1,0 +1,307 @@
+# Sizing
+
+The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is its front end, and every other
+`sizing/*.tcl` is a module that registers its commands with it:
+
+    tclsh sizing/size.tcl gm-pair 20n 1.2047 23.5382m
+    gm = 3.52653e-07
+
+Arguments are numbers as written on a SPICE line (`20n`, `23.5382m`, `1.5e-9`). The result is one
+`name = value` line a figure, in SI units unless the name ends in `_mv`. A missing, extra or
+garbled argument, or a value outside a formula's range, prints one line to stderr and exits 1.
+
+## Weak inversion (`sizing/weakinv.tcl`)
+
+Every formula below except the strong-inversion trips assumes the devices in weak inversion and
+saturated, I = I0 exp(V_GS/(n UT)), which is the reference thesis's model of appendix A.1 with
+κ = 1/n. The thesis quotes κ = 0.6 for its own process, while the kit's units give n = 1.20 to
+1.31 (κ = 0.76 to 0.83), so n must come from the fixture and never from the thesis.
+
+### Commands
+
+| command | arguments | prints |
+|---|---|---|
+| `ut` | TEMP_C | `ut`, kT/q |
+| `gm-weak` | I N UT | `gm` of one device, I/(n UT) |
+| `gm-pair` | IB N UT | `gm` of a pair with tail I_B, I_B/(2 n UT) |
+| `cap` | F0 GM CPAR | `c_draw`, the capacitor to draw, and `c_total` = gm/(2π f0) |
+| `linear-range` | IB N UT D | `v_lin_mv`, where the tanh's gm falls to 70 %, and `gm` = I_B/(2 n UT D) |
+| `offset-ota` | A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM2 A_POUT_UM2 | `sigma_mv` of an `ota_wr` instance and its parts `pair_mv`, `diode_mv`, `nmir_mv` (each N mirror), `pmir_mv` |
+| `offset-ota-ic` | the same, then IC_N IC_P N_P_OVER_N_N | the same, with mirrors out of weak inversion |
+| `trips-weak` | N UT R_RISE R_FALL | `rise_mv`, `fall_mv`, `width_mv` of the comparator |
+| `trips-loads` | N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD | the same, with the trip mirrors' own current |
+| `trips-strong` | BETA IB R_RISE R_FALL | the same in strong inversion |
+
+The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_range`,
+`offset_ota`, `trips_weak`, `trips_loads` and `trips_strong`, and `weakinv::unit_fit CORNER TYPE
+UNIT` returns a unit's n and I0 from the fixture.
+
+### The n and I0 fixture
+
+`sizing/units.fixture` holds n and I0 of the four unit devices (`sg13_lv_nmos` and
+`sg13_lv_pmos`, `wi` and `ml`) at the six corners of the specification. It is generated, and its
+first line names the generator:
+
+    tclsh sizing/fit/units.tcl
+
+The generator runs `sizing/fit/units.spice` in ngspice once for each corner, in
+`build/fit_units/CORNER/`. The deck sweeps one unit of each kind at |V_DS| = 0.3 V, which is 9.7 UT
+at 85 °C, with each P unit's n-well at its source. The generator fits ln I_D against |V_GS| by
+least squares over the points between 1 nA and 10 nA, which is where the OTAs' pair units run
+(I_B/4 at I_B = 5 to 20 nA). I0 is the fitted current at V_GS = 0, so a unit carries
+I = I0 exp(|V_GS|/(n UT)) with UT at the corner's temperature. The fixture also gives the fit's
+largest deviation from the sweep in that range. Rerunning the generator must reproduce the
+committed file, and it did at 20fe383.
+
+| unit | n, tt_0 | I0, tt_0 | n, tt_85 | I0, tt_85 | largest deviation |
+|---|---|---|---|---|---|
+| N `wi` | 1.2098 | 1.956 nA | 1.2205 | 54.1 nA | 0.05 %, 0.19 % |
+| N `ml` | 1.2383 | 101 pA | 1.2441 | 2.74 nA | 1.03 %, 0.98 % |
+| P `wi` | 1.2047 | 1.125 pA | 1.2461 | 135 pA | 0.21 %, 0.61 % |
+| P `ml` | 1.3018 | 0.167 pA | 1.3032 | 11.9 pA | 3.79 %, 2.92 % |
+
+The P `ml` unit, with W/L = 0.2, approaches moderate inversion at the top of the range, so its n
+is the least certain. The N units carry nanoamperes at V_GS = 0 at 85 °C, which is the cause of the
+OTA's misses at 85 °C and, below, of the comparator's.
+
+`weakinv::read_fixture` fails on a missing file, a line of another form (a field missing, a
+garbled number, n below 1, I0 not positive, an unknown device type or unit), a line given twice,
+a fixture of another kit and a corner without all four units. `weakinv::unit_fit` also fails on a
+corner, device type or unit that the fixture does not hold.
+
+### Transconductance
+
+The thermal voltage is UT = kT/q, 23.54 mV at 0 °C and 30.86 mV at 85 °C (`ut 0`, `ut 85`). One
+device in weak inversion has gm = I/(n UT), and a pair with tail I_B has gm = I_B/(2 n UT), the
+slope of the difference of its drain currents at balance. For `ota_wr_s1` at I_B = 20 nA and
+tt_0, with n of the P `wi` unit:
+
+    tclsh sizing/size.tcl gm-pair 20n 1.2047 23.5382m      # gm = 352.7 nS
+    tclsh sizing/size.tcl gm-weak 5n 1.2047 23.5382m       # one pair unit at 5 nA: 176.3 nS
+
+### Capacitor from f0
+
+An OTA-C integrator has f0 = gm/(2π C), and C includes the node's parasitic capacitance, which is
+taken from `signoff extract`. `cap` returns the total and what is left to draw, and it fails when
+the parasitics alone reach the total. For f0 = 5 kHz at I_B = 5 nA, tt_0 (gm = 88.16 nS), with
+0.15 pF of parasitics as an example value:
+
+    tclsh sizing/size.tcl cap 5k 88.1633n 0.15p             # c_total 2.806 pF, c_draw 2.656 pF
+
+2.656 pF is 17.5 `cmim_u` units of 151.6 fF.
+
+### Linear range
+
+The wide-range OTA's output current is I_B tanh(v/(2 n UT D)) (the reference thesis, section 4.4,
+after Mead's *Analog VLSI and Neural Systems*), with D the source degeneration. Its gm is
+I_B/(2 n UT D) at v = 0 and falls to 70 % at v = 2 acosh(1/√0.7) n UT D = 1.2302 n UT D, which is
+the linear range used by `benches/ota_wr_gm.spice`. For `ota_wr_s2` (D = 1 + n) at 20 nA, tt_0:
+
+    tclsh sizing/size.tcl linear-range 20n 1.2047 23.5382m 2.2047    # v_lin_mv 76.91, gm 160.0 nS
+
+### Offset of an OTA instance
+
+The offset σ of a P-input `ota_wr` instance sums in quadrature the pair, the degeneration diodes,
+the two N mirrors and the P output mirror. The pair A_VT is 5.52 mV·µm for N-MOS and 3.11 mV·µm for
+P-MOS, the kit's one-device σ times √2 (*Characterisation of the sample cells*, section "Hand
+values of mismatch"). A mirror with input and output areas A_in and A_out contributes
+A_VT √((1/A_in + 1/A_out)/2), and the pair A_VT/√A. Each mirror's threshold error is referred to
+the input by its gm/I over the pair's. That weight is 1 for a P mirror in weak inversion and
+n_P/n_N for an N mirror, taken as 1 by `offset-ota` as by the OTA's bench. Out of weak inversion
+`offset-ota-ic` scales it by 2/(1 + √(1 + 4 IC)), the EKV interpolation of gm/I. Degeneration by D
+divides the pair's gm, so every mirror weighs D times more, and a diode's threshold moves its input
+device's source, which weighs n times at the gate:
+
+σ² = (A_VT,P/√A_pair)² + (n A_VT,P/√A_deg)² + D² (2 σ_Nmirror² + σ_Pmirror²)
+
+With the areas of `ota_wr` (160 µm² for the pair, the diodes and each mirror's lower devices):
+
+    tclsh sizing/size.tcl offset-ota 160 0 1 1.21 160 160 160 160          # ota_wr_s1: 0.708 mV
+    tclsh sizing/size.tcl offset-ota 160 160 2.21 1.21 160 160 160 160     # ota_wr_s2: 1.52 mV
+
+These are the hand values of `benches/ota_wr_offset.spice`. In `ota_wr_s1` each N mirror gives
+0.436 mV against the pair's 0.246 mV. With the fixture's n_P/n_N = 1.2047/1.2383 at tt_0, the two
+instances give 0.694 and 1.48 mV.
+
+### Comparator trips
+
+The comparator is the Allen–Holberg input stage of the reference thesis, section 5.2.1: an input
+pair, a diode-connected load on each drain and two cross-coupled trip mirrors, each from one
+load's diode to the other drain. Let v be the differential input, + minus −. As v rises, OUT
+switches at the rising trip, where the input device that carried the smaller current carries
+r_rise times the other's. r_rise is the ratio of the trip mirror whose diode loads the device
+that is on below that trip. That is the − input's device in the thesis's N-input circuit and the
++ input's device in a P-input pair. As v falls, OUT switches back at the falling trip, set in the
+same way by r_fall. In weak inversion:
+
+| trip | value | sign |
+|---|---|---|
+| rising | +n UT ln r_rise | positive for r_rise > 1, zero at 1, negative below 1 |
+| falling | −n UT ln r_fall | negative for r_fall > 1, zero at 1, positive below 1 |
+| width | n UT ln(r_rise r_fall) | the thesis's equation 5.9 for equal ratios |
+
+n is the input devices'. The stage latches only while r_rise r_fall > 1, so every trips command
+fails otherwise. The trips of architecture section 3.2 (5:4 and 7:8) with the P `wi` pair at tt_0:
+
+    tclsh sizing/size.tcl trips-weak 1.2047 23.5382m 1.25 0.875    # rise 6.33, fall +3.79, width 2.54 mV
+
+This law holds only while each trip mirror's output device saturates before the diode on its
+drain carries a noticeable part of that node's current. Below the rising trip, the node of the
+device with the smaller current is held low by the rising mirror's output device in its linear
+region. As the node rises, that device carries r_rise I_Db (1 − exp(−x)), x = V/UT, while the
+falling mirror's diode on the same node starts to conduct and its output device takes current from
+the other diode. The balance of the node gives
+
+I_a (1 + r_rise e) = e (r_rise I_B − (r_rise r_fall − 1) I0_fall exp(x/n_load)),  e = 1 − exp(−x),
+
+and the state folds where I_a/I_b along this curve is greatest. `trips-loads` finds that greatest
+ratio on a grid of x and takes the rising trip as n UT ln of it, and the falling trip in the same
+way with the mirrors exchanged. I0_RISE and I0_FALL are each trip mirror's diode's I0 from the
+fixture, times its units in parallel and over its units in series, and N_LOAD is the load unit's
+n. With I0 = 0 it gives the law. With the 5:4 and 7:8 mirrors drawn from `ml` units (diodes of 4
+and 8 units) at I_B = 100 nA it finds no hysteresis at tt_0:
+
+    tclsh sizing/size.tcl trips-loads 1.2047 23.5382m 1.25 0.875 100n 403.8p 807.6p 1.2383
+    size: no hysteresis with these loads: the rising trip 4.866 mV is not above the falling trip 4.886 mV
+
+In strong inversion, with I = (β/2) V_ov² and both input devices saturated, the currents at the
+rising trip are I_B/(1 + r) and r I_B/(1 + r) (the thesis's equations 5.1 and 5.2), and the trip is
+the difference of their overdrives:
+
+rising trip = +√(2 I_B/β) (√r_rise − 1)/√(1 + r_rise), falling trip = −√(2 I_B/β) (√r_fall − 1)/√(1 + r_fall)
+
+β is one input device's µC_ox W/L. With equal ratios the width is twice the rising trip, the
+thesis's equation 5.8. The thesis's plain-text copy prints the numerator of that equation as
+√(r − 1), while the derivation gives √r − 1. For one P `wi` unit a side (β = 238 µA/V², fitted at
+tt_0 in `benches/study_trips.spice`) at 10 µA:
+
+    tclsh sizing/size.tcl trips-strong 237.773u 10u 3 2      # rise 106.2, fall -69.4 mV
+
+## Checks against simulation
+
+Each kind of figure was compared once with a simulation. The computed figures come from
+`tclsh sizing/size.tcl` at 20fe383 with n, I0 and UT of the fixture at the run's corner.
+The simulated figures come from these runs, at tt in ngspice-45:
+
+| check | run | commit |
+|---|---|---|
+| gm | `benches/study_weakinv_gm.spice`, plain ngspice (below) | 20fe383 |
+| f0 | `signoff sim signoff/rx.toml ota_wr_speed --corner tt_0 --schematic` | 20fe383 |
+| linear range | `signoff sim signoff/rx.toml ota_wr_gm --corner tt_0,tt_85 --schematic --at ibias=20n` | 20fe383 |
+| offset σ | `signoff sim signoff/rx.toml ota_wr_offset --corner tt_0 --schematic --samples 300` | 20fe383 |
+| trips | `benches/study_trips.spice`, plain ngspice (below) | d6afaeb |
+
+The two study decks ran from a run folder outside the repository that held a copy of the kit's
+ngspice start-up file, with PDK=ihp-sg13g2 and one thread:
+
+```sh
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+git -C $REPO show 20fe383:benches/study_weakinv_gm.spice > gm.spice
+git -C $REPO show d6afaeb:benches/study_trips.spice > trips.spice
+ngspice -b gm.spice | grep '^gm'
+ngspice -b trips.spice | grep '^trips'
+```
+
+### Transconductance, f0, linear range and offset
+
+| figure | computed | simulated | simulated / computed | tolerance |
+|---|---|---|---|---|
+| gm of the `ppair_x2` pair, 20 nA, tt_0 | 352.7 nS | 352.2 nS | 0.999 | 0.8 to 1.25 |
+| gm of the `ppair_x2` pair, 20 nA, tt_85 | 260.0 nS | 261.2 nS | 1.005 | 0.8 to 1.25 |
+| gm of one P `wi` unit, 5 nA, tt_0 | 176.3 nS | 176.1 nS | 0.999 | 0.8 to 1.25 |
+| gm of one P `wi` unit, 5 nA, tt_85 | 130.0 nS | 132.1 nS | 1.016 | 0.8 to 1.25 |
+| f0 of the `ota_wr_s1` follower-integrator, 5 nA, 2.806 pF, tt_0 | 5.001 kHz | 4.930 kHz | 0.986 | 0.8 to 1.25 |
+| linear range, `ota_wr_s1`, 20 nA, tt_0 | 34.89 mV | 34.95 mV | 1.002 | 0.8 to 1.25 |
+| linear range, `ota_wr_s1`, 20 nA, tt_85 | 47.31 mV | 45.71 mV | 0.966 | 0.8 to 1.25 |
+| linear range, `ota_wr_s2` (D = 1 + n), 20 nA, tt_0 | 76.91 mV | 75.15 mV | 0.977 | 0.8 to 1.25 |
+| linear range, `ota_wr_s2` (D = 1 + n), 20 nA, tt_85 | 106.3 mV | 100.1 mV | 0.942 | 0.8 to 1.25 |
+| offset σ, `ota_wr_s1`, 300 samples, tt_0 | 0.708 mV | 0.722 mV | 1.019 | 0.7 to 1.4 |
+| offset σ, `ota_wr_s2`, 300 samples, tt_0 | 1.518 mV | 1.435 mV | 0.945 | 0.7 to 1.4 |
+
+The f0 figure is `gm-pair 5n 1.2047 23.5382m` over 2π times the load that the bench measures.
+Run the other way, `cap 4.9298k 88.163n 0` gives a total of 2.846 pF for the simulated f0, 1.014
+times the load. On the extracted cell the bench gave 4.80 kHz, 0.96 of the same hand value
+(*ota_wr: wide-range OTA with cascode mirrors*, section "Follower-integrator"). The gm deck reads
+d(I_B side − I_A side)/d(v_A − v_B) of the pair, which is positive for a P pair, so a swapped
+sign in the formula would read −1. The band of 0.8 to 1.25 is that of the OTA's gm and
+linear-range rows. It leaves room for the difference between the fixture's fit over 1 to 10 nA and
+each bench's own operating point, and a factor of 2 (0.5 or 2) or of √2 (0.71 or 1.41) falls
+outside it. The offset band is the window of the mismatch rows, and the computed offset uses the
+bench's n = 1.21 with n_N = n_P.
+
+### Trips
+
+`benches/study_trips.spice` holds five P-input comparators (`wi` pairs with their n-wells at the
+tail, N trip mirrors, ideal tails and inputs), each swept by a differential input of its own up and
+down in one run at 0 °C and 85 °C:
+
+| comparator | I_B | pair | load device | r_rise, r_fall |
+|---|---|---|---|---|
+| cw1 | 100 nA | 2 `wi` units a side | 4 `ml` units in series | 3, 2 |
+| cw2 | 100 nA | 2 `wi` units a side | 4 `ml` units in series | 3, 2/3 |
+| cu1 | 20 nA | 1 `wi` unit a side | 1 `ml` unit | 3, 2 |
+| cr1 | 100 nA | 2 `wi` units a side | `ml` units, diodes of 4 and 8 | 5/4, 7/8 |
+| cs1 | 10 µA | 1 `wi` unit a side | 1 N `wi` unit | 3, 2 |
+
+cw1 and cw2 come close to the law's assumption at 0 °C, because a stack of 4 units has a quarter
+of one unit's I0. cu1 uses single units at a receiver-like current, cr1 is the trip plan of
+architecture section 3.2, and cs1 runs in strong inversion. Each trip is the zero crossing of
+the difference of the two load nodes' voltages. Each trip is compared with
+its computed value with a tolerance of 0.75 to 1.33 and the same sign, so a trip off by a factor
+of 2, of the wrong sign, or exchanged with the other trip (31.2 against −19.7 mV) fails.
+
+| trip, tt_0 | trips-weak | trips-loads | simulated | ratio to weak | ratio to loads |
+|---|---|---|---|---|---|
+| cw1 rising | 31.15 mV | 29.52 mV | 29.43 mV | 0.945 | 0.997 |
+| cw1 falling | −19.66 mV | −17.91 mV | −17.34 mV | 0.882 | 0.968 |
+| cw2 rising | 31.15 mV | 29.92 mV | 30.04 mV | 0.964 | 1.004 |
+| cw2 falling | +11.50 mV | +12.46 mV | +13.37 mV | 1.163 | 1.073 |
+| cu1 rising | 31.15 mV | 22.89 mV | 22.73 mV | 0.730 | 0.993 |
+| cu1 falling | −19.66 mV | −10.72 mV | −10.34 mV | 0.526 | 0.964 |
+| cr1 rising | 6.33 mV | none | 4.93 mV | 0.779 | |
+| cr1 falling | +3.79 mV | none | +4.88 mV | 1.29 | |
+
+| trip, tt_85 | trips-weak | trips-loads | simulated | ratio to weak | ratio to loads |
+|---|---|---|---|---|---|
+| cw1 rising | 42.25 mV | 29.12 mV | 27.33 mV | 0.647 | 0.939 |
+| cw1 falling | −26.66 mV | −12.43 mV | −9.64 mV | 0.361 | 0.775 |
+| cw2 rising | 42.25 mV | 32.25 mV | 31.54 mV | 0.747 | 0.978 |
+| cw2 falling | +15.59 mV | +23.69 mV | +24.07 mV | 1.544 | 1.016 |
+| cu1 rising | 42.25 mV | none | 11.04 mV | 0.261 | |
+| cu1 falling | −26.66 mV | none | +11.04 mV | −0.41 | |
+| cr1 rising | 8.58 mV | none | 6.49 mV | 0.756 | |
+| cr1 falling | +5.14 mV | none | +6.49 mV | 1.26 | |
+
+"none" is `trips-loads` failing with no hysteresis. The simulation agrees: cr1 has 0.055 mV of
+hysteresis at 0 °C and none at 85 °C, and cu1 none at 85 °C, where the state passes zero at the
+same input in both directions.
+
+| trip, strong inversion | computed | simulated | ratio |
+|---|---|---|---|
+| cs1 rising, tt_0, β = 237.8 µA/V² | 106.2 mV | 94.4 mV | 0.890 |
+| cs1 falling, tt_0, β = 240.5 µA/V² | −69.0 mV | −55.0 mV | 0.798 |
+| cs1 rising, tt_85, β = 170.7 µA/V² | 125.3 mV | 82.7 mV | 0.660 |
+| cs1 falling, tt_85, β = 173.0 µA/V² | −81.3 mV | −29.2 mV | 0.360 |
+
+β is fitted in the same run on one P `wi` unit between the input currents at each trip, so the
+strong-inversion figures differ only by the loads.
+
+The law `trips-weak` is met within its tolerance at tt_0 where its assumption holds (cw1, cw2),
+with the right sign for a ratio below 1 (cw2's falling trip). It fails wherever the trip mirrors'
+own current is not small against the trip currents: cu1 at tt_0, every case at tt_85 and the
+trip plan cr1, whose hysteresis the law puts at 2.54 mV (tt_0) and 3.45 mV (tt_85) and which has
+practically none. `trips-loads` is met at both temperatures for cw1, cw2 and cu1 (0.78 to 1.07),
+and it predicts each loss of hysteresis. Its worst case, cw1's falling trip at tt_85 (0.775), sits
+near the edge of the band. The strong-inversion formula is met at tt_0 and misses at tt_85 by the
+same cause, since the N `wi` loads' threshold falls at 85 °C.
+
+So the 5:4 and 7:8 plan of architecture section 3.2 does not hold with `ml` loads at 100 nA.
+`budget.tcl` must choose another plan (larger ratios, loads of far smaller I0, or the
+tail-imbalance variant that section 3.2 also names) with `trips-loads`, and the comparator's own
+bench must confirm it at both temperatures. This stands in `signoff/pending` as
+`plan:sizing:trip_loads`. The weight of a mirror out of weak inversion (`offset-ota-ic`) was not
+compared with a simulation, which stands as `plan:sizing:offset_ic`.
+
+## Phase filter (`sizing/phase.tcl`)
+
+The allpass and phase-filter sizing is in `sizing/phase.tcl`.
