@@ -115,10 +115,31 @@ bus joins the verticals. The six ports are labelled on metal4 in the top cell. I
 `benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
 
 ## Sizing
-`tclsh sizing/size.tcl COMMAND ARGS...` runs one sizing command and prints `name = value` lines.
-Arguments may carry SPICE suffixes (`5k`, `100n`). Names ending in `_mv`, `_db` and `_deg` are in
-those units, the others in SI. The phase commands are in `sizing/phase.tcl`, and
-`doc/sizing_phase.md` gives their formulas and their check against `benches/study_phase_filter.spice`:
+The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is the front end, and it sources every
+other `sizing/*.tcl`, each of which registers its commands with `size::command`:
+
+    tclsh sizing/size.tcl COMMAND ARGS...     # e.g. gm-pair 20n 1.2047 23.5382m  ->  gm = 3.52653e-07
+
+Arguments are SPICE numbers, and each figure prints as a `name = value` line, in mV, dB or degrees
+where the name ends in `_mv`, `_db` or `_deg` and in SI units otherwise. A bad argument prints one
+line to stderr and exits 1.
+
+- `sizing/weakinv.tcl`: gm of a device and of a pair, the capacitor for an f0 less the node's
+  parasitics, the wide-range OTA's linear range with degeneration D, the offset σ of an `ota_wr`
+  instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
+  same with the trip mirrors' own current, and strong inversion).
+
+`sizing/units.fixture` holds n and I0 of the four unit devices at the six corners, fitted in weak
+inversion (1 to 10 nA, |V_DS| = 0.3 V). It is generated, and after a change of the kit or of
+`sizing/fit/units.spice` it is regenerated with
+
+    tclsh sizing/fit/units.tcl      # runs ngspice in build/fit_units/CORNER, rewrites sizing/units.fixture
+
+`weakinv::unit_fit CORNER TYPE UNIT` reads it. The formulas, worked examples and their checks
+against simulation are in `doc/sizing.md`.
+
+The phase commands are in `sizing/phase.tcl`, and `doc/sizing_phase.md` gives their formulas and their check against
+`benches/study_phase_filter.spice`:
 
 | command | prints |
 |---|---|
@@ -198,6 +219,7 @@ Everything written about the design is in `doc/`:
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
 | `doc/ota_wr.md` | the wide-range OTA: circuit, layout, benches, figures against the hand values, and where it misses |
+| `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
 | `doc/sizing_phase.md` | the phase sizing code: the allpass, the phase filter and the lowpass, worked examples, and its check against an AC simulation |
