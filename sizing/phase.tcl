@@ -167,6 +167,11 @@ proc phase::identity_command {knee} {
     return [list largest_difference_deg $difference at_frequency $frequency]
 }
 
+# With the knee at 1 kHz, the geometric centre of 1 Hz to 1 MHz, x spans 0.001 to 1000.
+proc phase::identity_centred {} {
+    return [identity_command 1000.0]
+}
+
 # R2/R1 of 0 is the allpass itself (R2 shorted). At R2 = R1 alpha is 0 and the filter no longer
 # inverts above the knee, so the ratio must be below 1.
 proc phase::thesis_command {ratio} {
@@ -223,7 +228,8 @@ proc phase::lowpass_command {order knee frequency} {
     return [list gain_db $gain_db phase_deg [lowpass_deg [expr {int($order)}] $x]]
 }
 
-size::command allpass-lowpass-identity {F0} phase::identity_command
+size::command allpass-lowpass-identity {} phase::identity_centred
+size::command allpass-lowpass-identity-at {F0} phase::identity_command
 size::command phase-filter {R2_OVER_R1} phase::thesis_command
 size::command phase-filter-gm {GM1_OVER_GM2 ASYMMETRY CP_OVER_CPF F_TOP_OVER_F0} phase::gm_command
 size::command lowpass {ORDER F0 F} phase::lowpass_command

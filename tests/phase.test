@@ -41,13 +41,23 @@ test phase-identity-values "-2 atan x at x = 0.1 and 10: -11.421 and -168.579 de
 } -result {-11.421 -168.579}
 
 test phase-identity-command "allpass and lowpass differ by rounding alone over 1 Hz to 1 MHz" -body {
-    set out [run allpass-lowpass-identity 5k]
+    set out [run allpass-lowpass-identity-at 5k]
     list [near [dict get $out largest_difference_deg] 0 1e-9] \
         [expr {[dict get $out at_frequency] >= 1 && [dict get $out at_frequency] <= 1e6}]
 } -result {1 1}
 
+test phase-identity-centred "with no argument the knee is 1 kHz and x spans 0.001 to 1000" -body {
+    set out [run allpass-lowpass-identity]
+    list [near [dict get $out largest_difference_deg] 0 1e-9] \
+        [expr {[dict get $out at_frequency] >= 1 && [dict get $out at_frequency] <= 1e6}]
+} -result {1 1}
+
+test phase-identity-extra "the centred form takes no argument" -body {
+    size::run {allpass-lowpass-identity 5k}
+} -returnCodes error -result {allpass-lowpass-identity takes 0 arguments (), got 1}
+
 test phase-identity-zero "a knee of 0 Hz fails" -body {
-    size::run {allpass-lowpass-identity 0}
+    size::run {allpass-lowpass-identity-at 0}
 } -returnCodes error -result {F0 must be above 0 Hz, got 0.0}
 
 # phase filter of the reference thesis
@@ -236,7 +246,7 @@ test phase-lowpass-negative "a negative frequency fails" -body {
 
 # front end
 test phase-run-missing "a missing argument fails" -body {
-    lmap argv {{phase-filter} {phase-filter-gm 0.05 1 0} {lowpass 2 5k} {allpass-lowpass-identity}} {
+    lmap argv {{phase-filter} {phase-filter-gm 0.05 1 0} {lowpass 2 5k} {allpass-lowpass-identity-at}} {
         catch {size::run $argv}
     }
 } -result {1 1 1 1}

@@ -143,7 +143,7 @@ The phase commands are in `sizing/phase.tcl`, and `doc/sizing_phase.md` gives th
 
 | command | prints |
 |---|---|
-| `allpass-lowpass-identity F0` | the largest difference between the allpass and the second-order lowpass, both with knee F0, over 1 Hz to 1 MHz, and its frequency |
+| `allpass-lowpass-identity` | the largest difference between the allpass and the second-order lowpass, both with their knee at 1 kHz, over 1 Hz to 1 MHz, and its frequency; `allpass-lowpass-identity-at F0` puts the knee at F0 |
 | `phase-filter R2_OVER_R1` | the reference thesis's phase filter: `alpha`, the gain above the knee, and the largest deviation from the allpass with its knee at 1/(R1 C), with its f/f0, over f/f0 = 0.001 to 1000 |
 | `phase-filter-gm GM1_OVER_GM2 ASYMMETRY CP_OVER_CPF F_TOP_OVER_F0` | the same figures for the receiver's phase filter, over f/f0 = 0.001 to `F_TOP_OVER_F0` |
 | `lowpass ORDER F0 F` | gain and phase at F of a first- or second-order lowpass (coincident poles) with knee F0 |

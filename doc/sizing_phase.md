@@ -25,10 +25,11 @@ The lowpass filter), has the same phase. The identity behind this is
     arg((1 − jx)/(1 + jx)) = −2 atan x = 2 arg(1/(1 + jx))
 
 because (1 − jx)/(1 + jx) = (1 − jx)²/(1 + x²) and 1/(1 + jx)² = (1 − jx)²/(1 + x²)² point in the
-same direction. `phase::identity X` evaluates all three sides. `allpass-lowpass-identity F0`
+same direction. `phase::identity X` evaluates all three sides. `allpass-lowpass-identity-at F0`
 compares the allpass phase, taken from the complex quotient, with the lowpass phase, taken pole by
 pole, at 100 points a decade from 1 Hz to 1 MHz. At F0 = 5 kHz the largest difference is
-−2.8·10⁻¹⁴° (at 8.13 kHz), which is rounding.
+−2.8·10⁻¹⁴° (at 8.13 kHz), which is rounding. `allpass-lowpass-identity` alone puts the knee at
+1 kHz, the band's geometric centre, so that x spans 0.001 to 1000.
 
 A lowpass of order n (1 or 2) has a gain of −10·n·log10(1 + x²) dB and a phase of −n·atan x. For
 example, `lowpass 2 5k 1k` gives −0.341 dB and −22.62°, and `lowpass 1 5k 1k` gives −0.170 dB and
