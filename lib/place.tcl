@@ -245,27 +245,31 @@ proc tiles::plan {type unit placement nets dummy ports} {
                 dummy $dummy ports $ports]
 }
 
+# Output ports of a mirror, one a device after the input: out, or out1, out2, ... for more.
+proc tiles::mirror_outputs {ratio} {
+    set n [llength $ratio]
+    if {$n == 2} {
+        return {out}
+    }
+    set outs {}
+    for {set i 1} {$i < $n} {incr i} {
+        lappend outs out$i
+    }
+    return $outs
+}
+
 # Mirror: ratio is a list of unit counts, the first the diode-connected input.
 # Returns a plan (tiles::plan).
 proc tiles::mirror_plan {type unit ratio {rows 1}} {
     need_type $type
     need_unit $unit
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
-    set nets {}
-    set ports [list in]
-    set i 0
-    foreach c $ratio {
-        if {$i == 0} {
-            lappend nets [list in in $rail $rail]
-        } else {
-            set o [expr {[llength $ratio] == 2 ? "out" : "out$i"}]
-            lappend nets [list $o in $rail $rail]
-            lappend ports $o
-        }
-        incr i
+    set outs [mirror_outputs $ratio]
+    set nets [list [list in in $rail $rail]]
+    foreach o $outs {
+        lappend nets [list $o in $rail $rail]
     }
-    lappend ports $rail
-    return [plan $type $unit [arrange $ratio $rows] $nets $rail $ports]
+    return [plan $type $unit [arrange $ratio $rows] $nets $rail [list in {*}$outs $rail]]
 }
 
 # Cascoded mirror: the lower devices as tiles::mirror_plan places them, the cascodes in
@@ -277,24 +281,15 @@ proc tiles::cascode_plan {type unit ratio {rows 1}} {
     need_unit $unit
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set ndev [llength $ratio]
-    set lower {}
-    set upper {}
-    set ports [list in]
-    set i 0
-    foreach c $ratio {
-        if {$i == 0} {
-            lappend lower [list a a $rail $rail]
-            lappend upper [list in in a $rail]
-        } else {
-            set o [expr {$ndev == 2 ? "out" : "out$i"}]
-            set mid [expr {$ndev == 2 ? "b" : "b$i"}]
-            lappend lower [list $mid a $rail $rail]
-            lappend upper [list $o in $mid $rail]
-            lappend ports $o
-        }
-        incr i
+    set outs [mirror_outputs $ratio]
+    set lower [list [list a a $rail $rail]]
+    set upper [list [list in in a $rail]]
+    foreach o $outs {
+        set mid [string map {out b} $o]
+        lappend lower [list $mid a $rail $rail]
+        lappend upper [list $o in $mid $rail]
     }
-    lappend ports $rail
+    set ports [list in {*}$outs $rail]
     set below [arrange $ratio $rows]
     set above {}
     foreach row $below {
