@@ -196,7 +196,10 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Trip mirrors of up to 8 units, a smaller unit or a tail imbalance, chosen by
        budget.tcl (architecture, sections 3.2 and 4).
-     - hysteresis_width row and trips against sizing. Pending
+     - hysteresis_width row and trips against sizing. The 5:4 and 7:8 plan with ``ml`` loads at
+       100 nA was simulated at d6afaeb (``benches/study_trips.spice``, ``doc/sizing.md``): 0.055 mV
+       of hysteresis at tt_0 and none at tt_85, because the loads' own current is not small
+       against the trip currents. Pending ``plan:sizing:trip_loads``,
        ``plan:row:hysteresis_width``, ``plan:block:comparator``.
    * - DR-22
      - Strong-inversion N loads put the P-input floor at ≥ 0.2 V at 85 °C, while bg_move
