@@ -120,8 +120,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - C_pf ≥ 10 times pf_out's non-MIM capacitance (≥ 3 pF), Gm1 ≈ 100 nS, a 0.45 µA share,
        f0 from the extracted node capacitance (architecture, sections 3.3 and 7).
-     - Phase row on the extracted netlist, sizing f0 against simulated f0. Pending
-       ``rx:spec:phase``, ``plan:sizing:phase``, ``plan:block:phase_filter``.
+     - Phase row on the extracted netlist, sizing f0 against simulated f0. ``phase-filter-gm``
+       (``sizing/phase.tcl``) counts pf_out's parasitics: with them at a tenth of C_pf and
+       Gm1/Gm2 = 0.05 the deviation reaches −1.09° at 1 kHz for a 5 kHz knee, equal to an AC run
+       of an ideal phase filter at 91d8a31 (``doc/sizing_phase.md``). Pending ``rx:spec:phase``,
+       ``plan:sizing:phase_nodes``, ``plan:block:phase_filter``.
    * - DR-13
      - Step 1 asked for leaf cells, tilers, OTA, configuration and CI at once, five
        deliverables in about three hours.
