@@ -36,31 +36,17 @@ signoff: layout
 test: layout
 	bash tests/run.sh
 
-# Cost of the ota_wr_speed transient on one ota_wr_s1, for the CI budget.
-# CI_NETLIST=blocks/ota_wr/ota_wr.spice times the schematic instead of the extraction.
+# Cost of the ota_wr_speed transient on one ota_wr_s1, for the CI budget: five runs written to
+# sizing/ci_cost.fixture. CI_NETLIST=blocks/ota_wr/ota_wr.spice times the schematic instead of
+# the extraction, into build/ci-budget/ci_cost.fixture.
 CI_NETLIST ?= build/extracted/ota_wr_s1.spice
 CI_BUDGET := build/ci-budget
+CI_FIXTURE := $(if $(filter build/extracted/ota_wr_s1.spice,$(CI_NETLIST)),sizing/ci_cost.fixture,$(CI_BUDGET)/ci_cost.fixture)
+
 ci-budget: layout
 	signoff extract signoff/rx.toml ota_wr_s1
 	@mkdir -p $(CI_BUDGET)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/timing/ota_wr_speed_timing.spice $(CI_BUDGET)/
-	cp $(CI_NETLIST) $(CI_BUDGET)/ota_wr_s1.spice
-	@cd $(CI_BUDGET) && \
-	start=$$(date +%s.%N) && \
-	PDK_ROOT=$(PDK_ROOT) OMP_NUM_THREADS=1 ngspice -b ota_wr_speed_timing.spice > timing.log 2>&1 && \
-	end=$$(date +%s.%N) && \
-	instances=$$(awk '/^\.subckt ota_wr_s1 /{on=1} /^\.ends/{on=0} on && /sg13_lv_[np]mos/{n++} END{print n}' ota_wr_s1.spice) && \
-	awk -v start=$$start -v end=$$end -v instances=$$instances -v netlist=$(CI_NETLIST) ' \
-	    /^Transient analysis time/ {tran = $$NF} \
-	    /^Transient timepoints/ {points = $$NF} \
-	    /^tau_us = / {tau = $$3} \
-	    /^periods = / {periods = $$3} \
-	    END { \
-	        if (!periods) { print "ci-budget: no result, see $(CI_BUDGET)/timing.log"; exit 1 } \
-	        wall = end - start; \
-	        printf "ci-budget: %s, tau %.2f us, %d time points\n", netlist, tau, points; \
-	        printf "ci-budget: wall %.2f s (transient %.2f s), %d PSP instances, %g periods of 28.6 us\n", wall, tran, instances, periods; \
-	        printf "ci-budget: %.5f s per period per PSP instance\n", wall/periods/instances }' timing.log
+	PDK_ROOT=$(PDK_ROOT) OMP_NUM_THREADS=1 tclsh sizing/fit/ci_cost.tcl $(CI_NETLIST) $(CI_FIXTURE)
 
 clean:
 	rm -rf build

@@ -22,8 +22,9 @@ On a fresh machine, from the project's root:
 
 `make layout` draws only; `make check-layout` runs our own layout checks (`checks/*.tcl`, see
 Layout checks) on every cell that `make layout` drew, as its log names them, and fails if any
-check fails; `make test` counts it as one item. `make clean` removes `build/`. `make ci-budget` times one transient of the
-extracted `ota_wr_s1` and prints its cost per simulated period and PSP instance. CI runs `.ci/run`,
+check fails; `make test` counts it as one item. `make clean` removes `build/`. `make ci-budget` times five transients of the
+extracted `ota_wr_s1` and writes their cost per simulated period and PSP instance to
+`sizing/ci_cost.fixture`. CI runs `.ci/run`,
 which installs what is missing and calls `make test`.
 
 ## Library
