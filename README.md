@@ -139,6 +139,12 @@ inversion (1 to 10 nA, |V_DS| = 0.3 V). It is generated, and after a change of t
 `weakinv::unit_fit CORNER TYPE UNIT` reads it. The formulas, worked examples and their checks
 against simulation are in `doc/sizing.md`.
 
+The CI cost is in `sizing/budget/ci.tcl`, registered by `sizing/budget_ci.tcl`: `budget-ci
+INSTANCES` turns the architecture's table of simulated periods into minutes on 2 cores with the
+cost a period and PSP instance from `sizing/ci_cost.fixture`, which `make ci-budget` rewrites, and
+`budget-ci-check INSTANCES` fails when the total is above 60 minutes. `doc/budget.md` gives the
+result.
+
 The phase commands are in `sizing/phase.tcl`, and `doc/sizing_phase.md` gives their formulas and their check against
 `benches/study_phase_filter.spice`:
 
@@ -222,6 +228,7 @@ Everything written about the design is in `doc/`:
 | `doc/ota_wr.md` | the wide-range OTA: circuit, layout, benches, figures against the hand values, and where it misses |
 | `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
+| `doc/budget.md` | the budgets of the sizing code: the CI cost of the simulated periods against the 60-minute limit |
 | `doc/blocks.md` | rules for the blocks not built yet |
 | `doc/sizing_phase.md` | the phase sizing code: the allpass, the phase filter and the lowpass, worked examples, and its check against an AC simulation |
 | `doc/studies/` | simulation studies behind the review's findings, each naming its deck, commit and command |

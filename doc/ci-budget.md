@@ -28,6 +28,8 @@ point, 0.2 to 0.3 s a run.
 The runs were made with `make ci-budget` at commit 1c59cf5 (ngspice-45), one after the other on an
 otherwise idle machine with 8 cores (`nproc`), an "AMD EPYC" under KVM as `/proc/cpuinfo` names it.
 The schematic run is `make ci-budget CI_NETLIST=blocks/ota_wr/ota_wr.spice` at the same commit.
+From 29f23f9 on, `make ci-budget` makes five such runs and writes them to `sizing/ci_cost.fixture`,
+which the CI budget reads (Budgets, section CI cost).
 
 | run | netlist | wall | transient alone | per period per PSP instance |
 |---|---|---|---|---|
