@@ -1,0 +1,17 @@
+# Front-end command of the swing budget: budget-swings VREF G
+
+source [file join [file dirname [file normalize [info script]]] budget swings.tcl]
+
+# Worst margin per node, with its corner, case, side and reader in the name, and closes = 1 or 0.
+proc budget::swings::command {vref gain} {
+    set rows [rows $vref $gain]
+    set out {}
+    dict for {node row} [worst $rows] {
+        lassign $row budget item corner figure bound margin unit
+        lassign $item node case side reader
+        lappend out "${node}_margin_mv ($corner $case $side, $reader)" $margin
+    }
+    lappend out closes [closes $rows]
+}
+
+size::command budget-swings {VREF G} budget::swings::command
