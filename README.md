@@ -155,6 +155,18 @@ over C_pf (at least 0), and the top of the searched band over the knee f0 = Gm1/
 
     tclsh sizing/size.tcl phase-filter-gm 0.05 1 0.1 0.2    ;# deviation_deg = -1.09102 at f/f0 = 0.2
 
+The budget's parts are in `sizing/budget/`, which the front end does not source; a small module in
+`sizing/` registers each. The swing part (`sizing/budget/swings.tcl`, registered by
+`sizing/budget_swings.tcl`) holds every signal node against the input and linear ranges of the OTAs
+that read it, at the six corners:
+
+    tclsh sizing/size.tcl budget-swings 0.4 1    # least margin per node, then closes = 1 or 0
+
+It reads two generated fixtures. `sizing/photorec.fixture` is rewritten by
+`tclsh sizing/fit/photorec.tcl` (the log receptor's levels, background move and pulse heights, in
+build/fit_photorec/CORNER), and `sizing/ota_ranges.fixture` by `tclsh sizing/fit/ota_ranges.tcl`
+after `signoff run signoff/rx.toml --only spec`. The result is in Budget, section Swings.
+
 ## Layout checks
 `signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
 is a Magic script run as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a
@@ -223,4 +235,5 @@ Everything written about the design is in `doc/`:
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
 | `doc/sizing_phase.md` | the phase sizing code: the allpass, the phase filter and the lowpass, worked examples, and its check against an AC simulation |
+| `doc/budget.md` | the budget: the swings of the signal nodes against the OTAs' input and linear ranges, and the result at vref = 0.4 V and G = 1 |
 | `doc/studies/` | simulation studies behind the review's findings, each naming its deck, commit and command |

@@ -1,0 +1,131 @@
+# Budget
+
+The budget is the part of the sizing code that holds the receiver's figures against the limits
+of its blocks, from simulated figures only. Its parts live in `sizing/budget/`, which
+`sizing/size.tcl` does not source as modules. Each part is registered with the front end by a
+small module of its own in `sizing/`.
+
+## Swings
+
+Every signal node must stay inside the input range of each OTA that reads it, and an OTA that
+reads a node differentially must see less than its linear range. `sizing/budget/swings.tcl`
+(namespace `budget::swings`) checks both at the six corners, with vref and the splitter gain G
+as arguments. The module `sizing/budget_swings.tcl` sources it and registers the command:
+
+    tclsh sizing/size.tcl budget-swings 0.4 1
+
+It prints the least margin of each node, with the corner, case, side and reader that set it, and
+`closes = 1` only when every margin is positive. `budget::swings::rows VREF G` returns every row
+as `{budget item corner figure bound margin unit source}`, in mV, with a positive margin where
+the row is met.
+
+### Readers
+
+The readers follow the blocks of architecture section 3.3. An OTA-C integrator and the phase
+filter's Gm1 are followers, so each also reads its own output at its minus input.
+
+| reader | plus input | minus input | asked D | cell read against |
+|---|---|---|---|---|
+| Gm1 (phase filter) | vp | pf_out | about 1.2 G | `ota_wr_s2` |
+| Gm2 (phase filter) | vn | C_pf's other plate, which follows vn | 1 | `ota_wr_s1` |
+| first integrator | vp | lp_mid | about 0.6 G | `ota_wr_s1` |
+| second integrator | lp_mid | lp_out | 1 | `ota_wr_s1` |
+
+Here lp_mid is the node between the two integrators. No cell of D = 1.2 is drawn, so Gm1 is
+read against the degenerated cell, whose D is about 2.2. Its linear range is therefore larger
+than Gm1 will have, and its input range is the lower one. The comparator's inputs are pf_out and
+lp_out. The comparator is not drawn, so these nodes are held only against the OTAs above.
+
+Each OTA's bounds are the least favourable over the three bias currents of its rows (5, 20 and
+100 nA), because no instance's bias is chosen yet. A bound with no value at some bias makes the
+budget fail, not pass.
+
+### Cases
+
+All swings are referred to vref and scale with G. The background moves vn up and every other
+node down, and the pulses ride on that shift.
+
+| case | shift at vph | pulses |
+|---|---|---|
+| `pulse` | none | amp 4 on 3 µA |
+| `saw_30n`, `saw_1500n` | sawtooth's top below its period mean, ibg 30 nA and 1.5 µA | amp 4 on the top (60 nA, 3 µA) |
+| `bg_rise` | k·ΔV_bg, 30 nA to 3 µA | amp 4 on 3 µA |
+| `bg_fall` | −k·ΔV_bg, 3 µA to 30 nA | amp 1, the larger of 30 nA and 3 µA |
+
+k = 0.969 is the fraction of a 10 ms ramp that a 1 Hz high-pass passes (study *Splitter swing
+under a background move*, section Run). For vn and vp these cases are the architecture's rule of
+section 3.1. The amp-1 pulses of the fall matter only for pf_out, which they raise further.
+
+The nodes behind the splitter come from the filters' transfer functions, driven by a train of 16
+vp steps of −G·P from rest. pf_out is α·vp + (1 − α)·L(vp) with α = −(r − 1)/(r + 1) for
+Gm2/Gm1 = r, lp_mid is L(vp) and lp_out L(L(vp)), with L a first-order lowpass at f0. Because the
+design has not fixed f0 (5 to 8 kHz) or r (20 to 30), every combination is taken and the worst
+kept. For example, at r = 20 pf_out rises by 0.905·G·P at a leading edge, and Gm1 sees
+(1 − α)·G·P = 1.905·G·P across its inputs. A ramp adds the filters' lag, slope/(2π f0), to each
+difference. The ramp of a background move is 10 ms, and the sawtooth falls in 0.5 ms.
+
+### Fixtures
+
+| fixture | contents | command |
+|---|---|---|
+| `sizing/photorec.fixture` | vph at 30 nA, 60 nA, 1.5 µA and 3 µA, ΔV_bg, pulse heights, sawtooth drops | `tclsh sizing/fit/photorec.tcl` |
+| `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi and linear range of both cells at every corner and bias | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_ranges.tcl` |
+
+The photoreceptor deck `sizing/fit/photorec.spice` is the N-MOS log receptor of architecture
+section 3.1, W/L = 20/1 µm, with its drain at 1.2 V, its source at PH with 0.5 pF, and its gate
+at 1.0 V, the bias below VDD that the study *Background move at the photoreceptor* used. The
+pulses and the sawtooth are those of the locked stimulus. Its figures agree with that study
+within 0.2 mV. The range fixture reads the OTA rows' input ranges from the spec run's
+`values.csv` and the linear range in mV from the `ota_wr_gm` logs of the same run.
+
+| figure | tt_0 | tt_85 |
+|---|---|---|
+| vph at 30 nA / 3 µA | 0.8559 / 0.7378 V | 0.9493 / 0.7990 V |
+| ΔV_bg | 118.13 mV | 150.36 mV |
+| amp-1 pulse at 30 nA / 3 µA | 17.11 / 21.28 mV | 21.71 / 27.25 mV |
+| amp-4 pulse at 30 nA / 3 µA | 39.83 / 54.66 mV | 50.57 / 70.07 mV |
+| `ota_wr_s1` input range, 5 to 100 nA | 0.0678 to 0.1684 V up to 0.8466 to 0.9494 V | 0.0594 to 0.1344 V up to 0.9133 to 1.0349 V |
+| `ota_wr_s1` linear range, 20 nA | 34.94 mV | 45.67 mV |
+| `ota_wr_s2` input range, 5 to 100 nA | 0.0482 to 0.1127 V up to 0.5184 to 0.7191 V | 0.0554 to 0.0979 V up to 0.6796 to 0.9407 V |
+| `ota_wr_s2` linear range, 20 nA | 75.01 mV | 100.33 mV |
+
+### Result at vref = 0.4 V and G = 1
+
+The spec run was made at commit 3b87999 and the fixtures and the budget at 06c0605 (no circuit
+changed between them), with `tclsh sizing/size.tcl budget-swings 0.4 1`. The budget does not
+close.
+
+| node | least margin | corner | case, side | reader and bound |
+|---|---|---|---|---|
+| vn | +29.3 mV | ff_0 | `saw_1500n`, linear | Gm2, `ota_wr_s1` linear range at 5 nA |
+| vp | −82.6 mV | ss_0 | `bg_fall`, ceiling | Gm1, `ota_wr_s2` icmr_hi 0.431 V at 100 nA |
+| pf_out | −102.4 mV | ss_0 | `bg_fall`, ceiling | Gm1, `ota_wr_s2` icmr_hi 0.431 V at 100 nA |
+| lp_mid | +20.2 mV | ff_0 | `saw_1500n`, linear | second integrator, `ota_wr_s1` linear range at 5 nA |
+| lp_out | +91.8 mV | ss_0 | `bg_rise`, floor | second integrator, `ota_wr_s1` icmr_lo at 100 nA |
+
+Two further groups of rows miss, behind the least margins above:
+
+| row | figure | bound | margin | corner |
+|---|---|---|---|---|
+| Gm1 linear range, vp − pf_out | 139.1 mV | 100.1 mV (`ota_wr_s2`, 20 nA) | −39.0 mV | ss_85 |
+| first integrator linear range, vp − lp_mid | 71.9 mV | 45.5 mV (`ota_wr_s1`, 5 nA) | −26.3 mV | ss_85 |
+
+Both are set by the amp-4 pulse on 3 µA (70.3 mV at ss_85) and the sawtooth's fall. The input
+ranges of vn, lp_mid and lp_out hold at every corner, and vn's ceiling is met by 232.4 mV, so
+the P-input ceiling of `ota_wr_s1` is not what limits G.
+
+### What would close it
+
+The ceiling of `ota_wr_s2` at ss_0 and 100 nA misses by 102.4 mV. Of the levers that
+architecture section 3.1 names, vref cannot close it alone, because the floor of vp at ss_85
+(first integrator, `ota_wr_s1` icmr_lo 0.142 V at 100 nA) leaves only 42.7 mV. G is already 1.
+A DC element that is fast for a large excursion would remove the k·ΔV_bg term, but the amp-4
+pulse alone still puts pf_out 51.2 mV above vref at ss_0, 20.3 mV above that ceiling. So the
+lever is the OTA's input range: a Gm1 instance with a higher ceiling (the D of about 1.2 that
+the architecture asks, or a tail of `wi` units), or a lower bias for Gm1 (the ceiling of
+`ota_wr_s2` at ss_0 is 0.530 V at 20 nA and 0.614 V at 5 nA).
+
+The linear ranges need degeneration where the architecture places it. Gm1 must take 139 mV and
+the first integrator 72 mV at ss_85, while `ota_wr_s1` gives 45.5 mV and `ota_wr_s2` 100.1 mV
+there. The D each needs works against the input range, because every degeneration diode lowers
+the ceiling by one V_SG. The choice belongs to the sizing of D per instance.
