@@ -164,22 +164,21 @@ simulated periods and the 37 instances. It is rewritten with
 
     make ci-budget      # extracts ota_wr_s1, runs ngspice five times in build/ci-budget/runN
 
-The committed fixture was made with `make ci-budget` at 29f23f9 (ngspice-45, 8 cores), while
-other jobs ran on the same machine, with a load average of 2.0:
+The committed fixture was made with `make ci-budget` at 66305c3 (ngspice-45, 8 cores), with
+the runs one after the other and no other simulation on the machine:
 
 | run | wall | per period per PSP instance |
 |---|---|---|
-| 1 | 5.58 s | 5.03 ms |
-| 2 | 3.38 s | 3.05 ms |
-| 3 | 4.97 s | 4.48 ms |
-| 4 | 6.09 s | 5.49 ms |
-| 5 | 3.55 s | 3.20 ms |
+| 1 | 3.34 s | 3.01 ms |
+| 2 | 3.43 s | 3.09 ms |
+| 3 | 3.30 s | 2.97 ms |
+| 4 | 3.58 s | 3.22 ms |
+| 5 | 3.70 s | 3.33 ms |
 
-The budget takes the median, **4.48 ms per simulated period per PSP instance**. The two fastest
-runs agree with the 3.0 ms that Simulation cost for the CI budget (section Results) measured on an
-idle machine, and the others were slowed by the other jobs. The median is therefore high for an
-idle CI machine, but the conclusion below holds at 3.0 ms too, where about 80 instances fit
-(Simulation cost for the CI budget, section What it means for the budget).
+The budget takes the median, **3.09 ms per simulated period per PSP instance**, which agrees with
+the 3.0 ms of Simulation cost for the CI budget (section Results). An earlier fixture, made at
+29f23f9 while other jobs ran on the machine, gave a median of 4.48 ms (3.05 to 5.49 ms), so a
+loaded machine can make a period up to 1.8 times dearer.
 
 ### The instance count of rx_top
 
@@ -194,35 +193,32 @@ only add to 230.
 
 ### Result
 
-At 230 instances, from `tclsh sizing/size.tcl budget-ci 230` at 265c5f1:
+At 230 instances, from `tclsh sizing/size.tcl budget-ci 230` with the fixture of 66305c3:
 
 | line | periods | minutes on 2 cores |
 |---|---|---|
-| offset (10 steps × 5 periods) | 6 000 | 51.5 |
-| bg_move | 4 620 | 39.6 |
-| sawtooth | 2 148 | 18.4 |
-| detect | 720 | 6.2 |
-| idle, straddle fault, detect_mismatch | 600 each | 5.1 each |
-| detect_wide, detect_supply_range | 480 each | 4.1 each |
-| leak, unity-ratio fault | 360 each | 3.1 each |
-| supply, dc_shift | 240 each | 2.1 each |
-| hysteresis_width | 30 | 0.3 |
-| simulation | 17 478 | 150.0 |
-| total with the fixed 25 minutes | | 175.0 |
+| offset (10 steps × 5 periods) | 6 000 | 35.5 |
+| bg_move | 4 620 | 27.3 |
+| sawtooth | 2 148 | 12.7 |
+| detect | 720 | 4.3 |
+| idle, straddle fault, detect_mismatch | 600 each | 3.6 each |
+| detect_wide, detect_supply_range | 480 each | 2.8 each |
+| leak, unity-ratio fault | 360 each | 2.1 each |
+| supply, dc_shift | 240 each | 1.4 each |
+| hysteresis_width | 30 | 0.2 |
+| simulation | 17 478 | 103.4 |
+| total with the fixed 25 minutes | | 128.4 |
 
-The budget does not close. The total of 175.0 minutes is 115.0 minutes over the limit, and the
-largest lines are the offset search and bg_move. At most 53 instances fit, which gives 59.6 minutes
-(`budget-ci 53`), while 54 give 60.2 minutes.
+The budget does not close. The total of 128.4 minutes is 68.4 minutes over the limit, and the
+largest lines are the offset search and bg_move. At most 77 instances fit (`budget-ci 77`).
 
 The lever the architecture names is a shorter offset search, with fewer periods a step, and never
-a dropped row. Even at 1 period a step the search still takes 10.3 minutes, and the total is 133.8
-minutes, with 73 instances that fit (`budget-ci-search 230 1` at 265c5f1). The rows other than the
-offset search already take 98.5 minutes at 230 instances, nearly three times the 35 minutes left.
-The search alone therefore cannot close the budget, and rx_top needs fewer instances or a cheaper
-simulated period as well. Note that the timed run's cost is set by its 100 ns step limit
-(Simulation cost for the CI budget, section Results), so a bench's step limit moves its cost about
-in proportion.
+a dropped row. Even at 1 period a step the search still takes 7.1 minutes, and the total is 100.0
+minutes, with 107 instances that fit (`budget-ci-search 230 1`). The rows other than the offset
+search already take 67.9 minutes at 230 instances, nearly twice the 35 minutes left. The search
+alone therefore cannot close the budget, and rx_top needs fewer instances or a cheaper simulated
+period as well. Note that the timed run's cost is set by its 100 ns step limit (Simulation cost
+for the CI budget, section Results), so a bench's step limit moves its cost about in proportion.
 
 The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
-runs the checks and one whole sign-off run, took 187 s in `.ci/run` at 3b87999, with another
-clone's tests on the same machine.
+runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.
