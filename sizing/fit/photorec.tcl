@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Generator of sizing/photorec.fixture: tclsh sizing/fit/photorec.tcl ?FIXTURE?
 
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+
 namespace eval fit_photorec {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -51,26 +53,9 @@ proc fit_photorec::parse {text} {
 proc fit_photorec::corner {name process temp rundir} {
     variable here
     variable root
-    global env
 
     # deck for this corner
-    set f [open [file join $here photorec.spice]]
-    set deck [read $f]
-    close $f
-    foreach {pattern replacement} [list \
-            {\n\.lib cornerMOSlv\.lib mos_tt\n} "\n.lib cornerMOSlv.lib mos_$process\n" \
-            {\n\.temp 0\n} "\n.temp $temp\n"] {
-        if {[regsub -all $pattern $deck $replacement deck] != 1} {
-            error "sizing/fit/photorec.spice: no single line matching '$pattern'"
-        }
-    }
-    file delete -force $rundir
-    file mkdir $rundir
-    set f [open [file join $rundir photorec.spice] w]
-    puts -nonewline $f $deck
-    close $f
-    file copy [file join $root benches stimulus.spice] $rundir
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
+    fit::corner_deck [file join $here photorec.spice] $process $temp $rundir [list [file join $root benches stimulus.spice]]
 
     # run
     if {[catch {exec sh -c "cd '$rundir' && ngspice -b photorec.spice > photorec.log 2>&1"} message]} {

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Generator of sizing/units.fixture: tclsh sizing/fit/units.tcl ?FIXTURE?
 
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+
 namespace eval fit_units {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -97,25 +99,9 @@ proc fit_units::corner {name process temp rundir} {
     variable low
     variable high
     variable k_over_q
-    global env
 
     # deck for this corner
-    set f [open [file join $here units.spice]]
-    set deck [read $f]
-    close $f
-    foreach {pattern replacement} [list \
-            {\n\.lib cornerMOSlv\.lib mos_tt\n} "\n.lib cornerMOSlv.lib mos_$process\n" \
-            {\n\.temp 0\n} "\n.temp $temp\n"] {
-        if {[regsub -all $pattern $deck $replacement deck] != 1} {
-            error "sizing/fit/units.spice: no single line matching '$pattern'"
-        }
-    }
-    file delete -force $rundir
-    file mkdir $rundir
-    set f [open [file join $rundir units.spice] w]
-    puts -nonewline $f $deck
-    close $f
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
+    fit::corner_deck [file join $here units.spice] $process $temp $rundir
 
     # sweep
     set status [catch {exec sh -c "cd '$rundir' && ngspice -b units.spice > units.log 2>&1"} message]
