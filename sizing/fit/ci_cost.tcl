@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Generator of sizing/ci_cost.fixture: tclsh sizing/fit/ci_cost.tcl ?NETLIST? ?FIXTURE?
 
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+
 namespace eval fit_ci_cost {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -84,13 +86,8 @@ proc fit_ci_cost::main {netlist path} {
     variable deck
     variable cell
     variable runs
-    global env
 
-    # The kit's .spiceinit loads the PSP model through PDK_ROOT and PDK.
-    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set version [lindex [regexp -inline {ngspice-\S+} [exec sh -c {ngspice -v 2>&1}]] 0]
+    set version [fit::ngspice_environment]
     set commit [exec git -C $root describe --always --dirty]
     set cpu unknown
     if {[file readable /proc/cpuinfo]} {

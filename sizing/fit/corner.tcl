@@ -1,4 +1,4 @@
-# Shared by the fixture generators: one corner's copy of a deck in its own run folder.
+# Shared by the fixture generators: ngspice's environment and one corner's copy of a deck.
 
 namespace eval fit {}
 
@@ -25,4 +25,14 @@ proc fit::corner_deck {deck process temp rundir {extra {}}} {
         file copy $path $rundir
     }
     file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
+}
+
+# The kit's .spiceinit loads the PSP model through PDK_ROOT and PDK, and ngspice runs on one
+# thread. Returns ngspice's version, for the fixture's header.
+proc fit::ngspice_environment {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    return [lindex [regexp -inline {ngspice-\S+} [exec sh -c {ngspice -v 2>&1}]] 0]
 }

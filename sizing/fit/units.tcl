@@ -130,13 +130,8 @@ proc fit_units::main {path} {
     variable corners
     variable low
     variable high
-    global env
 
-    # The kit's .spiceinit loads the PSP model through PDK_ROOT and PDK.
-    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set version [lindex [regexp -inline {ngspice-\S+} [exec sh -c {ngspice -v 2>&1}]] 0]
+    set version [fit::ngspice_environment]
 
     set lines {}
     foreach {name setting} $corners {
