@@ -222,3 +222,130 @@ for the CI budget, section Results), so a bench's step limit moves its cost abou
 
 The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
 runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.
+
+## Window
+
+The comparator decides on d = pf_out − lp_out, referred to vph. Its rising trip V+ must lie
+above the strongest leak's peak of d plus the decision offset and below the weakest pulse's peak
+less that offset. Its falling trip V− must lie above zero plus the offset, so that OUT cannot rest
+high at idle, and above the between-pulse level of d plus the offset, so that OUT falls after
+every pulse (architecture section 3.2, Decision window). `sizing/budget/window.tcl` (namespace
+`budget::window`) holds the trips against d at the six corners. The module
+`sizing/budget_window.tcl` registers three commands:
+
+| command | prints |
+|---|---|
+| `budget-window VPLUS_MV VMINUS_MV OFFSET_MV` | the least margin of each of the four bounds, with the corner, f0 and Gm2/Gm1 that set it, and `closes` |
+| `budget-window-plan` | the same at the architecture's plan, V+ = 7.5 mV, V− = 4.5 mV and an offset bound of 3 mV |
+| `budget-window-check` | for each figure, the ratio of simulated to computed that lies farthest from 1, and fails when any ratio lies outside 1 ± 0.2 |
+
+The trips and the offset bound (|mean| + 3σ) are arguments, because the hysteresis and offset
+budgets will supply them. Until then `budget-window-plan` takes the plan of architecture section
+3.2 (Hysteresis width). `budget::window::rows VPLUS VMINUS OFFSET` returns every row as
+`{budget item corner figure bound margin unit source}` in mV, with item `{CHECK f0 ratio}`, the
+figure being the level that the trip must clear.
+
+### The study of d
+
+`benches/study_window.spice` is a study of the linear signal path, so everything but the
+photoreceptor is ideal. The receptor is the N-MOS log element of `sizing/fit/photorec.spice`
+(W/L = 20/1 µm, gate at 1.0 V, 0.5 pF at PH), simulated with the kit's models, so the pulse
+heights and their edges are those of each corner. The splitter is a 1 Hz high-pass with gains −G
+and +G (G = 1). The phase filter is Gm1 from vp and Gm2 from vn with C_pf between their outputs
+(Gm1 = 100 nS, C_pf = Gm1/(2π f0)), and the lowpass is two follower integrators with their knee
+at f0. The stimulus is the locked one, and two trains are run at each corner:
+
+- the weakest pulse, amp 1 on 30 nA;
+- the strongest leak, leak_frac × amp_full = 0.02 × 4 = 0.08 on 3 µA (the specification's leak
+  row).
+
+The generator `sizing/fit/window.tcl` runs the deck at the six corners, at f0 of 5 and 8 kHz and
+Gm2/Gm1 of 20 and 30 (the ends of architecture section 3.3), and writes `sizing/window.fixture`:
+
+    tclsh sizing/fit/window.tcl                              # 24 lines, about 40 s
+    tclsh sizing/fit/window.tcl -f0 "5e3 6e3" -ratio 25      # other filters
+
+For each line the fixture holds the drop of vph, the peak of d in the last of the 16 cycles, the
+least of the 16 cycles' peaks, the between-pulse level (the highest of the cycles' lowest values
+between pulses) and that of the last cycle, and the leak's drop and its highest d. The budget takes
+the weakest pulse at the least of its 16 peaks, because row 1 of the specification judges every
+cycle. The least peak falls early in the train, where pf_out's mean, through one pole, has
+fallen further than lp_out's through two, and it is 0.5 to 0.75 mV below the last cycle's peak.
+The between-pulse level is the first cycle's, before the two means have moved apart, and it is up
+to 0.9 mV above the last cycle's.
+
+### Figures
+
+From `tclsh sizing/fit/window.tcl` at commit 8478158 (ngspice-45), at f0 = 5 kHz and
+Gm2/Gm1 = 20, in mV at vph:
+
+| corner | weakest pulse at vph | d, last cycle's peak | d, least peak | between-pulse level | leak at vph | leak's peak of d |
+|---|---|---|---|---|---|---|
+| tt_0 | 17.11 | 13.02 | 12.48 | −5.41 | 2.25 | 2.02 |
+| tt_85 | 21.71 | 16.30 | 15.62 | −6.75 | 2.88 | 2.58 |
+| ss_0 | 16.94 | 12.90 | 12.37 | −5.37 | 2.24 | 2.01 |
+| ss_85 | 21.56 | 16.20 | 15.52 | −6.71 | 2.87 | 2.58 |
+
+The ff corners lie within 0.05 mV of the tt ones. At 8 kHz the peaks are 0.5 to 0.7 mV higher
+and the between-pulse level 2 to 2.5 mV lower. At Gm2/Gm1 = 30 every peak is about 3 % higher,
+the leak's included. The weakest pulse's drop at vph agrees with `sizing/photorec.fixture` within
+0.01 mV.
+
+### Result at the plan
+
+From `tclsh sizing/size.tcl budget-window-plan` at commit 8478158, the window closes at V+ =
+7.5 mV, V− = 4.5 mV and an offset bound of 3 mV:
+
+| bound | least margin | corner, f0, Gm2/Gm1 | level to clear |
+|---|---|---|---|
+| V+ above the leak's peak + offset | +1.83 mV | tt_85, 5 kHz, 30 | 5.67 mV |
+| V+ below the weakest pulse's least peak − offset | +1.87 mV | ss_0, 5 kHz, 20 | 9.37 mV |
+| V− above zero + offset | +1.50 mV | every corner | 3.00 mV |
+| V− above the between-pulse level + offset | +6.87 mV | ss_0, 5 kHz, 20 | −2.37 mV |
+
+At 85 °C the weakest pulse's margin grows to 5.0 mV, while the leak's shrinks to 1.83 mV. The
+offset that the plan's trips can take is therefore set by V+ against the leak at 85 °C (4.83 mV)
+and by V− against zero (4.5 mV). Note that the trips of architecture section 3.2 scale with
+temperature as nUT, as the pulses do, so that at 85 °C V+ and V− will be about 30 % larger than
+the values of the plan. At a V+ of 9.8 mV, the larger 85 °C values still lie below the weakest
+pulse's least peak less the offset (12.5 mV).
+
+The study has ideal OTAs, no splitter poles and no servo. The architecture's behavioural study
+(section 3.2) had a weakest pulse reaching +12.2 mV and a leak peak of +1.35 mV at 0 °C, with
+tanh OTAs and splitter poles at 150 kHz, against 12.48 and 2.02 mV here. The ideal path passes
+more of the leak's short pulse, so the leak bound here is the stricter one.
+
+### The check
+
+`budget-window-check` computes the same figures a second way, from the pulse heights through the
+filters' transfer functions. The phase filter is α + (1 − α)/(1 + s τ_p), with α from
+`phase::alpha` at Gm1/Gm2 = 1/ratio and τ_p = (1 + Gm1/Gm2)/ω0, and the lowpass is
+1/(1 + s/ω0)². The train of 16 ideal steps at vph has the weakest pulse's height from
+`sizing/photorec.fixture` and the leak's from the window fixture, because the receptor fixture
+has no leak. At commit 8478158 every simulated figure lies between 0.85 and 0.99 of the computed
+one:
+
+| figure | ratio farthest from 1 | at |
+|---|---|---|
+| last cycle's peak | 0.899 | ff_85, 8 kHz, 20 |
+| least peak | 0.895 | ff_85, 8 kHz, 20 |
+| between-pulse level | 0.855 | ff_85, 8 kHz, 20 |
+| leak's peak | 0.987 | tt_85, 8 kHz, 20 |
+
+The computed train has ideal steps, and the receptor at 30 nA settles to within 0.1 mV only
+about 1 µs after an edge. That lag is why the weakest pulse's figures come out 6 to 15 % lower
+than computed, while the leak, on 3 µA, agrees within 1.3 %. With the receptor and Iph replaced
+by an ideal vph pulse of 17.109 mV with 1 ns edges, the deck of commit 8478158 gives 13.873 mV
+for the last peak at tt_0, 5 kHz and 20, against 13.874 mV computed, and 13.790 mV with the
+stimulus's 200 ns edges. The tolerance is therefore 0.2, which still catches a factor of 2 or a
+swapped sign (a ratio of 0.5, 2 or −1).
+
+### Tests
+
+`tests/budget_window.test` holds 31 cases, with their inputs in `tests/cases/window_*`. Each of
+the four bounds is tested 1 µV past and 1 µV inside. The worst corner is picked with tt_0 first
+and with ss_85 last. A missing fixture, a word for a number, a short line, a missing corner, a
+repeated line, and a fixture without its generator or kit line must each fail. The sign of the
+path is tested on the simulated fixture (a light pulse lowers vph, raises d and leaves d below
+zero between pulses), on the computed train, and by fixtures in which a pulse lowers d. The check
+must catch figures doubled at one line and a between-pulse level of the other sign.
