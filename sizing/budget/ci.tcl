@@ -269,3 +269,16 @@ proc budget::ci::command_otas {} {
     return [list ota_wr_s1 [dict get $counts ota_wr_s1] ota_wr_s2 [dict get $counts ota_wr_s2] \
         otas [dict get $counts total]]
 }
+
+# Rows {budget item corner figure bound margin unit source} for the report: the total against
+# the limit at INSTANCES, by default the six OTAs' instances counted in their netlist (Budgets,
+# section CI cost), with the largest line in the item.
+proc budget::ci::rows {{instances ""}} {
+    variable limit_min
+    if {$instances eq ""} { set instances [dict get [ota_instances] total] }
+    set result [budget $instances [seconds]]
+    lassign [dict get $result largest] line minutes
+    list [list ci [list total $instances instances, largest $line [format %.1f $minutes] min] - \
+        [dict get $result total_min] $limit_min [dict get $result margin_min] min \
+        "ci_cost.fixture; the six OTAs of blocks/ota_wr/ota_wr.spice"]
+}

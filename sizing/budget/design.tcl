@@ -1,0 +1,132 @@
+# The receiver's baseline choice that every budget part is run for
+
+namespace eval budget::design {
+    # Architecture, section 3.1 (Signs and DC plan): vref about 0.4 V, G = 1 the baseline.
+    variable vref 0.4
+    variable gain 1
+
+    # Filter corner: architecture, section 3.3 (Blocks), f0 between 5 and 8 kHz. The capacitors
+    # are sized for 5 kHz at 85 C, where UT is largest and gm least for a given I_B, so f0 rises
+    # toward 0 C by the ratio of UT (about 1.3) and stays inside 5 to 8 kHz.
+    variable f0 5e3
+    variable f0_temp 85
+
+    # Phase filter: architecture, section 3.3, Gm1 about 100 nS and Gm2/Gm1 about 20 to 30 (the
+    # low end is taken, because Gm2 sets most of the phase filter's current).
+    variable gm1 100e-9
+    variable gm_ratio 20
+
+    # OTA instances: architecture, section 3.3, with the D each asks. An instance is drawn as
+    # ota_wr_s1 (D = 1) or ota_wr_s2 (D = 1 + n). D below 1 cannot be drawn, so the first
+    # integrator (D about 0.6 G) is ota_wr_s1, and Gm1 (about 1.2 G) is ota_wr_s2. The gainamp's
+    # OTA has no D in the architecture.
+    variable otas {
+        gainamp_g {block gainamp_g    cell ota_wr_s1 d_asked 1}
+        gainamp_1 {block gainamp_1    cell ota_wr_s1 d_asked 1}
+        gm1       {block phase_filter cell ota_wr_s2 d_asked 1.2}
+        gm2       {block phase_filter cell ota_wr_s1 d_asked 1}
+        int1      {block lowpass      cell ota_wr_s1 d_asked 0.6}
+        int2      {block lowpass      cell ota_wr_s1 d_asked 1}
+    }
+
+    # I_B of each instance at ff_85, where the supply is held (architecture, section 3.3).
+    # Gm1 and Gm2 take the current that gives their gm at 85 C (bias_for_gm below). The
+    # gainamps take 20 nA, the middle bias of the OTA's rows (signoff/ota.toml). The
+    # integrators take 5 nA, the least bias of those rows, because each integrator's capacitor
+    # grows with its I_B at a fixed f0 and the lowpass's area share is the tighter budget.
+    variable fixed_bias {gainamp_g 20e-9 gainamp_1 20e-9 int1 5e-9 int2 5e-9}
+
+    # Gainamp capacitors in units: C1/C2 = G. Two units a side is the least 1:1 array of the
+    # tiler, which allows at most one odd count (lib/place.tcl, tiles::cap_arrange).
+    variable gainamp_c2_units 2
+
+    # Servo: architecture, section 3.2 and 3.3, large-area P-input pair, crossover at most 1 Hz.
+    # Four wi units a side (320 um2) give a pair sigma of 3.11/sqrt(320) = 0.17 mV from the
+    # P-MOS pair A_VT of 3.11 mV um (architecture, section 3.2), a third of the servo's
+    # residual sigma of 0.5 mV at vph.
+    variable servo_pair_units 4
+    variable servo_crossover 1.0
+
+    # Trips: architecture, section 3.2, V+ about 7.5 mV with r10 = 5:4 and V- about 4.5 mV
+    # with r11 = 7:8, trip-mirror loads of at least 250 um2 a side. In ml units of 80 um2 the
+    # smaller side of each mirror is 4 units, 320 um2.
+    variable trips {r10 {5 4} r11 {7 8}}
+    variable trip_unit_um2 80
+
+    # The library's capacitor unit: one cap_cmim of 10 x 10 um, 151.6 fF (README, Library).
+    variable cap_unit 151.6e-15
+}
+
+# UT at TEMP_C in volts
+proc budget::design::ut {temp_c} {
+    expr {8.617333262e-5 * ($temp_c + 273.15)}
+}
+
+# n of the P wi unit at CORNER from sizing/units.fixture, the slope factor of every input pair.
+proc budget::design::n_pair {corner} {
+    dict get [::weakinv::unit_fit $corner p wi] n
+}
+
+# D of a drawn cell at CORNER: 1 for ota_wr_s1, 1 + n for ota_wr_s2 (blocks/ota_wr/ota_wr.spice).
+proc budget::design::d_drawn {cell corner} {
+    switch -- $cell {
+        ota_wr_s1 { return 1.0 }
+        ota_wr_s2 { return [expr {1 + [n_pair $corner]}] }
+    }
+    error "no drawn OTA cell '$cell'"
+}
+
+# I_B for transconductance GM of CELL at 85 C: I_B = gm 2 n UT D (weak inversion, Mead).
+proc budget::design::bias_for_gm {gm cell} {
+    set n [n_pair ff_85]
+    expr {$gm * 2 * $n * [ut 85] * [d_drawn $cell ff_85]}
+}
+
+# I_B of every instance at ff_85, as name -> amps
+proc budget::design::biases {} {
+    variable fixed_bias
+    variable otas
+    variable gm1
+    variable gm_ratio
+    set out $fixed_bias
+    dict set out gm1 [bias_for_gm $gm1 [dict get $otas gm1 cell]]
+    dict set out gm2 [bias_for_gm [expr {$gm1 * $gm_ratio}] [dict get $otas gm2 cell]]
+    return $out
+}
+
+# Capacitor values in farads with their unit counts: name -> {farads units}. C_pf from Gm1 at
+# f0, each integrator from its own gm at f0 and 85 C, the gainamp's C1 and C2 from G.
+proc budget::design::capacitors {{biases ""}} {
+    variable otas
+    variable f0
+    variable f0_temp
+    variable gm1
+    variable gain
+    variable gainamp_c2_units
+    variable cap_unit
+    if {$biases eq ""} { set biases [biases] }
+    set n [n_pair ff_85]
+    set ut [ut $f0_temp]
+    set out {}
+    set pi [expr {acos(-1)}]
+
+    # phase filter and integrators
+    set farads [list c_pf [expr {$gm1 / (2 * $pi * $f0)}]]
+    foreach name {int1 int2} {
+        set d [d_drawn [dict get $otas $name cell] ff_85]
+        set gm [expr {[dict get $biases $name] / (2 * $n * $ut * $d)}]
+        lappend farads c_$name [expr {$gm / (2 * $pi * $f0)}]
+    }
+    foreach {name value} $farads {
+        set units [expr {max(1, entier(ceil($value / $cap_unit - 1e-9)))}]
+        dict set out $name [list [expr {$units * $cap_unit}] $units]
+    }
+
+    # gainamp
+    set c1 [expr {entier(round($gain * $gainamp_c2_units))}]
+    dict set out c1_gainamp_g [list [expr {$c1 * $cap_unit}] $c1]
+    dict set out c2_gainamp_g [list [expr {$gainamp_c2_units * $cap_unit}] $gainamp_c2_units]
+    dict set out c1_gainamp_1 [list [expr {$gainamp_c2_units * $cap_unit}] $gainamp_c2_units]
+    dict set out c2_gainamp_1 [list [expr {$gainamp_c2_units * $cap_unit}] $gainamp_c2_units]
+    return $out
+}

@@ -1,0 +1,3 @@
+# A part without a rows proc
+namespace eval budget::norows {}
+proc budget::norows::figures {} { return {} }
