@@ -145,6 +145,11 @@ cost a period and PSP instance from `sizing/ci_cost.fixture`, which `make ci-bud
 `budget-ci-check INSTANCES` fails when the total is above 60 minutes. `doc/budget.md` gives the
 result.
 
+The supply and area budgets are in `sizing/budget/supply.tcl` and `sizing/budget/area.tcl`
+(`budget-supply`, `budget-area`), and `tclsh sizing/budget.tcl --report` gathers every budget part
+into `doc/budget_report.md`, while `--choice` writes the choice they were run for to
+`sizing/choice.tcl`.
+
 The phase commands are in `sizing/phase.tcl`, and `doc/sizing_phase.md` gives their formulas and their check against
 `benches/study_phase_filter.spice`:
 

@@ -222,3 +222,161 @@ for the CI budget, section Results), so a bench's step limit moves its cost abou
 
 The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
 runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.
+
+## Supply
+
+Row 5 of the specification allows 3 µA at amp 4, photocurrent excluded, and architecture section
+3.3 holds the blocks to 2.7 µA at ff_85, where the reference current is highest, with a share for
+each block. `sizing/budget/supply.tcl` (namespace `budget::supply`) sums the blocks' currents at
+ff_85 against those shares and both sums:
+
+    tclsh sizing/size.tcl budget-supply
+
+It prints each block's current and margin in nA, the sum's margins against 2 700 and 3 000 nA, and
+`closes = 1` only when every margin is positive. `budget::supply::rows` returns the rows in the
+common form, and `budget::supply::check` fails when the sum is above 2.7 µA.
+
+### Where the currents come from
+
+An OTA instance draws the supply current of its drawn cell at its bias I_B, taken from
+`sizing/ota_supply.fixture` and interpolated linearly between the simulated biases. A bias outside
+the simulated 5 to 300 nA fails, because leakage at ff_85 makes the current over I_B grow toward
+the least bias. The fixture's generator runs the deck `sizing/fit/ota_supply.spice`, which holds
+both cells of `blocks/ota_wr/ota_wr.spice` at ff_85 with their inputs and output at 0.4 V and ib
+sinking I_B/2:
+
+    tclsh sizing/fit/ota_supply.tcl     # runs ngspice in build/fit_supply/ff_85, rewrites sizing/ota_supply.fixture
+
+| I_B | `ota_wr_s1` | `ota_wr_s2` |
+|---|---|---|
+| 5 nA | 19.40 nA (3.88 I_B) | 19.38 nA (3.88 I_B) |
+| 20 nA | 55.20 nA (2.76 I_B) | 55.15 nA (2.76 I_B) |
+| 100 nA | 252.9 nA (2.53 I_B) | 252.5 nA (2.52 I_B) |
+| 300 nA | 750.5 nA (2.50 I_B) | 748.7 nA (2.50 I_B) |
+
+Above 20 nA the cells draw the expected 2.5 I_B. At 5 nA they draw 7 nA more, which is the
+leakage of the ml units at ff_85. The figures are of the schematic, not of the extraction, because
+an OTA's wiring capacitance does not change its DC current.
+
+The bias, the comparator and the servo are not drawn, so each is taken at its share with a margin
+of 0. Their rows are therefore never met, and the budget cannot close until they have simulated
+figures. The photoreceptor carries the photocurrent, which row 5 excludes.
+
+### The choice it was run for
+
+The instances, their cells and their biases come from `sizing/budget/design.tcl`, which every
+budget part reads. Gm1 and Gm2 take the I_B that gives their transconductance at 85 °C, where
+UT is largest, as I_B = gm · 2 n UT · D with n of the P wi unit at ff_85 from
+`sizing/units.fixture`. Gm1 is 100 nS on `ota_wr_s2` (D = 1 + n = 2.25), which gives 17.4 nA, and
+Gm2 is 20 times that on `ota_wr_s1`, which gives 154.6 nA. The gainamps take 20 nA and the
+integrators 5 nA, as the design file explains. The bias currents are the design file's arguments
+to `budget::supply::rows`, so another choice can be run without editing the part.
+
+### Result
+
+From `tclsh sizing/size.tcl budget-supply` at 4d5cffa, with the fixture made at 2b999d9:
+
+| block | instances | current at ff_85 | share | margin |
+|---|---|---|---|---|
+| bias | not drawn | (300 nA) | 300 nA | 0 |
+| gainamp, each | `ota_wr_s1` at 20 nA | 55.2 nA | 200 nA | +144.8 nA |
+| phase_filter | Gm1 `ota_wr_s2` at 17.4 nA, Gm2 `ota_wr_s1` at 154.6 nA | 437.7 nA | 450 nA | +12.3 nA |
+| lowpass | two `ota_wr_s1` at 5 nA | 38.8 nA | 150 nA | +111.2 nA |
+| comparator | not drawn | (350 nA) | 350 nA | 0 |
+| servo | not drawn | (100 nA) | 100 nA | 0 |
+| sum | | 1 336.9 nA | 2 700 nA | +1 363.1 nA |
+
+The sum closes with 1.36 µA to spare against the architecture's 2.7 µA, and 1.66 µA against the
+specification's 3 µA. The budget does not close only because three blocks are not drawn. The
+tightest drawn block is the phase filter, whose Gm2 takes 389 nA of its 450 nA. A Gm2/Gm1 of 30,
+the top of the architecture's range, would put it at about 630 nA, so the ratio must stay near
+20 unless the share grows.
+
+## Area
+
+Row 6 of the specification allows 60 000 µm² for rx_top, and architecture section 3.3 gives each
+block a share. `sizing/budget/area.tcl` (namespace `budget::area`) builds each block's area from
+measured cells only:
+
+    tclsh sizing/size.tcl budget-area         # each block, the OTA cells, the sum, the largest block
+    tclsh sizing/size.tcl budget-area-check   # the capacitor model against caparray_11
+
+`budget::area::rows` returns the rows in the common form, and `budget::area::check` fails when the
+sum is above 60 000 µm², naming the largest block.
+
+### Where the areas come from
+
+`sizing/areas.fixture` holds signoff's `CELL.area_um2` of the unit capacitor, the sample tilings
+and both OTA cells, with each cell's bounding box from its GDS. Its generator reads the report of
+an lvs run, and fails where signoff's area is not the bounding box:
+
+    signoff run signoff/rx.toml --only lvs
+    tclsh sizing/fit/areas.tcl          # reads build/signoff/rx/report.json and build/gds, rewrites sizing/areas.fixture
+
+Each block is estimated as follows:
+
+| block | estimate |
+|---|---|
+| gainamp, each | one `ota_wr_s1`, measured, and a C1:C2 array of 2:2 units |
+| phase_filter | Gm1 as `ota_wr_s2` and Gm2 as `ota_wr_s1`, measured, and C_pf as one array of 21 units |
+| lowpass | two `ota_wr_s1`, measured, and both integrators' capacitors in one 14:14 array |
+| bias, photorec, comparator, servo | no parts yet, so each is taken at its share with a margin of 0 |
+
+The capacitor values come from the design file. C_pf is Gm1/(2π f0) at f0 = 5 kHz, 3.18 pF, and
+each integrator is its own gm at 85 °C over 2π f0, 2.12 pF at 5 nA. Each is rounded up to whole
+units of 151.6 fF. An array's size is taken from the tiler's own arrangement
+(`tiles::cap_arrange`), with its dummy ring, so a 21-unit array is 5 × 9 slots. Its area is
+(columns · pitch_x + over_x) · (rows · pitch_y + over_y). The pitch and overhead are measured on
+the two sample arrays, which differ by one column and two rows of slots: caparray_11 is 78.95 ×
+77.60 µm in 6 × 6 slots, and caparray_14 is 91.95 × 51.60 µm in 4 × 7 slots. They give a pitch
+of 13.00 µm both ways, 0.95 µm over in x and 0.40 µm under in y.
+
+### The check
+
+`budget-area-check` computes caparray_11 from the tiler's pitch (13.0 µm, lib/cap.tcl) and the
+overhead that caparray_14 alone leaves, and compares it with caparray_11's measured area. Both are
+6 126.52 µm², a ratio of 1.000. The check fails outside 1 ± 0.1, which catches a factor of 2 and
+also one row of units of caparray_11 too many or too few.
+
+### Result
+
+From `tclsh sizing/size.tcl budget-area` at 4d5cffa, with the fixture made at 2b999d9 (lvs run at
+that commit):
+
+| block | area | share | margin |
+|---|---|---|---|
+| bias | (5 000 µm²) | 5 000 µm² | 0 |
+| photorec | (1 000 µm²) | 1 000 µm² | 0 |
+| gainamp, each | 11 735 µm² (9 003 + 2 732) | 4 000 µm² | −7 735 µm² |
+| phase_filter | 26 025 µm² (9 402 + 9 003 + 7 620) | 9 000 µm² | −17 025 µm² |
+| lowpass | 27 159 µm² (2 × 9 003 + 9 153) | 12 000 µm² | −15 159 µm² |
+| comparator | (4 500 µm²) | 4 500 µm² | 0 |
+| servo | (6 000 µm²) | 6 000 µm² | 0 |
+| sum, before rings and routing | 93 153 µm² | 60 000 µm² | −33 153 µm² |
+
+The budget does not close. The sum is 33 153 µm² over the specification's 60 000 µm² before
+rx_top's rings and routing, and the largest block is the lowpass. The six OTA cells alone take
+54 416 µm², because `ota_wr_s1` is 9 003 µm² and `ota_wr_s2` 9 402 µm² against the architecture's
+share of 2 500 µm² an instance, with every mirror device two ml units of 80 µm² for its mismatch.
+The capacitors take 22 237 µm². The lever the architecture names (section 3.2) is the offset
+servo: it removes the offsets of Gm1, Gm2 and both integrators, so their mirrors can shrink toward
+the share, and the offset budget must show how far. A smaller integrator bias shrinks the lowpass
+array further, because each integrator's capacitor is proportional to its I_B at a fixed f0.
+
+## The driver
+
+`sizing/budget.tcl` gathers every part of `sizing/budget/`, calls each part's `rows` with the
+design file's values for any argument without a default, and writes two generated files:
+
+    tclsh sizing/budget.tcl --report    # doc/budget_report.md
+    tclsh sizing/budget.tcl --choice    # sizing/choice.tcl
+
+A part is reported as closing only when every row's margin is positive. A part whose file is
+missing is listed as missing, and one whose rows cannot be had (no `rows` proc, a missing or
+garbled fixture, an argument the design file does not hold) as failed with its reason. The report
+gives the worst row of each part, one table for each part with the worst row of each item, and
+the command and commit of every fixture it read, from the fixture's header. The choice file lists
+vref, G, the cell of each OTA instance, the bias currents, the capacitors, the servo's input area
+and crossover, and the trip ratios and trip-mirror areas, each with the budgets that constrain it
+and whether each closes. `tclsh sizing/size.tcl budget-summary` prints each part's status as 1,
+0, or −1 for a part that is missing or failed.
