@@ -16,7 +16,8 @@ namespace eval budget {
 # Arguments of a part's rows proc from the design file, by parameter name; a parameter with a
 # default is left out.
 proc budget::rows_arguments {part} {
-    set values [dict create vref $budget::design::vref gain $budget::design::gain]
+    set values [dict create vref $budget::design::vref gain $budget::design::gain \
+        vplus $budget::design::vplus vminus $budget::design::vminus offset $budget::design::offset]
     set out {}
     foreach name [info args ::budget::${part}::rows] {
         if {[info default ::budget::${part}::rows $name value]} {

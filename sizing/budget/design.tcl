@@ -53,6 +53,13 @@ namespace eval budget::design {
     variable trips {r10 {5 4} r11 {7 8}}
     variable trip_unit_um2 80
 
+    # Trips at vph and the decision offset bound |mean| + 3 sigma that the window is run for:
+    # architecture, section 3.2 (V+ about 7.5 mV, V- about 4.5 mV, 3 sigma of 3 mV), until the
+    # hysteresis and offset parts supply them.
+    variable vplus 7.5
+    variable vminus 4.5
+    variable offset 3.0
+
     # The library's capacitor unit: one cap_cmim of 10 x 10 um, 151.6 fF (README, Library).
     variable cap_unit 151.6e-15
 }
