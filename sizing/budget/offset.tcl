@@ -1,0 +1,346 @@
+# Offset budget: |mean| + 3 sigma of the decision point d = pf_out - lp_out, referred to vph
+
+namespace eval budget::offset {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    if {![namespace exists ::budget::swings]} {
+        source [file join $here swings.tcl]
+    }
+
+    # Row 3 is measured at tt_0 and tt_85 (architecture, section 2); the fixture holds six corners.
+    variable corners {tt_0 tt_85}
+    variable all_corners {tt_0 tt_85 ff_0 ff_85 ss_0 ss_85}
+    variable biases {5n 20n 100n}
+    variable cells {ota_wr_s1 ota_wr_s2}
+
+    # Row 3's 5 mV (architecture, section 2) and the design's 3 mV (architecture, section 3.2,
+    # Hysteresis width), both for |mean| + 3 sigma at vph.
+    variable bounds {spec 5.0 target 3.0}
+
+    # Gm2/Gm1 of 20 to 30 (architecture, section 3.3); the smaller |alpha| is kept.
+    variable ratios {20 30}
+
+    # G = 1, the baseline of architecture section 3.1 and the only G the swing budget admits.
+    variable gain 1.0
+
+    # Each filter instance's gain from its input to d at DC. Gm1 is a follower, so pf_out
+    # carries its offset (architecture, section 3.1, table: pf_out at vref + offset of Gm1).
+    # Gm2 drives C_pf's other plate, and C_pf blocks its DC (architecture, section 3: vn's DC
+    # does not reach pf_out). The integrators are followers in cascade, so lp_out carries both
+    # offsets and d takes them with the minus sign. The cells are those the swing budget reads.
+    variable instances {
+        gm1  {cell ota_wr_s2 gain 1}
+        gm2  {cell ota_wr_s1 gain 0}
+        int1 {cell ota_wr_s1 gain -1}
+        int2 {cell ota_wr_s1 gain -1}
+    }
+}
+
+# Areas in um2 of one ota_wr cell's matched devices, from its netlist: pair and degeneration
+# diode a side, the lower devices of the N mirrors and of the P mirror. Fails unless both sides
+# and both N mirrors are drawn alike.
+proc budget::offset::cell_areas {cell {netlist ""}} {
+    variable root
+    if {$netlist eq ""} { set netlist [file join $root blocks ota_wr ota_wr.spice] }
+    if {![file readable $netlist]} {
+        error "no netlist at $netlist"
+    }
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    set body {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+            incr found $inside
+        } elseif {[string match .ends* $line]} {
+            set inside 0
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {!$found} {
+        error "$netlist: no subckt $cell"
+    }
+
+    # device name pattern of each part
+    set parts {pair_a {^XPA[0-9]} pair_b {^XPB[0-9]} diode_a {^XPDA} diode_b {^XPDB}
+        na_in {^XNA1} na_out {^XNA2} nb_in {^XNB1} nb_out {^XNB2} p_in {^XM1} p_out {^XM2}}
+    set area [dict map {part pattern} $parts { expr 0.0 }]
+    foreach line $body {
+        if {![regexp {^(X\S+)\s.*\sw=([0-9.]+)u\s+l=([0-9.]+)u} $line -> name width length]} {
+            continue
+        }
+        dict for {part pattern} $parts {
+            if {[regexp $pattern $name]} {
+                dict set area $part [expr {[dict get $area $part] + $width * $length}]
+            }
+        }
+    }
+    foreach {a b} {pair_a pair_b diode_a diode_b na_in nb_in na_out nb_out} {
+        if {[dict get $area $a] != [dict get $area $b]} {
+            error "$cell: $a is [dict get $area $a] um2 but $b [dict get $area $b] um2"
+        }
+    }
+    foreach part {pair_a na_in na_out p_in p_out} {
+        if {[dict get $area $part] <= 0} {
+            error "$cell: no $part devices"
+        }
+    }
+    dict create pair [dict get $area pair_a] diode [dict get $area diode_a] \
+        nmir_in [dict get $area na_in] nmir_out [dict get $area na_out] \
+        pmir_in [dict get $area p_in] pmir_out [dict get $area p_out]
+}
+
+# sizing/ota_offsets.fixture: {systematic cell -> corner -> bias -> mV, sigma cell -> {corner samples mV}}
+proc budget::offset::read_offsets {path} {
+    variable all_corners
+    variable biases
+    variable cells
+
+    set systematic {}
+    set sigma {}
+    foreach {number fields} [budget::swings::fixture_lines $path sizing/fit/ota_offsets.tcl] {
+        set cell [lindex $fields 0]
+        if {$cell ni $cells} {
+            error "$path:$number: unknown cell '$cell'"
+        }
+        if {[lindex $fields 1] eq "sigma"} {
+            lassign $fields cell - corner samples value
+            if {[llength $fields] != 5 || $corner ni $all_corners || ![string is integer -strict $samples]
+                    || !($samples > 1) || ![string is double -strict $value] || !($value > 0)} {
+                error "$path:$number: not CELL sigma CORNER SAMPLES SIGMA_MV: '[join $fields]'"
+            }
+            if {[dict exists $sigma $cell]} {
+                error "$path:$number: sigma of $cell twice"
+            }
+            dict set sigma $cell [list $corner $samples $value]
+            continue
+        }
+        lassign $fields cell corner bias value
+        if {[llength $fields] != 4 || $corner ni $all_corners || $bias ni $biases
+                || ![string is double -strict $value]} {
+            error "$path:$number: not CELL CORNER IBIAS VOS_MV: '[join $fields]'"
+        }
+        if {[dict exists $systematic $cell $corner $bias]} {
+            error "$path:$number: $cell $corner $bias twice"
+        }
+        dict set systematic $cell $corner $bias $value
+    }
+    foreach cell $cells {
+        foreach corner $all_corners {
+            foreach bias $biases {
+                if {![dict exists $systematic $cell $corner $bias]} {
+                    error "$path: no offset of $cell at $corner $bias"
+                }
+            }
+        }
+        if {![dict exists $sigma $cell]} {
+            error "$path: no sigma of $cell"
+        }
+    }
+    dict create systematic $systematic sigma $sigma
+}
+
+# Offset sigma of a drawn cell at a corner, mV at its input: weakinv's offset-ota with every
+# mirror at weak-inversion weight, n of the P wi unit at the corner and D = 1 + n where the
+# cell has degeneration diodes.
+proc budget::offset::cell_sigma {cell corner {units ""} {netlist ""}} {
+    set area [cell_areas $cell $netlist]
+    set n [dict get [weakinv::unit_fit $corner p wi $units] n]
+    set degeneration [expr {[dict get $area diode] > 0 ? 1 + $n : 1.0}]
+    dict get [weakinv::offset_ota [dict get $area pair] [dict get $area diode] $degeneration $n \
+        [dict get $area nmir_in] [dict get $area nmir_out] [dict get $area pmir_in] [dict get $area pmir_out]] sigma_mv
+}
+
+# Gain from vph to d at a pulse's edge, G |alpha|: about 0.9 of a vph step reaches the comparator
+# (architecture, section 3.2), with alpha from sizing/phase.tcl at the least |alpha| of the ratios.
+proc budget::offset::vph_gain {} {
+    variable ratios
+    variable gain
+    set least {}
+    foreach ratio $ratios {
+        set value [expr {abs([phase::alpha [expr {1.0 / $ratio}]])}]
+        if {$least eq "" || $value < $least} { set least $value }
+    }
+    return [expr {$gain * $least}]
+}
+
+# sigma of a pair (P or N) and of a mirror, mV, from the pair A_VT
+proc budget::offset::pair_sigma {type area} {
+    weakinv::require -above 0 AREA $area
+    expr {1e3 * [set weakinv::avt_$type] / sqrt($area)}
+}
+
+proc budget::offset::mirror_sigma {type area_in area_out} {
+    weakinv::require -above 0 AREA_IN $area_in AREA_OUT $area_out
+    expr {1e3 * [set weakinv::avt_$type] * sqrt((1.0/$area_in + 1.0/$area_out) / 2)}
+}
+
+# The mean of d at a corner: Gm1's systematic offset less the two integrators', with each
+# instance at its own bias. No bias is chosen yet, so the largest |mean| over every choice is
+# kept. Returns {mean_mv biases}.
+proc budget::offset::mean {offsets corner} {
+    variable instances
+    variable biases
+    set choices {{}}
+    dict for {name instance} $instances {
+        set next {}
+        foreach choice $choices {
+            foreach bias $biases {
+                lappend next [concat $choice [list $name $bias]]
+            }
+        }
+        set choices $next
+    }
+    set worst {}
+    foreach choice $choices {
+        set sum 0.0
+        dict for {name bias} $choice {
+            set cell [dict get $instances $name cell]
+            set sum [expr {$sum + [dict get $instances $name gain] \
+                * [dict get $offsets systematic $cell $corner $bias]}]
+        }
+        if {$worst eq "" || abs($sum) > abs([lindex $worst 0])} {
+            set worst [list $sum [dict filter $choice script {name bias} {
+                expr {[dict get $instances $name gain] != 0}
+            }]]
+        }
+    }
+    return $worst
+}
+
+# The term {name value} of largest value; the first one on a tie.
+proc budget::offset::largest {terms} {
+    set best {}
+    foreach {name value} $terms {
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}
+
+# Terms of d's sigma at a corner, mV at d, for an option: none (the four filter instances) or
+# servo (the servo's input pair). The comparator's pair and its rising trip mirror stay in both:
+# row 3 measures the rising trip, which the falling mirror does not move.
+proc budget::offset::terms {option corner comparator servo_area {units ""} {netlist ""}} {
+    variable instances
+    set out {}
+    if {$option eq "none"} {
+        dict for {name instance} $instances {
+            dict set out $name [expr {abs([dict get $instance gain]) \
+                * [cell_sigma [dict get $instance cell] $corner $units $netlist]}]
+        }
+    } elseif {$option eq "servo"} {
+        dict set out servo [pair_sigma p $servo_area]
+    } else {
+        error "unknown option '$option' (none or servo)"
+    }
+    dict set out comparator_pair [pair_sigma p [dict get $comparator pair]]
+    dict set out trip_rise [mirror_sigma n [dict get $comparator rise_diode] [dict get $comparator rise_out]]
+    return $out
+}
+
+proc budget::offset::quadrature {terms} {
+    set sum 0.0
+    foreach {name value} $terms {
+        set sum [expr {$sum + $value**2}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Rows of one option and corner: {budget item corner figure bound margin unit source} with
+# item {OPTION BOUND}, the figure |mean| + 3 sigma at vph.
+proc budget::offset::bound_rows {option corner mean_mv sigma_mv source} {
+    variable bounds
+    set scale [vph_gain]
+    set figure [expr {(abs($mean_mv) + 3 * $sigma_mv) / $scale}]
+    set out {}
+    dict for {name bound} $bounds {
+        lappend out [list offset [list $option $name] $corner $figure $bound [expr {$bound - $figure}] mV $source]
+    }
+    return $out
+}
+
+# The comparator's offset parts as a dict, areas in um2: pair a side, and the rising trip
+# mirror's diode and output as unit counts times the unit's area.
+proc budget::offset::comparator {pair unit rise_out rise_diode} {
+    weakinv::require -above 0 A_CMP_PAIR $pair A_TRIP_UNIT $unit RISE_OUT $rise_out RISE_DIODE $rise_diode
+    dict create pair $pair rise_out [expr {$rise_out * $unit}] rise_diode [expr {$rise_diode * $unit}]
+}
+
+# Every row of both options at row 3's corners.
+proc budget::offset::rows {comparator servo_area {offsets ""} {units ""} {netlist ""}} {
+    variable root
+    variable corners
+    if {$offsets eq ""} { set offsets [file join $root sizing ota_offsets.fixture] }
+    set table [read_offsets $offsets]
+    set source "[file tail $offsets], units.fixture, ota_wr.spice areas"
+
+    set out {}
+    foreach corner $corners {
+        set sigma [quadrature [terms none $corner $comparator $servo_area $units $netlist]]
+        lassign [mean $table $corner] mean_mv
+        lappend out {*}[bound_rows none $corner $mean_mv $sigma $source]
+
+        # the servo nulls the filters' systematic offsets too; its own is not simulated
+        set sigma [quadrature [terms servo $corner $comparator $servo_area $units $netlist]]
+        lappend out {*}[bound_rows servo $corner 0.0 $sigma $source]
+    }
+    return $out
+}
+
+# The row of least margin; the first one on a tie.
+proc budget::offset::worst {rows} {
+    set best {}
+    foreach row $rows {
+        if {$best eq "" || [lindex $row 5] < [lindex $best 5]} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# Area that brings |mean| + 3 sigma at vph to BOUND_MV, or "none" where the rest alone reaches
+# it. none: the scale of every filter device's area (sigma goes as 1/sqrt(area)); servo: the
+# servo pair's area a side in um2.
+proc budget::offset::needed {option corner mean_mv comparator bound_mv {units ""} {netlist ""}} {
+    set room [expr {($bound_mv * [vph_gain] - abs($mean_mv)) / 3.0}]
+    set fixed [terms servo $corner $comparator 1.0 $units $netlist]
+    set rest [expr {[dict get $fixed comparator_pair]**2 + [dict get $fixed trip_rise]**2}]
+    if {!($room > 0) || $room**2 <= $rest} {
+        return none
+    }
+    set allowed [expr {$room**2 - $rest}]
+    if {$option eq "servo"} {
+        return [expr {(1e3 * $weakinv::avt_p)**2 / $allowed}]
+    }
+    set filters [quadrature [dict remove [terms none $corner $comparator 1.0 $units $netlist] \
+        comparator_pair trip_rise]]
+    return [expr {$filters**2 / $allowed}]
+}
+
+# One instance's computed sigma against the 30-seed signoff figure in the fixture:
+# {computed simulated ratio}, ratio = simulated/computed.
+proc budget::offset::check {cell {offsets ""} {units ""} {netlist ""}} {
+    variable root
+    if {$offsets eq ""} { set offsets [file join $root sizing ota_offsets.fixture] }
+    set table [read_offsets $offsets]
+    if {![dict exists $table sigma $cell]} {
+        error "no sigma of $cell"
+    }
+    lassign [dict get $table sigma $cell] corner samples simulated
+    set computed [cell_sigma $cell $corner $units $netlist]
+    list $computed $simulated [expr {$simulated / $computed}]
+}
+
+# Fails unless the ratio lies within LOW to HIGH.
+proc budget::offset::check_band {ratio {low 0.7} {high 1.4}} {
+    if {!($ratio >= $low && $ratio <= $high)} {
+        error [format "simulated/computed %.3f is outside %.2f to %.2f" $ratio $low $high]
+    }
+    return 1
+}
