@@ -1,11 +1,13 @@
 # Hysteresis budget: the comparator's width and falling trip against 8 times the rms noise at d
 
+# this part reads budget::offset's procs
+if {![namespace exists ::budget::offset]} {
+    source [file join [file dirname [file normalize [info script]]] offset.tcl]
+}
+
 namespace eval budget::hysteresis {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    if {![namespace exists ::budget::offset]} {
-        source [file join $here offset.tcl]
-    }
 
     # hysteresis_width and idle_margin are measured at tt_0 and tt_85 (architecture, section 2)
     variable corners {tt_0 tt_85}

@@ -1,11 +1,13 @@
 # Offset budget: |mean| + 3 sigma of the decision point d = pf_out - lp_out, referred to vph
 
+# this part reads budget::swings's procs
+if {![namespace exists ::budget::swings]} {
+    source [file join [file dirname [file normalize [info script]]] swings.tcl]
+}
+
 namespace eval budget::offset {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    if {![namespace exists ::budget::swings]} {
-        source [file join $here swings.tcl]
-    }
 
     # Row 3 is measured at tt_0 and tt_85 (architecture, section 2); the fixture holds six corners.
     variable corners {tt_0 tt_85}

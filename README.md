@@ -174,6 +174,19 @@ It reads two generated fixtures. `sizing/photorec.fixture` is rewritten by
 build/fit_photorec/CORNER), and `sizing/ota_ranges.fixture` by `tclsh sizing/fit/ota_ranges.tcl`
 after `signoff run signoff/rx.toml --only spec`. The result is in Budget, section Swings.
 
+The offset part (`sizing/budget/offset.tcl`) sums σ and the systematic mean of the decision point
+without and with the servo, and the hysteresis part (`sizing/budget/hysteresis.tcl`) holds a trip
+plan's width and falling trip against 8 times the rms noise at the decision point:
+
+    tclsh sizing/size.tcl budget-offset 160 80 5 4 320              # comparator pair, trip unit and counts, servo pair
+    tclsh sizing/size.tcl budget-offset-check                       # each cell's sigma against its 30-seed run
+    tclsh sizing/size.tcl budget-hysteresis 200n 4 3 1 1 4 160 320  # IB, both trip mirrors, units in series, pairs
+
+`sizing/ota_offsets.fixture` is rewritten by `tclsh sizing/fit/ota_offsets.tcl` after the same
+spec run, and `sizing/decision_noise.fixture` by `tclsh sizing/fit/decision_noise.tcl`, which runs
+`benches/study_decision_noise.spice` in build/fit_decision_noise/CORNER. The results are in
+Budget, sections Offset and Hysteresis.
+
 ## Layout checks
 `signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
 is a Magic script run as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a

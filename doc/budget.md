@@ -222,3 +222,206 @@ for the CI budget, section Results), so a bench's step limit moves its cost abou
 
 The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
 runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.
+
+## Offset
+
+Row 3 of the specification bounds the decision offset, referred to vph, by |mean| + 3σ ≤ 5 mV at
+tt_0 and tt_85, and the design aims at 3 mV (architecture, section 3.2, Hysteresis width).
+`sizing/budget/offset.tcl` (namespace `budget::offset`) sums the offsets of every instance that
+reaches the decision point d = pf_out − lp_out, twice: without the offset servo, and with it. The
+module `sizing/budget_offset.tcl` registers two commands:
+
+    tclsh sizing/size.tcl budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2
+    tclsh sizing/size.tcl budget-offset-check
+
+The comparator is not drawn, so its input pair (area a side, P-MOS) and its rising trip mirror
+(unit area and the unit counts of output and diode) are arguments, as is the servo's input pair.
+`budget::offset::rows` returns the rows `{offset {OPTION BOUND} CORNER figure bound margin mV
+source}`, with OPTION `none` or `servo` and BOUND `spec` (5 mV) or `target` (3 mV).
+
+### Instances and their gains
+
+Each instance's offset is taken at its input and carried to d with its DC gain. Everything up to
+vp is common to both paths and cancels at d (architecture, section 3).
+
+| instance | cell read | gain to d | source of the gain |
+|---|---|---|---|
+| Gm1 | `ota_wr_s2` | +1 | a follower, so pf_out sits at vref plus its offset (architecture, section 3.1, table) |
+| Gm2 | `ota_wr_s1` | 0 | it drives C_pf's other plate, and C_pf blocks its DC (architecture, section 3: vn's DC does not reach pf_out) |
+| first integrator | `ota_wr_s1` | −1 | followers in cascade, so lp_out carries both offsets (section 3.1, table) |
+| second integrator | `ota_wr_s1` | −1 | as above |
+| comparator pair | argument | +1 | it compares d itself |
+| rising trip mirror | argument | +1 | in weak inversion its threshold error moves the rising trip one for one |
+| servo pair | argument | +1 | the servo nulls mean(d) to its own offset, in place of the four filter instances (sections 3.2 and 3.3) |
+
+The cells are those the swing budget reads. Only the rising trip mirror enters row 3, because
+row 3 measures the rising trip. The falling mirror enters the falling trip (section Hysteresis).
+d is referred to vph by G·|α|, the fraction of a vph step that reaches d at a pulse's edge
+(architecture, section 3.2), with G = 1 and α from `phase::alpha` at Gm2/Gm1 = 20, the smaller
+|α| of 20 and 30: G·|α| = 0.905.
+
+Each cell's σ is `weakinv::offset_ota` with every mirror at weak-inversion weight, n of the P `wi`
+unit at the corner from `sizing/units.fixture`, D = 1 + n where the cell has degeneration
+diodes, and the device areas read from the cells' netlist (160 µm² a side for the pair, the
+diodes and each mirror's lower devices). That gives 0.708 mV for `ota_wr_s1` and 1.514 mV for
+`ota_wr_s2` at tt_0 (1.543 mV at tt_85). The pairs and mirrors use the pair A_VT, 3.11 mV·µm for
+P-MOS and 5.52 mV·µm for N-MOS.
+
+The mean comes from the systematic offsets of the drawn OTA, Gm1's less the two integrators'.
+No instance's bias is chosen yet, so each instance may sit at any of the rows' three biases
+(5, 20 and 100 nA), and the largest |mean| over every choice is kept. With the servo, the filters'
+systematic offsets are nulled as well. The servo and the comparator are not drawn, so their own
+systematic offsets are not in the mean.
+
+### Fixture
+
+| fixture | contents | command |
+|---|---|---|
+| `sizing/ota_offsets.fixture` | `ota_wr_s1_offset` and `ota_wr_s2_offset` at every corner and bias, and `ota_wr_s1_offset_sigma` and `ota_wr_s2_offset_sigma` (30 samples, tt_0) | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_offsets.tcl` |
+
+The generator reads the rows from the spec run's `values.csv`, on the extracted cells. The
+reader fails on a missing file, a first line that does not name the generator, a garbled line,
+a line given twice, a corner or bias missing and a missing σ row.
+
+### Result
+
+The spec run was made at 02db857, and the fixture and the budget at 7d7d1ec (no circuit changed
+between them). The comparator is taken with two P `wi` units a side (160 µm², as the comparators
+of the trips study), the rising trip mirror of the architecture's plan (5:4 of single `ml` units,
+80 µm² each) and a servo pair of 320 µm² a side:
+
+    tclsh sizing/size.tcl budget-offset 160 80 5 4 320
+
+| term, mV at d | tt_0 | tt_85 |
+|---|---|---|
+| Gm1 (`ota_wr_s2`) | 1.514 | 1.543 |
+| Gm2 | 0 | 0 |
+| each integrator (`ota_wr_s1`) | 0.708 | 0.708 |
+| comparator pair | 0.246 | 0.246 |
+| rising trip mirror | 0.293 | 0.293 |
+| servo pair | 0.174 | 0.174 |
+
+| option | corner | σ at d | mean at d | \|mean\| + 3σ at vph | margin to 5 mV | margin to 3 mV |
+|---|---|---|---|---|---|---|
+| without the servo | tt_0 | 1.856 mV | +0.204 mV | 6.38 mV | −1.38 mV | −3.38 mV |
+| without the servo | tt_85 | 1.879 mV | −7.577 mV | 14.61 mV | −9.61 mV | −11.61 mV |
+| with the servo | tt_0, tt_85 | 0.420 mV | 0 | 1.39 mV | +3.61 mV | +1.61 mV |
+
+Without the servo the budget does not close at either corner. Gm1, read against the degenerated
+cell, is the largest term. At tt_0 the filters' matched area would have to grow 5.95 times (every
+device 952 µm² instead of 160 µm²) to reach 3 mV. At tt_85 no area reaches it, because the mean
+alone is 8.37 mV at vph. That mean is Gm1 at 5 nA (−7.59 mV) with both integrators at 100 nA;
+with all three at one bias the systematic offsets largely cancel (−0.51 mV at 5 nA, −0.16 mV at
+20 nA, from the same fixture), so the choice of bias per instance is part of the lever.
+
+With the servo the budget closes at both corners with 1.39 mV. Any servo pair above 14.4 µm² a
+side reaches 3 mV, because the comparator's terms leave 0.82 mV of σ at d for it. So the servo's
+mismatch does not set its area. Its own systematic offset, which no run gives yet, may. With the
+alternative trip mirror of section Hysteresis (4:3 of 320 µm² units) the figure is 1.14 mV.
+
+The mean at the other corners, from the same command: −0.61 mV (ff_0), +13.59 mV (ff_85),
+−0.15 mV (ss_0) and −3.87 mV (ss_85) at d. Row 3 is not measured there.
+
+### Check against the 30-seed runs
+
+`budget-offset-check` compares each cell's computed σ with the 30-seed figure of the fixture and
+fails outside 0.7 to 1.4, the band of the mismatch rows, so a factor of 2 either way fails:
+
+| cell | computed | simulated, 30 samples, extracted | simulated / computed |
+|---|---|---|---|
+| `ota_wr_s1` | 0.708 mV | 0.501 mV | 0.707 |
+| `ota_wr_s2` | 1.514 mV | 1.440 mV | 0.951 |
+
+The `ota_wr_s1` ratio sits just inside the band. The 300-sample schematic run of *ota_wr:
+wide-range OTA with cascode mirrors* (section Offset, at 588acb2) gave 0.722 mV for it, 1.02 of
+the computed value, so the 30-seed figure reads low by its own scatter of about 13 %.
+
+## Hysteresis
+
+The comparator's hysteresis must survive both noise and the trip mirrors' mismatch. Two project
+rows hold it (architecture, section 2): `hysteresis_width` asks the width's mean − 3σ to be at
+least 8 times the rms noise at the decision point, and `idle_margin` asks the falling trip's
+mean − 3σ to lie above the idle level of d by the same amount. `sizing/budget/hysteresis.tcl`
+(namespace `budget::hysteresis`) computes both at tt_0 and tt_85, referred to vph like the
+offset. The module `sizing/budget_hysteresis.tcl` registers
+
+    tclsh sizing/size.tcl budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2
+
+A trip plan is the comparator's tail current, the two trip mirrors as unit counts (output over
+diode), and the number of `ml` units in series in each unit. The trips come from `trips-loads`
+of `sizing/weakinv.tcl`, because the law n·UT·ln r does not hold with `ml` loads (Sizing, section
+Trips). Each diode's I0 is the N `ml` unit's, times its units in parallel, over its units in
+series. Where `trips-loads` finds no hysteresis, the budget still reports the width that the
+fold reaches, and takes the lower of the two folds as the falling trip.
+
+Each trip's σ is the N pair A_VT over its mirror's areas, √((1/A_diode + 1/A_out)/2) times
+5.52 mV·µm, at weak-inversion weight. The comparator's pair offset moves both trips alike, so the
+width's σ holds the two mirrors only. The falling trip's σ holds the decision offset of the
+option (the filters, or the servo, and the comparator's pair) and the falling mirror, and the
+offset's mean is taken against it. The idle level of d is zero by design, because both paths have
+unit gain at DC (architecture, section 3.2).
+
+### Noise at the decision point
+
+No simulation of the filters gives the noise at d yet, so a study deck stands in for them.
+`benches/study_decision_noise.spice` runs `.noise` on the drawn `ota_wr_s1` (schematic) as the
+follower-integrator of the `ota_wr_speed` bench, into a 2.81 pF `cap_cmim` at 5 nA. pf_out is
+one such node, and lp_out two in cascade. Gm2, its plate and the tail currents' noise are left
+out. The noise is integrated from 1 Hz, the corner of the splitter's DC element, to 10 MHz.
+
+| fixture | contents | command |
+|---|---|---|
+| `sizing/decision_noise.fixture` | rms noise of pf_out, lp_out and d at tt_0 and tt_85 | `tclsh sizing/fit/decision_noise.tcl` |
+
+| corner | pf_out | lp_out | d | d at vph | 8 times, at vph |
+|---|---|---|---|---|---|
+| tt_0 | 108.6 µV | 142.0 µV | 178.7 µV | 197.5 µV | 1.580 mV |
+| tt_85 | 140.4 µV | 176.3 µV | 225.4 µV | 249.1 µV | 1.993 mV |
+
+For scale, kT/C of 2.81 pF is 36.7 µV at 0 °C, so each node carries about three times the kT/C
+noise voltage. The fixture was made with ngspice-45 and made again at 7d7d1ec, where the generator
+reproduced it. The offset fixture was made again from the same spec run at 7d7d1ec, also
+unchanged.
+
+### Result
+
+Two plans were evaluated at 7d7d1ec, both with the comparator pair of 160 µm² a side and the servo
+pair of 320 µm²:
+
+    tclsh sizing/size.tcl budget-hysteresis 100n 5 4 7 8 1 160 320     # the architecture's plan
+    tclsh sizing/size.tcl budget-hysteresis 200n 4 3 1 1 4 160 320     # four ml units in series a unit
+
+The architecture's plan is 5:4 rising and 7:8 falling from single `ml` units at 100 nA (diodes of
+320 and 640 µm², outputs of 400 and 560 µm²). The alternative is 4:3 rising and 1:1 falling at
+200 nA, each unit a stack of four `ml` units (320 µm², a quarter of one unit's I0), which is 2 880
+µm² of trip mirrors in all.
+
+| figure, at vph | plan | tt_0 | tt_85 |
+|---|---|---|---|
+| rising trip | architecture | none (5.38 mV fold) | none |
+| falling trip | architecture | none (5.40 mV fold) | none |
+| width | architecture | −0.02 mV | −19.8 mV |
+| width σ | architecture | 0.409 mV | 0.409 mV |
+| width mean − 3σ, margin to 8 × noise | architecture | −1.25 mV, −2.83 mV | −21.05 mV, −23.05 mV |
+| rising trip | alternative | 8.69 mV | 9.54 mV |
+| falling trip | alternative | +0.64 mV | +5.32 mV |
+| width | alternative | 8.06 mV | 4.22 mV |
+| width σ | alternative | 0.388 mV | 0.388 mV |
+| width mean − 3σ, margin to 8 × noise | alternative | 6.89 mV, +5.31 mV | 3.06 mV, +1.07 mV |
+| falling trip mean − 3σ, margin, with the servo | alternative | −0.79 mV, −2.37 mV | 3.89 mV, +1.90 mV |
+| falling trip mean − 3σ, margin, without the servo | alternative | −5.75 mV, −7.33 mV | −9.29 mV, −11.28 mV |
+
+The architecture's plan has no hysteresis at either corner, which agrees with the trips study (cr1:
+0.055 mV at tt_0 and none at tt_85), so it closes neither row. The alternative keeps its
+hysteresis at tt_85, and its width closes at both corners with 1.07 mV to spare at tt_85. Its
+falling trip does not close at tt_0: the 1:1 falling mirror puts it at +0.64 mV, and the row needs
+it 3σ plus 1.58 mV above zero, about 3.1 mV with the servo. A falling ratio below 1 raises it, but
+with `ml` loads it costs the hysteresis at tt_85 or pushes the rising trip toward the weakest
+pulse's peak (+12.2 mV). For example, `budget-hysteresis 300n 4 3 7 8 4 160 320` has no
+hysteresis at tt_85 (fold width −1.07 mV), and `budget-hysteresis 300n 3 2 7 8 8 160 320` closes
+the width and, with the servo, the falling trip at both corners (falling trip +4.46 mV at tt_0),
+but puts the rising trip at 12.19 mV at tt_0, on the weakest pulse's peak, and needs 12 800 µm² of
+trip mirrors, nearly three times the comparator's share of 4 500 µm². The levers that architecture section 3.2 names are left: 1:1 mirrors
+with a tail-current imbalance, or a smaller unit of the comparator's own with far less I0 than
+the `ml` unit. Without the servo the falling trip misses at both corners, because the filters'
+offset is larger than the trip itself.
