@@ -16,8 +16,19 @@ namespace eval budget {
 # Arguments of a part's rows proc from the design file, by parameter name; a parameter with a
 # default is left out.
 proc budget::rows_arguments {part} {
+    namespace upvar ::budget::design trips trips trip_unit_um2 unit servo_pair_units servo_units \
+        comparator_pair_um2 pair comparator_tail tail trip_series series
+    lassign [dict get $trips r10] rise_out rise_diode
+    lassign [dict get $trips r11] fall_out fall_diode
     set values [dict create vref $budget::design::vref gain $budget::design::gain \
-        vplus $budget::design::vplus vminus $budget::design::vminus offset $budget::design::offset]
+        vplus $budget::design::vplus vminus $budget::design::vminus offset $budget::design::offset \
+        servo_area [expr {$servo_units * 80.0}]]
+    if {[llength [info commands ::budget::offset::comparator]]} {
+        dict set values comparator [budget::offset::comparator $pair $unit $rise_out $rise_diode]
+    }
+    if {[llength [info commands ::budget::hysteresis::plan]]} {
+        dict set values plan [budget::hysteresis::plan $tail $rise_out $rise_diode $fall_out $fall_diode $series]
+    }
     set out {}
     foreach name [info args ::budget::${part}::rows] {
         if {[info default ::budget::${part}::rows $name value]} {

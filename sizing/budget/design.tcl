@@ -57,6 +57,13 @@ namespace eval budget::design {
     # architecture, section 3.2 (V+ about 7.5 mV, V- about 4.5 mV, 3 sigma of 3 mV), until the
     # hysteresis and offset parts supply them.
     variable vplus 7.5
+
+    # The comparator, not drawn yet: a P-input pair of two wi units a side (160 um2, as the
+    # library's ppair_x2 sample) with the plan's trip mirrors of single ml units at a 100 nA
+    # tail (architecture, section 3.2, whose trip law assumed such units).
+    variable comparator_pair_um2 160
+    variable comparator_tail 100e-9
+    variable trip_series 1
     variable vminus 4.5
     variable offset 3.0
 
