@@ -9,7 +9,7 @@ namespace eval budget {
     # rows cannot be had, is reported as missing or failed, never as met.
     variable expected {swings ci supply area offset hysteresis window}
 
-    variable report_path [file join $root doc budget_report.md]
+    variable report_path [file join $root doc budget.md]
     variable choice_path [file join $root sizing choice.tcl]
 }
 
@@ -192,7 +192,7 @@ proc budget::status_text {status} {
     dict get {closes closes open "does not close" missing "missing" failed "failed"} $status
 }
 
-# doc/budget_report.md as text
+# doc/budget.md as text
 proc budget::report_text {parts} {
     variable root
     set commit [commit]

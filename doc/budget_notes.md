@@ -1,0 +1,712 @@
+# Budgets
+
+The budget is the part of the sizing code that holds the receiver's figures against the limits
+of its blocks, from simulated figures only. Its parts live in `sizing/budget/`, which
+`sizing/size.tcl` does not source as modules. Each part is registered with the front end by a
+small module of its own in `sizing/`.
+
+## Swings
+
+Every signal node must stay inside the input range of each OTA that reads it, and an OTA that
+reads a node differentially must see less than its linear range. `sizing/budget/swings.tcl`
+(namespace `budget::swings`) checks both at the six corners, with vref and the splitter gain G
+as arguments. The module `sizing/budget_swings.tcl` sources it and registers the command:
+
+    tclsh sizing/size.tcl budget-swings 0.4 1
+
+It prints the least margin of each node, with the corner, case, side and reader that set it, and
+`closes = 1` only when every margin is positive. `budget::swings::rows VREF G` returns every row
+as `{budget item corner figure bound margin unit source}`, in mV, with a positive margin where
+the row is met.
+
+### Readers
+
+The readers follow the blocks of architecture section 3.3. An OTA-C integrator and the phase
+filter's Gm1 are followers, so each also reads its own output at its minus input.
+
+| reader | plus input | minus input | asked D | cell read against |
+|---|---|---|---|---|
+| Gm1 (phase filter) | vp | pf_out | about 1.2 G | `ota_wr_s2` |
+| Gm2 (phase filter) | vn | C_pf's other plate, which follows vn | 1 | `ota_wr_s1` |
+| first integrator | vp | lp_mid | about 0.6 G | `ota_wr_s1` |
+| second integrator | lp_mid | lp_out | 1 | `ota_wr_s1` |
+
+Here lp_mid is the node between the two integrators. No cell of D = 1.2 is drawn, so Gm1 is
+read against the degenerated cell, whose D is about 2.2. Its linear range is therefore larger
+than Gm1 will have, and its input range is the lower one. The comparator's inputs are pf_out and
+lp_out. The comparator is not drawn, so these nodes are held only against the OTAs above.
+
+Each OTA's bounds are the least favourable over the three bias currents of its rows (5, 20 and
+100 nA), because no instance's bias is chosen yet. A bound with no value at some bias makes the
+budget fail, not pass.
+
+### Cases
+
+All swings are referred to vref and scale with G. The background moves vn up and every other
+node down, and the pulses ride on that shift.
+
+| case | shift at vph | pulses |
+|---|---|---|
+| `pulse` | none | amp 4 on 3 µA |
+| `saw_30n`, `saw_1500n` | sawtooth's top below its period mean, ibg 30 nA and 1.5 µA | amp 4 on the top (60 nA, 3 µA) |
+| `bg_rise` | k·ΔV_bg, 30 nA to 3 µA | amp 4 on 3 µA |
+| `bg_fall` | −k·ΔV_bg, 3 µA to 30 nA | amp 1, the larger of 30 nA and 3 µA |
+
+k = 0.969 is the fraction of a 10 ms ramp that a 1 Hz high-pass passes (study *Splitter swing
+under a background move*, section Run). For vn and vp these cases are the architecture's rule of
+section 3.1. The amp-1 pulses of the fall matter only for pf_out, which they raise further.
+
+The nodes behind the splitter come from the filters' transfer functions, driven by a train of 16
+vp steps of −G·P from rest. pf_out is α·vp + (1 − α)·L(vp) with α = −(r − 1)/(r + 1) for
+Gm2/Gm1 = r, lp_mid is L(vp) and lp_out L(L(vp)), with L a first-order lowpass at f0. Because the
+design has not fixed f0 (5 to 8 kHz) or r (20 to 30), every combination is taken and the worst
+kept. For example, at r = 20 pf_out rises by 0.905·G·P at a leading edge, and Gm1 sees
+(1 − α)·G·P = 1.905·G·P across its inputs. A ramp adds the filters' lag, slope/(2π f0), to each
+difference. The ramp of a background move is 10 ms, and the sawtooth falls in 0.5 ms.
+
+### Fixtures
+
+| fixture | contents | command |
+|---|---|---|
+| `sizing/photorec.fixture` | vph at 30 nA, 60 nA, 1.5 µA and 3 µA, ΔV_bg, pulse heights, sawtooth drops | `tclsh sizing/fit/photorec.tcl` |
+| `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi and linear range of both cells at every corner and bias | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_ranges.tcl` |
+
+The photoreceptor deck `sizing/fit/photorec.spice` is the N-MOS log receptor of architecture
+section 3.1, W/L = 20/1 µm, with its drain at 1.2 V, its source at PH with 0.5 pF, and its gate
+at 1.0 V, the bias below VDD that the study *Background move at the photoreceptor* used. The
+pulses and the sawtooth are those of the locked stimulus. Its figures agree with that study
+within 0.2 mV. The range fixture reads the OTA rows' input ranges from the spec run's
+`values.csv` and the linear range in mV from the `ota_wr_gm` logs of the same run.
+
+| figure | tt_0 | tt_85 |
+|---|---|---|
+| vph at 30 nA / 3 µA | 0.8559 / 0.7378 V | 0.9493 / 0.7990 V |
+| ΔV_bg | 118.13 mV | 150.36 mV |
+| amp-1 pulse at 30 nA / 3 µA | 17.11 / 21.28 mV | 21.71 / 27.25 mV |
+| amp-4 pulse at 30 nA / 3 µA | 39.83 / 54.66 mV | 50.57 / 70.07 mV |
+| `ota_wr_s1` input range, 5 to 100 nA | 0.0678 to 0.1684 V up to 0.8466 to 0.9494 V | 0.0594 to 0.1344 V up to 0.9133 to 1.0349 V |
+| `ota_wr_s1` linear range, 20 nA | 34.94 mV | 45.67 mV |
+| `ota_wr_s2` input range, 5 to 100 nA | 0.0482 to 0.1127 V up to 0.5184 to 0.7191 V | 0.0554 to 0.0979 V up to 0.6796 to 0.9407 V |
+| `ota_wr_s2` linear range, 20 nA | 75.01 mV | 100.33 mV |
+
+### Result at vref = 0.4 V and G = 1
+
+The spec run was made at commit 3b87999 and the fixtures and the budget at 06c0605 (no circuit
+changed between them), with `tclsh sizing/size.tcl budget-swings 0.4 1`. The budget does not
+close.
+
+| node | least margin | corner | case, side | reader and bound |
+|---|---|---|---|---|
+| vn | +29.3 mV | ff_0 | `saw_1500n`, linear | Gm2, `ota_wr_s1` linear range at 5 nA |
+| vp | −82.6 mV | ss_0 | `bg_fall`, ceiling | Gm1, `ota_wr_s2` icmr_hi 0.431 V at 100 nA |
+| pf_out | −102.4 mV | ss_0 | `bg_fall`, ceiling | Gm1, `ota_wr_s2` icmr_hi 0.431 V at 100 nA |
+| lp_mid | +20.2 mV | ff_0 | `saw_1500n`, linear | second integrator, `ota_wr_s1` linear range at 5 nA |
+| lp_out | +91.8 mV | ss_0 | `bg_rise`, floor | second integrator, `ota_wr_s1` icmr_lo at 100 nA |
+
+Two further groups of rows miss, behind the least margins above:
+
+| row | figure | bound | margin | corner |
+|---|---|---|---|---|
+| Gm1 linear range, vp − pf_out | 139.1 mV | 100.1 mV (`ota_wr_s2`, 20 nA) | −39.0 mV | ss_85 |
+| first integrator linear range, vp − lp_mid | 71.9 mV | 45.5 mV (`ota_wr_s1`, 5 nA) | −26.3 mV | ss_85 |
+
+Both are set by the amp-4 pulse on 3 µA (70.3 mV at ss_85) and the sawtooth's fall. The input
+ranges of vn, lp_mid and lp_out hold at every corner, and vn's ceiling is met by 232.4 mV, so
+the P-input ceiling of `ota_wr_s1` is not what limits G.
+
+### What would close it
+
+The ceiling of `ota_wr_s2` at ss_0 and 100 nA misses by 102.4 mV. Of the levers that
+architecture section 3.1 names, vref cannot close it alone, because the floor of vp at ss_85
+(first integrator, `ota_wr_s1` icmr_lo 0.142 V at 100 nA) leaves only 42.7 mV. G is already 1.
+A DC element that is fast for a large excursion would remove the k·ΔV_bg term, but the amp-4
+pulse alone still puts pf_out 51.2 mV above vref at ss_0, 20.3 mV above that ceiling. So the
+lever is the OTA's input range: a Gm1 instance with a higher ceiling (the D of about 1.2 that
+the architecture asks, or a tail of `wi` units), or a lower bias for Gm1 (the ceiling of
+`ota_wr_s2` at ss_0 is 0.530 V at 20 nA and 0.614 V at 5 nA).
+
+The linear ranges need degeneration where the architecture places it. Gm1 must take 139 mV and
+the first integrator 72 mV at ss_85, while `ota_wr_s1` gives 45.5 mV and `ota_wr_s2` 100.1 mV
+there. The D each needs works against the input range, because every degeneration diode lowers
+the ceiling by one V_SG. The choice belongs to the sizing of D per instance.
+
+## CI cost
+
+One run of `.ci/run` must end within the specification's limit of 60 minutes on 2 cores. The
+architecture (section 9, Sign-off) gives 25 minutes of that to installs, layout and checks, and
+counts the rest in simulated pulse periods of 28.6 µs: about 17 500 periods for the rx rows, the
+stretch rows and the faults. `sizing/budget/ci.tcl` keeps that table as code and turns every line
+into minutes on the 2 cores:
+
+    minutes = periods × seconds per period per PSP instance × instances / 2 / 60
+
+A line that simulates only part of the receiver counts its share of the instances. The
+hysteresis_width line runs the comparator alone, which holds about a twentieth of rx_top, so its
+600 periods count as 30. The AC rows simulate no periods and are left out.
+
+| command | prints |
+|---|---|
+| `budget-ci INSTANCES` | every line's minutes (`NAME_min`), the periods, the simulation's minutes, the fixed 25 minutes, the total, the limit, the margin, the largest line (`largest_NAME_min`) and `instances_fit`, the largest count that fits |
+| `budget-ci-check INSTANCES` | the same, but fails with the total, the largest line and the count that fits when the total is above 60 minutes |
+| `budget-ci-search INSTANCES PERIODS_A_STEP` | the same with the offset search shortened to PERIODS_A_STEP periods a step (5 in the architecture) |
+| `budget-ci-otas` | the PSP instances of `ota_wr_s1` and `ota_wr_s2`, counted in their netlist, and of the receiver's six OTAs |
+
+For example:
+
+    tclsh sizing/size.tcl budget-ci 230     # ... total_min = 174.987, margin_min = -114.987, instances_fit = 53
+
+### The measured cost
+
+The cost of a period comes from `sizing/ci_cost.fixture`. Its generator, `sizing/fit/ci_cost.tcl`,
+runs the timing deck of Simulation cost for the CI budget (section What is timed) five times on the
+extracted `ota_wr_s1`, which holds 37 PSP instances, and divides each run's wall time by the 30
+simulated periods and the 37 instances. It is rewritten with
+
+    make ci-budget      # extracts ota_wr_s1, runs ngspice five times in build/ci-budget/runN
+
+The committed fixture was made with `make ci-budget` at 66305c3 (ngspice-45, 8 cores), with
+the runs one after the other and no other simulation on the machine:
+
+| run | wall | per period per PSP instance |
+|---|---|---|
+| 1 | 3.34 s | 3.01 ms |
+| 2 | 3.43 s | 3.09 ms |
+| 3 | 3.30 s | 2.97 ms |
+| 4 | 3.58 s | 3.22 ms |
+| 5 | 3.70 s | 3.33 ms |
+
+The budget takes the median, **3.09 ms per simulated period per PSP instance**, which agrees with
+the 3.0 ms of Simulation cost for the CI budget (section Results). An earlier fixture, made at
+29f23f9 while other jobs ran on the machine, gave a median of 4.48 ms (3.05 to 5.49 ms), so a
+loaded machine can make a period up to 1.8 times dearer.
+
+### The instance count of rx_top
+
+rx_top is not built, so its instance count is an argument. Its six OTA instances (architecture,
+section 3.3) give a lower bound. An OTA with D = 1 is drawn as `ota_wr_s1` (37 PSP instances) and
+one with degeneration as `ota_wr_s2` (41), as `budget-ci-otas` counts them in
+`blocks/ota_wr/ota_wr.spice`. Gm1 of the phase filter and the lowpass's first integrator are
+degenerated. The gainamp's OTA has no D in the architecture and is taken as `ota_wr_s1`, so the six
+OTAs hold 4 × 37 + 2 × 41 = 230 instances. The bias, the photoreceptor, the comparator, the servo
+and the gainamps' feedback elements are not counted, because they have no netlist yet. They can
+only add to 230.
+
+### Result
+
+At 230 instances, from `tclsh sizing/size.tcl budget-ci 230` with the fixture of 66305c3:
+
+| line | periods | minutes on 2 cores |
+|---|---|---|
+| offset (10 steps × 5 periods) | 6 000 | 35.5 |
+| bg_move | 4 620 | 27.3 |
+| sawtooth | 2 148 | 12.7 |
+| detect | 720 | 4.3 |
+| idle, straddle fault, detect_mismatch | 600 each | 3.6 each |
+| detect_wide, detect_supply_range | 480 each | 2.8 each |
+| leak, unity-ratio fault | 360 each | 2.1 each |
+| supply, dc_shift | 240 each | 1.4 each |
+| hysteresis_width | 30 | 0.2 |
+| simulation | 17 478 | 103.4 |
+| total with the fixed 25 minutes | | 128.4 |
+
+The budget does not close. The total of 128.4 minutes is 68.4 minutes over the limit, and the
+largest lines are the offset search and bg_move. At most 77 instances fit (`budget-ci 77`).
+
+The lever the architecture names is a shorter offset search, with fewer periods a step, and never
+a dropped row. Even at 1 period a step the search still takes 7.1 minutes, and the total is 100.0
+minutes, with 107 instances that fit (`budget-ci-search 230 1`). The rows other than the offset
+search already take 67.9 minutes at 230 instances, nearly twice the 35 minutes left. The search
+alone therefore cannot close the budget, and rx_top needs fewer instances or a cheaper simulated
+period as well. Note that the timed run's cost is set by its 100 ns step limit (Simulation cost
+for the CI budget, section Results), so a bench's step limit moves its cost about in proportion.
+
+The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
+runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.
+
+## Offset
+
+Row 3 of the specification bounds the decision offset, referred to vph, by |mean| + 3σ ≤ 5 mV at
+tt_0 and tt_85, and the design aims at 3 mV (architecture, section 3.2, Hysteresis width).
+`sizing/budget/offset.tcl` (namespace `budget::offset`) sums the offsets of every instance that
+reaches the decision point d = pf_out − lp_out, twice: without the offset servo, and with it. The
+module `sizing/budget_offset.tcl` registers two commands:
+
+    tclsh sizing/size.tcl budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2
+    tclsh sizing/size.tcl budget-offset-check
+
+The comparator is not drawn, so its input pair (area a side, P-MOS) and its rising trip mirror
+(unit area and the unit counts of output and diode) are arguments, as is the servo's input pair.
+`budget::offset::rows` returns the rows `{offset {OPTION BOUND} CORNER figure bound margin mV
+source}`, with OPTION `none` or `servo` and BOUND `spec` (5 mV) or `target` (3 mV).
+
+### Instances and their gains
+
+Each instance's offset is taken at its input and carried to d with its DC gain. Everything up to
+vp is common to both paths and cancels at d (architecture, section 3).
+
+| instance | cell read | gain to d | source of the gain |
+|---|---|---|---|
+| Gm1 | `ota_wr_s2` | +1 | a follower, so pf_out sits at vref plus its offset (architecture, section 3.1, table) |
+| Gm2 | `ota_wr_s1` | 0 | it drives C_pf's other plate, and C_pf blocks its DC (architecture, section 3: vn's DC does not reach pf_out) |
+| first integrator | `ota_wr_s1` | −1 | followers in cascade, so lp_out carries both offsets (section 3.1, table) |
+| second integrator | `ota_wr_s1` | −1 | as above |
+| comparator pair | argument | +1 | it compares d itself |
+| rising trip mirror | argument | +1 | in weak inversion its threshold error moves the rising trip one for one |
+| servo pair | argument | +1 | the servo nulls mean(d) to its own offset, in place of the four filter instances (sections 3.2 and 3.3) |
+
+The cells are those the swing budget reads. Only the rising trip mirror enters row 3, because
+row 3 measures the rising trip. The falling mirror enters the falling trip (section Hysteresis).
+d is referred to vph by G·|α|, the fraction of a vph step that reaches d at a pulse's edge
+(architecture, section 3.2), with G = 1 and α from `phase::alpha` at Gm2/Gm1 = 20, the smaller
+|α| of 20 and 30: G·|α| = 0.905.
+
+Each cell's σ is `weakinv::offset_ota` with every mirror at weak-inversion weight, n of the P `wi`
+unit at the corner from `sizing/units.fixture`, D = 1 + n where the cell has degeneration
+diodes, and the device areas read from the cells' netlist (160 µm² a side for the pair, the
+diodes and each mirror's lower devices). That gives 0.708 mV for `ota_wr_s1` and 1.514 mV for
+`ota_wr_s2` at tt_0 (1.543 mV at tt_85). The pairs and mirrors use the pair A_VT, 3.11 mV·µm for
+P-MOS and 5.52 mV·µm for N-MOS.
+
+The mean comes from the systematic offsets of the drawn OTA, Gm1's less the two integrators'.
+No instance's bias is chosen yet, so each instance may sit at any of the rows' three biases
+(5, 20 and 100 nA), and the largest |mean| over every choice is kept. With the servo, the filters'
+systematic offsets are nulled as well. The servo and the comparator are not drawn, so their own
+systematic offsets are not in the mean.
+
+### Fixture
+
+| fixture | contents | command |
+|---|---|---|
+| `sizing/ota_offsets.fixture` | `ota_wr_s1_offset` and `ota_wr_s2_offset` at every corner and bias, and `ota_wr_s1_offset_sigma` and `ota_wr_s2_offset_sigma` (30 samples, tt_0) | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_offsets.tcl` |
+
+The generator reads the rows from the spec run's `values.csv`, on the extracted cells. The
+reader fails on a missing file, a first line that does not name the generator, a garbled line,
+a line given twice, a corner or bias missing and a missing σ row.
+
+### Result
+
+The spec run was made at 02db857, and the fixture and the budget at 7d7d1ec (no circuit changed
+between them). The comparator is taken with two P `wi` units a side (160 µm², as the comparators
+of the trips study), the rising trip mirror of the architecture's plan (5:4 of single `ml` units,
+80 µm² each) and a servo pair of 320 µm² a side:
+
+    tclsh sizing/size.tcl budget-offset 160 80 5 4 320
+
+| term, mV at d | tt_0 | tt_85 |
+|---|---|---|
+| Gm1 (`ota_wr_s2`) | 1.514 | 1.543 |
+| Gm2 | 0 | 0 |
+| each integrator (`ota_wr_s1`) | 0.708 | 0.708 |
+| comparator pair | 0.246 | 0.246 |
+| rising trip mirror | 0.293 | 0.293 |
+| servo pair | 0.174 | 0.174 |
+
+| option | corner | σ at d | mean at d | \|mean\| + 3σ at vph | margin to 5 mV | margin to 3 mV |
+|---|---|---|---|---|---|---|
+| without the servo | tt_0 | 1.856 mV | +0.204 mV | 6.38 mV | −1.38 mV | −3.38 mV |
+| without the servo | tt_85 | 1.879 mV | −7.577 mV | 14.61 mV | −9.61 mV | −11.61 mV |
+| with the servo | tt_0, tt_85 | 0.420 mV | 0 | 1.39 mV | +3.61 mV | +1.61 mV |
+
+Without the servo the budget does not close at either corner. Gm1, read against the degenerated
+cell, is the largest term. At tt_0 the filters' matched area would have to grow 5.95 times (every
+device 952 µm² instead of 160 µm²) to reach 3 mV. At tt_85 no area reaches it, because the mean
+alone is 8.37 mV at vph. That mean is Gm1 at 5 nA (−7.59 mV) with both integrators at 100 nA;
+with all three at one bias the systematic offsets largely cancel (−0.51 mV at 5 nA, −0.16 mV at
+20 nA, from the same fixture), so the choice of bias per instance is part of the lever.
+
+With the servo the budget closes at both corners with 1.39 mV. Any servo pair above 14.4 µm² a
+side reaches 3 mV, because the comparator's terms leave 0.82 mV of σ at d for it. So the servo's
+mismatch does not set its area. Its own systematic offset, which no run gives yet, may. With the
+alternative trip mirror of section Hysteresis (4:3 of 320 µm² units) the figure is 1.14 mV.
+
+The mean at the other corners, from the same command: −0.61 mV (ff_0), +13.59 mV (ff_85),
+−0.15 mV (ss_0) and −3.87 mV (ss_85) at d. Row 3 is not measured there.
+
+### Check against the 30-seed runs
+
+`budget-offset-check` compares each cell's computed σ with the 30-seed figure of the fixture and
+fails outside 0.7 to 1.4, the band of the mismatch rows, so a factor of 2 either way fails:
+
+| cell | computed | simulated, 30 samples, extracted | simulated / computed |
+|---|---|---|---|
+| `ota_wr_s1` | 0.708 mV | 0.501 mV | 0.707 |
+| `ota_wr_s2` | 1.514 mV | 1.440 mV | 0.951 |
+
+The `ota_wr_s1` ratio sits just inside the band. The 300-sample schematic run of *ota_wr:
+wide-range OTA with cascode mirrors* (section Offset, at 588acb2) gave 0.722 mV for it, 1.02 of
+the computed value, so the 30-seed figure reads low by its own scatter of about 13 %.
+
+## Hysteresis
+
+The comparator's hysteresis must survive both noise and the trip mirrors' mismatch. Two project
+rows hold it (architecture, section 2): `hysteresis_width` asks the width's mean − 3σ to be at
+least 8 times the rms noise at the decision point, and `idle_margin` asks the falling trip's
+mean − 3σ to lie above the idle level of d by the same amount. `sizing/budget/hysteresis.tcl`
+(namespace `budget::hysteresis`) computes both at tt_0 and tt_85, referred to vph like the
+offset. The module `sizing/budget_hysteresis.tcl` registers
+
+    tclsh sizing/size.tcl budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2
+
+A trip plan is the comparator's tail current, the two trip mirrors as unit counts (output over
+diode), and the number of `ml` units in series in each unit. The trips come from `trips-loads`
+of `sizing/weakinv.tcl`, because the law n·UT·ln r does not hold with `ml` loads (Sizing, section
+Trips). Each diode's I0 is the N `ml` unit's, times its units in parallel, over its units in
+series. Where `trips-loads` finds no hysteresis, the budget still reports the width that the
+fold reaches, and takes the lower of the two folds as the falling trip.
+
+Each trip's σ is the N pair A_VT over its mirror's areas, √((1/A_diode + 1/A_out)/2) times
+5.52 mV·µm, at weak-inversion weight. The comparator's pair offset moves both trips alike, so the
+width's σ holds the two mirrors only. The falling trip's σ holds the decision offset of the
+option (the filters, or the servo, and the comparator's pair) and the falling mirror, and the
+offset's mean is taken against it. The idle level of d is zero by design, because both paths have
+unit gain at DC (architecture, section 3.2).
+
+### Noise at the decision point
+
+No simulation of the filters gives the noise at d yet, so a study deck stands in for them.
+`benches/study_decision_noise.spice` runs `.noise` on the drawn `ota_wr_s1` (schematic) as the
+follower-integrator of the `ota_wr_speed` bench, into a 2.81 pF `cap_cmim` at 5 nA. pf_out is
+one such node, and lp_out two in cascade. Gm2, its plate and the tail currents' noise are left
+out. The noise is integrated from 1 Hz, the corner of the splitter's DC element, to 10 MHz.
+
+| fixture | contents | command |
+|---|---|---|
+| `sizing/decision_noise.fixture` | rms noise of pf_out, lp_out and d at tt_0 and tt_85 | `tclsh sizing/fit/decision_noise.tcl` |
+
+| corner | pf_out | lp_out | d | d at vph | 8 times, at vph |
+|---|---|---|---|---|---|
+| tt_0 | 108.6 µV | 142.0 µV | 178.7 µV | 197.5 µV | 1.580 mV |
+| tt_85 | 140.4 µV | 176.3 µV | 225.4 µV | 249.1 µV | 1.993 mV |
+
+For scale, kT/C of 2.81 pF is 36.7 µV at 0 °C, so each node carries about three times the kT/C
+noise voltage. The fixture was made with ngspice-45 and made again at 7d7d1ec, where the generator
+reproduced it. The offset fixture was made again from the same spec run at 7d7d1ec, also
+unchanged.
+
+### Result
+
+Two plans were evaluated at 7d7d1ec, both with the comparator pair of 160 µm² a side and the servo
+pair of 320 µm²:
+
+    tclsh sizing/size.tcl budget-hysteresis 100n 5 4 7 8 1 160 320     # the architecture's plan
+    tclsh sizing/size.tcl budget-hysteresis 200n 4 3 1 1 4 160 320     # four ml units in series a unit
+
+The architecture's plan is 5:4 rising and 7:8 falling from single `ml` units at 100 nA (diodes of
+320 and 640 µm², outputs of 400 and 560 µm²). The alternative is 4:3 rising and 1:1 falling at
+200 nA, each unit a stack of four `ml` units (320 µm², a quarter of one unit's I0), which is 2 880
+µm² of trip mirrors in all.
+
+| figure, at vph | plan | tt_0 | tt_85 |
+|---|---|---|---|
+| rising trip | architecture | none (5.38 mV fold) | none |
+| falling trip | architecture | none (5.40 mV fold) | none |
+| width | architecture | −0.02 mV | −19.8 mV |
+| width σ | architecture | 0.409 mV | 0.409 mV |
+| width mean − 3σ, margin to 8 × noise | architecture | −1.25 mV, −2.83 mV | −21.05 mV, −23.05 mV |
+| rising trip | alternative | 8.69 mV | 9.54 mV |
+| falling trip | alternative | +0.64 mV | +5.32 mV |
+| width | alternative | 8.06 mV | 4.22 mV |
+| width σ | alternative | 0.388 mV | 0.388 mV |
+| width mean − 3σ, margin to 8 × noise | alternative | 6.89 mV, +5.31 mV | 3.06 mV, +1.07 mV |
+| falling trip mean − 3σ, margin, with the servo | alternative | −0.79 mV, −2.37 mV | 3.89 mV, +1.90 mV |
+| falling trip mean − 3σ, margin, without the servo | alternative | −5.75 mV, −7.33 mV | −9.29 mV, −11.28 mV |
+
+The architecture's plan has no hysteresis at either corner, which agrees with the trips study (cr1:
+0.055 mV at tt_0 and none at tt_85), so it closes neither row. The alternative keeps its
+hysteresis at tt_85, and its width closes at both corners with 1.07 mV to spare at tt_85. Its
+falling trip does not close at tt_0: the 1:1 falling mirror puts it at +0.64 mV, and the row needs
+it 3σ plus 1.58 mV above zero, about 3.1 mV with the servo. A falling ratio below 1 raises it, but
+with `ml` loads it costs the hysteresis at tt_85 or pushes the rising trip toward the weakest
+pulse's peak (+12.2 mV). For example, `budget-hysteresis 300n 4 3 7 8 4 160 320` has no
+hysteresis at tt_85 (fold width −1.07 mV), and `budget-hysteresis 300n 3 2 7 8 8 160 320` closes
+the width and, with the servo, the falling trip at both corners (falling trip +4.46 mV at tt_0),
+but puts the rising trip at 12.19 mV at tt_0, on the weakest pulse's peak, and needs 12 800 µm² of
+trip mirrors, nearly three times the comparator's share of 4 500 µm². The levers that architecture section 3.2 names are left: 1:1 mirrors
+with a tail-current imbalance, or a smaller unit of the comparator's own with far less I0 than
+the `ml` unit. Without the servo the falling trip misses at both corners, because the filters'
+offset is larger than the trip itself.
+
+## Window
+
+The comparator decides on d = pf_out − lp_out, referred to vph. Its rising trip V+ must lie
+above the strongest leak's peak of d plus the decision offset and below the weakest pulse's peak
+less that offset. Its falling trip V− must lie above zero plus the offset, so that OUT cannot rest
+high at idle, and above the between-pulse level of d plus the offset, so that OUT falls after
+every pulse (architecture section 3.2, Decision window). `sizing/budget/window.tcl` (namespace
+`budget::window`) holds the trips against d at the six corners. The module
+`sizing/budget_window.tcl` registers three commands:
+
+| command | prints |
+|---|---|
+| `budget-window VPLUS_MV VMINUS_MV OFFSET_MV` | the least margin of each of the four bounds, with the corner, f0 and Gm2/Gm1 that set it, and `closes` |
+| `budget-window-plan` | the same at the architecture's plan, V+ = 7.5 mV, V− = 4.5 mV and an offset bound of 3 mV |
+| `budget-window-check` | for each figure, the ratio of simulated to computed that lies farthest from 1, and fails when any ratio lies outside 1 ± 0.2 |
+
+The trips and the offset bound (|mean| + 3σ) are arguments, because the hysteresis and offset
+budgets will supply them. Until then `budget-window-plan` takes the plan of architecture section
+3.2 (Hysteresis width). `budget::window::rows VPLUS VMINUS OFFSET` returns every row as
+`{budget item corner figure bound margin unit source}` in mV, with item `{CHECK f0 ratio}`, the
+figure being the level that the trip must clear.
+
+### The study of d
+
+`benches/study_window.spice` is a study of the linear signal path, so everything but the
+photoreceptor is ideal. The receptor is the N-MOS log element of `sizing/fit/photorec.spice`
+(W/L = 20/1 µm, gate at 1.0 V, 0.5 pF at PH), simulated with the kit's models, so the pulse
+heights and their edges are those of each corner. The splitter is a 1 Hz high-pass with gains −G
+and +G (G = 1). The phase filter is Gm1 from vp and Gm2 from vn with C_pf between their outputs
+(Gm1 = 100 nS, C_pf = Gm1/(2π f0)), and the lowpass is two follower integrators with their knee
+at f0. The stimulus is the locked one, and two trains are run at each corner:
+
+- the weakest pulse, amp 1 on 30 nA;
+- the strongest leak, leak_frac × amp_full = 0.02 × 4 = 0.08 on 3 µA (the specification's leak
+  row).
+
+The generator `sizing/fit/window.tcl` runs the deck at the six corners, at f0 of 5 and 8 kHz and
+Gm2/Gm1 of 20 and 30 (the ends of architecture section 3.3), and writes `sizing/window.fixture`:
+
+    tclsh sizing/fit/window.tcl                              # 24 lines, about 40 s
+    tclsh sizing/fit/window.tcl -f0 "5e3 6e3" -ratio 25      # other filters
+
+For each line the fixture holds the drop of vph, the peak of d in the last of the 16 cycles, the
+least of the 16 cycles' peaks, the between-pulse level (the highest of the cycles' lowest values
+between pulses) and that of the last cycle, and the leak's drop and its highest d. The budget takes
+the weakest pulse at the least of its 16 peaks, because row 1 of the specification judges every
+cycle. The least peak falls early in the train, where pf_out's mean, through one pole, has
+fallen further than lp_out's through two, and it is 0.5 to 0.75 mV below the last cycle's peak.
+The between-pulse level is the first cycle's, before the two means have moved apart, and it is up
+to 0.9 mV above the last cycle's.
+
+### Figures
+
+From `tclsh sizing/fit/window.tcl` at commit 8478158 (ngspice-45), at f0 = 5 kHz and
+Gm2/Gm1 = 20, in mV at vph:
+
+| corner | weakest pulse at vph | d, last cycle's peak | d, least peak | between-pulse level | leak at vph | leak's peak of d |
+|---|---|---|---|---|---|---|
+| tt_0 | 17.11 | 13.02 | 12.48 | −5.41 | 2.25 | 2.02 |
+| tt_85 | 21.71 | 16.30 | 15.62 | −6.75 | 2.88 | 2.58 |
+| ss_0 | 16.94 | 12.90 | 12.37 | −5.37 | 2.24 | 2.01 |
+| ss_85 | 21.56 | 16.20 | 15.52 | −6.71 | 2.87 | 2.58 |
+
+The ff corners lie within 0.05 mV of the tt ones. At 8 kHz the peaks are 0.5 to 0.7 mV higher
+and the between-pulse level 2 to 2.5 mV lower. At Gm2/Gm1 = 30 every peak is about 3 % higher,
+the leak's included. The weakest pulse's drop at vph agrees with `sizing/photorec.fixture` within
+0.01 mV.
+
+### Result at the plan
+
+From `tclsh sizing/size.tcl budget-window-plan` at commit 8478158, the window closes at V+ =
+7.5 mV, V− = 4.5 mV and an offset bound of 3 mV:
+
+| bound | least margin | corner, f0, Gm2/Gm1 | level to clear |
+|---|---|---|---|
+| V+ above the leak's peak + offset | +1.83 mV | tt_85, 5 kHz, 30 | 5.67 mV |
+| V+ below the weakest pulse's least peak − offset | +1.87 mV | ss_0, 5 kHz, 20 | 9.37 mV |
+| V− above zero + offset | +1.50 mV | every corner | 3.00 mV |
+| V− above the between-pulse level + offset | +6.87 mV | ss_0, 5 kHz, 20 | −2.37 mV |
+
+At 85 °C the weakest pulse's margin grows to 5.0 mV, while the leak's shrinks to 1.83 mV. The
+offset that the plan's trips can take is therefore set by V+ against the leak at 85 °C (4.83 mV)
+and by V− against zero (4.5 mV). Note that the trips of architecture section 3.2 scale with
+temperature as nUT, as the pulses do, so that at 85 °C V+ and V− will be about 30 % larger than
+the values of the plan. At a V+ of 9.8 mV, the larger 85 °C values still lie below the weakest
+pulse's least peak less the offset (12.5 mV).
+
+The study has ideal OTAs, no splitter poles and no servo. The architecture's behavioural study
+(section 3.2) had a weakest pulse reaching +12.2 mV and a leak peak of +1.35 mV at 0 °C, with
+tanh OTAs and splitter poles at 150 kHz, against 12.48 and 2.02 mV here. The ideal path passes
+more of the leak's short pulse, so the leak bound here is the stricter one.
+
+### The check
+
+`budget-window-check` computes the same figures a second way, from the pulse heights through the
+filters' transfer functions. The phase filter is α + (1 − α)/(1 + s τ_p), with α from
+`phase::alpha` at Gm1/Gm2 = 1/ratio and τ_p = (1 + Gm1/Gm2)/ω0, and the lowpass is
+1/(1 + s/ω0)². The train of 16 ideal steps at vph has the weakest pulse's height from
+`sizing/photorec.fixture` and the leak's from the window fixture, because the receptor fixture
+has no leak. At commit 8478158 every simulated figure lies between 0.85 and 0.99 of the computed
+one:
+
+| figure | ratio farthest from 1 | at |
+|---|---|---|
+| last cycle's peak | 0.899 | ff_85, 8 kHz, 20 |
+| least peak | 0.895 | ff_85, 8 kHz, 20 |
+| between-pulse level | 0.855 | ff_85, 8 kHz, 20 |
+| leak's peak | 0.987 | tt_85, 8 kHz, 20 |
+
+The computed train has ideal steps, and the receptor at 30 nA settles to within 0.1 mV only
+about 1 µs after an edge. That lag is why the weakest pulse's figures come out 6 to 15 % lower
+than computed, while the leak, on 3 µA, agrees within 1.3 %. With the receptor and Iph replaced
+by an ideal vph pulse of 17.109 mV with 1 ns edges, the deck of commit 8478158 gives 13.873 mV
+for the last peak at tt_0, 5 kHz and 20, against 13.874 mV computed, and 13.790 mV with the
+stimulus's 200 ns edges. The tolerance is therefore 0.2, which still catches a factor of 2 or a
+swapped sign (a ratio of 0.5, 2 or −1).
+
+### Tests
+
+`tests/budget_window.test` holds 31 cases, with their inputs in `tests/cases/window_*`. Each of
+the four bounds is tested 1 µV past and 1 µV inside. The worst corner is picked with tt_0 first
+and with ss_85 last. A missing fixture, a word for a number, a short line, a missing corner, a
+repeated line, and a fixture without its generator or kit line must each fail. The sign of the
+path is tested on the simulated fixture (a light pulse lowers vph, raises d and leaves d below
+zero between pulses), on the computed train, and by fixtures in which a pulse lowers d. The check
+must catch figures doubled at one line and a between-pulse level of the other sign.
+
+## Supply
+
+Row 5 of the specification allows 3 µA at amp 4, photocurrent excluded, and architecture section
+3.3 holds the blocks to 2.7 µA at ff_85, where the reference current is highest, with a share for
+each block. `sizing/budget/supply.tcl` (namespace `budget::supply`) sums the blocks' currents at
+ff_85 against those shares and both sums:
+
+    tclsh sizing/size.tcl budget-supply
+
+It prints each block's current and margin in nA, the sum's margins against 2 700 and 3 000 nA, and
+`closes = 1` only when every margin is positive. `budget::supply::rows` returns the rows in the
+common form, and `budget::supply::check` fails when the sum is above 2.7 µA.
+
+### Where the currents come from
+
+An OTA instance draws the supply current of its drawn cell at its bias I_B, taken from
+`sizing/ota_supply.fixture` and interpolated linearly between the simulated biases. A bias outside
+the simulated 5 to 300 nA fails, because leakage at ff_85 makes the current over I_B grow toward
+the least bias. The fixture's generator runs the deck `sizing/fit/ota_supply.spice`, which holds
+both cells of `blocks/ota_wr/ota_wr.spice` at ff_85 with their inputs and output at 0.4 V and ib
+sinking I_B/2:
+
+    tclsh sizing/fit/ota_supply.tcl     # runs ngspice in build/fit_supply/ff_85, rewrites sizing/ota_supply.fixture
+
+| I_B | `ota_wr_s1` | `ota_wr_s2` |
+|---|---|---|
+| 5 nA | 19.40 nA (3.88 I_B) | 19.38 nA (3.88 I_B) |
+| 20 nA | 55.20 nA (2.76 I_B) | 55.15 nA (2.76 I_B) |
+| 100 nA | 252.9 nA (2.53 I_B) | 252.5 nA (2.52 I_B) |
+| 300 nA | 750.5 nA (2.50 I_B) | 748.7 nA (2.50 I_B) |
+
+Above 20 nA the cells draw the expected 2.5 I_B. At 5 nA they draw 7 nA more, which is the
+leakage of the ml units at ff_85. The figures are of the schematic, not of the extraction, because
+an OTA's wiring capacitance does not change its DC current.
+
+The bias, the comparator and the servo are not drawn, so each is taken at its share with a margin
+of 0. Their rows are therefore never met, and the budget cannot close until they have simulated
+figures. The photoreceptor carries the photocurrent, which row 5 excludes.
+
+### The choice it was run for
+
+The instances, their cells and their biases come from `sizing/budget/design.tcl`, which every
+budget part reads. Gm1 and Gm2 take the I_B that gives their transconductance at 85 °C, where
+UT is largest, as I_B = gm · 2 n UT · D with n of the P wi unit at ff_85 from
+`sizing/units.fixture`. Gm1 is 100 nS on `ota_wr_s2` (D = 1 + n = 2.25), which gives 17.4 nA, and
+Gm2 is 20 times that on `ota_wr_s1`, which gives 154.6 nA. The gainamps take 20 nA and the
+integrators 5 nA, as the design file explains. The bias currents are the design file's arguments
+to `budget::supply::rows`, so another choice can be run without editing the part.
+
+### Result
+
+From `tclsh sizing/size.tcl budget-supply` at 4d5cffa, with the fixture made at 2b999d9:
+
+| block | instances | current at ff_85 | share | margin |
+|---|---|---|---|---|
+| bias | not drawn | (300 nA) | 300 nA | 0 |
+| gainamp, each | `ota_wr_s1` at 20 nA | 55.2 nA | 200 nA | +144.8 nA |
+| phase_filter | Gm1 `ota_wr_s2` at 17.4 nA, Gm2 `ota_wr_s1` at 154.6 nA | 437.7 nA | 450 nA | +12.3 nA |
+| lowpass | two `ota_wr_s1` at 5 nA | 38.8 nA | 150 nA | +111.2 nA |
+| comparator | not drawn | (350 nA) | 350 nA | 0 |
+| servo | not drawn | (100 nA) | 100 nA | 0 |
+| sum | | 1 336.9 nA | 2 700 nA | +1 363.1 nA |
+
+The sum closes with 1.36 µA to spare against the architecture's 2.7 µA, and 1.66 µA against the
+specification's 3 µA. The budget does not close only because three blocks are not drawn. The
+tightest drawn block is the phase filter, whose Gm2 takes 389 nA of its 450 nA. A Gm2/Gm1 of 30,
+the top of the architecture's range, would put it at about 630 nA, so the ratio must stay near
+20 unless the share grows.
+
+## Area
+
+Row 6 of the specification allows 60 000 µm² for rx_top, and architecture section 3.3 gives each
+block a share. `sizing/budget/area.tcl` (namespace `budget::area`) builds each block's area from
+measured cells only:
+
+    tclsh sizing/size.tcl budget-area         # each block, the OTA cells, the sum, the largest block
+    tclsh sizing/size.tcl budget-area-check   # the capacitor model against caparray_11
+
+`budget::area::rows` returns the rows in the common form, and `budget::area::check` fails when the
+sum is above 60 000 µm², naming the largest block.
+
+### Where the areas come from
+
+`sizing/areas.fixture` holds signoff's `CELL.area_um2` of the unit capacitor, the sample tilings
+and both OTA cells, with each cell's bounding box from its GDS. Its generator reads the report of
+an lvs run, and fails where signoff's area is not the bounding box:
+
+    signoff run signoff/rx.toml --only lvs
+    tclsh sizing/fit/areas.tcl          # reads build/signoff/rx/report.json and build/gds, rewrites sizing/areas.fixture
+
+Each block is estimated as follows:
+
+| block | estimate |
+|---|---|
+| gainamp, each | one `ota_wr_s1`, measured, and a C1:C2 array of 2:2 units |
+| phase_filter | Gm1 as `ota_wr_s2` and Gm2 as `ota_wr_s1`, measured, and C_pf as one array of 21 units |
+| lowpass | two `ota_wr_s1`, measured, and both integrators' capacitors in one 14:14 array |
+| bias, photorec, comparator, servo | no parts yet, so each is taken at its share with a margin of 0 |
+
+The capacitor values come from the design file. C_pf is Gm1/(2π f0) at f0 = 5 kHz, 3.18 pF, and
+each integrator is its own gm at 85 °C over 2π f0, 2.12 pF at 5 nA. Each is rounded up to whole
+units of 151.6 fF. An array's size is taken from the tiler's own arrangement
+(`tiles::cap_arrange`), with its dummy ring, so a 21-unit array is 5 × 9 slots. Its area is
+(columns · pitch_x + over_x) · (rows · pitch_y + over_y). The pitch and overhead are measured on
+the two sample arrays, which differ by one column and two rows of slots: caparray_11 is 78.95 ×
+77.60 µm in 6 × 6 slots, and caparray_14 is 91.95 × 51.60 µm in 4 × 7 slots. They give a pitch
+of 13.00 µm both ways, 0.95 µm over in x and 0.40 µm under in y.
+
+### The check
+
+`budget-area-check` computes caparray_11 from the tiler's pitch (13.0 µm, lib/cap.tcl) and the
+overhead that caparray_14 alone leaves, and compares it with caparray_11's measured area. Both are
+6 126.52 µm², a ratio of 1.000. The check fails outside 1 ± 0.1, which catches a factor of 2 and
+also one row of units of caparray_11 too many or too few.
+
+### Result
+
+From `tclsh sizing/size.tcl budget-area` at 4d5cffa, with the fixture made at 2b999d9 (lvs run at
+that commit):
+
+| block | area | share | margin |
+|---|---|---|---|
+| bias | (5 000 µm²) | 5 000 µm² | 0 |
+| photorec | (1 000 µm²) | 1 000 µm² | 0 |
+| gainamp, each | 11 735 µm² (9 003 + 2 732) | 4 000 µm² | −7 735 µm² |
+| phase_filter | 26 025 µm² (9 402 + 9 003 + 7 620) | 9 000 µm² | −17 025 µm² |
+| lowpass | 27 159 µm² (2 × 9 003 + 9 153) | 12 000 µm² | −15 159 µm² |
+| comparator | (4 500 µm²) | 4 500 µm² | 0 |
+| servo | (6 000 µm²) | 6 000 µm² | 0 |
+| sum, before rings and routing | 93 153 µm² | 60 000 µm² | −33 153 µm² |
+
+The budget does not close. The sum is 33 153 µm² over the specification's 60 000 µm² before
+rx_top's rings and routing, and the largest block is the lowpass. The six OTA cells alone take
+54 416 µm², because `ota_wr_s1` is 9 003 µm² and `ota_wr_s2` 9 402 µm² against the architecture's
+share of 2 500 µm² an instance, with every mirror device two ml units of 80 µm² for its mismatch.
+The capacitors take 22 237 µm². The lever the architecture names (section 3.2) is the offset
+servo: it removes the offsets of Gm1, Gm2 and both integrators, so their mirrors can shrink toward
+the share, and the offset budget must show how far. A smaller integrator bias shrinks the lowpass
+array further, because each integrator's capacitor is proportional to its I_B at a fixed f0.
+
+## The driver
+
+`sizing/budget.tcl` gathers every part of `sizing/budget/`, calls each part's `rows` with the
+design file's values for any argument without a default, and writes two generated files:
+
+    tclsh sizing/budget.tcl --report    # doc/budget.md
+    tclsh sizing/budget.tcl --choice    # sizing/choice.tcl
+
+A part is reported as closing only when every row's margin is positive. A part whose file is
+missing is listed as missing, and one whose rows cannot be had (no `rows` proc, a missing or
+garbled fixture, an argument the design file does not hold) as failed with its reason. The report
+gives the worst row of each part, one table for each part with the worst row of each item, and
+the command and commit of every fixture it read, from the fixture's header. The choice file lists
+vref, G, the cell of each OTA instance, the bias currents, the capacitors, the servo's input area
+and crossover, and the trip ratios and trip-mirror areas, each with the budgets that constrain it
+and whether each closes. `tclsh sizing/size.tcl budget-summary` prints each part's status as 1,
+0, or −1 for a part that is missing or failed.
