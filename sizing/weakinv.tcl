@@ -1,5 +1,7 @@
 # Weak-inversion sizing: gm, C from f0, linear range, OTA offset, comparator trips, unit fits.
 
+source [file join [file dirname [file normalize [info script]]] fixture.tcl]
+
 namespace eval weakinv {
     variable here [file dirname [file normalize [info script]]]
     variable fixture [file join $here units.fixture]
@@ -207,26 +209,11 @@ proc weakinv::read_fixture {{path ""}} {
     variable types
     variable units
     if {$path eq ""} { set path $fixture }
-    if {![file readable $path]} {
-        error "no fixture at $path"
-    }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
+    set data [fixture::read $path]
 
     set fits {}
-    set fixture_kit ""
-    set number 0
-    foreach line $lines {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
-            continue
-        }
-        if {[lindex $fields 0] eq "kit" && [llength $fields] == 2} {
-            set fixture_kit [lindex $fields 1]
-            continue
-        }
+    set fixture_kit [dict get $data kit]
+    foreach {number fields line} [dict get $data lines] {
         lassign $fields corner type unit n i0 err
         if {[llength $fields] != 6 || $type ni $types || $unit ni $units
                 || ![string is double -strict $n] || ![string is double -strict $i0]
