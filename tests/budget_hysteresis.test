@@ -111,7 +111,7 @@ test hysteresis-noise-nocorner "a noise fixture without tt_85 fails" -body {
 
 test hysteresis-noise-nogenerator "a noise fixture that does not name its generator fails" -body {
     rows $series nogenerator
-} -returnCodes error -match glob -result {*first line does not name sizing/fit/decision_noise.tcl}
+} -returnCodes error -match glob -result {*:1: does not name its generator sizing/fit/decision_noise.tcl}
 
 # generator's log reader
 test hysteresis-generator "the generator reads the three figures of a run's log" -setup {

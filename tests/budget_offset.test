@@ -147,7 +147,7 @@ test offset-fixture-nocorner "a corner missing fails" -body {
 
 test offset-fixture-nogenerator "a fixture that does not name its generator fails" -body {
     budget::offset::read_offsets [case offsets_nogenerator.fixture]
-} -returnCodes error -match glob -result {*first line does not name sizing/fit/ota_offsets.tcl}
+} -returnCodes error -match glob -result {*:1: does not name its generator sizing/fit/ota_offsets.tcl}
 
 test offset-fixture-twice "a line given twice fails" -body {
     budget::offset::read_offsets [case offsets_twice.fixture]

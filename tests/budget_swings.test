@@ -104,7 +104,7 @@ test swings-photorec-nocorner "a missing corner fails" -body {
 
 test swings-photorec-generator "a fixture without its generator line fails" -body {
     budget nogenerator base
-} -returnCodes error -match glob -result {*: first line does not name sizing/fit/photorec.tcl}
+} -returnCodes error -match glob -result {*:1: does not name its generator sizing/fit/photorec.tcl}
 
 test swings-ranges-garbled "a short range line fails" -body {
     budget base garbled

@@ -123,7 +123,7 @@ test window-twice "a corner twice at one f0 and ratio fails" -body {
 
 test window-nogenerator "a fixture without its generator line fails" -body {
     window nogenerator 7.5 4.5
-} -returnCodes error -match glob -result {*: first line does not name sizing/fit/window.tcl}
+} -returnCodes error -match glob -result {*:1: does not name its generator sizing/fit/window.tcl}
 
 test window-nokit "a fixture without its kit line fails" -body {
     window nokit 7.5 4.5
