@@ -1,4 +1,5 @@
-# Shared by the fixture generators: ngspice's environment and one corner's copy of a deck.
+# Shared by the fixture generators: ngspice's environment, one corner's copy of a deck, and
+# the rows of signoff's values.csv.
 
 namespace eval fit {}
 
@@ -35,4 +36,19 @@ proc fit::ngspice_environment {} {
     set env(PDK) ihp-sg13g2
     set env(OMP_NUM_THREADS) 1
     return [lindex [regexp -inline {ngspice-\S+} [exec sh -c {ngspice -v 2>&1}]] 0]
+}
+
+# The lines of signoff's spec/values.csv after its header. A missing file or another header
+# fails.
+proc fit::values_lines {path} {
+    if {![file readable $path]} {
+        error "no values at $path"
+    }
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: header '[lindex $lines 0]' is not row,where,value,unit,netlist"
+    }
+    return [lrange $lines 1 end]
 }

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Generator of sizing/ota_offsets.fixture: signoff run signoff/rx.toml --only spec, then tclsh sizing/fit/ota_offsets.tcl ?SPECDIR? ?FIXTURE?
 
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+
 namespace eval fit_ota_offsets {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -11,18 +13,10 @@ namespace eval fit_ota_offsets {
 
 # The offset rows of values.csv: {systematic {cell corner bias} -> mV, sigma cell -> {corner samples mV}}.
 proc fit_ota_offsets::read_values {path} {
-    if {![file readable $path]} {
-        error "no values at $path"
-    }
-    set f [open $path]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: header '[lindex $lines 0]' is not row,where,value,unit,netlist"
-    }
+    set lines [fit::values_lines $path]
     set systematic {}
     set sigma {}
-    foreach line [lrange $lines 1 end] {
+    foreach line $lines {
         if {[regexp {^(ota_wr_s[12])_offset,([a-z]+_[0-9]+) ibias=([0-9]+[nu]),([^,]*),mV,} $line -> cell corner bias value]} {
             dict set systematic [list $cell $corner $bias] $value
         } elseif {[regexp {^(ota_wr_s[12])_offset_sigma,"([a-z]+_[0-9]+), sigma of ([0-9]+) samples",([^,]*),mV,} $line -> cell corner samples value]} {

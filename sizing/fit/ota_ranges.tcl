@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Generator of sizing/ota_ranges.fixture: signoff run signoff/rx.toml --only spec, then tclsh sizing/fit/ota_ranges.tcl ?SPECDIR? ?FIXTURE?
 
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+
 namespace eval fit_ota_ranges {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -11,17 +13,9 @@ namespace eval fit_ota_ranges {
 
 # The rows of values.csv as a dict {row where} -> value.
 proc fit_ota_ranges::read_values {path} {
-    if {![file readable $path]} {
-        error "no values at $path"
-    }
-    set f [open $path]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: header '[lindex $lines 0]' is not row,where,value,unit,netlist"
-    }
+    set lines [fit::values_lines $path]
     set values {}
-    foreach line [lrange $lines 1 end] {
+    foreach line $lines {
         # quoted fields hold commas; the OTA's range rows have none
         if {[regexp {^([a-z0-9_]+),([a-z0-9_]+ ibias=[0-9a-z]+),([^,]*),} $line -> row where value]} {
             dict set values [list $row $where] $value
