@@ -139,17 +139,6 @@ inversion (1 to 10 nA, |V_DS| = 0.3 V). It is generated, and after a change of t
 `weakinv::unit_fit CORNER TYPE UNIT` reads it. The formulas, worked examples and their checks
 against simulation are in `doc/sizing.md`.
 
-The CI cost is in `sizing/budget/ci.tcl`, registered by `sizing/budget_ci.tcl`: `budget-ci
-INSTANCES` turns the architecture's table of simulated periods into minutes on 2 cores with the
-cost a period and PSP instance from `sizing/ci_cost.fixture`, which `make ci-budget` rewrites, and
-`budget-ci-check INSTANCES` fails when the total is above 60 minutes. `doc/budget_notes.md` gives the
-result.
-
-The supply and area budgets are in `sizing/budget/supply.tcl` and `sizing/budget/area.tcl`
-(`budget-supply`, `budget-area`), and `tclsh sizing/budget.tcl --report` gathers every budget part
-into `doc/budget.md`, while `--choice` writes the choice they were run for to
-`sizing/choice.tcl`.
-
 The phase commands are in `sizing/phase.tcl`, and `doc/sizing_phase.md` gives their formulas and their check against
 `benches/study_phase_filter.spice`:
 
@@ -167,30 +156,28 @@ over C_pf (at least 0), and the top of the searched band over the knee f0 = Gm1/
 
     tclsh sizing/size.tcl phase-filter-gm 0.05 1 0.1 0.2    ;# deviation_deg = -1.09102 at f/f0 = 0.2
 
-The budget's parts are in `sizing/budget/`, which the front end does not source; a small module in
-`sizing/` registers each. The swing part (`sizing/budget/swings.tcl`, registered by
-`sizing/budget_swings.tcl`) holds every signal node against the input and linear ranges of the OTAs
-that read it, at the six corners:
+### Budget
+The receiver's budgets (architecture, section 7) are parts in `sizing/budget/`, which the front
+end does not source; a small module `sizing/budget_NAME.tcl` registers each part's commands. Every
+part returns rows `{budget item corner figure bound margin unit source}`, and reads its inputs from
+generated fixtures in `sizing/`, each rewritten by its generator in `sizing/fit/`:
 
-    tclsh sizing/size.tcl budget-swings 0.4 1    # least margin per node, then closes = 1 or 0
+| part | commands | fixtures and generators |
+|---|---|---|
+| swings | `budget-swings VREF G` | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml --only spec`) |
+| offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same spec run) |
+| hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
+| window | `budget-window VPLUS_MV VMINUS_MV OFFSET_MV`, `budget-window-plan`, `budget-window-check` | `window.fixture` (`tclsh sizing/fit/window.tcl`, `benches/study_window.spice`) |
+| supply | `budget-supply` | `ota_supply.fixture` (`tclsh sizing/fit/ota_supply.tcl`) |
+| area | `budget-area`, `budget-area-check` | `areas.fixture` (`tclsh sizing/fit/areas.tcl` after `signoff run signoff/rx.toml --only lvs`) |
+| CI cost | `budget-ci INSTANCES`, `budget-ci-check INSTANCES`, `budget-ci-search INSTANCES PERIODS_A_STEP`, `budget-ci-otas` | `ci_cost.fixture` (`make ci-budget`) |
 
-It reads two generated fixtures. `sizing/photorec.fixture` is rewritten by
-`tclsh sizing/fit/photorec.tcl` (the log receptor's levels, background move and pulse heights, in
-build/fit_photorec/CORNER), and `sizing/ota_ranges.fixture` by `tclsh sizing/fit/ota_ranges.tcl`
-after `signoff run signoff/rx.toml --only spec`. The result is in Budget, section Swings.
-
-The offset part (`sizing/budget/offset.tcl`) sums σ and the systematic mean of the decision point
-without and with the servo, and the hysteresis part (`sizing/budget/hysteresis.tcl`) holds a trip
-plan's width and falling trip against 8 times the rms noise at the decision point:
-
-    tclsh sizing/size.tcl budget-offset 160 80 5 4 320              # comparator pair, trip unit and counts, servo pair
-    tclsh sizing/size.tcl budget-offset-check                       # each cell's sigma against its 30-seed run
-    tclsh sizing/size.tcl budget-hysteresis 200n 4 3 1 1 4 160 320  # IB, both trip mirrors, units in series, pairs
-
-`sizing/ota_offsets.fixture` is rewritten by `tclsh sizing/fit/ota_offsets.tcl` after the same
-spec run, and `sizing/decision_noise.fixture` by `tclsh sizing/fit/decision_noise.tcl`, which runs
-`benches/study_decision_noise.spice` in build/fit_decision_noise/CORNER. The results are in
-Budget, sections Offset and Hysteresis.
+The choice the budgets are run for (vref, G, the cell of each OTA instance, bias currents,
+capacitors, the servo and the trip plan) is written by hand in `sizing/budget/design.tcl`, each
+value with its source. `tclsh sizing/budget.tcl --report` gathers every part into `doc/budget.md`
+(generated), and `--choice` writes the choice with the budgets that constrain it to
+`sizing/choice.tcl` (generated). A part that is missing or fails is reported so, never as met.
+`doc/budget_notes.md` explains each part, its inputs, its results and its checks.
 
 ## Layout checks
 `signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
