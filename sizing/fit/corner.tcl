@@ -3,20 +3,27 @@
 
 namespace eval fit {}
 
-# Writes DECK (a path) into RUNDIR with its mos_tt and .temp 0 lines set to PROCESS and TEMP,
-# and copies the kit's .spiceinit and each of EXTRA there. The deck must hold each line once.
-proc fit::corner_deck {deck process temp rundir {extra {}}} {
-    global env
-    set f [open $deck]
-    set text [read $f]
-    close $f
+# TEXT, a deck, with its mos_tt and .temp 0 lines set to PROCESS and TEMP and each further
+# PATTERN REPLACEMENT of EDITS applied. Each pattern must match exactly once; NAME names the
+# deck in the error.
+proc fit::corner_text {name text process temp {edits {}}} {
     foreach {pattern replacement} [list \
             {\n\.lib cornerMOSlv\.lib mos_tt\n} "\n.lib cornerMOSlv.lib mos_$process\n" \
-            {\n\.temp 0\n} "\n.temp $temp\n"] {
+            {\n\.temp 0\n} "\n.temp $temp\n" {*}$edits] {
         if {[regsub -all $pattern $text $replacement text] != 1} {
-            error "$deck: no single line matching '$pattern'"
+            error "$name: no single line matching '$pattern'"
         }
     }
+    return $text
+}
+
+# Writes DECK (a path) into RUNDIR as fit::corner_text sets it, and copies the kit's
+# .spiceinit and each of EXTRA there.
+proc fit::corner_deck {deck process temp rundir {extra {}} {edits {}}} {
+    global env
+    set f [open $deck]
+    set text [corner_text $deck [read $f] $process $temp $edits]
+    close $f
     file delete -force $rundir
     file mkdir $rundir
     set f [open [file join $rundir [file tail $deck]] w]

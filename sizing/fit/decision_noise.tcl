@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Generator of sizing/decision_noise.fixture: tclsh sizing/fit/decision_noise.tcl ?FIXTURE?
 
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+
 namespace eval fit_decision_noise {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -35,29 +37,12 @@ proc fit_decision_noise::read_log {path} {
 proc fit_decision_noise::corner {name process temp rundir} {
     variable root
     variable deck
-    global env
 
     # deck for this corner
-    set f [open $deck]
-    set text [read $f]
-    close $f
-    foreach {pattern replacement} [list \
-            {\n\.lib cornerMOSlv\.lib mos_tt\n} "\n.lib cornerMOSlv.lib mos_$process\n" \
-            {\n\.temp 0\n} "\n.temp $temp\n"] {
-        if {[regsub -all $pattern $text $replacement text] != 1} {
-            error "[file tail $deck]: no single line matching '$pattern'"
-        }
-    }
-    file delete -force $rundir
-    file mkdir $rundir
-    set f [open [file join $rundir noise.spice] w]
-    puts -nonewline $f $text
-    close $f
-    file copy [file join $root blocks ota_wr ota_wr.spice] $rundir
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
+    fit::corner_deck $deck $process $temp $rundir [list [file join $root blocks ota_wr ota_wr.spice]]
 
     # noise runs
-    set status [catch {exec sh -c "cd '$rundir' && ngspice -b noise.spice > noise.log 2>&1"} message]
+    set status [catch {exec sh -c "cd '$rundir' && ngspice -b [file tail $deck] > noise.log 2>&1"} message]
     if {$status} {
         error "$name: ngspice failed ($message), see [file join $rundir noise.log]"
     }
@@ -67,13 +52,8 @@ proc fit_decision_noise::corner {name process temp rundir} {
 proc fit_decision_noise::main {path} {
     variable root
     variable corners
-    global env
 
-    # The kit's .spiceinit loads the PSP model through PDK_ROOT and PDK.
-    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set version [lindex [regexp -inline {ngspice-\S+} [exec sh -c {ngspice -v 2>&1}]] 0]
+    set version [fit::ngspice_environment]
 
     set lines {}
     foreach {name setting} $corners {

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Generator of sizing/window.fixture: tclsh sizing/fit/window.tcl ?-f0 LIST? ?-ratio LIST? ?FIXTURE?
 
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+
 namespace eval fit_window {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -46,34 +48,21 @@ proc fit_window::parse {text} {
 
 # The deck with its corner, temperature, f0 and ratio set.
 proc fit_window::edit {deck process temp f0 ratio} {
-    foreach {pattern replacement} [list \
-            {\n\.lib cornerMOSlv\.lib mos_tt\n} "\n.lib cornerMOSlv.lib mos_$process\n" \
-            {\n\.temp 0\n} "\n.temp $temp\n" \
-            {\n\.param f0 = 5k\n} "\n.param f0 = $f0\n" \
-            {\n\.param ratio = 20\n} "\n.param ratio = $ratio\n"] {
-        if {[regsub -all $pattern $deck $replacement deck] != 1} {
-            error "benches/study_window.spice: no single line matching '$pattern'"
-        }
-    }
-    return $deck
+    fit::corner_text benches/study_window.spice $deck $process $temp [edits $f0 $ratio]
+}
+
+# The deck's f0 and ratio lines set to F0 and RATIO.
+proc fit_window::edits {f0 ratio} {
+    list {\n\.param f0 = 5k\n} "\n.param f0 = $f0\n" {\n\.param ratio = 20\n} "\n.param ratio = $ratio\n"
 }
 
 # Runs the deck at one corner, f0 and ratio in RUNDIR and returns its columns.
 proc fit_window::run {name process temp f0 ratio rundir} {
     variable deck
     variable root
-    global env
 
-    set f [open $deck]
-    set text [edit [read $f] $process $temp $f0 $ratio]
-    close $f
-    file delete -force $rundir
-    file mkdir $rundir
-    set f [open [file join $rundir study_window.spice] w]
-    puts -nonewline $f $text
-    close $f
-    file copy [file join $root benches stimulus.spice] $rundir
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
+    fit::corner_deck $deck $process $temp $rundir [list [file join $root benches stimulus.spice]] \
+        [edits $f0 $ratio]
 
     if {[catch {exec sh -c "cd '$rundir' && ngspice -b study_window.spice > study_window.log 2>&1"} message]} {
         error "$name: ngspice failed ($message), see [file join $rundir study_window.log]"
@@ -91,13 +80,8 @@ proc fit_window::main {path f0s ratios command} {
     variable root
     variable corners
     variable columns
-    global env
 
-    # The kit's .spiceinit loads the PSP model through PDK_ROOT and PDK.
-    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set version [lindex [regexp -inline {ngspice-\S+} [exec sh -c {ngspice -v 2>&1}]] 0]
+    set version [fit::ngspice_environment]
 
     set lines {}
     foreach {name setting} $corners {
