@@ -42,7 +42,8 @@ proc tiles::build_all {} {
     variable blocks
     set made {}
     foreach type {n p} {
-        foreach unit [dict keys $units] {
+        dict for {unit size} $units {
+            if {[dict exists $size types] && $type ni [dict get $size types]} { continue }
             lappend made [dict get [leaf $type $unit] cell]
         }
     }

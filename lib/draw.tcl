@@ -67,9 +67,10 @@ proc tiles::draw_unit {type unit x y} {
     # diffusion and gate
     rect [dict get $L diff] $x $y [expr {$x + $wx}] [expr {$y + $w}]
     rect poly [expr {$x + $COL}] [expr {$y - 0.18}] [expr {$x + $COL + $l}] [expr {$y + $w + 0.43}]
-    # source and drain columns
+    # source and drain columns, at least 0.60 long for M1.d (a narrow unit's reach below it)
+    set ybottom [expr {min(0.02, $w - 0.62)}]
     foreach cx [list 0.0 [expr {$COL + $l}]] {
-        rect m1 [expr {$x + $cx + 0.11}] [expr {$y + 0.02}] [expr {$x + $cx + 0.27}] [expr {$y + $w - 0.02}]
+        rect m1 [expr {$x + $cx + 0.11}] [expr {$y + $ybottom}] [expr {$x + $cx + 0.27}] [expr {$y + $w - 0.02}]
         rect [dict get $L dc] [expr {$x + $cx + 0.11}] [expr {$y + 0.07}] [expr {$x + $cx + 0.27}] [expr {$y + $w - 0.07}]
     }
     # gate contact above the diffusion (Cnt.e: 0.20 from it)
@@ -121,6 +122,7 @@ proc tiles::save_cell {cell} {
 # A leaf cell: one unit with its four ports on metal1. Writes its netlist.
 proc tiles::leaf {type unit} {
     variable build_dir
+    need_unit $unit $type
     set cell [expr {$type eq "n" ? "nmos_u_$unit" : "pmos_u_$unit"}]
     new_cell $cell
     set g [draw_unit $type $unit 0 0]

@@ -20,12 +20,18 @@ proc tiles::need_count {what v {min 1}} {
     return $v
 }
 
-proc tiles::need_unit {unit} {
+# The unit's sizes; with TYPE, the unit must be drawn in that type (a unit with
+# types {n} has no P device).
+proc tiles::need_unit {unit {type {}}} {
     variable units
     if {![dict exists $units $unit]} {
         error "tiles: unknown unit '$unit' (known: [join [dict keys $units] {, }])"
     }
-    return [dict get $units $unit]
+    set u [dict get $units $unit]
+    if {$type ne {} && [dict exists $u types] && $type ni [dict get $u types]} {
+        error "tiles: unit '$unit' has no $type device (types: [dict get $u types])"
+    }
+    return $u
 }
 
 proc tiles::need_type {type} {
@@ -177,7 +183,7 @@ proc tiles::counts_of {placement ndev} {
 # Every row's tap strap is tied to its dummies, so every body must be the dummy net.
 proc tiles::plan {type unit placement nets dummy ports} {
     need_type $type
-    need_unit $unit
+    need_unit $unit $type
     set ndev [llength $nets]
     if {$dummy eq {}} {
         error "tiles: a plan needs a dummy net"
@@ -262,7 +268,7 @@ proc tiles::mirror_outputs {ratio} {
 # Returns a plan (tiles::plan).
 proc tiles::mirror_plan {type unit ratio {rows 1}} {
     need_type $type
-    need_unit $unit
+    need_unit $unit $type
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set outs [mirror_outputs $ratio]
     set nets [list [list in in $rail $rail]]
@@ -278,7 +284,7 @@ proc tiles::mirror_plan {type unit ratio {rows 1}} {
 # sits at the input's drain voltage whatever the output does.
 proc tiles::cascode_plan {type unit ratio {rows 1}} {
     need_type $type
-    need_unit $unit
+    need_unit $unit $type
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set ndev [llength $ratio]
     set outs [mirror_outputs $ratio]
@@ -305,7 +311,7 @@ proc tiles::cascode_plan {type unit ratio {rows 1}} {
 # Common-centroid pair: n units a side (A, then B). Dummies tie to the body b.
 proc tiles::ccpair_plan {type unit n {rows 1}} {
     need_type $type
-    need_unit $unit
+    need_unit $unit $type
     need_count "units a side" $n
     need_rows $rows
     if {$rows == 1 && $n % 2} {

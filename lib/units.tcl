@@ -5,6 +5,8 @@
 #   name  w (um)  l (um)  what it is for
 #   wi    16      5       weak-inversion matching unit: 80 um2, W/L = 3.2 (input pairs, comparator)
 #   ml    4       20      long-L mirror unit: 80 um2, W/L = 0.2 (mirrors toward strong inversion)
+#   nl    0.5     50      narrow long N unit: 25 um2, W/L = 0.01, for N devices at a few nA
+#                         (0.38 nA at V_GS = 0 at ff_85 against 5.4 nA for ml); N only
 #
 # The capacitor unit is one cap_cmim of CAP_SIDE x CAP_SIDE um: 10 x 10, 151.6 fF
 # (1.5 fF/um2 and 40 aF/um of edge in the kit's model).
@@ -13,6 +15,7 @@ namespace eval tiles {
     variable units {
         wi {w 16.0 l 5.0}
         ml {w 4.0 l 20.0}
+        nl {w 0.5 l 50.0 types n}
     }
     variable CAP_SIDE 10.0
 }

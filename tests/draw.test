@@ -117,6 +117,12 @@ test leaf-nmos-ml "nmos_u_ml: one sg13_lv_nmos, W 4 um, L 20 um, body b" -body {
 test leaf-pmos-wi "pmos_u_wi: one sg13_lv_pmos, W 16 um, L 5 um, body b (n-well)" -body {
     leaf_device p wi
 } -result {1 sg13_lv_pmos 1000 3200 b g {b d g s}}
+test leaf-nmos-nl "nmos_u_nl: one sg13_lv_nmos, W 0.5 um, L 50 um, body b" -body {
+    leaf_device n nl
+} -result {1 sg13_lv_nmos 10000 100 b g {b d g s}}
+test leaf-pmos-nl "the narrow long unit has no P leaf" -body {
+    tiles::leaf p nl
+} -returnCodes error -match glob -result {*unit 'nl' has no p device*}
 
 test drawn-nmir14 "N mirror 1:4: 1 input, 4 outputs, dummies at the ends, common centroid" -body {
     check_drawn [drawn_devices t_nmir14 {tiles::mirror t_nmir14 n ml {1 4}}] vss {in 1 out 4}

@@ -96,6 +96,14 @@ test ratio-empty "an empty ratio stops" -body { tiles::mirror_plan n ml {} } \
     -returnCodes error -match glob -result {*needs at least two devices*}
 test unit-unknown "an unknown unit stops" -body { tiles::mirror_plan n xx {1 4} } \
     -returnCodes error -match glob -result {*unknown unit 'xx'*}
+test unit-type "a P tiling of the N-only narrow unit stops" -body { tiles::mirror_plan p nl {1 4} } \
+    -returnCodes error -match glob -result {*unit 'nl' has no p device*}
+test unit-type-plan "a P plan of the N-only narrow unit stops" -body {
+    tiles::plan p nl {{D 0 1 D}} {{a a vdd vdd} {b a vdd vdd}} vdd {a b vdd}
+} -returnCodes error -match glob -result {*unit 'nl' has no p device*}
+test unit-type-n "an N tiling of the narrow unit is planned" -body {
+    dict get [tiles::mirror_plan n nl {1 2}] placement
+} -result {{D 1 0 1 D}}
 test type-unknown "an unknown device type stops" -body { tiles::ccpair_plan q wi 2 } \
     -returnCodes error -match glob -result {*type must be n or p, got 'q'*}
 test odd-one-row "two odd counts have no centroid in one row" -body { tiles::arrange {1 3} 1 } \
