@@ -7,10 +7,11 @@ namespace eval size {
 }
 
 # A module registers each command with its argument names and the proc that computes it.
-# The proc takes the parsed numbers in order and returns a list of name value pairs.
-proc size::command {name arguments procname} {
+# The proc takes the arguments in order, each parsed as a number unless WORDS names it, and
+# returns a list of name value pairs.
+proc size::command {name arguments procname {words {}}} {
     variable commands
-    dict set commands $name [dict create arguments $arguments proc $procname]
+    dict set commands $name [dict create arguments $arguments proc $procname words $words]
 }
 
 # A number as written on a SPICE line: 20n, 1.5e-9, 3meg, 10k.
@@ -51,6 +52,10 @@ proc size::run {argv} {
     }
     set values {}
     foreach argname $expected text $given {
+        if {$argname in [dict get $commands $name words]} {
+            lappend values $text
+            continue
+        }
         if {[catch {number $text} value]} {
             error "$name: $argname: $value"
         }

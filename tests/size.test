@@ -7,6 +7,8 @@ source [file join $here .. sizing size.tcl]
 # a command of the test's own
 proc size_test_sum {a b} { return [list sum [expr {$a + $b}] diff_mv [expr {1000 * ($a - $b)}]] }
 size::command test-sum {A B} size_test_sum
+proc size_test_named {kind a} { return [list $kind $a] }
+size::command test-named {KIND A} size_test_named {KIND}
 
 test size-number-plain {plain and exponent forms} -body {
     list [size::number 2] [size::number -1.5e-3] [size::number .5]
@@ -39,6 +41,10 @@ test size-run-extra {one argument over fails} -body {
 test size-run-garbled {a garbled argument names itself} -body {
     size::run {test-sum 1 x2}
 } -returnCodes error -result {test-sum: B: not a number: 'x2'}
+
+test size-run-words {an argument named as a word is passed as given, the others still as numbers} -body {
+    list [size::run {test-named gm 20n}] [catch {size::run {test-named gm x}} message] $message
+} -result {{{gm = 2e-08}} 1 {test-named: A: not a number: 'x'}}
 
 test size-run-unknown {an unknown command fails} -body {
     size::run {no-such-command 1}
