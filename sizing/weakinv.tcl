@@ -7,7 +7,8 @@ namespace eval weakinv {
     variable fixture [file join $here units.fixture]
     variable kit ihp-sg13g2
     variable types {n p}
-    variable units {wi ml}
+    variable units {wi ml nl}
+    variable n_only {nl}
     variable k_over_q 8.617333262e-5
     variable pi [expr {acos(-1)}]
 
@@ -200,64 +201,116 @@ proc weakinv::trips_strong {beta tail rise fall} {
     return [list rise_mv $rising fall_mv $falling width_mv [expr {$rising - $falling}]]
 }
 
-# The n and I0 fixture (sizing/units.fixture, written by sizing/fit/units.tcl), as a dict
-# CORNER -> TYPE -> UNIT -> {n i0 err_pct}. A missing file, a line of another form, a line
-# given twice, another kit or a corner without all four units fails.
-proc weakinv::read_fixture {{path ""}} {
+# The n and I0 fixture (sizing/units.fixture, written by sizing/fit/units.tcl), as a dict of
+# two tables, each CORNER -> TYPE -> UNIT: fits, the fit over 1 to 10 nA {n i0 err_pct}, and
+# low, the fit over 0.1 to 1 nA with the simulated current at V_GS = 0 {n i0 err_pct id0}.
+# A missing file, a line of another form, a P nl line, a line given twice, another kit, a
+# fixture without low lines or a corner without all five units in both tables fails.
+proc weakinv::read_tables {{path ""}} {
     variable fixture
     variable kit
     variable types
     variable units
+    variable n_only
     if {$path eq ""} { set path $fixture }
     set data [fixture::read $path]
 
-    set fits {}
+    set tables [dict create fits {} low {}]
     set fixture_kit [dict get $data kit]
     foreach {number fields line} [dict get $data lines] {
-        lassign $fields corner type unit n i0 err
-        if {[llength $fields] != 6 || $type ni $types || $unit ni $units
-                || ![string is double -strict $n] || ![string is double -strict $i0]
-                || ![string is double -strict $err] || !($n >= 1) || !($i0 > 0) || !($err >= 0)} {
-            error "$path:$number: not CORNER TYPE UNIT N I0 ERR_PCT: '[string trim $line]'"
+        if {[lindex $fields 0] eq "low"} {
+            set table low
+            set prefix "low "
+            set names {n i0 err_pct id0}
+            set fields [lrange $fields 1 end]
+        } else {
+            set table fits
+            set prefix ""
+            set names {n i0 err_pct}
         }
-        if {[dict exists $fits $corner $type $unit]} {
-            error "$path:$number: $corner $type $unit given twice"
+        set numbers [lrange $fields 3 end]
+        lassign $fields corner type unit
+        lassign $numbers n i0 err id0
+        if {[llength $numbers] != [llength $names] || $type ni $types || $unit ni $units
+                || 0 in [lmap value $numbers { string is double -strict $value }]
+                || !($n >= 1) || !($i0 > 0) || !($err >= 0) || ($table eq "low" && !($id0 > 0))} {
+            error "$path:$number: not ${prefix}CORNER TYPE UNIT [string toupper [join $names]]: '$line'"
         }
-        dict set fits $corner $type $unit [dict create n $n i0 $i0 err_pct $err]
+        if {$type ne "n" && $unit in $n_only} {
+            error "$path:$number: $unit is an N unit only, no $type $unit: '$line'"
+        }
+        if {[dict exists $tables $table $corner $type $unit]} {
+            error "$path:$number: $prefix$corner $type $unit given twice"
+        }
+        set values {}
+        foreach name $names value $numbers { dict set values $name $value }
+        dict set tables $table $corner $type $unit $values
     }
     if {$fixture_kit ne $kit} {
         error "$path: fixture of kit '$fixture_kit', not $kit"
     }
-    if {[dict size $fits] == 0} {
+    if {[dict size [dict get $tables fits]] == 0} {
         error "$path: no fits"
     }
-    dict for {corner by_type} $fits {
-        foreach type $types {
-            foreach unit $units {
-                if {![dict exists $by_type $type $unit]} {
-                    error "$path: corner $corner has no $type $unit line"
+    if {[dict size [dict get $tables low]] == 0} {
+        error "$path: no low-range lines (low CORNER TYPE UNIT N I0 ERR_PCT ID0)"
+    }
+
+    # every corner of either table, every unit in both
+    set corners [lsort -unique [concat [dict keys [dict get $tables fits]] [dict keys [dict get $tables low]]]]
+    foreach corner $corners {
+        foreach {table prefix} {fits "" low "low "} {
+            foreach type $types {
+                foreach unit $units {
+                    if {($type eq "n" || $unit ni $n_only)
+                            && ![dict exists $tables $table $corner $type $unit]} {
+                        error "$path: corner $corner has no $prefix$type $unit line"
+                    }
                 }
             }
         }
     }
-    return $fits
+    return $tables
 }
 
-# One unit's fit: {n N i0 I0 err_pct E}.
-proc weakinv::unit_fit {corner type unit {path ""}} {
+# The fits over 1 to 10 nA, CORNER -> TYPE -> UNIT -> {n i0 err_pct}.
+proc weakinv::read_fixture {{path ""}} {
+    dict get [read_tables $path] fits
+}
+
+# A corner, device type and unit that the tables hold, or an error naming what is missing.
+proc weakinv::check_unit {tables corner type unit} {
     variable types
     variable units
-    set fits [read_fixture $path]
-    if {![dict exists $fits $corner]} {
-        error "unknown corner '$corner' (fixture has [join [dict keys $fits] {, }])"
-    }
+    variable n_only
     if {$type ni $types} {
         error "unknown device type '$type' (n or p)"
     }
     if {$unit ni $units} {
-        error "unknown unit '$unit' ([join $units { or }])"
+        error "unknown unit '$unit' ([join [lrange $units 0 end-1] {, }] or [lindex $units end])"
     }
-    return [dict get $fits $corner $type $unit]
+    if {$type ne "n" && $unit in $n_only} {
+        error "$unit is an N unit only, there is no $type $unit"
+    }
+    set fits [dict get $tables fits]
+    if {![dict exists $fits $corner]} {
+        error "unknown corner '$corner' (fixture has [join [dict keys $fits] {, }])"
+    }
+}
+
+# One unit's fit over 1 to 10 nA: {n N i0 I0 err_pct E}.
+proc weakinv::unit_fit {corner type unit {path ""}} {
+    set tables [read_tables $path]
+    check_unit $tables $corner $type $unit
+    return [dict get $tables fits $corner $type $unit]
+}
+
+# One unit's fit over 0.1 to 1 nA and its simulated current at V_GS = 0:
+# {n N i0 I0 err_pct E id0 ID0}.
+proc weakinv::unit_low {corner type unit {path ""}} {
+    set tables [read_tables $path]
+    check_unit $tables $corner $type $unit
+    return [dict get $tables low $corner $type $unit]
 }
 
 # commands

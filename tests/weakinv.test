@@ -219,11 +219,16 @@ test weakinv-run-garbled "a garbled argument fails" -body {
 } -returnCodes error -result {cap: GM: not a number: '100nS'}
 
 # the n and I0 fixture
-test weakinv-fixture "the committed fixture holds the six corners, each with four units" -body {
-    set fits [weakinv::read_fixture]
-    list [lsort [dict keys $fits]] [lsort [dict keys [dict get $fits ss_85]]] \
-        [lsort [dict keys [dict get $fits ss_85 p]]]
-} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {n p} {ml wi}}
+test weakinv-fixture "the committed fixture holds the six corners, each with five units in both fits" -body {
+    set tables [weakinv::read_tables]
+    set out {}
+    foreach table {fits low} {
+        set fits [dict get $tables $table]
+        lappend out [lsort [dict keys $fits]] [lsort [dict keys [dict get $fits ss_85 n]]] \
+            [lsort [dict keys [dict get $fits ss_85 p]]]
+    }
+    set out
+} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {ml nl wi} {ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {ml nl wi} {ml wi}}
 
 test weakinv-fixture-values "n of every fit between 1.1 and 1.4, i0 positive" -body {
     set out {}
@@ -238,9 +243,33 @@ test weakinv-fixture-values "n of every fit between 1.1 and 1.4, i0 positive" -b
     set out
 } -result {}
 
+test weakinv-fixture-low-values "n of every low-range fit between 1.1 and 1.4, i0 and id0 positive" -body {
+    set out {}
+    dict for {corner by_type} [dict get [weakinv::read_tables] low] {
+        dict for {type by_unit} $by_type {
+            dict for {unit fit} $by_unit {
+                set n [dict get $fit n]
+                if {$n < 1.1 || $n > 1.4 || [dict get $fit i0] <= 0 || [dict get $fit id0] <= 0} {
+                    lappend out "$corner $type $unit"
+                }
+            }
+        }
+    }
+    set out
+} -result {}
+
+test weakinv-fixture-nl-leak "the committed nl unit's current at V_GS = 0, ff_85, is the kit's 0.38 nA" -body {
+    format %.2f [expr {1e9 * [dict get [weakinv::unit_low ff_85 n nl] id0]}]
+} -result 0.38
+
 test weakinv-unit-fit "one unit's fit from a fixture" -body {
     weakinv::unit_fit tt_0 p wi [file join $cases units_tt0.fixture]
 } -result {n 1.2047 i0 1.1248e-12 err_pct 0.21}
+
+test weakinv-unit-fit-nl "the nl unit's two fits and its current at V_GS = 0" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [weakinv::unit_fit tt_0 n nl $path] [weakinv::unit_low tt_0 n nl $path]
+} -result {{n 1.6460 i0 2.1088e-11 err_pct 9.19} {n 1.2606 i0 5.9149e-12 err_pct 2.05 id0 5.2350e-12}}
 
 test weakinv-fixture-n-one "n of exactly 1 is read" -body {
     dict get [weakinv::unit_fit tt_0 p wi [file join $cases units_n_one.fixture]] n
@@ -252,15 +281,27 @@ test weakinv-fixture-missing "a missing fixture fails" -body {
 
 test weakinv-fixture-garbled "a garbled number fails, naming the line" -body {
     weakinv::read_fixture [file join $cases units_garbled.fixture]
-} -returnCodes error -match glob -result {*units_garbled.fixture:6: not CORNER TYPE UNIT N I0 ERR_PCT: 'tt_0   p wi 1.2O47 1.1248e-12 0.21'}
+} -returnCodes error -match glob -result {*units_garbled.fixture:7: not CORNER TYPE UNIT N I0 ERR_PCT: 'tt_0   p wi 1.2O47 1.1248e-12 0.21'}
+
+test weakinv-fixture-low-garbled "a garbled id0 in the low-range block fails, naming the line" -body {
+    weakinv::read_fixture [file join $cases units_low_garbled.fixture]
+} -returnCodes error -match glob -result {*units_low_garbled.fixture:10: not low CORNER TYPE UNIT N I0 ERR_PCT ID0: 'low tt_0   n nl 1.2606 5.9149e-12 2.05 5.235Oe-12'}
 
 test weakinv-fixture-short "a line one field short fails" -body {
     weakinv::read_fixture [file join $cases units_short.fixture]
 } -returnCodes error -match glob -result {*units_short.fixture:4: not CORNER TYPE UNIT*}
 
+test weakinv-fixture-low-short "a low-range line without its id0 fails" -body {
+    weakinv::read_fixture [file join $cases units_low_short.fixture]
+} -returnCodes error -match glob -result {*units_low_short.fixture:10: not low CORNER TYPE UNIT N I0 ERR_PCT ID0:*}
+
+test weakinv-fixture-id0-zero "an id0 of 0 fails" -body {
+    weakinv::read_fixture [file join $cases units_id0_zero.fixture]
+} -returnCodes error -match glob -result {*units_id0_zero.fixture:10: not low CORNER*}
+
 test weakinv-fixture-n-below-one "n just below 1 fails" -body {
     weakinv::read_fixture [file join $cases units_n_below_one.fixture]
-} -returnCodes error -match glob -result {*units_n_below_one.fixture:5: not CORNER*}
+} -returnCodes error -match glob -result {*units_n_below_one.fixture:6: not CORNER*}
 
 test weakinv-fixture-nokit "a fixture of another kit fails" -body {
     weakinv::read_fixture [file join $cases units_nokit.fixture]
@@ -270,9 +311,24 @@ test weakinv-fixture-incomplete "a corner without one of its units fails" -body 
     weakinv::read_fixture [file join $cases units_incomplete.fixture]
 } -returnCodes error -match glob -result {*units_incomplete.fixture: corner tt_0 has no p ml line}
 
+test weakinv-fixture-no-nl "a corner without its nl line, in either fit, fails" -body {
+    lmap name {units_nonl.fixture units_nonl_low.fixture} {
+        catch {weakinv::read_fixture [file join $::cases $name]} message
+        regsub {^.*/} $message {}
+    }
+} -result {{units_nonl.fixture: corner tt_0 has no n nl line} {units_nonl_low.fixture: corner tt_0 has no low n nl line}}
+
+test weakinv-fixture-no-low "a fixture without the low-range block fails" -body {
+    weakinv::read_fixture [file join $cases units_nolow.fixture]
+} -returnCodes error -match glob -result {*units_nolow.fixture: no low-range lines (low CORNER TYPE UNIT N I0 ERR_PCT ID0)}
+
+test weakinv-fixture-p-nl "a line for a P nl unit fails" -body {
+    weakinv::read_fixture [file join $cases units_pnl.fixture]
+} -returnCodes error -match glob -result {*units_pnl.fixture:8: nl is an N unit only, no p nl: 'tt_0   p nl 1.3000 1.0000e-14 1.00'}
+
 test weakinv-fixture-twice "a line given twice fails" -body {
     weakinv::read_fixture [file join $cases units_twice.fixture]
-} -returnCodes error -match glob -result {*units_twice.fixture:7: tt_0 p wi given twice}
+} -returnCodes error -match glob -result {*units_twice.fixture:8: tt_0 p wi given twice}
 
 test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
     weakinv::unit_fit tt_85 p wi [file join $cases units_tt0.fixture]
@@ -281,7 +337,26 @@ test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
 test weakinv-fixture-unknown-unit "an unknown unit or device type fails" -body {
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p xl $path} unit] $unit [catch {weakinv::unit_fit tt_0 q wi $path} type] $type
-} -result {1 {unknown unit 'xl' (wi or ml)} 1 {unknown device type 'q' (n or p)}}
+} -result {1 {unknown unit 'xl' (wi, ml or nl)} 1 {unknown device type 'q' (n or p)}}
+
+test weakinv-fixture-unit-p-nl "asking for a P nl unit fails in both fits" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::unit_fit tt_0 p nl $path} fit] $fit [catch {weakinv::unit_low tt_0 p nl $path} low] $low
+} -result {1 {nl is an N unit only, there is no p nl} 1 {nl is an N unit only, there is no p nl}}
+
+test weakinv-units-table "the known units and the N-only ones are those of lib/units.tcl" -body {
+    namespace eval ::tiles {}
+    source [file join $here .. lib units.tcl]
+    set table {}
+    dict for {unit spec} $tiles::units {
+        lappend table $unit [expr {[dict exists $spec types] ? [dict get $spec types] : {n p}}]
+    }
+    set ours {}
+    foreach unit $weakinv::units {
+        lappend ours $unit [expr {$unit in $weakinv::n_only ? {n} : {n p}}]
+    }
+    expr {$table eq $ours}
+} -result 1
 
 # the fit behind the fixture
 # An exponential of n = 1.25 and i0 = 2 pA, a leakage floor below 1 nA and a bend above 10 nA,
@@ -338,16 +413,40 @@ test fit-units-falling "a current that falls with V_GS fails" -body {
     fit_units::fit $volts $currents 0.025
 } -returnCodes error -result {current does not rise with V_GS between 1 and 10 nA}
 
-test fit-units-sweep "a sweep file reads as rows of five numbers" -body {
+test fit-units-sweep "a sweep file reads as rows of six numbers" -body {
     set rows [fit_units::read_sweep [file join $cases units_sweep.dat]]
     list [llength $rows] [lindex $rows 1]
-} -result {3 {1.1e-01 1.4e-09 2.8e-10 4.2e-12 5.6e-13}}
+} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 4.2e-12 5.6e-13}}
 
 test fit-units-sweep-bad "a missing, garbled, short or misnamed sweep fails" -body {
     lmap name {units_absent.dat units_sweep_garbled.dat units_sweep_short.dat units_sweep_header.dat} {
         catch {fit_units::read_sweep [file join $cases $name]} message
         regsub {^.*/} $message {} 
     }
-} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 4 fields, not 5} {units_sweep_header.dat: header 'v-sweep n_wi n_ml p_wi q_ml' is not v-sweep n_wi n_ml p_wi p_ml}}
+} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 5 fields, not 6} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl p_wi q_ml' is not v-sweep n_wi n_ml n_nl p_wi p_ml}}
+
+test fit-units-low-range-ends "over 0.1 to 1 nA, points at exactly the ends are in, points just past are not" -body {
+    set volts {0 1 2 3 4 5 6 7 8 9 10 11}
+    set currents {0.0999e-9 0.1e-9 0.2e-9 0.3e-9 0.4e-9 0.5e-9 0.6e-9 0.7e-9 0.8e-9 0.9e-9 1e-9 1.0001e-9}
+    dict get [fit_units::fit $volts $currents 0.025 {*}$fit_units::low_range] points
+} -result 10
+
+test fit-units-low-too-few "a unit with too few points below 1 nA fails, naming the range" -body {
+    fit_units::fit {0 0.01 0.02} {0.2e-9 0.4e-9 0.8e-9} 0.025 {*}$fit_units::low_range
+} -returnCodes error -result {3 points between 0.1 and 1 nA, need 10}
+
+test fit-units-zero "the current at the point nearest V_GS = 0, the nearer first or last" -body {
+    list [fit_units::at_zero {-0.001 -0.0004 0.0002 0.001} {1 2 3 4}] \
+        [fit_units::at_zero {-0.001 -0.0002 0.0004 0.001} {1 2 3 4}]
+} -result {3 2}
+
+test fit-units-zero-limit "a nearest point at 0.5 mV is taken, one just past fails" -body {
+    list [fit_units::at_zero {-0.1 0.0005 0.1} {1 2 3}] \
+        [catch {fit_units::at_zero {-0.1 0.000501 0.1} {1 2 3}} message] $message
+} -result {2 1 {no point within 0.5 mV of V_GS = 0}}
+
+test fit-units-zero-empty "an empty sweep fails" -body {
+    fit_units::at_zero {} {}
+} -returnCodes error -result {no point within 0.5 mV of V_GS = 0}
 
 cleanupTests

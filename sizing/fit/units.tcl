@@ -7,9 +7,9 @@ namespace eval fit_units {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
     variable corners {tt_0 {tt 0} tt_85 {tt 85} ff_0 {ff 0} ff_85 {ff 85} ss_0 {ss 0} ss_85 {ss 85}}
-    variable columns {{n wi} {n ml} {p wi} {p ml}}
-    variable low 1e-9
-    variable high 10e-9
+    variable columns {{n wi} {n ml} {n nl} {p wi} {p ml}}
+    variable range {1e-9 10e-9}
+    variable low_range {1e-10 1e-9}
     variable min_points 10
     variable k_over_q 8.617333262e-5
 }
@@ -17,23 +17,26 @@ namespace eval fit_units {
 # The sweep that sizing/fit/units.spice writes: a header of names, then one row of numbers
 # a point. Returns the list of rows; fails on a missing file, a wrong header or a garbled row.
 proc fit_units::read_sweep {path} {
+    variable columns
     if {![file readable $path]} {
         error "no sweep at $path"
     }
     set f [open $path]
     set lines [split [string trim [read $f]] \n]
     close $f
+    set expected [list v-sweep {*}[lmap column $columns { join $column _ }]]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne {v-sweep n_wi n_ml p_wi p_ml}} {
-        error "$path: header '$header' is not v-sweep n_wi n_ml p_wi p_ml"
+    if {$header ne $expected} {
+        error "$path: header '$header' is not $expected"
     }
+    set width [llength $expected]
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != 5} {
-            error "$path:$number: [llength $row] fields, not 5"
+        if {[llength $row] != $width} {
+            error "$path:$number: [llength $row] fields, not $width"
         }
         foreach value $row {
             if {![string is double -strict $value]} {
@@ -50,6 +53,21 @@ proc fit_units::read_sweep {path} {
 
 proc fit_units::nanoamps {amps} {
     return [format %g [expr {$amps * 1e9}]]
+}
+
+# The current at the point nearest V_GS = 0. The sweep's own zero is a few 1e-16 V off, so
+# the nearest point must lie within half a step (0.5 mV).
+proc fit_units::at_zero {volts currents} {
+    set best ""
+    foreach v $volts i $currents {
+        if {$best eq "" || abs($v) < abs([lindex $best 0])} {
+            set best [list $v $i]
+        }
+    }
+    if {$best eq "" || abs([lindex $best 0]) > 0.5e-3} {
+        error "no point within 0.5 mV of V_GS = 0"
+    }
+    return [lindex $best 1]
 }
 
 # Least-squares fit of ln I on V over the points with LOW <= I <= HIGH:
@@ -92,12 +110,13 @@ proc fit_units::fit {volts currents ut {low 1e-9} {high 10e-9}} {
         err_pct [expr {100*$worst}] points $count]
 }
 
-# Runs the deck at one corner in RUNDIR and returns {TYPE UNIT fit ...} for the four units.
+# Runs the deck at one corner in RUNDIR and returns {TYPE UNIT result ...} for the five units,
+# each result a dict of the two fits (fit, low) and the current at V_GS = 0 (id0).
 proc fit_units::corner {name process temp rundir} {
     variable here
     variable columns
-    variable low
-    variable high
+    variable range
+    variable low_range
     variable k_over_q
 
     # deck for this corner
@@ -114,10 +133,15 @@ proc fit_units::corner {name process temp rundir} {
     set ut [expr {$k_over_q * ($temp + 273.15)}]
     set volts [lmap row $rows { lindex $row 0 }]
     set out {}
-    foreach column $columns index {1 2 3 4} {
+    set index 0
+    foreach column $columns {
+        incr index
         set currents [lmap row $rows { lindex $row $index }]
-        if {[catch {fit $volts $currents $ut $low $high} result]} {
-            error "$name [join $column { }]: $result"
+        if {[catch {
+            set result [dict create fit [fit $volts $currents $ut {*}$range] \
+                low [fit $volts $currents $ut {*}$low_range] id0 [at_zero $volts $currents]]
+        } message]} {
+            error "$name [join $column { }]: $message"
         }
         lappend out $column $result
     }
@@ -128,21 +152,29 @@ proc fit_units::corner {name process temp rundir} {
 proc fit_units::main {path} {
     variable root
     variable corners
-    variable low
-    variable high
+    variable range
+    variable low_range
 
     set version [fit::ngspice_environment]
 
+    # both fits, each corner
     set lines {}
+    set low_lines {}
     foreach {name setting} $corners {
         lassign $setting process temp
-        set fits [corner $name $process $temp [file join $root build fit_units $name]]
-        foreach {column result} $fits {
+        set results [corner $name $process $temp [file join $root build fit_units $name]]
+        foreach {column result} $results {
             lassign $column type unit
+            set fit [dict get $result fit]
             lappend lines [format {%-6s %s %s %.4f %.4e %.2f} $name $type $unit \
-                [dict get $result n] [dict get $result i0] [dict get $result err_pct]]
+                [dict get $fit n] [dict get $fit i0] [dict get $fit err_pct]]
+            set low [dict get $result low]
+            lappend low_lines [format {low %-6s %s %s %.4f %.4e %.2f %.4e} $name $type $unit \
+                [dict get $low n] [dict get $low i0] [dict get $low err_pct] [dict get $result id0]]
         }
     }
+    lassign $range low high
+    lassign $low_range low_bottom low_top
 
     set f [open $path w]
     puts $f "# generated by sizing/fit/units.tcl from sizing/fit/units.spice: tclsh sizing/fit/units.tcl"
@@ -153,6 +185,10 @@ proc fit_units::main {path} {
     puts $f "kit ihp-sg13g2"
     puts $f "# corner type unit n i0 err_pct"
     puts $f [join $lines \n]
+    puts $f "# The same fit over [nanoamps $low_bottom] to [nanoamps $low_top] nA, each line led by \"low\", and id0, the"
+    puts $f "# simulated I_D at V_GS = 0 (the point of the sweep nearest 0 V), which is not fitted."
+    puts $f "# low corner type unit n i0 err_pct id0"
+    puts $f [join $low_lines \n]
     close $f
     return [llength $lines]
 }
