@@ -1,4 +1,5 @@
-# Weak-inversion sizing: gm, C from f0, linear range, OTA offset, comparator trips, unit fits.
+# Weak-inversion sizing: gm, C from f0, linear range, OTA offset, comparator trips, unit fits
+# and floors.
 
 source [file join [file dirname [file normalize [info script]]] fixture.tcl]
 
@@ -18,6 +19,10 @@ namespace eval weakinv {
 
     # the tanh's gm is 70 % of its peak at this many n UT D: 2 acosh(1/sqrt(0.7))
     variable linear_constant [expr {2 * log(1/sqrt(0.7) + sqrt(1/0.7 - 1))}]
+
+    # every N device carries this many times its V_GS = 0 current at this corner
+    variable floor_ratio 20
+    variable floor_corner ff_85
 }
 
 # Fails, naming the argument, unless each VALUE is at least (-atleast) or above (-above) LIMIT.
@@ -313,6 +318,27 @@ proc weakinv::unit_low {corner type unit {path ""}} {
     return [dict get $tables low $corner $type $unit]
 }
 
+# A unit's simulated current at V_GS = 0 at ff_85, and the least current that is 20 times it.
+proc weakinv::unit_floor {type unit {path ""}} {
+    variable floor_ratio
+    variable floor_corner
+    set leak [dict get [unit_low $floor_corner $type $unit $path] id0]
+    return [list ileak_ff85 $leak floor_20x [expr {$floor_ratio * $leak}]]
+}
+
+# CURRENT against the floor of TYPE UNIT: its ratio to the V_GS = 0 current at ff_85, and
+# what is left above the floor. A current below the floor fails.
+proc weakinv::unit_floor_check {type unit current {path ""}} {
+    variable floor_ratio
+    require -above 0 I $current
+    lassign [unit_floor $type $unit $path] - leak - floor
+    if {$current < $floor} {
+        error [format "%.4g A is below the floor of %s %s, %.4g A (%d times its %.4g A at V_GS = 0, ff_85)" \
+            $current $type $unit $floor $floor_ratio $leak]
+    }
+    return [list ratio_ff85 [expr {$current / $leak}] margin [expr {$current - $floor}]]
+}
+
 # commands
 proc weakinv::command_ut {temp_c} { list ut [ut $temp_c] }
 proc weakinv::command_gm_weak {current n ut} { list gm [gm_weak $current $n $ut] }
@@ -330,3 +356,5 @@ size::command offset-ota-ic {A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN
 size::command trips-weak {N UT R_RISE R_FALL} weakinv::trips_weak
 size::command trips-loads {N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD} weakinv::trips_loads
 size::command trips-strong {BETA IB R_RISE R_FALL} weakinv::trips_strong
+size::command unit-floor {TYPE UNIT} weakinv::unit_floor {TYPE UNIT}
+size::command unit-floor-check {TYPE UNIT I} weakinv::unit_floor_check {TYPE UNIT}

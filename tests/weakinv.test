@@ -25,10 +25,11 @@ proc rounded {values digits} {
 
 test weakinv-commands "every command is registered with the front end" -body {
     set names [dict keys $size::commands]
-    lmap name {ut gm-weak gm-pair cap linear-range offset-ota offset-ota-ic trips-weak trips-loads trips-strong} {
+    lmap name {ut gm-weak gm-pair cap linear-range offset-ota offset-ota-ic trips-weak trips-loads trips-strong
+               unit-floor unit-floor-check} {
         expr {$name in $names}
     }
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 # thermal voltage
 test weakinv-ut "UT = kT/q at 0 and 85 C" -body {
@@ -357,6 +358,49 @@ test weakinv-units-table "the known units and the N-only ones are those of lib/u
     }
     expr {$table eq $ours}
 } -result 1
+
+# the 20-times floor
+test weakinv-floor "20 times the nl unit's current at V_GS = 0, ff_85" -body {
+    lassign [weakinv::unit_floor n nl [file join $cases units_ff85.fixture]] leak_name leak floor_name floor
+    list $leak_name [format %.5g $leak] $floor_name [format %.5g $floor]
+} -result {ileak_ff85 3.7987e-10 floor_20x 7.5974e-09}
+
+test weakinv-floor-measured "the floor follows the simulated id0, not the fitted i0" -body {
+    set path [file join $cases units_ff85.fixture]
+    expr {[dict get [weakinv::unit_floor n wi $path] floor_20x] == 20 * 1.2232e-07}
+} -result 1
+
+test weakinv-floor-no-corner "a fixture without ff_85 fails" -body {
+    weakinv::unit_floor n nl [file join $cases units_tt0.fixture]
+} -returnCodes error -result {unknown corner 'ff_85' (fixture has tt_0)}
+
+test weakinv-floor-p-nl "the floor of a P nl unit fails, through the command line too" -body {
+    set status [catch {exec tclsh [file join $here .. sizing size.tcl] unit-floor p nl} out]
+    list $status $out
+} -result {1 {size: nl is an N unit only, there is no p nl}}
+
+test weakinv-floor-command "the command prints the committed nl floor" -body {
+    set out [sized unit-floor n nl]
+    list [format %.2f [expr {1e9 * [dict get $out ileak_ff85]}]] [format %.2f [expr {1e9 * [dict get $out floor_20x]}]]
+} -result {0.38 7.60}
+
+test weakinv-floor-check-limit "a current just below the floor fails, at and just above it passes" -body {
+    set path [file join $cases units_ff85.fixture]
+    set floor [dict get [weakinv::unit_floor n nl $path] floor_20x]
+    list [catch {weakinv::unit_floor_check n nl [expr {$floor * (1 - 1e-9)}] $path} below] \
+        [format %.6f [dict get [weakinv::unit_floor_check n nl $floor $path] ratio_ff85]] \
+        [expr {[dict get [weakinv::unit_floor_check n nl [expr {$floor * (1 + 1e-9)}] $path] margin] > 0}] \
+        $below
+} -result {1 20.000000 1 {7.597e-09 A is below the floor of n nl, 7.597e-09 A (20 times its 3.799e-10 A at V_GS = 0, ff_85)}}
+
+test weakinv-floor-check-units "the floor is each unit's own: 8 nA meets nl's and fails ml's" -body {
+    set path [file join $cases units_ff85.fixture]
+    list [catch {weakinv::unit_floor_check n nl 8e-9 $path}] [catch {weakinv::unit_floor_check n ml 8e-9 $path}]
+} -result {0 1}
+
+test weakinv-floor-check-zero "a zero current fails" -body {
+    weakinv::unit_floor_check n nl 0 [file join $cases units_ff85.fixture]
+} -returnCodes error -result {I must be above 0, got 0}
 
 # the fit behind the fixture
 # An exponential of n = 1.25 and i0 = 2 pA, a leakage floor below 1 nA and a bend above 10 nA,
