@@ -121,23 +121,33 @@ other `sizing/*.tcl`, each of which registers its commands with `size::command`:
 
     tclsh sizing/size.tcl COMMAND ARGS...     # e.g. gm-pair 20n 1.2047 23.5382m  ->  gm = 3.52653e-07
 
-Arguments are SPICE numbers, and each figure prints as a `name = value` line, in mV, dB or degrees
-where the name ends in `_mv`, `_db` or `_deg` and in SI units otherwise. A bad argument prints one
+Arguments are SPICE numbers, except a unit's device type and name (`n nl`), and each figure
+prints as a `name = value` line, in mV, dB or degrees where the name ends in `_mv`, `_db` or
+`_deg` and in SI units otherwise. A bad argument prints one
 line to stderr and exits 1.
 
 - `sizing/weakinv.tcl`: gm of a device and of a pair, the capacitor for an f0 less the node's
   parasitics, the wide-range OTA's linear range with degeneration D, the offset σ of an `ota_wr`
   instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
-  same with the trip mirrors' own current, and strong inversion).
+  same with the trip mirrors' own current, and strong inversion), and a unit's leakage floor.
 
-`sizing/units.fixture` holds n and I0 of the four unit devices at the six corners, fitted in weak
-inversion (1 to 10 nA, |V_DS| = 0.3 V). It is generated, and after a change of the kit or of
-`sizing/fit/units.spice` it is regenerated with
+`sizing/units.fixture` holds n and I0 of the five unit devices (N and P `wi` and `ml`, N `nl`) at
+the six corners, fitted over 1 to 10 nA at |V_DS| = 0.3 V. A second block of lines, each led by
+`low`, holds the same fit over 0.1 to 1 nA and the simulated drain current at V_GS = 0 (id0). It
+is generated, and after a change of the kit or of `sizing/fit/units.spice` it is regenerated with
 
     tclsh sizing/fit/units.tcl      # runs ngspice in build/fit_units/CORNER, rewrites sizing/units.fixture
 
-`weakinv::unit_fit CORNER TYPE UNIT` reads it. The formulas, worked examples and their checks
-against simulation are in `doc/sizing.md`.
+`weakinv::unit_fit CORNER TYPE UNIT` reads the fit over 1 to 10 nA and `weakinv::unit_low CORNER
+TYPE UNIT` the `low` line. `nl` is an N unit only, so `p nl` fails. `unit-floor TYPE UNIT` prints
+the unit's id0 at ff_85 and the least current that is 20 times it, which every N device that is
+not a driven cascode or a switch must carry, and `unit-floor-check TYPE UNIT I` fails a current
+below that floor:
+
+    tclsh sizing/size.tcl unit-floor n nl     # ileak_ff85 = 3.7987e-10, floor_20x = 7.5974e-09
+
+The `nl` unit is in moderate inversion above about 1 nA, so only its `low` fit is a weak-inversion
+fit. The formulas, worked examples and their checks against simulation are in `doc/sizing.md`.
 
 The phase commands are in `sizing/phase.tcl`, and `doc/sizing_phase.md` gives their formulas and their check against
 `benches/study_phase_filter.spice`:

@@ -6,7 +6,8 @@ The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is its front end, and e
     tclsh sizing/size.tcl gm-pair 20n 1.2047 23.5382m
     gm = 3.52653e-07
 
-Arguments are numbers as written on a SPICE line (`20n`, `23.5382m`, `1.5e-9`). The result is one
+Arguments are numbers as written on a SPICE line (`20n`, `23.5382m`, `1.5e-9`), except a unit's
+device type and name, which are words (`unit-floor n nl`). The result is one
 `name = value` line a figure, in SI units unless the name ends in `_mv`. A missing, extra or
 garbled argument, or a value outside a formula's range, prints one line to stderr and exits 1.
 
@@ -31,43 +32,122 @@ saturated, I = I0 exp(V_GS/(n UT)), which is the reference thesis's model of app
 | `trips-weak` | N UT R_RISE R_FALL | `rise_mv`, `fall_mv`, `width_mv` of the comparator |
 | `trips-loads` | N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD | the same, with the trip mirrors' own current |
 | `trips-strong` | BETA IB R_RISE R_FALL | the same in strong inversion |
+| `unit-floor` | TYPE UNIT | `ileak_ff85`, a unit's simulated current at V_GS = 0 at ff_85, and `floor_20x`, 20 times it |
+| `unit-floor-check` | TYPE UNIT I | `ratio_ff85`, I over that current, and `margin`, I less the floor; fails below the floor |
 
 The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_range`,
-`offset_ota`, `trips_weak`, `trips_loads` and `trips_strong`, and `weakinv::unit_fit CORNER TYPE
-UNIT` returns a unit's n and I0 from the fixture.
+`offset_ota`, `trips_weak`, `trips_loads`, `trips_strong`, `unit_floor` and `unit_floor_check`.
+`weakinv::unit_fit CORNER TYPE UNIT` returns a unit's n and I0 from the fixture, and
+`weakinv::unit_low CORNER TYPE UNIT` its fit below 1 nA and its current at V_GS = 0.
 
 ### The n and I0 fixture
 
-`sizing/units.fixture` holds n and I0 of the four unit devices (`sg13_lv_nmos` and
-`sg13_lv_pmos`, `wi` and `ml`) at the six corners of the specification. It is generated, and its
-first line names the generator:
+`sizing/units.fixture` holds n and I0 of the five unit devices (`sg13_lv_nmos` and
+`sg13_lv_pmos` in `wi` and `ml`, and the N-only `nl`) at the six corners of the specification. It
+is generated, and its first line names the generator:
 
     tclsh sizing/fit/units.tcl
 
 The generator runs `sizing/fit/units.spice` in ngspice once for each corner, in
 `build/fit_units/CORNER/`. The deck sweeps one unit of each kind at |V_DS| = 0.3 V, which is 9.7 UT
-at 85 °C, with each P unit's n-well at its source. The generator fits ln I_D against |V_GS| by
-least squares over the points between 1 nA and 10 nA, which is where the OTAs' pair units run
-(I_B/4 at I_B = 5 to 20 nA). I0 is the fitted current at V_GS = 0, so a unit carries
-I = I0 exp(|V_GS|/(n UT)) with UT at the corner's temperature. The fixture also gives the fit's
-largest deviation from the sweep in that range. Rerunning the generator must reproduce the
-committed file, and it did at 20fe383.
+at 85 °C, with each P unit's n-well at its source, over V_GS = −0.3 to 0.6 V in 1 mV steps. The
+generator fits ln I_D against |V_GS| by least squares over the points between 1 nA and 10 nA, which
+is where the OTAs' pair units run (I_B/4 at I_B = 5 to 20 nA). I0 is the fitted current at
+V_GS = 0, so a unit carries I = I0 exp(|V_GS|/(n UT)) with UT at the corner's temperature. The
+fixture also gives the fit's largest deviation from the sweep in that range. These lines read
+`CORNER TYPE UNIT N I0 ERR_PCT`. Rerunning the generator must reproduce the committed file. It
+did at 20fe383, and at 15d05a9, after the `nl` and `low` lines were added, the lines of the four
+other units came out unchanged.
 
 | unit | n, tt_0 | I0, tt_0 | n, tt_85 | I0, tt_85 | largest deviation |
 |---|---|---|---|---|---|
 | N `wi` | 1.2098 | 1.956 nA | 1.2205 | 54.1 nA | 0.05 %, 0.19 % |
 | N `ml` | 1.2383 | 101 pA | 1.2441 | 2.74 nA | 1.03 %, 0.98 % |
+| N `nl` | 1.6460 | 21.1 pA | 1.6309 | 253 pA | 9.19 %, 8.87 % |
 | P `wi` | 1.2047 | 1.125 pA | 1.2461 | 135 pA | 0.21 %, 0.61 % |
 | P `ml` | 1.3018 | 0.167 pA | 1.3032 | 11.9 pA | 3.79 %, 2.92 % |
 
 The P `ml` unit, with W/L = 0.2, approaches moderate inversion at the top of the range, so its n
-is the least certain. The N units carry nanoamperes at V_GS = 0 at 85 °C, which is the cause of the
-OTA's misses at 85 °C and, below, of the comparator's.
+is the least certain of the four wide units. The `nl` unit, with W/L = 0.01, is in moderate
+inversion over most of that range, so its fit there is no weak-inversion fit (see below). The N
+units carry nanoamperes at V_GS = 0 at 85 °C, which is the cause of the OTA's misses at 85 °C
+and, below, of the comparator's.
 
-`weakinv::read_fixture` fails on a missing file, a line of another form (a field missing, a
-garbled number, n below 1, I0 not positive, an unknown device type or unit), a line given twice,
-a fixture of another kit and a corner without all four units. `weakinv::unit_fit` also fails on a
-corner, device type or unit that the fixture does not hold.
+A second block holds the same fit over 0.1 to 1 nA for every unit and corner, each line led by
+`low`, and the simulated drain current at V_GS = 0, id0, which is read from the sweep's point
+nearest 0 V and not fitted: `low CORNER TYPE UNIT N I0 ERR_PCT ID0`. The comparator's trip devices
+run below 1 nA, and for `nl` at ff_85 this decade spans V_GS = −51 to +39 mV, so it brackets
+V_GS = 0, where the leakage is judged. Its lower end is kept at 0.1 nA because the N `wi` unit
+reaches 0.1 nA only at V_GS = −0.27 V at ff_85, close to the end of the sweep, and because the
+P units' drain leakage (33 pA for P `wi` at tt_85 and 50 pA at ff_85) would otherwise dominate.
+A decade also gives each fit 65 to 117 points, as in the upper range. The `nl` unit's lines:
+
+| corner | n, 1 to 10 nA | I0, 1 to 10 nA | n, 0.1 to 1 nA | I0, 0.1 to 1 nA | deviation, 0.1 to 1 nA | id0 |
+|---|---|---|---|---|---|---|
+| tt_0 | 1.6460 | 21.1 pA | 1.2606 | 5.91 pA | 2.05 % | 5.24 pA |
+| tt_85 | 1.6309 | 253 pA | 1.2656 | 156 pA | 1.94 % | 155 pA |
+| ff_0 | 1.6306 | 50.1 pA | 1.2571 | 18.8 pA | 2.06 % | 17.5 pA |
+| ff_85 | 1.6146 | 498 pA | 1.2645 | 377 pA | 1.79 % | 380 pA |
+| ss_0 | 1.6643 | 9.22 pA | 1.2649 | 1.90 pA | 2.20 % | 1.60 pA |
+| ss_85 | 1.6434 | 130 pA | 1.2680 | 65.1 pA | 2.01 % | 63.3 pA |
+
+For the N `wi` and `ml` units the two fits agree within 2 % in n, except N `wi` at ff_85 (1.2875
+against 1.2239, 5.2 %), whose low decade lies at the end of the sweep. The P `ml` unit's low n is
+1.21 to 1.28 against 1.30, because the upper range reaches moderate inversion. The P `wi` unit's
+low fit at the three 85 °C corners (n = 1.38 to 1.50, deviation 5.7 to 10.1 %) is bent by the
+drain leakage and must not be used.
+
+`weakinv::read_tables` fails on a missing file, a line of another form (a field missing, a
+garbled number, n below 1, I0 or id0 not positive, an unknown device type or unit), a P `nl`
+line, a line given twice, a fixture of another kit, a fixture without `low` lines and a corner
+without all five units in both blocks. `weakinv::read_fixture` returns the fits over 1 to 10 nA,
+`weakinv::unit_fit CORNER TYPE UNIT` one of them, and `weakinv::unit_low CORNER TYPE UNIT` the
+unit's `low` line as n, I0, the deviation and id0. Both also fail on a corner, device type or unit
+that the fixture does not hold, and on `p nl`.
+
+### The leakage floor of a unit
+
+Every N device must carry at least 20 times its V_GS = 0 current at ff_85, unless it is a driven
+cascode or a switch. `unit-floor TYPE UNIT` prints that current, id0 of the fixture's `low` line at
+ff_85, and the floor that is 20 times it:
+
+    tclsh sizing/size.tcl unit-floor n nl       # ileak_ff85 = 3.7987e-10, floor_20x = 7.5974e-09
+    tclsh sizing/size.tcl unit-floor n ml       # ileak_ff85 = 5.4405e-09, floor_20x = 1.0881e-07
+
+`unit-floor-check TYPE UNIT I` prints I over that current (`ratio_ff85`) and I less the floor
+(`margin`), and fails for a current below the floor. The floor is the simulated current and not
+the fitted I0, which for `nl` at ff_85 is 498 pA in the upper fit. Note that at 7.6 nA an `nl`
+unit is in moderate inversion at ff_85, so a device that meets the floor cannot be sized in
+weak inversion with either fit's n at that corner, and a trip device of `nl` run below 1 nA does not meet it.
+
+### Check of the `nl` lines against a plain simulation
+
+`benches/study_nl_leak.spice` holds one `nl` unit at ff_85 and V_DS = 0.3 V, apart from the
+generator. It prints the operating-point current at V_GS = 0 and the secant n over each of the
+fits' decades, from the gate voltages where the sweep crosses 0.1, 1 and 10 nA. It was run once at
+7192f70 in ngspice-45, from a run folder outside the repository that held a copy of the kit's
+ngspice start-up file, with PDK=ihp-sg13g2 and one thread:
+
+```sh
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+git -C $REPO show 7192f70:benches/study_nl_leak.spice > nl.spice
+ngspice -b nl.spice | grep '^nl_leak'
+```
+
+| figure, `nl` at ff_85 | fixture (9a736a2) | plain run | ratio |
+|---|---|---|---|
+| current at V_GS = 0 | 379.87 pA | 379.99 pA | 1.0003 |
+| n, 0.1 to 1 nA | 1.2645 | 1.2687 | 1.003 |
+| n, 1 to 10 nA | 1.6146 | 1.6191 | 1.003 |
+
+The current at V_GS = 0 is the kit's 0.38 nA. The low-range n of `nl` is 22 % below its
+1-to-10 nA n at ff_85 (1.2645 against 1.6146), and 22 to 24 % below at the other corners. The
+cause is the unit's W/L of 0.01, which brings moderate inversion down to about a nanoampere. The
+slope of ln I_D falls with the current, and the local n, (dV_GS/d ln I_D)/UT read from the
+generator's ff_85 sweep at 15d05a9 (`build/fit_units/ff_85/units.dat`), rises from 1.24 at 0.1 nA
+to 1.34 at 1 nA and 1.93 at 7.6 nA. The fit over 1 to 10 nA averages
+that bend and deviates from the sweep by 9 %. Only the low-range fit is a weak-inversion fit of
+`nl`, and even there n grows by 8 % across the decade (deviation 2 %).
 
 ### Transconductance
 
