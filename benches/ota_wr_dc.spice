@@ -1,95 +1,117 @@
-ota_wr_dc: DC gain, output range and input common-mode range of ota_wr_s1 and ota_wr_s2
-* Tail current I_B = ibias from the rows; the bias port sinks I_B/2 because the tail mirror is
-* 1:2. Each output is held by a source that measures its current, so gain = gm/gout with
+ota_wr_dc: DC gain, output range, input common-mode range and supply of ota_wr_s1
+* Tail current I_B = ibias from the rows, drawn out of ib; the sinks' current I_S = max(I_B,
+* 10 nA) into ibn, 26 times the nl unit's V_GS = 0 current at ff_85 at the least. Each output is
+* held by a source that measures its current, so gain = gm/gout with
 *   gm   = dI_out/dvd from vd = +-0.5 mV (vd = inp - inn, centred on the input level)
 *   gout = -dI_out/dV_out at vd = 0
-* Figures (s1 for ota_wr_s1, s2 for ota_wr_s2):
-*   gain_db_s1, gain_db_s2     20*log10(gm/gout) with inputs and output at vref = 0.4 V
-*   out_lo_s1, out_hi_s1, ...  the output voltages, either side of vref, where the gain falls
-*                              to 60 dB (inputs at vref)
-*   icmr_lo_s1, icmr_hi_s1, ...  the input levels, either side of vref, where gm falls to 90 %
-*                              of its value at vref, with the output held at the input level as
-*                              in a follower
-* Hand check of gain: the cascoded output in weak inversion gives a gain of the order of
-* (V_E/UT)^2, far above 60 dB; a gain near 30-40 dB would mean a cascode out of saturation.
+* Figures:
+*   gain_db_s1             20*log10(gm/gout) with inputs and output at vref = 0.4 V
+*   out_lo_s1, out_hi_s1   the output voltages, either side of vref, where the gain falls to
+*                          60 dB (inputs at vref); 0 V or 1.2 V where it holds to the sweep's end
+*   icmr_lo_s1, icmr_hi_s1 the input levels, either side of vref, where gm falls to 90 % of its
+*                          value at vref, with the output held at the input level as in a
+*                          follower; 0 V or 1.2 V where it holds to the sweep's end
+*   supply_na              current from the supply into the cell and its two bias ports, inputs
+*                          and output at vref: I(vdd) of the first copy, whose bias sources hang
+*                          from its own supply
+*   supply_excess_na       supply_na less 4.5 I_B + 3 max(0, I_S - I_B), the budget of a folded
+*                          cell whose sinks carry more than the tail
+* Hand check of supply: T0 and T1 carry I_B each, the P mirror I_S - I_B/2 a side, and ibn
+* carries I_S, so the supply is I_B + 3 I_S: 35 nA at I_B = 5 nA, 80 nA at 20 nA.
+* Hand check of gain: the folded cascode output in weak inversion gives a gain of the order of
+* (V_E/UT)^2, above 60 dB; a gain near 30-40 dB would mean a cascode out of saturation.
+.param isink = {max(ibias, 10n)}
 
 Vdd vdd 0 {vdd}
+Vdd1 vdd1 0 {vdd}
 Vcm cm 0 0.4
 Vd vd 0 0
 Vset set 0 0.4
 
-* ota_wr_s1, output held at set
+* ota_wr_s1, output held at set, its own supply
 Ep1 inp1 cm vd 0 0.5
 En1 inn1 cm vd 0 -0.5
-Ib1 ib1 0 {ibias/2}
+Ib1 ib1 0 {ibias}
+Is1 vdd1 ibn1 {isink}
 Vo1 out1 set 0
-X1 inp1 inn1 out1 ib1 vdd 0 ota_wr_s1
+X1 inp1 inn1 out1 ib1 ibn1 vdd1 0 ota_wr_s1
 
-* ota_wr_s2, output held at set
-Ep2 inp2 cm vd 0 0.5
-En2 inn2 cm vd 0 -0.5
-Ib2 ib2 0 {ibias/2}
-Vo2 out2 set 0
-X2 inp2 inn2 out2 ib2 vdd 0 ota_wr_s2
-
-* ota_wr_s1 and ota_wr_s2 again, outputs held at the input level
+* ota_wr_s1 again, output held at the input level
 Ep3 inp3 cm vd 0 0.5
 En3 inn3 cm vd 0 -0.5
-Ib3 ib3 0 {ibias/2}
+Ib3 ib3 0 {ibias}
+Is3 vdd ibn3 {isink}
 Vo3 out3 cm 0
-X3 inp3 inn3 out3 ib3 vdd 0 ota_wr_s1
-Ep4 inp4 cm vd 0 0.5
-En4 inn4 cm vd 0 -0.5
-Ib4 ib4 0 {ibias/2}
-Vo4 out4 cm 0
-X4 inp4 inn4 out4 ib4 vdd 0 ota_wr_s2
+X3 inp3 inn3 out3 ib3 ibn3 vdd 0 ota_wr_s1
 
 .control
 * sweep the output, inputs at vref
 alter vd dc = 0.5m
 dc vset 0 1.2 2m
 let ip1 = i(vo1)
-let ip2 = i(vo2)
 alter vd dc = -0.5m
 dc vset 0 1.2 2m
 let in1 = i(vo1)
-let in2 = i(vo2)
 alter vd dc = 0
 dc vset 0 1.2 2m
 let vo = v(set)
 let gm1 = (dc1.ip1 - dc2.in1)/1m
-let gm2 = (dc1.ip2 - dc2.in2)/1m
 let gout1 = deriv(i(vo1))
-let gout2 = deriv(i(vo2))
 let a1 = 20*log10(abs(gm1/gout1))
-let a2 = 20*log10(abs(gm2/gout2))
 
-* measure gain and output range
+* measure gain, output range and supply
+* A range that holds to the end of the sweep ends there: 0 V or 1.2 V.
 meas dc gain_db_s1 find a1 at=0.4
-meas dc gain_db_s2 find a2 at=0.4
-meas dc out_lo_s1 when a1=60 cross=last from=0 to=0.4
-meas dc out_hi_s1 when a1=60 cross=1 from=0.4 to=1.2
-meas dc out_lo_s2 when a2=60 cross=last from=0 to=0.4
-meas dc out_hi_s2 when a2=60 cross=1 from=0.4 to=1.2
+* Where the gain at vref is under 60 dB there is no output range, and neither figure is printed.
+if gain_db_s1 ge 60
+  let low_part = a1 + 1e3*(vo gt 0.4)
+  if vecmin(low_part) ge 60
+    let out_lo_s1 = 0
+    echo "out_lo_s1 = $&out_lo_s1"
+  else
+    meas dc out_lo_s1 when a1=60 cross=last from=0 to=0.4
+  end
+  let high_part = a1 + 1e3*(vo lt 0.4)
+  if vecmin(high_part) ge 60
+    let out_hi_s1 = 1.2
+    echo "out_hi_s1 = $&out_hi_s1"
+  else
+    meas dc out_hi_s1 when a1=60 cross=1 from=0.4 to=1.2
+  end
+end
+meas dc supply find i(vdd1) at=0.4
+let supply_na = -1e9*supply
+let excess = @is1[dc] - @ib1[dc]
+let budget_na = 1e9*(4.5*@ib1[dc] + 1.5*(excess + abs(excess)))
+let supply_excess_na = supply_na - budget_na
+echo "supply_na = $&supply_na"
+echo "supply_excess_na = $&supply_excess_na"
 
 * sweep the input level, output following it
 alter vd dc = 0.5m
 dc vcm 0 1.2 2m
 let ip3 = i(vo3)
-let ip4 = i(vo4)
 alter vd dc = -0.5m
 dc vcm 0 1.2 2m
 let gm3 = (dc4.ip3 - i(vo3))/1m
-let gm4 = (dc4.ip4 - i(vo4))/1m
 
 * measure input range
 meas dc gm3_ref find gm3 at=0.4
-meas dc gm4_ref find gm4 at=0.4
 let gm3_90 = 0.9*gm3_ref
-let gm4_90 = 0.9*gm4_ref
-meas dc icmr_lo_s1 when gm3=$&gm3_90 cross=last from=0 to=0.4
-meas dc icmr_hi_s1 when gm3=$&gm3_90 cross=1 from=0.4 to=1.2
-meas dc icmr_lo_s2 when gm4=$&gm4_90 cross=last from=0 to=0.4
-meas dc icmr_hi_s2 when gm4=$&gm4_90 cross=1 from=0.4 to=1.2
+let vin = v(cm)
+let low_part = gm3 + 1*(vin gt 0.4)
+if vecmin(low_part) ge gm3_90
+  let icmr_lo_s1 = 0
+  echo "icmr_lo_s1 = $&icmr_lo_s1"
+else
+  meas dc icmr_lo_s1 when gm3=$&gm3_90 cross=last from=0 to=0.4
+end
+let high_part = gm3 + 1*(vin lt 0.4)
+if vecmin(high_part) ge gm3_90
+  let icmr_hi_s1 = 1.2
+  echo "icmr_hi_s1 = $&icmr_hi_s1"
+else
+  meas dc icmr_hi_s1 when gm3=$&gm3_90 cross=1 from=0.4 to=1.2
+end
 .endc
 .end

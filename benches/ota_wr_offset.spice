@@ -1,15 +1,21 @@
-ota_wr_offset: input offset of ota_wr_s1 and ota_wr_s2
-* I_B = ibias (20 nA unless a row sets it), inputs centred on vref = 0.4 V, outputs held at 0.4 V. Figures vos_s1_mv and
-* vos_s2_mv: the differential input vd = inp - inn at which the output current is zero, from a
-* DC sweep of +-20 mV in 50 uV steps (linear interpolation between points).
-* Hand calculation of sigma(vos), from the kit's delvto of each device (2.2 mV*um P, 3.9 mV*um N,
-* one device's sigma) and 160 um2 a side for the pair, each N mirror's lower devices and the P
-* output mirror's lower devices; mirror errors referred to the input with n_N taken equal to n_P:
-*   s1: sqrt(0.246^2 + 2*0.436^2 + 0.246^2) = 0.708 mV  (pair 2.2*sqrt(2/160), N 3.9*sqrt(2/160))
-*   s2: sqrt(0.246^2 + (n*0.246)^2 + D^2*(2*0.436^2 + 0.246^2)) = 1.52 mV, n = 1.21, D = 1 + n
-* In ota_wr_s2 a mirror's current error is referred through the degenerated gm, so it weighs D
-* times more; a diode's threshold moves its input device's source, worth n times at the gate.
+ota_wr_offset: input offset of ota_wr_s1
+* I_B = ibias (20 nA unless a row sets it), I_S = max(I_B, 10 nA), inputs centred on vref = 0.4 V,
+* output held at 0.4 V. Figure vos_s1_mv: the differential input vd = inp - inn at which the output
+* current is zero, from a DC sweep of +-20 mV in 50 uV steps (linear interpolation).
+* Hand calculation of sigma(vos) at I_B = I_S = 20 nA, tt_0, from the kit's delvto of each device
+* (one device's sigma: 2.2 mV um P, 3.9 mV um N, over sqrt(WL)). Every matched pair is one unit a
+* side. A device's threshold error dV moves its branch current by gm_dev dV, which the input
+* undoes with gm_dev/gm_pair of it; the gm come from the schematic's op point at tt_0, 20 nA
+* (pair 290 nS at 10 nA, sinks 313 nS at 19.6 nA, P mirror 279 nS at 9.6 nA).
+*   pair, P ml 80 um2:      2.2*sqrt(2/80)                            = 0.348 mV
+*   sinks, N nl 25 um2:     3.9*sqrt(2/25) = 1.103 mV, times 313/290   = 1.191 mV
+*   P mirror, ml 80 um2:    0.348 mV, times 279/290                   = 0.335 mV
+*   sigma = sqrt(0.348^2 + 1.191^2 + 0.335^2)                          = 1.285 mV
+* The cascodes' errors are divided by their gain and left out. The sinks dominate: they carry
+* I_S, twice the current of a pair side, and in moderate inversion the nl unit's gm/I (16 /V)
+* is still over half the pair's (29 /V).
 .param ibias = 20n
+.param isink = {max(ibias, 10n)}
 .dc Vd -20m 20m 0.05m
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.4
@@ -18,19 +24,11 @@ Vd vd 0 0
 * ota_wr_s1
 Ep1 inp1 cm vd 0 0.5
 En1 inn1 cm vd 0 -0.5
-Ib1 ib1 0 {ibias/2}
+Ib1 ib1 0 {ibias}
+Is1 vdd ibn1 {isink}
 Vo1 out1 0 0.4
-X1 inp1 inn1 out1 ib1 vdd 0 ota_wr_s1
-
-* ota_wr_s2
-Ep2 inp2 cm vd 0 0.5
-En2 inn2 cm vd 0 -0.5
-Ib2 ib2 0 {ibias/2}
-Vo2 out2 0 0.4
-X2 inp2 inn2 out2 ib2 vdd 0 ota_wr_s2
+X1 inp1 inn1 out1 ib1 ibn1 vdd 0 ota_wr_s1
 
 .meas dc vos_s1 when i(vo1)=0
-.meas dc vos_s2 when i(vo2)=0
 .meas dc vos_s1_mv param='1000*vos_s1'
-.meas dc vos_s2_mv param='1000*vos_s2'
 .end

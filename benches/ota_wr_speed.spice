@@ -1,7 +1,7 @@
 ota_wr_speed: follower-integrator time constant of ota_wr_s1 and its DC shift under the pulse train
-* Hand calculation at I_B = 5 nA, tt_0: gm = I_B/(2 n UT) = 5n/(2*1.20*23.5m) = 88 nS, and the
+* Hand calculation at I_B = 5 nA, tt_0: gm = I_B/(2 n UT) = 5n/(2*1.30*23.5m) = 82 nS, and the
 * 43.2 x 43.2 um cap_cmim holds C = 1.5 fF/um2 * 1866 um2 + 40 aF/um * 173 um = 2.81 pF, so
-* tau = C/gm = 32 us and f0 = gm/(2 pi C) = 5.0 kHz.
+* tau = C/gm = 34 us and f0 = gm/(2 pi C) = 4.6 kHz. The sinks carry I_S = max(I_B, 10 nA).
 * Figures:
 *   tau_us        = integral of (1 - y) over a 2 mV step of inp, y the output normalised to its
 *                   settled step. For a follower whose loop holds the load's integrator this is
@@ -10,7 +10,7 @@ ota_wr_speed: follower-integrator time constant of ota_wr_s1 and its DC shift un
 *   f0_ratio      = f0 over f0_hand = I_B/(2 n UT)/(2 pi C), n and C from this run
 *   rise_tau_us   = 10-90 % rise time over ln 9 (equal to tau_us for a first-order follower)
 *   overshoot_pct = peak of out after the step, above its settled value, over the step
-*   n_pair        = dV_SG/(UT ln(1.05/0.95)) of one pair unit at 0.95 and 1.05 times I_B/4,
+*   n_pair        = dV_SG/(UT ln(1.05/0.95)) of one pair unit at 0.95 and 1.05 times I_B/2,
 *                   n-well at its source, drain 0.3 V below it, gate at 0.4 V
 *   c_load_pf     = the load alone, from one AC point at 1 kHz
 *   offset_mv     = out - inp, settled, before the pulse train
@@ -19,6 +19,7 @@ ota_wr_speed: follower-integrator time constant of ota_wr_s1 and its DC shift un
 
 .options reltol=1e-4
 .param ibias = 5n
+.param isink = {max(ibias, 10n)}
 
 * stimulus
 .param t_step = 20u
@@ -36,10 +37,11 @@ ota_wr_speed: follower-integrator time constant of ota_wr_s1 and its DC shift un
 
 * follower-integrator
 Vdd vdd 0 {vdd}
-Iib ib 0 DC {ibias/2}
+Iib ib 0 DC {ibias}
+Iibn vdd ibn DC {isink}
 Vstep base 0 PWL(0 0.398 {t_step} 0.398 {t_step + t_edge} 0.4) AC 1
 Vpulse inp base PULSE(0 20m {t_start} {t_edge} {t_edge} {duty/fpulse - t_edge} {1/fpulse})
-Xdut inp out out ib vdd 0 ota_wr_s1
+Xdut inp out out ib ibn vdd 0 ota_wr_s1
 Vload out load 0
 Xload load 0 cap_cmim w=43.2u l=43.2u m=1
 
@@ -48,7 +50,7 @@ Xload load 0 cap_cmim w=43.2u l=43.2u m=1
 * -2 V, where gate-induced drain leakage carries it (seen at I_B = 20 nA, tt_0).
 Vgate gate 0 0.4
 Vunit unit 0 0.6
-XPunit drain gate unit unit sg13_lv_pmos w=16u l=5u ng=1 m=1
+XPunit drain gate unit unit sg13_lv_pmos w=4u l=20u ng=1 m=1
 Bdrain drain_bias 0 V = v(unit) - 0.3
 Vdrain drain drain_bias 0
 Bthermal ut 0 V = 8.617333e-5*(temper + 273.15)
@@ -63,8 +65,8 @@ set c_fit = $&c_load
 * fit n
 dc Vunit 0.45 0.85 0.5m
 let log_current = ln(i(vdrain))
-let log_low = ln(0.95*ibias/4)
-let log_high = ln(1.05*ibias/4)
+let log_low = ln(0.95*ibias/2)
+let log_high = ln(1.05*ibias/2)
 meas dc v_source_low when log_current=log_low
 meas dc v_source_high when log_current=log_high
 meas dc ut find v(ut) at=0.6

@@ -7,6 +7,9 @@
 #   ml    4       20      long-L mirror unit: 80 um2, W/L = 0.2 (mirrors toward strong inversion)
 #   nl    0.5     50      narrow long N unit: 25 um2, W/L = 0.01, for N devices at a few nA
 #                         (0.38 nA at V_GS = 0 at ff_85 against 5.4 nA for ml); N only
+#   cn    8       4       N cascode unit: W/L = 2, 200 times nl's, so that a cascode sharing its
+#                         gate with an nl sink holds the sink at UT ln(200 I_sink/I_cascode); N only
+#   cp    1       5       P cascode unit: W/L = 0.2 as ml, with a quarter of its drain; P only
 #
 # The capacitor unit is one cap_cmim of CAP_SIDE x CAP_SIDE um: 10 x 10, 151.6 fF
 # (1.5 fF/um2 and 40 aF/um of edge in the kit's model).
@@ -16,6 +19,8 @@ namespace eval tiles {
         wi {w 16.0 l 5.0}
         ml {w 4.0 l 20.0}
         nl {w 0.5 l 50.0 types n}
+        cn {w 8.0 l 4.0 types n}
+        cp {w 1.0 l 5.0 types p}
     }
     variable CAP_SIDE 10.0
 }

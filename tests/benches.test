@@ -19,9 +19,9 @@ proc figures {text} {
 }
 
 # Runs benches/DECK.spice on the stand-ins of tests/cases/STANDIN in build/tests/benches/CASE
-# with a header like signoff's, and returns the figures it printed. A case runs once; later
-# calls return its figures.
-proc bench {case deck standin} {
+# with a header like signoff's, at I_B = IBIAS, and returns the figures it printed. A case runs
+# once; later calls return its figures.
+proc bench {case deck standin {ibias 20n}} {
     global root pdk_root runs
     if {[info exists runs($case)]} { return $runs($case) }
     set dir [file join $root build tests benches $case]
@@ -39,7 +39,7 @@ proc bench {case deck standin} {
     puts $f ".lib [file join $kit models cornerMOSlv.lib] mos_tt"
     puts $f ".temp 27"
     puts $f ".param vdd=1.2"
-    puts $f ".param ibias=20n"
+    puts $f ".param ibias=$ibias"
     puts $f ".include [file join $root tests cases $standin]"
     puts $f [join [lrange $lines 1 end] \n]
     close $f
@@ -101,78 +101,104 @@ set acosh_70 [expr {log(1/sqrt(0.7) + sqrt(1/0.7 - 1))}]
 
 # gm = I_B/(2 V_L) = 20n/60m = 333.3 nS and 20n/130m = 153.8 nS;
 # lr = 2 acosh(1/sqrt(0.7)) V_L = 1.2302*30m = 36.91 mV and 1.2302*65m = 79.97 mV
-test benches-gm-tanh "gm and linear range of clean tanh stand-ins" -body {
-    misfits [bench gm_tanh ota_wr_gm ota_wr_tanh.spice] {
-        gm_s1_ns 333.33 3.3 lr_s1_mv 36.907 0.37 gm_s2_ns 153.85 1.5 lr_s2_mv 79.966 0.8
-    }
+test benches-gm-tanh "gm and linear range of a clean tanh stand-in" -body {
+    misfits [bench gm_tanh ota_wr_gm ota_wr_tanh.spice] {gm_s1_ns 333.33 3.3 lr_s1_mv 36.907 0.37}
 } -result {}
 
-# gm_ratio = gm/(I_B/(2 n UT D)), D = 1 and 1 + n, UT = 8.617333262e-5*300.15 V at 27 C
+test benches-gm-tanh-wide "gm and linear range of a wider tanh stand-in" -body {
+    misfits [bench gm_tanh_wide ota_wr_gm ota_wr_tanh_wide.spice] {gm_s1_ns 153.85 1.5 lr_s1_mv 79.966 0.8}
+} -result {}
+
+# gm_ratio = gm/(I_B/(2 n UT)), UT = 8.617333262e-5*300.15 V at 27 C
 test benches-gm-hand-gm "gm_ratio is gm over its hand value, with the printed n" -body {
     set f [bench gm_tanh ota_wr_gm ota_wr_tanh.spice]
     set n [dict get $f n]
     set ut [expr {8.617333262e-5*300.15}]
     set s1 [expr {[dict get $f gm_s1_ns]*1e-9/(20e-9/(2*$n*$ut))}]
-    set s2 [expr {[dict get $f gm_s2_ns]*1e-9/(20e-9/(2*$n*$ut*(1 + $n)))}]
-    misfits $f [list gm_ratio_s1 $s1 [expr {0.002*$s1}] gm_ratio_s2 $s2 [expr {0.002*$s2}]]
+    misfits $f [list gm_ratio_s1 $s1 [expr {0.002*$s1}]]
 } -result {}
 
-# lr_ratio = lr/(2 acosh(1/sqrt(0.7)) n UT D) = lr/(1.2302 n UT D)
+# lr_ratio = lr/(2 acosh(1/sqrt(0.7)) n UT) = lr/(1.2302 n UT)
 test benches-gm-hand-lr "lr_ratio is the linear range over its hand value, with the printed n" -body {
-    set f [bench gm_tanh ota_wr_gm ota_wr_tanh.spice]
+    set f [bench gm_tanh_wide ota_wr_gm ota_wr_tanh_wide.spice]
     set n [dict get $f n]
     set ut [expr {8.617333262e-5*300.15}]
     set s1 [expr {[dict get $f lr_s1_mv]*1e-3/(2*$acosh_70*$n*$ut)}]
-    set s2 [expr {[dict get $f lr_s2_mv]*1e-3/(2*$acosh_70*$n*$ut*(1 + $n))}]
-    misfits $f [list lr_ratio_s1 $s1 [expr {0.002*$s1}] lr_ratio_s2 $s2 [expr {0.002*$s2}]]
+    misfits $f [list lr_ratio_s1 $s1 [expr {0.002*$s1}]]
 } -result {}
+
+# n from the fit unit, a P ml unit at I_B/2 = 10 nA and 27 C: about 1.3 to 1.5, never the 2 or
+# more of a unit read at the wrong current or a factor of UT off
+test benches-gm-fit-n "the fitted n is that of a pair unit in weak inversion" -body {
+    set n [dict get [bench gm_tanh ota_wr_gm ota_wr_tanh.spice] n]
+    expr {$n > 1.2 && $n < 1.6}
+} -result 1
 
 # As benches-gm-tanh: gm climbs back above 70 % over each hump at +-45 mV (0.597 + 0.15 of
 # gm(0)) and +-90 mV (0.640 + 0.15), and the humps move the inner crossings by under 0.02 mV.
 test benches-gm-hump "the 70 % points are the crossings nearest vd = 0" -body {
-    misfits [bench gm_hump ota_wr_gm ota_wr_hump.spice] {
-        gm_s1_ns 333.33 3.3 lr_s1_mv 36.907 0.37 gm_s2_ns 153.85 1.5 lr_s2_mv 79.966 0.8
-    }
+    misfits [bench gm_hump ota_wr_gm ota_wr_hump.spice] {gm_s1_ns 333.33 3.3 lr_s1_mv 36.907 0.37}
+} -result {}
+
+test benches-gm-hump-wide "the same with the humps further out" -body {
+    misfits [bench gm_hump_wide ota_wr_gm ota_wr_hump_wide.spice] {gm_s1_ns 153.85 1.5 lr_s1_mv 79.966 0.8}
 } -result {}
 
 # 70 % points at -1.2302*40m = -49.21 mV and +1.2302*25m = +30.76 mV;
 # lr = 1.2302*(40m + 25m)/2 = 39.98 mV
 test benches-gm-skew-left "a stand-in wider on the left gives the wider 70 % point below vd = 0" -body {
-    misfits [bench gm_skew ota_wr_gm ota_wr_skew.spice] {
+    misfits [bench gm_skew_left ota_wr_gm ota_wr_skew_left.spice] {
         v1_lo -0.04921 0.0004 v1_hi 0.030756 0.0003 lr_s1_mv 39.983 0.4 gm_s1_ns 333.33 3.3
     }
 } -result {}
 
 test benches-gm-skew-right "a stand-in wider on the right gives the wider 70 % point above vd = 0" -body {
-    misfits [bench gm_skew ota_wr_gm ota_wr_skew.spice] {
-        v2_lo -0.030756 0.0003 v2_hi 0.04921 0.0004 lr_s2_mv 39.983 0.4 gm_s2_ns 333.33 3.3
+    misfits [bench gm_skew_right ota_wr_gm ota_wr_skew_right.spice] {
+        v1_lo -0.030756 0.0003 v1_hi 0.04921 0.0004 lr_s1_mv 39.983 0.4 gm_s1_ns 333.33 3.3
     }
 } -result {}
 
 # 70 % points at +-1.2302*300m = +-369 mV, outside the +-0.3 V sweep; gm = 20n/600m = 33.3 nS
 test benches-gm-beyond "a 70 % point beyond the sweep leaves the linear range missing" -body {
     set f [bench gm_beyond ota_wr_gm ota_wr_beyond.spice]
-    list [present $f {lr_s1_mv lr_ratio_s1}] \
-        [misfits $f {gm_s1_ns 33.333 0.33 gm_s2_ns 153.85 1.5 lr_s2_mv 79.966 0.8}]
+    list [present $f {lr_s1_mv lr_ratio_s1}] [misfits $f {gm_s1_ns 33.333 0.33}]
 } -result {{} {}}
 
 # dc bench
 # gain = 20 log10(gm ro/(1 + 18 e^-10 + ...)), gm ro = 20n/100m*50G = 1e4, so 79.99 dB;
 # gout = 10/ro at out_lo and out_hi, so 60 dB there
 test benches-dc-gain "DC gain at 0.4 V" -body {
-    misfits [bench dc_range ota_wr_dc ota_wr_range.spice] {gain_db_s1 79.993 0.1 gain_db_s2 79.993 0.1}
+    misfits [bench dc_range ota_wr_dc ota_wr_range.spice] {gain_db_s1 79.993 0.1}
 } -result {}
 
 test benches-dc-out "output range at the chosen 60 dB edges" -body {
-    misfits [bench dc_range ota_wr_dc ota_wr_range.spice] {
-        out_lo_s1 0.20 0.001 out_hi_s1 0.90 0.001 out_lo_s2 0.30 0.001 out_hi_s2 0.55 0.001
-    }
+    misfits [bench dc_range ota_wr_dc ota_wr_range.spice] {out_lo_s1 0.20 0.001 out_hi_s1 0.90 0.001}
+} -result {}
+
+test benches-dc-out-narrow "output range at nearer edges" -body {
+    misfits [bench dc_range_narrow ota_wr_dc ota_wr_range_narrow.spice] {out_lo_s1 0.30 0.001 out_hi_s1 0.55 0.001}
 } -result {}
 
 # gm window 1/(1 + 1/9) = 0.9 at in_lo and in_hi
 test benches-dc-icmr "input range at the chosen 90 % edges" -body {
-    misfits [bench dc_range ota_wr_dc ota_wr_range.spice] {
-        icmr_lo_s1 0.15 0.001 icmr_hi_s1 0.95 0.001 icmr_lo_s2 0.25 0.001 icmr_hi_s2 0.60 0.001
+    misfits [bench dc_range ota_wr_dc ota_wr_range.spice] {icmr_lo_s1 0.15 0.001 icmr_hi_s1 0.95 0.001}
+} -result {}
+
+test benches-dc-icmr-narrow "input range at nearer edges" -body {
+    misfits [bench dc_range_narrow ota_wr_dc ota_wr_range_narrow.spice] {icmr_lo_s1 0.25 0.001 icmr_hi_s1 0.60 0.001}
+} -result {}
+
+# edges at 0.06 and 1.14 V, one 60 mV step inside each end of the sweeps
+test benches-dc-edge "ranges that end just inside the sweeps end there" -body {
+    misfits [bench dc_range_edge ota_wr_dc ota_wr_range_edge.spice] {
+        out_lo_s1 0.06 0.001 out_hi_s1 1.14 0.001 icmr_lo_s1 0.06 0.001 icmr_hi_s1 1.14 0.001
+    }
+} -result {}
+
+# no edge inside either sweep
+test benches-dc-whole "ranges that hold over the whole sweeps end at 0 and 1.2 V" -body {
+    misfits [bench dc_range_whole ota_wr_dc ota_wr_range_whole.spice] {
+        gain_db_s1 80.0 0.1 out_lo_s1 0 1e-9 out_hi_s1 1.2 1e-9 icmr_lo_s1 0 1e-9 icmr_hi_s1 1.2 1e-9
     }
 } -result {}
 
@@ -180,50 +206,59 @@ test benches-dc-icmr "input range at the chosen 90 % edges" -body {
 # 0.22 + 1.3170*20m = 0.2463, 0.83 - 1.3170*20m = 0.8037, 0.30 + 1.3170*10m = 0.3132,
 # 0.60 - 1.3170*10m = 0.5868; the gain recovers beyond them and falls again at out_lo, out_hi
 test benches-dc-dip "the output range ends at the 60 dB crossings nearest 0.4 V" -body {
-    misfits [bench dc_dip ota_wr_dc ota_wr_dip.spice] {
-        out_lo_s1 0.24634 0.001 out_hi_s1 0.80366 0.001 out_lo_s2 0.31317 0.001 out_hi_s2 0.58683 0.001
-    }
+    concat [misfits [bench dc_dip ota_wr_dc ota_wr_dip.spice] {out_lo_s1 0.24634 0.001 out_hi_s1 0.80366 0.001}] \
+        [misfits [bench dc_dip_narrow ota_wr_dc ota_wr_dip_narrow.spice] {out_lo_s1 0.31317 0.001 out_hi_s1 0.58683 0.001}]
 } -result {}
 
 # 1 + (4/9) sech^2(u) = 1/0.9 at u = acosh(2) = 1.3170: crossings nearest 0.4 V at
 # 0.20 + 1.3170*20m = 0.2263, 0.70 - 1.3170*20m = 0.6737, 0.28 + 1.3170*10m = 0.2932,
 # 0.52 - 1.3170*10m = 0.5068; gm recovers beyond them and falls again at in_lo, in_hi
 test benches-dc-notch "the input range ends at the 90 % crossings nearest 0.4 V" -body {
-    misfits [bench dc_dip ota_wr_dc ota_wr_dip.spice] {
-        icmr_lo_s1 0.22634 0.001 icmr_hi_s1 0.67366 0.001 icmr_lo_s2 0.29317 0.001 icmr_hi_s2 0.50683 0.001
-    }
+    concat [misfits [bench dc_dip ota_wr_dc ota_wr_dip.spice] {icmr_lo_s1 0.22634 0.001 icmr_hi_s1 0.67366 0.001}] \
+        [misfits [bench dc_dip_narrow ota_wr_dc ota_wr_dip_narrow.spice] {icmr_lo_s1 0.29317 0.001 icmr_hi_s1 0.50683 0.001}]
 } -result {}
 
 # (1 + 4*0.1^2)/(1 + 4 (c - c0)^2) = 0.9 at c = c0 +- 0.1972, c0 = 0.5 and 0.3
-test benches-dc-icmr-reference "the 90 % level is taken from gm at 0.4 V" -body {
-    misfits [bench dc_bow ota_wr_dc ota_wr_bow.spice] {
-        icmr_lo_s1 0.30280 0.001 icmr_hi_s1 0.69720 0.001 icmr_lo_s2 0.10280 0.001 icmr_hi_s2 0.49720 0.001
-    }
+test benches-dc-icmr-reference "the 90 % level is taken from gm at 0.4 V, a peak either side" -body {
+    concat [misfits [bench dc_bow ota_wr_dc ota_wr_bow.spice] {icmr_lo_s1 0.30280 0.001 icmr_hi_s1 0.69720 0.001}] \
+        [misfits [bench dc_bow_low ota_wr_dc ota_wr_bow_low.spice] {icmr_lo_s1 0.10280 0.001 icmr_hi_s1 0.49720 0.001}]
 } -result {}
 
 # gm ro = 20n/100m*2.5G = 500, 53.98 dB
-test benches-dc-lowgain "a gain below 60 dB everywhere leaves the output range missing" -body {
+test benches-dc-lowgain "a gain below 60 dB at 0.4 V leaves the output range missing" -body {
     set f [bench dc_lowgain ota_wr_dc ota_wr_lowgain.spice]
     list [present $f {out_lo_s1 out_hi_s1}] [misfits $f {gain_db_s1 53.979 0.1}]
 } -result {{} {}}
 
 test benches-dc-lowgain-others "the other figures of that run still come out" -body {
-    misfits [bench dc_lowgain ota_wr_dc ota_wr_lowgain.spice] {
-        icmr_lo_s1 0.15 0.001 icmr_hi_s1 0.95 0.001 gain_db_s2 79.993 0.1
-        out_lo_s2 0.20 0.001 out_hi_s2 0.90 0.001
-    }
+    misfits [bench dc_lowgain ota_wr_dc ota_wr_lowgain.spice] {icmr_lo_s1 0.15 0.001 icmr_hi_s1 0.95 0.001}
+} -result {}
+
+# supply = I_B + I_S + idd: 20 + 20 + 7 = 47 nA, budget 4.5*20 = 90 nA, so -43 nA
+test benches-dc-supply "supply and its excess over 4.5 I_B at I_S = I_B" -body {
+    misfits [bench dc_supply ota_wr_dc ota_wr_supply.spice] {supply_na 47 0.05 supply_excess_na -43 0.05}
+} -result {}
+
+# at I_B = 5 nA, I_S = 10 nA: 5 + 10 + 7 = 22 nA, budget 4.5*5 + 3*(10 - 5) = 37.5 nA
+test benches-dc-supply-sinks "the sinks' current above the tail's is added to the budget" -body {
+    misfits [bench dc_supply_5n ota_wr_dc ota_wr_supply.spice 5n] {supply_na 22 0.05 supply_excess_na -15.5 0.05}
+} -result {}
+
+# 20 + 20 + 50.5 = 90.5 nA against 90 nA
+test benches-dc-supply-over "a supply 0.5 nA over the budget gives an excess of +0.5 nA" -body {
+    misfits [bench dc_supply_over ota_wr_dc ota_wr_supply_over.spice] {supply_excess_na 0.5 0.05}
 } -result {}
 
 # offset bench
 # I_B tanh((vd - vos)/(2 V_L)) is zero at vd = vos
 test benches-offset "input offsets of +0.7 mV and -1.3 mV" -body {
-    misfits [bench offset_vos ota_wr_offset ota_wr_vos.spice] {vos_s1_mv 0.7 0.01 vos_s2_mv -1.3 0.01}
+    concat [misfits [bench offset_vos ota_wr_offset ota_wr_vos.spice] {vos_s1_mv 0.7 0.01}] \
+        [misfits [bench offset_vos_negative ota_wr_offset ota_wr_vos_negative.spice] {vos_s1_mv -1.3 0.01}]
 } -result {}
 
 test benches-offset-outside "an offset outside the +-20 mV sweep is missing" -body {
-    set f [bench offset_outside ota_wr_offset ota_wr_vos_outside.spice]
-    list [present $f {vos_s1 vos_s1_mv}] [misfits $f {vos_s2_mv -1.3 0.01}]
-} -result {{} {}}
+    present [bench offset_outside ota_wr_offset ota_wr_vos_outside.spice] {vos_s1 vos_s1_mv}
+} -result {}
 
 # garbled and absent stand-ins
 test benches-garbled "a stand-in with a syntax error gives no figures" -body {

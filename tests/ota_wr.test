@@ -24,11 +24,11 @@ proc schematic_devices {path cell} {
     return $out
 }
 
-# The same for the tilings of one cell, in the schematic's order of sections.
-proc tiling_devices {pair} {
+# The same for the tilings of the cell, in the schematic's order of sections.
+proc tiling_devices {} {
     set plans [ota_wr::plans]
     set out {}
-    foreach name [list tail $pair nmir pmir] {
+    foreach name {pml pcas pair nsink ncas} {
         foreach line [split [tiles::plan_netlist $name [dict get $plans $name]] \n] {
             if {[string match X* $line]} { lappend out [lrange $line 1 7] }
         }
@@ -40,23 +40,29 @@ set schematic [file join $here .. blocks ota_wr ota_wr.spice]
 
 test ota-s1-devices "ota_wr_s1: the tilings list the schematic's devices in its order" -body {
     set s [schematic_devices $schematic ota_wr_s1]
-    list [llength $s] [expr {[tiling_devices pair_s1] eq $s}]
-} -result {37 1}
-
-test ota-s2-devices "ota_wr_s2: the tilings list the schematic's devices in its order" -body {
-    set s [schematic_devices $schematic ota_wr_s2]
-    list [llength $s] [expr {[tiling_devices pair_s2] eq $s}]
-} -result {41 1}
+    list [llength $s] [expr {[tiling_devices] eq $s}]
+} -result {23 1}
 
 test ota-reader-order "the comparison sees two devices swapped" -body {
     set s [schematic_devices $schematic ota_wr_s1]
-    set d [tiling_devices pair_s1]
+    set d [tiling_devices]
     set d [lreplace $d 6 7 [lindex $d 7] [lindex $d 6]]
     expr {$d eq $s}
 } -result 0
 
-test ota-tilings "five tilings: the tail, N-mirror and P-mirror tilings serve both cells" -body {
+test ota-tilings "five tilings, one for each unit and well" -body {
     lsort [dict keys [ota_wr::plans]]
-} -result {nmir pair_s1 pair_s2 pmir tail}
+} -result {ncas nsink pair pcas pml}
+
+# Every N device's gate, from the schematic: the sinks and their diode carry I_S, the cascodes
+# share the diode's gate. No N device takes its gate from a signal node.
+test ota-n-gates "every N device's gate is the sink diode's node ibn or its own tie-off" -body {
+    set out {}
+    foreach d [schematic_devices $schematic ota_wr_s1] {
+        lassign $d drain gate source body model
+        if {$model eq "sg13_lv_nmos" && $gate ni {ibn vss}} { lappend out $d }
+    }
+    set out
+} -result {}
 
 cleanupTests

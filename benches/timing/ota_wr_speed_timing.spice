@@ -9,6 +9,7 @@ ota_wr_speed_timing: cost of the ota_wr_speed transient on one ota_wr_s1, outsid
 .options reltol=1e-4
 .param vdd = 1.2
 .param ibias = 5n
+.param isink = {max(ibias, 10n)}
 
 * stimulus
 .param t_step = 20u
@@ -25,10 +26,11 @@ ota_wr_speed_timing: cost of the ota_wr_speed transient on one ota_wr_s1, outsid
 
 * follower-integrator
 Vdd vdd 0 {vdd}
-Iib ib 0 DC {ibias/2}
+Iib ib 0 DC {ibias}
+Iibn vdd ibn DC {isink}
 Vstep base 0 PWL(0 0.398 {t_step} 0.398 {t_step + t_edge} 0.4)
 Vpulse inp base PULSE(0 20m {t_start} {t_edge} {t_edge} {duty/fpulse - t_edge} {1/fpulse})
-Xdut inp out out ib vdd 0 ota_wr_s1
+Xdut inp out out ib ibn vdd 0 ota_wr_s1
 Vload out load 0
 Xload load 0 cap_cmim w=43.2u l=43.2u m=1
 

@@ -1,49 +1,35 @@
-# ota_wr: layout of the wide-range OTA, ota_wr_s1 and ota_wr_s2 (Magic Tcl, after lib/draw.tcl)
+# ota_wr: layout of the folded wide-range OTA ota_wr_s1 (Magic Tcl, after lib/draw.tcl)
 
 namespace eval ota_wr {
     variable GAP 1.0        ;# between tilings with no n-well of another net facing
     variable WELLGAP 2.0    ;# between tilings whose n-wells differ in net (NW.b1 is 1.8)
     variable STEP 1.0       ;# least distance between block verticals of different nets
     variable KEEPOUT 0.45   ;# from a block vertical's centre to a tiling's spine
-    variable ports {inp inn out ib vdd vss}
+    variable ports {inp inn out ib ibn vdd vss}
 }
 
 # Tilings, slot by slot as blocks/ota_wr/ota_wr.spice lists its devices.
 proc ota_wr::plans {} {
-    # tail mirror
-    dict set p tail [tiles::plan p ml {{D 1 0 1 D}} \
-        {{ib ib vdd vdd} {t ib vdd vdd}} vdd {ib t vdd}]
+    # tail mirror and P mirror lower devices
+    dict set p pml [tiles::plan p ml {{D 0 1 2 3 D}} \
+        {{ib ib vdd vdd} {t ib vdd vdd} {pc pc vdd vdd} {pe pc vdd vdd}} vdd {ib t pc pe vdd}]
+
+    # P mirror cascodes
+    dict set p pcas [tiles::plan p cp {{D 0 1 D}} \
+        {{ya ya pc vdd} {out ya pe vdd}} vdd {ya out pc pe vdd}]
 
     # input pair
-    dict set p pair_s1 [tiles::plan p wi {{D 0 1 1 0 D}} \
-        {{da inp t t} {db inn t t}} t {inp inn da db t}]
-    dict set p pair_s2 [tiles::plan p wi {{D 3 1 0 2 2 0 1 3 D}} \
-        {{da inp xa t} {db inn xb t} {xa xa t t} {xb xb t t}} t {inp inn da db t}]
+    dict set p pair [tiles::plan p ml {{D 0 1 D}} \
+        {{fa inp t t} {fb inn t t}} t {inp inn fa fb t}]
 
-    # N mirrors
-    dict set p nmir [tiles::plan n ml {{D 3 1 0 2 2 0 1 3 D} {D 4 5 6 7 D}} \
-        {{ca ca vss vss} {ea ca vss vss} {cb cb vss vss} {eb cb vss vss}
-         {da da ca vss} {out da ea vss} {x db eb vss} {db db cb vss}} vss {da db out x vss}]
+    # N sinks and their diode
+    dict set p nsink [tiles::plan n nl {{D 0 1 2 D}} \
+        {{fa ibn vss vss} {ibn ibn vss vss} {fb ibn vss vss}} vss {ibn fa fb vss}]
 
-    # P mirror
-    dict set p pmir [tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
-        {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {x out vdd}]
+    # N cascodes
+    dict set p ncas [tiles::plan n cn {{D 0 1 D}} \
+        {{ya ibn fa vss} {out ibn fb vss}} vss {ibn ya out fa fb vss}]
     return $p
-}
-
-# Right end of the top row and the top of the rows below it, where they reach further
-# (the corner left free by a shorter top row), in the tiling's own coordinates.
-proc ota_wr::shoulder {tiling} {
-    set tracks [dict get $tiling tracks]
-    set top [lindex [lsort -real -decreasing -index 5 $tracks] 0]
-    set xs [lindex $top 4]
-    set ys {}
-    foreach t $tracks {
-        if {[lindex $t 4] > $xs + 0.01} { lappend ys [lindex $t 5] }
-    }
-    if {$ys eq {}} { return {} }
-    # gate stubs end 0.02 above their track
-    return [list $xs [expr {[tcl::mathfunc::max {*}$ys] + 0.02}]]
 }
 
 # Place a tiling as instance $name with its origin at (x, y) in the edit cell.
@@ -62,31 +48,32 @@ proc ota_wr::origin {tiling x y} {
     return [list [expr {$x - $x0}] [expr {$y - $y0}]]
 }
 
-# The tilings of one OTA, placed; returns a list of placed tilings.
-proc ota_wr::floorplan {pair tiles} {
+# The tilings placed: the N sinks' long row at the bottom, and over it from the left the
+# tail and P mirror with their cascodes above them, the N cascodes, and the pair, whose
+# n-well at the tail keeps WELLGAP from the wells at vdd.
+proc ota_wr::floorplan {tiles} {
     variable GAP
     variable WELLGAP
-    set nmir [dict get $tiles nmir]
-    set pmir [dict get $tiles pmir]
-    set tail [dict get $tiles tail]
-    set input [dict get $tiles $pair]
+    set nsink [dict get $tiles nsink]
+    set pml [dict get $tiles pml]
+    set pcas [dict get $tiles pcas]
+    set ncas [dict get $tiles ncas]
+    set pair [dict get $tiles pair]
 
-    # N mirrors at the bottom, the P mirror over them, left edges aligned
-    lassign [dict get $nmir bbox] nx0 ny0 nx1 ny1
-    set at_nmir [place nmir $nmir 0 0]
-    set at_pmir [place pmir $pmir {*}[origin $pmir $nx0 [expr {$ny1 + $GAP}]]]
+    # N sinks
+    set at_nsink [place nsink $nsink {*}[origin $nsink 0 0]]
+    set y [expr {[lindex [dict get $at_nsink bbox] 3] + $GAP}]
 
-    # input pair in the corner beside the N mirrors' short second row
-    lassign [shoulder $nmir] sx sy
-    set px [expr {max($sx, [lindex [dict get $at_pmir bbox] 2]) + $WELLGAP}]
-    set at_pair [place pair $input {*}[origin $input $px [expr {$sy + $GAP}]]]
+    # tail and P mirror, cascodes over them
+    set at_pml [place pml $pml {*}[origin $pml 0 $y]]
+    set at_pcas [place pcas $pcas {*}[origin $pcas 0 [expr {[lindex [dict get $at_pml bbox] 3] + $GAP}]]]
 
-    # tail mirror beside the P mirror's short second row, over the pair
-    lassign [shoulder $pmir] qx qy
-    set tx [expr {[dict get $at_pmir dx] + $qx + $GAP}]
-    set ty [expr {max([dict get $at_pmir dy] + $qy + $GAP, [lindex [dict get $at_pair bbox] 3] + $WELLGAP)}]
-    set at_tail [place tail $tail {*}[origin $tail $tx $ty]]
-    return [list $at_nmir $at_pmir $at_pair $at_tail]
+    # N cascodes, then the pair
+    set x [expr {max([lindex [dict get $at_pml bbox] 2], [lindex [dict get $at_pcas bbox] 2]) + $WELLGAP}]
+    set at_ncas [place ncas $ncas {*}[origin $ncas $x $y]]
+    set x [expr {[lindex [dict get $at_ncas bbox] 2] + $WELLGAP}]
+    set at_pair [place pair $pair {*}[origin $pair $x $y]]
+    return [list $at_nsink $at_pml $at_pcas $at_ncas $at_pair]
 }
 
 # A placed tiling's tracks {net layer x0 y0 x1 y1} in the block's coordinates.
@@ -272,7 +259,7 @@ proc ota_wr::route {placed} {
     }
 }
 
-# Draw both cells: the tilings once, then each OTA as a cell holding them.
+# Draw the cell: its tilings, then ota_wr_s1 holding them.
 proc ota_wr::build {} {
     set plans [plans]
     set tiles {}
@@ -283,15 +270,13 @@ proc ota_wr::build {} {
         dict set tiles $name $r
     }
     set made [lmap {name r} $tiles {dict get $r cell}]
-    foreach {cell pair} {ota_wr_s1 pair_s1 ota_wr_s2 pair_s2} {
-        tiles::new_cell $cell
-        set placed [floorplan $pair $tiles]
-        route $placed
-        set bb [tiles::save_cell $cell]
-        lassign $bb x0 y0 x1 y1
-        puts [format "ota_wr: %s %.2f x %.2f um, %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
-                  [expr {($x1 - $x0) * ($y1 - $y0)}]]
-        lappend made $cell
-    }
+    set cell ota_wr_s1
+    tiles::new_cell $cell
+    route [floorplan $tiles]
+    set bb [tiles::save_cell $cell]
+    lassign $bb x0 y0 x1 y1
+    puts [format "ota_wr: %s %.2f x %.2f um, %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+              [expr {($x1 - $x0) * ($y1 - $y0)}]]
+    lappend made $cell
     return $made
 }

@@ -1,10 +1,6 @@
 * Tanh stand-in whose 70 % points lie beyond the gm bench's sweep
 .include ota_tanh.spice
 
-.subckt ota_wr_s1 inp inn out ib vdd vss
-X1 inp inn out ib vdd vss ota_tanh vl=300m
+.subckt ota_wr_s1 inp inn out ib ibn vdd vss
+X1 inp inn out ib ibn vdd vss ota_tanh vl=300m
 .ends ota_wr_s1
-
-.subckt ota_wr_s2 inp inn out ib vdd vss
-X1 inp inn out ib vdd vss ota_tanh vl=65m
-.ends ota_wr_s2

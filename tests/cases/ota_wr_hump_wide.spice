@@ -1,0 +1,6 @@
+* As ota_wr_hump.spice with V_L 65 mV
+.include ota_tanh.spice
+
+.subckt ota_wr_s1 inp inn out ib ibn vdd vss
+X1 inp inn out ib ibn vdd vss ota_tanh vl=65m hump=0.15 hump_at=90m hump_width=2m
+.ends ota_wr_s1
