@@ -2,7 +2,7 @@
 Design review of the plan: where each finding stands
 ====================================================
 
-This table holds every finding of the design review of the plan, DR-1 to DR-24, with its
+This table holds every finding of the design review of the plan, DR-1 to DR-30, with its
 severity, its fix and the test, row or run that shows it handled. The simulations behind the
 second review's cases are written up as studies in ``doc/studies/``. A row whose covering part is
 not built yet names its key in ``signoff/pending``, where it stands until that part exists.
@@ -85,8 +85,9 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        strong-inversion mirrors. The last is impossible at these currents (DR-20), and the σ
        figures are √2 low because they took the kit's per-device mismatch as a pair's (DR-15).
      - σ rows of ``signoff/char.toml`` at 37a2eb5, simulated/hand 0.91 to 1.09 with the pair
-       A_VT 5.52 and 3.11 mV·µm. OTA offset σ rows ``ota_wr_s1_offset_sigma`` and
-       ``ota_wr_s2_offset_sigma`` met at 588acb2, 300 samples 1.02 and 0.94 of the hand value
+       A_VT 5.52 and 3.11 mV·µm. The folded OTA's offset σ row ``ota_wr_s1_offset_sigma`` met
+       on the tree of a098f15, 30 extracted samples 0.87 and 300 schematic samples 1.04 of the
+       hand value, which counts the kit's 4 nm width error of the narrow sinks
        (``doc/ota_wr.md``). The decision budget: pending ``plan:sizing:budget``.
    * - DR-9
      - With a +4 mV offset and V− = 3 mV both states are stable, so OUT can power up high and
@@ -210,9 +211,9 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Weak-inversion loads (DR-20), and budget.tcl takes each OTA's input range from its
        bench as drawn (architecture, sections 3.1 and 3.3).
-     - ota_wr input-range rows at 588acb2: ``ota_wr_s1`` 0.05 to 0.18 V up to 0.80 V or more,
-       met; ``ota_wr_s2`` tops out at 0.431 V at ss_0, 100 nA. Pending
-       ``rx:spec:ota_wr_s2_icmr_hi``, ``plan:crossing:ota_wr``, ``plan:row:bg_move``.
+     - ota_wr input-range rows on the folded cell (tree of a098f15): from 0 to 0.106 V up to
+       0.675 V or more at every corner and crossing, met. Pending ``plan:cell:ota_wr_wide``
+       (Gm1's input ceiling), ``plan:row:bg_move``.
    * - DR-23
      - At V− = 4.5 mV and σ = 1.67 mV, 0.35 % of parts can rest high, and the idle row on 30
        draws still passes 90 % of the time.
@@ -229,3 +230,57 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - budget.tcl's CI table against measured seconds per period (3.0 ms a period per PSP
        instance, ``doc/ci-budget.md``). Pending ``plan:sizing:budget``,
        ``plan:budget:instances``.
+   * - DR-25
+     - N devices at a few nA sit at V_GS ≈ 0 at 85 °C (5.4 nA at V_GS = 0 in a 4/20 µm unit
+       at ff_85), so stacked-diode N mirrors lose saturation: the unfolded ota_wr_s1 kept
+       32.6 dB and −7.0 mV of systematic offset at ff_85, 5 nA.
+     - high
+     - Only P devices mirror signal; every N device carries 20 times its V_GS = 0 current at
+       ff_85 or is a driven cascode; the narrow long unit ``nl``; ``ota_wr_s1`` folded
+       (architecture, sections 3.1, 3.3 and 4).
+     - ``nl`` in ``sizing/units.fixture`` (0.380 nA at V_GS = 0 at ff_85, ``unit-floor n nl``).
+       Folded ``ota_wr_s1`` on the tree of a098f15: systematic offset −0.10 to +0.06 mV at 5 and
+       20 nA at every corner, gain 58.2 to 69.3 dB there (``doc/ota_wr.md``, which says how
+       each N device meets the rule). Pending ``rx:spec:ota_wr_s1_gain`` (85 °C, 5 and
+       100 nA).
+   * - DR-26
+     - The 20-times rule leaves the comparator without hysteresis at 85 °C: the device on the
+       side held low leaks (5:4 and 7:8 of 0.5/50 µm at 150 nA: 0.88 mV at tt_85, 0.21 mV at
+       ff_85).
+     - high
+     - Trip devices chosen with trips-loads at ff_85, n and I0 fitted below 1 nA;
+       hysteresis_width adds ff_85; the comparator's delay held against t_dmax (architecture,
+       section 3.2).
+     - The fit below 1 nA is in ``sizing/units.fixture`` (``weakinv::unit_low``). Pending
+       ``plan:budget:hysteresis``, ``plan:row:hysteresis_width``, ``plan:block:comparator``.
+   * - DR-27
+     - The step-limit gain does not carry to benches whose comparator toggles: a 36-instance
+       stand-in ran only 1.5 to 1.6 times faster at 500 ns and 1 µs.
+     - medium
+     - ``make ci-budget`` times a deck whose comparator toggles at 35 kHz; the instance cap and
+       the offset search's periods follow from it (architecture, section 9).
+     - Repair 5b-1, not done yet. Pending ``plan:budget:instances``.
+   * - DR-28
+     - The 20-times rule raises the lowpass current and so its capacitors, unless the sinks'
+       current is set apart from the tail's and the pair sits on ``ml`` P units.
+     - medium
+     - Sinks fed apart at ibn, pair on ``ml`` P units (architecture, sections 3.1 and 3.3).
+     - ``ota_wr_s1`` has the ibn port; its least tail is 1.71 nA (the pair's 20 times 42.7 pA at
+       ff_85) with I_S ≥ 7.60 nA set apart (``doc/ota_wr.md``). The budget's I_B and C per
+       instance: pending ``plan:budget:area``, ``plan:budget:swings``.
+   * - DR-29
+     - With cascoded outputs vref has a window of about 30 mV (0.466 to 0.497 V).
+     - high
+     - Both splitter outputs from plain stages; a faster DC element in the first gain stage;
+       V_DS,sat, vref's spread and the splitter's offsets in the budget (architecture,
+       section 3.2).
+     - Folded ``ota_wr_s1``'s output reaches down only to 0.249 to 0.338 V
+       (``rx:spec:ota_wr_s1_out_lo``). Pending ``plan:cell:ota_wr_plain``,
+       ``plan:budget:swings``, ``plan:row:bg_move``.
+   * - DR-30
+     - Gm1's wide-linear-range cell cannot meet the plain cell's 60 dB rows (D = 2.95 gives
+       about 51 to 55 dB at 85 °C, 5 nA).
+     - medium
+     - The variant is a cell of its own, with rows from the phase filter's and lowpass's need
+       (architecture, section 3.3).
+     - Pending ``plan:cell:ota_wr_wide``.

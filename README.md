@@ -28,9 +28,17 @@ extracted `ota_wr_s1` and writes their cost per simulated period and PSP instanc
 which installs what is missing and calls `make test`.
 
 ## Library
-- `lib/units.tcl`: the unit table (`wi`: W/L 16/5 um, weak-inversion matching unit; `ml`: 4/20 um,
-  long-L mirror unit; 80 um2 each, one finger, so each unit is one simulated instance) and the
-  capacitor unit, one `cap_cmim` of 10 x 10 um (151.6 fF in the kit's model).
+- `lib/units.tcl`: the unit table, one finger a unit, so each unit is one simulated instance, and
+  the capacitor unit, one `cap_cmim` of 10 x 10 um (151.6 fF in the kit's model). A unit may be
+  limited to one type (`types n`); a tiling or leaf of the other type stops with an error.
+
+  | unit | W/L (um) | types | for |
+  |---|---|---|---|
+  | `wi` | 16/5 | n, p | weak-inversion matching (80 um2) |
+  | `ml` | 4/20 | n, p | long-L mirrors and pairs (80 um2) |
+  | `nl` | 0.5/50 | n | N devices at a few nA: 0.38 nA at V_GS = 0 at ff_85, so 7.6 nA meets the 20-times rule |
+  | `cn` | 8/4 | n | N cascodes over `nl` sinks, 200 times `nl`'s W/L |
+  | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
@@ -42,10 +50,10 @@ which installs what is missing and calls `make test`.
 - `tiles::plan TYPE UNIT PLACEMENT NETS DUMMY PORTS` (in `lib/place.tcl`): a tiling given slot by
   slot, for rows that the two tilers cannot express. Each row is a list of slots that starts and
   ends with `D`; each device has its nets `{d g s b}`. A row's tap strap is tied to its dummies, so
-  every device's body must be the dummy net. For example, the P output mirror of `ota_wr`:
+  every device's body must be the dummy net. For example, the N sinks of `ota_wr` and their diode:
 
-      tiles::plan p ml {{D 1 0 0 1 D} {D 2 3 D}} \
-          {{pc pc vdd vdd} {pe pc vdd vdd} {x x pc vdd} {out x pe vdd}} vdd {x out vdd}
+      tiles::plan n nl {{D 0 1 2 D}} \
+          {{fa ibn vss vss} {ibn ibn vss vss} {fb ibn vss vss}} vss {ibn fa fb vss}
 - `tiles::ring CELL TYPE BOX ?-pitch P? ?-space S?`: a closed guard ring around `BOX`
   `{x0 y0 x1 y1}` (um). `ptap` is p+ tap in the substrate, tied to `vss`; `ntap` is n+ tap in an
   n-well of its own, tied to `vdd`. The ring is a 0.30 um band of tap diffusion under a Metal1
@@ -104,16 +112,19 @@ Each block has a hand-written schematic `blocks/NAME/NAME.spice`, the reference 
 layout script `blocks/NAME/NAME.tcl` that defines `NAME::build`; `lib/cells.tcl` sources every
 block script, so `make layout` draws the blocks after the library's cells.
 
-`ota_wr` draws `ota_wr_s1` and `ota_wr_s2` from five tilings, in the schematic's slot order: the
-tail mirror, the input pair of each cell, the N mirrors and the P output mirror. The tail and the
-two mirrors are one cell each, shared by both OTAs. The N mirrors lie at the bottom with the P
-mirror over them. The pair sits in the corner beside the N mirrors' shorter second row, and the
-tail sits beside the P mirror's shorter second row, over the pair. The pair's n-well is the tail node,
-so it is placed at least 2 um from the wells at vdd (NW.b1 is 1.8 um). The block is routed over the
-tilings on metal4 and metal5 only: a metal4 vertical rises from a via stack on each tiling's
-track, clear of the tilings' metal4 spines, and where the tracks of one net share no x, a metal5
-bus joins the verticals. The six ports are labelled on metal4 in the top cell. Its benches are
-`benches/ota_wr_*.spice` and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures.
+`ota_wr` draws `ota_wr_s1`, the folded-cascode OTA in which only P devices mirror signal, from
+five tilings in the schematic's slot order, one for each unit and well: the tail and the P
+mirror's lower devices (`ml`), the P mirror's cascodes (`cp`), the pair in its own well at the
+tail node (`ml`), the N sinks and their diode (`nl`) and the N cascodes (`cn`). The sinks' long row
+lies at the bottom; over it, from the left, the P tilings (the cascodes above the lower devices),
+the N cascodes and the pair, whose n-well keeps at least 2 um from the wells at vdd (NW.b1 is
+1.8 um). The block is routed over the tilings on metal4 and metal5 only: a metal4 vertical rises
+from a via stack on each tiling's track, clear of the tilings' metal4 spines, and where the tracks
+of one net share no x, a metal5 bus joins the verticals. The seven ports (`inp inn out ib ibn vdd
+vss`) are labelled on metal4 in the top cell; `ib` sinks the tail current and `ibn` takes the
+sinks' current, set apart from it. Its benches are `benches/ota_wr_*.spice` and its rows
+`signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets the 20-times
+rule.
 
 ## Sizing
 The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is the front end, and it sources every
@@ -252,7 +263,7 @@ Everything written about the design is in `doc/`:
 |---|---|
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
-| `doc/ota_wr.md` | the wide-range OTA: circuit, layout, benches, figures against the hand values, and where it misses |
+| `doc/ota_wr.md` | the folded wide-range OTA: circuit, the N-MOS rule device by device, layout, benches, figures against the hand values, and where it misses |
 | `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |

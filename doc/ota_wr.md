@@ -1,157 +1,199 @@
-# ota_wr: wide-range OTA with cascode mirrors
+# ota_wr: folded wide-range OTA
 
-`ota_wr` is Mead's wide-range transconductance amplifier with cascode current mirrors (the
-reference thesis, section 4.4.3 and its figure 4.12, "transconductance amplifier with cascode
-current mirrors"), with a P-input pair. The receiver uses it for Gm1 and Gm2 of the phase filter,
-both lowpass integrators and both splitter stages (architecture, section 3.3). Two instances are
-drawn and signed off: `ota_wr_s1` without degeneration and `ota_wr_s2` with one diode in each
-source.
+`ota_wr_s1` is the receiver's plain transconductance amplifier: Mead's wide-range OTA with cascode
+mirrors (the reference thesis, section 4.4.3 and its figure 4.12) rebuilt as a folded cascode, so
+that only P devices mirror signal (architecture, section 3.1, "N-MOS at nano-amps"). It has a
+P-input pair without degeneration (D = 1). The phase filter's Gm2 and the second integrator use it
+as drawn; Gm1 and the first integrator take a wide-linear-range variant, and the splitter's two
+drivers an uncascoded-output variant, both still to be drawn (`plan:cell:ota_wr_wide`,
+`plan:cell:ota_wr_plain`).
+
+The earlier cell of step 2 mirrored the pair's currents in stacked-diode N cascode mirrors of `ml`
+units. At 85 °C those units conduct nA with no gate voltage, so the mirrors' lower devices left
+saturation and the cell kept 32.6 dB and −7.0 mV of systematic offset at ff_85 and 5 nA (study *The
+OTA's N devices at 85 °C*). That cell and its degenerated twin are in git history only.
 
 ## Circuit
 
 The schematic is `blocks/ota_wr/ota_wr.spice`, written by hand. Every device is one unit of the
-library, `wi` (16/5 µm) for the pair and the degeneration diodes and `ml` (4/20 µm) for the mirrors.
+library.
 
-| part | devices | notes |
-|---|---|---|
-| tail mirror | P `ml`, 1 unit in, 2 units out | ib sinks I_B/2, the tail carries I_B |
-| input pair | P `wi`, 2 units a side, n-well at the tail | 160 µm² a side |
-| degeneration (`ota_wr_s2`) | P `wi` diode, 2 units a side, n-well at the tail | D = 1 + n |
-| N cascode mirrors, 2 | stacked diodes, lower devices 2 `ml` units, cascodes 1 unit | one per side |
-| P cascode mirror | stacked diodes, lower devices 2 `ml` units, cascodes 1 unit | turns side B's current to the output |
+| part | devices | unit | notes |
+|---|---|---|---|
+| tail mirror | T0 (diode), T1 | P `ml` 4/20 µm | 1:1, ib sinks I_B |
+| input pair | PA, PB | P `ml` 4/20 µm | n-well at the tail node t |
+| N sinks | SA, SB, and their diode NC | N `nl` 0.5/50 µm | carry I_S, fed at ibn |
+| N cascodes | CA, CB | N `cn` 8/4 µm | gates on the diode's node ibn |
+| P mirror, lower | M1 (diode), M2 | P `ml` 4/20 µm | stacked-diode cascode mirror |
+| P mirror, cascodes | M3 (diode), M4 | P `cp` 1/5 µm | small drain on the output |
 
-Each row ends in a dummy at both ends, tied off. The output current is I(inn side) − I(inp side),
-so out rises with inp.
+Each pair drain folds into a sink. The cascode over it carries I_S minus the pair's current up to
+the P mirror (side A) or to the output (side B), so the output sources I_PB − I_PA and rises with
+inp. Every row ends in a dummy at both ends, tied off: 15 devices and 8 dummies, 23 PSP instances.
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | in | inputs, 0.185 to 0.615 V in the receiver |
+| inp, inn | in | inputs |
 | out | out | current output |
-| ib | in | bias: sinks I_B/2 |
+| ib | in | tail bias: sinks I_B |
+| ibn | in | sink bias: takes I_S, at least 7.6 nA (the benches use I_S = max(I_B, 10 nA)) |
 | vdd, vss | supply | 1.2 V, ground |
 
-With the pair in weak inversion, gm = I_B/(2 n UT D) and the current is a tanh of
-v_d/(2 n UT D). The tanh's slope falls to 70 % at v_d = 1.2302 n UT D, which is the linear range
-used below. In `ota_wr_s2` each input device's source sits one diode below the tail, and with the
-wells at the tail this gives D = 1 + n, about 2.2 to 2.3.
+The sinks and the cascodes share one gate. With the cascode's W/L 200 times the sink's, weak
+inversion puts each sink's drain at
 
-A D of exactly 3 would need each input device and two diodes a side in wells of their own, and the
-tail would sit at v_in + 3 V_SG, 1.18 V at tt_0 for an input at 0.4 V, which leaves the tail mirror
-no room at 1.2 V. The architecture asks D of about 1.2·G for Gm1 and 0.6·G for the first
-integrator, so an instance between D = 1 and 1.5 is the one the filters will need. It stands in
-`signoff/pending` as `plan:cell:ota_wr_d3`.
+    V_fold = UT ln(200 I_S / I_cascode),
+
+about 6 UT at I_S = 2 I_cascode and 5.6 UT at I_S = 1.33 I_cascode, whatever the sinks' V_GS. A
+cascode gate taken from a diode stacked on the sinks' diode would hold the fold node a sink V_GS
+up instead (0.15 V at ff_85 and 10 nA from the units fixture's `nl` fit, and more at lower
+temperature or higher current), and leave a cascoded output little room near 0.4 V. In moderate inversion the fold node rises above the weak-inversion value, and at
+100 nA it reaches 0.33 V at 85 °C (below).
+
+The P mirror's lower devices are `ml` units because at 85 °C a few nA give them a V_SG of about
+8 UT, and a stacked-diode mirror holds them at V_SD = V_SG. Its cascodes are the small `cp` unit
+(W/L 0.2, a quarter of `ml`'s drain), because the drain junction of the output device conducts
+at 85 °C, and its conductance, unlike the channel's, is not divided by the cascode's gain.
+
+With the pair in weak inversion gm = I_B/(2 n UT) and the linear range is 1.2302 n UT, as for the
+unfolded cell. The supply current is I_B (T0) + I_B (T1) + 2 (I_S − I_B/2) (P mirror) + I_S (ibn),
+that is I_B + 3 I_S: 4 I_B when I_S = I_B, against the architecture's 4.5 I_B, plus 3 (I_S − I_B)
+where the sinks are set above the tail.
+
+### The N-MOS rule
+
+Every N device carries at least 20 times its V_GS = 0 current at ff_85 (`tclsh sizing/size.tcl
+unit-floor n nl`: 0.380 nA, so 7.60 nA), or is a cascode whose gate is driven.
+
+| device | current | how it meets the rule |
+|---|---|---|
+| NC (nl diode) | I_S ≥ 10 nA in the benches | 26 times its V_GS = 0 current |
+| SA, SB (nl sinks) | I_S | 26 times, at V_DS near 6 UT |
+| CA, CB (cn cascodes) | I_S − I_B/2 | driven cascodes: their gate is the diode's node |
+| N dummies | none | tied off |
+
+The P devices need no such margin for saturation, but the pair's floor sets the least tail: a P
+`ml` unit passes 42.7 pA at V_GS = 0 at ff_85 (`unit-floor p ml`), so each side carries 20 times
+that from I_B = 1.71 nA. With I_S ≥ 7.60 nA set apart, 1.71 nA is the least I_B at which every
+device keeps its 20 times. The P mirror carries I_S − I_B/2 ≥ 3.8 nA there.
 
 ## Layout
 
-`blocks/ota_wr/ota_wr.tcl` draws both cells from five tilings of `tiles::plan`: the tail
-(`ota_wr_tail`), the pair (`ota_wr_pair_s1`, `ota_wr_pair_s2`), the N mirrors (`ota_wr_nmir`) and
-the P mirror (`ota_wr_pmir`). Ports are on Metal4. Both cells pass signoff's drc, lvs and pex.
-`ota_wr_s1` is 9 003 µm² with 37 devices and `ota_wr_s2` 9 402 µm² with 41, against the
-architecture's share of 2 500 µm² an instance (`plan:area:ota_wr`).
+`blocks/ota_wr/ota_wr.tcl` draws the cell from five tilings of `tiles::plan`, one for each unit and
+well: the tail and P mirror's lower devices (`ota_wr_pml`), the P cascodes (`ota_wr_pcas`), the
+pair in its own well (`ota_wr_pair`), the N sinks (`ota_wr_nsink`) and the N cascodes
+(`ota_wr_ncas`). The sinks' row of five `nl` units (51.46 µm a slot, the gate drawn along x) lies
+at the bottom and sets the width. Over it, from the left, the tail and P mirror with their
+cascodes above them, the N cascodes, and the pair, whose n-well at the tail keeps 2 µm from the
+wells at vdd. The tilings are joined on Metal4 and Metal5 as before, and the seven ports are
+labelled on Metal4.
+
+The cell is 258.45 × 22.07 µm, 5 704 µm², and passes signoff's drc, lvs and pex
+(`signoff run signoff/rx.toml --only drc,lvs,pex` at a098f15). That is 2.3 times the architecture's
+share of 2 500 µm² an instance (`plan:area:ota_wr`). An `nl` unit drawn with its gate along y would
+take about 2.5 µm a slot and shorten the cell to about 130 µm.
 
 ## Benches
 
 | bench | measures |
 |---|---|
 | `benches/ota_wr_gm.spice` | gm and linear range against the hand values, with n fitted on one pair unit in the same run |
-| `benches/ota_wr_dc.spice` | DC gain gm/gout, output range (gain ≥ 60 dB), input range (gm ≥ 90 % of its value at 0.4 V) |
+| `benches/ota_wr_dc.spice` | DC gain gm/gout, output range (gain ≥ 60 dB), input range (gm ≥ 90 % of its value at 0.4 V), supply |
 | `benches/ota_wr_offset.spice` | input offset without mismatch, and its σ over 30 samples |
 | `benches/ota_wr_speed.spice` | follower-integrator with a 2.81 pF `cap_cmim`: time constant, overshoot, DC shift under the pulse train (figures only) |
 
-The rows and the reasons for their bounds are in `signoff/ota.toml`. Each deck's header holds its
-hand calculation.
+Each bench feeds the sinks I_S = max(I_B, 10 nA). A range of the DC bench that holds to the end of
+its sweep ends there, at 0 V or 1.2 V, and where the gain at 0.4 V is under 60 dB the output range
+is not printed, so its rows fail. The rows and the reasons for their bounds are in
+`signoff/ota.toml`. Each deck's header holds its hand calculation.
 
 ## Results
 
-Unless noted, the figures come from `signoff run signoff/rx.toml --only spec` at commit 588acb2,
-on the extracted netlists, at the six corners and at I_B = 5, 20 and 100 nA.
+Unless noted, the figures come from `signoff run signoff/rx.toml --only spec` on the tree of
+a098f15, on the extracted netlist, at the six corners and at I_B = 5, 20 and 100 nA.
 
 ### Transconductance and linear range
 
 | figure | tt_0 | tt_85 | range over corners and I_B | row |
 |---|---|---|---|---|
-| `ota_wr_s1` gm at 20 nA | 352 nS | 251 nS | | |
-| gm/I_B at 20 nA | 17.6 /V | 12.6 /V | | |
-| gm over I_B/(2 n UT), `ota_wr_s1` | 1.00 | 0.96 | 0.82 (ff_85, 5 nA) to 1.00 | met |
-| gm over I_B/(2 n UT (1 + n)), `ota_wr_s2` | 1.02 | 0.98 | 0.91 (tt_85, 5 nA) to 1.04 | met |
-| linear range, `ota_wr_s1`, at 20 nA | 34.9 mV | 45.7 mV | ratio to 1.2302 n UT: 0.95 to 1.02 | met |
-| linear range, `ota_wr_s2`, at 20 nA | 75.0 mV | 100.3 mV | ratio to 1.2302 n UT (1 + n): 0.90 to 1.05 | met |
+| gm at 5 nA | 82.9 nS | 62.8 nS | | |
+| gm over I_B/(2 n UT) | 0.99 | 0.99 | 0.965 (ss_0, 100 nA) to 0.992 | met |
+| linear range at 5 nA | 37.5 mV | 49.0 mV | | |
+| linear range over 1.2302 n UT | 1.02 | 1.01 | 1.01 (5 nA) to 1.16 (100 nA) | met |
 
-The linear-range ratios come from the same command at 1112322, where the hand value's constant was
-corrected from 1.2154 to 1.2302 (2·acosh(1/√0.7)); no circuit changed. The fitted n is 1.20 to
-1.28. D measured as the ratio of the two linear ranges is 2.15 at tt_0 and
-2.20 at tt_85, against 1 + n = 2.21 and 2.24. The gm ratio drops to 0.82 at 85 °C and 5 nA because
-the N mirrors lose gain there (below).
+The fitted n of one pair unit is 1.27 at 5 nA, 1.43 to 1.47 at 20 nA and 2.0 to 2.16 at 100 nA: the
+`ml` pair leaves weak inversion above a few nA a side, and gm/I_B falls with it (17 /V at 5 nA,
+9.8 /V at 100 nA at tt_0).
 
 ### Offset
 
-| figure | `ota_wr_s1` | `ota_wr_s2` |
-|---|---|---|
-| hand σ (bench header) | 0.708 mV | 1.52 mV |
-| σ, 30 samples, tt_0, extracted | 0.501 mV (0.71 of hand) | 1.440 mV (0.95) |
-| σ, 300 samples, tt_0, schematic | 0.722 mV (1.02) | 1.435 mV (0.94) |
-| systematic, 0 °C | −0.20 to +0.10 mV | −0.44 to +0.19 mV |
-| systematic, 85 °C, 5 nA | −7.0 mV (ff_85) | −13.3 mV (ff_85) |
+| figure | value |
+|---|---|
+| hand σ at 20 nA (bench header) | 1.498 mV: pair 0.348, sinks' threshold 1.191, sinks' width 0.765, sinks' current factor 0.095, P mirror 0.335 |
+| σ, 30 samples, tt_0, extracted | 1.30 mV (0.87 of hand) |
+| σ, 300 samples, tt_0, schematic | 1.55 mV (1.04 of hand) |
+| systematic, 5 and 20 nA | −0.10 to +0.06 mV |
+| systematic, 100 nA | +0.87 mV at ss_0, +0.42 mV at ss_85, under 0.08 mV elsewhere |
 
-The 300-sample figures come from `signoff sim signoff/rx.toml ota_wr_offset --corner tt_0
---schematic --samples 300` at 588acb2. The extracted 30-sample σ of `ota_wr_s1` sits just inside the
-window's lower edge (0.496 mV). With 30 samples the estimate scatters by about 13 %, and the
-300-sample run agrees with the hand value within 2 %. The N mirrors dominate: each weighs 0.436 mV
-against the pair's 0.246 mV, because weak-inversion mirrors count at full weight (DR-20).
+The 300-sample figure comes from `signoff sim signoff/rx.toml ota_wr_offset --corner tt_0
+--schematic --samples 300` on the tree of a098f15. The sinks dominate the mismatch. They carry
+I_S, twice a pair side's current, and at 20 nA the `nl` unit is in moderate inversion, where its
+gm/I (16 /V) is still over half the pair's (29 /V), so each sink's threshold error counts 1.08
+times at the input. Their width adds the second largest term: the kit draws each device's width
+with σ = 4 nm whatever its size, which is 0.8 % of an `nl` unit's 0.5 µm but 0.1 % of an `ml`
+unit's 4 µm. A first hand value without the width term, 1.285 mV, put the 300-sample σ at 1.21
+times it, and the kit's mismatch library (`sg13g2_moslv_mod_mismatch.lib`, the `dw` term) showed
+why. Every narrow device that must match, in the bias block and the comparator as well, pays this
+term. With the offset servo in the receiver this σ is nulled with the other filter OTAs' offsets
+(architecture, section 3.2).
 
 ### Gain and ranges
 
 | figure | 0 °C | 85 °C | bound | row |
 |---|---|---|---|---|
-| gain, `ota_wr_s1` | 56.2 (ff_0, 5 nA) to 73.1 dB | 32.6 (ff_85, 5 nA) to 62.4 dB | ≥ 60 dB | missed |
-| gain, `ota_wr_s2` | 49.7 (ff_0, 5 nA) to 66.2 dB | 26.9 to 55.7 dB | ≥ 60 dB | missed |
-| output range, `ota_wr_s1` | from 0.189 to 0.304 V up to 0.50 to 0.88 V | none below 100 nA | 0.185 to 0.615 V | missed |
-| input range, `ota_wr_s1` | from 0.06 to 0.18 V up to 0.80 to 1.00 V | from 0.05 to 0.14 V up to 0.87 to 1.08 V | 0.185 to 0.615 V | met |
-| input range, `ota_wr_s2`, upper end | 0.431 V (ss_0, 100 nA) to 0.824 V | 0.577 V (ss_85, 100 nA) to 1.038 V | ≥ 0.615 V | missed |
+| gain, 5 nA | 61.7 to 62.7 dB | 58.2 (ff_85) to 59.3 dB | ≥ 60 dB | missed at 85 °C |
+| gain, 20 nA | 67.7 to 69.3 dB | 65.4 to 66.6 dB | ≥ 60 dB | met |
+| gain, 100 nA | 67.2 to 68.0 dB | 52.7 to 54.2 dB | ≥ 60 dB | missed at 85 °C |
+| output range | from 0.249 to 0.338 V up to 0.772 to 0.944 V | none at 5 and 100 nA | 0.185 to 0.615 V | lower end missed |
+| input range | from 0 V up to 0.675 to 0.904 V | from 0 to 0.106 V up to 0.711 to 0.968 V | 0.185 to 0.615 V | met |
+| supply, 5 nA | 34.4 to 35.2 nA | | ≤ 37.5 nA | met |
+| supply, 20 nA | 78.9 to 80.1 nA | | ≤ 90 nA | met |
 
-The gain, the output range and the offset at 85 °C all miss for one cause. At 1 to 25 nA a unit,
-an `ml` unit of `sg13_lv_nmos` sits at a V_GS of 0 to 100 mV at 85 °C. About 2 nA flows in one unit
-at V_GS = 0 at tt_85. A stacked-diode cascode mirror holds its lower devices at V_DS = V_GS, so at
-85 °C they sit below 4 UT, in the region where their current still depends on V_DS, and the cascodes
-no longer shield them. The mirror's output conductance rises, and the input and output lower
-devices settle at different V_DS, which gives the systematic offset. At 0 °C the lower devices sit
-at about 3.3 UT and the OTA mostly meets its rows. The same cause gives the `nmir14_x2` sample its
-+3.6 % ratio error at ff_85.
+At 5 nA and 85 °C the output's conductance is the P cascode's drain junction and the N cascode
+over the sinks: the `cn` cascode's intrinsic gain is about 32 and the `nl` sinks' Early voltage
+about 4 V, together about 0.1 nS against a gm of 62 nS. At 100 nA and 85 °C the `nl` sinks are in
+moderate inversion (V_GS 0.42 V), so the shared gate holds the fold nodes at 0.33 V and an output
+at 0.4 V leaves the N cascode 70 mV. This cell serves tails of a few to a few tens of nA; a tail
+above 100 nA takes sinks of `ml` units, which meet the N-MOS rule from 108 nA.
 
-The study *The OTA's N devices at 85 °C* (`doc/studies/ota_n_devices.md`) measured the `ml` N
-unit's Early voltage at about 2 V, which also bounds the gain at 0 °C, and tried a folded-cascode
-arrangement in which only P devices mirror the signal. The trial keeps the offset within ±0.4 mV
-at every corner and raises the gain at 85 °C and 5 nA by about 26 dB, at 1.8 times the supply
-current. It is not drawn. The misses stand in `signoff/pending` with these causes.
-
-The upper end of `ota_wr_s2`'s input range is lower than `ota_wr_s1`'s by one diode's V_SG, because
-the diode sits between the tail and the input device. A smaller D or a tail of `wi` units would
-raise it.
+No cascoded output reaches 0.185 V: the fold node sits near 6 UT and the N cascode over it needs
+another 4 to 5 UT. The splitter's outputs take the uncascoded variant instead (architecture,
+section 3.2, The swing window). The misses stand in `signoff/pending` with these causes.
 
 ### Crossings
 
-The three benches were run once at every crossing corner of `signoff/crossings.toml`, outside CI,
-at 588acb2:
+The three DC benches were run once at every crossing corner of `signoff/crossings.toml`, outside
+CI, on the tree of a098f15:
 
-    for b in ota_wr_gm ota_wr_dc ota_wr_offset; do
-      for c in ss_0 ff_85_lv ff_85_capwcs ss_0_capbcs sf_0 fs_85; do
-        signoff sim signoff/crossings.toml $b --corner $c
+    for c in sf_0 fs_85 ff_85_lv ff_85_capwcs ss_0_capbcs; do
+      for b in ota_wr_dc ota_wr_offset ota_wr_gm; do
+        signoff sim signoff/crossings.toml $b --corner $c --samples 0
       done
     done
 
-The OTA misses at ff_85_lv, ff_85_capwcs and fs_85 as it does at ff_85, by the same cause. One miss
-is new. At sf_0 and 100 nA the lower end of `ota_wr_s1`'s input range is 0.2195 V against 0.185 V
-(0.180 V at ss_0): slow N-MOS raises the mirror diodes, so the pair's drains rise and the pair
-leaves saturation at a higher input. It stands in `signoff/pending` as `plan:crossing:ota_wr`.
-These benches are DC sweeps, so the passive crossings equal their MOS corner.
+ss_0 is a corner of the specification. The cell misses where it misses at 85 °C and by the same
+causes: the gain at 5 nA is 57.9 dB at ff_85_lv, 58.2 dB at ff_85_capwcs and 58.8 dB at fs_85, and
+53.7 to 54.2 dB at 100 nA. Nothing else misses: the input range is at least 0 to 0.104 V up to
+0.692 V (ff_85_lv, 100 nA), the systematic offset lies within −0.10 to +0.87 mV, and gm and the
+linear range keep their ratios (0.965 to 0.992, 1.01 to 1.16). The benches are DC sweeps, so the
+passive crossings equal their MOS corner.
 
 ### Follower-integrator
 
-`ota_wr_speed` drives a 43.2 × 43.2 µm `cap_cmim` (2.81 pF) from `ota_wr_s1` as a follower. At
-tt_0 and 5 nA the extracted cell settles with a time constant of 33.2 µs, f0 = 4.80 kHz, 0.96 of
-the hand value I_B/(2 n UT)/(2π C). It overshoots a 2 mV step by 11.5 % at 5 nA, 17 % at 20 nA and
-29 % at 100 nA. A first-order follower would not overshoot, so the OTA has inner poles not far
-above f0 with this load. The large gates of the `ml` mirrors are the likely cause, which was not
-checked. The phase filter's sizing must include the OTA's own phase. These figures come from
-`signoff sim signoff/rx.toml ota_wr_speed --corner tt_0 --at ibias=5n,20n,100n` at 588acb2. The
-same bench, timed, gives the simulation cost in `doc/ci-budget.md`.
+`ota_wr_speed` drives a 43.2 × 43.2 µm `cap_cmim` (2.81 pF) from `ota_wr_s1` as a follower. At tt_0
+the extracted cell settles with a time constant of 34.9 µs at 5 nA (f0 = 4.57 kHz, 0.96 of the hand
+value I_B/(2 n UT)/(2π C)), 10.2 µs at 20 nA (0.95) and 3.04 µs at 100 nA (0.93), with no overshoot
+(0.04 % at 100 nA). The unfolded cell overshot by 11 to 29 %. The DC shift under the 20 mV, 25 %-duty
+pulse train is 4.86 to 4.94 mV against the linear follower's 5 mV. These figures come from
+`signoff sim signoff/rx.toml ota_wr_speed --corner tt_0 --at ibias=5n,20n,100n` on the tree of
+a098f15. The same bench, timed, gives the simulation cost in `doc/ci-budget.md`.
