@@ -1,7 +1,9 @@
 nmir14_x2: ratio error and gate-referred mismatch of the cascoded N mirror 2:8 (ml units, two rows a level)
-* Input 50 nA: a bias branch of the receiver, whose supply row allows 3 uA in all, so a
-* mirror input carries tens of nA (50 nA in, 200 nA out of a 2:8). Output held at vdd/2:
-* the OTA's mirror outputs sit near mid-rail, with equal room to either rail.
+* Input 250 nA, 1 uA out: every N device must carry at least 20 times its V_GS = 0 current at
+* ff_85, which is 5.4 nA in an ml unit, so each unit needs 108 nA and the two input units at
+* least 216 nA. At 250 nA in each unit carries 125 nA, 23 times that, and the lower input
+* diode sits at 142 mV (4.6 UT) at ff_85. Output held at vdd/2: the OTA's mirror outputs sit near mid-rail, with
+* equal room to either rail.
 * Figures:
 *   ratio_err_pct = 100*(I_out/(4*I_in) - 1), output at vdd/2
 *   eref_mv       = ln(I_out/(4*I_in))/(gm/I), the error referred to the lower devices' gate
@@ -18,21 +20,23 @@ nmir14_x2: ratio error and gate-referred mismatch of the cascoded N mirror 2:8 (
 * The current-factor term (factuo, 0.5 %*um/sqrt(WL) a device) is 0.044 % of current,
 * about 0.02 mV at the gate: under 1 % of sigma in quadrature.
 .options reltol=1e-5
-.dc Iin 47.5n 52.5n 2.5n
+* The sweep runs a step past the last point measured, which rounding can leave just short
+* of the value named in its measure.
+.dc Iin 237.5n 275n 12.5n
 Vdd vdd 0 {vdd}
-Iin vdd in DC 50n
+Iin vdd in DC 250n
 Vo out 0 {vdd/2}
 Xdut in out 0 nmir14_x2
-Iin2 vdd in2 DC 50n
+Iin2 vdd in2 DC 250n
 E2 x2 0 in2 0 1
 Vo2 x2 out2 0
 Xdut2 in2 out2 0 nmir14_x2
-.meas dc vg_lo find v(xdut.a) at=47.5n
-.meas dc vg_hi find v(xdut.a) at=52.5n
-.meas dc iout find i(vo) at=50n
-.meas dc iout2 find i(vo2) at=50n
-.meas dc gm_over_i param='ln(52.5/47.5)/(vg_hi-vg_lo)'
-.meas dc ratio_err_pct param='100*(-iout/(4*50n)-1)'
-.meas dc err_vdseq_pct param='100*(iout2/(4*50n)-1)'
-.meas dc eref_mv param='1000*ln(-iout/(4*50n))/gm_over_i'
+.meas dc vg_lo find v(xdut.a) at=237.5n
+.meas dc vg_hi find v(xdut.a) at=262.5n
+.meas dc iout find i(vo) at=250n
+.meas dc iout2 find i(vo2) at=250n
+.meas dc gm_over_i param='ln(262.5/237.5)/(vg_hi-vg_lo)'
+.meas dc ratio_err_pct param='100*(-iout/(4*250n)-1)'
+.meas dc err_vdseq_pct param='100*(iout2/(4*250n)-1)'
+.meas dc eref_mv param='1000*ln(-iout/(4*250n))/gm_over_i'
 .end
