@@ -180,11 +180,12 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Signal-carrying N mirrors are cascoded or run at equal drain voltages, and a cascoded
        sample closes the ratio rows (architecture, section 13).
-     - Ratio rows of ``signoff/char.toml``. Cascoded samples since 0443ee7: nmir14_x1 met at
-       every corner and crossing (+0.08 to +1.29 %), nmir14_x2 +3.59 % at ff_85 at 588acb2
-       (``doc/characterisation.md``). The OTA's N mirrors lose their cascode at 85 °C by the
-       same low V_GS (``doc/ota_wr.md``). Pending ``rx:spec:nmir14_x2_ratio``,
-       ``plan:crossing:nmir14_x2_ratio``, ``rx:spec:ota_wr_s1_gain``.
+     - Ratio rows of ``signoff/char.toml``. Cascoded samples since 0443ee7, and since 1f104d1
+       at 125 nA a unit, so that every ``ml`` unit carries 20 times its V_GS = 0 current at
+       ff_85: both met at every corner and crossing (+0.02 to +0.21 % at fb643a2, where
+       nmir14_x2 had +3.59 % at ff_85 at 50 nA in; Characterisation of the sample cells,
+       section The N mirrors' current). The OTA's N mirrors lose their cascode at 85 °C by the
+       same low V_GS (``doc/ota_wr.md``). Pending ``rx:spec:ota_wr_s1_gain``.
    * - DR-20
      - Strong-inversion mirrors need about 0.6 µA a branch against tails of a few nA. At full
        weight the decision σ is 1.5 mV at 160 µm² (3σ 4.5 mV) against a 3 mV window.

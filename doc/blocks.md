@@ -63,3 +63,8 @@ transconductance, with a crossover at or below 1 Hz. Its own row bounds the resi
   lower devices below saturation and stops shielding them: `ota_wr` loses its gain, its output
   range and its offset there (`doc/ota_wr.md`). An N mirror at these currents needs its lower
   drains held near 4 UT by a bias that does not come from its own V_GS.
+- The narrow long N unit `nl` meets the 20-times rule from about 8 nA, but its gate current is
+  0.11 to 0.17 % of its drain current at ff_85, ten times an `ml` unit's share
+  (`benches/study_nmos_gate.spice`). The input branch of a mirror feeds every output gate, so a
+  cascoded 1:4 N mirror of `nl` units loses about 1 % of its ratio at ff (−1.22 % for the 2:8
+  sample at ff_85; Characterisation of the sample cells, section The N mirrors' current).

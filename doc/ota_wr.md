@@ -115,8 +115,10 @@ at V_GS = 0 at tt_85. A stacked-diode cascode mirror holds its lower devices at 
 85 °C they sit below 4 UT, in the region where their current still depends on V_DS, and the cascodes
 no longer shield them. The mirror's output conductance rises, and the input and output lower
 devices settle at different V_DS, which gives the systematic offset. At 0 °C the lower devices sit
-at about 3.3 UT and the OTA mostly meets its rows. The same cause gives the `nmir14_x2` sample its
-+3.6 % ratio error at ff_85.
+at about 3.3 UT and the OTA mostly meets its rows. The same cause gave the `nmir14_x2` sample
++3.6 % of ratio error at ff_85 at 25 nA a unit. At 125 nA a unit, which the rule of 20 times the
+V_GS = 0 current asks of an `ml` unit, it meets its row (Characterisation of the sample cells,
+section The N mirrors' current).
 
 The study *The OTA's N devices at 85 °C* (`doc/studies/ota_n_devices.md`) measured the `ml` N
 unit's Early voltage at about 2 V, which also bounds the gain at 0 °C, and tried a folded-cascode
