@@ -1,8 +1,9 @@
 # Characterisation of the sample cells
 
 The library's sample cells are two N cascode mirrors (1:4 of `ml` units with stacked-diode
-cascodes, in one tiling and in two, at 125 nA a unit), two P mirrors (1:2 of `ml` units), two P-input pairs (2 and 4 `wi` units a side) and two capacitor arrays (1:1 and 1:4 of `cmim_u` units). Each has a bench of
-its own under `benches/`, and its rows are in `signoff/char.toml`. The rows check three things that
+cascodes, in one tiling and in two, at 125 nA a unit), two P mirrors (1:2 of `ml` units), two
+P-input pairs (2 and 4 `wi` units a side) and two capacitor arrays (1:1 and 1:4 of `cmim_u`
+units). Each has a bench of its own under `benches/`, and its rows are in `signoff/char.toml`. The rows check three things that
 every block built from the tilers depends on: that the kit's mismatch agrees with the hand value, that
 a mirror keeps its ratio, and that the tiling adds no ratio error of its own. The operating point and
 the hand calculation of each bench are in the deck's header.
@@ -219,8 +220,8 @@ against tt_0, because the figure divides by gm/I of a lower input diode near or 
 At 125 nA a unit the fall is under 5 %, and nmir14_x2 stays inside its window at every crossing.
 nmir14_x1 still reads 0.327 mV at ff_85_lv and ff_85_capwcs and 0.334 mV at fs_85, under its
 window's 0.341 mV. Its 30 samples are a low draw that already sits at the window's edge at tt_0
-(0.342 mV), and 300 samples put it back inside: `signoff sim signoff/crossings.toml nmir14_x1 --corner
-ff_85_lv --samples 300` at fb643a2 gives 0.450 mV, 0.92 of the hand value (nmir14_x2 0.322 mV,
+(0.342 mV), and 300 samples put it back inside: `signoff sim signoff/crossings.toml nmir14_x1
+--corner ff_85_lv --samples 300` at fb643a2 gives 0.450 mV, 0.92 of the hand value (nmir14_x2 0.322 mV,
 0.93). The σ rows gate only at tt_0, and the 30-sample misses of nmir14_x1 stand in
 `signoff/pending` as `plan:crossing:nmir14_sigma`.
 
