@@ -60,6 +60,13 @@ transconductance, with a crossover at or below 1 Hz. Its own row bounds the resi
   (rows `nmir14_*_ratio`), so mirrors whose drain voltages differ need cascodes.
 - At 85 °C an `ml` unit of `sg13_lv_nmos` carries about 2 nA at V_GS = 0, so at a few nA to a few
   tens of nA a unit its V_GS is 0 to 100 mV, under 4 UT. A stacked-diode cascode then holds the
-  lower devices below saturation and stops shielding them: `ota_wr` loses its gain, its output
-  range and its offset there (`doc/ota_wr.md`). An N mirror at these currents needs its lower
-  drains held near 4 UT by a bias that does not come from its own V_GS.
+  lower devices below saturation and stops shielding them: the unfolded `ota_wr` of step 2 lost
+  its gain, its output range and its offset there. Signal is therefore mirrored by P devices only,
+  and every N device carries 20 times its V_GS = 0 current at ff_85 or is a driven cascode
+  (architecture, section 3.1). The folded `ota_wr_s1` holds its sinks' drains near 6 UT with
+  cascodes of 200 times their W/L on the same gate (`doc/ota_wr.md`).
+- The narrow long N unit `nl` meets the 20-times rule from about 8 nA, but its gate current is
+  0.11 to 0.17 % of its drain current at ff_85, ten times an `ml` unit's share
+  (`benches/study_nmos_gate.spice`). The input branch of a mirror feeds every output gate, so a
+  cascoded 1:4 N mirror of `nl` units loses about 1 % of its ratio at ff (−1.22 % for the 2:8
+  sample at ff_85; Characterisation of the sample cells, section The N mirrors' current).
