@@ -1,8 +1,8 @@
 ppair_x4: input offset of the P pair, 4 wi units a side (320 um2 a side, two rows)
 * Tail 50 nA from an ideal source into s: the OTA's tail in the receiver's nA-level bias
 * (supply row: 3 uA in all), 25 nA a side, so the pair runs in weak inversion as the OTA's
-* will. Drains held at 0.2 V, about the gate voltage of an N mirror load at these currents
-* (nmir14 inputs sit near 0.19 V at tt_0), so the pair sees the drain voltage of its load.
+* will. Drains held at 0.2 V, about the fold node of the folded OTA, whose sinks' drains sit
+* near 6 UT (0.14 to 0.2 V), so the pair sees the drain voltage of its load.
 * Gate gb at 0.5 V; body (n-well, dummies) tied to s, as in its own well.
 * Figure: vos_mv, the differential gate voltage v(ga) - v(gb) at which I(da) = I(db), from a
 * DC sweep of +-10 mV in 50 uV steps (linear interpolation between points).
