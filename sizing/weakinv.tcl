@@ -82,8 +82,9 @@ proc weakinv::linear_range {tail n ut degeneration} {
         gm [expr {$tail / (2 * $n * $ut * $degeneration)}]]
 }
 
-# Offset sigma of a P-input ota_wr instance, in mV. Areas in um2: the pair and the degeneration
-# diode a side (0 for none), and the lower devices of each N mirror and of the P mirror.
+# Offset sigma of a P-input OTA whose pair drains feed two N mirrors and a P output mirror (ota_wr
+# before it was folded), in mV. Areas in um2: the pair and the degeneration diode a side (0 for
+# none), and the lower devices of each N mirror and of the P mirror.
 # Each mirror's threshold error is referred to the input through its gm/I over the pair's:
 # (n_P/n_N) 2/(1 + sqrt(1 + 4 IC)) for an N mirror (the EKV interpolation of gm/I), 1 in weak
 # inversion with n_P = n_N, as the OTA's hand values take it. Degeneration by D divides the
@@ -113,6 +114,47 @@ proc weakinv::offset_ota {pair_area diode_area degeneration n nmir_in nmir_out p
 
 proc weakinv::offset_ota_default {pair_area diode_area degeneration n nmir_in nmir_out pmir_in pmir_out} {
     return [offset_ota $pair_area $diode_area $degeneration $n $nmir_in $nmir_out $pmir_in $pmir_out]
+}
+
+# Offset sigma of the folded ota_wr, in mV at the input. Each pair drain folds into an N sink, and
+# a P mirror turns one side's cascode current to the output. A device's threshold error moves its
+# branch current by gm_dev dV, which the input undoes with gm_dev/gm_pair of it, so the sinks and
+# the P mirror weigh in by their gm over the pair's (WEIGHT_SINK, WEIGHT_MIRROR). Areas in um2 are
+# one device a side: the pair and the mirror are P, the sinks N. The cascodes' errors are divided
+# by their gain and left out, and the sinks' diode and the tail are common to both sides.
+proc weakinv::offset_ota_folded {pair_area sink_area mirror_area weight_sink weight_mirror} {
+    variable avt_n
+    variable avt_p
+    require -above 0 A_PAIR $pair_area A_SINK $sink_area A_MIRROR $mirror_area
+    require -atleast 0 WEIGHT_SINK $weight_sink WEIGHT_MIRROR $weight_mirror
+
+    # one term a part, mV
+    set pair [expr {1e3 * $avt_p / sqrt($pair_area)}]
+    set sink [expr {1e3 * $weight_sink * $avt_n / sqrt($sink_area)}]
+    set mirror [expr {1e3 * $weight_mirror * $avt_p / sqrt($mirror_area)}]
+    set sigma [expr {sqrt($pair**2 + $sink**2 + $mirror**2)}]
+    return [list sigma_mv $sigma pair_mv $pair sink_mv $sink mirror_mv $mirror]
+}
+
+# The same at a corner and bias, with each part's gm from its unit's gm/I (gm_over_i). A pair
+# side carries I_B/2, a sink I_S and a P mirror device I_S - I_B/2, so I_S must be above I_B/2.
+# UNITS names each part's TYPE UNIT: the drawn cell's P ml pair and mirror and N nl sinks.
+proc weakinv::offset_ota_folded_at {corner tail sink pair_area sink_area mirror_area
+                                    {units {pair {p ml} sink {n nl} mirror {p ml}}} {path ""}} {
+    require -above 0 IB $tail
+    if {!($sink > $tail / 2)} {
+        error [format "IS must be above IB/2 = %.4g, got %.4g" [expr {$tail / 2}] $sink]
+    }
+    set gm {}
+    foreach {part current} [list pair [expr {$tail / 2}] sink $sink mirror [expr {$sink - $tail / 2}]] {
+        lassign [dict get $units $part] type unit
+        dict set gm $part [expr {$current * [dict get [gm_over_i $corner $type $unit $current $path] gm_over_i]}]
+    }
+    set weight_sink [expr {[dict get $gm sink] / [dict get $gm pair]}]
+    set weight_mirror [expr {[dict get $gm mirror] / [dict get $gm pair]}]
+    concat [offset_ota_folded $pair_area $sink_area $mirror_area $weight_sink $weight_mirror] \
+        [list weight_sink $weight_sink weight_mirror $weight_mirror \
+            gm_pair [dict get $gm pair] gm_sink [dict get $gm sink] gm_mirror [dict get $gm mirror]]
 }
 
 # Comparator trips from its two trip-mirror ratios (the reference thesis, section 5.2.1).
@@ -339,6 +381,51 @@ proc weakinv::unit_floor_check {type unit current {path ""}} {
     return [list ratio_ff85 [expr {$current / $leak}] margin [expr {$current - $floor}]]
 }
 
+# Temperature of a corner named PROCESS_TEMP, such as tt_85
+proc weakinv::corner_temp {corner} {
+    if {![regexp {^[a-z]+_(-?[0-9]+)$} $corner -> temp]} {
+        error "corner '$corner' does not end in its temperature"
+    }
+    return $temp
+}
+
+# A unit's gm/I at CURRENT from the charge-based EKV model,
+#   I = I_spec (q^2 + q),  V_GS = n UT (2 q + ln q) + constant,  gm/I = 1/(n UT (1 + q)),
+# which is 2/(1 + sqrt(1 + 4 IC))/(n UT) with IC = I/I_spec. n is the fit over 0.1 to 1 nA, where
+# the units are in weak inversion, and I_spec is set so that V_GS rises by n_fit UT ln 10 from 1 to
+# 10 nA, as the fit over that decade does. The nl unit and the ml units bend into moderate
+# inversion within that decade, so the fit over it alone would overstate their gm at 10 to 100 nA.
+# A unit whose fit over 1 to 10 nA is no steeper than its low fit (the P wi unit at 85 C, whose
+# low fit leakage distorts) is taken in weak inversion with the 1 to 10 nA fit's n.
+proc weakinv::gm_over_i {corner type unit current {path ""}} {
+    require -above 0 I $current
+    set tables [read_tables $path]
+    check_unit $tables $corner $type $unit
+    set fit [dict get $tables fits $corner $type $unit]
+    set low [dict get $tables low $corner $type $unit]
+    set ut [ut [corner_temp $corner]]
+    set n_fit [dict get $fit n]
+    set n [dict get $low n]
+    if {$n_fit <= $n} {
+        return [list gm_over_i [expr {1.0 / ($n_fit * $ut)}] ic 0.0 i_spec Inf n $n_fit]
+    }
+
+    # I_spec by bisection: the rise from 1 to 10 nA falls as I_spec grows
+    set target [expr {$n_fit * log(10)}]
+    set lower 1e-15
+    set upper 1.0
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($lower * $upper)}]
+        set q1 [expr {(sqrt(1 + 4e-9 / $middle) - 1) / 2}]
+        set q10 [expr {(sqrt(1 + 4e-8 / $middle) - 1) / 2}]
+        set rise [expr {$n * (2 * ($q10 - $q1) + log($q10 / $q1))}]
+        if {$rise > $target} { set lower $middle } else { set upper $middle }
+    }
+    set ic [expr {$current / $middle}]
+    set q [expr {(sqrt(1 + 4 * $ic) - 1) / 2}]
+    return [list gm_over_i [expr {1.0 / ($n * $ut * (1 + $q))}] ic $ic i_spec $middle n $n]
+}
+
 # commands
 proc weakinv::command_ut {temp_c} { list ut [ut $temp_c] }
 proc weakinv::command_gm_weak {current n ut} { list gm [gm_weak $current $n $ut] }
@@ -353,6 +440,9 @@ size::command offset-ota {A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM
     weakinv::offset_ota_default
 size::command offset-ota-ic {A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM2 A_POUT_UM2 IC_N IC_P N_P_OVER_N_N} \
     weakinv::offset_ota
+size::command offset-ota-folded {CORNER IB IS A_PAIR_UM2 A_SINK_UM2 A_MIRROR_UM2} \
+    weakinv::offset_ota_folded_at {CORNER}
+size::command gm-over-i {CORNER TYPE UNIT I} weakinv::gm_over_i {CORNER TYPE UNIT}
 size::command trips-weak {N UT R_RISE R_FALL} weakinv::trips_weak
 size::command trips-loads {N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD} weakinv::trips_loads
 size::command trips-strong {BETA IB R_RISE R_FALL} weakinv::trips_strong
