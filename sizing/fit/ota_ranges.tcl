@@ -6,7 +6,8 @@ source [file join [file dirname [file normalize [info script]]] corner.tcl]
 namespace eval fit_ota_ranges {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    variable cells {ota_wr_s1 s1 ota_wr_s2 s2}
+    # each cell with the suffix of its bench figures
+    variable cells {ota_wr_s1 s1}
     variable corners {tt_0 tt_85 ff_0 ff_85 ss_0 ss_85}
     variable biases {5n 20n 100n}
 }
@@ -58,6 +59,7 @@ proc fit_ota_ranges::figure {values row where log name} {
 }
 
 proc fit_ota_ranges::main {specdir path} {
+    variable root
     variable cells
     variable corners
     variable biases
@@ -98,7 +100,12 @@ proc fit_ota_ranges::main {specdir path} {
     puts $f "# The OTA rows of signoff/ota.toml on the extracted netlists. icmr_lo and icmr_hi (V): the"
     puts $f "# input levels either side of 0.4 V where gm falls to 90 %, from values.csv. linear_mv: half"
     puts $f "# the vd span where gm >= 70 % of gm(0), from the ota_wr_gm bench's log of the same run."
-    puts $f "# none: the bench's measure found no crossing."
+    puts $f "# 0.0000 or 1.2000: gm holds to that end of the sweep. none: the bench's measure found no crossing."
+    set where [file normalize $specdir]
+    if {[string first $root/ $where] == 0} {
+        set where [string range $where [string length $root/] end]
+    }
+    puts $f "# Written at [string trim [exec git -C $root rev-parse --short HEAD]] from the spec run in $where."
     puts $f "kit ihp-sg13g2"
     puts $f "# cell corner ibias icmr_lo icmr_hi linear_mv"
     puts $f [join $lines \n]
