@@ -54,7 +54,7 @@ proc budget::offset::command {pair unit rise_out rise_diode servo_area} {
 # Each drawn cell's computed sigma against the 30-seed signoff figure; fails outside 0.7 to 1.4.
 proc budget::offset::command_check {} {
     set out {}
-    foreach cell {ota_wr_s1 ota_wr_s2} {
+    foreach cell [dict keys $budget::design::cells] {
         lassign [check $cell] computed simulated ratio
         check_band $ratio
         lappend out ${cell}_computed_mv $computed ${cell}_simulated_mv $simulated ${cell}_ratio $ratio

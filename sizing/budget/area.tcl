@@ -184,8 +184,8 @@ proc budget::area::largest {blocks} {
 }
 
 # Rows {budget item corner figure bound margin unit source}: one a block against its share
-# (a block not drawn has margin 0, so it is never met), one a drawn OTA cell against the
-# ota_wr share, and the sum against the specification's 60 000 um2.
+# (a block not drawn has margin 0, so it is never met), one for each OTA cell of the design
+# file against the ota_wr share, and the sum against the specification's 60 000 um2.
 proc budget::area::rows_of {blocks {table ""}} {
     variable shares
     variable spec_bound
@@ -207,7 +207,8 @@ proc budget::area::rows_of {blocks {table ""}} {
         set sum [expr {$sum + $figure}]
     }
     if {$table ne ""} {
-        foreach cellname {ota_wr_s1 ota_wr_s2} {
+        set cells [lsort -unique [lmap {name wiring} $budget::design::otas { dict get $wiring cell }]]
+        foreach cellname $cells {
             set figure [cell $table $cellname area_um2]
             lappend out [list area [list $cellname ota_wr] - $figure $ota_share \
                 [expr {$ota_share - $figure}] um2 "areas.fixture; architecture, section 3.3"]

@@ -39,23 +39,13 @@ namespace eval budget::ci {
     # The architecture shortens this search first when the budget does not close (fewer
     # periods a step), and never drops a row.
     variable search offset
-
-    # The six OTA instances of architecture section 3.3 (Blocks) and the cell each is drawn as.
-    # D = 1 is ota_wr_s1. Gm1 (D about 1.2 G) and the lowpass's first integrator (D about
-    # 0.6 G) are ota_wr_s2. The gainamp's OTA has no D in the architecture and is taken as
-    # ota_wr_s1.
-    variable otas {
-        splitter_gainamp_g   ota_wr_s1
-        splitter_gainamp_1   ota_wr_s1
-        phase_filter_gm1     ota_wr_s2
-        phase_filter_gm2     ota_wr_s1
-        lowpass_first        ota_wr_s2
-        lowpass_second       ota_wr_s1
-    }
 }
 
 source [file join $budget::ci::root sizing fixture.tcl]
 source [file join $budget::ci::root sizing fit ci_cost.tcl]
+if {![namespace exists ::budget::design]} {
+    source [file join $budget::ci::here design.tcl]
+}
 
 # A whole number of at least 1, or an error naming NAME.
 proc budget::ci::require_count {name value} {
@@ -139,14 +129,15 @@ proc budget::ci::seconds {{path ""}} {
     return [median [dict get [read_fixture $path] figures]]
 }
 
-# PSP instances of the six OTAs, counted in their netlist.
+# PSP instances of the six OTA instances of architecture section 3.3, each counted in the
+# netlist of the cell the design file draws it as: cell -> count, and total.
 proc budget::ci::ota_instances {{path ""}} {
     variable netlist
-    variable otas
     if {$path eq ""} { set path $netlist }
     set counts {}
     set total 0
-    foreach {name cell} $otas {
+    dict for {name wiring} $budget::design::otas {
+        set cell [dict get $wiring cell]
         if {![dict exists $counts $cell]} {
             dict set counts $cell [fit_ci_cost::instances $path $cell]
         }
@@ -256,8 +247,8 @@ proc budget::ci::command_search {instances step_periods} {
 
 proc budget::ci::command_otas {} {
     set counts [ota_instances]
-    return [list ota_wr_s1 [dict get $counts ota_wr_s1] ota_wr_s2 [dict get $counts ota_wr_s2] \
-        otas [dict get $counts total]]
+    set out [dict remove $counts total]
+    lappend out otas [dict get $counts total]
 }
 
 # Rows {budget item corner figure bound margin unit source} for the report: the total against

@@ -6,27 +6,33 @@ namespace eval budget::design {
     variable gain 1
 
     # Filter corner: architecture, section 3.3 (Blocks), f0 between 5 and 8 kHz. The capacitors
-    # are sized for 5 kHz at 85 C, where UT is largest and gm least for a given I_B, so f0 rises
+    # are sized for 5 kHz at ff_85, where UT is largest and gm least for a given I_B, so f0 rises
     # toward 0 C by the ratio of UT (about 1.3) and stays inside 5 to 8 kHz.
     variable f0 5e3
-    variable f0_temp 85
+    variable gm_corner ff_85
 
     # Phase filter: architecture, section 3.3, Gm1 about 100 nS and Gm2/Gm1 about 20 to 30 (the
     # low end is taken, because Gm2 sets most of the phase filter's current).
     variable gm1 100e-9
     variable gm_ratio 20
 
-    # OTA instances: architecture, section 3.3, with the D each asks. An instance is drawn as
-    # ota_wr_s1 (D = 1) or ota_wr_s2 (D = 1 + n). D below 1 cannot be drawn, so the first
-    # integrator (D about 0.6 G) is ota_wr_s1, and Gm1 (about 1.2 G) is ota_wr_s2. The gainamp's
-    # OTA has no D in the architecture.
+    # OTA instances: architecture, section 3.3, with the D each asks. Every instance is drawn as
+    # the folded ota_wr_s1 (D = 1) for now. Gm1 (D about 1.2 G) and the first integrator (D about
+    # 0.6 G) take the wide-linear-range cell ota_wr_wide once it is drawn, and the splitter's two
+    # gainamps the uncascoded-output ota_wr_plain. The gainamp's OTA has no D in the architecture.
     variable otas {
         gainamp_g {block gainamp_g    cell ota_wr_s1 d_asked 1}
         gainamp_1 {block gainamp_1    cell ota_wr_s1 d_asked 1}
-        gm1       {block phase_filter cell ota_wr_s2 d_asked 1.2}
+        gm1       {block phase_filter cell ota_wr_s1 d_asked 1.2}
         gm2       {block phase_filter cell ota_wr_s1 d_asked 1}
         int1      {block lowpass      cell ota_wr_s1 d_asked 0.6}
         int2      {block lowpass      cell ota_wr_s1 d_asked 1}
+    }
+
+    # Drawn cells: D, and each part's TYPE UNIT (blocks/ota_wr/ota_wr.spice). The pair's unit sets
+    # gm, and the sinks' unit the least I_S.
+    variable cells {
+        ota_wr_s1 {d 1 pair {p ml} sink {n nl} mirror {p ml}}
     }
 
     # I_B of each instance at ff_85, where the supply is held (architecture, section 3.3).
@@ -35,6 +41,10 @@ namespace eval budget::design {
     # integrators take 5 nA, the least bias of those rows, because each integrator's capacitor
     # grows with its I_B at a fixed f0 and the lowpass's area share is the tighter budget.
     variable fixed_bias {gainamp_g 20e-9 gainamp_1 20e-9 int1 5e-9 int2 5e-9}
+
+    # I_S of each instance: max(I_B, 10 nA), at which the OTA's rows and benches characterise the
+    # cell (signoff/ota.toml), 1.3 times the nl sinks' floor of 7.6 nA.
+    variable sink_least 10e-9
 
     # Gainamp capacitors in units: C1/C2 = G. Two units a side is the least 1:1 array of the
     # tiler, which allows at most one odd count (lib/place.tcl, tiles::cap_arrange).
@@ -71,29 +81,40 @@ namespace eval budget::design {
     variable cap_unit 151.6e-15
 }
 
-# UT at TEMP_C in volts
-proc budget::design::ut {temp_c} {
-    expr {8.617333262e-5 * ($temp_c + 273.15)}
-}
-
-# n of the P wi unit at CORNER from sizing/units.fixture, the slope factor of every input pair.
-proc budget::design::n_pair {corner} {
-    dict get [::weakinv::unit_fit $corner p wi] n
-}
-
-# D of a drawn cell at CORNER: 1 for ota_wr_s1, 1 + n for ota_wr_s2 (blocks/ota_wr/ota_wr.spice).
-proc budget::design::d_drawn {cell corner} {
-    switch -- $cell {
-        ota_wr_s1 { return 1.0 }
-        ota_wr_s2 { return [expr {1 + [n_pair $corner]}] }
+# A drawn cell's entry of the cells table
+proc budget::design::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "no drawn OTA cell '$name'"
     }
-    error "no drawn OTA cell '$cell'"
+    dict get $cells $name
 }
 
-# I_B for transconductance GM of CELL at 85 C: I_B = gm 2 n UT D (weak inversion, Mead).
+# D of a drawn cell at CORNER
+proc budget::design::d_drawn {cell corner} {
+    dict get [cell $cell] d
+}
+
+# Transconductance of CELL at I_B and ff_85: one pair side's gm at I_B/2 over D, with the side's
+# gm/I from weakinv::gm_over_i, so that the ml pair's moderate inversion at tens of nA is counted.
+# In weak inversion it is I_B/(2 n UT D) (Mead).
+proc budget::design::gm_at {cell tail} {
+    variable gm_corner
+    lassign [dict get [cell $cell] pair] type unit
+    set side [expr {$tail / 2.0}]
+    expr {$side * [dict get [::weakinv::gm_over_i $gm_corner $type $unit $side] gm_over_i] \
+        / [d_drawn $cell $gm_corner]}
+}
+
+# I_B for transconductance GM of CELL at ff_85, by bisection on gm_at
 proc budget::design::bias_for_gm {gm cell} {
-    set n [n_pair ff_85]
-    expr {$gm * 2 * $n * [ut 85] * [d_drawn $cell ff_85]}
+    set lower 1e-12
+    set upper 1e-4
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($lower * $upper)}]
+        if {[gm_at $cell $middle] < $gm} { set lower $middle } else { set upper $middle }
+    }
+    return $middle
 }
 
 # I_B of every instance at ff_85, as name -> amps
@@ -108,27 +129,61 @@ proc budget::design::biases {} {
     return $out
 }
 
+# I_S of every instance, as name -> amps
+proc budget::design::sinks {{biases ""}} {
+    variable sink_least
+    if {$biases eq ""} { set biases [biases] }
+    dict map {name tail} $biases { expr {max($tail, $sink_least)} }
+}
+
+# Each instance's floors by the 20-times rule at ff_85 (weakinv::unit_floor): a pair side carries
+# I_B/2 and a sink I_S, each at least 20 times its unit's current at V_GS = 0. Returns name ->
+# {ib_floor IB_FLOOR is_floor IS_FLOOR}; an instance below either floor fails.
+proc budget::design::floors {{biases ""} {sinks ""}} {
+    variable otas
+    if {$biases eq ""} { set biases [biases] }
+    if {$sinks eq ""} { set sinks [sinks $biases] }
+    set out {}
+    dict for {name wiring} $otas {
+        set parts [cell [dict get $wiring cell]]
+        set pair [expr {2 * [dict get [::weakinv::unit_floor {*}[dict get $parts pair]] floor_20x]}]
+        set sink [dict get [::weakinv::unit_floor {*}[dict get $parts sink]] floor_20x]
+        foreach {label current floor} [list I_B [dict get $biases $name] $pair I_S [dict get $sinks $name] $sink] {
+            if {$current < $floor} {
+                error [format "%s of %s is %.4g nA, below its floor of %.4g nA (20 times the V_GS = 0 current at ff_85)" \
+                    $label $name [expr {$current * 1e9}] [expr {$floor * 1e9}]]
+            }
+        }
+        dict set out $name [list ib_floor $pair is_floor $sink]
+    }
+    return $out
+}
+
+# I_B and I_S of every instance, checked against the floors: name -> {ib IB is IS}
+proc budget::design::currents {} {
+    set biases [biases]
+    set sinks [sinks $biases]
+    floors $biases $sinks
+    dict map {name tail} $biases { list ib $tail is [dict get $sinks $name] }
+}
+
 # Capacitor values in farads with their unit counts: name -> {farads units}. C_pf from Gm1 at
-# f0, each integrator from its own gm at f0 and 85 C, the gainamp's C1 and C2 from G.
+# f0, each integrator from its own gm at f0 and ff_85, the gainamp's C1 and C2 from G.
 proc budget::design::capacitors {{biases ""}} {
     variable otas
     variable f0
-    variable f0_temp
     variable gm1
     variable gain
     variable gainamp_c2_units
     variable cap_unit
     if {$biases eq ""} { set biases [biases] }
-    set n [n_pair ff_85]
-    set ut [ut $f0_temp]
     set out {}
     set pi [expr {acos(-1)}]
 
     # phase filter and integrators
     set farads [list c_pf [expr {$gm1 / (2 * $pi * $f0)}]]
     foreach name {int1 int2} {
-        set d [d_drawn [dict get $otas $name cell] ff_85]
-        set gm [expr {[dict get $biases $name] / (2 * $n * $ut * $d)}]
+        set gm [gm_at [dict get $otas $name cell] [dict get $biases $name]]
         lappend farads c_$name [expr {$gm / (2 * $pi * $f0)}]
     }
     foreach {name value} $farads {

@@ -5,6 +5,11 @@ if {![namespace exists ::budget::swings]} {
     source [file join [file dirname [file normalize [info script]]] swings.tcl]
 }
 
+# the instances' cells and currents come from the design file
+if {![namespace exists ::budget::design]} {
+    source [file join [file dirname [file normalize [info script]]] design.tcl]
+}
+
 namespace eval budget::offset {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -13,7 +18,6 @@ namespace eval budget::offset {
     variable corners {tt_0 tt_85}
     variable all_corners {tt_0 tt_85 ff_0 ff_85 ss_0 ss_85}
     variable biases {5n 20n 100n}
-    variable cells {ota_wr_s1 ota_wr_s2}
 
     # Row 3's 5 mV (architecture, section 2) and the design's 3 mV (architecture, section 3.2,
     # Hysteresis width), both for |mean| + 3 sigma at vph.
@@ -29,18 +33,30 @@ namespace eval budget::offset {
     # carries its offset (architecture, section 3.1, table: pf_out at vref + offset of Gm1).
     # Gm2 drives C_pf's other plate, and C_pf blocks its DC (architecture, section 3: vn's DC
     # does not reach pf_out). The integrators are followers in cascade, so lp_out carries both
-    # offsets and d takes them with the minus sign. The cells are those the swing budget reads.
+    # offsets and d takes them with the minus sign. Each instance's cell and currents are the
+    # design file's.
     variable instances {
-        gm1  {cell ota_wr_s2 gain 1}
-        gm2  {cell ota_wr_s1 gain 0}
-        int1 {cell ota_wr_s1 gain -1}
-        int2 {cell ota_wr_s1 gain -1}
+        gm1  {gain 1}
+        gm2  {gain 0}
+        int1 {gain -1}
+        int2 {gain -1}
     }
+
+    # The sigma row runs the offset bench at its own I_B = I_S = 20 nA (benches/ota_wr_offset.spice).
+    variable check_bias 20e-9
+    variable check_sink 20e-9
 }
 
-# Areas in um2 of one ota_wr cell's matched devices, from its netlist: pair and degeneration
-# diode a side, the lower devices of the N mirrors and of the P mirror. Fails unless both sides
-# and both N mirrors are drawn alike.
+source [file join $budget::offset::root lib units.tcl]
+
+# The drawn cell of an instance
+proc budget::offset::cell_of {name} {
+    dict get $budget::design::otas $name cell
+}
+
+# The matched devices of one folded ota_wr cell, from its netlist: the pair, the sinks and the P
+# mirror's lower devices, each as {area UM2 type TYPE unit UNIT} for one side, the unit found by
+# W and L in lib/units.tcl. Fails unless both sides of each part are drawn alike.
 proc budget::offset::cell_areas {cell {netlist ""}} {
     variable root
     if {$netlist eq ""} { set netlist [file join $root blocks ota_wr ota_wr.spice] }
@@ -67,47 +83,65 @@ proc budget::offset::cell_areas {cell {netlist ""}} {
         error "$netlist: no subckt $cell"
     }
 
-    # device name pattern of each part
-    set parts {pair_a {^XPA[0-9]} pair_b {^XPB[0-9]} diode_a {^XPDA} diode_b {^XPDB}
-        na_in {^XNA1} na_out {^XNA2} nb_in {^XNB1} nb_out {^XNB2} p_in {^XM1} p_out {^XM2}}
-    set area [dict map {part pattern} $parts { expr 0.0 }]
+    # device name pattern of each side
+    set sides {pair_a {^XPA[0-9]*$} pair_b {^XPB[0-9]*$} sink_a {^XSA[0-9]*$} sink_b {^XSB[0-9]*$}
+        mirror_in {^XM1$} mirror_out {^XM2$}}
+    set area [dict map {side pattern} $sides { expr 0.0 }]
+    set kind [dict map {side pattern} $sides { list }]
     foreach line $body {
-        if {![regexp {^(X\S+)\s.*\sw=([0-9.]+)u\s+l=([0-9.]+)u} $line -> name width length]} {
+        if {![regexp {^(X\S+)\s.*\ssg13_lv_([np])mos\M.*\mw=([0-9.]+)u\s+l=([0-9.]+)u} $line -> name type width length]} {
             continue
         }
-        dict for {part pattern} $parts {
-            if {[regexp $pattern $name]} {
-                dict set area $part [expr {[dict get $area $part] + $width * $length}]
+        dict for {side pattern} $sides {
+            if {![regexp $pattern $name]} {
+                continue
             }
+            set unit ""
+            dict for {candidate spec} $tiles::units {
+                if {[dict get $spec w] == $width && [dict get $spec l] == $length} {
+                    set unit $candidate
+                }
+            }
+            if {$unit eq ""} {
+                error "$cell: $name is $width/$length um, no unit of lib/units.tcl"
+            }
+            if {[dict get $kind $side] ne "" && [dict get $kind $side] ne [list $type $unit]} {
+                error "$cell: $side mixes units"
+            }
+            dict set kind $side [list $type $unit]
+            dict set area $side [expr {[dict get $area $side] + $width * $length}]
         }
     }
-    foreach {a b} {pair_a pair_b diode_a diode_b na_in nb_in na_out nb_out} {
-        if {[dict get $area $a] != [dict get $area $b]} {
-            error "$cell: $a is [dict get $area $a] um2 but $b [dict get $area $b] um2"
+    foreach side [dict keys $sides] {
+        if {[dict get $area $side] <= 0} {
+            error "$cell: no $side devices"
         }
     }
-    foreach part {pair_a na_in na_out p_in p_out} {
-        if {[dict get $area $part] <= 0} {
-            error "$cell: no $part devices"
+    foreach {a b} {pair_a pair_b sink_a sink_b mirror_in mirror_out} {
+        if {[dict get $area $a] != [dict get $area $b] || [dict get $kind $a] ne [dict get $kind $b]} {
+            error "$cell: $a is [dict get $area $a] um2 of [dict get $kind $a] but $b [dict get $area $b] um2 of [dict get $kind $b]"
         }
     }
-    dict create pair [dict get $area pair_a] diode [dict get $area diode_a] \
-        nmir_in [dict get $area na_in] nmir_out [dict get $area na_out] \
-        pmir_in [dict get $area p_in] pmir_out [dict get $area p_out]
+    set out {}
+    foreach {part side} {pair pair_a sink sink_a mirror mirror_in} {
+        lassign [dict get $kind $side] type unit
+        dict set out $part [dict create area [dict get $area $side] type $type unit $unit]
+    }
+    return $out
 }
 
-# sizing/ota_offsets.fixture: {systematic cell -> corner -> bias -> mV, sigma cell -> {corner samples mV}}
+# sizing/ota_offsets.fixture: {systematic cell -> corner -> bias -> mV, sigma cell -> {corner samples mV}}.
+# Every cell it names must hold every corner and bias and a sigma.
 proc budget::offset::read_offsets {path} {
     variable all_corners
     variable biases
-    variable cells
 
     set systematic {}
     set sigma {}
     foreach {number fields} [budget::swings::fixture_lines $path sizing/fit/ota_offsets.tcl] {
         set cell [lindex $fields 0]
-        if {$cell ni $cells} {
-            error "$path:$number: unknown cell '$cell'"
+        if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
+            error "$path:$number: not a cell name: '$cell'"
         }
         if {[lindex $fields 1] eq "sigma"} {
             lassign $fields cell - corner samples value
@@ -131,7 +165,7 @@ proc budget::offset::read_offsets {path} {
         }
         dict set systematic $cell $corner $bias $value
     }
-    foreach cell $cells {
+    foreach cell [lsort -unique [concat [dict keys $systematic] [dict keys $sigma]]] {
         foreach corner $all_corners {
             foreach bias $biases {
                 if {![dict exists $systematic $cell $corner $bias]} {
@@ -146,15 +180,13 @@ proc budget::offset::read_offsets {path} {
     dict create systematic $systematic sigma $sigma
 }
 
-# Offset sigma of a drawn cell at a corner, mV at its input: weakinv's offset-ota with every
-# mirror at weak-inversion weight, n of the P wi unit at the corner and D = 1 + n where the
-# cell has degeneration diodes.
-proc budget::offset::cell_sigma {cell corner {units ""} {netlist ""}} {
+# Offset sigma of a drawn cell at a corner and its I_B and I_S, mV at its input: weakinv's
+# folded-OTA sigma with each part's gm/I from the unit fixture (PATH, by default sizing/units.fixture).
+proc budget::offset::cell_sigma {cell corner tail sink {path ""} {netlist ""}} {
     set area [cell_areas $cell $netlist]
-    set n [dict get [weakinv::unit_fit $corner p wi $units] n]
-    set degeneration [expr {[dict get $area diode] > 0 ? 1 + $n : 1.0}]
-    dict get [weakinv::offset_ota [dict get $area pair] [dict get $area diode] $degeneration $n \
-        [dict get $area nmir_in] [dict get $area nmir_out] [dict get $area pmir_in] [dict get $area pmir_out]] sigma_mv
+    set units [dict map {part spec} $area { list [dict get $spec type] [dict get $spec unit] }]
+    dict get [weakinv::offset_ota_folded_at $corner $tail $sink [dict get $area pair area] \
+        [dict get $area sink area] [dict get $area mirror area] $units $path] sigma_mv
 }
 
 # Gain from vph to d at a pulse's edge, G |alpha|: about 0.9 of a vph step reaches the comparator
@@ -182,8 +214,8 @@ proc budget::offset::mirror_sigma {type area_in area_out} {
 }
 
 # The mean of d at a corner: Gm1's systematic offset less the two integrators', with each
-# instance at its own bias. No bias is chosen yet, so the largest |mean| over every choice is
-# kept. Returns {mean_mv biases}.
+# instance at one of the fixture's biases. The fixture holds the rows' biases, not the design's
+# (Gm1's is between them), so the largest |mean| over every choice is kept. Returns {mean_mv biases}.
 proc budget::offset::mean {offsets corner} {
     variable instances
     variable biases
@@ -201,7 +233,10 @@ proc budget::offset::mean {offsets corner} {
     foreach choice $choices {
         set sum 0.0
         dict for {name bias} $choice {
-            set cell [dict get $instances $name cell]
+            set cell [cell_of $name]
+            if {![dict exists $offsets systematic $cell]} {
+                error "no offsets of $cell, the cell of $name"
+            }
             set sum [expr {$sum + [dict get $instances $name gain] \
                 * [dict get $offsets systematic $cell $corner $bias]}]
         }
@@ -232,9 +267,11 @@ proc budget::offset::terms {option corner comparator servo_area {units ""} {netl
     variable instances
     set out {}
     if {$option eq "none"} {
+        set currents [budget::design::currents]
         dict for {name instance} $instances {
-            dict set out $name [expr {abs([dict get $instance gain]) \
-                * [cell_sigma [dict get $instance cell] $corner $units $netlist]}]
+            set sigma [cell_sigma [cell_of $name] $corner [dict get $currents $name ib] \
+                [dict get $currents $name is] $units $netlist]
+            dict set out $name [expr {abs([dict get $instance gain]) * $sigma}]
         }
     } elseif {$option eq "servo"} {
         dict set out servo [pair_sigma p $servo_area]
@@ -280,7 +317,7 @@ proc budget::offset::rows {comparator servo_area {offsets ""} {units ""} {netlis
     variable corners
     if {$offsets eq ""} { set offsets [file join $root sizing ota_offsets.fixture] }
     set table [read_offsets $offsets]
-    set source "[file tail $offsets], units.fixture, ota_wr.spice areas"
+    set source "[file tail $offsets], units.fixture, ota_wr.spice areas, design.tcl currents"
 
     set out {}
     foreach corner $corners {
@@ -325,17 +362,19 @@ proc budget::offset::needed {option corner mean_mv comparator bound_mv {units ""
     return [expr {$filters**2 / $allowed}]
 }
 
-# One instance's computed sigma against the 30-seed signoff figure in the fixture:
-# {computed simulated ratio}, ratio = simulated/computed.
+# A cell's computed sigma at the sigma row's currents against the 30-seed signoff figure in the
+# fixture: {computed simulated ratio}, ratio = simulated/computed.
 proc budget::offset::check {cell {offsets ""} {units ""} {netlist ""}} {
     variable root
+    variable check_bias
+    variable check_sink
     if {$offsets eq ""} { set offsets [file join $root sizing ota_offsets.fixture] }
     set table [read_offsets $offsets]
     if {![dict exists $table sigma $cell]} {
         error "no sigma of $cell"
     }
     lassign [dict get $table sigma $cell] corner samples simulated
-    set computed [cell_sigma $cell $corner $units $netlist]
+    set computed [cell_sigma $cell $corner $check_bias $check_sink $units $netlist]
     list $computed $simulated [expr {$simulated / $computed}]
 }
 

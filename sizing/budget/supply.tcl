@@ -29,9 +29,9 @@ namespace eval budget::supply {
 source [file join $budget::supply::root sizing fixture.tcl]
 source [file join $budget::supply::here design.tcl]
 
-# sizing/ota_supply.fixture as cell -> list of {I_B idd} in amps, sorted by I_B. A missing
-# file, a first line that does not name the generator, another kit or corner, a garbled line
-# or a ratio that is not idd over I_B fails.
+# sizing/ota_supply.fixture as cell -> list of {I_B I_S idd} in amps, sorted by I_B. A missing
+# file, a first line that does not name the generator, another kit or corner, a garbled line, a
+# bias given twice or a ratio that is not idd over I_B + 3 I_S fails.
 proc budget::supply::read_fixture {{path ""}} {
     variable fixture
     variable generator
@@ -42,41 +42,45 @@ proc budget::supply::read_fixture {{path ""}} {
     set table {}
     set kit [dict get $data kit]
     foreach {number fields line} [dict get $data lines] {
-        lassign $fields cell at ib idd ratio
-        if {[llength $fields] != 5 || $cell ni {ota_wr_s1 ota_wr_s2}
-                || ![string is double -strict $ib] || ![string is double -strict $idd]
-                || ![string is double -strict $ratio] || !($ib > 0) || !($idd > 0)} {
-            error "$path:$number: not CELL CORNER IB_NA IDD_NA RATIO: '[string trim $line]'"
+        lassign $fields cell at ib sink idd ratio
+        if {[llength $fields] != 6 || ![regexp {^[a-z][a-z0-9_]*$} $cell]
+                || 0 in [lmap value [list $ib $sink $idd $ratio] { string is double -strict $value }]
+                || !($ib > 0) || !($sink > 0) || !($idd > 0)} {
+            error "$path:$number: not CELL CORNER IB_NA IS_NA IDD_NA RATIO: '[string trim $line]'"
         }
         if {$at ne $corner} {
             error "$path:$number: corner $at, not $corner"
         }
-        if {abs($idd / $ib / $ratio - 1) > 1e-3} {
-            error "$path:$number: ratio $ratio is not $idd nA over $ib nA"
+        if {abs($idd / ($ib + 3 * $sink) / $ratio - 1) > 1e-3} {
+            error "$path:$number: ratio $ratio is not $idd nA over $ib + 3 x $sink nA"
         }
         if {[dict exists $table $cell] && $ib in [lmap point [dict get $table $cell] {lindex $point 0}]} {
             error "$path:$number: $cell at $ib nA twice"
         }
-        dict lappend table $cell [list [expr {$ib * 1e-9}] [expr {$idd * 1e-9}]]
+        dict lappend table $cell [list [expr {$ib * 1e-9}] [expr {$sink * 1e-9}] [expr {$idd * 1e-9}]]
     }
     if {$kit ne "ihp-sg13g2"} {
         error "$path: no kit line of ihp-sg13g2"
     }
-    foreach cell {ota_wr_s1 ota_wr_s2} {
-        if {![dict exists $table $cell] || [llength [dict get $table $cell]] < 2} {
+    dict for {cell points} $table {
+        if {[llength $points] < 2} {
             error "$path: fewer than two biases of $cell"
         }
-        dict set table $cell [lsort -real -index 0 [dict get $table $cell]]
+        dict set table $cell [lsort -real -index 0 $points]
     }
     return $table
 }
 
-# Supply current of CELL at bias IB (amps): linear between the two simulated biases around it.
-# A bias outside the simulated range fails, because the OTA's leakage at ff_85 makes the
-# ratio grow below the least bias.
-proc budget::supply::idd {table cell ib} {
+# Supply current of CELL at I_B and I_S (amps): idd and the fixture's I_S linear in I_B between
+# the two simulated biases around it. The fixture holds one I_S at each I_B, so an instance whose
+# I_S is not the fixture's there fails, as does a bias outside the simulated range, because the
+# OTA's leakage at ff_85 makes the current over I_B grow below the least bias.
+proc budget::supply::idd {table cell ib {sink ""}} {
     if {![string is double -strict $ib] || !($ib > 0)} {
         error "I_B of $cell must be above 0, got $ib"
+    }
+    if {![dict exists $table $cell]} {
+        error "no supply of $cell in the supply fixture"
     }
     set points [dict get $table $cell]
     set low [lindex $points 0 0]
@@ -86,20 +90,26 @@ proc budget::supply::idd {table cell ib} {
             [expr {$ib * 1e9}] $cell [expr {$low * 1e9}] [expr {$high * 1e9}]]
     }
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-        lassign $a x0 y0
-        lassign $b x1 y1
+        lassign $a x0 s0 y0
+        lassign $b x1 s1 y1
         if {$ib <= $x1 * (1 + 1e-9)} {
-            return [expr {$y0 + ($y1 - $y0) * ($ib - $x0) / ($x1 - $x0)}]
+            set fraction [expr {($ib - $x0) / ($x1 - $x0)}]
+            set simulated [expr {$s0 + ($s1 - $s0) * $fraction}]
+            if {$sink ne "" && abs($sink / $simulated - 1) > 1e-3} {
+                error [format "I_S %.4g nA of %s at I_B %.4g nA is not the simulated %.4g nA" \
+                    [expr {$sink * 1e9}] $cell [expr {$ib * 1e9}] [expr {$simulated * 1e9}]]
+            }
+            return [expr {$y0 + ($y1 - $y0) * $fraction}]
         }
     }
 }
 
 # Each block's current in nA: block -> {figure source}. The OTA blocks sum their instances'
-# simulated currents at their I_B; the blocks not drawn are taken at their share.
-proc budget::supply::blocks {{biases ""} {path ""}} {
+# simulated currents at their I_B and I_S; the blocks not drawn are taken at their share.
+proc budget::supply::blocks {{currents ""} {path ""}} {
     variable shares
     variable not_drawn
-    if {$biases eq ""} { set biases [budget::design::biases] }
+    if {$currents eq ""} { set currents [budget::design::currents] }
     set table [read_fixture $path]
     set otas $budget::design::otas
 
@@ -117,10 +127,11 @@ proc budget::supply::blocks {{biases ""} {path ""}} {
                 continue
             }
             set cell [dict get $wiring cell]
-            set ib [dict get $biases $name]
-            set current [idd $table $cell $ib]
+            set ib [dict get $currents $name ib]
+            set sink [dict get $currents $name is]
+            set current [idd $table $cell $ib $sink]
             set total [expr {$total + $current}]
-            lappend parts [format "%s %s at %.3g nA" $name $cell [expr {$ib * 1e9}]]
+            lappend parts [format "%s %s at %.3g/%.3g nA" $name $cell [expr {$ib * 1e9}] [expr {$sink * 1e9}]]
         }
         if {$parts eq ""} {
             error "no OTA instance of block $block"
@@ -161,8 +172,8 @@ proc budget::supply::rows_of {blocks} {
     return $out
 }
 
-proc budget::supply::rows {{biases ""} {path ""}} {
-    rows_of [blocks $biases $path]
+proc budget::supply::rows {{currents ""} {path ""}} {
+    rows_of [blocks $currents $path]
 }
 
 # The sum's rows alone, failing with the figure reached when it is above 2.7 uA.

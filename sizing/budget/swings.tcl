@@ -22,19 +22,21 @@ namespace eval budget::swings {
     variable f0s {5e3 8e3}
     variable ratios {20 30}
 
-    # Who reads which node (architecture, section 3.3). Gm1 asks D of about 1.2 G, so it is read
-    # against the degenerated cell; the others ask D = 1 (the first integrator 0.6 G, which is
-    # below the least drawn D at G = 1).
+    # Who reads which node (architecture, section 3.3). Each reader is held against the cell the
+    # design file draws it as (budget::design::otas).
     variable readers {
-        gm1  {cell ota_wr_s2 plus vp     minus pf_out}
-        gm2  {cell ota_wr_s1 plus vn     minus vn}
-        int1 {cell ota_wr_s1 plus vp     minus lp_mid}
-        int2 {cell ota_wr_s1 plus lp_mid minus lp_out}
+        gm1  {plus vp     minus pf_out}
+        gm2  {plus vn     minus vn}
+        int1 {plus vp     minus lp_mid}
+        int2 {plus lp_mid minus lp_out}
     }
     variable nodes {vn vp pf_out lp_mid lp_out}
 }
 
 source [file join $budget::swings::root sizing fixture.tcl]
+if {![namespace exists ::budget::design]} {
+    source [file join $budget::swings::here design.tcl]
+}
 
 # Lines of a fixture after its generator line, without comments. Fails on a missing file or a
 # first line that does not name GENERATOR.
@@ -90,7 +92,7 @@ proc budget::swings::read_photorec {path} {
 }
 
 # sizing/ota_ranges.fixture as cell -> corner -> bias -> {icmr_lo icmr_hi linear_mv};
-# a value may be "none" (no crossing).
+# a value may be "none" (no crossing). Every cell it names must hold every corner.
 proc budget::swings::read_ranges {path} {
     variable corners
 
@@ -100,8 +102,8 @@ proc budget::swings::read_ranges {path} {
             error "$path:$number: [llength $fields] fields, not 6"
         }
         lassign $fields cell corner bias low high linear
-        if {$cell ni {ota_wr_s1 ota_wr_s2}} {
-            error "$path:$number: unknown cell '$cell'"
+        if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
+            error "$path:$number: not a cell name: '$cell'"
         }
         if {$corner ni $corners} {
             error "$path:$number: unknown corner '$corner'"
@@ -119,7 +121,7 @@ proc budget::swings::read_ranges {path} {
         }
         dict set table $cell $corner $bias [dict create icmr_lo $low icmr_hi $high linear_mv $linear]
     }
-    foreach cell {ota_wr_s1 ota_wr_s2} {
+    foreach cell [dict keys $table] {
         foreach corner $corners {
             if {![dict exists $table $cell $corner]} {
                 error "$path: no $cell at $corner"
@@ -132,6 +134,9 @@ proc budget::swings::read_ranges {path} {
 # The least favourable value of FIGURE over the biases of one cell and corner, and its bias.
 # Fails where a bias has no value, because the bias of each instance is not chosen yet.
 proc budget::swings::bound {ranges cell corner figure} {
+    if {![dict exists $ranges $cell]} {
+        error "no ranges of $cell in the range fixture"
+    }
     set worst {}
     dict for {bias values} [dict get $ranges $cell $corner] {
         set value [dict get $values $figure]
@@ -280,7 +285,7 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""}} {
 
             # input range of every reader of each node
             dict for {reader wiring} $readers {
-                set cell [dict get $wiring cell]
+                set cell [dict get $budget::design::otas $reader cell]
                 lassign [bound $bounds $cell $corner icmr_lo] floor floor_bias
                 lassign [bound $bounds $cell $corner icmr_hi] ceiling ceiling_bias
                 foreach node [lsort -unique [list [dict get $wiring plus] [dict get $wiring minus]]] {
