@@ -25,11 +25,11 @@ proc rounded {values digits} {
 
 test weakinv-commands "every command is registered with the front end" -body {
     set names [dict keys $size::commands]
-    lmap name {ut gm-weak gm-pair cap linear-range offset-ota offset-ota-ic trips-weak trips-loads trips-strong
-               unit-floor unit-floor-check} {
+    lmap name {ut gm-weak gm-pair cap linear-range offset-ota offset-ota-ic offset-ota-folded gm-over-i
+               trips-weak trips-loads trips-strong unit-floor unit-floor-check} {
         expr {$name in $names}
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # thermal voltage
 test weakinv-ut "UT = kT/q at 0 and 85 C" -body {
@@ -96,12 +96,12 @@ test weakinv-linear-d-one "D just below 1 fails" -body {
     size::run {linear-range 20n 1.2 25m 0.999}
 } -returnCodes error -result {D must be at least 1, got 0.999}
 
-# offset of an OTA instance
-test weakinv-offset-s1 "ota_wr_s1's hand value, 0.708 mV (benches/ota_wr_offset.spice)" -body {
+# offset of an OTA with N mirrors
+test weakinv-offset-nmirror "the N-mirror OTA's hand value before ota_wr was folded, 0.708 mV" -body {
     rounded [sized offset-ota 160 0 1 1.21 160 160 160 160] 3
 } -result {sigma_mv 0.708 pair_mv 0.246 diode_mv 0.000 nmir_mv 0.436 pmir_mv 0.246}
 
-test weakinv-offset-s2 "ota_wr_s2's hand value, 1.52 mV, D = 1 + n" -body {
+test weakinv-offset-degenerated "the same with degeneration diodes, D = 1 + n: 1.52 mV" -body {
     dict get [rounded [sized offset-ota 160 160 2.21 1.21 160 160 160 160] 2] sigma_mv
 } -result 1.52
 
@@ -127,6 +127,79 @@ test weakinv-offset-limits "D just below 1, a zero pair area or a negative diode
         {160 -1 1 1.21 160 160 160 160}
     } { catch {weakinv::offset_ota {*}$arguments} message; set message }
 } -result {{D must be at least 1, got 0.999} {A_PAIR must be above 0, got 0} {A_DEG must be at least 0, got -1}}
+
+# offset of the folded OTA
+# The bench's 1.285 mV takes the kit's 3.9 mV um one-device sigma times sqrt 2, 5.515 mV um,
+# where weakinv takes 5.52.
+test weakinv-offset-folded-hand "with the op point's weights the bench's hand value (benches/ota_wr_offset.spice)" -body {
+    rounded [weakinv::offset_ota_folded 80 25 80 [expr {313 / 290.0}] [expr {279 / 290.0}]] 3
+} -result {sigma_mv 1.286 pair_mv 0.348 sink_mv 1.192 mirror_mv 0.335}
+
+test weakinv-offset-folded-at "at I_B = I_S = 20 nA, tt_0, the weights from the unit fixture" -body {
+    rounded [sized offset-ota-folded tt_0 20n 20n 80 25 80] 3
+} -result {sigma_mv 1.317 pair_mv 0.348 sink_mv 1.222 mirror_mv 0.348 weight_sink 1.107 weight_mirror 1.000 gm_pair 0.000 gm_sink 0.000 gm_mirror 0.000}
+
+test weakinv-offset-folded-weights "the sinks and the mirror weigh by their gm over the pair's, either way" -body {
+    set sink [weakinv::offset_ota_folded 80 25 80 2 1]
+    set mirror [weakinv::offset_ota_folded 80 25 80 1 2]
+    list [format %.3f [dict get $sink sink_mv]] [format %.3f [dict get $mirror sink_mv]] \
+        [format %.3f [dict get $sink mirror_mv]] [format %.3f [dict get $mirror mirror_mv]]
+} -result {2.208 1.104 0.348 0.695}
+
+test weakinv-offset-folded-sink "I_S at I_B/2 fails, just above it passes" -body {
+    list [catch {weakinv::offset_ota_folded_at tt_0 20e-9 10e-9 80 25 80} message] $message \
+        [catch {weakinv::offset_ota_folded_at tt_0 20e-9 10.001e-9 80 25 80}]
+} -result {1 {IS must be above IB/2 = 1e-08, got 1e-08} 0}
+
+test weakinv-offset-folded-limits "a zero area or a negative weight fails" -body {
+    lmap arguments {{0 25 80 1 1} {80 25 80 -0.1 1}} {
+        catch {weakinv::offset_ota_folded {*}$arguments} message; set message
+    }
+} -result {{A_PAIR must be above 0, got 0} {WEIGHT_SINK must be at least 0, got -0.1}}
+
+# gm/I of a unit
+test weakinv-gm-over-i-weak "far below I_spec gm/I is 1/(n UT) with the low fit's n" -body {
+    set fit [weakinv::gm_over_i tt_0 n nl 1e-15]
+    format %.4f [expr {[dict get $fit gm_over_i] * [dict get $fit n] * [weakinv::ut 0]}]
+} -result 1.0000
+
+test weakinv-gm-over-i-ic "at I = 2 I_spec gm/I is half the weak-inversion value" -body {
+    set spec [dict get [weakinv::gm_over_i tt_0 n nl 1e-9] i_spec]
+    set fit [weakinv::gm_over_i tt_0 n nl [expr {2 * $spec}]]
+    format %.4f [expr {[dict get $fit gm_over_i] * [dict get $fit n] * [weakinv::ut 0]}]
+} -result 0.5000
+
+test weakinv-gm-over-i-rise "the model's V_GS rises by n_fit UT ln 10 from 1 to 10 nA, as the fixture's fit" -body {
+    set spec [dict get [weakinv::gm_over_i tt_0 n nl 1e-9] i_spec]
+    set n [dict get [weakinv::unit_low tt_0 n nl] n]
+    set rise 0.0
+    foreach current {1e-9 1e-8} sign {-1 1} {
+        set q [expr {(sqrt(1 + 4 * $current / $spec) - 1) / 2}]
+        set rise [expr {$rise + $sign * $n * (2 * $q + log($q))}]
+    }
+    list [format %.4f [expr {$rise / log(10)}]] [dict get [weakinv::unit_fit tt_0 n nl] n]
+} -result {1.6460 1.6460}
+
+test weakinv-gm-over-i-op "the sink's and the pair's gm within 0.8 to 1.25 of the OTA's op point at 20 nA, tt_0" -body {
+    set sink [expr {19.6e-9 * [dict get [weakinv::gm_over_i tt_0 n nl 19.6e-9] gm_over_i] / 313e-9}]
+    set pair [expr {10e-9 * [dict get [weakinv::gm_over_i tt_0 p ml 10e-9] gm_over_i] / 290e-9}]
+    list [format %.3f $sink] [format %.3f $pair] [expr {$sink > 0.8 && $sink < 1.25 && $pair > 0.8 && $pair < 1.25}]
+} -result {1.033 1.021 1}
+
+test weakinv-gm-over-i-flat "a unit whose decade fit is no steeper than its low fit stays in weak inversion" -body {
+    set fit [weakinv::gm_over_i tt_85 p wi 20e-9]
+    list [dict get $fit ic] [dict get $fit i_spec] [dict get $fit n]
+} -result {0.0 Inf 1.2461}
+
+test weakinv-gm-over-i-limits "a zero current, an unknown corner or a P nl fails" -body {
+    lmap arguments {{tt_0 n nl 0} {tt_27 n nl 1e-9} {tt_0 p nl 1e-9}} {
+        catch {weakinv::gm_over_i {*}$arguments} message; set message
+    }
+} -result {{I must be above 0, got 0} {unknown corner 'tt_27' (fixture has tt_0, tt_85, ff_0, ff_85, ss_0, ss_85)} {nl is an N unit only, there is no p nl}}
+
+test weakinv-corner-temp "a corner's temperature from its name; a name without one fails" -body {
+    list [weakinv::corner_temp ss_85] [catch {weakinv::corner_temp typical} message] $message
+} -result {85 1 {corner 'typical' does not end in its temperature}}
 
 # comparator trips, weak inversion
 set nut [expr {1.25 * 0.024}]
@@ -159,6 +232,79 @@ test weakinv-trips-product-limit "a product just below 1 fails, just above passe
 test weakinv-trips-zero-ratio "a ratio of 0 fails" -body {
     size::run {trips-weak 1.25 24m 0 3}
 } -returnCodes error -result {R_RISE must be above 0, got 0.0}
+
+# offset of the folded OTA
+# The bench's 1.285 mV takes the kit's 3.9 mV um one-device sigma times sqrt 2, 5.515 mV um,
+# where weakinv takes 5.52.
+test weakinv-offset-folded-hand "with the op point's weights the bench's hand value (benches/ota_wr_offset.spice)" -body {
+    rounded [weakinv::offset_ota_folded 80 25 80 [expr {313 / 290.0}] [expr {279 / 290.0}]] 3
+} -result {sigma_mv 1.286 pair_mv 0.348 sink_mv 1.192 mirror_mv 0.335}
+
+test weakinv-offset-folded-at "at I_B = I_S = 20 nA, tt_0, the weights from the unit fixture" -body {
+    rounded [sized offset-ota-folded tt_0 20n 20n 80 25 80] 3
+} -result {sigma_mv 1.317 pair_mv 0.348 sink_mv 1.222 mirror_mv 0.348 weight_sink 1.107 weight_mirror 1.000 gm_pair 0.000 gm_sink 0.000 gm_mirror 0.000}
+
+test weakinv-offset-folded-weights "the sinks and the mirror weigh by their gm over the pair's, either way" -body {
+    set sink [weakinv::offset_ota_folded 80 25 80 2 1]
+    set mirror [weakinv::offset_ota_folded 80 25 80 1 2]
+    list [format %.3f [dict get $sink sink_mv]] [format %.3f [dict get $mirror sink_mv]] \
+        [format %.3f [dict get $sink mirror_mv]] [format %.3f [dict get $mirror mirror_mv]]
+} -result {2.208 1.104 0.348 0.695}
+
+test weakinv-offset-folded-sink "I_S at I_B/2 fails, just above it passes" -body {
+    list [catch {weakinv::offset_ota_folded_at tt_0 20e-9 10e-9 80 25 80} message] $message \
+        [catch {weakinv::offset_ota_folded_at tt_0 20e-9 10.001e-9 80 25 80}]
+} -result {1 {IS must be above IB/2 = 1e-08, got 1e-08} 0}
+
+test weakinv-offset-folded-limits "a zero area or a negative weight fails" -body {
+    lmap arguments {{0 25 80 1 1} {80 25 80 -0.1 1}} {
+        catch {weakinv::offset_ota_folded {*}$arguments} message; set message
+    }
+} -result {{A_PAIR must be above 0, got 0} {WEIGHT_SINK must be at least 0, got -0.1}}
+
+# gm/I of a unit
+test weakinv-gm-over-i-weak "far below I_spec gm/I is 1/(n UT) with the low fit's n" -body {
+    set fit [weakinv::gm_over_i tt_0 n nl 1e-15]
+    format %.4f [expr {[dict get $fit gm_over_i] * [dict get $fit n] * [weakinv::ut 0]}]
+} -result 1.0000
+
+test weakinv-gm-over-i-ic "at I = 2 I_spec gm/I is half the weak-inversion value" -body {
+    set spec [dict get [weakinv::gm_over_i tt_0 n nl 1e-9] i_spec]
+    set fit [weakinv::gm_over_i tt_0 n nl [expr {2 * $spec}]]
+    format %.4f [expr {[dict get $fit gm_over_i] * [dict get $fit n] * [weakinv::ut 0]}]
+} -result 0.5000
+
+test weakinv-gm-over-i-rise "the model's V_GS rises by n_fit UT ln 10 from 1 to 10 nA, as the fixture's fit" -body {
+    set spec [dict get [weakinv::gm_over_i tt_0 n nl 1e-9] i_spec]
+    set n [dict get [weakinv::unit_low tt_0 n nl] n]
+    set rise 0.0
+    foreach current {1e-9 1e-8} sign {-1 1} {
+        set q [expr {(sqrt(1 + 4 * $current / $spec) - 1) / 2}]
+        set rise [expr {$rise + $sign * $n * (2 * $q + log($q))}]
+    }
+    list [format %.4f [expr {$rise / log(10)}]] [dict get [weakinv::unit_fit tt_0 n nl] n]
+} -result {1.6460 1.6460}
+
+test weakinv-gm-over-i-op "the sink's and the pair's gm within 0.8 to 1.25 of the OTA's op point at 20 nA, tt_0" -body {
+    set sink [expr {19.6e-9 * [dict get [weakinv::gm_over_i tt_0 n nl 19.6e-9] gm_over_i] / 313e-9}]
+    set pair [expr {10e-9 * [dict get [weakinv::gm_over_i tt_0 p ml 10e-9] gm_over_i] / 290e-9}]
+    list [format %.3f $sink] [format %.3f $pair] [expr {$sink > 0.8 && $sink < 1.25 && $pair > 0.8 && $pair < 1.25}]
+} -result {1.033 1.021 1}
+
+test weakinv-gm-over-i-flat "a unit whose decade fit is no steeper than its low fit stays in weak inversion" -body {
+    set fit [weakinv::gm_over_i tt_85 p wi 20e-9]
+    list [dict get $fit ic] [dict get $fit i_spec] [dict get $fit n]
+} -result {0.0 Inf 1.2461}
+
+test weakinv-gm-over-i-limits "a zero current, an unknown corner or a P nl fails" -body {
+    lmap arguments {{tt_0 n nl 0} {tt_27 n nl 1e-9} {tt_0 p nl 1e-9}} {
+        catch {weakinv::gm_over_i {*}$arguments} message; set message
+    }
+} -result {{I must be above 0, got 0} {unknown corner 'tt_27' (fixture has tt_0, tt_85, ff_0, ff_85, ss_0, ss_85)} {nl is an N unit only, there is no p nl}}
+
+test weakinv-corner-temp "a corner's temperature from its name; a name without one fails" -body {
+    list [weakinv::corner_temp ss_85] [catch {weakinv::corner_temp typical} message] $message
+} -result {85 1 {corner 'typical' does not end in its temperature}}
 
 # comparator trips, weak inversion with leaky loads
 test weakinv-trips-loads-law "loads without current of their own give the law" -body {
