@@ -109,9 +109,21 @@ test budget-area-lowpass "the lowpass: two ota_wr_s1 and a 14:14 array in 6 x 9 
     format %.2f [lindex [dict get $blocks lowpass] 0]
 } -result 27158.62
 
-test budget-area-real "the committed fixture gives a row a block, two OTA cells and the sum" -body {
+test budget-area-cells "one row for each OTA cell of the design file" -setup {
+    set saved [list $budget::design::otas $budget::design::cells]
+    dict set budget::design::otas gm1 cell ota_wr_x
+    dict set budget::design::cells ota_wr_x [dict get $budget::design::cells ota_wr_s1]
+} -body {
+    set table [base]
+    set rows [budget::area::rows_of [budget::area::blocks $table] $table]
+    lmap row [lsearch -all -inline -index 1 $rows {* ota_wr}] { lindex $row 1 0 }
+} -cleanup {
+    lassign $saved budget::design::otas budget::design::cells
+} -result {ota_wr_s1 ota_wr_x}
+
+test budget-area-real "the committed fixture gives a row a block, the design's OTA cell and the sum" -body {
     set rows [budget::area::rows]
-    list [llength $rows] [lindex $rows end 1] [lindex $rows end 4]
-} -result {11 {sum specification} 60000}
+    list [llength $rows] [lindex $rows end-1 1] [lindex $rows end 1] [lindex $rows end 4]
+} -result {10 {ota_wr_s1 ota_wr} {sum specification} 60000}
 
 cleanupTests

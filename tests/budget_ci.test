@@ -85,17 +85,30 @@ test budget-ci-seconds-zero "a cost of zero fails" -body {
     budget::ci::budget 230 0
 } -returnCodes error -result {seconds per period per instance must be above 0, got 0}
 
-test budget-ci-otas "the six OTAs counted in their netlist" -body {
+test budget-ci-otas "the six OTAs counted in their cells' netlist" -body {
     budget::ci::ota_instances
-} -result {ota_wr_s1 37 ota_wr_s2 41 total 230}
+} -result {ota_wr_s1 23 total 138}
+
+test budget-ci-otas-netlist "the count follows the netlist: a second pair unit on side B" -body {
+    budget::ci::ota_instances [file join $cases offset_unequal.spice]
+} -result {ota_wr_s1 24 total 144}
+
+test budget-ci-otas-nocell "an instance whose cell the netlist does not hold fails" -setup {
+    set saved $budget::design::otas
+    dict set budget::design::otas gm1 cell ota_wr_x
+} -body {
+    budget::ci::ota_instances
+} -cleanup {
+    set budget::design::otas $saved
+} -returnCodes error -match glob -result {*: no PSP instance in subcircuit ota_wr_x}
 
 # the fixture
-test budget-ci-fixture "the committed fixture holds five runs of the 37-instance ota_wr_s1" -body {
+test budget-ci-fixture "the committed fixture holds five runs of the 23-instance ota_wr_s1" -body {
     set fixture [budget::ci::read_fixture]
     list [dict get $fixture netlist] [dict get $fixture instances] [dict get $fixture periods] \
         [llength [dict get $fixture figures]] \
         [lsort -unique [lmap figure [dict get $fixture figures] { expr {$figure > 1e-4 && $figure < 1e-2} }]]
-} -result {build/extracted/ota_wr_s1.spice 37 30 5 1}
+} -result {build/extracted/ota_wr_s1.spice 23 30 5 1}
 
 test budget-ci-fixture-median "the middle run is taken, whatever the order" -body {
     list [format %.4e [budget::ci::seconds [file join $cases ci_cost_runs.fixture]]] \

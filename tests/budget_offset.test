@@ -34,6 +34,16 @@ proc servo_area {figure_mv} {
     expr {(3 * 3.11 / ($::alpha * $figure_mv))**2}
 }
 
+# Gm1 drawn as the made-up cell ota_wr_x of the case fixtures, apart from the integrators
+proc gm1_apart {} {
+    set ::saved_otas $budget::design::otas
+    dict set budget::design::otas gm1 cell ota_wr_x
+}
+
+proc gm1_back {} {
+    set budget::design::otas $::saved_otas
+}
+
 test offset-command "budget-offset and budget-offset-check are registered" -body {
     list [dict get $size::commands budget-offset arguments] [dict get $size::commands budget-offset-check arguments]
 } -result {{A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2} {}}
@@ -71,10 +81,10 @@ test offset-largest-last "the larger term is picked when it comes last" -body {
     budget::offset::largest {int1 0.7 gm1 1.5}
 } -result {gm1 1.5}
 
-test offset-largest-instance "Gm1, the degenerated cell, is the largest filter term" -body {
+test offset-largest-instance "the integrators, at 5 nA against sinks of 10 nA, are the largest filter terms" -body {
     set terms [budget::offset::terms none tt_0 [budget::offset::comparator 1e12 1e12 5 4] 1.0]
     lindex [budget::offset::largest [dict remove $terms comparator_pair trip_rise]] 0
-} -result gm1
+} -result int1
 
 test offset-worst-tt0 "a larger systematic offset at tt_0 makes tt_0 the worst corner" -body {
     set rows [lsearch -all -inline -exact -index 1 \
@@ -89,36 +99,49 @@ test offset-worst-tt85 "a larger systematic offset at tt_85 makes tt_85 the wors
 } -result tt_85
 
 # signs of the gains to d
-test offset-mean-gm1 "Gm1's offset reaches d with a plus sign" -body {
+test offset-mean-gm1 "Gm1's offset reaches d with a plus sign" -setup gm1_apart -body {
     budget::offset::mean [budget::offset::read_offsets [case offsets_gm1_plus.fixture]] tt_0
-} -result {1.0 {gm1 5n int1 5n int2 5n}}
+} -cleanup gm1_back -result {1.0 {gm1 5n int1 5n int2 5n}}
 
-test offset-mean-integrators "the two integrators' offsets reach d with a minus sign" -body {
+test offset-mean-integrators "the two integrators' offsets reach d with a minus sign" -setup gm1_apart -body {
     lindex [budget::offset::mean [budget::offset::read_offsets [case offsets_int_plus.fixture]] tt_0] 0
-} -result -2.0
+} -cleanup gm1_back -result -2.0
 
 test offset-mean-bias "the bias choice of largest |mean| is kept" -body {
-    budget::offset::mean [budget::offset::read_offsets [case offsets_base.fixture]] tt_85
-} -result {-7.5773 {gm1 5n int1 100n int2 100n}}
+    lassign [budget::offset::mean [budget::offset::read_offsets [case offsets_base.fixture]] tt_85] mean biases
+    list [format %.4f $mean] $biases
+} -result {0.2087 {gm1 100n int1 5n int2 5n}}
+
+test offset-mean-nocell "an instance whose cell the fixture does not hold fails" -setup gm1_apart -body {
+    budget::offset::mean [budget::offset::read_offsets [case offsets_base.fixture]] tt_0
+} -cleanup gm1_back -returnCodes error -result {no offsets of ota_wr_x, the cell of gm1}
 
 # drawn areas
-test offset-areas "the drawn cells' areas from the netlist" -body {
-    list [budget::offset::cell_areas ota_wr_s1] [dict get [budget::offset::cell_areas ota_wr_s2] diode]
-} -result {{pair 160.0 diode 0.0 nmir_in 160.0 nmir_out 160.0 pmir_in 160.0 pmir_out 160.0} 160.0}
+test offset-areas "the folded cell's matched devices from the netlist" -body {
+    budget::offset::cell_areas ota_wr_s1
+} -result {pair {area 80.0 type p unit ml} sink {area 25.0 type n unit nl} mirror {area 80.0 type p unit ml}}
 
 test offset-areas-unequal "a pair drawn unequal fails" -body {
     budget::offset::cell_areas ota_wr_s1 [case offset_unequal.spice]
-} -returnCodes error -result {ota_wr_s1: pair_a is 160.0 um2 but pair_b 240.0 um2}
+} -returnCodes error -result {ota_wr_s1: pair_a is 80.0 um2 of p ml but pair_b 160.0 um2 of p ml}
+
+test offset-areas-nounit "a device that is no unit fails" -body {
+    budget::offset::cell_areas ota_wr_s1 [case offset_nounit.spice]
+} -returnCodes error -result {ota_wr_s1: XSB is 0.6/50 um, no unit of lib/units.tcl}
 
 test offset-areas-nocell "a cell the netlist does not hold fails" -body {
-    budget::offset::cell_areas ota_wr_s2 [case offset_unequal.spice]
-} -returnCodes error -match glob -result {*no subckt ota_wr_s2}
+    budget::offset::cell_areas ota_wr_x [case offset_unequal.spice]
+} -returnCodes error -match glob -result {*no subckt ota_wr_x}
 
-# the 30-seed check
+test offset-areas-nonetlist "a missing netlist fails" -body {
+    budget::offset::cell_areas ota_wr_s1 [case offset_absent.spice]
+} -returnCodes error -match glob -result {no netlist at *offset_absent.spice}
+
+# the 30-seed check at I_B = I_S = 20 nA
 test offset-check-s1 "ota_wr_s1's computed sigma against the 30-seed signoff figure" -body {
     lassign [budget::offset::check ota_wr_s1 [case offsets_base.fixture]] computed simulated ratio
     list [format %.3f $computed] [format %.4f $simulated] [format %.3f $ratio] [budget::offset::check_band $ratio]
-} -result {0.708 0.5006 0.707 1}
+} -result {1.317 1.3018 0.988 1}
 
 test offset-check-low "a ratio just under 0.7 fails" -body {
     budget::offset::check_band 0.699
@@ -129,8 +152,12 @@ test offset-check-high "a ratio just over 1.4 fails" -body {
 } -returnCodes error -result {simulated/computed 1.401 is outside 0.70 to 1.40}
 
 test offset-check-half "a computed sigma off by a factor of 2 fails" -body {
-    budget::offset::check_band [expr {0.5006 / (2 * 0.7084)}]
-} -returnCodes error -match glob -result {simulated/computed 0.353 is outside*}
+    budget::offset::check_band [expr {1.3018 / (2 * 1.3173)}]
+} -returnCodes error -match glob -result {simulated/computed 0.494 is outside*}
+
+test offset-check-double "a computed sigma half the true one fails" -body {
+    budget::offset::check_band [expr {1.3018 / (0.5 * 1.3173)}]
+} -returnCodes error -match glob -result {simulated/computed 1.976 is outside*}
 
 # fixtures that must fail
 test offset-fixture-missing "a missing fixture fails" -body {

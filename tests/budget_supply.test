@@ -4,6 +4,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. sizing size.tcl]
+source [file join $here .. sizing fit ota_supply.tcl]
 
 proc nanoamps {amps} { format %.3f [expr {$amps * 1e9}] }
 
@@ -22,10 +23,11 @@ test budget-supply-command "the command is registered with the front end" -body 
 } -result 1
 
 # the fixture
-test budget-supply-fixture "the fixture holds four biases of each cell, sorted" -body {
+test budget-supply-fixture "the fixture holds each cell's biases, sorted, with I_S" -body {
     set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
-    list [llength [dict get $table ota_wr_s1]] [lmap point [dict get $table ota_wr_s2] { nanoamps [lindex $point 0] }]
-} -result {4 {5.000 20.000 100.000 300.000}}
+    list [llength [dict get $table ota_wr_s1]] [lmap point [dict get $table ota_wr_x] { nanoamps [lindex $point 0] }] \
+        [lmap point [dict get $table ota_wr_x] { nanoamps [lindex $point 1] }]
+} -result {6 {5.000 20.000 100.000 300.000} {10.000 20.000 100.000 300.000}}
 
 test budget-supply-missing "a missing fixture fails" -body {
     budget::supply::read_fixture [file join $cases supply_absent.fixture]
@@ -37,37 +39,58 @@ test budget-supply-nogenerator "a fixture that does not name its generator fails
 
 test budget-supply-garbled "a word for a current fails" -body {
     budget::supply::read_fixture [file join $cases supply_garbled.fixture]
-} -returnCodes error -match glob -result {*:8: not CELL CORNER IB_NA IDD_NA RATIO: 'ota_wr_s1 ff_85   20    fifty 2.7599'}
+} -returnCodes error -match glob -result {*:12: not CELL CORNER IB_NA IS_NA IDD_NA RATIO: 'ota_wr_s1 ff_85    20  20.000     fifty 1.0015'}
 
-test budget-supply-typed "a ratio that is not idd over I_B fails" -body {
+test budget-supply-typed "a ratio that is not idd over I_B + 3 I_S fails" -body {
     budget::supply::read_fixture [file join $cases supply_typed.fixture]
-} -returnCodes error -match glob -result {*:8: ratio 2.5000 is not 55.198 nA over 20 nA}
+} -returnCodes error -match glob -result {*:12: ratio 1.2000 is not 80.120 nA over 20 + 3 x 20.000 nA}
 
 test budget-supply-corner "a line of another corner fails" -body {
     budget::supply::read_fixture [file join $cases supply_corner.fixture]
-} -returnCodes error -match glob -result {*:11: corner tt_0, not ff_85}
+} -returnCodes error -match glob -result {*:16: corner tt_0, not ff_85}
 
 # the current of an instance
 test budget-supply-idd-point "at a simulated bias the simulated current" -body {
     set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
-    nanoamps [budget::supply::idd $table ota_wr_s1 20e-9]
-} -result 55.198
+    nanoamps [budget::supply::idd $table ota_wr_s1 20e-9 20e-9]
+} -result 80.120
 
-test budget-supply-idd-between "between two biases, linear: 60 nA of ota_wr_s1" -body {
-    # 55.198 + (252.876 - 55.198) * 40 / 80 = 154.037 nA
+test budget-supply-idd-between "between two biases, linear: 50 nA of ota_wr_s1" -body {
+    # 80.120 + (398.231 - 80.120) * 30 / 80 = 199.412 nA
     set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
-    nanoamps [budget::supply::idd $table ota_wr_s1 60e-9]
-} -result 154.037
+    nanoamps [budget::supply::idd $table ota_wr_s1 50e-9 50e-9]
+} -result 199.412
+
+test budget-supply-idd-flat "below 10 nA I_S stays at 10 nA: 8 nA of ota_wr_s1" -body {
+    # 35.225 + (40.299 - 35.225) * 3 / 5 = 38.269 nA
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    nanoamps [budget::supply::idd $table ota_wr_s1 8e-9 10e-9]
+} -result 38.269
 
 test budget-supply-idd-below "a bias below the simulated range fails" -body {
     set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
-    budget::supply::idd $table ota_wr_s2 4.9e-9
-} -returnCodes error -result {I_B 4.9 nA of ota_wr_s2 is outside the simulated 5 to 300 nA}
+    budget::supply::idd $table ota_wr_s1 1.99e-9 10e-9
+} -returnCodes error -result {I_B 1.99 nA of ota_wr_s1 is outside the simulated 2 to 300 nA}
 
 test budget-supply-idd-above "a bias above the simulated range fails" -body {
     set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
-    budget::supply::idd $table ota_wr_s1 301e-9
-} -returnCodes error -result {I_B 301 nA of ota_wr_s1 is outside the simulated 5 to 300 nA}
+    budget::supply::idd $table ota_wr_x 301e-9 301e-9
+} -returnCodes error -result {I_B 301 nA of ota_wr_x is outside the simulated 5 to 300 nA}
+
+test budget-supply-sink-over "an I_S 0.11 % over the simulated one fails" -body {
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    budget::supply::idd $table ota_wr_s1 8e-9 10.011e-9
+} -returnCodes error -result {I_S 10.01 nA of ota_wr_s1 at I_B 8 nA is not the simulated 10 nA}
+
+test budget-supply-sink-under "an I_S 0.09 % under the simulated one passes" -body {
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    nanoamps [budget::supply::idd $table ota_wr_s1 8e-9 9.991e-9]
+} -result 38.269
+
+test budget-supply-nocell "a cell the fixture does not hold fails" -body {
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    budget::supply::idd $table ota_wr_y 20e-9 20e-9
+} -returnCodes error -result {no supply of ota_wr_y in the supply fixture}
 
 # the sum against 2.7 uA
 test budget-supply-sum-over "a sum 1 nA over 2.7 uA fails" -body {
@@ -94,15 +117,37 @@ test budget-supply-over-share "a block 1 nA over its share has a margin of -1 nA
 
 # the design's figures
 test budget-supply-phase-filter "the phase filter's current by hand" -body {
-    # gm1 17.408 nA on ota_wr_s2: 19.383 + 35.768 * 12.408 / 15 = 48.970 nA
-    # gm2 154.586 nA on ota_wr_s1: 252.876 + 497.642 * 54.586 / 200 = 388.698 nA
+    # gm1 at 8.033 nA, I_S 10 nA: 35.225 + 5.074 * 3.033 / 5 = 38.303 nA
+    # gm2 at 217.18 nA, I_S the same: 398.231 + 780.519 * 117.18 / 200 = 855.535 nA
     set blocks [budget::supply::blocks "" [file join $cases supply_base.fixture]]
     format %.1f [lindex [dict get $blocks phase_filter] 0]
-} -result 437.7
+} -result 893.8
 
 test budget-supply-real "the committed fixture gives a row a block and two sums" -body {
     set rows [budget::supply::rows]
     list [llength $rows] [lindex $rows end 1] [lindex $rows end 4]
 } -result {9 {sum specification} 3000}
+
+# the generator's log
+test budget-supply-log "the generator reads I_S and idd at each bias of an ngspice log" -body {
+    set points [fit_ota_supply::read_log [file join $cases supply_log.txt]]
+    list [dict size $points] [nanoamps [dict get $points 5n is]] [nanoamps [dict get $points 20n idd]]
+} -result {6 10.000 80.120}
+
+test budget-supply-log-short "a log without a bias fails" -body {
+    fit_ota_supply::read_log [file join $cases supply_log_short.txt]
+} -returnCodes error -match glob -result {*supply_log_short.txt: no point at 100n}
+
+test budget-supply-log-garbled "a point without its supply current fails" -body {
+    fit_ota_supply::read_log [file join $cases supply_log_garbled.txt]
+} -returnCodes error -match glob -result {*: not 'point BIAS I_S IDD': 'point 20n 2E-08'}
+
+test budget-supply-log-zero "a sink current of zero fails" -body {
+    fit_ota_supply::read_log [file join $cases supply_log_zero.txt]
+} -returnCodes error -match glob -result {*: current '0' at 5n is not above 0}
+
+test budget-supply-log-missing "a missing log fails" -body {
+    fit_ota_supply::read_log [file join $cases supply_log_absent.txt]
+} -returnCodes error -match glob -result {no ngspice log at *}
 
 cleanupTests

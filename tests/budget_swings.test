@@ -29,6 +29,16 @@ proc margin {row} {
     return [format %.3f [lindex $row 5]]
 }
 
+# Gm1 drawn as CELL, apart from the other readers on ota_wr_s1
+proc gm1_on {cell} {
+    set ::saved_otas $budget::design::otas
+    dict set budget::design::otas gm1 cell $cell
+}
+
+proc gm1_back {} {
+    set budget::design::otas $::saved_otas
+}
+
 test swings-command "budget-swings is registered with the front end" -body {
     dict get $size::commands budget-swings arguments
 } -result {VREF G}
@@ -48,15 +58,15 @@ test swings-ceiling-under "vn 1 mV under the ceiling passes" -body {
     list [margin [row $rows {vn bg_rise hi gm2} ss_85]] [budget::swings::closes $rows]
 } -result {1.000 1}
 
-test swings-floor-over "vp 1 mV below the floor fails" -body {
+test swings-floor-over "vp 1 mV below the floor fails" -setup {gm1_on ota_wr_x} -body {
     set rows [budget base floor_over]
     list [margin [row $rows {vp bg_rise lo gm1} tt_85]] [budget::swings::closes $rows]
-} -result {-1.000 0}
+} -cleanup gm1_back -result {-1.000 0}
 
-test swings-floor-under "vp 1 mV above the floor passes" -body {
+test swings-floor-under "vp 1 mV above the floor passes" -setup {gm1_on ota_wr_x} -body {
     set rows [budget base floor_under]
     list [margin [row $rows {vp bg_rise lo gm1} tt_85]] [budget::swings::closes $rows]
-} -result {1.000 1}
+} -cleanup gm1_back -result {1.000 1}
 
 test swings-linear "gm1's step is 1 + (r - 1)/(r + 1) of G P at r = 30, and G scales it" -body {
     set one [row [budget base base] {vp pulse linear gm1} tt_0]
@@ -112,11 +122,15 @@ test swings-ranges-garbled "a short range line fails" -body {
 
 test swings-ranges-nocorner "a cell without a corner fails" -body {
     budget base nocorner
-} -returnCodes error -match glob -result {*: no ota_wr_s2 at ff_85}
+} -returnCodes error -match glob -result {*: no ota_wr_x at ff_85}
 
-test swings-ranges-none "a bound without a value fails rather than passing" -body {
+test swings-ranges-none "a bound without a value fails rather than passing" -setup {gm1_on ota_wr_x} -body {
     budget base none
-} -returnCodes error -result {no icmr_hi of ota_wr_s2 at ff_0 20n}
+} -cleanup gm1_back -returnCodes error -result {no icmr_hi of ota_wr_x at ff_0 20n}
+
+test swings-ranges-nocell "a reader on a cell the fixture does not hold fails" -setup {gm1_on ota_wr_y} -body {
+    budget base base
+} -cleanup gm1_back -returnCodes error -result {no ranges of ota_wr_y in the range fixture}
 
 test swings-gain "G below 1 fails" -body {
     budget base base 0.4 0.99
