@@ -27,7 +27,9 @@ saturated, I = I0 exp(V_GS/(n UT)), which is the reference thesis's model of app
 | `gm-pair` | IB N UT | `gm` of a pair with tail I_B, I_B/(2 n UT) |
 | `cap` | F0 GM CPAR | `c_draw`, the capacitor to draw, and `c_total` = gm/(2π f0) |
 | `linear-range` | IB N UT D | `v_lin_mv`, where the tanh's gm falls to 70 %, and `gm` = I_B/(2 n UT D) |
-| `offset-ota` | A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM2 A_POUT_UM2 | `sigma_mv` of an `ota_wr` instance and its parts `pair_mv`, `diode_mv`, `nmir_mv` (each N mirror), `pmir_mv` |
+| `offset-ota-folded` | CORNER IB IS A_PAIR_UM2 A_SINK_UM2 A_MIRROR_UM2 | `sigma_mv` of the folded `ota_wr` and its parts `pair_mv`, `sink_mv`, `mirror_mv`, with the weights `weight_sink`, `weight_mirror` and each part's gm |
+| `gm-over-i` | CORNER TYPE UNIT I | a unit's `gm_over_i` at I, its inversion coefficient `ic`, `i_spec` and `n` |
+| `offset-ota` | A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM2 A_POUT_UM2 | `sigma_mv` of a P-input OTA with two N mirrors and a P output mirror (`ota_wr` before it was folded) and its parts `pair_mv`, `diode_mv`, `nmir_mv` (each N mirror), `pmir_mv` |
 | `offset-ota-ic` | the same, then IC_N IC_P N_P_OVER_N_N | the same, with mirrors out of weak inversion |
 | `trips-weak` | N UT R_RISE R_FALL | `rise_mv`, `fall_mv`, `width_mv` of the comparator |
 | `trips-loads` | N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD | the same, with the trip mirrors' own current |
@@ -36,7 +38,8 @@ saturated, I = I0 exp(V_GS/(n UT)), which is the reference thesis's model of app
 | `unit-floor-check` | TYPE UNIT I | `ratio_ff85`, I over that current, and `margin`, I less the floor; fails below the floor |
 
 The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_range`,
-`offset_ota`, `trips_weak`, `trips_loads`, `trips_strong`, `unit_floor` and `unit_floor_check`.
+`offset_ota_folded_at`, `gm_over_i`, `offset_ota`, `trips_weak`, `trips_loads`, `trips_strong`,
+`unit_floor` and `unit_floor_check`.
 `weakinv::unit_fit CORNER TYPE UNIT` returns a unit's n and I0 from the fixture, and
 `weakinv::unit_low CORNER TYPE UNIT` its fit below 1 nA and its current at V_GS = 0.
 
@@ -153,8 +156,8 @@ that bend and deviates from the sweep by 9 %. Only the low-range fit is a weak-i
 
 The thermal voltage is UT = kT/q, 23.54 mV at 0 °C and 30.86 mV at 85 °C (`ut 0`, `ut 85`). One
 device in weak inversion has gm = I/(n UT), and a pair with tail I_B has gm = I_B/(2 n UT), the
-slope of the difference of its drain currents at balance. For `ota_wr_s1` at I_B = 20 nA and
-tt_0, with n of the P `wi` unit:
+slope of the difference of its drain currents at balance. For a pair of P `wi` units (the
+library's `ppair_x2`) at I_B = 20 nA and tt_0:
 
     tclsh sizing/size.tcl gm-pair 20n 1.2047 23.5382m      # gm = 352.7 nS
     tclsh sizing/size.tcl gm-weak 5n 1.2047 23.5382m       # one pair unit at 5 nA: 176.3 nS
@@ -175,33 +178,73 @@ the parasitics alone reach the total. For f0 = 5 kHz at I_B = 5 nA, tt_0 (gm = 8
 The wide-range OTA's output current is I_B tanh(v/(2 n UT D)) (the reference thesis, section 4.4,
 after Mead's *Analog VLSI and Neural Systems*), with D the source degeneration. Its gm is
 I_B/(2 n UT D) at v = 0 and falls to 70 % at v = 2 acosh(1/√0.7) n UT D = 1.2302 n UT D, which is
-the linear range used by `benches/ota_wr_gm.spice`. For `ota_wr_s2` (D = 1 + n) at 20 nA, tt_0:
+the linear range used by `benches/ota_wr_gm.spice`. For a `wi` pair with a degeneration diode under
+each input device (D = 1 + n) at 20 nA, tt_0:
 
     tclsh sizing/size.tcl linear-range 20n 1.2047 23.5382m 2.2047    # v_lin_mv 76.91, gm 160.0 nS
 
-### Offset of an OTA instance
+### gm/I out of weak inversion
 
-The offset σ of a P-input `ota_wr` instance sums in quadrature the pair, the degeneration diodes,
-the two N mirrors and the P output mirror. The pair A_VT is 5.52 mV·µm for N-MOS and 3.11 mV·µm for
-P-MOS, the kit's one-device σ times √2 (*Characterisation of the sample cells*, section "Hand
-values of mismatch"). A mirror with input and output areas A_in and A_out contributes
-A_VT √((1/A_in + 1/A_out)/2), and the pair A_VT/√A. Each mirror's threshold error is referred to
-the input by its gm/I over the pair's. That weight is 1 for a P mirror in weak inversion and
-n_P/n_N for an N mirror, taken as 1 by `offset-ota` as by the OTA's bench. Out of weak inversion
-`offset-ota-ic` scales it by 2/(1 + √(1 + 4 IC)), the EKV interpolation of gm/I. Degeneration by D
-divides the pair's gm, so every mirror weighs D times more, and a diode's threshold moves its input
-device's source, which weighs n times at the gate:
+The fit over 1 to 10 nA is a weak-inversion fit only for the `wi` units. The `nl` unit bends
+into moderate inversion near 1 nA (section The n and I0 fixture), and the `ml` units near 10 nA,
+so a weak-inversion gm would overstate their gm at the tens of nA where the folded OTA runs them.
+`gm-over-i` takes gm/I from the charge-based EKV model,
+
+I = I_spec (q² + q),  V_GS = n UT (2q + ln q) + constant,  gm/I = 1/(n UT (1 + q)) = 2/(1 + √(1 + 4 IC))/(n UT),
+
+with IC = I/I_spec. n is the unit's fit over 0.1 to 1 nA, where every unit is in weak inversion,
+and I_spec is set so that the model's V_GS rises by n_fit UT ln 10 from 1 to 10 nA, as the fit over
+that decade does. A unit whose 1-to-10 nA fit is no steeper than its low fit is taken in weak
+inversion with the 1-to-10 nA n. That is the P `wi` unit at 85 °C, whose low fit the drain leakage
+distorts, a known miss of the fixture's tests. At tt_0:
+
+    tclsh sizing/size.tcl gm-over-i tt_0 n nl 20n      # gm_over_i 16.39 /V, ic 2.17, i_spec 9.21 nA
+    tclsh sizing/size.tcl gm-over-i tt_0 p ml 10n      # gm_over_i 29.61 /V, ic 0.226, i_spec 44.2 nA
+
+### Offset of the folded OTA
+
+The folded `ota_wr` turns each pair drain into an N sink, and a P mirror turns one side's cascode
+current to the output. A device's threshold error dV moves its branch current by gm_dev dV, which
+the input undoes with gm_dev/gm_pair of it. So the sinks and the P mirror weigh in by their gm
+over the pair's, and
+
+σ² = (A_VT,P/√A_pair)² + (w_sink A_VT,N/√A_sink)² + (w_mirror A_VT,P/√A_mirror)²,
+w_sink = gm_sink/gm_pair,  w_mirror = gm_mirror/gm_pair,
+
+with each area one device a side. The pair A_VT is 5.52 mV·µm for N-MOS and 3.11 mV·µm for P-MOS,
+the kit's one-device σ times √2 (*Characterisation of the sample cells*, section "Hand values of
+mismatch"). A pair side carries I_B/2, a sink I_S and a P mirror device I_S − I_B/2, so I_S must
+be above I_B/2, and each gm is its current times the unit's gm/I from `gm-over-i`. The cascodes'
+errors are divided by their gain and left out, and the sinks' diode and the tail are common to both
+sides. With the drawn units (P `ml` pair and mirror of 80 µm², N `nl` sinks of 25 µm²) at
+I_B = I_S = 20 nA, tt_0:
+
+    tclsh sizing/size.tcl offset-ota-folded tt_0 20n 20n 80 25 80
+    # sigma_mv 1.317: pair_mv 0.348, sink_mv 1.222 (weight 1.107), mirror_mv 0.348 (weight 1.000)
+
+The bench's hand value, with the weights of the schematic's operating point (313/290 and
+279/290), is 1.285 mV (`benches/ota_wr_offset.spice`), and the same formula gives 1.286 mV with
+A_VT,N = 5.52 rather than 3.9 √2 mV·µm. The sinks dominate because they carry I_S, twice a pair
+side's current. At low I_B they weigh more: at I_B = 5 nA and I_S = 10 nA the sinks carry four
+times a pair side's current, their weight is 2.43 and σ is 2.87 mV at tt_0.
+
+### Offset of an OTA with N mirrors
+
+Before it was folded (a098f15), `ota_wr` loaded its pair with two N cascode mirrors and a P output
+mirror. `offset-ota` sums in quadrature the pair, the degeneration diodes, the two N mirrors and
+the P output mirror. A mirror with input and output areas A_in and A_out contributes
+A_VT √((1/A_in + 1/A_out)/2), and the pair A_VT/√A. Each mirror's weight is 1 for a P mirror in
+weak inversion and n_P/n_N for an N mirror, taken as 1 by `offset-ota`. Out of weak inversion
+`offset-ota-ic` scales it by 2/(1 + √(1 + 4 IC)). Degeneration by D divides the pair's gm, so every
+mirror weighs D times more, and a diode's threshold moves its input device's source, which weighs
+n times at the gate:
 
 σ² = (A_VT,P/√A_pair)² + (n A_VT,P/√A_deg)² + D² (2 σ_Nmirror² + σ_Pmirror²)
 
-With the areas of `ota_wr` (160 µm² for the pair, the diodes and each mirror's lower devices):
+With 160 µm² for the pair, the diodes and each mirror's lower devices, as that cell was drawn:
 
-    tclsh sizing/size.tcl offset-ota 160 0 1 1.21 160 160 160 160          # ota_wr_s1: 0.708 mV
-    tclsh sizing/size.tcl offset-ota 160 160 2.21 1.21 160 160 160 160     # ota_wr_s2: 1.52 mV
-
-These are the hand values of `benches/ota_wr_offset.spice`. In `ota_wr_s1` each N mirror gives
-0.436 mV against the pair's 0.246 mV. With the fixture's n_P/n_N = 1.2047/1.2383 at tt_0, the two
-instances give 0.694 and 1.48 mV.
+    tclsh sizing/size.tcl offset-ota 160 0 1 1.21 160 160 160 160          # 0.708 mV
+    tclsh sizing/size.tcl offset-ota 160 160 2.21 1.21 160 160 160 160     # with diodes: 1.52 mV
 
 ### Comparator trips
 
@@ -270,6 +313,11 @@ The simulated figures come from these runs, at tt in ngspice-45:
 | linear range | `signoff sim signoff/rx.toml ota_wr_gm --corner tt_0,tt_85 --schematic --at ibias=20n` | 20fe383 |
 | offset σ | `signoff sim signoff/rx.toml ota_wr_offset --corner tt_0 --schematic --samples 300` | 20fe383 |
 | trips | `benches/study_trips.spice`, plain ngspice (below) | d6afaeb |
+| folded offset σ, gm/I | `signoff run signoff/rx.toml --only spec` (30 samples, extracted) | e4931ba |
+
+The OTA rows at 20fe383 were made on `ota_wr_s1` before it was folded, with a `wi` pair and N
+cascode mirrors, and on its sibling with degeneration diodes, which is no longer drawn. Their
+formulas still hold for such cells. The folded cell's checks are in section Folded OTA below.
 
 The two study decks ran from a run folder outside the repository that held a copy of the kit's
 ngspice start-up file, with PDK=ihp-sg13g2 and one thread:
@@ -290,13 +338,13 @@ ngspice -b trips.spice | grep '^trips'
 | gm of the `ppair_x2` pair, 20 nA, tt_85 | 260.0 nS | 261.2 nS | 1.005 | 0.8 to 1.25 |
 | gm of one P `wi` unit, 5 nA, tt_0 | 176.3 nS | 176.1 nS | 0.999 | 0.8 to 1.25 |
 | gm of one P `wi` unit, 5 nA, tt_85 | 130.0 nS | 132.1 nS | 1.016 | 0.8 to 1.25 |
-| f0 of the `ota_wr_s1` follower-integrator, 5 nA, 2.806 pF, tt_0 | 5.001 kHz | 4.930 kHz | 0.986 | 0.8 to 1.25 |
-| linear range, `ota_wr_s1`, 20 nA, tt_0 | 34.89 mV | 34.95 mV | 1.002 | 0.8 to 1.25 |
-| linear range, `ota_wr_s1`, 20 nA, tt_85 | 47.31 mV | 45.71 mV | 0.966 | 0.8 to 1.25 |
-| linear range, `ota_wr_s2` (D = 1 + n), 20 nA, tt_0 | 76.91 mV | 75.15 mV | 0.977 | 0.8 to 1.25 |
-| linear range, `ota_wr_s2` (D = 1 + n), 20 nA, tt_85 | 106.3 mV | 100.1 mV | 0.942 | 0.8 to 1.25 |
-| offset σ, `ota_wr_s1`, 300 samples, tt_0 | 0.708 mV | 0.722 mV | 1.019 | 0.7 to 1.4 |
-| offset σ, `ota_wr_s2`, 300 samples, tt_0 | 1.518 mV | 1.435 mV | 0.945 | 0.7 to 1.4 |
+| f0 of the N-mirror follower-integrator, 5 nA, 2.806 pF, tt_0 | 5.001 kHz | 4.930 kHz | 0.986 | 0.8 to 1.25 |
+| linear range, N-mirror cell, 20 nA, tt_0 | 34.89 mV | 34.95 mV | 1.002 | 0.8 to 1.25 |
+| linear range, N-mirror cell, 20 nA, tt_85 | 47.31 mV | 45.71 mV | 0.966 | 0.8 to 1.25 |
+| linear range, with diodes (D = 1 + n), 20 nA, tt_0 | 76.91 mV | 75.15 mV | 0.977 | 0.8 to 1.25 |
+| linear range, with diodes (D = 1 + n), 20 nA, tt_85 | 106.3 mV | 100.1 mV | 0.942 | 0.8 to 1.25 |
+| offset σ, N-mirror cell, 300 samples, tt_0 | 0.708 mV | 0.722 mV | 1.019 | 0.7 to 1.4 |
+| offset σ, with diodes, 300 samples, tt_0 | 1.518 mV | 1.435 mV | 0.945 | 0.7 to 1.4 |
 
 The f0 figure is `gm-pair 5n 1.2047 23.5382m` over 2π times the load that the bench measures.
 Run the other way, `cap 4.9298k 88.163n 0` gives a total of 2.846 pF for the simulated f0, 1.014
@@ -308,6 +356,35 @@ linear-range rows. It leaves room for the difference between the fixture's fit o
 each bench's own operating point, and a factor of 2 (0.5 or 2) or of √2 (0.71 or 1.41) falls
 outside it. The offset band is the window of the mismatch rows, and the computed offset uses the
 bench's n = 1.21 with n_N = n_P.
+
+### Folded OTA
+
+The folded offset σ is compared with the `ota_wr_s1_offset_sigma` row of the spec run at e4931ba
+(the circuit of a098f15), 30 samples of the extracted cell at I_B = I_S = 20 nA and tt_0, which
+`sizing/ota_offsets.fixture` holds. `tclsh sizing/size.tcl budget-offset-check` prints both:
+
+| figure | computed | simulated | simulated / computed | tolerance |
+|---|---|---|---|---|
+| offset σ, folded `ota_wr_s1`, 30 samples, tt_0 | 1.317 mV | 1.302 mV | 0.988 | 0.7 to 1.4 |
+
+The band is that of the mismatch rows, so a factor of 2 either way fails. Thirty samples scatter
+by about 13 %, so the agreement is closer than the run can show.
+
+The gm/I model is compared with two simulated figures. The bench's hand value takes the gm of the
+schematic's operating point at 20 nA, tt_0: 313 nS for a sink at 19.6 nA and 290 nS for a pair
+side at 10 nA. `gm-over-i` gives 1.033 and 1.021 of them. The gm bench of the same spec run fits
+the local n of one pair unit at I_B/2, and the model's local n, 1/(UT gm/I), follows it:
+
+| I_B | tt_0, bench | tt_0, model | ff_85, bench | ff_85, model |
+|---|---|---|---|---|
+| 5 nA | 1.269 | 1.270 | 1.277 | 1.292 |
+| 20 nA | 1.467 | 1.435 | 1.424 | 1.336 |
+| 100 nA | 2.147 | 2.020 | 1.978 | 1.532 |
+
+At 85 °C and 100 nA the model reads the `ml` pair's n 23 % low, because the low fit of the P `ml`
+unit at 85 °C carries some drain leakage, which makes its bend look milder. So a gm computed at
+ff_85 and 50 nA a side, as the budget's design file does for Gm2, is about 1.3 times too large,
+and the bias it asks is that much too small.
 
 ### Trips
 
