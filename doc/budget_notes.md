@@ -26,19 +26,21 @@ filter's Gm1 are followers, so each also reads its own output at its minus input
 
 | reader | plus input | minus input | asked D | cell read against |
 |---|---|---|---|---|
-| Gm1 (phase filter) | vp | pf_out | about 1.2 G | `ota_wr_s2` |
+| Gm1 (phase filter) | vp | pf_out | about 1.2 G | `ota_wr_s1` |
 | Gm2 (phase filter) | vn | C_pf's other plate, which follows vn | 1 | `ota_wr_s1` |
 | first integrator | vp | lp_mid | about 0.6 G | `ota_wr_s1` |
 | second integrator | lp_mid | lp_out | 1 | `ota_wr_s1` |
 
-Here lp_mid is the node between the two integrators. No cell of D = 1.2 is drawn, so Gm1 is
-read against the degenerated cell, whose D is about 2.2. Its linear range is therefore larger
-than Gm1 will have, and its input range is the lower one. The comparator's inputs are pf_out and
-lp_out. The comparator is not drawn, so these nodes are held only against the OTAs above.
+Here lp_mid is the node between the two integrators. Each reader is held against the cell that
+the design file draws it as. Only the folded `ota_wr_s1` (D = 1) is drawn, so every reader is read
+against it, although Gm1 and the first integrator ask a wider linear range. They take the
+wide-linear-range cell `ota_wr_wide` once it is drawn, and the design file and the range fixture
+then name it. The comparator's inputs are pf_out and lp_out. The comparator is not drawn, so these
+nodes are held only against the OTAs above.
 
 Each OTA's bounds are the least favourable over the three bias currents of its rows (5, 20 and
-100 nA), because no instance's bias is chosen yet. A bound with no value at some bias makes the
-budget fail, not pass.
+100 nA), because the rows do not hold the design file's biases of Gm1 (8.0 nA) and Gm2 (217 nA).
+A bound with no value at some bias makes the budget fail, not pass.
 
 ### Cases
 
@@ -69,14 +71,16 @@ difference. The ramp of a background move is 10 ms, and the sawtooth falls in 0.
 | fixture | contents | command |
 |---|---|---|
 | `sizing/photorec.fixture` | vph at 30 nA, 60 nA, 1.5 µA and 3 µA, ΔV_bg, pulse heights, sawtooth drops | `tclsh sizing/fit/photorec.tcl` |
-| `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi and linear range of both cells at every corner and bias | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_ranges.tcl` |
+| `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi and linear range of each drawn OTA cell at every corner and bias | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_ranges.tcl` |
 
 The photoreceptor deck `sizing/fit/photorec.spice` is the N-MOS log receptor of architecture
 section 3.1, W/L = 20/1 µm, with its drain at 1.2 V, its source at PH with 0.5 pF, and its gate
 at 1.0 V, the bias below VDD that the study *Background move at the photoreceptor* used. The
 pulses and the sawtooth are those of the locked stimulus. Its figures agree with that study
 within 0.2 mV. The range fixture reads the OTA rows' input ranges from the spec run's
-`values.csv` and the linear range in mV from the `ota_wr_gm` logs of the same run.
+`values.csv` and the linear range in mV from the `ota_wr_gm` logs of the same run. An input range
+that holds to the end of the DC bench's sweep reads 0 V or 1.2 V, as the bench prints it. The OTA
+figures below come from the spec run at e4931ba, the folded cell of a098f15.
 
 | figure | tt_0 | tt_85 |
 |---|---|---|
@@ -84,51 +88,47 @@ within 0.2 mV. The range fixture reads the OTA rows' input ranges from the spec 
 | ΔV_bg | 118.13 mV | 150.36 mV |
 | amp-1 pulse at 30 nA / 3 µA | 17.11 / 21.28 mV | 21.71 / 27.25 mV |
 | amp-4 pulse at 30 nA / 3 µA | 39.83 / 54.66 mV | 50.57 / 70.07 mV |
-| `ota_wr_s1` input range, 5 to 100 nA | 0.0678 to 0.1684 V up to 0.8466 to 0.9494 V | 0.0594 to 0.1344 V up to 0.9133 to 1.0349 V |
-| `ota_wr_s1` linear range, 20 nA | 34.94 mV | 45.67 mV |
-| `ota_wr_s2` input range, 5 to 100 nA | 0.0482 to 0.1127 V up to 0.5184 to 0.7191 V | 0.0554 to 0.0979 V up to 0.6796 to 0.9407 V |
-| `ota_wr_s2` linear range, 20 nA | 75.01 mV | 100.33 mV |
+| `ota_wr_s1` input range, 5 to 100 nA | 0 V up to 0.8558 to 0.7268 V | 0 to 0.0594 V up to 0.9187 to 0.7612 V |
+| `ota_wr_s1` linear range, 5 / 20 / 100 nA | 37.46 / 44.96 / 72.02 mV | 49.04 / 56.82 / 86.65 mV |
+
+The folded cell's floor reaches 0 V at 0 °C, and its ceiling falls as I_B grows. Its linear range
+grows with I_B, because the `ml` pair leaves weak inversion (Sizing, section Folded OTA), so the
+least linear range is the one at 5 nA.
 
 ### Result at vref = 0.4 V and G = 1
 
-The spec run was made at commit 3b87999 and the fixtures and the budget at 06c0605 (no circuit
-changed between them), with `tclsh sizing/size.tcl budget-swings 0.4 1`. The budget does not
-close.
+The fixtures and the budget were made at b5099ae and b284a86 from the spec run at e4931ba (no
+circuit changed between them), with `tclsh sizing/size.tcl budget-swings 0.4 1`. The budget does
+not close.
 
 | node | least margin | corner | case, side | reader and bound |
 |---|---|---|---|---|
-| vn | +29.3 mV | ff_0 | `saw_1500n`, linear | Gm2, `ota_wr_s1` linear range at 5 nA |
-| vp | −82.6 mV | ss_0 | `bg_fall`, ceiling | Gm1, `ota_wr_s2` icmr_hi 0.431 V at 100 nA |
-| pf_out | −102.4 mV | ss_0 | `bg_fall`, ceiling | Gm1, `ota_wr_s2` icmr_hi 0.431 V at 100 nA |
-| lp_mid | +20.2 mV | ff_0 | `saw_1500n`, linear | second integrator, `ota_wr_s1` linear range at 5 nA |
-| lp_out | +91.8 mV | ss_0 | `bg_rise`, floor | second integrator, `ota_wr_s1` icmr_lo at 100 nA |
+| vn | +32.1 mV | ff_0 | `saw_1500n`, linear | Gm2, `ota_wr_s1` linear range 37.4 mV at 5 nA |
+| vp | −90.0 mV | ss_85 | `saw_1500n`, linear | Gm1, `ota_wr_s1` linear range 49.1 mV at 5 nA |
+| pf_out | +95.0 mV | ff_85 | `bg_rise`, floor | Gm1, `ota_wr_s1` icmr_lo 0.106 V at 100 nA |
+| lp_mid | +23.0 mV | tt_0 | `saw_1500n`, linear | second integrator, `ota_wr_s1` linear range 37.5 mV at 5 nA |
+| lp_out | +129.6 mV | ff_85 | `bg_rise`, floor | second integrator, `ota_wr_s1` icmr_lo 0.106 V at 100 nA |
 
-Two further groups of rows miss, behind the least margins above:
+Only the linear ranges miss:
 
 | row | figure | bound | margin | corner |
 |---|---|---|---|---|
-| Gm1 linear range, vp − pf_out | 139.1 mV | 100.1 mV (`ota_wr_s2`, 20 nA) | −39.0 mV | ss_85 |
-| first integrator linear range, vp − lp_mid | 71.9 mV | 45.5 mV (`ota_wr_s1`, 5 nA) | −26.3 mV | ss_85 |
+| Gm1 linear range, vp − pf_out | 139.1 mV | 49.1 mV (`ota_wr_s1`, 5 nA) | −90.0 mV | ss_85 |
+| first integrator linear range, vp − lp_mid | 71.9 mV | 49.1 mV (`ota_wr_s1`, 5 nA) | −22.7 mV | ss_85 |
 
-Both are set by the amp-4 pulse on 3 µA (70.3 mV at ss_85) and the sawtooth's fall. The input
-ranges of vn, lp_mid and lp_out hold at every corner, and vn's ceiling is met by 232.4 mV, so
-the P-input ceiling of `ota_wr_s1` is not what limits G.
+Both are set by the amp-4 pulse on 3 µA (70.3 mV at ss_85) and the sawtooth's fall. Every input
+range holds at every corner. The least ceiling margin is vn's, +95.4 mV at ss_85 on a background
+rise against 0.711 V at 100 nA, and the least floor margin vp's, +78.8 mV at ff_85 against 0.106 V.
+Before the cell was folded, Gm1 was read against the degenerated cell, whose ceiling at ss_0 and
+100 nA (0.431 V) missed by 102.4 mV, and its linear range by 39.0 mV.
 
 ### What would close it
 
-The ceiling of `ota_wr_s2` at ss_0 and 100 nA misses by 102.4 mV. Of the levers that
-architecture section 3.1 names, vref cannot close it alone, because the floor of vp at ss_85
-(first integrator, `ota_wr_s1` icmr_lo 0.142 V at 100 nA) leaves only 42.7 mV. G is already 1.
-A DC element that is fast for a large excursion would remove the k·ΔV_bg term, but the amp-4
-pulse alone still puts pf_out 51.2 mV above vref at ss_0, 20.3 mV above that ceiling. So the
-lever is the OTA's input range: a Gm1 instance with a higher ceiling (the D of about 1.2 that
-the architecture asks, or a tail of `wi` units), or a lower bias for Gm1 (the ceiling of
-`ota_wr_s2` at ss_0 is 0.530 V at 20 nA and 0.614 V at 5 nA).
-
-The linear ranges need degeneration where the architecture places it. Gm1 must take 139 mV and
-the first integrator 72 mV at ss_85, while `ota_wr_s1` gives 45.5 mV and `ota_wr_s2` 100.1 mV
-there. The D each needs works against the input range, because every degeneration diode lowers
-the ceiling by one V_SG. The choice belongs to the sizing of D per instance.
+The input ranges no longer limit vref or G. The linear ranges need the wide-linear-range cell
+where the architecture places it: Gm1 must take 139 mV and the first integrator 72 mV at ss_85,
+while `ota_wr_s1` gives 49.1 mV there at 5 nA. That is `ota_wr_wide` of repair 5a-2, whose rows
+ask at least 140 mV at 85 °C. Once it is drawn, its spec rows and this budget's fixture must show
+that it keeps the input range the folded cell has, because a degenerated input lowers the ceiling.
 
 ## CI cost
 
@@ -149,73 +149,73 @@ hysteresis_width line runs the comparator alone, which holds about a twentieth o
 | `budget-ci INSTANCES` | every line's minutes (`NAME_min`), the periods, the simulation's minutes, the fixed 25 minutes, the total, the limit, the margin, the largest line (`largest_NAME_min`) and `instances_fit`, the largest count that fits |
 | `budget-ci-check INSTANCES` | the same, but fails with the total, the largest line and the count that fits when the total is above 60 minutes |
 | `budget-ci-search INSTANCES PERIODS_A_STEP` | the same with the offset search shortened to PERIODS_A_STEP periods a step (5 in the architecture) |
-| `budget-ci-otas` | the PSP instances of `ota_wr_s1` and `ota_wr_s2`, counted in their netlist, and of the receiver's six OTAs |
+| `budget-ci-otas` | the PSP instances of each OTA cell that the design file draws, counted in `blocks/ota_wr/ota_wr.spice`, and of the receiver's six OTAs |
 
 For example:
 
-    tclsh sizing/size.tcl budget-ci 230     # ... total_min = 174.987, margin_min = -114.987, instances_fit = 53
+    tclsh sizing/size.tcl budget-ci 138     # ... total_min = 87.9864, margin_min = -27.9864, instances_fit = 76
 
 ### The measured cost
 
 The cost of a period comes from `sizing/ci_cost.fixture`. Its generator, `sizing/fit/ci_cost.tcl`,
 runs the timing deck of Simulation cost for the CI budget (section What is timed) five times on the
-extracted `ota_wr_s1`, which holds 37 PSP instances, and divides each run's wall time by the 30
-simulated periods and the 37 instances. It is rewritten with
+extracted `ota_wr_s1`, which holds 23 PSP instances since it was folded, and divides each run's
+wall time by the 30 simulated periods and the 23 instances. It is rewritten with
 
     make ci-budget      # extracts ota_wr_s1, runs ngspice five times in build/ci-budget/runN
 
-The committed fixture was made with `make ci-budget` at 66305c3 (ngspice-45, 8 cores), with
-the runs one after the other and no other simulation on the machine:
+The committed fixture was made with `make ci-budget` at a098f15 (ngspice-45, 8 cores), with the
+runs one after the other. No other process took more than 20 % of a core during the runs, in
+samples every 2 s:
 
 | run | wall | per period per PSP instance |
 |---|---|---|
-| 1 | 3.34 s | 3.01 ms |
-| 2 | 3.43 s | 3.09 ms |
-| 3 | 3.30 s | 2.97 ms |
-| 4 | 3.58 s | 3.22 ms |
-| 5 | 3.70 s | 3.33 ms |
+| 1 | 2.25 s | 3.26 ms |
+| 2 | 2.07 s | 3.00 ms |
+| 3 | 2.16 s | 3.13 ms |
+| 4 | 2.16 s | 3.13 ms |
+| 5 | 2.21 s | 3.20 ms |
 
-The budget takes the median, **3.09 ms per simulated period per PSP instance**, which agrees with
-the 3.0 ms of Simulation cost for the CI budget (section Results). An earlier fixture, made at
-29f23f9 while other jobs ran on the machine, gave a median of 4.48 ms (3.05 to 5.49 ms), so a
-loaded machine can make a period up to 1.8 times dearer.
+The budget takes the median, **3.13 ms per simulated period per PSP instance**. The cell before
+it was folded, 37 instances, gave 3.09 ms at 66305c3, so the cost per instance has not changed
+with the circuit. An earlier fixture, made at 29f23f9 while other jobs ran on the machine, gave a
+median of 4.48 ms (3.05 to 5.49 ms), so a loaded machine can make a period up to 1.8 times dearer.
 
 ### The instance count of rx_top
 
 rx_top is not built, so its instance count is an argument. Its six OTA instances (architecture,
-section 3.3) give a lower bound. An OTA with D = 1 is drawn as `ota_wr_s1` (37 PSP instances) and
-one with degeneration as `ota_wr_s2` (41), as `budget-ci-otas` counts them in
-`blocks/ota_wr/ota_wr.spice`. Gm1 of the phase filter and the lowpass's first integrator are
-degenerated. The gainamp's OTA has no D in the architecture and is taken as `ota_wr_s1`, so the six
-OTAs hold 4 × 37 + 2 × 41 = 230 instances. The bias, the photoreceptor, the comparator, the servo
-and the gainamps' feedback elements are not counted, because they have no netlist yet. They can
-only add to 230.
+section 3.3) give a lower bound. Each is counted in the netlist of the cell that the design file
+draws it as, which is the folded `ota_wr_s1` (23 PSP instances) for all six today, so the six OTAs
+hold 6 × 23 = 138 instances (`budget-ci-otas`). Before the cell was folded they held 230. The bias,
+the photoreceptor, the comparator, the servo and the gainamps' feedback elements are not counted,
+because they have no netlist yet. They can only add to 138.
 
 ### Result
 
-At 230 instances, from `tclsh sizing/size.tcl budget-ci 230` with the fixture of 66305c3:
+At 138 instances, from `tclsh sizing/size.tcl budget-ci 138` at b284a86 with the fixture of a098f15:
 
 | line | periods | minutes on 2 cores |
 |---|---|---|
-| offset (10 steps × 5 periods) | 6 000 | 35.5 |
-| bg_move | 4 620 | 27.3 |
-| sawtooth | 2 148 | 12.7 |
-| detect | 720 | 4.3 |
-| idle, straddle fault, detect_mismatch | 600 each | 3.6 each |
-| detect_wide, detect_supply_range | 480 each | 2.8 each |
-| leak, unity-ratio fault | 360 each | 2.1 each |
-| supply, dc_shift | 240 each | 1.4 each |
-| hysteresis_width | 30 | 0.2 |
-| simulation | 17 478 | 103.4 |
-| total with the fixed 25 minutes | | 128.4 |
+| offset (10 steps × 5 periods) | 6 000 | 21.6 |
+| bg_move | 4 620 | 16.6 |
+| sawtooth | 2 148 | 7.7 |
+| detect | 720 | 2.6 |
+| idle, straddle fault, detect_mismatch | 600 each | 2.2 each |
+| detect_wide, detect_supply_range | 480 each | 1.7 each |
+| leak, unity-ratio fault | 360 each | 1.3 each |
+| supply, dc_shift | 240 each | 0.9 each |
+| hysteresis_width | 30 | 0.1 |
+| simulation | 17 478 | 63.0 |
+| total with the fixed 25 minutes | | 88.0 |
 
-The budget does not close. The total of 128.4 minutes is 68.4 minutes over the limit, and the
-largest lines are the offset search and bg_move. At most 77 instances fit (`budget-ci 77`).
+The budget does not close. The total of 88.0 minutes is 28.0 minutes over the limit (68.4 minutes
+over at 230 instances before the fold), and the largest lines are the offset search and bg_move.
+At most 76 instances fit.
 
 The lever the architecture names is a shorter offset search, with fewer periods a step, and never
-a dropped row. Even at 1 period a step the search still takes 7.1 minutes, and the total is 100.0
-minutes, with 107 instances that fit (`budget-ci-search 230 1`). The rows other than the offset
-search already take 67.9 minutes at 230 instances, nearly twice the 35 minutes left. The search
+a dropped row. Even at 1 period a step the search still takes 4.3 minutes, and the total is 70.7
+minutes, with 105 instances that fit (`budget-ci-search 138 1`). The rows other than the offset
+search already take 41.4 minutes at 138 instances, more than the 35 minutes left. The search
 alone therefore cannot close the budget, and rx_top needs fewer instances or a cheaper simulated
 period as well. Note that the timed run's cost is set by its 100 ns step limit (Simulation cost
 for the CI budget, section Results), so a bench's step limit moves its cost about in proportion.
@@ -244,97 +244,104 @@ source}`, with OPTION `none` or `servo` and BOUND `spec` (5 mV) or `target` (3 m
 Each instance's offset is taken at its input and carried to d with its DC gain. Everything up to
 vp is common to both paths and cancels at d (architecture, section 3).
 
-| instance | cell read | gain to d | source of the gain |
-|---|---|---|---|
-| Gm1 | `ota_wr_s2` | +1 | a follower, so pf_out sits at vref plus its offset (architecture, section 3.1, table) |
-| Gm2 | `ota_wr_s1` | 0 | it drives C_pf's other plate, and C_pf blocks its DC (architecture, section 3: vn's DC does not reach pf_out) |
-| first integrator | `ota_wr_s1` | −1 | followers in cascade, so lp_out carries both offsets (section 3.1, table) |
-| second integrator | `ota_wr_s1` | −1 | as above |
-| comparator pair | argument | +1 | it compares d itself |
-| rising trip mirror | argument | +1 | in weak inversion its threshold error moves the rising trip one for one |
-| servo pair | argument | +1 | the servo nulls mean(d) to its own offset, in place of the four filter instances (sections 3.2 and 3.3) |
+| instance | cell read | I_B, I_S | gain to d | source of the gain |
+|---|---|---|---|---|
+| Gm1 | `ota_wr_s1` | 8.0 nA, 10 nA | +1 | a follower, so pf_out sits at vref plus its offset (architecture, section 3.1, table) |
+| Gm2 | `ota_wr_s1` | 217 nA, 217 nA | 0 | it drives C_pf's other plate, and C_pf blocks its DC (architecture, section 3: vn's DC does not reach pf_out) |
+| first integrator | `ota_wr_s1` | 5 nA, 10 nA | −1 | followers in cascade, so lp_out carries both offsets (section 3.1, table) |
+| second integrator | `ota_wr_s1` | 5 nA, 10 nA | −1 | as above |
+| comparator pair | argument | | +1 | it compares d itself |
+| rising trip mirror | argument | | +1 | in weak inversion its threshold error moves the rising trip one for one |
+| servo pair | argument | | +1 | the servo nulls mean(d) to its own offset, in place of the four filter instances (sections 3.2 and 3.3) |
 
-The cells are those the swing budget reads. Only the rising trip mirror enters row 3, because
-row 3 measures the rising trip. The falling mirror enters the falling trip (section Hysteresis).
-d is referred to vph by G·|α|, the fraction of a vph step that reaches d at a pulse's edge
-(architecture, section 3.2), with G = 1 and α from `phase::alpha` at Gm2/Gm1 = 20, the smaller
-|α| of 20 and 30: G·|α| = 0.905.
+The cells and the currents are the design file's (section Supply, The choice it was run for).
+Only the rising trip mirror enters row 3, because row 3 measures the rising trip. The falling
+mirror enters the falling trip (section Hysteresis). d is referred to vph by G·|α|, the fraction
+of a vph step that reaches d at a pulse's edge (architecture, section 3.2), with G = 1 and α from
+`phase::alpha` at Gm2/Gm1 = 20, the smaller |α| of 20 and 30: G·|α| = 0.905.
 
-Each cell's σ is `weakinv::offset_ota` with every mirror at weak-inversion weight, n of the P `wi`
-unit at the corner from `sizing/units.fixture`, D = 1 + n where the cell has degeneration
-diodes, and the device areas read from the cells' netlist (160 µm² a side for the pair, the
-diodes and each mirror's lower devices). That gives 0.708 mV for `ota_wr_s1` and 1.514 mV for
-`ota_wr_s2` at tt_0 (1.543 mV at tt_85). The pairs and mirrors use the pair A_VT, 3.11 mV·µm for
-P-MOS and 5.52 mV·µm for N-MOS.
+Each instance's σ is `weakinv::offset_ota_folded_at` at the corner and at its own I_B and I_S
+(Sizing, section Offset of the folded OTA): the pair, the sinks and the P mirror, each weighed by
+its gm over the pair's, with gm/I from the charge-based EKV model of each unit fitted to
+`sizing/units.fixture` (Sizing, section gm/I out of weak inversion). The devices and their units
+are read from the cell's netlist (a P `ml` pair and mirror of 80 µm² a side, N `nl` sinks of
+25 µm²). The pairs and mirrors use the pair A_VT, 3.11 mV·µm for P-MOS and 5.52 mV·µm for N-MOS.
+At I_B = 5 nA the sinks carry I_S = 10 nA, four times a pair side's current, so they weigh 2.43
+and the instance's σ is 2.87 mV at tt_0, against 1.32 mV at I_B = I_S = 20 nA.
 
 The mean comes from the systematic offsets of the drawn OTA, Gm1's less the two integrators'.
-No instance's bias is chosen yet, so each instance may sit at any of the rows' three biases
-(5, 20 and 100 nA), and the largest |mean| over every choice is kept. With the servo, the filters'
-systematic offsets are nulled as well. The servo and the comparator are not drawn, so their own
-systematic offsets are not in the mean.
+The fixture holds the rows' three biases (5, 20 and 100 nA), not Gm1's 8.0 nA, so each instance
+may sit at any of them, and the largest |mean| over every choice is kept. With the servo, the
+filters' systematic offsets are nulled as well. The servo and the comparator are not drawn, so
+their own systematic offsets are not in the mean.
 
 ### Fixture
 
 | fixture | contents | command |
 |---|---|---|
-| `sizing/ota_offsets.fixture` | `ota_wr_s1_offset` and `ota_wr_s2_offset` at every corner and bias, and `ota_wr_s1_offset_sigma` and `ota_wr_s2_offset_sigma` (30 samples, tt_0) | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_offsets.tcl` |
+| `sizing/ota_offsets.fixture` | `CELL_offset` of each drawn OTA cell at every corner and bias, and its `CELL_offset_sigma` (30 samples, tt_0) | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_offsets.tcl` |
 
 The generator reads the rows from the spec run's `values.csv`, on the extracted cells. The
 reader fails on a missing file, a first line that does not name the generator, a garbled line,
-a line given twice, a corner or bias missing and a missing σ row.
+a line given twice, a corner or bias missing and a missing σ row, and the budget fails on an
+instance whose cell the fixture does not hold. From the spec run at e4931ba, the folded cell's
+systematic offsets lie within ±0.11 mV at every corner and bias but two: +0.87 mV at ss_0 and
++0.42 mV at ss_85, both at 100 nA.
 
 ### Result
 
-The spec run was made at 02db857, and the fixture and the budget at 7d7d1ec (no circuit changed
-between them). The comparator is taken with two P `wi` units a side (160 µm², as the comparators
-of the trips study), the rising trip mirror of the architecture's plan (5:4 of single `ml` units,
-80 µm² each) and a servo pair of 320 µm² a side:
+The fixture was written at b5099ae from the spec run at e4931ba, and the budget run at b284a86.
+The comparator is taken with two P `wi` units a side (160 µm², as the comparators of the trips
+study), the rising trip mirror of the architecture's plan (5:4 of single `ml` units, 80 µm² each)
+and a servo pair of 320 µm² a side:
 
     tclsh sizing/size.tcl budget-offset 160 80 5 4 320
 
 | term, mV at d | tt_0 | tt_85 |
 |---|---|---|
-| Gm1 (`ota_wr_s2`) | 1.514 | 1.543 |
+| Gm1 (8.0 nA, 10 nA) | 1.825 | 1.852 |
 | Gm2 | 0 | 0 |
-| each integrator (`ota_wr_s1`) | 0.708 | 0.708 |
+| each integrator (5 nA, 10 nA) | 2.874 | 2.971 |
 | comparator pair | 0.246 | 0.246 |
 | rising trip mirror | 0.293 | 0.293 |
 | servo pair | 0.174 | 0.174 |
 
 | option | corner | σ at d | mean at d | \|mean\| + 3σ at vph | margin to 5 mV | margin to 3 mV |
 |---|---|---|---|---|---|---|
-| without the servo | tt_0 | 1.856 mV | +0.204 mV | 6.38 mV | −1.38 mV | −3.38 mV |
-| without the servo | tt_85 | 1.879 mV | −7.577 mV | 14.61 mV | −9.61 mV | −11.61 mV |
+| without the servo | tt_0 | 4.472 mV | −0.141 mV | 14.98 mV | −9.98 mV | −11.98 mV |
+| without the servo | tt_85 | 4.608 mV | +0.209 mV | 15.51 mV | −10.51 mV | −12.51 mV |
 | with the servo | tt_0, tt_85 | 0.420 mV | 0 | 1.39 mV | +3.61 mV | +1.61 mV |
 
-Without the servo the budget does not close at either corner. Gm1, read against the degenerated
-cell, is the largest term. At tt_0 the filters' matched area would have to grow 5.95 times (every
-device 952 µm² instead of 160 µm²) to reach 3 mV. At tt_85 no area reaches it, because the mean
-alone is 8.37 mV at vph. That mean is Gm1 at 5 nA (−7.59 mV) with both integrators at 100 nA;
-with all three at one bias the systematic offsets largely cancel (−0.51 mV at 5 nA, −0.16 mV at
-20 nA, from the same fixture), so the choice of bias per instance is part of the lever.
+Without the servo the budget does not close at either corner, and it misses by more than before
+the fold (−11.61 mV at tt_85 then). The mean is now small: the folded cell's systematic offsets
+largely cancel between Gm1 and the integrators. The σ has grown instead, because the integrators
+run their pair at 2.5 nA a side against sinks of 10 nA, so the sinks' N mismatch reaches the input
+2.4 times over. The filters' matched area would have to grow 33.7 times at tt_0 and 38.2 times at
+tt_85 to reach 3 mV. The levers that act on the largest term are an I_S nearer the sinks' floor
+of 7.6 nA at low I_B, a higher I_B for the integrators (whose capacitors grow with it), and larger
+sinks.
 
-With the servo the budget closes at both corners with 1.39 mV. Any servo pair above 14.4 µm² a
-side reaches 3 mV, because the comparator's terms leave 0.82 mV of σ at d for it. So the servo's
-mismatch does not set its area. Its own systematic offset, which no run gives yet, may. With the
-alternative trip mirror of section Hysteresis (4:3 of 320 µm² units) the figure is 1.14 mV.
+With the servo the budget closes at both corners with 1.39 mV, as before, because the servo's
+terms do not depend on the OTAs. Any servo pair above 14.4 µm² a side reaches 3 mV, because the
+comparator's terms leave 0.82 mV of σ at d for it. So the servo's mismatch does not set its area.
+Its own systematic offset, which no run gives yet, may. With the alternative trip mirror of
+section Hysteresis (4:3 of 320 µm² units) the figure is 1.14 mV.
 
-The mean at the other corners, from the same command: −0.61 mV (ff_0), +13.59 mV (ff_85),
-−0.15 mV (ss_0) and −3.87 mV (ss_85) at d. Row 3 is not measured there.
+The mean at the other corners, from the same command: −0.10 mV (ff_0), +0.16 mV (ff_85),
+−1.71 mV (ss_0) and −0.93 mV (ss_85) at d. Row 3 is not measured there.
 
 ### Check against the 30-seed runs
 
-`budget-offset-check` compares each cell's computed σ with the 30-seed figure of the fixture and
-fails outside 0.7 to 1.4, the band of the mismatch rows, so a factor of 2 either way fails:
+`budget-offset-check` compares each drawn cell's computed σ, at the offset bench's I_B = I_S =
+20 nA, with the 30-seed figure of the fixture and fails outside 0.7 to 1.4, the band of the
+mismatch rows, so a factor of 2 either way fails. At b284a86 with the fixture above:
 
 | cell | computed | simulated, 30 samples, extracted | simulated / computed |
 |---|---|---|---|
-| `ota_wr_s1` | 0.708 mV | 0.501 mV | 0.707 |
-| `ota_wr_s2` | 1.514 mV | 1.440 mV | 0.951 |
+| `ota_wr_s1`, folded | 1.317 mV | 1.302 mV | 0.988 |
 
-The `ota_wr_s1` ratio sits just inside the band. The 300-sample schematic run of *ota_wr:
-wide-range OTA with cascode mirrors* (section Offset, at 588acb2) gave 0.722 mV for it, 1.02 of
-the computed value, so the 30-seed figure reads low by its own scatter of about 13 %.
+The bench's hand value is 1.285 mV, with the weights of the schematic's operating point. The
+cell before it was folded gave 0.708 mV computed against 0.501 mV in 30 seeds.
 
 ## Hysteresis
 
@@ -380,13 +387,15 @@ out. The noise is integrated from 1 Hz, the corner of the splitter's DC element,
 
 For scale, kT/C of 2.81 pF is 36.7 µV at 0 °C, so each node carries about three times the kT/C
 noise voltage. The fixture was made with ngspice-45 and made again at 7d7d1ec, where the generator
-reproduced it. The offset fixture was made again from the same spec run at 7d7d1ec, also
-unchanged.
+reproduced it. Note that it was made on `ota_wr_s1` before the cell was folded. The study deck
+still connects the cell by its former six ports, so it cannot run on the folded cell, and the
+fixture was not made again. The folded cell's noise is not known yet, and the bounds below are
+those of the former cell.
 
 ### Result
 
-Two plans were evaluated at 7d7d1ec, both with the comparator pair of 160 µm² a side and the servo
-pair of 320 µm²:
+Two plans were evaluated at 7d7d1ec and again at b284a86, with the folded cell's offsets, both
+with the comparator pair of 160 µm² a side and the servo pair of 320 µm²:
 
     tclsh sizing/size.tcl budget-hysteresis 100n 5 4 7 8 1 160 320     # the architecture's plan
     tclsh sizing/size.tcl budget-hysteresis 200n 4 3 1 1 4 160 320     # four ml units in series a unit
@@ -409,7 +418,7 @@ The architecture's plan is 5:4 rising and 7:8 falling from single `ml` units at 
 | width σ | alternative | 0.388 mV | 0.388 mV |
 | width mean − 3σ, margin to 8 × noise | alternative | 6.89 mV, +5.31 mV | 3.06 mV, +1.07 mV |
 | falling trip mean − 3σ, margin, with the servo | alternative | −0.79 mV, −2.37 mV | 3.89 mV, +1.90 mV |
-| falling trip mean − 3σ, margin, without the servo | alternative | −5.75 mV, −7.33 mV | −9.29 mV, −11.28 mV |
+| falling trip mean − 3σ, margin, without the servo | alternative | −14.35 mV, −15.93 mV | −10.19 mV, −12.18 mV |
 
 The architecture's plan has no hysteresis at either corner, which agrees with the trips study (cr1:
 0.055 mV at tt_0 and none at tt_85), so it closes neither row. The alternative keeps its
@@ -424,7 +433,9 @@ but puts the rising trip at 12.19 mV at tt_0, on the weakest pulse's peak, and n
 trip mirrors, nearly three times the comparator's share of 4 500 µm². The levers that architecture section 3.2 names are left: 1:1 mirrors
 with a tail-current imbalance, or a smaller unit of the comparator's own with far less I0 than
 the `ml` unit. Without the servo the falling trip misses at both corners, because the filters'
-offset is larger than the trip itself.
+offset is larger than the trip itself. Only these rows changed with the fold: the filters' σ at
+d grew from 1.86 to 4.47 mV at tt_0, so they miss by more (−7.33 and −11.28 mV at 7d7d1ec). The
+trips, the width and the rows with the servo do not depend on the OTAs.
 
 ## Window
 
@@ -568,25 +579,34 @@ common form, and `budget::supply::check` fails when the sum is above 2.7 µA.
 
 ### Where the currents come from
 
-An OTA instance draws the supply current of its drawn cell at its bias I_B, taken from
-`sizing/ota_supply.fixture` and interpolated linearly between the simulated biases. A bias outside
-the simulated 5 to 300 nA fails, because leakage at ff_85 makes the current over I_B grow toward
-the least bias. The fixture's generator runs the deck `sizing/fit/ota_supply.spice`, which holds
-both cells of `blocks/ota_wr/ota_wr.spice` at ff_85 with their inputs and output at 0.4 V and ib
-sinking I_B/2:
+An OTA instance draws the supply current of its drawn cell at its I_B and I_S, taken from
+`sizing/ota_supply.fixture` and interpolated linearly in I_B between the simulated biases. The
+fixture holds one I_S at each I_B, max(I_B, 10 nA) as in the OTA's benches, with a point at 10 nA
+where that rule bends, so the interpolation of I_S is exact. An instance whose I_S is not the
+fixture's at its I_B fails, as does a bias outside the simulated 2 to 300 nA, because leakage at
+ff_85 makes the current over I_B grow toward the least bias. The fixture's generator runs the deck
+`sizing/fit/ota_supply.spice`, which holds the folded `ota_wr_s1` of `blocks/ota_wr/ota_wr.spice`
+at ff_85 with its inputs and output at 0.4 V, ib drawing I_B and ibn taking I_S from the cell's
+own supply:
 
     tclsh sizing/fit/ota_supply.tcl     # runs ngspice in build/fit_supply/ff_85, rewrites sizing/ota_supply.fixture
 
-| I_B | `ota_wr_s1` | `ota_wr_s2` |
-|---|---|---|
-| 5 nA | 19.40 nA (3.88 I_B) | 19.38 nA (3.88 I_B) |
-| 20 nA | 55.20 nA (2.76 I_B) | 55.15 nA (2.76 I_B) |
-| 100 nA | 252.9 nA (2.53 I_B) | 252.5 nA (2.52 I_B) |
-| 300 nA | 750.5 nA (2.50 I_B) | 748.7 nA (2.50 I_B) |
+From the generator at b5099ae (ngspice-45):
 
-Above 20 nA the cells draw the expected 2.5 I_B. At 5 nA they draw 7 nA more, which is the
-leakage of the ml units at ff_85. The figures are of the schematic, not of the extraction, because
-an OTA's wiring capacitance does not change its DC current.
+| I_B | I_S | `ota_wr_s1` | over I_B + 3 I_S |
+|---|---|---|---|
+| 2 nA | 10 nA | 32.19 nA | 1.006 |
+| 5 nA | 10 nA | 35.23 nA | 1.006 |
+| 10 nA | 10 nA | 40.30 nA | 1.008 |
+| 20 nA | 20 nA | 80.12 nA | 1.002 |
+| 100 nA | 100 nA | 398.2 nA | 0.996 |
+| 300 nA | 300 nA | 1 178.8 nA | 0.982 |
+
+The folded cell draws I_B + 3 I_S by hand: the tail and its diode I_B each, the P mirror
+I_S − I_B/2 a side, and the sinks' diode I_S. The simulated current lies within 2 % of that. Above
+10 nA, where I_S = I_B, the cell draws 4 I_B, against 2.5 I_B before it was folded. The figures are
+of the schematic, not of the extraction, because an OTA's wiring capacitance does not change its DC
+current.
 
 The bias, the comparator and the servo are not drawn, so each is taken at its share with a margin
 of 0. Their rows are therefore never met, and the budget cannot close until they have simulated
@@ -594,33 +614,52 @@ figures. The photoreceptor carries the photocurrent, which row 5 excludes.
 
 ### The choice it was run for
 
-The instances, their cells and their biases come from `sizing/budget/design.tcl`, which every
-budget part reads. Gm1 and Gm2 take the I_B that gives their transconductance at 85 °C, where
-UT is largest, as I_B = gm · 2 n UT · D with n of the P wi unit at ff_85 from
-`sizing/units.fixture`. Gm1 is 100 nS on `ota_wr_s2` (D = 1 + n = 2.25), which gives 17.4 nA, and
-Gm2 is 20 times that on `ota_wr_s1`, which gives 154.6 nA. The gainamps take 20 nA and the
-integrators 5 nA, as the design file explains. The bias currents are the design file's arguments
-to `budget::supply::rows`, so another choice can be run without editing the part.
+The instances, their cells and their currents come from `sizing/budget/design.tcl`, which every
+budget part reads. Every instance is drawn as the folded `ota_wr_s1` for now, and Gm1 and the
+first integrator take `ota_wr_wide` once it is drawn. Gm1 and Gm2 take the I_B that gives their
+transconductance at ff_85, where UT is largest. A pair side's gm at I_B/2 is its current times
+the P `ml` unit's gm/I from `weakinv::gm_over_i` (Sizing, section gm/I out of weak inversion),
+over D. Gm1 is 100 nS, which gives 8.03 nA (the weak-inversion law 2 n UT gm gives 8.03 nA too),
+and Gm2 is 20 times that, which gives 217.2 nA against 160.6 nA by the law. The gainamps take
+20 nA and the integrators 5 nA, as the design file explains. Every instance's sinks take
+I_S = max(I_B, 10 nA).
+
+Note that the model reads the `ml` pair's gm at ff_85 and 50 nA a side 1.3 times higher than the
+gm bench does (Sizing, section Folded OTA), so Gm2's 217 nA is too small by about that much. It
+also lies above the rows' 100 nA, where the `nl` sinks are in moderate inversion and the cell's
+gain misses its row. The currents are the design file's, so another choice can be run without
+editing the part.
+
+The design file also holds each instance's floors by the 20-times rule at ff_85
+(`budget::design::floors`): a pair side must carry 20 times the P `ml` unit's current at
+V_GS = 0, so I_B ≥ 1.71 nA, and a sink 20 times the `nl` unit's, so I_S ≥ 7.60 nA
+(`tclsh sizing/size.tcl unit-floor p ml` and `unit-floor n nl`). Every part that reads the
+currents fails on an instance below a floor. The choice above meets both, the least I_S (10 nA)
+by 1.3 times.
 
 ### Result
 
-From `tclsh sizing/size.tcl budget-supply` at 4d5cffa, with the fixture made at 2b999d9:
+From `tclsh sizing/size.tcl budget-supply` at b284a86, with the fixture made at b5099ae:
 
-| block | instances | current at ff_85 | share | margin |
+| block | instances, I_B / I_S | current at ff_85 | share | margin |
 |---|---|---|---|---|
 | bias | not drawn | (300 nA) | 300 nA | 0 |
-| gainamp, each | `ota_wr_s1` at 20 nA | 55.2 nA | 200 nA | +144.8 nA |
-| phase_filter | Gm1 `ota_wr_s2` at 17.4 nA, Gm2 `ota_wr_s1` at 154.6 nA | 437.7 nA | 450 nA | +12.3 nA |
-| lowpass | two `ota_wr_s1` at 5 nA | 38.8 nA | 150 nA | +111.2 nA |
+| gainamp, each | `ota_wr_s1` at 20 / 20 nA | 80.1 nA | 200 nA | +119.9 nA |
+| phase_filter | Gm1 at 8.03 / 10 nA, Gm2 at 217.2 / 217.2 nA | 893.8 nA | 450 nA | −443.8 nA |
+| lowpass | two at 5 / 10 nA | 70.5 nA | 150 nA | +79.5 nA |
 | comparator | not drawn | (350 nA) | 350 nA | 0 |
 | servo | not drawn | (100 nA) | 100 nA | 0 |
-| sum | | 1 336.9 nA | 2 700 nA | +1 363.1 nA |
+| sum | | 1 874.5 nA | 2 700 nA | +825.5 nA |
 
-The sum closes with 1.36 µA to spare against the architecture's 2.7 µA, and 1.66 µA against the
-specification's 3 µA. The budget does not close only because three blocks are not drawn. The
-tightest drawn block is the phase filter, whose Gm2 takes 389 nA of its 450 nA. A Gm2/Gm1 of 30,
-the top of the architecture's range, would put it at about 630 nA, so the ratio must stay near
-20 unless the share grows.
+The budget does not close. The phase filter takes 893.8 nA of its 450 nA, 855.5 nA of it Gm2's,
+because the folded cell draws 4 I_B where the former cell drew 2.5 I_B, and the `ml` pair needs
+more than the weak-inversion current for 2 µS. Before the fold the phase filter took 437.7 nA at
+4d5cffa and closed by 12.3 nA. The sum still closes, with 825.5 nA to spare against the
+architecture's 2.7 µA and 1 125.5 nA against the specification's 3 µA. Within the phase filter's
+share, Gm2 can take at most 103 nA, which gives 1.09 µS by the model, a Gm2/Gm1 of 10.9 against the
+architecture's 20 to 30. The levers are a smaller Gm1 with C_pf scaled to it, a larger share for
+the phase filter from the sum's spare current, or sinks below I_B for Gm2 (the cell needs I_S
+above I_B/2 only).
 
 ## Area
 
@@ -637,7 +676,7 @@ sum is above 60 000 µm², naming the largest block.
 ### Where the areas come from
 
 `sizing/areas.fixture` holds signoff's `CELL.area_um2` of the unit capacitor, the sample tilings
-and both OTA cells, with each cell's bounding box from its GDS. Its generator reads the report of
+and the drawn OTA cell, with each cell's bounding box from its GDS. Its generator reads the report of
 an lvs run, and fails where signoff's area is not the bounding box:
 
     signoff run signoff/rx.toml --only lvs
@@ -648,12 +687,12 @@ Each block is estimated as follows:
 | block | estimate |
 |---|---|
 | gainamp, each | one `ota_wr_s1`, measured, and a C1:C2 array of 2:2 units |
-| phase_filter | Gm1 as `ota_wr_s2` and Gm2 as `ota_wr_s1`, measured, and C_pf as one array of 21 units |
+| phase_filter | Gm1 and Gm2 as `ota_wr_s1`, measured, and C_pf as one array of 21 units |
 | lowpass | two `ota_wr_s1`, measured, and both integrators' capacitors in one 14:14 array |
 | bias, photorec, comparator, servo | no parts yet, so each is taken at its share with a margin of 0 |
 
 The capacitor values come from the design file. C_pf is Gm1/(2π f0) at f0 = 5 kHz, 3.18 pF, and
-each integrator is its own gm at 85 °C over 2π f0, 2.12 pF at 5 nA. Each is rounded up to whole
+each integrator is its own gm at ff_85 over 2π f0, 2.12 pF at 5 nA. Each is rounded up to whole
 units of 151.6 fF. An array's size is taken from the tiler's own arrangement
 (`tiles::cap_arrange`), with its dummy ring, so a 21-unit array is 5 × 9 slots. Its area is
 (columns · pitch_x + over_x) · (rows · pitch_y + over_y). The pitch and overhead are measured on
@@ -670,28 +709,29 @@ also one row of units of caparray_11 too many or too few.
 
 ### Result
 
-From `tclsh sizing/size.tcl budget-area` at 4d5cffa, with the fixture made at 2b999d9 (lvs run at
-that commit):
+From `tclsh sizing/size.tcl budget-area` at b284a86, with the fixture made at b5099ae from the lvs
+run at e4931ba (the folded cell of a098f15):
 
 | block | area | share | margin |
 |---|---|---|---|
 | bias | (5 000 µm²) | 5 000 µm² | 0 |
 | photorec | (1 000 µm²) | 1 000 µm² | 0 |
-| gainamp, each | 11 735 µm² (9 003 + 2 732) | 4 000 µm² | −7 735 µm² |
-| phase_filter | 26 025 µm² (9 402 + 9 003 + 7 620) | 9 000 µm² | −17 025 µm² |
-| lowpass | 27 159 µm² (2 × 9 003 + 9 153) | 12 000 µm² | −15 159 µm² |
+| gainamp, each | 8 436 µm² (5 704 + 2 732) | 4 000 µm² | −4 436 µm² |
+| phase_filter | 19 028 µm² (2 × 5 704 + 7 620) | 9 000 µm² | −10 028 µm² |
+| lowpass | 20 561 µm² (2 × 5 704 + 9 153) | 12 000 µm² | −8 561 µm² |
 | comparator | (4 500 µm²) | 4 500 µm² | 0 |
 | servo | (6 000 µm²) | 6 000 µm² | 0 |
-| sum, before rings and routing | 93 153 µm² | 60 000 µm² | −33 153 µm² |
+| sum, before rings and routing | 72 961 µm² | 60 000 µm² | −12 961 µm² |
 
-The budget does not close. The sum is 33 153 µm² over the specification's 60 000 µm² before
-rx_top's rings and routing, and the largest block is the lowpass. The six OTA cells alone take
-54 416 µm², because `ota_wr_s1` is 9 003 µm² and `ota_wr_s2` 9 402 µm² against the architecture's
-share of 2 500 µm² an instance, with every mirror device two ml units of 80 µm² for its mismatch.
-The capacitors take 22 237 µm². The lever the architecture names (section 3.2) is the offset
-servo: it removes the offsets of Gm1, Gm2 and both integrators, so their mirrors can shrink toward
-the share, and the offset budget must show how far. A smaller integrator bias shrinks the lowpass
-array further, because each integrator's capacitor is proportional to its I_B at a fixed f0.
+The budget does not close. The sum is 12 961 µm² over the specification's 60 000 µm² before
+rx_top's rings and routing (33 153 µm² over before the fold), and the largest block is the
+lowpass. The six OTA cells take 34 224 µm², because the folded `ota_wr_s1` is 5 704 µm² against
+the architecture's share of 2 500 µm² an instance. Its row of five `nl` sinks, each 0.5/50 µm
+drawn with the gate along x, sets its width of 258.45 µm. The capacitors take 22 237 µm², as
+before. The levers are the OTA cell's own (an `nl` unit drawn with its gate along y, fewer `ml`
+units where matching does not count), the offset servo, which removes the filters' offsets so
+that their devices need not be sized for mismatch (architecture, section 3.2), and a smaller
+integrator bias, because each integrator's capacitor is proportional to its I_B at a fixed f0.
 
 ## The driver
 
@@ -706,7 +746,20 @@ missing is listed as missing, and one whose rows cannot be had (no `rows` proc, 
 garbled fixture, an argument the design file does not hold) as failed with its reason. The report
 gives the worst row of each part, one table for each part with the worst row of each item, and
 the command and commit of every fixture it read, from the fixture's header. The choice file lists
-vref, G, the cell of each OTA instance, the bias currents, the capacitors, the servo's input area
+vref, G, the cell of each OTA instance, the tail and sink currents, the capacitors, the servo's input area
 and crossover, and the trip ratios and trip-mirror areas, each with the budgets that constrain it
 and whether each closes. `tclsh sizing/size.tcl budget-summary` prints each part's status as 1,
 0, or −1 for a part that is missing or failed.
+
+In the Budget report made by `tclsh sizing/budget.tcl --report` at 25dce37 every part runs on
+the folded cell, and only the window closes:
+
+| budget | worst row | margin | before the fold (890630c) |
+|---|---|---|---|
+| swings | Gm1's linear range at ss_85 | −90.0 mV | −102.4 mV (Gm1's ceiling at ss_0) |
+| CI cost | 138 instances | −28.0 min | −68.4 min at 230 instances |
+| supply | the phase filter's share | −443.8 nA | 0 (blocks not drawn; the phase filter +12.3 nA) |
+| area | the sum | −12 961 µm² | −33 153 µm² |
+| offset | without the servo, 3 mV at tt_85 | −12.5 mV | −11.6 mV |
+| hysteresis | the width at tt_85, architecture's plan | −23.0 mV | −23.0 mV |
+| window | V− above zero plus the offset | +1.50 mV | +1.50 mV |
