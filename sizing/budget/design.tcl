@@ -90,8 +90,8 @@ proc budget::design::cell {name} {
     dict get $cells $name
 }
 
-# D of a drawn cell at CORNER
-proc budget::design::d_drawn {cell corner} {
+# D of a drawn cell
+proc budget::design::d_drawn {cell} {
     dict get [cell $cell] d
 }
 
@@ -103,7 +103,7 @@ proc budget::design::gm_at {cell tail} {
     lassign [dict get [cell $cell] pair] type unit
     set side [expr {$tail / 2.0}]
     expr {$side * [dict get [::weakinv::gm_over_i $gm_corner $type $unit $side] gm_over_i] \
-        / [d_drawn $cell $gm_corner]}
+        / [d_drawn $cell]}
 }
 
 # I_B for transconductance GM of CELL at ff_85, by bisection on gm_at
