@@ -751,7 +751,7 @@ and crossover, and the trip ratios and trip-mirror areas, each with the budgets 
 and whether each closes. `tclsh sizing/size.tcl budget-summary` prints each part's status as 1,
 0, or −1 for a part that is missing or failed.
 
-In the Budget report made by `tclsh sizing/budget.tcl --report` at 25dce37 every part runs on
+In the Budget report made by `tclsh sizing/budget.tcl --report` at ecf003d every part runs on
 the folded cell, and only the window closes:
 
 | budget | worst row | margin | before the fold (890630c) |
