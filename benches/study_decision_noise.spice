@@ -2,8 +2,9 @@ study_decision_noise: rms noise at the decision point d = pf_out - lp_out, from 
 * Stand-ins for the filters, study only. Each OTA-C node is the ota_wr_speed bench's circuit: the
 * drawn ota_wr_s1 (schematic) as a follower into a 43.2 x 43.2 um cap_cmim (2.81 pF) at I_B = 5 nA,
 * f0 about 5 kHz at tt_0. pf_out is one such node driven by the common input (Gm1 on C_pf; Gm2 and
-* its plate are left out), lp_out is two in cascade (the lowpass). The bias currents are ideal and
-* noiseless, so the tails' own noise is not counted.
+* its plate are left out), lp_out is two in cascade (the lowpass). The bias currents (the tail's
+* I_B at ib and the sinks' I_S = max(I_B, 10 nA) at ibn) are ideal and noiseless, so the tails' own
+* noise is not counted.
 * Hand value: kT/C of 2.81 pF is 36.7 uV at 0 C; a weak-inversion follower-integrator gives a few
 * times kT/C in power, and three such nodes reach d.
 * Figures (V rms, integrated from 1 Hz to 10 MHz):
@@ -17,21 +18,25 @@ study_decision_noise: rms noise at the decision point d = pf_out - lp_out, from 
 .temp 0
 .param vdd = 1.2
 .param ibias = 5n
+.param isink = {max(ibias, 10n)}
 
 Vdd vdd 0 {vdd}
 Vin in 0 DC 0.4 AC 1
 
 * Gm1 stand-in
-Iib1 ib1 0 DC {ibias/2}
-X1 in pf pf ib1 vdd 0 ota_wr_s1
+Iib1 ib1 0 DC {ibias}
+Iibn1 vdd ibn1 DC {isink}
+X1 in pf pf ib1 ibn1 vdd 0 ota_wr_s1
 Xc1 pf 0 cap_cmim w=43.2u l=43.2u m=1
 
 * lowpass, two integrators
-Iib2 ib2 0 DC {ibias/2}
-X2 in mid mid ib2 vdd 0 ota_wr_s1
+Iib2 ib2 0 DC {ibias}
+Iibn2 vdd ibn2 DC {isink}
+X2 in mid mid ib2 ibn2 vdd 0 ota_wr_s1
 Xc2 mid 0 cap_cmim w=43.2u l=43.2u m=1
-Iib3 ib3 0 DC {ibias/2}
-X3 mid lp lp ib3 vdd 0 ota_wr_s1
+Iib3 ib3 0 DC {ibias}
+Iibn3 vdd ibn3 DC {isink}
+X3 mid lp lp ib3 ibn3 vdd 0 ota_wr_s1
 Xc3 lp 0 cap_cmim w=43.2u l=43.2u m=1
 
 .control

@@ -8,14 +8,22 @@ namespace eval weakinv {
     variable fixture [file join $here units.fixture]
     variable kit ihp-sg13g2
     variable types {n p}
-    variable units {wi ml nl}
-    variable n_only {nl}
+    # each unit of lib/units.tcl, the device types it is drawn in, and its W and L in um
+    variable unit_types {wi {n p} ml {n p} nl {n} cn {n} cp {p}}
+    variable unit_sizes {wi {16.0 5.0} ml {4.0 20.0} nl {0.5 50.0} cn {8.0 4.0} cp {1.0 5.0}}
+    variable units {wi ml nl cn cp}
     variable k_over_q 8.617333262e-5
     variable pi [expr {acos(-1)}]
 
     # Pelgrom A_VT of a pair in V*um: the kit's one-device sigma (3.9 and 2.2 mV*um) times sqrt(2)
     variable avt_n 5.52e-3
     variable avt_p 3.11e-3
+
+    # the kit's other mismatch terms, one device's sigma: a width error of 4 nm whatever the
+    # size, and a current factor error of 0.5 % um (N) and 0.33 % um (P) over sqrt(WL)
+    variable dw_um 0.004
+    variable factor_n 0.005
+    variable factor_p 0.0033
 
     # the tanh's gm is 70 % of its peak at this many n UT D: 2 acosh(1/sqrt(0.7))
     variable linear_constant [expr {2 * log(1/sqrt(0.7) + sqrt(1/0.7 - 1))}]
@@ -122,22 +130,41 @@ proc weakinv::offset_ota_default {pair_area diode_area degeneration n nmir_in nm
 # the P mirror weigh in by their gm over the pair's (WEIGHT_SINK, WEIGHT_MIRROR). Areas in um2 are
 # one device a side: the pair and the mirror are P, the sinks N. The cascodes' errors are divided
 # by their gain and left out, and the sinks' diode and the tail are common to both sides.
-proc weakinv::offset_ota_folded {pair_area sink_area mirror_area weight_sink weight_mirror} {
+# CURRENT_MV is the parts' current errors (width and current factor) at the input, which add in
+# quadrature.
+proc weakinv::offset_ota_folded {pair_area sink_area mirror_area weight_sink weight_mirror {current_mv 0}} {
     variable avt_n
     variable avt_p
     require -above 0 A_PAIR $pair_area A_SINK $sink_area A_MIRROR $mirror_area
-    require -atleast 0 WEIGHT_SINK $weight_sink WEIGHT_MIRROR $weight_mirror
+    require -atleast 0 WEIGHT_SINK $weight_sink WEIGHT_MIRROR $weight_mirror CURRENT_MV $current_mv
 
     # one term a part, mV
     set pair [expr {1e3 * $avt_p / sqrt($pair_area)}]
     set sink [expr {1e3 * $weight_sink * $avt_n / sqrt($sink_area)}]
     set mirror [expr {1e3 * $weight_mirror * $avt_p / sqrt($mirror_area)}]
-    set sigma [expr {sqrt($pair**2 + $sink**2 + $mirror**2)}]
-    return [list sigma_mv $sigma pair_mv $pair sink_mv $sink mirror_mv $mirror]
+    set sigma [expr {sqrt($pair**2 + $sink**2 + $mirror**2 + $current_mv**2)}]
+    return [list sigma_mv $sigma pair_mv $pair sink_mv $sink mirror_mv $mirror current_mv $current_mv]
+}
+
+# Sigma of the relative current difference of a matched pair of AREA um2 a side made of TYPE
+# UNIT units: the kit's width error over each side's width and its current factor error.
+proc weakinv::current_mismatch {type unit area} {
+    variable unit_sizes
+    variable dw_um
+    variable factor_n
+    variable factor_p
+    require -above 0 AREA $area
+    lassign [dict get $unit_sizes $unit] w l
+    set count [expr {$area / ($w * $l)}]
+    set width [expr {$dw_um / ($w * sqrt($count))}]
+    set factor [expr {($type eq "n" ? $factor_n : $factor_p) / sqrt($area)}]
+    return [expr {sqrt(2) * sqrt($width**2 + $factor**2)}]
 }
 
 # The same at a corner and bias, with each part's gm from its unit's gm/I (gm_over_i). A pair
 # side carries I_B/2, a sink I_S and a P mirror device I_S - I_B/2, so I_S must be above I_B/2.
+# The current errors come from each part's unit width and area: the narrow nl sinks' width error
+# (4 nm of 0.5 um) is the largest of them.
 # UNITS names each part's TYPE UNIT: the drawn cell's P ml pair and mirror and N nl sinks.
 proc weakinv::offset_ota_folded_at {corner tail sink pair_area sink_area mirror_area
                                     {units {pair {p ml} sink {n nl} mirror {p ml}}} {path ""}} {
@@ -152,7 +179,17 @@ proc weakinv::offset_ota_folded_at {corner tail sink pair_area sink_area mirror_
     }
     set weight_sink [expr {[dict get $gm sink] / [dict get $gm pair]}]
     set weight_mirror [expr {[dict get $gm mirror] / [dict get $gm pair]}]
-    concat [offset_ota_folded $pair_area $sink_area $mirror_area $weight_sink $weight_mirror] \
+
+    # current errors, each part's current over the pair's gm
+    set squares 0.0
+    foreach {part current area} [list pair [expr {$tail / 2}] $pair_area sink $sink $sink_area \
+                                     mirror [expr {$sink - $tail / 2}] $mirror_area] {
+        lassign [dict get $units $part] type unit
+        set error [expr {[current_mismatch $type $unit $area] * $current / [dict get $gm pair]}]
+        set squares [expr {$squares + $error**2}]
+    }
+    set current_mv [expr {1e3 * sqrt($squares)}]
+    concat [offset_ota_folded $pair_area $sink_area $mirror_area $weight_sink $weight_mirror $current_mv] \
         [list weight_sink $weight_sink weight_mirror $weight_mirror \
             gm_pair [dict get $gm pair] gm_sink [dict get $gm sink] gm_mirror [dict get $gm mirror]]
 }
@@ -248,17 +285,24 @@ proc weakinv::trips_strong {beta tail rise fall} {
     return [list rise_mv $rising fall_mv $falling width_mv [expr {$rising - $falling}]]
 }
 
+# "an N unit" or "a P unit" for a unit drawn in one type.
+proc weakinv::type_words {unit} {
+    variable unit_types
+    return [expr {[dict get $unit_types $unit] eq "n" ? "an N unit" : "a P unit"}]
+}
+
 # The n and I0 fixture (sizing/units.fixture, written by sizing/fit/units.tcl), as a dict of
 # two tables, each CORNER -> TYPE -> UNIT: fits, the fit over 1 to 10 nA {n i0 err_pct}, and
 # low, the fit over 0.1 to 1 nA with the simulated current at V_GS = 0 {n i0 err_pct id0}.
-# A missing file, a line of another form, a P nl line, a line given twice, another kit, a
-# fixture without low lines or a corner without all five units in both tables fails.
+# A missing file, a line of another form, a line of a type the unit is not drawn in (P nl), a
+# line given twice, another kit, a fixture without low lines or a corner without every unit of
+# every type it is drawn in, in both tables, fails.
 proc weakinv::read_tables {{path ""}} {
     variable fixture
     variable kit
     variable types
     variable units
-    variable n_only
+    variable unit_types
     if {$path eq ""} { set path $fixture }
     set data [fixture::read $path]
 
@@ -283,8 +327,8 @@ proc weakinv::read_tables {{path ""}} {
                 || !($n >= 1) || !($i0 > 0) || !($err >= 0) || ($table eq "low" && !($id0 > 0))} {
             error "$path:$number: not ${prefix}CORNER TYPE UNIT [string toupper [join $names]]: '$line'"
         }
-        if {$type ne "n" && $unit in $n_only} {
-            error "$path:$number: $unit is an N unit only, no $type $unit: '$line'"
+        if {$type ni [dict get $unit_types $unit]} {
+            error "$path:$number: $unit is [type_words $unit] only, no $type $unit: '$line'"
         }
         if {[dict exists $tables $table $corner $type $unit]} {
             error "$path:$number: $prefix$corner $type $unit given twice"
@@ -309,7 +353,7 @@ proc weakinv::read_tables {{path ""}} {
         foreach {table prefix} {fits "" low "low "} {
             foreach type $types {
                 foreach unit $units {
-                    if {($type eq "n" || $unit ni $n_only)
+                    if {$type in [dict get $unit_types $unit]
                             && ![dict exists $tables $table $corner $type $unit]} {
                         error "$path: corner $corner has no $prefix$type $unit line"
                     }
@@ -329,15 +373,15 @@ proc weakinv::read_fixture {{path ""}} {
 proc weakinv::check_unit {tables corner type unit} {
     variable types
     variable units
-    variable n_only
+    variable unit_types
     if {$type ni $types} {
         error "unknown device type '$type' (n or p)"
     }
     if {$unit ni $units} {
         error "unknown unit '$unit' ([join [lrange $units 0 end-1] {, }] or [lindex $units end])"
     }
-    if {$type ne "n" && $unit in $n_only} {
-        error "$unit is an N unit only, there is no $type $unit"
+    if {$type ni [dict get $unit_types $unit]} {
+        error "$unit is [type_words $unit] only, there is no $type $unit"
     }
     set fits [dict get $tables fits]
     if {![dict exists $fits $corner]} {

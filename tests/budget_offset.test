@@ -141,7 +141,7 @@ test offset-areas-nonetlist "a missing netlist fails" -body {
 test offset-check-s1 "ota_wr_s1's computed sigma against the 30-seed signoff figure" -body {
     lassign [budget::offset::check ota_wr_s1 [case offsets_base.fixture]] computed simulated ratio
     list [format %.3f $computed] [format %.4f $simulated] [format %.3f $ratio] [budget::offset::check_band $ratio]
-} -result {1.317 1.3018 0.988 1}
+} -result {1.528 1.3018 0.852 1}
 
 test offset-check-low "a ratio just under 0.7 fails" -body {
     budget::offset::check_band 0.699

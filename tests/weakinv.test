@@ -129,15 +129,34 @@ test weakinv-offset-limits "D just below 1, a zero pair area or a negative diode
 } -result {{D must be at least 1, got 0.999} {A_PAIR must be above 0, got 0} {A_DEG must be at least 0, got -1}}
 
 # offset of the folded OTA
-# The bench's 1.285 mV takes the kit's 3.9 mV um one-device sigma times sqrt 2, 5.515 mV um,
-# where weakinv takes 5.52.
+# The bench's 1.498 mV takes the kit's 3.9 mV um one-device sigma times sqrt 2, 5.515 mV um,
+# where weakinv takes 5.52; its current terms are the sinks' width (0.765 mV) and current factor
+# (0.095 mV), together 0.771 mV.
 test weakinv-offset-folded-hand "with the op point's weights the bench's hand value (benches/ota_wr_offset.spice)" -body {
-    rounded [weakinv::offset_ota_folded 80 25 80 [expr {313 / 290.0}] [expr {279 / 290.0}]] 3
-} -result {sigma_mv 1.286 pair_mv 0.348 sink_mv 1.192 mirror_mv 0.335}
+    rounded [weakinv::offset_ota_folded 80 25 80 [expr {313 / 290.0}] [expr {279 / 290.0}] 0.771] 3
+} -result {sigma_mv 1.499 pair_mv 0.348 sink_mv 1.192 mirror_mv 0.335 current_mv 0.771}
 
 test weakinv-offset-folded-at "at I_B = I_S = 20 nA, tt_0, the weights from the unit fixture" -body {
     rounded [sized offset-ota-folded tt_0 20n 20n 80 25 80] 3
-} -result {sigma_mv 1.317 pair_mv 0.348 sink_mv 1.222 mirror_mv 0.348 weight_sink 1.107 weight_mirror 1.000 gm_pair 0.000 gm_sink 0.000 gm_mirror 0.000}
+} -result {sigma_mv 1.528 pair_mv 0.348 sink_mv 1.222 mirror_mv 0.348 current_mv 0.773 weight_sink 1.107 weight_mirror 1.000 gm_pair 0.000 gm_sink 0.000 gm_mirror 0.000}
+
+# 300 schematic samples at tt_0, 20 nA gave 1.553 mV (signoff sim signoff/rx.toml ota_wr_offset
+# --corner tt_0 --schematic --samples 300 on the tree of a098f15): a factor of 2 or of sqrt(2)
+# either way, or a lost current term (1.317 mV), falls outside 0.9 to 1.1
+test weakinv-offset-folded-simulated "the formula within 10 % of 300 simulated samples" -body {
+    set ratio [expr {[dict get [weakinv::offset_ota_folded_at tt_0 20e-9 20e-9 80 25 80] sigma_mv] / 1.553}]
+    list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.3f $ratio]
+} -result {1 0.984}
+
+# sqrt(2) sqrt((4 nm/0.5 um)^2 + (0.5 % um/5 um)^2) = 1.1402 % for one nl unit a side, and for
+# four ml units a side sqrt(2) sqrt((4 nm/(4 um sqrt 4))^2 + (0.33 % um/sqrt 320 um)^2) = 0.0754 %
+test weakinv-current-mismatch "a pair's current error from width and current factor" -body {
+    list [format %.5f [weakinv::current_mismatch n nl 25]] [format %.6f [weakinv::current_mismatch p ml 320]]
+} -result {0.01140 0.000754}
+
+test weakinv-current-mismatch-limits "a zero area fails" -body {
+    weakinv::current_mismatch n nl 0
+} -returnCodes error -result {AREA must be above 0, got 0}
 
 test weakinv-offset-folded-weights "the sinks and the mirror weigh by their gm over the pair's, either way" -body {
     set sink [weakinv::offset_ota_folded 80 25 80 2 1]
@@ -232,35 +251,6 @@ test weakinv-trips-product-limit "a product just below 1 fails, just above passe
 test weakinv-trips-zero-ratio "a ratio of 0 fails" -body {
     size::run {trips-weak 1.25 24m 0 3}
 } -returnCodes error -result {R_RISE must be above 0, got 0.0}
-
-# offset of the folded OTA
-# The bench's 1.285 mV takes the kit's 3.9 mV um one-device sigma times sqrt 2, 5.515 mV um,
-# where weakinv takes 5.52.
-test weakinv-offset-folded-hand "with the op point's weights the bench's hand value (benches/ota_wr_offset.spice)" -body {
-    rounded [weakinv::offset_ota_folded 80 25 80 [expr {313 / 290.0}] [expr {279 / 290.0}]] 3
-} -result {sigma_mv 1.286 pair_mv 0.348 sink_mv 1.192 mirror_mv 0.335}
-
-test weakinv-offset-folded-at "at I_B = I_S = 20 nA, tt_0, the weights from the unit fixture" -body {
-    rounded [sized offset-ota-folded tt_0 20n 20n 80 25 80] 3
-} -result {sigma_mv 1.317 pair_mv 0.348 sink_mv 1.222 mirror_mv 0.348 weight_sink 1.107 weight_mirror 1.000 gm_pair 0.000 gm_sink 0.000 gm_mirror 0.000}
-
-test weakinv-offset-folded-weights "the sinks and the mirror weigh by their gm over the pair's, either way" -body {
-    set sink [weakinv::offset_ota_folded 80 25 80 2 1]
-    set mirror [weakinv::offset_ota_folded 80 25 80 1 2]
-    list [format %.3f [dict get $sink sink_mv]] [format %.3f [dict get $mirror sink_mv]] \
-        [format %.3f [dict get $sink mirror_mv]] [format %.3f [dict get $mirror mirror_mv]]
-} -result {2.208 1.104 0.348 0.695}
-
-test weakinv-offset-folded-sink "I_S at I_B/2 fails, just above it passes" -body {
-    list [catch {weakinv::offset_ota_folded_at tt_0 20e-9 10e-9 80 25 80} message] $message \
-        [catch {weakinv::offset_ota_folded_at tt_0 20e-9 10.001e-9 80 25 80}]
-} -result {1 {IS must be above IB/2 = 1e-08, got 1e-08} 0}
-
-test weakinv-offset-folded-limits "a zero area or a negative weight fails" -body {
-    lmap arguments {{0 25 80 1 1} {80 25 80 -0.1 1}} {
-        catch {weakinv::offset_ota_folded {*}$arguments} message; set message
-    }
-} -result {{A_PAIR must be above 0, got 0} {WEIGHT_SINK must be at least 0, got -0.1}}
 
 # gm/I of a unit
 test weakinv-gm-over-i-weak "far below I_spec gm/I is 1/(n UT) with the low fit's n" -body {
@@ -366,7 +356,7 @@ test weakinv-run-garbled "a garbled argument fails" -body {
 } -returnCodes error -result {cap: GM: not a number: '100nS'}
 
 # the n and I0 fixture
-test weakinv-fixture "the committed fixture holds the six corners, each with five units in both fits" -body {
+test weakinv-fixture "the committed fixture holds the six corners, each with every unit of each type in both fits" -body {
     set tables [weakinv::read_tables]
     set out {}
     foreach table {fits low} {
@@ -375,7 +365,7 @@ test weakinv-fixture "the committed fixture holds the six corners, each with fiv
             [lsort [dict keys [dict get $fits ss_85 p]]]
     }
     set out
-} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {ml nl wi} {ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {ml nl wi} {ml wi}}
+} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn ml nl wi} {cp ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn ml nl wi} {cp ml wi}}
 
 test weakinv-fixture-values "n of every fit between 1.1 and 1.4, i0 positive" -body {
     set out {}
@@ -428,11 +418,11 @@ test weakinv-fixture-missing "a missing fixture fails" -body {
 
 test weakinv-fixture-garbled "a garbled number fails, naming the line" -body {
     weakinv::read_fixture [file join $cases units_garbled.fixture]
-} -returnCodes error -match glob -result {*units_garbled.fixture:7: not CORNER TYPE UNIT N I0 ERR_PCT: 'tt_0   p wi 1.2O47 1.1248e-12 0.21'}
+} -returnCodes error -match glob -result {*units_garbled.fixture:8: not CORNER TYPE UNIT N I0 ERR_PCT: 'tt_0   p wi 1.2O47 1.1248e-12 0.21'}
 
 test weakinv-fixture-low-garbled "a garbled id0 in the low-range block fails, naming the line" -body {
     weakinv::read_fixture [file join $cases units_low_garbled.fixture]
-} -returnCodes error -match glob -result {*units_low_garbled.fixture:10: not low CORNER TYPE UNIT N I0 ERR_PCT ID0: 'low tt_0   n nl 1.2606 5.9149e-12 2.05 5.235Oe-12'}
+} -returnCodes error -match glob -result {*units_low_garbled.fixture:13: not low CORNER TYPE UNIT N I0 ERR_PCT ID0: 'low tt_0   n nl 1.2606 5.9149e-12 2.05 5.235Oe-12'}
 
 test weakinv-fixture-short "a line one field short fails" -body {
     weakinv::read_fixture [file join $cases units_short.fixture]
@@ -440,15 +430,15 @@ test weakinv-fixture-short "a line one field short fails" -body {
 
 test weakinv-fixture-low-short "a low-range line without its id0 fails" -body {
     weakinv::read_fixture [file join $cases units_low_short.fixture]
-} -returnCodes error -match glob -result {*units_low_short.fixture:10: not low CORNER TYPE UNIT N I0 ERR_PCT ID0:*}
+} -returnCodes error -match glob -result {*units_low_short.fixture:13: not low CORNER TYPE UNIT N I0 ERR_PCT ID0:*}
 
 test weakinv-fixture-id0-zero "an id0 of 0 fails" -body {
     weakinv::read_fixture [file join $cases units_id0_zero.fixture]
-} -returnCodes error -match glob -result {*units_id0_zero.fixture:10: not low CORNER*}
+} -returnCodes error -match glob -result {*units_id0_zero.fixture:13: not low CORNER*}
 
 test weakinv-fixture-n-below-one "n just below 1 fails" -body {
     weakinv::read_fixture [file join $cases units_n_below_one.fixture]
-} -returnCodes error -match glob -result {*units_n_below_one.fixture:6: not CORNER*}
+} -returnCodes error -match glob -result {*units_n_below_one.fixture:7: not CORNER*}
 
 test weakinv-fixture-nokit "a fixture of another kit fails" -body {
     weakinv::read_fixture [file join $cases units_nokit.fixture]
@@ -471,11 +461,11 @@ test weakinv-fixture-no-low "a fixture without the low-range block fails" -body 
 
 test weakinv-fixture-p-nl "a line for a P nl unit fails" -body {
     weakinv::read_fixture [file join $cases units_pnl.fixture]
-} -returnCodes error -match glob -result {*units_pnl.fixture:8: nl is an N unit only, no p nl: 'tt_0   p nl 1.3000 1.0000e-14 1.00'}
+} -returnCodes error -match glob -result {*units_pnl.fixture:10: nl is an N unit only, no p nl: 'tt_0   p nl 1.3000 1.0000e-14 1.00'}
 
 test weakinv-fixture-twice "a line given twice fails" -body {
     weakinv::read_fixture [file join $cases units_twice.fixture]
-} -returnCodes error -match glob -result {*units_twice.fixture:8: tt_0 p wi given twice}
+} -returnCodes error -match glob -result {*units_twice.fixture:10: tt_0 p wi given twice}
 
 test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
     weakinv::unit_fit tt_85 p wi [file join $cases units_tt0.fixture]
@@ -484,14 +474,19 @@ test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
 test weakinv-fixture-unknown-unit "an unknown unit or device type fails" -body {
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p xl $path} unit] $unit [catch {weakinv::unit_fit tt_0 q wi $path} type] $type
-} -result {1 {unknown unit 'xl' (wi, ml or nl)} 1 {unknown device type 'q' (n or p)}}
+} -result {1 {unknown unit 'xl' (wi, ml, nl, cn or cp)} 1 {unknown device type 'q' (n or p)}}
 
 test weakinv-fixture-unit-p-nl "asking for a P nl unit fails in both fits" -body {
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p nl $path} fit] $fit [catch {weakinv::unit_low tt_0 p nl $path} low] $low
 } -result {1 {nl is an N unit only, there is no p nl} 1 {nl is an N unit only, there is no p nl}}
 
-test weakinv-units-table "the known units and the N-only ones are those of lib/units.tcl" -body {
+test weakinv-unit-types "a P cn and an N cp are refused, each naming its unit's type" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::unit_fit tt_0 p cn $path} p_cn] $p_cn [catch {weakinv::unit_fit tt_0 n cp $path} n_cp] $n_cp
+} -result {1 {cn is an N unit only, there is no p cn} 1 {cp is a P unit only, there is no n cp}}
+
+test weakinv-units-table "the known units, their types and sizes are those of lib/units.tcl" -body {
     namespace eval ::tiles {}
     source [file join $here .. lib units.tcl]
     set table {}
@@ -500,10 +495,14 @@ test weakinv-units-table "the known units and the N-only ones are those of lib/u
     }
     set ours {}
     foreach unit $weakinv::units {
-        lappend ours $unit [expr {$unit in $weakinv::n_only ? {n} : {n p}}]
+        lappend ours $unit [dict get $weakinv::unit_types $unit]
     }
-    expr {$table eq $ours}
-} -result 1
+    set sizes {}
+    dict for {unit spec} $tiles::units {
+        lappend sizes $unit [list [dict get $spec w] [dict get $spec l]]
+    }
+    list [expr {$table eq $ours}] [expr {$sizes eq $weakinv::unit_sizes}]
+} -result {1 1}
 
 # the 20-times floor
 test weakinv-floor "20 times the nl unit's current at V_GS = 0, ff_85" -body {
@@ -603,17 +602,17 @@ test fit-units-falling "a current that falls with V_GS fails" -body {
     fit_units::fit $volts $currents 0.025
 } -returnCodes error -result {current does not rise with V_GS between 1 and 10 nA}
 
-test fit-units-sweep "a sweep file reads as rows of six numbers" -body {
+test fit-units-sweep "a sweep file reads as rows of eight numbers" -body {
     set rows [fit_units::read_sweep [file join $cases units_sweep.dat]]
     list [llength $rows] [lindex $rows 1]
-} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 4.2e-12 5.6e-13}}
+} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 4.2e-12 5.6e-13 5.6e-13}}
 
 test fit-units-sweep-bad "a missing, garbled, short or misnamed sweep fails" -body {
     lmap name {units_absent.dat units_sweep_garbled.dat units_sweep_short.dat units_sweep_header.dat} {
         catch {fit_units::read_sweep [file join $cases $name]} message
         regsub {^.*/} $message {} 
     }
-} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 5 fields, not 6} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl p_wi q_ml' is not v-sweep n_wi n_ml n_nl p_wi p_ml}}
+} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 6 fields, not 8} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn p_wi q_ml p_cp' is not v-sweep n_wi n_ml n_nl n_cn p_wi p_ml p_cp}}
 
 test fit-units-low-range-ends "over 0.1 to 1 nA, points at exactly the ends are in, points just past are not" -body {
     set volts {0 1 2 3 4 5 6 7 8 9 10 11}

@@ -142,7 +142,8 @@ line to stderr and exits 1.
   instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
   same with the trip mirrors' own current, and strong inversion), and a unit's leakage floor.
 
-`sizing/units.fixture` holds n and I0 of the five unit devices (N and P `wi` and `ml`, N `nl`) at
+`sizing/units.fixture` holds n and I0 of the seven unit devices (N and P `wi` and `ml`, N `nl` and
+`cn`, P `cp`) at
 the six corners, fitted over 1 to 10 nA at |V_DS| = 0.3 V. A second block of lines, each led by
 `low`, holds the same fit over 0.1 to 1 nA and the simulated drain current at V_GS = 0 (id0). It
 is generated, and after a change of the kit or of `sizing/fit/units.spice` it is regenerated with

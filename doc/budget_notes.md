@@ -338,10 +338,12 @@ mismatch rows, so a factor of 2 either way fails. At b284a86 with the fixture ab
 
 | cell | computed | simulated, 30 samples, extracted | simulated / computed |
 |---|---|---|---|
-| `ota_wr_s1`, folded | 1.317 mV | 1.302 mV | 0.988 |
+| `ota_wr_s1`, folded | 1.528 mV | 1.302 mV | 0.852 |
 
-The bench's hand value is 1.285 mV, with the weights of the schematic's operating point. The
-cell before it was folded gave 0.708 mV computed against 0.501 mV in 30 seeds.
+The computed σ counts the sinks' width and current-factor errors (Sizing, section Offset of the
+folded OTA); without them it was 1.317 mV. The bench's hand value is 1.498 mV, with the weights of
+the schematic's operating point, and 300 schematic samples give 1.553 mV. The cell before it was
+folded gave 0.708 mV computed against 0.501 mV in 30 seeds.
 
 ## Hysteresis
 

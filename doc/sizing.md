@@ -45,8 +45,9 @@ The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_ra
 
 ### The n and I0 fixture
 
-`sizing/units.fixture` holds n and I0 of the five unit devices (`sg13_lv_nmos` and
-`sg13_lv_pmos` in `wi` and `ml`, and the N-only `nl`) at the six corners of the specification. It
+`sizing/units.fixture` holds n and I0 of the seven unit devices (`sg13_lv_nmos` and
+`sg13_lv_pmos` in `wi` and `ml`, the N-only `nl` and `cn`, and the P-only `cp`) at the six corners
+of the specification. It
 is generated, and its first line names the generator:
 
     tclsh sizing/fit/units.tcl
@@ -60,7 +61,8 @@ V_GS = 0, so a unit carries I = I0 exp(|V_GS|/(n UT)) with UT at the corner's te
 fixture also gives the fit's largest deviation from the sweep in that range. These lines read
 `CORNER TYPE UNIT N I0 ERR_PCT`. Rerunning the generator must reproduce the committed file. It
 did at 20fe383, and at 15d05a9, after the `nl` and `low` lines were added, the lines of the four
-other units came out unchanged.
+other units came out unchanged. The cascode units `cn` and `cp` joined later, and the lines of
+the five others again came out unchanged.
 
 | unit | n, tt_0 | I0, tt_0 | n, tt_85 | I0, tt_85 | largest deviation |
 |---|---|---|---|---|---|
@@ -69,6 +71,8 @@ other units came out unchanged.
 | N `nl` | 1.6460 | 21.1 pA | 1.6309 | 253 pA | 9.19 %, 8.87 % |
 | P `wi` | 1.2047 | 1.125 pA | 1.2461 | 135 pA | 0.21 %, 0.61 % |
 | P `ml` | 1.3018 | 0.167 pA | 1.3032 | 11.9 pA | 3.79 %, 2.92 % |
+| N `cn` | 1.2163 | 604 pA | 1.2250 | 19.4 nA | 0.02 %, 0.13 % |
+| P `cp` | 1.2861 | 0.168 pA | 1.2902 | 12.6 pA | 3.39 %, 2.72 % |
 
 The P `ml` unit, with W/L = 0.2, approaches moderate inversion at the top of the range, so its n
 is the least certain of the four wide units. The `nl` unit, with W/L = 0.01, is in moderate
@@ -101,12 +105,13 @@ low fit at the three 85 °C corners (n = 1.38 to 1.50, deviation 5.7 to 10.1 %) 
 drain leakage and must not be used.
 
 `weakinv::read_tables` fails on a missing file, a line of another form (a field missing, a
-garbled number, n below 1, I0 or id0 not positive, an unknown device type or unit), a P `nl`
-line, a line given twice, a fixture of another kit, a fixture without `low` lines and a corner
-without all five units in both blocks. `weakinv::read_fixture` returns the fits over 1 to 10 nA,
+garbled number, n below 1, I0 or id0 not positive, an unknown device type or unit), a line of a
+type the unit is not drawn in (P `nl` or `cn`, N `cp`), a line given twice, a fixture of another
+kit, a fixture without `low` lines and a corner without every unit of each of its types in both
+blocks. `weakinv::read_fixture` returns the fits over 1 to 10 nA,
 `weakinv::unit_fit CORNER TYPE UNIT` one of them, and `weakinv::unit_low CORNER TYPE UNIT` the
 unit's `low` line as n, I0, the deviation and id0. Both also fail on a corner, device type or unit
-that the fixture does not hold, and on `p nl`.
+that the fixture does not hold, and on a unit of the other type.
 
 ### The leakage floor of a unit
 
@@ -208,7 +213,7 @@ current to the output. A device's threshold error dV moves its branch current by
 the input undoes with gm_dev/gm_pair of it. So the sinks and the P mirror weigh in by their gm
 over the pair's, and
 
-σ² = (A_VT,P/√A_pair)² + (w_sink A_VT,N/√A_sink)² + (w_mirror A_VT,P/√A_mirror)²,
+σ² = (A_VT,P/√A_pair)² + (w_sink A_VT,N/√A_sink)² + (w_mirror A_VT,P/√A_mirror)² + σ_I²,
 w_sink = gm_sink/gm_pair,  w_mirror = gm_mirror/gm_pair,
 
 with each area one device a side. The pair A_VT is 5.52 mV·µm for N-MOS and 3.11 mV·µm for P-MOS,
@@ -216,17 +221,31 @@ the kit's one-device σ times √2 (*Characterisation of the sample cells*, sect
 mismatch"). A pair side carries I_B/2, a sink I_S and a P mirror device I_S − I_B/2, so I_S must
 be above I_B/2, and each gm is its current times the unit's gm/I from `gm-over-i`. The cascodes'
 errors are divided by their gain and left out, and the sinks' diode and the tail are common to both
-sides. With the drawn units (P `ml` pair and mirror of 80 µm², N `nl` sinks of 25 µm²) at
-I_B = I_S = 20 nA, tt_0:
+sides.
+
+σ_I counts the kit's two other mismatch terms, which move a part's current, not its threshold: a
+width error of 4 nm a device whatever its size, and a current-factor error of 0.5 %·µm (N) and
+0.33 %·µm (P) over √(WL). For a part of k units of width W a side, carrying I,
+
+σ_ΔI/I = √2 · √((4 nm/(W √k))² + (f/√A)²),  σ_I² = Σ (σ_ΔI/I · I / gm_pair)²
+
+(`weakinv::current_mismatch`). The width term is 0.8 % of an `nl` unit's 0.5 µm but 0.1 % of an
+`ml` unit's 4 µm, so the sinks carry almost all of σ_I. With the drawn units (P `ml` pair and
+mirror of 80 µm², N `nl` sinks of 25 µm²) at I_B = I_S = 20 nA, tt_0:
 
     tclsh sizing/size.tcl offset-ota-folded tt_0 20n 20n 80 25 80
-    # sigma_mv 1.317: pair_mv 0.348, sink_mv 1.222 (weight 1.107), mirror_mv 0.348 (weight 1.000)
+    # sigma_mv 1.528: pair_mv 0.348, sink_mv 1.222 (weight 1.107), mirror_mv 0.348 (weight 1.000),
+    # current_mv 0.773
 
 The bench's hand value, with the weights of the schematic's operating point (313/290 and
-279/290), is 1.285 mV (`benches/ota_wr_offset.spice`), and the same formula gives 1.286 mV with
-A_VT,N = 5.52 rather than 3.9 √2 mV·µm. The sinks dominate because they carry I_S, twice a pair
-side's current. At low I_B they weigh more: at I_B = 5 nA and I_S = 10 nA the sinks carry four
-times a pair side's current, their weight is 2.43 and σ is 2.87 mV at tt_0.
+279/290), is 1.498 mV (`benches/ota_wr_offset.spice`), and 300 schematic samples give 1.553 mV
+(`signoff sim signoff/rx.toml ota_wr_offset --corner tt_0 --schematic --samples 300` on the tree
+of a098f15), 1.016 times the formula. A first version of the formula left σ_I out and gave
+1.317 mV, which the 30 extracted samples (1.302 mV, a low draw) seemed to confirm; the 300-sample
+run was 1.18 times it, and the kit's mismatch library (its `dw` term) showed the missing term.
+The sinks dominate because they carry I_S, twice a pair side's current. At low I_B they weigh
+more: at I_B = 5 nA and I_S = 10 nA the sinks carry four times a pair side's current, their
+weight is 2.43, σ_I is 1.37 mV and σ is 3.18 mV at tt_0.
 
 ### Offset of an OTA with N mirrors
 
@@ -365,10 +384,11 @@ The folded offset σ is compared with the `ota_wr_s1_offset_sigma` row of the sp
 
 | figure | computed | simulated | simulated / computed | tolerance |
 |---|---|---|---|---|
-| offset σ, folded `ota_wr_s1`, 30 samples, tt_0 | 1.317 mV | 1.302 mV | 0.988 | 0.7 to 1.4 |
+| offset σ, folded `ota_wr_s1`, 30 samples, tt_0 | 1.528 mV | 1.302 mV | 0.852 | 0.7 to 1.4 |
+| offset σ, folded `ota_wr_s1`, 300 schematic samples, tt_0 | 1.528 mV | 1.553 mV | 1.016 | 0.9 to 1.1 (a test) |
 
 The band is that of the mismatch rows, so a factor of 2 either way fails. Thirty samples scatter
-by about 13 %, so the agreement is closer than the run can show.
+by about 13 %, and this draw is low; the 300-sample run checks the formula to a few per cent.
 
 The gm/I model is compared with two simulated figures. The bench's hand value takes the gm of the
 schematic's operating point at 20 nA, tt_0: 313 nS for a sink at 19.6 nA and 290 nS for a pair
