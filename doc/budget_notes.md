@@ -290,7 +290,7 @@ systematic offsets lie within ±0.11 mV at every corner and bias but two: +0.87 
 
 ### Result
 
-The fixture was written at b5099ae from the spec run at e4931ba, and the budget run at b284a86.
+The fixture was written at b5099ae from the spec run at e4931ba, and the budget run at 38ecabf, where the folded cell's σ counts the sinks' width and current-factor errors (Sizing, section Offset of the folded OTA).
 The comparator is taken with two P `wi` units a side (160 µm², as the comparators of the trips
 study), the rising trip mirror of the architecture's plan (5:4 of single `ml` units, 80 µm² each)
 and a servo pair of 320 µm² a side:
@@ -299,24 +299,24 @@ and a servo pair of 320 µm² a side:
 
 | term, mV at d | tt_0 | tt_85 |
 |---|---|---|
-| Gm1 (8.0 nA, 10 nA) | 1.825 | 1.852 |
+| Gm1 (8.0 nA, 10 nA) | 2.025 | 2.179 |
 | Gm2 | 0 | 0 |
-| each integrator (5 nA, 10 nA) | 2.874 | 2.971 |
+| each integrator (5 nA, 10 nA) | 3.184 | 3.487 |
 | comparator pair | 0.246 | 0.246 |
 | rising trip mirror | 0.293 | 0.293 |
 | servo pair | 0.174 | 0.174 |
 
 | option | corner | σ at d | mean at d | \|mean\| + 3σ at vph | margin to 5 mV | margin to 3 mV |
 |---|---|---|---|---|---|---|
-| without the servo | tt_0 | 4.472 mV | −0.141 mV | 14.98 mV | −9.98 mV | −11.98 mV |
-| without the servo | tt_85 | 4.608 mV | +0.209 mV | 15.51 mV | −10.51 mV | −12.51 mV |
+| without the servo | tt_0 | 4.953 mV | −0.141 mV | 16.58 mV | −11.58 mV | −13.58 mV |
+| without the servo | tt_85 | 5.405 mV | +0.209 mV | 18.15 mV | −13.15 mV | −15.15 mV |
 | with the servo | tt_0, tt_85 | 0.420 mV | 0 | 1.39 mV | +3.61 mV | +1.61 mV |
 
 Without the servo the budget does not close at either corner, and it misses by more than before
 the fold (−11.61 mV at tt_85 then). The mean is now small: the folded cell's systematic offsets
 largely cancel between Gm1 and the integrators. The σ has grown instead, because the integrators
 run their pair at 2.5 nA a side against sinks of 10 nA, so the sinks' N mismatch reaches the input
-2.4 times over. The filters' matched area would have to grow 33.7 times at tt_0 and 38.2 times at
+2.4 times over, and their narrow width adds a current error as large again. The filters' matched area would have to grow 41.3 times at tt_0 and 52.7 times at
 tt_85 to reach 3 mV. The levers that act on the largest term are an I_S nearer the sinks' floor
 of 7.6 nA at low I_B, a higher I_B for the integrators (whose capacitors grow with it), and larger
 sinks.
@@ -334,7 +334,7 @@ The mean at the other corners, from the same command: −0.10 mV (ff_0), +0.16 m
 
 `budget-offset-check` compares each drawn cell's computed σ, at the offset bench's I_B = I_S =
 20 nA, with the 30-seed figure of the fixture and fails outside 0.7 to 1.4, the band of the
-mismatch rows, so a factor of 2 either way fails. At b284a86 with the fixture above:
+mismatch rows, so a factor of 2 either way fails. At 38ecabf with the fixture above:
 
 | cell | computed | simulated, 30 samples, extracted | simulated / computed |
 |---|---|---|---|
@@ -384,19 +384,19 @@ out. The noise is integrated from 1 Hz, the corner of the splitter's DC element,
 
 | corner | pf_out | lp_out | d | d at vph | 8 times, at vph |
 |---|---|---|---|---|---|
-| tt_0 | 108.6 µV | 142.0 µV | 178.7 µV | 197.5 µV | 1.580 mV |
-| tt_85 | 140.4 µV | 176.3 µV | 225.4 µV | 249.1 µV | 1.993 mV |
+| tt_0 | 132.2 µV | 165.4 µV | 211.7 µV | 234.0 µV | 1.872 mV |
+| tt_85 | 155.3 µV | 194.3 µV | 248.7 µV | 274.9 µV | 2.199 mV |
 
-For scale, kT/C of 2.81 pF is 36.7 µV at 0 °C, so each node carries about three times the kT/C
-noise voltage. The fixture was made with ngspice-45 and made again at 7d7d1ec, where the generator
-reproduced it. Note that it was made on `ota_wr_s1` before the cell was folded. The study deck
-still connects the cell by its former six ports, so it cannot run on the folded cell, and the
-fixture was not made again. The folded cell's noise is not known yet, and the bounds below are
-those of the former cell.
+For scale, kT/C of 2.81 pF is 36.7 µV at 0 °C, so each node carries three to four times the kT/C
+noise voltage. The fixture was made with ngspice-45 on the folded `ota_wr_s1`, with the sinks fed
+I_S = max(I_B, 10 nA) at its ibn port, by `tclsh sizing/fit/decision_noise.tcl` on the tree of
+1ca76d9. The folded cell is noisier than the unfolded one (d was 178.7 and 225.4 µV at 7d7d1ec),
+because the sinks' noise current reaches the input, like their mismatch, by their current over
+the pair's.
 
 ### Result
 
-Two plans were evaluated at 7d7d1ec and again at b284a86, with the folded cell's offsets, both
+Two plans were evaluated at 7d7d1ec and again at 38ecabf, with the folded cell's offsets and noise, both
 with the comparator pair of 160 µm² a side and the servo pair of 320 µm²:
 
     tclsh sizing/size.tcl budget-hysteresis 100n 5 4 7 8 1 160 320     # the architecture's plan
@@ -413,20 +413,20 @@ The architecture's plan is 5:4 rising and 7:8 falling from single `ml` units at 
 | falling trip | architecture | none (5.40 mV fold) | none |
 | width | architecture | −0.02 mV | −19.8 mV |
 | width σ | architecture | 0.409 mV | 0.409 mV |
-| width mean − 3σ, margin to 8 × noise | architecture | −1.25 mV, −2.83 mV | −21.05 mV, −23.05 mV |
+| width mean − 3σ, margin to 8 × noise | architecture | −1.25 mV, −3.12 mV | −21.05 mV, −23.25 mV |
 | rising trip | alternative | 8.69 mV | 9.54 mV |
 | falling trip | alternative | +0.64 mV | +5.32 mV |
 | width | alternative | 8.06 mV | 4.22 mV |
 | width σ | alternative | 0.388 mV | 0.388 mV |
-| width mean − 3σ, margin to 8 × noise | alternative | 6.89 mV, +5.31 mV | 3.06 mV, +1.07 mV |
-| falling trip mean − 3σ, margin, with the servo | alternative | −0.79 mV, −2.37 mV | 3.89 mV, +1.90 mV |
-| falling trip mean − 3σ, margin, without the servo | alternative | −14.35 mV, −15.93 mV | −10.19 mV, −12.18 mV |
+| width mean − 3σ, margin to 8 × noise | alternative | 6.89 mV, +5.02 mV | 3.06 mV, +0.86 mV |
+| falling trip mean − 3σ, margin, with the servo | alternative | −0.79 mV, −2.67 mV | 3.89 mV, +1.69 mV |
+| falling trip mean − 3σ, margin, without the servo | alternative | −15.94 mV, −17.82 mV | −12.83 mV, −15.03 mV |
 
 The architecture's plan has no hysteresis at either corner, which agrees with the trips study (cr1:
 0.055 mV at tt_0 and none at tt_85), so it closes neither row. The alternative keeps its
-hysteresis at tt_85, and its width closes at both corners with 1.07 mV to spare at tt_85. Its
+hysteresis at tt_85, and its width closes at both corners with 0.86 mV to spare at tt_85. Its
 falling trip does not close at tt_0: the 1:1 falling mirror puts it at +0.64 mV, and the row needs
-it 3σ plus 1.58 mV above zero, about 3.1 mV with the servo. A falling ratio below 1 raises it, but
+it 3σ plus 1.87 mV above zero, about 3.4 mV with the servo. A falling ratio below 1 raises it, but
 with `ml` loads it costs the hysteresis at tt_85 or pushes the rising trip toward the weakest
 pulse's peak (+12.2 mV). For example, `budget-hysteresis 300n 4 3 7 8 4 160 320` has no
 hysteresis at tt_85 (fold width −1.07 mV), and `budget-hysteresis 300n 3 2 7 8 8 160 320` closes
@@ -753,7 +753,7 @@ and crossover, and the trip ratios and trip-mirror areas, each with the budgets 
 and whether each closes. `tclsh sizing/size.tcl budget-summary` prints each part's status as 1,
 0, or −1 for a part that is missing or failed.
 
-In the Budget report made by `tclsh sizing/budget.tcl --report` at ecf003d every part runs on
+In the Budget report made by `tclsh sizing/budget.tcl --report` at 38ecabf every part runs on
 the folded cell, and only the window closes:
 
 | budget | worst row | margin | before the fold (890630c) |
@@ -762,6 +762,6 @@ the folded cell, and only the window closes:
 | CI cost | 138 instances | −28.0 min | −68.4 min at 230 instances |
 | supply | the phase filter's share | −443.8 nA | 0 (blocks not drawn; the phase filter +12.3 nA) |
 | area | the sum | −12 961 µm² | −33 153 µm² |
-| offset | without the servo, 3 mV at tt_85 | −12.5 mV | −11.6 mV |
-| hysteresis | the width at tt_85, architecture's plan | −23.0 mV | −23.0 mV |
+| offset | without the servo, 3 mV at tt_85 | −15.2 mV | −11.6 mV |
+| hysteresis | the falling trip without the servo at tt_85, architecture's plan | −24.3 mV | −23.0 mV |
 | window | V− above zero plus the offset | +1.50 mV | +1.50 mV |
