@@ -1,7 +1,7 @@
 * study_ota_folded.spice -- a folded-cascode trial of ota_wr's function, against the N devices' low V_GS and V_E at 85 C
 *
 * fold_s1 and fold_s2 take the ports, the pair, the degeneration and the P output mirror of
-* ota_wr_s1 and ota_wr_s2. In place of the two N cascode mirrors, each pair drain folds into an
+* the unfolded OTA of ab11be2 and its degenerated twin. In place of the two N cascode mirrors, each pair drain folds into an
 * N sink of four ml units in series (gate from a diode of the same kind at I_B, so each sink
 * carries about I_B), and an N cascode (one ml unit, gate vc from a P ml diode at I_B) carries
 * I_B - I(pair side) up to the P mirror. Only P devices mirror the signal. Not drawn: a trial.

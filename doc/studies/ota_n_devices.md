@@ -1,7 +1,8 @@
 # The OTA's N devices at 85 °C
 
-`ota_wr` misses its gain, output-range and offset rows at 85 °C and at low bias (`doc/ota_wr.md`).
-This study asks why, and whether another arrangement of the same units does better. It measures
+The unfolded `ota_wr` of step 2 (at 588acb2), whose N cascode mirrors carried the signal, missed
+its gain, output-range and offset rows at 85 °C and at low bias. It was redrawn folded at a098f15
+after this study (`doc/ota_wr.md`). This study asks why it missed, and whether another arrangement of the same units does better. It measures
 the Early voltage of the N-MOS mirror unit, and it tries a folded-cascode arrangement of the OTA's
 function in which only P-MOS devices mirror the signal.
 
@@ -55,7 +56,7 @@ draws 4.5 I_B from the supply against 2.5 I_B for `ota_wr`.
 
 Gain at 0.4 V in and out, and systematic offset, at 5 nA:
 
-| corner | `ota_wr_s1` gain | trial s1 gain | `ota_wr_s1` offset | trial s1 offset | `ota_wr_s2` gain | trial s2 gain |
+| corner | unfolded gain | trial s1 gain | unfolded offset | trial s1 offset | degenerated twin's gain | trial s2 gain |
 |---|---|---|---|---|---|---|
 | tt_0 | 62.4 dB | 80.0 dB | −0.03 mV | +0.07 mV | 58.4 dB | 72.6 dB |
 | tt_85 | 37.3 dB | 63.4 dB | −3.54 mV | −0.07 mV | 30.4 dB | 56.6 dB |
