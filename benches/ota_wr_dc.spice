@@ -1,5 +1,5 @@
 ota_wr_dc: DC gain, output range, input common-mode range and supply of ota_wr_s1
-* Tail current I_B = ibias from the rows, drawn out of ib; the sinks' current I_S = max(I_B,
+* Tail current I_B = ibias from the rows into the tail node ib; the sinks' current I_S = max(I_B,
 * 10 nA) into ibn, 26 times the nl unit's V_GS = 0 current at ff_85 at the least. Each output is
 * held by a source that measures its current, so gain = gm/gout with
 *   gm   = dI_out/dvd from vd = +-0.5 mV (vd = inp - inn, centred on the input level)
@@ -10,14 +10,15 @@ ota_wr_dc: DC gain, output range, input common-mode range and supply of ota_wr_s
 *                          60 dB (inputs at vref); 0 V or 1.2 V where it holds to the sweep's end
 *   icmr_lo_s1, icmr_hi_s1 the input levels, either side of vref, where gm falls to 90 % of its
 *                          value at vref, with the output held at the input level as in a
-*                          follower; 0 V or 1.2 V where it holds to the sweep's end
+*                          follower and the tail fed by a P ml mirror output; 0 V or 1.2 V where
+*                          it holds to the sweep's end
 *   supply_na              current from the supply into the cell and its two bias ports, inputs
 *                          and output at vref: I(vdd) of the first copy, whose bias sources hang
 *                          from its own supply
 *   supply_excess_na       supply_na less 4.5 I_B + 3 max(0, I_S - I_B), the budget of a folded
 *                          cell whose sinks carry more than the tail
-* Hand check of supply: T0 and T1 carry I_B each, the P mirror I_S - I_B/2 a side, and ibn
-* carries I_S, so the supply is I_B + 3 I_S: 35 nA at I_B = 5 nA, 80 nA at 20 nA.
+* Hand check of supply: ib carries I_B, ibn I_S, and the P mirror I_S - I_B/2 a side, so the
+* supply is 3 I_S: 30 nA at I_B = 5 nA, 60 nA at 20 nA.
 * Hand check of gain: the folded cascode output in weak inversion gives a gain of the order of
 * (V_E/UT)^2, above 60 dB; a gain near 30-40 dB would mean a cascode out of saturation.
 .param isink = {max(ibias, 10n)}
@@ -31,15 +32,19 @@ Vset set 0 0.4
 * ota_wr_s1, output held at set, its own supply
 Ep1 inp1 cm vd 0 0.5
 En1 inn1 cm vd 0 -0.5
-Ib1 ib1 0 {ibias}
+Ib1 vdd1 ib1 {ibias}
 Is1 vdd1 ibn1 {isink}
 Vo1 out1 set 0
 X1 inp1 inn1 out1 ib1 ibn1 vdd1 0 ota_wr_s1
 
-* ota_wr_s1 again, output held at the input level
+* ota_wr_s1 again, output held at the input level. Its tail current comes from a P ml mirror
+* output, as in the receiver's bias block, so that the input range's upper end counts the
+* headroom that output device needs above the tail node.
 Ep3 inp3 cm vd 0 0.5
 En3 inn3 cm vd 0 -0.5
-Ib3 ib3 0 {ibias}
+Ib3 bd3 0 {ibias}
+XB3d bd3 bd3 vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+XB3 ib3 bd3 vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
 Is3 vdd ibn3 {isink}
 Vo3 out3 cm 0
 X3 inp3 inn3 out3 ib3 ibn3 vdd 0 ota_wr_s1

@@ -1,6 +1,6 @@
 ota_wr_gm: transconductance and input linear range of ota_wr_s1
-* Tail current I_B = ibias (5, 20 and 100 nA from the rows), drawn out of the bias port ib
-* (the tail mirror is 1:1); the sinks' current I_S = max(I_B, 10 nA) into ibn. Inputs at
+* Tail current I_B = ibias (5, 20 and 100 nA from the rows) into the tail node ib, and the sinks'
+* current I_S = max(I_B, 10 nA) into ibn, as the bias block's P mirror outputs will feed them. Inputs at
 * vref +- vd/2 with vref = 0.4 V, the splitter's output level; the output held at 0.4 V by a
 * source that measures its current.
 *
@@ -29,7 +29,7 @@ But ut 0 V='8.617333262e-5*(temper + 273.15)'
 * ota_wr_s1
 Ep1 inp1 vref vd 0 0.5
 En1 inn1 vref vd 0 -0.5
-Ib1 ib1 0 {ibias}
+Ib1 vdd ib1 {ibias}
 Is1 vdd ibn1 {isink}
 Vo1 out1 0 0.4
 X1 inp1 inn1 out1 ib1 ibn1 vdd 0 ota_wr_s1

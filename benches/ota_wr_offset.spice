@@ -29,7 +29,7 @@ Vd vd 0 0
 * ota_wr_s1
 Ep1 inp1 cm vd 0 0.5
 En1 inn1 cm vd 0 -0.5
-Ib1 ib1 0 {ibias}
+Ib1 vdd ib1 {ibias}
 Is1 vdd ibn1 {isink}
 Vo1 out1 0 0.4
 X1 inp1 inn1 out1 ib1 ibn1 vdd 0 ota_wr_s1

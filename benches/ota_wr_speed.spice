@@ -37,7 +37,7 @@ ota_wr_speed: follower-integrator time constant of ota_wr_s1 and its DC shift un
 
 * follower-integrator
 Vdd vdd 0 {vdd}
-Iib ib 0 DC {ibias}
+Iib vdd ib DC {ibias}
 Iibn vdd ibn DC {isink}
 Vstep base 0 PWL(0 0.398 {t_step} 0.398 {t_step + t_edge} 0.4) AC 1
 Vpulse inp base PULSE(0 20m {t_start} {t_edge} {t_edge} {duty/fpulse - t_edge} {1/fpulse})

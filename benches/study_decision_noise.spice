@@ -24,17 +24,17 @@ Vdd vdd 0 {vdd}
 Vin in 0 DC 0.4 AC 1
 
 * Gm1 stand-in
-Iib1 ib1 0 DC {ibias}
+Iib1 vdd ib1 DC {ibias}
 Iibn1 vdd ibn1 DC {isink}
 X1 in pf pf ib1 ibn1 vdd 0 ota_wr_s1
 Xc1 pf 0 cap_cmim w=43.2u l=43.2u m=1
 
 * lowpass, two integrators
-Iib2 ib2 0 DC {ibias}
+Iib2 vdd ib2 DC {ibias}
 Iibn2 vdd ibn2 DC {isink}
 X2 in mid mid ib2 ibn2 vdd 0 ota_wr_s1
 Xc2 mid 0 cap_cmim w=43.2u l=43.2u m=1
-Iib3 ib3 0 DC {ibias}
+Iib3 vdd ib3 DC {ibias}
 Iibn3 vdd ibn3 DC {isink}
 X3 mid lp lp ib3 ibn3 vdd 0 ota_wr_s1
 Xc3 lp 0 cap_cmim w=43.2u l=43.2u m=1

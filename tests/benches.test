@@ -234,7 +234,8 @@ test benches-dc-lowgain-others "the other figures of that run still come out" -b
     misfits [bench dc_lowgain ota_wr_dc ota_wr_lowgain.spice] {icmr_lo_s1 0.15 0.001 icmr_hi_s1 0.95 0.001}
 } -result {}
 
-# supply = I_B + I_S + idd: 20 + 20 + 7 = 47 nA, budget 4.5*20 = 90 nA, so -43 nA
+# supply = I_B + I_S + idd, both bias currents drawn from the first copy's supply:
+# 20 + 20 + 7 = 47 nA, budget 4.5*20 = 90 nA, so -43 nA
 test benches-dc-supply "supply and its excess over 4.5 I_B at I_S = I_B" -body {
     misfits [bench dc_supply ota_wr_dc ota_wr_supply.spice] {supply_na 47 0.05 supply_excess_na -43 0.05}
 } -result {}

@@ -87,7 +87,7 @@ test budget-ci-seconds-zero "a cost of zero fails" -body {
 
 test budget-ci-otas "the six OTAs counted in their cells' netlist" -body {
     budget::ci::ota_instances
-} -result {ota_wr_s1 23 total 138}
+} -result {ota_wr_s1 21 total 126}
 
 test budget-ci-otas-netlist "the count follows the netlist: a second pair unit on side B" -body {
     budget::ci::ota_instances [file join $cases offset_unequal.spice]

@@ -41,9 +41,9 @@ test budget-supply-garbled "a word for a current fails" -body {
     budget::supply::read_fixture [file join $cases supply_garbled.fixture]
 } -returnCodes error -match glob -result {*:12: not CELL CORNER IB_NA IS_NA IDD_NA RATIO: 'ota_wr_s1 ff_85    20  20.000     fifty 1.0015'}
 
-test budget-supply-typed "a ratio that is not idd over I_B + 3 I_S fails" -body {
+test budget-supply-typed "a ratio that is not idd over 3 I_S fails" -body {
     budget::supply::read_fixture [file join $cases supply_typed.fixture]
-} -returnCodes error -match glob -result {*:12: ratio 1.2000 is not 80.120 nA over 20 + 3 x 20.000 nA}
+} -returnCodes error -match glob -result {*:12: ratio 1.2000 is not 80.120 nA over 3 x 20.000 nA}
 
 test budget-supply-corner "a line of another corner fails" -body {
     budget::supply::read_fixture [file join $cases supply_corner.fixture]

@@ -41,7 +41,7 @@ set schematic [file join $here .. blocks ota_wr ota_wr.spice]
 test ota-s1-devices "ota_wr_s1: the tilings list the schematic's devices in its order" -body {
     set s [schematic_devices $schematic ota_wr_s1]
     list [llength $s] [expr {[tiling_devices] eq $s}]
-} -result {23 1}
+} -result {21 1}
 
 test ota-reader-order "the comparison sees two devices swapped" -body {
     set s [schematic_devices $schematic ota_wr_s1]

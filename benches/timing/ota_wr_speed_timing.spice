@@ -26,7 +26,7 @@ ota_wr_speed_timing: cost of the ota_wr_speed transient on one ota_wr_s1, outsid
 
 * follower-integrator
 Vdd vdd 0 {vdd}
-Iib ib 0 DC {ibias}
+Iib vdd ib DC {ibias}
 Iibn vdd ibn DC {isink}
 Vstep base 0 PWL(0 0.398 {t_step} 0.398 {t_step + t_edge} 0.4)
 Vpulse inp base PULSE(0 20m {t_start} {t_edge} {t_edge} {duty/fpulse - t_edge} {1/fpulse})

@@ -1,8 +1,10 @@
 * ota_wr: folded-cascode wide-range OTA, P-input, in which only P devices mirror signal
 *
-* ib draws the tail current I_B out of the block (the tail mirror is 1:1). ibn takes the sinks'
-* current I_S into the block, set apart from I_B so that every N device carries 20 times its
-* V_GS = 0 current at ff_85 while the tail, which sets gm, stays at a few nA.
+* ib is the tail node, the pair's common source and n-well: it takes the tail current I_B from a
+* P mirror output of the bias block, so that bias currents reach the OTAs only through P devices.
+* ibn takes the sinks' current I_S into the block the same way, set apart from I_B so that every
+* N device carries 20 times its V_GS = 0 current at ff_85 while the tail, which sets gm, stays at
+* a few nA.
 * Each pair drain folds into an N sink (nl, 0.5/50 um) under an N cascode (cn, 8/4 um). Sinks and
 * cascodes share one gate, the nl diode at ibn, and the cascode's W/L is 200 times the sink's, so
 * the sinks' drains sit near UT ln(200 I_S/I_cascode), about 6 UT, whatever their V_GS.
@@ -12,10 +14,8 @@
 * included (tied off, one at each end of every row).
 
 .subckt ota_wr_s1 inp inn out ib ibn vdd vss
-* tail mirror and P mirror lower devices, P ml
+* P mirror lower devices, P ml
 XPD0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
-XT0 ib ib vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
-XT1 t ib vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
 XM1 pc pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
 XM2 pe pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
 XPD1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
@@ -26,11 +26,11 @@ XM3 ya ya pc vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 XM4 out ya pe vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 XCD1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 
-* input pair, P ml, n-well at the tail
-XQD0 t t t t sg13_lv_pmos w=4u l=20u ng=1 m=1
-XPA fa inp t t sg13_lv_pmos w=4u l=20u ng=1 m=1
-XPB fb inn t t sg13_lv_pmos w=4u l=20u ng=1 m=1
-XQD1 t t t t sg13_lv_pmos w=4u l=20u ng=1 m=1
+* input pair, P ml, n-well at the tail node ib
+XQD0 ib ib ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPA fa inp ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPB fb inn ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+XQD1 ib ib ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
 
 * N sinks and their diode, N nl
 XND0 vss vss vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1

@@ -10,9 +10,9 @@ namespace eval ota_wr {
 
 # Tilings, slot by slot as blocks/ota_wr/ota_wr.spice lists its devices.
 proc ota_wr::plans {} {
-    # tail mirror and P mirror lower devices
-    dict set p pml [tiles::plan p ml {{D 0 1 2 3 D}} \
-        {{ib ib vdd vdd} {t ib vdd vdd} {pc pc vdd vdd} {pe pc vdd vdd}} vdd {ib t pc pe vdd}]
+    # P mirror lower devices
+    dict set p pml [tiles::plan p ml {{D 0 1 D}} \
+        {{pc pc vdd vdd} {pe pc vdd vdd}} vdd {pc pe vdd}]
 
     # P mirror cascodes
     dict set p pcas [tiles::plan p cp {{D 0 1 D}} \
@@ -20,7 +20,7 @@ proc ota_wr::plans {} {
 
     # input pair
     dict set p pair [tiles::plan p ml {{D 0 1 D}} \
-        {{fa inp t t} {fb inn t t}} t {inp inn fa fb t}]
+        {{fa inp ib ib} {fb inn ib ib}} ib {inp inn fa fb ib}]
 
     # N sinks and their diode
     dict set p nsink [tiles::plan n nl {{D 0 1 2 D}} \
@@ -48,32 +48,29 @@ proc ota_wr::origin {tiling x y} {
     return [list [expr {$x - $x0}] [expr {$y - $y0}]]
 }
 
-# The tilings placed: the N sinks' long row at the bottom, and over it from the left the
-# tail and P mirror with their cascodes above them, the N cascodes, and the pair, whose
-# n-well at the tail keeps WELLGAP from the wells at vdd.
+# The tilings placed: the N sinks' long row at the bottom, and over it from the left the P
+# mirror's lower devices, its cascodes, the N cascodes and the pair, whose n-well at the tail
+# node keeps WELLGAP from the wells at vdd.
 proc ota_wr::floorplan {tiles} {
     variable GAP
     variable WELLGAP
-    set nsink [dict get $tiles nsink]
-    set pml [dict get $tiles pml]
-    set pcas [dict get $tiles pcas]
-    set ncas [dict get $tiles ncas]
-    set pair [dict get $tiles pair]
-
-    # N sinks
-    set at_nsink [place nsink $nsink {*}[origin $nsink 0 0]]
-    set y [expr {[lindex [dict get $at_nsink bbox] 3] + $GAP}]
-
-    # tail and P mirror, cascodes over them
-    set at_pml [place pml $pml {*}[origin $pml 0 $y]]
-    set at_pcas [place pcas $pcas {*}[origin $pcas 0 [expr {[lindex [dict get $at_pml bbox] 3] + $GAP}]]]
-
-    # N cascodes, then the pair
-    set x [expr {max([lindex [dict get $at_pml bbox] 2], [lindex [dict get $at_pcas bbox] 2]) + $WELLGAP}]
-    set at_ncas [place ncas $ncas {*}[origin $ncas $x $y]]
-    set x [expr {[lindex [dict get $at_ncas bbox] 2] + $WELLGAP}]
-    set at_pair [place pair $pair {*}[origin $pair $x $y]]
-    return [list $at_nsink $at_pml $at_pcas $at_ncas $at_pair]
+    set y 0
+    set x 0
+    set placed {}
+    foreach name {nsink pml pcas ncas pair} {
+        set tiling [dict get $tiles $name]
+        if {$name eq "nsink"} {
+            set at [place $name $tiling {*}[origin $tiling 0 0]]
+            set y [expr {[lindex [dict get $at bbox] 3] + $GAP}]
+        } else {
+            # WELLGAP between neighbours: the pair's well is another net, and the P tilings'
+            # wells stand clear of the N cascodes' diffusion by it too
+            set at [place $name $tiling {*}[origin $tiling $x $y]]
+            set x [expr {[lindex [dict get $at bbox] 2] + $WELLGAP}]
+        }
+        lappend placed $at
+    }
+    return $placed
 }
 
 # A placed tiling's tracks {net layer x0 y0 x1 y1} in the block's coordinates.

@@ -31,7 +31,7 @@ source [file join $budget::supply::here design.tcl]
 
 # sizing/ota_supply.fixture as cell -> list of {I_B I_S idd} in amps, sorted by I_B. A missing
 # file, a first line that does not name the generator, another kit or corner, a garbled line, a
-# bias given twice or a ratio that is not idd over I_B + 3 I_S fails.
+# bias given twice or a ratio that is not idd over 3 I_S fails.
 proc budget::supply::read_fixture {{path ""}} {
     variable fixture
     variable generator
@@ -51,8 +51,8 @@ proc budget::supply::read_fixture {{path ""}} {
         if {$at ne $corner} {
             error "$path:$number: corner $at, not $corner"
         }
-        if {abs($idd / ($ib + 3 * $sink) / $ratio - 1) > 1e-3} {
-            error "$path:$number: ratio $ratio is not $idd nA over $ib + 3 x $sink nA"
+        if {abs($idd / (3 * $sink) / $ratio - 1) > 1e-3} {
+            error "$path:$number: ratio $ratio is not $idd nA over 3 x $sink nA"
         }
         if {[dict exists $table $cell] && $ib in [lmap point [dict get $table $cell] {lindex $point 0}]} {
             error "$path:$number: $cell at $ib nA twice"

@@ -88,7 +88,7 @@ proc fit_ota_supply::main {path} {
         set sink [dict get $points $bias is]
         set idd [dict get $points $bias idd]
         lappend lines [format {%-9s %s %5s %7.3f %9.3f %6.4f} $cell $corner [string trimright $bias n] \
-            [expr {$sink * 1e9}] [expr {$idd * 1e9}] [expr {$idd / ($ib + 3 * $sink)}]]
+            [expr {$sink * 1e9}] [expr {$idd * 1e9}] [expr {$idd / (3 * $sink)}]]
     }
 
     set f [open $path w]
@@ -96,7 +96,7 @@ proc fit_ota_supply::main {path} {
     puts $f "# $version at $commit, the kit's cornerMOSlv.lib at $corner, schematic blocks/ota_wr/ota_wr.spice."
     puts $f "# Both inputs and the output at 0.4 V, ib drawing I_B and ibn taking I_S = max(I_B, 10 nA)."
     puts $f "# idd_na is the cell's whole supply current (both bias branches included) and ratio is"
-    puts $f "# idd over I_B + 3 I_S, the folded cell's current by hand."
+    puts $f "# idd over 3 I_S, the folded cell's current by hand."
     puts $f "kit ihp-sg13g2"
     puts $f "# cell corner ib_na is_na idd_na ratio"
     puts $f [join $lines \n]

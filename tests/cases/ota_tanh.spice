@@ -5,9 +5,9 @@
 + bow=0 bow_at=0.5
 + ro=1e12 out_lo=-10 out_hi=10 out_soft=20m dip=0 dip_lo=-10 dip_hi=10 dip_width=20m
 * bias ports and supply
-* The bench sinks I_B through Vb, so I_B = i(Vb), and feeds I_S into ibn, which Vbn takes to
-* vss. idd flows from vdd to vss besides.
-Vb vdd ib 0.5
+* The bench feeds I_B into ib and I_S into ibn, which Vb and Vbn take to vss, so I_B = i(Vb).
+* idd flows from vdd to vss besides.
+Vb ib vss 0.5
 Vbn ibn vss 0.5
 Is vdd vss {idd}
 
