@@ -86,7 +86,7 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        figures are √2 low because they took the kit's per-device mismatch as a pair's (DR-15).
      - σ rows of ``signoff/char.toml`` at 37a2eb5, simulated/hand 0.91 to 1.09 with the pair
        A_VT 5.52 and 3.11 mV·µm. The folded OTA's offset σ row ``ota_wr_s1_offset_sigma`` met
-       on the tree of a098f15, 30 extracted samples 0.87 and 300 schematic samples 1.04 of the
+       on the tree of 7474f81, 30 extracted samples 0.76 and 300 schematic samples 0.97 of the
        hand value, which counts the kit's 4 nm width error of the narrow sinks
        (``doc/ota_wr.md``). The decision budget: pending ``plan:sizing:budget``.
    * - DR-9
@@ -212,7 +212,7 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Weak-inversion loads (DR-20), and budget.tcl takes each OTA's input range from its
        bench as drawn (architecture, sections 3.1 and 3.3).
-     - ota_wr input-range rows on the folded cell (tree of a098f15): from 0 to 0.106 V up to
+     - ota_wr input-range rows on the folded cell (tree of 7474f81): from 0 to 0.106 V up to
        0.675 V or more at every corner and crossing, met. Pending ``plan:cell:ota_wr_wide``
        (Gm1's input ceiling), ``plan:row:bg_move``.
    * - DR-23
@@ -240,8 +240,8 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        ff_85 or is a driven cascode; the narrow long unit ``nl``; ``ota_wr_s1`` folded
        (architecture, sections 3.1, 3.3 and 4).
      - ``nl`` in ``sizing/units.fixture`` (0.380 nA at V_GS = 0 at ff_85, ``unit-floor n nl``).
-       Folded ``ota_wr_s1`` on the tree of a098f15: systematic offset −0.10 to +0.06 mV at 5 and
-       20 nA at every corner, gain 58.2 to 69.3 dB there (``doc/ota_wr.md``, which says how
+       Folded ``ota_wr_s1`` on the tree of 7474f81: systematic offset −0.11 to +0.06 mV at 5 and
+       20 nA at every corner, gain 58.4 to 70.0 dB there (``doc/ota_wr.md``, which says how
        each N device meets the rule). Pending ``rx:spec:ota_wr_s1_gain`` (85 °C, 5 and
        100 nA).
    * - DR-26
@@ -266,7 +266,8 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        current is set apart from the tail's and the pair sits on ``ml`` P units.
      - medium
      - Sinks fed apart at ibn, pair on ``ml`` P units (architecture, sections 3.1 and 3.3).
-     - ``ota_wr_s1`` has the ibn port; its least tail is 1.71 nA (the pair's 20 times 42.7 pA at
+     - ``ota_wr_s1`` takes its tail current at ib and its sinks' at ibn, both from P mirror
+       outputs of the bias block; its least tail is 1.71 nA (the pair's 20 times 42.7 pA at
        ff_85) with I_S ≥ 7.60 nA set apart (``doc/ota_wr.md``). The budget's I_B and C per
        instance: pending ``plan:budget:area``, ``plan:budget:swings``.
    * - DR-29

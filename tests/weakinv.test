@@ -140,13 +140,13 @@ test weakinv-offset-folded-at "at I_B = I_S = 20 nA, tt_0, the weights from the 
     rounded [sized offset-ota-folded tt_0 20n 20n 80 25 80] 3
 } -result {sigma_mv 1.528 pair_mv 0.348 sink_mv 1.222 mirror_mv 0.348 current_mv 0.773 weight_sink 1.107 weight_mirror 1.000 gm_pair 0.000 gm_sink 0.000 gm_mirror 0.000}
 
-# 300 schematic samples at tt_0, 20 nA gave 1.553 mV (signoff sim signoff/rx.toml ota_wr_offset
-# --corner tt_0 --schematic --samples 300 on the tree of a098f15): a factor of 2 or of sqrt(2)
+# 300 schematic samples at tt_0, 20 nA gave 1.455 mV (signoff sim signoff/rx.toml ota_wr_offset
+# --corner tt_0 --schematic --samples 300 on the tree of 7474f81): a factor of 2 or of sqrt(2)
 # either way, or a lost current term (1.317 mV), falls outside 0.9 to 1.1
 test weakinv-offset-folded-simulated "the formula within 10 % of 300 simulated samples" -body {
-    set ratio [expr {[dict get [weakinv::offset_ota_folded_at tt_0 20e-9 20e-9 80 25 80] sigma_mv] / 1.553}]
+    set ratio [expr {[dict get [weakinv::offset_ota_folded_at tt_0 20e-9 20e-9 80 25 80] sigma_mv] / 1.455}]
     list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.3f $ratio]
-} -result {1 0.984}
+} -result {1 1.050}
 
 # sqrt(2) sqrt((4 nm/0.5 um)^2 + (0.5 % um/5 um)^2) = 1.1402 % for one nl unit a side, and for
 # four ml units a side sqrt(2) sqrt((4 nm/(4 um sqrt 4))^2 + (0.33 % um/sqrt 320 um)^2) = 0.0754 %

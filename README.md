@@ -113,18 +113,18 @@ layout script `blocks/NAME/NAME.tcl` that defines `NAME::build`; `lib/cells.tcl`
 block script, so `make layout` draws the blocks after the library's cells.
 
 `ota_wr` draws `ota_wr_s1`, the folded-cascode OTA in which only P devices mirror signal, from
-five tilings in the schematic's slot order, one for each unit and well: the tail and the P
-mirror's lower devices (`ml`), the P mirror's cascodes (`cp`), the pair in its own well at the
-tail node (`ml`), the N sinks and their diode (`nl`) and the N cascodes (`cn`). The sinks' long row
-lies at the bottom; over it, from the left, the P tilings (the cascodes above the lower devices),
-the N cascodes and the pair, whose n-well keeps at least 2 um from the wells at vdd (NW.b1 is
-1.8 um). The block is routed over the tilings on metal4 and metal5 only: a metal4 vertical rises
-from a via stack on each tiling's track, clear of the tilings' metal4 spines, and where the tracks
-of one net share no x, a metal5 bus joins the verticals. The seven ports (`inp inn out ib ibn vdd
-vss`) are labelled on metal4 in the top cell; `ib` sinks the tail current and `ibn` takes the
-sinks' current, set apart from it. Its benches are `benches/ota_wr_*.spice` and its rows
-`signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets the 20-times
-rule.
+five tilings in the schematic's slot order, one for each unit and well: the P mirror's lower
+devices (`ml`), its cascodes (`cp`), the pair in its own well at the tail node (`ml`), the N sinks
+and their diode (`nl`) and the N cascodes (`cn`). The sinks' long row lies at the bottom; over it,
+from the left, the P tilings, the N cascodes and the pair, whose n-well keeps at least 2 um from
+the wells at vdd (NW.b1 is 1.8 um). The block is routed over the tilings on metal4 and metal5
+only: a metal4 vertical rises from a via stack on each tiling's track, clear of the tilings'
+metal4 spines, and where the tracks of one net share no x, a metal5 bus joins the verticals. The
+seven ports (`inp inn out ib ibn vdd vss`) are labelled on metal4 in the top cell. `ib` is the
+tail node and `ibn` the sinks' diode: each takes its current from a P mirror output of the bias
+block, so bias reaches the OTAs through P devices only. Its benches are `benches/ota_wr_*.spice`
+and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets
+the 20-times rule.
 
 ## Sizing
 The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is the front end, and it sources every

@@ -80,7 +80,8 @@ pulses and the sawtooth are those of the locked stimulus. Its figures agree with
 within 0.2 mV. The range fixture reads the OTA rows' input ranges from the spec run's
 `values.csv` and the linear range in mV from the `ota_wr_gm` logs of the same run. An input range
 that holds to the end of the DC bench's sweep reads 0 V or 1.2 V, as the bench prints it. The OTA
-figures below come from the spec run at e4931ba, the folded cell of a098f15.
+figures below come from the spec run on the tree of 7474f81, the folded cell without its tail
+devices.
 
 | figure | tt_0 | tt_85 |
 |---|---|---|
@@ -89,7 +90,7 @@ figures below come from the spec run at e4931ba, the folded cell of a098f15.
 | amp-1 pulse at 30 nA / 3 µA | 17.11 / 21.28 mV | 21.71 / 27.25 mV |
 | amp-4 pulse at 30 nA / 3 µA | 39.83 / 54.66 mV | 50.57 / 70.07 mV |
 | `ota_wr_s1` input range, 5 to 100 nA | 0 V up to 0.8558 to 0.7268 V | 0 to 0.0594 V up to 0.9187 to 0.7612 V |
-| `ota_wr_s1` linear range, 5 / 20 / 100 nA | 37.46 / 44.96 / 72.02 mV | 49.04 / 56.82 / 86.65 mV |
+| `ota_wr_s1` linear range, 5 / 20 / 100 nA | 37.46 / 44.91 / 72.02 mV | 49.14 / 56.76 / 86.62 mV |
 
 The folded cell's floor reaches 0 V at 0 °C, and its ceiling falls as I_B grows. Its linear range
 grows with I_B, because the `ml` pair leaves weak inversion (Sizing, section Folded OTA), so the
@@ -97,28 +98,27 @@ least linear range is the one at 5 nA.
 
 ### Result at vref = 0.4 V and G = 1
 
-The fixtures and the budget were made at b5099ae and b284a86 from the spec run at e4931ba (no
-circuit changed between them), with `tclsh sizing/size.tcl budget-swings 0.4 1`. The budget does
-not close.
+The fixtures and the budget were made at 7474f81 from the spec run on that tree, with
+`tclsh sizing/size.tcl budget-swings 0.4 1`. The budget does not close.
 
 | node | least margin | corner | case, side | reader and bound |
 |---|---|---|---|---|
 | vn | +32.1 mV | ff_0 | `saw_1500n`, linear | Gm2, `ota_wr_s1` linear range 37.4 mV at 5 nA |
-| vp | −90.0 mV | ss_85 | `saw_1500n`, linear | Gm1, `ota_wr_s1` linear range 49.1 mV at 5 nA |
+| vp | −89.8 mV | ss_85 | `saw_1500n`, linear | Gm1, `ota_wr_s1` linear range 49.3 mV at 5 nA |
 | pf_out | +95.0 mV | ff_85 | `bg_rise`, floor | Gm1, `ota_wr_s1` icmr_lo 0.106 V at 100 nA |
-| lp_mid | +23.0 mV | tt_0 | `saw_1500n`, linear | second integrator, `ota_wr_s1` linear range 37.5 mV at 5 nA |
+| lp_mid | +23.0 mV | ff_0 | `saw_1500n`, linear | second integrator, `ota_wr_s1` linear range 37.4 mV at 5 nA |
 | lp_out | +129.6 mV | ff_85 | `bg_rise`, floor | second integrator, `ota_wr_s1` icmr_lo 0.106 V at 100 nA |
 
 Only the linear ranges miss:
 
 | row | figure | bound | margin | corner |
 |---|---|---|---|---|
-| Gm1 linear range, vp − pf_out | 139.1 mV | 49.1 mV (`ota_wr_s1`, 5 nA) | −90.0 mV | ss_85 |
-| first integrator linear range, vp − lp_mid | 71.9 mV | 49.1 mV (`ota_wr_s1`, 5 nA) | −22.7 mV | ss_85 |
+| Gm1 linear range, vp − pf_out | 139.1 mV | 49.3 mV (`ota_wr_s1`, 5 nA) | −89.8 mV | ss_85 |
+| first integrator linear range, vp − lp_mid | 71.9 mV | 49.3 mV (`ota_wr_s1`, 5 nA) | −22.6 mV | ss_85 |
 
 Both are set by the amp-4 pulse on 3 µA (70.3 mV at ss_85) and the sawtooth's fall. Every input
-range holds at every corner. The least ceiling margin is vn's, +95.4 mV at ss_85 on a background
-rise against 0.711 V at 100 nA, and the least floor margin vp's, +78.8 mV at ff_85 against 0.106 V.
+range holds at every corner, the least by +95.0 mV (pf_out's floor on a background rise at ff_85
+against 0.106 V at 100 nA).
 Before the cell was folded, Gm1 was read against the degenerated cell, whose ceiling at ss_0 and
 100 nA (0.431 V) missed by 102.4 mV, and its linear range by 39.0 mV.
 
@@ -126,7 +126,7 @@ Before the cell was folded, Gm1 was read against the degenerated cell, whose cei
 
 The input ranges no longer limit vref or G. The linear ranges need the wide-linear-range cell
 where the architecture places it: Gm1 must take 139 mV and the first integrator 72 mV at ss_85,
-while `ota_wr_s1` gives 49.1 mV there at 5 nA. That is `ota_wr_wide` of repair 5a-2, whose rows
+while `ota_wr_s1` gives 49.3 mV there at 5 nA. That is `ota_wr_wide` of repair 5a-2, whose rows
 ask at least 140 mV at 85 °C. Once it is drawn, its spec rows and this budget's fixture must show
 that it keeps the input range the folded cell has, because a degenerated input lowers the ceiling.
 
@@ -284,13 +284,13 @@ their own systematic offsets are not in the mean.
 The generator reads the rows from the spec run's `values.csv`, on the extracted cells. The
 reader fails on a missing file, a first line that does not name the generator, a garbled line,
 a line given twice, a corner or bias missing and a missing σ row, and the budget fails on an
-instance whose cell the fixture does not hold. From the spec run at e4931ba, the folded cell's
-systematic offsets lie within ±0.11 mV at every corner and bias but two: +0.87 mV at ss_0 and
-+0.42 mV at ss_85, both at 100 nA.
+instance whose cell the fixture does not hold. From the spec run on the tree of 7474f81, the
+folded cell's systematic offsets lie within ±0.11 mV at every corner and bias but two: +0.86 mV
+at ss_0 and +0.42 mV at ss_85, both at 100 nA.
 
 ### Result
 
-The fixture was written at b5099ae from the spec run at e4931ba, and the budget run at 38ecabf, where the folded cell's σ counts the sinks' width and current-factor errors (Sizing, section Offset of the folded OTA).
+The fixture was written at 7474f81 from the spec run on that tree, and the budget run there, where the folded cell's σ counts the sinks' width and current-factor errors (Sizing, section Offset of the folded OTA).
 The comparator is taken with two P `wi` units a side (160 µm², as the comparators of the trips
 study), the rising trip mirror of the architecture's plan (5:4 of single `ml` units, 80 µm² each)
 and a servo pair of 320 µm² a side:
@@ -334,15 +334,16 @@ The mean at the other corners, from the same command: −0.10 mV (ff_0), +0.16 m
 
 `budget-offset-check` compares each drawn cell's computed σ, at the offset bench's I_B = I_S =
 20 nA, with the 30-seed figure of the fixture and fails outside 0.7 to 1.4, the band of the
-mismatch rows, so a factor of 2 either way fails. At 38ecabf with the fixture above:
+mismatch rows, so a factor of 2 either way fails. At 7474f81 with the fixture above:
 
 | cell | computed | simulated, 30 samples, extracted | simulated / computed |
 |---|---|---|---|
-| `ota_wr_s1`, folded | 1.528 mV | 1.302 mV | 0.852 |
+| `ota_wr_s1`, folded | 1.528 mV | 1.132 mV | 0.741 |
 
 The computed σ counts the sinks' width and current-factor errors (Sizing, section Offset of the
 folded OTA); without them it was 1.317 mV. The bench's hand value is 1.498 mV, with the weights of
-the schematic's operating point, and 300 schematic samples give 1.553 mV. The cell before it was
+the schematic's operating point, and 300 schematic samples give 1.455 mV; the 30 extracted
+samples of the offsets fixture (made at 7474f81) are a low draw. The cell before it was
 folded gave 0.708 mV computed against 0.501 mV in 30 seeds.
 
 ## Hysteresis
@@ -589,24 +590,25 @@ fixture's at its I_B fails, as does a bias outside the simulated 2 to 300 nA, be
 ff_85 makes the current over I_B grow toward the least bias. The fixture's generator runs the deck
 `sizing/fit/ota_supply.spice`, which holds the folded `ota_wr_s1` of `blocks/ota_wr/ota_wr.spice`
 at ff_85 with its inputs and output at 0.4 V, ib drawing I_B and ibn taking I_S from the cell's
-own supply:
+own supply, as the bias block's P mirror outputs will feed them:
 
     tclsh sizing/fit/ota_supply.tcl     # runs ngspice in build/fit_supply/ff_85, rewrites sizing/ota_supply.fixture
 
-From the generator at b5099ae (ngspice-45):
+From the generator at 7474f81 (ngspice-45):
 
-| I_B | I_S | `ota_wr_s1` | over I_B + 3 I_S |
+| I_B | I_S | `ota_wr_s1` | over 3 I_S |
 |---|---|---|---|
-| 2 nA | 10 nA | 32.19 nA | 1.006 |
-| 5 nA | 10 nA | 35.23 nA | 1.006 |
-| 10 nA | 10 nA | 40.30 nA | 1.008 |
-| 20 nA | 20 nA | 80.12 nA | 1.002 |
-| 100 nA | 100 nA | 398.2 nA | 0.996 |
-| 300 nA | 300 nA | 1 178.8 nA | 0.982 |
+| 2 nA | 10 nA | 30.19 nA | 1.006 |
+| 5 nA | 10 nA | 30.23 nA | 1.008 |
+| 10 nA | 10 nA | 30.30 nA | 1.010 |
+| 20 nA | 20 nA | 60.12 nA | 1.002 |
+| 100 nA | 100 nA | 298.2 nA | 0.994 |
+| 300 nA | 300 nA | 878.8 nA | 0.977 |
 
-The folded cell draws I_B + 3 I_S by hand: the tail and its diode I_B each, the P mirror
-I_S − I_B/2 a side, and the sinks' diode I_S. The simulated current lies within 2 % of that. Above
-10 nA, where I_S = I_B, the cell draws 4 I_B, against 2.5 I_B before it was folded. The figures are
+The folded cell draws 3 I_S by hand: the tail I_B at ib, the P mirror I_S − I_B/2 a side, and the
+sinks' diode I_S. The simulated current lies within 2.3 % of that. Above 10 nA, where I_S = I_B,
+the cell draws 3 I_B, against 2.5 I_B before it was folded; the bias block's reference branches
+are counted in its own share. The figures are
 of the schematic, not of the extraction, because an OTA's wiring capacitance does not change its DC
 current.
 
@@ -641,24 +643,24 @@ by 1.3 times.
 
 ### Result
 
-From `tclsh sizing/size.tcl budget-supply` at b284a86, with the fixture made at b5099ae:
+From `tclsh sizing/size.tcl budget-supply` at 7474f81, with the fixture made there:
 
 | block | instances, I_B / I_S | current at ff_85 | share | margin |
 |---|---|---|---|---|
 | bias | not drawn | (300 nA) | 300 nA | 0 |
-| gainamp, each | `ota_wr_s1` at 20 / 20 nA | 80.1 nA | 200 nA | +119.9 nA |
-| phase_filter | Gm1 at 8.03 / 10 nA, Gm2 at 217.2 / 217.2 nA | 893.8 nA | 450 nA | −443.8 nA |
-| lowpass | two at 5 / 10 nA | 70.5 nA | 150 nA | +79.5 nA |
+| gainamp, each | `ota_wr_s1` at 20 / 20 nA | 60.1 nA | 200 nA | +139.9 nA |
+| phase_filter | Gm1 at 8.03 / 10 nA, Gm2 at 217.2 / 217.2 nA | 668.7 nA | 450 nA | −218.7 nA |
+| lowpass | two at 5 / 10 nA | 60.5 nA | 150 nA | +89.5 nA |
 | comparator | not drawn | (350 nA) | 350 nA | 0 |
 | servo | not drawn | (100 nA) | 100 nA | 0 |
-| sum | | 1 874.5 nA | 2 700 nA | +825.5 nA |
+| sum | | 1 599.4 nA | 2 700 nA | +1 100.6 nA |
 
-The budget does not close. The phase filter takes 893.8 nA of its 450 nA, 855.5 nA of it Gm2's,
-because the folded cell draws 4 I_B where the former cell drew 2.5 I_B, and the `ml` pair needs
-more than the weak-inversion current for 2 µS. Before the fold the phase filter took 437.7 nA at
-4d5cffa and closed by 12.3 nA. The sum still closes, with 825.5 nA to spare against the
-architecture's 2.7 µA and 1 125.5 nA against the specification's 3 µA. Within the phase filter's
-share, Gm2 can take at most 103 nA, which gives 1.09 µS by the model, a Gm2/Gm1 of 10.9 against the
+The budget does not close. The phase filter takes 668.7 nA of its 450 nA, about 638 nA of it
+Gm2's, because the folded cell draws 3 I_B where the former cell drew 2.5 I_B, and the `ml` pair
+needs more than the weak-inversion current for 2 µS. Before the fold the phase filter took
+437.7 nA at 4d5cffa and closed by 12.3 nA. The sum still closes, with 1 100.6 nA to spare against
+the architecture's 2.7 µA and 1 400.6 nA against the specification's 3 µA. Within the phase
+filter's share, Gm2 can take at most about 140 nA, which gives 1.40 µS by the model (70 nA a side at 20.1 /V), a Gm2/Gm1 of 14 against the
 architecture's 20 to 30. The levers are a smaller Gm1 with C_pf scaled to it, a larger share for
 the phase filter from the sum's spare current, or sinks below I_B for Gm2 (the cell needs I_S
 above I_B/2 only).
@@ -711,23 +713,23 @@ also one row of units of caparray_11 too many or too few.
 
 ### Result
 
-From `tclsh sizing/size.tcl budget-area` at b284a86, with the fixture made at b5099ae from the lvs
-run at e4931ba (the folded cell of a098f15):
+From `tclsh sizing/size.tcl budget-area` at 7474f81, with the fixture made there from the lvs run
+on the same tree (the folded cell without its tail devices):
 
 | block | area | share | margin |
 |---|---|---|---|
 | bias | (5 000 µm²) | 5 000 µm² | 0 |
 | photorec | (1 000 µm²) | 1 000 µm² | 0 |
-| gainamp, each | 8 436 µm² (5 704 + 2 732) | 4 000 µm² | −4 436 µm² |
-| phase_filter | 19 028 µm² (2 × 5 704 + 7 620) | 9 000 µm² | −10 028 µm² |
-| lowpass | 20 561 µm² (2 × 5 704 + 9 153) | 12 000 µm² | −8 561 µm² |
+| gainamp, each | 7 594 µm² (4 861 + 2 732) | 4 000 µm² | −3 594 µm² |
+| phase_filter | 17 342 µm² (2 × 4 861 + 7 620) | 9 000 µm² | −8 342 µm² |
+| lowpass | 18 876 µm² (2 × 4 861 + 9 153) | 12 000 µm² | −6 876 µm² |
 | comparator | (4 500 µm²) | 4 500 µm² | 0 |
 | servo | (6 000 µm²) | 6 000 µm² | 0 |
-| sum, before rings and routing | 72 961 µm² | 60 000 µm² | −12 961 µm² |
+| sum, before rings and routing | 67 906 µm² | 60 000 µm² | −7 906 µm² |
 
-The budget does not close. The sum is 12 961 µm² over the specification's 60 000 µm² before
+The budget does not close. The sum is 7 906 µm² over the specification's 60 000 µm² before
 rx_top's rings and routing (33 153 µm² over before the fold), and the largest block is the
-lowpass. The six OTA cells take 34 224 µm², because the folded `ota_wr_s1` is 5 704 µm² against
+lowpass. The six OTA cells take 29 169 µm², because the folded `ota_wr_s1` is 4 861 µm² against
 the architecture's share of 2 500 µm² an instance. Its row of five `nl` sinks, each 0.5/50 µm
 drawn with the gate along x, sets its width of 258.45 µm. The capacitors take 22 237 µm², as
 before. The levers are the OTA cell's own (an `nl` unit drawn with its gate along y, fewer `ml`
@@ -758,10 +760,10 @@ the folded cell, and only the window closes:
 
 | budget | worst row | margin | before the fold (890630c) |
 |---|---|---|---|
-| swings | Gm1's linear range at ss_85 | −90.0 mV | −102.4 mV (Gm1's ceiling at ss_0) |
-| CI cost | 138 instances | −28.0 min | −68.4 min at 230 instances |
-| supply | the phase filter's share | −443.8 nA | 0 (blocks not drawn; the phase filter +12.3 nA) |
-| area | the sum | −12 961 µm² | −33 153 µm² |
+| swings | Gm1's linear range at ss_85 | −89.8 mV | −102.4 mV (Gm1's ceiling at ss_0) |
+| CI cost | 126 instances | −22.5 min | −68.4 min at 230 instances |
+| supply | the phase filter's share | −218.7 nA | 0 (blocks not drawn; the phase filter +12.3 nA) |
+| area | the sum | −7 906 µm² | −33 153 µm² |
 | offset | without the servo, 3 mV at tt_85 | −15.2 mV | −11.6 mV |
 | hysteresis | the falling trip without the servo at tt_85, architecture's plan | −24.3 mV | −23.0 mV |
 | window | V− above zero plus the offset | +1.50 mV | +1.50 mV |

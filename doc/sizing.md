@@ -238,11 +238,12 @@ mirror of 80 µm², N `nl` sinks of 25 µm²) at I_B = I_S = 20 nA, tt_0:
     # current_mv 0.773
 
 The bench's hand value, with the weights of the schematic's operating point (313/290 and
-279/290), is 1.498 mV (`benches/ota_wr_offset.spice`), and 300 schematic samples give 1.553 mV
+279/290), is 1.498 mV (`benches/ota_wr_offset.spice`), and 300 schematic samples give 1.455 mV
 (`signoff sim signoff/rx.toml ota_wr_offset --corner tt_0 --schematic --samples 300` on the tree
-of a098f15), 1.016 times the formula. A first version of the formula left σ_I out and gave
-1.317 mV, which the 30 extracted samples (1.302 mV, a low draw) seemed to confirm; the 300-sample
-run was 1.18 times it, and the kit's mismatch library (its `dw` term) showed the missing term.
+of 7474f81), 0.952 times the formula. A first version of the formula left σ_I out and gave
+1.317 mV, which the 30 extracted samples then (1.302 mV, a low draw) seemed to confirm; 300
+samples of the cell of a098f15 gave 1.553 mV, 1.18 times it, and the kit's mismatch library (its
+`dw` term) showed the missing term.
 The sinks dominate because they carry I_S, twice a pair side's current. At low I_B they weigh
 more: at I_B = 5 nA and I_S = 10 nA the sinks carry four times a pair side's current, their
 weight is 2.43, σ_I is 1.37 mV and σ is 3.18 mV at tt_0.
@@ -384,8 +385,8 @@ The folded offset σ is compared with the `ota_wr_s1_offset_sigma` row of the sp
 
 | figure | computed | simulated | simulated / computed | tolerance |
 |---|---|---|---|---|
-| offset σ, folded `ota_wr_s1`, 30 samples, tt_0 | 1.528 mV | 1.302 mV | 0.852 | 0.7 to 1.4 |
-| offset σ, folded `ota_wr_s1`, 300 schematic samples, tt_0 | 1.528 mV | 1.553 mV | 1.016 | 0.9 to 1.1 (a test) |
+| offset σ, folded `ota_wr_s1`, 30 samples, tt_0 | 1.528 mV | 1.132 mV | 0.741 | 0.7 to 1.4 |
+| offset σ, folded `ota_wr_s1`, 300 schematic samples, tt_0 | 1.528 mV | 1.455 mV | 0.952 | 0.9 to 1.1 (a test) |
 
 The band is that of the mismatch rows, so a factor of 2 either way fails. Thirty samples scatter
 by about 13 %, and this draw is low; the 300-sample run checks the formula to a few per cent.
