@@ -24,12 +24,18 @@ proc schematic_devices {path cell} {
     return $out
 }
 
-# The same for the tilings of the cell, in the schematic's order of sections.
-proc tiling_devices {} {
+# The same for the tilings of a cell, in the schematic's order of sections. The compensation
+# capacitor of ota_wr_plain is drawn as a tiling of its own, whose netlist holds one line.
+proc tiling_devices {names} {
     set plans [ota_wr::plans]
     set out {}
-    foreach name {pml pcas pair nsink ncas} {
-        foreach line [split [tiles::plan_netlist $name [dict get $plans $name]] \n] {
+    foreach name $names {
+        if {$name eq "plain_cc"} {
+            set text [tiles::cap_line C1 out fb]
+        } else {
+            set text [tiles::plan_netlist $name [dict get $plans $name]]
+        }
+        foreach line [split $text \n] {
             if {[string match X* $line]} { lappend out [lrange $line 1 7] }
         }
     }
@@ -37,32 +43,52 @@ proc tiling_devices {} {
 }
 
 set schematic [file join $here .. blocks ota_wr ota_wr.spice]
+set sections {
+    ota_wr_s1    {pml pcas pair nsink ncas}
+    ota_wr_wide  {pml pcas wpa wpb nsink ncas}
+    ota_wr_plain {pml plain_pcas plain_pair plain_nsink plain_ncas plain_cc}
+}
 
-test ota-s1-devices "ota_wr_s1: the tilings list the schematic's devices in its order" -body {
-    set s [schematic_devices $schematic ota_wr_s1]
-    list [llength $s] [expr {[tiling_devices] eq $s}]
-} -result {21 1}
+test ota-devices "each cell's tilings list the schematic's devices in its order" -body {
+    lmap {cell names} $sections {
+        set s [schematic_devices $schematic $cell]
+        list $cell [llength $s] [expr {[tiling_devices $names] eq $s}]
+    }
+} -result {{ota_wr_s1 21 1} {ota_wr_wide 23 1} {ota_wr_plain 25 1}}
 
 test ota-reader-order "the comparison sees two devices swapped" -body {
     set s [schematic_devices $schematic ota_wr_s1]
-    set d [tiling_devices]
+    set d [tiling_devices [dict get $sections ota_wr_s1]]
     set d [lreplace $d 6 7 [lindex $d 7] [lindex $d 6]]
     expr {$d eq $s}
 } -result 0
 
-test ota-tilings "five tilings, one for each unit and well" -body {
-    lsort [dict keys [ota_wr::plans]]
-} -result {ncas nsink pair pcas pml}
-
-# Every N device's gate, from the schematic: the sinks and their diode carry I_S, the cascodes
-# share the diode's gate. No N device takes its gate from a signal node.
-test ota-n-gates "every N device's gate is the sink diode's node ibn or its own tie-off" -body {
+test ota-cells "the cells and their tilings are those the layout draws" -body {
     set out {}
-    foreach d [schematic_devices $schematic ota_wr_s1] {
-        lassign $d drain gate source body model
-        if {$model eq "sg13_lv_nmos" && $gate ni {ibn vss}} { lappend out $d }
+    dict for {cell spec} $ota_wr::cells {
+        lappend out $cell [lsort [dict get $spec tilings]]
+    }
+    set out
+} -result {ota_wr_s1 {ncas nsink pair pcas pml} ota_wr_wide {ncas nsink pcas pml wpa wpb} ota_wr_plain {plain_cc plain_ncas plain_nsink plain_pair plain_pcas pml}}
+
+# Every N device's gate, from the schematic: the sinks, their diode and the cascodes sit on
+# ibn, the output sink and its diode on io. No N device takes its gate from a signal node.
+test ota-n-gates "every N device's gate is a bias diode's node or its own tie-off" -body {
+    set out {}
+    foreach cell {ota_wr_s1 ota_wr_wide ota_wr_plain} {
+        foreach d [schematic_devices $schematic $cell] {
+            lassign $d drain gate source body model
+            if {$model eq "sg13_lv_nmos" && $gate ni {ibn io vss}} { lappend out "$cell $d" }
+        }
     }
     set out
 } -result {}
+
+# At most 24 PSP instances a cell (architecture, section 3.3), dummies counted
+test ota-instances "every cell holds 24 PSP instances or fewer" -body {
+    lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain} {
+        llength [lsearch -all -inline -regexp [schematic_devices $schematic $cell] {sg13_lv_[np]mos}]
+    }
+} -result {21 23 24}
 
 cleanupTests

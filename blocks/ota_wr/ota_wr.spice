@@ -45,3 +45,94 @@ XCA ya ibn fa vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 XCB out ibn fb vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 XKD1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 .ends ota_wr_s1
+
+* ota_wr_wide: ota_wr_s1 with the inputs on the pair's wells. Each input device sits in an n-well
+* of its own, which is its input; both gates sit at the fold node fa, which the self-biased
+* cascode holds near 6 UT. A device's current then goes as exp(-(1 - kappa) v_well/UT), so the
+* tanh widens by 1/(1 - kappa), about 6 to 10 times, with no device in series under the inputs.
+* Tying the gates to a fixed node rather than to the inputs costs no input headroom.
+
+.subckt ota_wr_wide inp inn out ib ibn vdd vss
+* P mirror lower devices, P ml
+XPD0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+XM1 pc pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+XM2 pe pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPD1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+
+* P mirror cascodes, P cp
+XCD0 vdd vdd vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XM3 ya ya pc vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XM4 out ya pe vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XCD1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+
+* input device A, P ml, in the n-well inp
+XAD0 inp inp inp inp sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPA fa fa ib inp sg13_lv_pmos w=4u l=20u ng=1 m=1
+XAD1 inp inp inp inp sg13_lv_pmos w=4u l=20u ng=1 m=1
+
+* input device B, P ml, in the n-well inn
+XBD0 inn inn inn inn sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPB fb fa ib inn sg13_lv_pmos w=4u l=20u ng=1 m=1
+XBD1 inn inn inn inn sg13_lv_pmos w=4u l=20u ng=1 m=1
+
+* N sinks and their diode, N nl
+XND0 vss vss vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XSA fa ibn vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XNC ibn ibn vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XSB fb ibn vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XND1 vss vss vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+
+* N cascodes, N cn
+XKD0 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+XCA ya ibn fa vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+XCB out ibn fb vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+XKD1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+.ends ota_wr_wide
+
+* ota_wr_plain: a second stage after the folded stage, for outputs that must reach near either
+* rail. The folded stage (inputs exchanged, because the second stage inverts) drives o1; a P
+* common-source device M5 and an N sink K, mirrored from the diode KD that io feeds, make the
+* uncascoded output. C_c, one cap_cmim unit, feeds the output back to the cascode's source fb
+* (Ahuja's compensation), which keeps the right-half-plane zero away and lets one unit of
+* 151.6 fF serve. The output sink carries I_O apart from I_S, so that the second stage's pole
+* stays above the loop's crossover while the sinks, whose mismatch counts at the input, carry
+* only I_S.
+
+.subckt ota_wr_plain inp inn out ib ibn io vdd vss
+* P mirror lower devices, P ml
+XPD0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+XM1 pc pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+XM2 pe pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPD1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
+
+* P mirror cascodes and the output device, P cp
+XCD0 vdd vdd vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XM3 ya ya pc vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XM4 o1 ya pe vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XM5 out o1 vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XCD1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+
+* input pair, P ml, n-well at the tail node ib; inputs exchanged
+XQD0 ib ib ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPA fa inn ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+XPB fb inp ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+XQD1 ib ib ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+
+* N sinks and their diode, the output sink and its diode, N nl
+XND0 vss vss vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XSA fa ibn vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XNC ibn ibn vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XSB fb ibn vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XKD io io vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XK out io vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XND1 vss vss vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+
+* N cascodes, N cn
+XKD0 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+XCA ya ibn fa vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+XCB o1 ibn fb vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+XKD1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
+
+* compensation, top plate at the output
+XCC out fb cap_cmim w=10u l=10u m=1
+.ends ota_wr_plain

@@ -1,16 +1,23 @@
-# ota_wr: layout of the folded wide-range OTA ota_wr_s1 (Magic Tcl, after lib/draw.tcl)
+# ota_wr: layout of the folded wide-range OTA and its two variants (Magic Tcl, after lib/draw.tcl)
 
 namespace eval ota_wr {
     variable GAP 1.0        ;# between tilings with no n-well of another net facing
     variable WELLGAP 2.0    ;# between tilings whose n-wells differ in net (NW.b1 is 1.8)
     variable STEP 1.0       ;# least distance between block verticals of different nets
     variable KEEPOUT 0.45   ;# from a block vertical's centre to a tiling's spine
-    variable ports {inp inn out ib ibn vdd vss}
+
+    # each cell: its ports, and its tilings in floorplan order, the long N sink row first
+    variable cells {
+        ota_wr_s1    {ports {inp inn out ib ibn vdd vss} tilings {nsink pml pcas ncas pair}}
+        ota_wr_wide  {ports {inp inn out ib ibn vdd vss} tilings {nsink pml pcas ncas wpa wpb}}
+        ota_wr_plain {ports {inp inn out ib ibn io vdd vss}
+                      tilings {plain_nsink pml plain_pcas plain_ncas plain_pair plain_cc}}
+    }
 }
 
-# Tilings, slot by slot as blocks/ota_wr/ota_wr.spice lists its devices.
+# Tilings, slot by slot as blocks/ota_wr/ota_wr.spice lists their devices.
 proc ota_wr::plans {} {
-    # P mirror lower devices
+    # P mirror lower devices, every cell
     dict set p pml [tiles::plan p ml {{D 0 1 D}} \
         {{pc pc vdd vdd} {pe pc vdd vdd}} vdd {pc pe vdd}]
 
@@ -29,7 +36,65 @@ proc ota_wr::plans {} {
     # N cascodes
     dict set p ncas [tiles::plan n cn {{D 0 1 D}} \
         {{ya ibn fa vss} {out ibn fb vss}} vss {ibn ya out fa fb vss}]
+
+    # ota_wr_wide: each input device in the n-well of its input
+    dict set p wpa [tiles::plan p ml {{D 0 D}} {{fa fa ib inp}} inp {inp fa ib}]
+    dict set p wpb [tiles::plan p ml {{D 0 D}} {{fb fa ib inn}} inn {inn fb fa ib}]
+
+    # ota_wr_plain: the cascodes and the output device, the exchanged pair, the sinks with the
+    # output sink, and the cascodes onto the first stage's output o1
+    dict set p plain_pcas [tiles::plan p cp {{D 0 1 2 D}} \
+        {{ya ya pc vdd} {o1 ya pe vdd} {out o1 vdd vdd}} vdd {ya o1 out pc pe vdd}]
+    dict set p plain_pair [tiles::plan p ml {{D 0 1 D}} \
+        {{fa inn ib ib} {fb inp ib ib}} ib {inp inn fa fb ib}]
+    dict set p plain_nsink [tiles::plan n nl {{D 0 1 2 3 4 D}} \
+        {{fa ibn vss vss} {ibn ibn vss vss} {fb ibn vss vss} {io io vss vss} {out io vss vss}} \
+        vss {ibn io fa fb out vss}]
+    dict set p plain_ncas [tiles::plan n cn {{D 0 1 D}} \
+        {{ya ibn fa vss} {o1 ibn fb vss}} vss {ibn ya o1 fa fb vss}]
     return $p
+}
+
+# The compensation capacitor of ota_wr_plain as a tiling of its own: one cap_cmim unit whose
+# plates drop onto Metal3 tracks under the plate, as in a capacitor array: the bottom plate
+# (fb) from its tab, the top plate (out) from a TopMetal1 tongue onto a Metal5 island below the
+# plate. The block's router reaches the tracks like a tiling's.
+proc ota_wr::draw_cc {cell} {
+    tiles::new_cell $cell
+    tiles::draw_cap_unit 0 0
+    lassign [tiles::cap_tab_centre] tx ty
+    set y_bot 0.6
+    set y_top 1.2
+
+    # bottom plate
+    tiles::cap_stub $tx $ty $y_bot
+
+    # top plate: a tongue from the pad past the plate's edge onto a Metal5 island (TV1.d: 0.42)
+    set cx 6.9
+    set yi -2.6
+    tiles::rect m6 [expr {$cx - 0.9}] [expr {$yi - 0.45}] [expr {$cx + 0.9}] 1.6
+    tiles::rect m5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.9}] [expr {$yi + 0.62}]
+    tiles::rect v5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.31}] [expr {$yi + 0.62}]
+    tiles::cap_stub [expr {$cx + 0.6}] [expr {$yi + 0.31}] $y_top
+
+    # tracks under the plate, and their labels
+    set tracks {}
+    set index 1
+    foreach n {fb out} y [list $y_bot $y_top] {
+        tiles::rect m3 -0.6 [expr {$y - 0.13}] 10.6 [expr {$y + 0.13}]
+        lappend tracks [list $n m3 -0.600 [tiles::snap [expr {$y - 0.13}]] 10.600 [tiles::snap [expr {$y + 0.13}]]]
+        tiles::port_label $n m3 10.2 [expr {$y - 0.13}] 10.6 [expr {$y + 0.13}] $index
+        incr index
+    }
+    set bb [tiles::save_cell $cell]
+    tiles::write_text [file join $tiles::build_dir spice $cell.spice] [join [list \
+        "* $cell: written by blocks/ota_wr/ota_wr.tcl" ".subckt $cell fb out" \
+        [tiles::cap_line C1 out fb] ".ends $cell"] \n]\n
+
+    # the stubs' vias, which a block vertical must not land on
+    set vias [list [list [expr {$tx - 0.45}] $ty [expr {$tx + 0.45}] $y_bot] \
+                  [list [expr {$cx + 0.15}] $yi [expr {$cx + 1.05}] $y_top]]
+    return [dict create cell $cell bbox $bb ports {fb out} tracks $tracks spines {} vias $vias]
 }
 
 # Place a tiling as instance $name with its origin at (x, y) in the edit cell.
@@ -48,23 +113,21 @@ proc ota_wr::origin {tiling x y} {
     return [list [expr {$x - $x0}] [expr {$y - $y0}]]
 }
 
-# The tilings placed: the N sinks' long row at the bottom, and over it from the left the P
-# mirror's lower devices, its cascodes, the N cascodes and the pair, whose n-well at the tail
-# node keeps WELLGAP from the wells at vdd.
-proc ota_wr::floorplan {tiles} {
+# The tilings placed: the first, the long N sink row, at the bottom, and the others over it
+# from the left, WELLGAP apart, so that wells of different nets (the pair's at the tail node,
+# a wide cell's input wells) keep NW.b1.
+proc ota_wr::floorplan {tiles names} {
     variable GAP
     variable WELLGAP
-    set y 0
     set x 0
     set placed {}
-    foreach name {nsink pml pcas ncas pair} {
+    set first [lindex $names 0]
+    foreach name $names {
         set tiling [dict get $tiles $name]
-        if {$name eq "nsink"} {
+        if {$name eq $first} {
             set at [place $name $tiling {*}[origin $tiling 0 0]]
             set y [expr {[lindex [dict get $at bbox] 3] + $GAP}]
         } else {
-            # WELLGAP between neighbours: the pair's well is another net, and the P tilings'
-            # wells stand clear of the N cascodes' diffusion by it too
             set at [place $name $tiling {*}[origin $tiling $x $y]]
             set x [expr {[lindex [dict get $at bbox] 2] + $WELLGAP}]
         }
@@ -102,6 +165,14 @@ proc ota_wr::spine_blocks {placed} {
 # gate vias on an m3 track. A tap there would stack on them.
 proc ota_wr::via_blocks {placed track} {
     lassign $track n layer x0 y0 x1 y1
+    if {![dict exists $placed tiling unit]} {
+        set dx [dict get $placed dx]
+        set dy [dict get $placed dy]
+        return [lmap v [dict get $placed tiling vias] {
+            lassign $v vx0 vy0 vx1 vy1
+            list [expr {$vx0 + $dx}] [expr {$vy0 + $dy}] [expr {$vx1 + $dx}] [expr {$vy1 + $dy}]
+        }]
+    }
     set g [tiles::unit_geom [dict get $placed tiling unit]]
     set columns [expr {$layer eq "m2" ? [list [dict get $g sx] [dict get $g dx]] : [list [dict get $g gx]]}]
     set out {}
@@ -188,9 +259,8 @@ proc ota_wr::bus_y {y buses} {
 
 # Route every net between the placed tilings: an m4 vertical from each tap and, where
 # the taps share no x, an m5 bus joining the verticals. Labels the block's ports.
-proc ota_wr::route {placed} {
+proc ota_wr::route {placed ports} {
     variable STEP
-    variable ports
     set blocked {}
     foreach inst $placed { lappend blocked {*}[spine_blocks $inst] }
     set nets $ports
@@ -256,24 +326,26 @@ proc ota_wr::route {placed} {
     }
 }
 
-# Draw the cell: its tilings, then ota_wr_s1 holding them.
+# Draw the cells: every tiling once, then each OTA as a cell holding its own.
 proc ota_wr::build {} {
-    set plans [plans]
+    variable cells
     set tiles {}
-    foreach {name plan} $plans {
+    foreach {name plan} [plans] {
         set r [tiles::draw_plan ota_wr_$name $plan]
         dict set r unit [dict get $plan unit]
         dict set r slots [tcl::mathfunc::max {*}[lmap row [dict get $plan placement] {llength $row}]]
         dict set tiles $name $r
     }
+    dict set tiles plain_cc [draw_cc ota_wr_plain_cc]
     set made [lmap {name r} $tiles {dict get $r cell}]
-    set cell ota_wr_s1
-    tiles::new_cell $cell
-    route [floorplan $tiles]
-    set bb [tiles::save_cell $cell]
-    lassign $bb x0 y0 x1 y1
-    puts [format "ota_wr: %s %.2f x %.2f um, %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
-              [expr {($x1 - $x0) * ($y1 - $y0)}]]
-    lappend made $cell
+    dict for {cell spec} $cells {
+        tiles::new_cell $cell
+        route [floorplan $tiles [dict get $spec tilings]] [dict get $spec ports]
+        set bb [tiles::save_cell $cell]
+        lassign $bb x0 y0 x1 y1
+        puts [format "ota_wr: %s %.2f x %.2f um, %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+                  [expr {($x1 - $x0) * ($y1 - $y0)}]]
+        lappend made $cell
+    }
     return $made
 }
