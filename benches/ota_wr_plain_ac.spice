@@ -9,13 +9,17 @@ ota_wr_plain_ac: open-loop gain, output range, unity-gain frequency and phase ma
 *   gain_lo_db, gain_hi_db  |A(1 Hz)| with the input at 0.184 V and at 0.716 V, where the
 *                         splitter's outputs must reach: vp down to vref - 0.216 V and vn up to
 *                         vref + 0.216 V at 85 C, for vref from 0.40 to 0.50 V
+*   out_lo_p, out_hi_p    the follower's levels, either side of 0.45 V, where |A(1 Hz)| falls to
+*                         60 dB, each found by 14 halvings between 0.45 V and 0.02 V or 1.18 V
+*                         (resolution 0.05 mV); 0.02 V or 1.18 V where the gain holds there
 *   fu_khz                the frequency where |A| = 1, input at 0.45 V
 *   fu_ratio              fu over gm1/(2 pi C_c), gm1 = I_B/(2 n UT) of the first stage with n
 *                         fitted on one pair unit in the same run, C_c = 151.6 fF
 *   pm_deg                180 degrees plus the phase of A at fu
 * Hand check: at I_B = 5 nA, tt_0, gm1 = 5n/(2*1.27*23.5m) = 84 nS and fu = 84n/(2 pi 151.6f)
-* = 88 kHz; the output stage's pole gm5/cload, gm5 = 40n/(1.3*23.5m) = 1.3 uS, is at 690 kHz
-* with 0.3 pF, and the margin comes from their ratio.
+* = 88 kHz (86.0 kHz simulated on the extracted cell); the output stage's pole gm5/cload,
+* gm5 = 40n/(1.3*23.5m) = 1.3 uS, is at 210 kHz with 1 pF and 700 kHz with 0.3 pF, which with the
+* fold nodes' poles sets the margin.
 .param isink = {2*ibias}
 .param iout = {8*ibias}
 .param cload = 1p
@@ -38,7 +42,7 @@ But ut 0 V='8.617333262e-5*(temper + 273.15)'
 Vfs fs 0 0.9
 Vsg fs fg 0
 Vfd fd 0 0.6
-Xfit fd fg fs fs sg13_lv_pmos w=4u l=20u ng=1 m=1
+Xfit fd fg fs fs sg13_lv_pmos w=1u l=5u ng=1 m=1
 
 .control
 * fit n of a pair unit at I_B/2
@@ -68,6 +72,41 @@ alter vin dc = 0.45
 ac lin 1 1 1
 let gain_db_p = db(v(out))
 echo "gain_db_p = $&gain_db_p"
+
+* output range: halve the interval between 0.45 V, where the gain is above 60 dB, and an end.
+* The state lives in shell variables, since each ac run opens a new plot.
+set amin = 60
+set vin_in = 0.45
+foreach vend 0.02 1.18
+  alter vin dc = $vend
+  ac lin 1 1 1
+  let g = db(v(out))
+  if g ge $amin
+    set vedge = $vend
+  else
+    set vgood = $vin_in
+    set vbad = $vend
+    repeat 14
+      let vmid = ($vgood + $vbad)/2
+      set vmid = $&vmid
+      alter vin dc = $vmid
+      ac lin 1 1 1
+      let g = db(v(out))
+      if g ge $amin
+        set vgood = $vmid
+      else
+        set vbad = $vmid
+      end
+    end
+    let vedge = ($vgood + $vbad)/2
+    set vedge = $&vedge
+  end
+  if $vend lt 0.45
+    echo "out_lo_p = $vedge"
+  else
+    echo "out_hi_p = $vedge"
+  end
+end
 
 * unity-gain frequency and phase margin at the reference
 alter vin dc = 0.45

@@ -12,11 +12,12 @@ ota_wr_plain_dc: offset and supply of ota_wr_plain as a follower
 *                      output sink's diode and the output stage's I_O, with 5 % for the kit's
 *                      leakage and the mirrors' errors
 * Hand check of supply: 3*10 nA + 2*40 nA = 110 nA at I_B = 5 nA, 220 nA at 10 nA.
-* Hand calculation of sigma(vos) at I_B = 5 nA, I_S = 10 nA, tt_0: the first stage is ota_wr_s1's,
-* so its terms are those of `tclsh sizing/size.tcl offset-ota-folded tt_0 5n 10n 80 25 80`
-* (gm/I of each part from the unit fixture; the sinks weigh 2.43 and the P mirror 2.75 times the
-* pair, whose side carries a quarter of the sinks' current):
-*   pair 0.348, sinks 2.687, P mirror 0.958, current errors 1.371 mV: sigma = 3.18 mV
+* Hand calculation of sigma(vos) at I_B = 5 nA, I_S = 10 nA, tt_0: the first stage is ota_wr_s1's
+* with its pair and P mirror on cp units, so its terms are those of
+* `tclsh sizing/size.tcl offset-ota-folded-units tt_0 5n 10n cp 5 nl 25 cp 5` (gm/I of each part
+* from the unit fixture; the sinks weigh 2.41 and the P mirror 2.78 times the pair, whose side
+* carries a quarter of the sinks' current):
+*   pair 1.391, sinks 2.662, P mirror 3.867, current errors 1.464 mV: sigma = 5.11 mV
 * The second stage's errors are divided by the first stage's gain and left out.
 .param isink = {2*ibias}
 .param iout = {8*ibias}

@@ -90,6 +90,27 @@ proc weakinv::linear_range {tail n ut degeneration} {
         gm [expr {$tail / (2 * $n * $ut * $degeneration)}]]
 }
 
+# Linear range of ota_wr_wide, whose inputs drive the pair's n-wells. A well moves the channel's
+# barrier by 1 - 1/n of its swing, where the gate moves it by 1/n, so the pair divides its tail as
+# I_B tanh(v/(2 m UT)) with m = n/(n - 1): the formula above with m for n and D = 1. n is the gate's
+# slope factor; the well's own coupling at the cell's bias is stronger (benches/ota_wr_wide_gm.spice
+# fits m = 6.1 to 9.0 in the run, where n = 1.21 to 1.28 gives 4.6 to 5.9), so the formula is low.
+proc weakinv::linear_range_well {tail n ut} {
+    variable linear_constant
+    require -above 0 IB $tail UT $ut
+    require -above 1 N $n
+    set m [expr {$n / ($n - 1)}]
+    return [list v_lin_mv [expr {1e3 * $linear_constant * $m * $ut}] \
+        gm [expr {$tail / (2 * $m * $ut)}] m $m]
+}
+
+# The same at a corner, n from the P ml unit's gm/I at I_B/2 (gm_over_i), the pair's unit.
+proc weakinv::linear_range_well_at {corner tail {path ""}} {
+    require -above 0 IB $tail
+    set n [dict get [gm_over_i $corner p ml [expr {$tail / 2}] $path] n]
+    return [concat [linear_range_well $tail $n [ut [corner_temp $corner]]] [list n $n]]
+}
+
 # Offset sigma of a P-input OTA whose pair drains feed two N mirrors and a P output mirror (ota_wr
 # before it was folded), in mV. Areas in um2: the pair and the degeneration diode a side (0 for
 # none), and the lower devices of each N mirror and of the P mirror.
@@ -144,6 +165,14 @@ proc weakinv::offset_ota_folded {pair_area sink_area mirror_area weight_sink wei
     set mirror [expr {1e3 * $weight_mirror * $avt_p / sqrt($mirror_area)}]
     set sigma [expr {sqrt($pair**2 + $sink**2 + $mirror**2 + $current_mv**2)}]
     return [list sigma_mv $sigma pair_mv $pair sink_mv $sink mirror_mv $mirror current_mv $current_mv]
+}
+
+# The same with each part's unit named: PAIR_UNIT and MIRROR_UNIT are P units, SINK_UNIT an N
+# unit (ota_wr_plain's pair and mirror are cp units).
+proc weakinv::offset_ota_folded_units {corner tail sink pair_unit pair_area sink_unit sink_area
+                                       mirror_unit mirror_area {path ""}} {
+    offset_ota_folded_at $corner $tail $sink $pair_area $sink_area $mirror_area \
+        [list pair [list p $pair_unit] sink [list n $sink_unit] mirror [list p $mirror_unit]] $path
 }
 
 # Sigma of the relative current difference of a matched pair of AREA um2 a side made of TYPE
@@ -486,6 +515,11 @@ size::command offset-ota-ic {A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN
     weakinv::offset_ota
 size::command offset-ota-folded {CORNER IB IS A_PAIR_UM2 A_SINK_UM2 A_MIRROR_UM2} \
     weakinv::offset_ota_folded_at {CORNER}
+size::command offset-ota-folded-units \
+    {CORNER IB IS PAIR_UNIT A_PAIR_UM2 SINK_UNIT A_SINK_UM2 MIRROR_UNIT A_MIRROR_UM2} \
+    weakinv::offset_ota_folded_units {CORNER PAIR_UNIT SINK_UNIT MIRROR_UNIT}
+size::command linear-range-well {IB N UT} weakinv::linear_range_well
+size::command linear-range-well-at {CORNER IB} weakinv::linear_range_well_at {CORNER}
 size::command gm-over-i {CORNER TYPE UNIT I} weakinv::gm_over_i {CORNER TYPE UNIT}
 size::command trips-weak {N UT R_RISE R_FALL} weakinv::trips_weak
 size::command trips-loads {N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD} weakinv::trips_loads

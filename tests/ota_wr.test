@@ -46,7 +46,7 @@ set schematic [file join $here .. blocks ota_wr ota_wr.spice]
 set sections {
     ota_wr_s1    {pml pcas pair nsink ncas}
     ota_wr_wide  {pml pcas wpa wpb nsink ncas}
-    ota_wr_plain {pml plain_pcas plain_pair plain_nsink plain_ncas plain_cc}
+    ota_wr_plain {plain_p plain_pair plain_nsink plain_ncas plain_cc}
 }
 
 test ota-devices "each cell's tilings list the schematic's devices in its order" -body {
@@ -54,7 +54,7 @@ test ota-devices "each cell's tilings list the schematic's devices in its order"
         set s [schematic_devices $schematic $cell]
         list $cell [llength $s] [expr {[tiling_devices $names] eq $s}]
     }
-} -result {{ota_wr_s1 21 1} {ota_wr_wide 23 1} {ota_wr_plain 25 1}}
+} -result {{ota_wr_s1 21 1} {ota_wr_wide 23 1} {ota_wr_plain 23 1}}
 
 test ota-reader-order "the comparison sees two devices swapped" -body {
     set s [schematic_devices $schematic ota_wr_s1]
@@ -69,7 +69,7 @@ test ota-cells "the cells and their tilings are those the layout draws" -body {
         lappend out $cell [lsort [dict get $spec tilings]]
     }
     set out
-} -result {ota_wr_s1 {ncas nsink pair pcas pml} ota_wr_wide {ncas nsink pcas pml wpa wpb} ota_wr_plain {plain_cc plain_ncas plain_nsink plain_pair plain_pcas pml}}
+} -result {ota_wr_s1 {ncas nsink pair pcas pml} ota_wr_wide {ncas nsink pcas pml wpa wpb} ota_wr_plain {plain_cc plain_ncas plain_nsink plain_p plain_pair}}
 
 # Every N device's gate, from the schematic: the sinks, their diode and the cascodes sit on
 # ibn, the output sink and its diode on io. No N device takes its gate from a signal node.
@@ -89,6 +89,6 @@ test ota-instances "every cell holds 24 PSP instances or fewer" -body {
     lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain} {
         llength [lsearch -all -inline -regexp [schematic_devices $schematic $cell] {sg13_lv_[np]mos}]
     }
-} -result {21 23 24}
+} -result {21 23 22}
 
 cleanupTests

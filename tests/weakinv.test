@@ -25,11 +25,12 @@ proc rounded {values digits} {
 
 test weakinv-commands "every command is registered with the front end" -body {
     set names [dict keys $size::commands]
-    lmap name {ut gm-weak gm-pair cap linear-range offset-ota offset-ota-ic offset-ota-folded gm-over-i
-               trips-weak trips-loads trips-strong unit-floor unit-floor-check} {
+    lmap name {ut gm-weak gm-pair cap linear-range linear-range-well linear-range-well-at offset-ota
+               offset-ota-ic offset-ota-folded offset-ota-folded-units gm-over-i trips-weak trips-loads
+               trips-strong unit-floor unit-floor-check} {
         expr {$name in $names}
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # thermal voltage
 test weakinv-ut "UT = kT/q at 0 and 85 C" -body {
@@ -96,6 +97,32 @@ test weakinv-linear-d-one "D just below 1 fails" -body {
     size::run {linear-range 20n 1.2 25m 0.999}
 } -returnCodes error -result {D must be at least 1, got 0.999}
 
+# linear range of the well-input cell: n = 1.25 gives m = 5, 1.23024 * 5 * 25 mV = 153.781 mV and
+# 20 nA/(2 * 5 * 25 mV) = 80 nS
+test weakinv-linear-range-well "1.2302 m UT and I_B/(2 m UT), m = n/(n - 1)" -body {
+    rounded [sized linear-range-well 20n 1.25 25m] 9
+} -result {v_lin_mv 153.781000000 gm 0.000000080 m 5.000000000}
+
+test weakinv-linear-range-well-n "n of 1 fails, just above it passes" -body {
+    list [catch {size::run {linear-range-well 20n 1 25m}} message] $message \
+        [catch {size::run {linear-range-well 20n 1.001 25m}}]
+} -result {1 {N must be above 1, got 1.0} 0}
+
+# ota_wr_wide's simulated linear range at I_B = 10 nA: 211.9 mV at tt_0 and 243.9 mV at tt_85
+# (benches/ota_wr_wide_gm.spice on the extracted cell of afe9f11, whose layout the later trees keep;
+# doc/ota_wr.md, The wide-linear-range cell). The formula's gate-swept n reads the well's coupling
+# low, so it gives 0.80 and 0.74 of them; a factor of 2 either way falls outside 0.6 to 1.
+test weakinv-linear-range-well-simulated "the formula at 0.6 to 1 of the simulated range" -body {
+    lmap {corner simulated} {tt_0 211.9 tt_85 243.9} {
+        set ratio [expr {[dict get [weakinv::linear_range_well_at $corner 10e-9] v_lin_mv] / $simulated}]
+        list [expr {$ratio > 0.6 && $ratio < 1}] [format %.2f $ratio]
+    }
+} -result {{1 0.80} {1 0.74}}
+
+test weakinv-linear-range-well-corner "a corner the fixture lacks fails" -body {
+    size::run {linear-range-well-at nokit_0 10n}
+} -returnCodes error -match glob -result {unknown corner 'nokit_0'*}
+
 # offset of an OTA with N mirrors
 test weakinv-offset-nmirror "the N-mirror OTA's hand value before ota_wr was folded, 0.708 mV" -body {
     rounded [sized offset-ota 160 0 1 1.21 160 160 160 160] 3
@@ -147,6 +174,20 @@ test weakinv-offset-folded-simulated "the formula within 10 % of 300 simulated s
     set ratio [expr {[dict get [weakinv::offset_ota_folded_at tt_0 20e-9 20e-9 80 25 80] sigma_mv] / 1.455}]
     list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.3f $ratio]
 } -result {1 1.050}
+
+test weakinv-offset-folded-units "ml units give offset-ota-folded's value; cp pair and mirror weigh 4 times" -body {
+    set ml [sized offset-ota-folded-units tt_0 5n 10n ml 80 nl 25 ml 80]
+    set folded [sized offset-ota-folded tt_0 5n 10n 80 25 80]
+    set cp [sized offset-ota-folded-units tt_0 5n 10n cp 5 nl 25 cp 5]
+    list [expr {$ml eq $folded}] [format %.2f [dict get $ml sigma_mv]] [format %.2f [dict get $cp sigma_mv]] \
+        [format %.2f [expr {[dict get $cp pair_mv] / [dict get $ml pair_mv]}]]
+} -result {1 3.18 5.11 4.00}
+
+test weakinv-offset-folded-units-names "an N unit for the pair or an unknown unit fails" -body {
+    lmap arguments {{tt_0 5n 10n nl 5 nl 25 cp 5} {tt_0 5n 10n cp 5 nl 25 xx 5}} {
+        catch {size::run [list offset-ota-folded-units {*}$arguments]} message; set message
+    }
+} -result {{nl is an N unit only, there is no p nl} {unknown unit 'xx' (wi, ml, nl, cn or cp)}}
 
 # sqrt(2) sqrt((4 nm/0.5 um)^2 + (0.5 % um/5 um)^2) = 1.1402 % for one nl unit a side, and for
 # four ml units a side sqrt(2) sqrt((4 nm/(4 um sqrt 4))^2 + (0.33 % um/sqrt 320 um)^2) = 0.0754 %

@@ -89,8 +89,11 @@ XCB out ibn fb vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 XKD1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 .ends ota_wr_wide
 
-* ota_wr_plain: a second stage after the folded stage, for outputs that must reach near either
-* rail. The folded stage (inputs exchanged, because the second stage inverts) drives o1; a P
+* ota_wr_plain: a second stage after a folded stage, for outputs that must reach near either
+* rail. The folded stage (inputs exchanged, because the second stage inverts) is ota_wr_s1's with
+* its pair and P mirror on cp units (5 um2 against ml's 80): with ml units their gates' and
+* drains' capacitance put poles under 200 kHz and left 42 degrees of margin into 1 pF at
+* I_B = 10 nA, with cp units 70 degrees (doc/ota_wr.md). It drives o1; a P
 * common-source device M5 and an N sink K, mirrored from the diode KD that io feeds, make the
 * uncascoded output. C_c, one cap_cmim unit, feeds the output back to the cascode's source fb
 * (Ahuja's compensation), which keeps the right-half-plane zero away and lets one unit of
@@ -99,24 +102,20 @@ XKD1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 * only I_S.
 
 .subckt ota_wr_plain inp inn out ib ibn io vdd vss
-* P mirror lower devices, P ml
-XPD0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
-XM1 pc pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
-XM2 pe pc vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
-XPD1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=20u ng=1 m=1
-
-* P mirror cascodes and the output device, P cp
+* P mirror, its cascodes and the output device, one row of P cp
 XCD0 vdd vdd vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XM1 pc pc vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
+XM2 pe pc vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 XM3 ya ya pc vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 XM4 o1 ya pe vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 XM5 out o1 vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 XCD1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
 
-* input pair, P ml, n-well at the tail node ib; inputs exchanged
-XQD0 ib ib ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
-XPA fa inn ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
-XPB fb inp ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
-XQD1 ib ib ib ib sg13_lv_pmos w=4u l=20u ng=1 m=1
+* input pair, P cp, n-well at the tail node ib; inputs exchanged
+XQD0 ib ib ib ib sg13_lv_pmos w=1u l=5u ng=1 m=1
+XPA fa inn ib ib sg13_lv_pmos w=1u l=5u ng=1 m=1
+XPB fb inp ib ib sg13_lv_pmos w=1u l=5u ng=1 m=1
+XQD1 ib ib ib ib sg13_lv_pmos w=1u l=5u ng=1 m=1
 
 * N sinks and their diode, the output sink and its diode, N nl
 XND0 vss vss vss vss sg13_lv_nmos w=0.5u l=50u ng=1 m=1

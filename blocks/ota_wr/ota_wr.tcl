@@ -11,7 +11,7 @@ namespace eval ota_wr {
         ota_wr_s1    {ports {inp inn out ib ibn vdd vss} tilings {nsink pml pcas ncas pair}}
         ota_wr_wide  {ports {inp inn out ib ibn vdd vss} tilings {nsink pml pcas ncas wpa wpb}}
         ota_wr_plain {ports {inp inn out ib ibn io vdd vss}
-                      tilings {plain_nsink pml plain_pcas plain_ncas plain_pair plain_cc}}
+                      tilings {plain_nsink plain_p plain_ncas plain_pair plain_cc}}
     }
 }
 
@@ -41,11 +41,14 @@ proc ota_wr::plans {} {
     dict set p wpa [tiles::plan p ml {{D 0 D}} {{fa fa ib inp}} inp {inp fa ib}]
     dict set p wpb [tiles::plan p ml {{D 0 D}} {{fb fa ib inn}} inn {inn fb fa ib}]
 
-    # ota_wr_plain: the cascodes and the output device, the exchanged pair, the sinks with the
-    # output sink, and the cascodes onto the first stage's output o1
-    dict set p plain_pcas [tiles::plan p cp {{D 0 1 2 D}} \
-        {{ya ya pc vdd} {o1 ya pe vdd} {out o1 vdd vdd}} vdd {ya o1 out pc pe vdd}]
-    dict set p plain_pair [tiles::plan p ml {{D 0 1 D}} \
+    # ota_wr_plain: the P mirror, its cascodes and the output device in one row of cp units, the
+    # exchanged pair of cp units, the sinks with the output sink, and the cascodes onto the first
+    # stage's output o1. Small P units keep the mirror's and the fold nodes' poles above the
+    # unity-gain frequency (doc/ota_wr.md, The plain-output cell).
+    dict set p plain_p [tiles::plan p cp {{D 0 1 2 3 4 D}} \
+        {{pc pc vdd vdd} {pe pc vdd vdd} {ya ya pc vdd} {o1 ya pe vdd} {out o1 vdd vdd}} \
+        vdd {pc pe ya o1 out vdd}]
+    dict set p plain_pair [tiles::plan p cp {{D 0 1 D}} \
         {{fa inn ib ib} {fb inp ib ib}} ib {inp inn fa fb ib}]
     dict set p plain_nsink [tiles::plan n nl {{D 0 1 2 3 4 D}} \
         {{fa ibn vss vss} {ibn ibn vss vss} {fb ibn vss vss} {io io vss vss} {out io vss vss}} \
