@@ -10,6 +10,8 @@
 #   cn    8       4       N cascode unit: W/L = 2, 200 times nl's, so that a cascode sharing its
 #                         gate with an nl sink holds the sink at UT ln(200 I_sink/I_cascode); N only
 #   cp    1       5       P cascode unit: W/L = 0.2 as ml, with a quarter of its drain; P only
+#   lg    20      1       log element of the photoreceptor: W/L = 20, in or near weak inversion
+#                         from 10 nA to 15 uA; N only
 #
 # The capacitor unit is one cap_cmim of CAP_SIDE x CAP_SIDE um: 10 x 10, 151.6 fF
 # (1.5 fF/um2 and 40 aF/um of edge in the kit's model).
@@ -21,6 +23,7 @@ namespace eval tiles {
         nl {w 0.5 l 50.0 types n}
         cn {w 8.0 l 4.0 types n}
         cp {w 1.0 l 5.0 types p}
+        lg {w 20.0 l 1.0 types n}
     }
     variable CAP_SIDE 10.0
 }

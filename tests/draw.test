@@ -123,6 +123,12 @@ test leaf-nmos-nl "nmos_u_nl: one sg13_lv_nmos, W 0.5 um, L 50 um, body b" -body
 test leaf-pmos-nl "the narrow long unit has no P leaf" -body {
     tiles::leaf p nl
 } -returnCodes error -match glob -result {*unit 'nl' has no p device*}
+test leaf-nmos-lg "nmos_u_lg: one sg13_lv_nmos, W 20 um, L 1 um, body b" -body {
+    leaf_device n lg
+} -result {1 sg13_lv_nmos 200 4000 b g {b d g s}}
+test leaf-pmos-lg "the log element's unit has no P leaf" -body {
+    tiles::leaf p lg
+} -returnCodes error -match glob -result {*unit 'lg' has no p device*}
 
 test drawn-nmir14 "N mirror 1:4: 1 input, 4 outputs, dummies at the ends, common centroid" -body {
     check_drawn [drawn_devices t_nmir14 {tiles::mirror t_nmir14 n ml {1 4}}] vss {in 1 out 4}

@@ -365,7 +365,7 @@ test weakinv-fixture "the committed fixture holds the six corners, each with eve
             [lsort [dict keys [dict get $fits ss_85 p]]]
     }
     set out
-} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn ml nl wi} {cp ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn ml nl wi} {cp ml wi}}
+} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl wi} {cp ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl wi} {cp ml wi}}
 
 test weakinv-fixture-values "n of every fit between 1.1 and 1.4, i0 positive" -body {
     set out {}
@@ -474,7 +474,7 @@ test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
 test weakinv-fixture-unknown-unit "an unknown unit or device type fails" -body {
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p xl $path} unit] $unit [catch {weakinv::unit_fit tt_0 q wi $path} type] $type
-} -result {1 {unknown unit 'xl' (wi, ml, nl, cn or cp)} 1 {unknown device type 'q' (n or p)}}
+} -result {1 {unknown unit 'xl' (wi, ml, nl, cn, cp or lg)} 1 {unknown device type 'q' (n or p)}}
 
 test weakinv-fixture-unit-p-nl "asking for a P nl unit fails in both fits" -body {
     set path [file join $cases units_tt0.fixture]
@@ -485,6 +485,12 @@ test weakinv-unit-types "a P cn and an N cp are refused, each naming its unit's 
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p cn $path} p_cn] $p_cn [catch {weakinv::unit_fit tt_0 n cp $path} n_cp] $n_cp
 } -result {1 {cn is an N unit only, there is no p cn} 1 {cp is a P unit only, there is no n cp}}
+
+test weakinv-unit-type-lg "a P lg is refused in both fits, and the N lg reads" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::unit_fit tt_0 p lg $path} fit] $fit [catch {weakinv::unit_low tt_0 p lg $path} low] $low \
+        [weakinv::unit_fit tt_0 n lg $path]
+} -result {1 {lg is an N unit only, there is no p lg} 1 {lg is an N unit only, there is no p lg} {n 1.2264 i0 3.8813e-09 err_pct 0.10}}
 
 test weakinv-units-table "the known units, their types and sizes are those of lib/units.tcl" -body {
     namespace eval ::tiles {}
@@ -602,17 +608,17 @@ test fit-units-falling "a current that falls with V_GS fails" -body {
     fit_units::fit $volts $currents 0.025
 } -returnCodes error -result {current does not rise with V_GS between 1 and 10 nA}
 
-test fit-units-sweep "a sweep file reads as rows of eight numbers" -body {
+test fit-units-sweep "a sweep file reads as rows of nine numbers" -body {
     set rows [fit_units::read_sweep [file join $cases units_sweep.dat]]
     list [llength $rows] [lindex $rows 1]
-} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 4.2e-12 5.6e-13 5.6e-13}}
+} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 1.4e-09 4.2e-12 5.6e-13 5.6e-13}}
 
 test fit-units-sweep-bad "a missing, garbled, short or misnamed sweep fails" -body {
     lmap name {units_absent.dat units_sweep_garbled.dat units_sweep_short.dat units_sweep_header.dat} {
         catch {fit_units::read_sweep [file join $cases $name]} message
         regsub {^.*/} $message {} 
     }
-} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 6 fields, not 8} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn p_wi q_ml p_cp' is not v-sweep n_wi n_ml n_nl n_cn p_wi p_ml p_cp}}
+} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 7 fields, not 9} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn n_lg p_wi q_ml p_cp' is not v-sweep n_wi n_ml n_nl n_cn n_lg p_wi p_ml p_cp}}
 
 test fit-units-low-range-ends "over 0.1 to 1 nA, points at exactly the ends are in, points just past are not" -body {
     set volts {0 1 2 3 4 5 6 7 8 9 10 11}
