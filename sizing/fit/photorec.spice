@@ -1,21 +1,27 @@
 photorec: log receptor's background level, background move, pulse heights and sawtooth
-* The N-MOS source-connected log receptor of the architecture, section 3.1: W/L = 20/1 um,
-* drain at VDD, gate at vg, source at PH with the photodiode's cj, bulk at VSS. The gate is at
-* 1.0 V, the bias below VDD that the background-move study used. sizing/fit/photorec.tcl sets
-* the corner and the temperature below and reads the lines that start with "photorec ".
+* The drawn log receptor photorec_ntap, whose schematic blocks/photorec/photorec.spice the
+* generator copies into the run's folder as photorec_ntap.spice. Its N-MOS log element, W/L =
+* 20/1 um, has its drain at VDD, its source at PH with the photodiode's cj and its gate one V_SG
+* of the cp diode below VDD, biased by an nl mirror output that draws I_b = 10 nA out of ib, as
+* in benches/photorec_dc.spice. sizing/fit/photorec.tcl sets the corner and the temperature
+* below and reads the lines that start with "photorec ".
 .lib cornerMOSlv.lib mos_tt
 .temp 0
 .include stimulus.spice
+.include photorec_ntap.spice
 
 .param vdd = 1.2
-.param vg = 1.0
+.param ib = 10n
 .param ibg = 30n
 .param amp = 1
 .param saw_ibg = 0
 
 Vdd vdd 0 {vdd}
-Vg vg 0 {vg}
-XM1 vdd vg ph 0 sg13_lv_nmos w=20u l=1u ng=1 m=1
+Vbias vbias 0 {vdd}
+Iref vbias bd {ib}
+XB0 bd bd 0 0 sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+XB1 ib bd 0 0 sg13_lv_nmos w=0.5u l=50u ng=1 m=1
+X1 ph ib vdd 0 photorec_ntap
 Cpd ph 0 {cj}
 
 * Photocurrent leaves PH: background with the locked pulse train, and the sawtooth.
@@ -44,7 +50,7 @@ foreach i 30n 60n 3u
     alterparam ibg = $i
     alterparam amp = $a
     reset
-    tran 20n 214u
+    tran 20n 214u 0 20n
     meas tran before find v(ph) at=99u
     meas tran low min v(ph) from=100u to=214u
     let p = before - low
