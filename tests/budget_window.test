@@ -165,7 +165,7 @@ test window-check-double "figures doubled at one line are caught" -body {
 } -result 4
 
 test window-check-sign "a between-pulse level of the other sign is caught" -body {
-    budget::window::misfits [budget::window::check [case check_sign]]
+    budget::window::misfits [budget::window::check [case check_sign] [case photorec_study]]
 } -result {{between_mv at tt_85 f0 8e3 ratio 30: simulated 9.481 mV, computed -11.085 mV}}
 
 # generator
