@@ -24,6 +24,7 @@ photorec_dc: log receptor level, slope and drain headroom of photorec_ntap from 
 *                             that the bias sink draws out of ib
 *   supply_excess_na          supply_na less bias_na
 
+.options reltol=1e-6
 .include stimulus.spice
 .param ibg = 30n
 .param ib = 10n

@@ -1,0 +1,1 @@
+* No photorec_ntap: every run of a photorec bench must fail on this stand-in.

@@ -1,0 +1,8 @@
+* The log stand-in of photorec_log.spice with 10 % more photocurrent during the first pulse
+* (t_start = 100 us, 7.14 us a pulse), so its drop is U ln 2.1 against U ln 2 for the others.
+.subckt photorec_ntap ph ib vdd vss
+B1 vdd ph I = 1n*exp(min((0.9 - v(ph))/25m, 40))
+Iextra ph vss PWL(0 0 100u 0 100.2u 3n 107.1u 3n 107.3u 0)
+Rib vdd ib 20meg
+Rleak vdd vss 1.2g
+.ends photorec_ntap
