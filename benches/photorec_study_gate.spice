@@ -9,7 +9,10 @@ photorec_study_gate: what the gate capacitors of photorec_ntap do to the drops a
 * When vph falls, the log element's gate capacitance pulls a soft gate down with it, and vph
 * falls by that much more until the diode restores the gate.
 * Printed: "gate_study CASE p1_3u_mv= leak_3u_mv=", the drop of vph under amp 1 and under the
-* leak's pulses, vph before the train less its least value over four pulses, as photorec_pulse.
+* leak's pulses, vph before the train less its least value over four pulses, as photorec_pulse;
+* and at the operating point the gate current that the two wi units pass into the gate, and that
+* of one wi N unit with its gate at 1.0 V over source, drain and body at vss, the capacitor that
+* would hold the gate in full inversion.
 .lib cornerMOSlv.lib mos_tt
 .temp 0
 .include stimulus.spice
@@ -47,12 +50,23 @@ Xone ph_one one vdd receptor
 * two
 It two 0 {ib}
 XPt two two vdd vdd sg13_lv_pmos w=1u l=5u ng=1 m=1
-XCt1 vdd two vdd vdd sg13_lv_pmos w=16u l=5u ng=1 m=1
-XCt2 vdd two vdd vdd sg13_lv_pmos w=16u l=5u ng=1 m=1
+Vcap two two_cap 0
+XCt1 vdd two_cap vdd vdd sg13_lv_pmos w=16u l=5u ng=1 m=1
+XCt2 vdd two_cap vdd vdd sg13_lv_pmos w=16u l=5u ng=1 m=1
 Xtwo ph_two two vdd receptor
+
+* an N unit as the gate's capacitor to vss
+Vn ncap 0 1.0
+XNc 0 ncap 0 0 sg13_lv_nmos w=16u l=5u ng=1 m=1
 
 .control
 set num_threads = 1
+
+* gate currents
+op
+let p_gate = 1e12*(-i(vcap))
+let n_gate = 1e9*(-i(vn))
+echo "gate_study wi_p_gate_pa=$&p_gate wi_n_gate_na=$&n_gate"
 
 * amp 1
 alterparam leak = 0
