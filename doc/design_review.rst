@@ -75,8 +75,10 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - N-MOS source-connected log receptor with its gate below VDD, so V_DS ≥ 4 UT
        everywhere. The plan measured 16.9 to 27.1 mV pulses and a leak ratio of about 9
        (architecture, section 3.1).
-     - Photoreceptor rows: slope at 30 nA ff_85 and 15 µA ss_0, V_DS at 10 nA. Pending
-       ``plan:block:photorec``.
+     - Rows ``photorec_vds`` (V_DS at 10 nA, at least 4 UT; 6.38 UT at ff_85),
+       ``photorec_slope_30n`` and ``photorec_slope_15u``, and the pulse and leak rows of
+       ``signoff/photorec.toml``, on the extracted ``photorec_ntap`` at six corners
+       (``doc/photorec.md``).
    * - DR-8
      - Degeneration grows with G and multiplies mirror mismatch: σ ≈ 19/√A mV at vph for any
        G, and 20 µm² devices give \|mean\| + 3σ ≈ 8.5 mV.

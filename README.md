@@ -127,6 +127,14 @@ sinks' current, set apart from it. Its benches are `benches/ota_wr_*.spice` and 
 `signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets the 20-times
 rule.
 
+`photorec` draws `photorec_ntap`, the N-MOS source-connected log receptor: the `lg` log element
+(drain vdd, source `ph`, gate `ib`), the `cp` diode that holds its gate one V_SG below vdd, and two
+`wi` P units that hold the gate against the element's gate capacitance, each in a tiling of its
+own, routed as `photorec_core` and placed by `tiles::ring_around` in an n-well ring at vdd. The
+bias block draws I_b = 10 nA out of `ib` through an `nl` output of its N mirror. Its benches are
+`benches/photorec_*.spice` and its rows `signoff/photorec.toml`; `doc/photorec.md` holds its
+figures, the N-MOS rule device by device and the crossings.
+
 ## Sizing
 The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is the front end, and it sources every
 other `sizing/*.tcl`, each of which registers its commands with `size::command`:
@@ -266,6 +274,7 @@ Everything written about the design is in `doc/`:
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
 | `doc/ota_wr.md` | the folded wide-range OTA: circuit, the N-MOS rule device by device, layout, benches, figures against the hand values, and where it misses |
+| `doc/photorec.md` | the log receptor: circuit and gate bias, the N-MOS rule device by device, layout and ring, benches and rows, figures at the six corners and the crossings, supply and area |
 | `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
