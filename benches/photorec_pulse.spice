@@ -5,10 +5,10 @@ photorec_pulse: pulse heights, rise time and leak of photorec_ntap at vph
 * Hand calculation: in weak inversion a pulse of amp a lowers vph by UT ln(1 + a), 16.3 mV at
 * 0 C and 21.4 mV at 85 C for amp 1, and the leak, leak_frac * amp_full = 0.08 of ibg, by
 * UT ln 1.08, 1.81 and 2.38 mV. At 3 uA the element is in moderate inversion and each drop is
-* a quarter to a third larger. The 1x step at 30 nA settles as C dV/dt = I_el(V) - 2 ibg, which from
-* rest gives t(u) = (C UT/(2 ibg)) (u - ln(2 - e^u)) for a drop of u UT, so 10 to 90 % of ln 2
-* takes 2.49 C UT/(2 ibg) = 0.49 us at 0 C and 0.64 us at 85 C with C = 0.5 pF, against the
-* 2 us that leaves the 7 us pulse whole.
+* a quarter to a third larger. The 1x step at 30 nA settles as C dV/dt = I_el(V) - 2 ibg,
+* which from rest gives t(u) = (C UT/(2 ibg)) (u - ln(2 - e^u)) for a drop of u UT, so 10 to
+* 90 % of ln 2 takes 2.49 C UT/(2 ibg) = 0.49 us at 0 C and 0.64 us at 85 C with C = 0.5 pF,
+* against the 2 us that leaves the 7 us pulse whole.
 * Figures (the drop is vph before the train less its least value over four pulses):
 *   p1_30n_mv, rise_30n_us  drop and 10-90 % fall time of the first pulse, amp 1 at 30 nA
 *   p1_3u_mv, p4_3u_mv      drops at amp 1 and amp 4 at 3 uA

@@ -7,7 +7,7 @@
 * ib is the gate node. The bias block draws I_b = 10 nA out of it through an nl output of its
 * N mirror, and that current flows through PD. PD alone would leave ib at 3 MOhm, and a light
 * step would pull it down through ML's gate capacitance, so the two P wi units C1 and C2, gate
-* at ib and channel, source, drain and well at vdd, hold it (0.2 to 0.8 pF each).
+* at ib and channel, source, drain and well at vdd, hold it.
 * The guard ring is an n-well ring at vdd and adds no device.
 * Every device is one unit of the library, listed row by row as the tilers place them, dummies
 * included (tied off, one at each end of every row).

@@ -126,7 +126,8 @@ proc photorec::floorplan {tiles} {
     set y1 [expr {([lindex $high 1] + [lindex $high 3]) / 2.0}]
     via_stack $column $y0
     via_stack $column $y1
-    tiles::rect m4 [expr {$column - 0.15}] [expr {$y0 - 0.30}] [expr {$column + 0.15}] [expr {$y1 + 0.30}]
+    tiles::rect m4 [expr {$column - 0.15}] [expr {$y0 - 0.30}] \
+        [expr {$column + 0.15}] [expr {$y1 + 0.30}]
 
     return [dict create log $log bias $bias cap $cap]
 }
@@ -141,7 +142,8 @@ proc photorec::pins {placed} {
     foreach p $ports {
         set inst [dict get $placed [dict get $where $p]]
         lassign [dict get $inst pins $p] layer x0 y0 x1 y1
-        set rect [lmap v [moved [list $x0 $y0 $x1 $y1] [dict get $inst dx] [dict get $inst dy]] {tiles::snap $v}]
+        set rect [moved [list $x0 $y0 $x1 $y1] [dict get $inst dx] [dict get $inst dy]]
+        set rect [lmap v $rect {tiles::snap $v}]
         tiles::port_label $p $layer {*}$rect $index
         dict set pins $p [list $layer {*}$rect]
         incr index
@@ -154,7 +156,8 @@ proc photorec::core_netlist {cell placed} {
     variable ports
     set lines [list "* $cell: written by blocks/photorec/photorec.tcl from its tilings"]
     dict for {name inst} $placed {
-        lappend lines [string trimright [tiles::read_text [file join $tiles::build_dir spice [dict get $inst cell].spice]]]
+        set path [file join $tiles::build_dir spice [dict get $inst cell].spice]
+        lappend lines [string trimright [tiles::read_text $path]]
     }
     lappend lines ".subckt $cell $ports"
     dict for {name inst} $placed {
@@ -171,7 +174,8 @@ proc photorec::build {} {
     foreach {name plan} [plans] {
         set r [tiles::draw_plan photorec_$name $plan]
         dict set r unit [dict get $plan unit]
-        dict set r slots [tcl::mathfunc::max {*}[lmap row [dict get $plan placement] {llength $row}]]
+        set widths [lmap row [dict get $plan placement] {llength $row}]
+        dict set r slots [tcl::mathfunc::max {*}$widths]
         dict set tiles $name $r
     }
     set made [lmap {name r} $tiles {dict get $r cell}]
@@ -186,10 +190,10 @@ proc photorec::build {} {
     lappend made $core
 
     # guard ring
-    set ringed [tiles::ring_around photorec_ntap ntap [dict create cell $core bbox $bb ports $ports pins $pins]]
-    lassign [dict get $ringed bbox] x0 y0 x1 y1
-    puts [format "photorec: photorec_ntap %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
-              [expr {($x1 - $x0) * ($y1 - $y0)}]]
+    set core [dict create cell $core bbox $bb ports $ports pins $pins]
+    lassign [dict get [tiles::ring_around photorec_ntap ntap $core] bbox] x0 y0 x1 y1
+    puts [format "photorec: photorec_ntap %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] \
+              [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
     lappend made photorec_ntap
     return $made
 }
