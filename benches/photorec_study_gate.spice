@@ -7,7 +7,10 @@ photorec_study_gate: what the gate capacitors of photorec_ntap do to the drops a
 *   one   the cp diode and one wi capacitor unit
 *   two   the cp diode and two wi capacitor units, as drawn
 * When vph falls, the log element's gate capacitance pulls a soft gate down with it, and vph
-* falls by that much more until the diode restores the gate.
+* falls by that much more until the diode restores the gate. Hand estimate by gate area alone
+* (ML 20 um2, a wi unit 80 um2): one unit leaves the gate a fifth of the pull it has alone, and
+* two a ninth. Both ML's coupling to its source and the wi units' capacitance at V_SG = 0.2 to
+* 0.4 V, near their threshold, are fractions of their gates' C_ox, so this is only a guide.
 * Printed: "gate_study CASE p1_3u_mv= leak_3u_mv=", the drop of vph under amp 1 and under the
 * leak's pulses, vph before the train less its least value over four pulses, as photorec_pulse;
 * and at the operating point the gate current that the two wi units pass into the gate, and that
