@@ -39,6 +39,7 @@ which installs what is missing and calls `make test`.
   | `nl` | 0.5/50 | n | N devices at a few nA: 0.38 nA at V_GS = 0 at ff_85, so 7.6 nA meets the 20-times rule |
   | `cn` | 8/4 | n | N cascodes over `nl` sinks, 200 times `nl`'s W/L |
   | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain |
+  | `lg` | 20/1 | n | the photoreceptor's log element from 10 nA to 15 µA (398 nA at V_GS = 0 at ff_85) |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
@@ -126,6 +127,14 @@ block, so bias reaches the OTAs through P devices only. Its benches are `benches
 and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets
 the 20-times rule.
 
+`photorec` draws `photorec_ntap`, the N-MOS source-connected log receptor: the `lg` log element
+(drain vdd, source `ph`, gate `ib`), the `cp` diode that holds its gate one V_SG below vdd, and two
+`wi` P units that hold the gate against the element's gate capacitance, each in a tiling of its
+own, routed as `photorec_core` and placed by `tiles::ring_around` in an n-well ring at vdd. The
+bias block draws I_b = 10 nA out of `ib` through an `nl` output of its N mirror. Its benches are
+`benches/photorec_*.spice` and its rows `signoff/photorec.toml`; `doc/photorec.md` holds its
+figures, the N-MOS rule device by device and the crossings.
+
 ## Sizing
 The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is the front end, and it sources every
 other `sizing/*.tcl`, each of which registers its commands with `size::command`:
@@ -142,8 +151,8 @@ line to stderr and exits 1.
   instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
   same with the trip mirrors' own current, and strong inversion), and a unit's leakage floor.
 
-`sizing/units.fixture` holds n and I0 of the seven unit devices (N and P `wi` and `ml`, N `nl` and
-`cn`, P `cp`) at
+`sizing/units.fixture` holds n and I0 of the eight unit devices (N and P `wi` and `ml`, N `nl`,
+`cn` and `lg`, P `cp`) at
 the six corners, fitted over 1 to 10 nA at |V_DS| = 0.3 V. A second block of lines, each led by
 `low`, holds the same fit over 0.1 to 1 nA and the simulated drain current at V_GS = 0 (id0). It
 is generated, and after a change of the kit or of `sizing/fit/units.spice` it is regenerated with
@@ -265,6 +274,7 @@ Everything written about the design is in `doc/`:
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
 | `doc/ota_wr.md` | the folded wide-range OTA: circuit, the N-MOS rule device by device, layout, benches, figures against the hand values, and where it misses |
+| `doc/photorec.md` | the log receptor: circuit and gate bias, the N-MOS rule device by device, layout and ring, benches and rows, figures at the six corners and the crossings, supply and area |
 | `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
