@@ -187,7 +187,7 @@ test weakinv-offset-folded-units-names "an N unit for the pair or an unknown uni
     lmap arguments {{tt_0 5n 10n nl 5 nl 25 cp 5} {tt_0 5n 10n cp 5 nl 25 xx 5}} {
         catch {size::run [list offset-ota-folded-units {*}$arguments]} message; set message
     }
-} -result {{nl is an N unit only, there is no p nl} {unknown unit 'xx' (wi, ml, nl, cn or cp)}}
+} -result {{nl is an N unit only, there is no p nl} {unknown unit 'xx' (wi, ml, nl, cn, cp or lg)}}
 
 # sqrt(2) sqrt((4 nm/0.5 um)^2 + (0.5 % um/5 um)^2) = 1.1402 % for one nl unit a side, and for
 # four ml units a side sqrt(2) sqrt((4 nm/(4 um sqrt 4))^2 + (0.33 % um/sqrt 320 um)^2) = 0.0754 %
