@@ -129,6 +129,12 @@ test leaf-nmos-lg "nmos_u_lg: one sg13_lv_nmos, W 20 um, L 1 um, body b" -body {
 test leaf-pmos-lg "the log element's unit has no P leaf" -body {
     tiles::leaf p lg
 } -returnCodes error -match glob -result {*unit 'lg' has no p device*}
+test leaf-pmos-pl "pmos_u_pl: one sg13_lv_pmos, W 0.4 um, L 40 um, body b (n-well)" -body {
+    leaf_device p pl
+} -result {1 sg13_lv_pmos 8000 80 b g {b d g s}}
+test leaf-nmos-pl "the narrow long P unit has no N leaf" -body {
+    tiles::leaf n pl
+} -returnCodes error -match glob -result {*unit 'pl' has no n device*}
 
 test drawn-nmir14 "N mirror 1:4: 1 input, 4 outputs, dummies at the ends, common centroid" -body {
     check_drawn [drawn_devices t_nmir14 {tiles::mirror t_nmir14 n ml {1 4}}] vss {in 1 out 4}

@@ -1,7 +1,7 @@
-units: weak-inversion sweep of the eight unit devices for the n and I0 fixture
+units: weak-inversion sweep of the nine unit devices for the n and I0 fixture
 * One unit each of sg13_lv_nmos and sg13_lv_pmos, wi (16/5 um) and ml (4/20 um), the N-only nl
-* (0.5/50 um), cn (8/4 um) and lg (20/1 um), and the P-only cp (1/5 um), at |V_DS| = 0.3 V,
-* 9.7 UT at 85 C.
+* (0.5/50 um), cn (8/4 um) and lg (20/1 um), and the P-only cp (1/5 um) and pl (0.4/40 um), at
+* |V_DS| = 0.3 V, 9.7 UT at 85 C.
 * Each P unit has its n-well at its source. The gate
 * is swept over |V_GS| = -0.3 to 0.6 V in 1 mV steps; sizing/fit/units.tcl sets the
 * corner and the temperature below and fits the sweep.
@@ -27,9 +27,11 @@ Egp gp sp gn 0 -1
 Vdpwi dpwi 0 0.9
 Vdpml dpml 0 0.9
 Vdpcp dpcp 0 0.9
+Vdppl dppl 0 0.9
 Xpwi dpwi gp sp sp sg13_lv_pmos w=16u l=5u ng=1 m=1
 Xpml dpml gp sp sp sg13_lv_pmos w=4u l=20u ng=1 m=1
 Xpcp dpcp gp sp sp sg13_lv_pmos w=1u l=5u ng=1 m=1
+Xppl dppl gp sp sp sg13_lv_pmos w=0.4u l=40u ng=1 m=1
 
 .control
 set num_threads = 1
@@ -46,8 +48,9 @@ let n_lg = -i(Vdnlg)
 let p_wi = i(Vdpwi)
 let p_ml = i(Vdpml)
 let p_cp = i(Vdpcp)
+let p_pl = i(Vdppl)
 set wr_singlescale
 set wr_vecnames
-wrdata units.dat n_wi n_ml n_nl n_cn n_lg p_wi p_ml p_cp
+wrdata units.dat n_wi n_ml n_nl n_cn n_lg p_wi p_ml p_cp p_pl
 .endc
 .end

@@ -45,8 +45,8 @@ The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_ra
 
 ### The n and I0 fixture
 
-`sizing/units.fixture` holds n and I0 of the eight unit devices (`sg13_lv_nmos` and
-`sg13_lv_pmos` in `wi` and `ml`, the N-only `nl`, `cn` and `lg`, and the P-only `cp`) at the six corners
+`sizing/units.fixture` holds n and I0 of the nine unit devices (`sg13_lv_nmos` and
+`sg13_lv_pmos` in `wi` and `ml`, the N-only `nl`, `cn` and `lg`, and the P-only `cp` and `pl`) at the six corners
 of the specification. It
 is generated, and its first line names the generator:
 
