@@ -1,0 +1,128 @@
+# bias: layout of the current reference and its outputs (Magic Tcl, after lib/draw.tcl)
+
+namespace eval bias {
+    variable GAP 2.0        ;# between tilings (NW.b1 is 1.8, and every P tiling's well is at vdd)
+    variable REACH 8.0      ;# the capacitor's tracks right of its plate
+    variable ports {ib ibn io iph vdd vss}
+}
+
+# Tilings, slot by slot as blocks/bias/bias.spice lists their devices.
+proc bias::plans {} {
+    # P pair and outputs
+    dict set p pair [tiles::plan p ml {{D 0 1 2 3 4 5 6 7 D}} \
+        {{y x r vdd} {y x r vdd} {ib x vdd vdd} {x x vdd vdd} {ibn x vdd vdd} {y x r vdd} {y x r vdd}
+         {io x vdd vdd}} vdd {x y r ib ibn io vdd}]
+
+    # triode device and its gate diode
+    dict set p triode [tiles::plan p pl {{D 0 1 2 D}} \
+        {{r gd vdd vdd} {gd gd vdd vdd} {r gd vdd vdd}} vdd {r gd vdd}]
+
+    # N mirror and the photoreceptor's sink
+    dict set p nmir [tiles::plan n nl {{D 0 1 2 3 D}} \
+        {{xa y vss vss} {yb y vss vss} {gc y vss vss} {iph y vss vss}} vss {y xa yb gc iph vss}]
+
+    # N cascodes
+    dict set p ncas [tiles::plan n cn {{D 0 1 2 D}} \
+        {{x y xa vss} {y y yb vss} {gd y gc vss}} vss {y x xa yb gd gc vss}]
+
+    # start-up
+    dict set p start [tiles::plan p cp {{D 0 1 D}} {{y z vdd vdd} {z x vdd vdd}} vdd {y z x vdd}]
+    return $p
+}
+
+# The start-up capacitor as a tiling of its own: one cap_cmim unit, the bottom plate (vss) from
+# its tab and the top plate (z) from a TopMetal1 tongue onto a Metal5 island below the plate,
+# each dropped onto a Metal3 track under the plate. The tracks run on right of the plate, and
+# only that stretch is offered to the router, so that no via stack or Metal5 bus of the block
+# lands under the plate.
+proc bias::draw_cap {cell} {
+    variable REACH
+    tiles::new_cell $cell
+    tiles::draw_cap_unit 0 0
+    lassign [tiles::cap_tab_centre] tx ty
+    set y_bot 0.6
+    set y_top 1.2
+    set x1 [expr {10.6 + $REACH}]
+
+    # bottom plate
+    tiles::cap_stub $tx $ty $y_bot
+
+    # top plate: a tongue from the pad past the plate's edge onto a Metal5 island (TV1.d: 0.42)
+    set cx 6.9
+    set yi -2.6
+    tiles::rect m6 [expr {$cx - 0.9}] [expr {$yi - 0.45}] [expr {$cx + 0.9}] 1.6
+    tiles::rect m5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.9}] [expr {$yi + 0.62}]
+    tiles::rect v5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.31}] [expr {$yi + 0.62}]
+    tiles::cap_stub [expr {$cx + 0.6}] [expr {$yi + 0.31}] $y_top
+
+    # tracks, and the stretch right of the plate that the router may tap
+    set tracks {}
+    set index 1
+    foreach n {vss z} y [list $y_bot $y_top] {
+        tiles::rect m3 -0.6 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+        lappend tracks [list $n m3 11.600 [tiles::snap [expr {$y - 0.13}]] [tiles::snap $x1] \
+                            [tiles::snap [expr {$y + 0.13}]]]
+        tiles::port_label $n m3 [expr {$x1 - 0.4}] [expr {$y - 0.13}] $x1 [expr {$y + 0.13}] $index
+        incr index
+    }
+    set bb [tiles::save_cell $cell]
+    tiles::write_text [file join $tiles::build_dir spice $cell.spice] [join [list \
+        "* $cell: written by blocks/bias/bias.tcl" ".subckt $cell vss z" \
+        [tiles::cap_line C1 z vss] ".ends $cell"] \n]\n
+    return [dict create cell $cell bbox $bb ports {vss z} tracks $tracks spines {} vias {}]
+}
+
+# The tilings placed: the long nl row at the bottom; over it, from the left, the capacitor,
+# the pl row with the ml row over it, the cascodes and the start-up row. The capacitor stands
+# at the left end, so that the Metal5 buses, which start at its tracks' right-hand stretch,
+# never cross its plate.
+proc bias::floorplan {tiles} {
+    variable GAP
+    set nmir [dict get $tiles nmir]
+    set placed [list [ota_wr::place nmir $nmir {*}[ota_wr::origin $nmir 0 0]]]
+    set y [expr {[lindex [dict get [lindex $placed 0] bbox] 3] + $GAP}]
+
+    # capacitor
+    set cap [ota_wr::place cap [dict get $tiles cap] {*}[ota_wr::origin [dict get $tiles cap] 0 $y]]
+    lappend placed $cap
+    set x [expr {[lindex [dict get $cap bbox] 2] + $GAP}]
+
+    # triode row, and the pair over it
+    set triode [ota_wr::place triode [dict get $tiles triode] {*}[ota_wr::origin [dict get $tiles triode] $x $y]]
+    set y2 [expr {[lindex [dict get $triode bbox] 3] + $GAP}]
+    set pair [ota_wr::place pair [dict get $tiles pair] {*}[ota_wr::origin [dict get $tiles pair] $x $y2]]
+    lappend placed $triode $pair
+    set x [expr {max([lindex [dict get $pair bbox] 2], [lindex [dict get $triode bbox] 2]) + $GAP}]
+
+    # cascodes and start-up
+    foreach name {ncas start} {
+        set tiling [dict get $tiles $name]
+        set at [ota_wr::place $name $tiling {*}[ota_wr::origin $tiling $x $y]]
+        lappend placed $at
+        set x [expr {[lindex [dict get $at bbox] 2] + $GAP}]
+    }
+    return $placed
+}
+
+# Draw the cells: every tiling once, then bias, the tilings placed and routed.
+proc bias::build {} {
+    variable ports
+    set tiles {}
+    foreach {name plan} [plans] {
+        set r [tiles::draw_plan bias_$name $plan]
+        dict set r unit [dict get $plan unit]
+        dict set r slots [tcl::mathfunc::max {*}[lmap row [dict get $plan placement] {llength $row}]]
+        dict set tiles $name $r
+    }
+    dict set tiles cap [draw_cap bias_cap]
+    set made [lmap {name r} $tiles {dict get $r cell}]
+
+    # routed block
+    tiles::new_cell bias
+    ota_wr::route [floorplan $tiles] $ports
+    lassign [tiles::save_cell bias] x0 y0 x1 y1
+    puts [format "bias: bias %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+              [expr {($x1 - $x0) * ($y1 - $y0)}]]
+    lappend made bias
+    return $made
+}
