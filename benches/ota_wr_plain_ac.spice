@@ -16,6 +16,7 @@ ota_wr_plain_ac: open-loop gain, output range, unity-gain frequency and phase ma
 *   fu_ratio              fu over gm1/(2 pi C_c), gm1 = I_B/(2 n UT) of the first stage with n
 *                         fitted on one pair unit in the same run, C_c = 151.6 fF
 *   pm_deg                180 degrees plus the phase of A at fu
+*   n                     the fitted slope factor, information
 * Hand check: at I_B = 5 nA, tt_0, gm1 = 5n/(2*1.27*23.5m) = 84 nS and fu = 84n/(2 pi 151.6f)
 * = 88 kHz (86.0 kHz simulated on the extracted cell); the output stage's pole gm5/cload,
 * gm5 = 40n/(1.3*23.5m) = 1.3 uS, is at 210 kHz with 1 pF and 700 kHz with 0.3 pF, which with the
@@ -54,6 +55,7 @@ let ihi = 1.05*ib/2
 meas dc vsg_lo when i(vfd)=$&ilo
 meas dc vsg_hi when i(vfd)=$&ihi
 let n = (vsg_hi - vsg_lo)/(kt*ln(1.05/0.95))
+set fit_n = $&n
 let gm_hand = ib/(2*n*kt)
 set fu_hand = $&gm_hand
 let fu_hand = gm_hand/(2*pi*151.6f)
@@ -118,6 +120,7 @@ meas ac ph_u find ph at=fu
 let pm_deg = 180 + ph_u
 let fu_khz = fu/1k
 let fu_ratio = fu/$fu_hand
+echo "n = $fit_n"
 echo "fu_khz = $&fu_khz"
 echo "fu_ratio = $&fu_ratio"
 echo "pm_deg = $&pm_deg"

@@ -275,6 +275,106 @@ test benches-absent "an absent stand-in file gives no figures" -body {
         }]
 } -result {0 {0 0 0}}
 
+# ota_wr_wide's benches, on the same tanh stand-in with the wide cell's name
+test benches-wide-gm "gm and linear range of the wide cell's tanh stand-in" -body {
+    misfits [bench wide_tanh ota_wr_wide_gm ota_wr_wide_tanh.spice] {gm_w_ns 333.33 3.3 lr_w_mv 36.907 0.37}
+} -result {}
+
+# gm_ratio_w = gm/(I_B/(2 m UT)), lr_ratio_w = lr/(1.2302 m UT), with the printed m
+test benches-wide-hand "the wide cell's ratios are over its hand values with the printed m" -body {
+    set f [bench wide_tanh ota_wr_wide_gm ota_wr_wide_tanh.spice]
+    set m [dict get $f m]
+    set ut [expr {8.617333262e-5*300.15}]
+    set gm [expr {[dict get $f gm_w_ns]*1e-9/(20e-9/(2*$m*$ut))}]
+    set lr [expr {[dict get $f lr_w_mv]*1e-3/(2*$acosh_70*$m*$ut)}]
+    misfits $f [list gm_ratio_w $gm [expr {0.002*$gm}] lr_ratio_w $lr [expr {0.002*$lr}]]
+} -result {}
+
+# The well's slope factor of a P unit is n/(n - 1), 4 to 10 at 27 C; the gate's n of 1.2 to 1.5
+# would mean the fit swept the gate
+test benches-wide-m "the fitted m is a well's slope factor" -body {
+    set m [dict get [bench wide_tanh ota_wr_wide_gm ota_wr_wide_tanh.spice] m]
+    expr {$m > 3 && $m < 12}
+} -result 1
+
+# gm ro = 20n/100m*14.927G = 2985.4, 69.5 dB; 10/ro at 0.2 and 0.7 V, so 49.5 dB there
+test benches-wide-dc "the wide cell's gain, its 49.5 dB output range and its input range" -body {
+    misfits [bench wide_range ota_wr_wide_dc ota_wr_wide_range.spice] {
+        gain_db_w 69.5 0.1 out_lo_w 0.2 0.001 out_hi_w 0.7 0.001 icmr_lo_w 0.15 0.001 icmr_hi_w 0.95 0.001
+    }
+} -result {}
+
+# 20 + 20 + 7 = 47 nA against 4.5*20 = 90 nA
+test benches-wide-supply "the wide cell's supply and its excess" -body {
+    misfits [bench wide_supply ota_wr_wide_dc ota_wr_wide_supply.spice] {supply_na 47 0.05 supply_excess_na -43 0.05}
+} -result {}
+
+test benches-wide-offset "the wide cell's input offset of +0.7 mV" -body {
+    misfits [bench wide_vos ota_wr_wide_offset ota_wr_wide_vos.spice] {vos_w_mv 0.7 0.01}
+} -result {}
+
+# ota_wr_plain's benches, on a two-pole stand-in at I_B = 20 nA: gm1 = 20n/60m = 333.3 nS into
+# C_c = 151.6 fF, so f1 = gm1/(2 pi C_c) = 349.9 kHz, and R2 = 454.8 kOhm with 1 pF puts the second
+# pole p2 there. |A| = 1 where x^2 (1 + x^2 (f1/p2)^2) = 1, x = fu/f1:
+#   p2 = f1     x = 0.7862, fu = 275.1 kHz, PM = 90 - atan(0.7862) = 51.83 degrees
+#   p2 = f1/2   x = 0.6248, fu = 218.6 kHz, PM = 90 - atan(1.2496) = 38.67 degrees
+# gm1 R1 = 1e4 and the first pole at 35 Hz: 79.996 dB at 1 Hz
+test benches-plain-poles "unity-gain frequency, phase margin and gain of a two-pole stand-in" -body {
+    misfits [bench plain_poles ota_wr_plain_ac ota_wr_plain_poles.spice] {
+        fu_khz 275.1 1.5 pm_deg 51.83 0.3 gain_db_p 79.996 0.05
+    }
+} -result {}
+
+test benches-plain-pm-low "the second pole twice as low gives the lower margin" -body {
+    misfits [bench plain_pm_low ota_wr_plain_ac ota_wr_plain_pm_low.spice] {fu_khz 218.6 1.5 pm_deg 38.67 0.3}
+} -result {}
+
+# fu_ratio = fu/(I_B/(2 n UT)/(2 pi 151.6 fF)), with the printed n
+test benches-plain-fu-ratio "fu_ratio is fu over gm1/(2 pi C_c) with the printed n" -body {
+    set f [bench plain_poles ota_wr_plain_ac ota_wr_plain_poles.spice]
+    set ut [expr {8.617333262e-5*300.15}]
+    set hand [expr {20e-9/(2*[dict get $f n]*$ut)/(2*acos(-1)*151.6e-15)}]
+    set ratio [expr {[dict get $f fu_khz]*1e3/$hand}]
+    misfits $f [list fu_ratio $ratio [expr {0.002*$ratio}]]
+} -result {}
+
+# gm1 falls to a tenth at out_lo and out_hi, so 60 dB there; at 0.184 and 0.716 V the factor is
+# 1/(1 + 9 e^0.8) = 0.04755 and 1/(1 + 9 e^-4.2) = 0.8813: 53.54 and 78.90 dB
+test benches-plain-range "the output range ends where the gain falls to 60 dB" -body {
+    misfits [bench plain_poles ota_wr_plain_ac ota_wr_plain_poles.spice] {
+        out_lo_p 0.2 0.0002 out_hi_p 0.8 0.0002 gain_lo_db 53.54 0.05 gain_hi_db 78.90 0.05
+    }
+} -result {}
+
+test benches-plain-range-narrow "nearer edges" -body {
+    misfits [bench plain_range_narrow ota_wr_plain_ac ota_wr_plain_range_narrow.spice] {
+        out_lo_p 0.3 0.0002 out_hi_p 0.6 0.0002
+    }
+} -result {}
+
+test benches-plain-range-whole "a gain that holds to the search's ends gives 0.02 and 1.18 V" -body {
+    misfits [bench plain_range_whole ota_wr_plain_ac ota_wr_plain_range_whole.spice] {
+        out_lo_p 0.02 1e-9 out_hi_p 1.18 1e-9
+    }
+} -result {}
+
+# as a follower at 0.45 V: vos + 0.45 V/1e4 = 0.745 mV
+test benches-plain-offset "the follower's offset counts the finite gain" -body {
+    misfits [bench plain_vos ota_wr_plain_dc ota_wr_plain_vos.spice] {vos_p_mv 0.745 0.005}
+} -result {}
+
+# 20 + 40 + 160 + 7 = 227 nA against 1.05 (3*40 + 2*160) = 462 nA
+test benches-plain-supply "the plain cell's supply and its excess over 1.05 (3 I_S + 2 I_O)" -body {
+    misfits [bench plain_supply ota_wr_plain_dc ota_wr_plain_supply.spice] {supply_na 227 0.05 supply_excess_na -235 0.05}
+} -result {}
+
+test benches-variants-garbled "the variants' benches give no figures on a garbled or an absent stand-in" -body {
+    lmap deck {ota_wr_wide_gm ota_wr_wide_dc ota_wr_wide_offset ota_wr_plain_ac ota_wr_plain_dc} {
+        list [dict size [bench garbled_$deck $deck ota_wr_garbled.spice]] \
+            [dict size [bench absent_$deck $deck ota_wr_absent.spice]]
+    }
+} -result {{0 0} {0 0} {0 0} {0 0} {0 0}}
+
 # capacitor array benches
 # caparray_11: ca = 1000 fF, cb = 995 fF, so 100*(995/1000 - 1) = -0.5 %;
 # caparray_14: ca = 300 fF, cb = 1212 fF, so 100*(1212/1200 - 1) = +1.0 %
