@@ -14,13 +14,13 @@ ota_wr_plain_ac: open-loop gain, output range, unity-gain frequency and phase ma
 *                         (resolution 0.05 mV); 0.02 V or 1.18 V where the gain holds there
 *   fu_khz                the frequency where |A| = 1, input at 0.45 V
 *   fu_ratio              fu over gm1/(2 pi C_c), gm1 = I_B/(2 n UT) of the first stage with n
-*                         fitted on one pair unit in the same run, C_c = 151.6 fF
+*                         fitted on one pair unit in the same run, C_c = 303.0 fF
 *   pm_deg                180 degrees plus the phase of A at fu
 *   n                     the fitted slope factor, information
-* Hand check: at I_B = 5 nA, tt_0, gm1 = 5n/(2*1.27*23.5m) = 84 nS and fu = 84n/(2 pi 151.6f)
-* = 88 kHz (86.0 kHz simulated on the extracted cell); the output stage's pole gm5/cload,
-* gm5 = 40n/(1.3*23.5m) = 1.3 uS, is at 210 kHz with 1 pF and 700 kHz with 0.3 pF, which with the
-* fold nodes' poles sets the margin.
+* Hand check: at I_B = 5 nA, tt_0, gm1 = 5n/(2*1.27*23.5m) = 84 nS and fu = 84n/(2 pi 303.0f)
+* = 44 kHz; the output stage's pole gm5/cload, gm5 = 40n/(1.3*23.5m) = 1.3 uS, is at 210 kHz with
+* 1 pF and 700 kHz with 0.3 pF, which with the fold nodes' poles and the first stage's output o1
+* sets the margin.
 .param isink = {2*ibias}
 .param iout = {8*ibias}
 .param cload = 1p
@@ -58,7 +58,7 @@ let n = (vsg_hi - vsg_lo)/(kt*ln(1.05/0.95))
 set fit_n = $&n
 let gm_hand = ib/(2*n*kt)
 set fu_hand = $&gm_hand
-let fu_hand = gm_hand/(2*pi*151.6f)
+let fu_hand = gm_hand/(2*pi*303.0f)
 set fu_hand = $&fu_hand
 
 * open-loop gain at the ends of the output range and at the reference

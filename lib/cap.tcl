@@ -19,14 +19,15 @@ namespace eval tiles {
     variable CAP_TAB {1.5 2.5 -2.0}   ;# tab x0 x1, bottom y
 }
 
-# Paint one unit at (x, y): plate, MIM, Vmim, top-plate pad and bottom-plate tab.
-proc tiles::draw_cap_unit {x y} {
+# Paint one unit at (x, y): plate, MIM, Vmim, top-plate pad and bottom-plate tab. SIDE draws a
+# capacitor of another size the same way, for one that matches nothing.
+proc tiles::draw_cap_unit {x y {side ""}} {
     variable CAP_SIDE
     variable CAP_MARGIN
     variable CAP_CUT
     variable CAP_PAD
     variable CAP_TAB
-    set s $CAP_SIDE
+    set s [expr {$side eq "" ? $CAP_SIDE : $side}]
     lassign $CAP_TAB tx0 tx1 ty
     # bottom plate and strap
     rect m5 [expr {$x - $CAP_MARGIN}] [expr {$y - $CAP_MARGIN}] [expr {$x + $s + $CAP_MARGIN}] [expr {$y + $s + $CAP_MARGIN}]

@@ -314,35 +314,36 @@ test benches-wide-offset "the wide cell's input offset of +0.7 mV" -body {
 } -result {}
 
 # ota_wr_plain's benches, on a two-pole stand-in at I_B = 20 nA: gm1 = 20n/60m = 333.3 nS into
-# C_c = 151.6 fF, so f1 = gm1/(2 pi C_c) = 349.9 kHz, and R2 = 454.8 kOhm with 1 pF puts the second
+# C_c = 303.0 fF, so f1 = gm1/(2 pi C_c) = 175.1 kHz, and R2 = 909.0 kOhm with 1 pF puts the second
 # pole p2 there. |A| = 1 where x^2 (1 + x^2 (f1/p2)^2) = 1, x = fu/f1:
-#   p2 = f1     x = 0.7862, fu = 275.1 kHz, PM = 90 - atan(0.7862) = 51.83 degrees
-#   p2 = f1/2   x = 0.6248, fu = 218.6 kHz, PM = 90 - atan(1.2496) = 38.67 degrees
-# gm1 R1 = 1e4 and the first pole at 35 Hz: 79.996 dB at 1 Hz
+#   p2 = f1     x = 0.7862, fu = 137.7 kHz, PM = 90 - atan(0.7862) = 51.83 degrees
+#   p2 = f1/2   x = 0.6248, fu = 109.4 kHz, PM = 90 - atan(1.2496) = 38.67 degrees
+# gm1 R1 = 1e4 and the first pole at 17.5 Hz: 79.986 dB at 1 Hz
 test benches-plain-poles "unity-gain frequency, phase margin and gain of a two-pole stand-in" -body {
     misfits [bench plain_poles ota_wr_plain_ac ota_wr_plain_poles.spice] {
-        fu_khz 275.1 1.5 pm_deg 51.83 0.3 gain_db_p 79.996 0.05
+        fu_khz 137.7 0.8 pm_deg 51.83 0.3 gain_db_p 79.986 0.02
     }
 } -result {}
 
 test benches-plain-pm-low "the second pole twice as low gives the lower margin" -body {
-    misfits [bench plain_pm_low ota_wr_plain_ac ota_wr_plain_pm_low.spice] {fu_khz 218.6 1.5 pm_deg 38.67 0.3}
+    misfits [bench plain_pm_low ota_wr_plain_ac ota_wr_plain_pm_low.spice] {fu_khz 109.4 0.8 pm_deg 38.67 0.3}
 } -result {}
 
 # fu_ratio = fu/(I_B/(2 n UT)/(2 pi 151.6 fF)), with the printed n
 test benches-plain-fu-ratio "fu_ratio is fu over gm1/(2 pi C_c) with the printed n" -body {
     set f [bench plain_poles ota_wr_plain_ac ota_wr_plain_poles.spice]
     set ut [expr {8.617333262e-5*300.15}]
-    set hand [expr {20e-9/(2*[dict get $f n]*$ut)/(2*acos(-1)*151.6e-15)}]
+    set hand [expr {20e-9/(2*[dict get $f n]*$ut)/(2*acos(-1)*303.0e-15)}]
     set ratio [expr {[dict get $f fu_khz]*1e3/$hand}]
     misfits $f [list fu_ratio $ratio [expr {0.002*$ratio}]]
 } -result {}
 
 # gm1 falls to a tenth at out_lo and out_hi, so 60 dB there; at 0.184 and 0.716 V the factor is
-# 1/(1 + 9 e^0.8) = 0.04755 and 1/(1 + 9 e^-4.2) = 0.8813: 53.54 and 78.90 dB
+# 1/(1 + 9 e^0.8) = 0.04755 and 1/(1 + 9 e^-4.2) = 0.8813: 53.53 and 78.89 dB, the first pole
+# taking 0.014 dB
 test benches-plain-range "the output range ends where the gain falls to 60 dB" -body {
     misfits [bench plain_poles ota_wr_plain_ac ota_wr_plain_poles.spice] {
-        out_lo_p 0.2 0.0002 out_hi_p 0.8 0.0002 gain_lo_db 53.54 0.05 gain_hi_db 78.90 0.05
+        out_lo_p 0.2 0.0002 out_hi_p 0.8 0.0002 gain_lo_db 53.53 0.02 gain_hi_db 78.89 0.02
     }
 } -result {}
 

@@ -31,7 +31,7 @@ proc tiling_devices {names} {
     set out {}
     foreach name $names {
         if {$name eq "plain_cc"} {
-            set text [tiles::cap_line C1 out fb]
+            set text [ota_wr::cc_line]
         } else {
             set text [tiles::plan_netlist $name [dict get $plans $name]]
         }

@@ -108,9 +108,9 @@ test weakinv-linear-range-well-n "n of 1 fails, just above it passes" -body {
         [catch {size::run {linear-range-well 20n 1.001 25m}}]
 } -result {1 {N must be above 1, got 1.0} 0}
 
-# ota_wr_wide's simulated linear range at I_B = 10 nA: 211.9 mV at tt_0 and 243.9 mV at tt_85
-# (benches/ota_wr_wide_gm.spice on the extracted cell of afe9f11, whose layout the later trees keep;
-# doc/ota_wr.md, The wide-linear-range cell). The formula's gate-swept n reads the well's coupling
+# ota_wr_wide's simulated linear range at I_B = 10 nA: 211.9 mV at tt_0 (signoff sim
+# signoff/rx.toml ota_wr_wide_gm --corner tt_0 --at ibias=10n) and 243.9 mV at tt_85 (signoff run
+# signoff/rx.toml), both on the extracted cell at 71af059. The formula's gate-swept n reads the well's coupling
 # low, so it gives 0.80 and 0.74 of them; a factor of 2 either way falls outside 0.6 to 1.
 test weakinv-linear-range-well-simulated "the formula at 0.6 to 1 of the simulated range" -body {
     lmap {corner simulated} {tt_0 211.9 tt_85 243.9} {

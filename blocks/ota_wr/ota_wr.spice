@@ -91,15 +91,14 @@ XKD1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 
 * ota_wr_plain: a second stage after a folded stage, for outputs that must reach near either
 * rail. The folded stage (inputs exchanged, because the second stage inverts) is ota_wr_s1's with
-* its pair and P mirror on cp units (5 um2 against ml's 80): with ml units their gates' and
-* drains' capacitance put poles under 200 kHz and left 42 degrees of margin into 1 pF at
-* I_B = 10 nA, with cp units 70 degrees (doc/ota_wr.md). It drives o1; a P
+* its pair and P mirror on cp units (5 um2 against ml's 80), whose smaller capacitance keeps the
+* mirror's and the fold nodes' poles away from the unity-gain frequency. It drives o1; a P
 * common-source device M5 and an N sink K, mirrored from the diode KD that io feeds, make the
-* uncascoded output. C_c, one cap_cmim unit, feeds the output back to the cascode's source fb
-* (Ahuja's compensation), which keeps the right-half-plane zero away and lets one unit of
-* 151.6 fF serve. The output sink carries I_O apart from I_S, so that the second stage's pole
-* stays above the loop's crossover while the sinks, whose mismatch counts at the input, carry
-* only I_S.
+* uncascoded output. C_c, one cap_cmim of 14.16 um (303 fF), feeds the output back to the
+* cascode's source fb (Ahuja's compensation), which keeps the right-half-plane zero away. The
+* output sink carries I_O apart from I_S, so that the second stage's pole stays above the loop's
+* crossover while the sinks, whose mismatch counts at the input, carry only I_S. The margins of
+* the other choices are in doc/ota_wr.md.
 
 .subckt ota_wr_plain inp inn out ib ibn io vdd vss
 * P mirror, its cascodes and the output device, one row of P cp
@@ -133,5 +132,5 @@ XCB o1 ibn fb vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 XKD1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 m=1
 
 * compensation, top plate at the output
-XCC out fb cap_cmim w=10u l=10u m=1
+XCC out fb cap_cmim w=14.16u l=14.16u m=1
 .ends ota_wr_plain

@@ -5,6 +5,7 @@ namespace eval ota_wr {
     variable WELLGAP 2.0    ;# between tilings whose n-wells differ in net (NW.b1 is 1.8)
     variable STEP 1.0       ;# least distance between block verticals of different nets
     variable KEEPOUT 0.45   ;# from a block vertical's centre to a tiling's spine
+    variable CC_SIDE 14.16  ;# ota_wr_plain's C_c: 1.5 fF/um2 and 40 aF/um of edge, 303 fF
 
     # each cell: its ports, and its tilings in floorplan order, the long N sink row first
     variable cells {
@@ -58,13 +59,23 @@ proc ota_wr::plans {} {
     return $p
 }
 
-# The compensation capacitor of ota_wr_plain as a tiling of its own: one cap_cmim unit whose
-# plates drop onto Metal3 tracks under the plate, as in a capacitor array: the bottom plate
-# (fb) from its tab, the top plate (out) from a TopMetal1 tongue onto a Metal5 island below the
-# plate. The block's router reaches the tracks like a tiling's.
+# The netlist line of ota_wr_plain's C_c
+proc ota_wr::cc_line {} {
+    variable CC_SIDE
+    return [format "XC1 out fb cap_cmim w=%gu l=%gu m=1" $CC_SIDE $CC_SIDE]
+}
+
+# The compensation capacitor of ota_wr_plain as a tiling of its own: one cap_cmim of CC_SIDE,
+# twice a unit's area (303 fF), whose plates drop onto Metal3 tracks under the plate, as in a
+# capacitor array: the bottom plate (fb) from its tab, the top plate (out) from a TopMetal1 tongue
+# onto a Metal5 island below the plate. It matches nothing, so it is one capacitor rather than
+# two units, which would need a dummy ring. The block's router reaches the tracks like a tiling's.
 proc ota_wr::draw_cc {cell} {
+    variable CC_SIDE
+    variable ::tiles::CAP_MARGIN
     tiles::new_cell $cell
-    tiles::draw_cap_unit 0 0
+    tiles::draw_cap_unit 0 0 $CC_SIDE
+    set right [expr {$CC_SIDE + $CAP_MARGIN}]
     lassign [tiles::cap_tab_centre] tx ty
     set y_bot 0.6
     set y_top 1.2
@@ -84,15 +95,15 @@ proc ota_wr::draw_cc {cell} {
     set tracks {}
     set index 1
     foreach n {fb out} y [list $y_bot $y_top] {
-        tiles::rect m3 -0.6 [expr {$y - 0.13}] 10.6 [expr {$y + 0.13}]
-        lappend tracks [list $n m3 -0.600 [tiles::snap [expr {$y - 0.13}]] 10.600 [tiles::snap [expr {$y + 0.13}]]]
-        tiles::port_label $n m3 10.2 [expr {$y - 0.13}] 10.6 [expr {$y + 0.13}] $index
+        tiles::rect m3 -0.6 [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+        lappend tracks [list $n m3 -0.600 [tiles::snap [expr {$y - 0.13}]] [tiles::snap $right] [tiles::snap [expr {$y + 0.13}]]]
+        tiles::port_label $n m3 [expr {$right - 0.4}] [expr {$y - 0.13}] $right [expr {$y + 0.13}] $index
         incr index
     }
     set bb [tiles::save_cell $cell]
     tiles::write_text [file join $tiles::build_dir spice $cell.spice] [join [list \
         "* $cell: written by blocks/ota_wr/ota_wr.tcl" ".subckt $cell fb out" \
-        [tiles::cap_line C1 out fb] ".ends $cell"] \n]\n
+        [cc_line] ".ends $cell"] \n]\n
 
     # the stubs' vias, which a block vertical must not land on
     set vias [list [list [expr {$tx - 0.45}] $ty [expr {$tx + 0.45}] $y_bot] \

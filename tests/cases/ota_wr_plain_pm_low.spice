@@ -2,5 +2,5 @@
 .include ota_wr_plain_standin.spice
 
 .subckt ota_wr_plain inp inn out ib ibn io vdd vss
-X1 inp inn out ib ibn io vdd vss ota_wr_plain_standin r2=909.6k
+X1 inp inn out ib ibn io vdd vss ota_wr_plain_standin r2=1.818meg
 .ends ota_wr_plain

@@ -4,9 +4,10 @@
 mirrors (the reference thesis, section 4.4.3 and its figure 4.12) rebuilt as a folded cascode, so
 that only P devices mirror signal (architecture, section 3.1, "N-MOS at nano-amps"). It has a
 P-input pair without degeneration (D = 1). The phase filter's Gm2 and the second integrator use it
-as drawn; Gm1 and the first integrator take a wide-linear-range variant, and the splitter's two
-drivers an uncascoded-output variant, both still to be drawn (`plan:cell:ota_wr_wide`,
-`plan:cell:ota_wr_plain`).
+as drawn. Two variants share its folded stage: `ota_wr_wide`, whose inputs drive the pair's
+n-wells, for Gm1 and the first integrator, and `ota_wr_plain`, a two-stage cell with an
+uncascoded output, for the splitter's two drivers (architecture, section 3.2, The swing window).
+They are described after the plain cell.
 
 The earlier cell of step 2 mirrored the pair's currents in stacked-diode N cascode mirrors of `ml`
 units. At 85 °C those units conduct nA with no gate voltage, so the mirrors' lower devices left
