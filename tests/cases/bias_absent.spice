@@ -1,0 +1,1 @@
+* No bias subcircuit: every bench on it must print no figure.
