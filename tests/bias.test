@@ -5,6 +5,8 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
+namespace eval ::tiles {}
+source [file join $root blocks bias bias.tcl]
 
 if {[info exists env(PDK_ROOT)]} { set pdk_root $env(PDK_ROOT) } else { set pdk_root /opt/pdk }
 
@@ -170,5 +172,47 @@ test bias-mc-branch "the branch ratio of the two single-unit outputs" -body {
 test bias-mc-absent "no cell to run: no figure" -body {
     dict exists [bench mc_absent bias_mc bias_absent.spice] branch_pct
 } -result 0
+
+# the output table against the choice
+test bias-choice "every bias current of sizing/choice.tcl has its output within 10 %" -body {
+    bias::check_choice [file join $root sizing choice.tcl]
+} -result {}
+
+test bias-units "p and p/s units read as numbers" -body {
+    list [bias::units 16] [bias::units 3/2] [bias::units 1/3]
+} -result {16.0 1.5 0.3333333333333333}
+
+test bias-units-garbled "garbled, zero or fractional units fail" -body {
+    lmap text {3//2 0 1/0 1.5 x {}} {catch {bias::units $text}}
+} -result {1 1 1 1 1 1}
+
+test bias-choice-base "a table that meets the choice, a voltage entry left aside" -body {
+    bias::check_choice [file join $cases bias_choice_base.tcl] {ib_a 3/4 - is_a 1 ibn photorec 1 iph}
+} -result {}
+
+test bias-choice-lacking "a choice current without an output, and an output the choice lacks" -body {
+    bias::check_choice [file join $cases bias_choice_base.tcl] {ib_a 3/4 - is_b 1 ibn}
+} -result {{is_a: 13.25 nA in the choice, no output} {is_b: an output, not in the choice}}
+
+# one unit of 13.25 nA against currents 10.1 % and 9.9 % below it and above it
+test bias-choice-edges "0.1 % past 10 % fails and 0.1 % inside passes, above and below" -body {
+    bias::check_choice [file join $cases bias_choice_edges.tcl] \
+        {ib_above 1 - ib_inside_above 1 - ib_below 1 - ib_inside_below 1 -}
+} -result {{ib_above: 12.03 nA in the choice, 13.25 nA from 1 units} {ib_below: 14.74 nA in the choice, 13.25 nA from 1 units}}
+
+test bias-choice-bad "a missing choice, one without entries, a garbled current and one in volts fail" -body {
+    lmap name {bias_choice_absent.tcl bias_choice_empty.tcl bias_choice_garbled.tcl bias_choice_volts.tcl} {
+        catch {bias::choice_currents [file join $::cases $name]} message
+        regsub {^.*/} $message {}
+    }
+} -result {bias_choice_absent.tcl {bias_choice_empty.tcl: no budget::choice entries} {bias_choice_garbled.tcl: ib_a is not a positive current in A: '1O-09 A'} {bias_choice_volts.tcl: ib_a is not a positive current in A: '1e-08 V'}}
+
+test bias-table-units "every unit count of the table reads" -body {
+    set out {}
+    foreach {name units port} $bias::outputs {
+        if {[catch {bias::units $units}]} { lappend out $name }
+    }
+    set out
+} -result {}
 
 cleanupTests

@@ -4,6 +4,111 @@ namespace eval bias {
     variable GAP 2.0        ;# between tilings (NW.b1 is 1.8, and every P tiling's well is at vdd)
     variable REACH 8.0      ;# the capacitor's tracks right of its plate
     variable ports {ib ibn io iph vdd vss}
+
+    # I_ref at ff_85 (bias_dc on the extracted cell), the unit in which the outputs are counted,
+    # because the budget gives its currents at ff_85
+    variable unit_current 13.25e-9
+
+    # Every consumer's output in units of I_ref: a count of ml units on x (P, into the port) or
+    # of nl units on y (N, out of it), and p/s for p strings of s units in series. The OTAs'
+    # currents are named as in sizing/choice.tcl; the photoreceptor's, the comparator's tail and
+    # the servo's are stated here. The drawn ports hold one unit of each kind; "-" waits for the
+    # receiver.
+    variable outputs {
+        ib_gainamp_g 3/2 -
+        ib_gainamp_1 3/2 -
+        ib_int1      1/3 -
+        ib_int2      1/3 -
+        ib_gm1       2/3 -
+        ib_gm2       16  -
+        is_gainamp_g 3/2 -
+        is_gainamp_1 3/2 -
+        is_int1      1   ibn
+        is_int2      1   -
+        is_gm1       1   -
+        is_gm2       16  -
+        photorec     1   iph
+        comparator   8   -
+        servo        1   -
+    }
+
+    # the drawn samples of the other two kinds, each one ml unit
+    variable samples {ib 1 io 1}
+
+    # the consumers whose current is stated here, not in the choice
+    variable stated {photorec comparator servo}
+
+    # an output must lie within this fraction of the current the budget chose
+    variable tolerance 0.1
+}
+
+# The units of an output, p or p/s, as a number; anything else fails.
+proc bias::units {text} {
+    if {![regexp {^([1-9][0-9]*)(?:/([1-9][0-9]*))?$} $text -> strings series]} {
+        error "units '$text' are not p or p/s with whole p and s"
+    }
+    if {$series eq ""} { set series 1 }
+    return [expr {double($strings) / $series}]
+}
+
+# The bias currents of a choice file (sizing/choice.tcl): its ib_, is_ and io_ entries as
+# name -> amps. A missing file, one without the entries list, or a current that is no
+# positive number in amps fails.
+proc bias::choice_currents {path} {
+    if {![file readable $path]} {
+        error "no choice at $path"
+    }
+    namespace eval ::bias::read {}
+    namespace eval ::bias::read [list source $path]
+    if {![info exists ::bias::read::budget::choice::entries]} {
+        namespace delete ::bias::read
+        error "$path: no budget::choice entries"
+    }
+    set entries $::bias::read::budget::choice::entries
+    namespace delete ::bias::read
+    set out {}
+    foreach {name value unit constraint} $entries {
+        if {![regexp {^(ib|is|io)_} $name]} { continue }
+        if {$unit ne "A" || ![string is double -strict $value] || !($value > 0)} {
+            error "$path: $name is not a positive current in A: '$value $unit'"
+        }
+        dict set out $name $value
+    }
+    return $out
+}
+
+# Each choice current against the table: a line for each one the table lacks, each table line
+# of an OTA that the choice lacks, and each output further than the tolerance from its choice.
+proc bias::check_choice {path {outputs ""}} {
+    variable unit_current
+    variable tolerance
+    variable stated
+    if {$outputs eq ""} { set outputs $bias::outputs }
+    set currents [choice_currents $path]
+    set table {}
+    set texts {}
+    foreach {name units port} $outputs {
+        dict set table $name [units $units]
+        dict set texts $name $units
+    }
+    set out {}
+    dict for {name amps} $currents {
+        if {![dict exists $table $name]} {
+            lappend out "$name: [format %.4g [expr {$amps * 1e9}]] nA in the choice, no output"
+            continue
+        }
+        set drawn [expr {[dict get $table $name] * $unit_current}]
+        if {abs($drawn / $amps - 1) > $tolerance} {
+            lappend out [format "%s: %.4g nA in the choice, %.4g nA from %s units" $name \
+                             [expr {$amps * 1e9}] [expr {$drawn * 1e9}] [dict get $texts $name]]
+        }
+    }
+    dict for {name value} $table {
+        if {$name ni $stated && ![dict exists $currents $name]} {
+            lappend out "$name: an output, not in the choice"
+        }
+    }
+    return $out
 }
 
 # Tilings, slot by slot as blocks/bias/bias.spice lists their devices.
