@@ -279,12 +279,16 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        V_DS,sat, vref's spread and the splitter's offsets in the budget (architecture,
        section 3.2).
      - Folded ``ota_wr_s1``'s output reaches down only to 0.249 to 0.338 V
-       (``rx:spec:ota_wr_s1_out_lo``). Pending ``plan:cell:ota_wr_plain``,
-       ``plan:budget:swings``, ``plan:row:bg_move``.
+       (``rx:spec:ota_wr_s1_out_lo``). ``ota_wr_plain`` drives the splitter: rows
+       ``ota_wr_plain_out_lo`` and ``ota_wr_plain_out_hi`` hold 0.126 V and 0.998 V or wider at
+       1.08 V and ff_85 (signoff run at 919a0ff), so the splitter alone leaves vref 0.342 to
+       0.782 V. Pending ``plan:budget:swings``, ``plan:row:bg_move``.
    * - DR-30
      - Gm1's wide-linear-range cell cannot meet the plain cell's 60 dB rows (D = 2.95 gives
        about 51 to 55 dB at 85 °C, 5 nA).
      - medium
      - The variant is a cell of its own, with rows from the phase filter's and lowpass's need
        (architecture, section 3.3).
-     - Pending ``plan:cell:ota_wr_wide``.
+     - ``ota_wr_wide``'s own rows: linear range 238.8 mV or more at 85 °C, gain 49.5 dB from a
+       DC error of 1/300 (doc/ota_wr.md), met at 50.2 dB or more (signoff run at 919a0ff).
+       Pending ``rx:spec:ota_wr_wide_out_lo`` and ``rx:spec:ota_wr_wide_icmr_hi``.

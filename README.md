@@ -38,7 +38,7 @@ which installs what is missing and calls `make test`.
   | `ml` | 4/20 | n, p | long-L mirrors and pairs (80 um2) |
   | `nl` | 0.5/50 | n | N devices at a few nA: 0.38 nA at V_GS = 0 at ff_85, so 7.6 nA meets the 20-times rule |
   | `cn` | 8/4 | n | N cascodes over `nl` sinks, 200 times `nl`'s W/L |
-  | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain |
+  | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain; small P devices whose matching counts little (`ota_wr_plain`'s pair and mirror, bias diodes) |
   | `lg` | 20/1 | n | the photoreceptor's log element from 10 nA to 15 µA (398 nA at V_GS = 0 at ff_85) |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
@@ -126,6 +126,14 @@ tail node and `ibn` the sinks' diode: each takes its current from a P mirror out
 block, so bias reaches the OTAs through P devices only. Its benches are `benches/ota_wr_*.spice`
 and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets
 the 20-times rule.
+
+The same script draws two variants. `ota_wr_wide`, for Gm1 and the first integrator, takes its
+inputs on the pair's n-wells: each input device lies in a one-device tiling in the well of its
+input, with both gates at the fold node, which widens the linear range by the well's slope factor
+with no device under the inputs. `ota_wr_plain`, for the splitter's two drivers, follows the folded
+stage (pair and mirror of `cp` units) with a P common-source output over an `nl` sink fed at an
+eighth port `io`, compensated by one `cap_cmim` of 14.16 um from the output to the cascode's
+source, drawn as a tiling of its own.
 
 `photorec` draws `photorec_ntap`, the N-MOS source-connected log receptor: the `lg` log element
 (drain vdd, source `ph`, gate `ib`), the `cp` diode that holds its gate one V_SG below vdd, and two

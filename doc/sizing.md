@@ -27,7 +27,10 @@ saturated, I = I0 exp(V_GS/(n UT)), which is the reference thesis's model of app
 | `gm-pair` | IB N UT | `gm` of a pair with tail I_B, I_B/(2 n UT) |
 | `cap` | F0 GM CPAR | `c_draw`, the capacitor to draw, and `c_total` = gm/(2π f0) |
 | `linear-range` | IB N UT D | `v_lin_mv`, where the tanh's gm falls to 70 %, and `gm` = I_B/(2 n UT D) |
+| `linear-range-well` | IB N UT | `v_lin_mv` and `gm` of `ota_wr_wide`, whose inputs drive the pair's wells: the same with m = n/(n − 1) for n and D = 1, and `m` |
+| `linear-range-well-at` | CORNER IB | the same with n of the P `ml` unit at I_B/2 from the unit fixture, and `n` |
 | `offset-ota-folded` | CORNER IB IS A_PAIR_UM2 A_SINK_UM2 A_MIRROR_UM2 | `sigma_mv` of the folded `ota_wr` and its parts `pair_mv`, `sink_mv`, `mirror_mv`, with the weights `weight_sink`, `weight_mirror` and each part's gm |
+| `offset-ota-folded-units` | CORNER IB IS PAIR_UNIT A_PAIR_UM2 SINK_UNIT A_SINK_UM2 MIRROR_UNIT A_MIRROR_UM2 | the same with each part's unit named (`ota_wr_plain`: `cp 5 nl 25 cp 5`) |
 | `gm-over-i` | CORNER TYPE UNIT I | a unit's `gm_over_i` at I, its inversion coefficient `ic`, `i_spec` and `n` |
 | `offset-ota` | A_PAIR_UM2 A_DEG_UM2 D N A_NIN_UM2 A_NOUT_UM2 A_PIN_UM2 A_POUT_UM2 | `sigma_mv` of a P-input OTA with two N mirrors and a P output mirror (`ota_wr` before it was folded) and its parts `pair_mv`, `diode_mv`, `nmir_mv` (each N mirror), `pmir_mv` |
 | `offset-ota-ic` | the same, then IC_N IC_P N_P_OVER_N_N | the same, with mirrors out of weak inversion |
@@ -38,7 +41,7 @@ saturated, I = I0 exp(V_GS/(n UT)), which is the reference thesis's model of app
 | `unit-floor-check` | TYPE UNIT I | `ratio_ff85`, I over that current, and `margin`, I less the floor; fails below the floor |
 
 The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_range`,
-`offset_ota_folded_at`, `gm_over_i`, `offset_ota`, `trips_weak`, `trips_loads`, `trips_strong`,
+`linear_range_well`, `linear_range_well_at`, `offset_ota_folded_at`, `offset_ota_folded_units`, `gm_over_i`, `offset_ota`, `trips_weak`, `trips_loads`, `trips_strong`,
 `unit_floor` and `unit_floor_check`.
 `weakinv::unit_fit CORNER TYPE UNIT` returns a unit's n and I0 from the fixture, and
 `weakinv::unit_low CORNER TYPE UNIT` its fit below 1 nA and its current at V_GS = 0.
@@ -187,6 +190,11 @@ the linear range used by `benches/ota_wr_gm.spice`. For a `wi` pair with a degen
 each input device (D = 1 + n) at 20 nA, tt_0:
 
     tclsh sizing/size.tcl linear-range 20n 1.2047 23.5382m 2.2047    # v_lin_mv 76.91, gm 160.0 nS
+
+`ota_wr_wide` drives the pair's wells with the gates fixed, and a well moves the channel's barrier
+by 1 − 1/n of its swing, so its current divides as I_B tanh(v/(2 m UT)) with m = n/(n − 1):
+`linear-range-well` is the formula with m for n and D = 1, and `linear-range-well-at` takes n from
+the P `ml` unit's fit at I_B/2 (section *Checks against simulation* compares it).
 
 ### gm/I out of weak inversion
 
@@ -406,6 +414,24 @@ At 85 °C and 100 nA the model reads the `ml` pair's n 23 % low, because the low
 unit at 85 °C carries some drain leakage, which makes its bend look milder. So a gm computed at
 ff_85 and 50 nA a side, as the budget's design file does for Gm2, is about 1.3 times too large,
 and the bias it asks is that much too small.
+
+### Well-input linear range
+
+`linear-range-well-at` against `ota_wr_wide`'s simulated linear range at I_B = 10 nA, extracted
+cell at 71af059 (`signoff sim signoff/rx.toml ota_wr_wide_gm --corner tt_0 --at ibias=10n`, and
+the spec run for tt_85):
+
+| corner | n (fixture) | m = n/(n − 1) | computed | simulated (m fitted in the run) | computed / simulated |
+|---|---|---|---|---|---|
+| tt_0 | 1.206 | 5.86 | 169.8 mV | 211.9 mV (m 7.04) | 0.80 |
+| tt_85 | 1.265 | 4.77 | 181.2 mV | 243.9 mV (m 6.28) | 0.74 |
+
+The bench fits m on one pair unit with its well swept at the cell's bias, and its hand value
+1.2302 m UT meets the simulated range within 1.02 to 1.13 (the row `ota_wr_wide_linear_range_ratio`).
+The fixture's n comes from the gate, swept with the well at the source, and reads the well's
+coupling low, so the command errs on the safe side by a fifth to a quarter. The test
+`weakinv-linear-range-well-simulated` keeps the ratio within 0.6 to 1, so a factor of 2 either way
+fails.
 
 ### Trips
 
