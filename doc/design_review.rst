@@ -140,8 +140,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Shares held at ff_85 with a sum ≤ 2.7 µA, and a bias row bounding
        I_ref(ff_85)/I_ref(tt) (architecture, section 3.3).
-     - Supply row at ff_85 and the bias row. Pending ``rx:spec:supply``,
-       ``plan:block:bias``.
+     - The bias block's rows at ff_85 (``signoff/bias.toml``): ``bias_unit`` holds I_ref at
+       ff_85, 13.25 nA, within 5 % of the unit its output table counts the budget's currents in,
+       and ``bias_supply`` its own 39.6 nA against 300 nA; I_ref(ff_85)/I_ref(tt) is 1.57 against
+       tt_0 and 1.08 against tt_85 (``doc/bias.md``). Pending ``rx:spec:supply``,
+       ``plan:bias:outputs``.
    * - DR-15
      - The σ budgets took the kit's per-device 3.9 and 2.2 mV·µm as a pair's A_VT, which is
        5.52 and 3.11 mV·µm, so every σ budget was √2 low.
@@ -244,8 +247,9 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - ``nl`` in ``sizing/units.fixture`` (0.380 nA at V_GS = 0 at ff_85, ``unit-floor n nl``).
        Folded ``ota_wr_s1`` on the tree of 7474f81: systematic offset −0.11 to +0.06 mV at 5 and
        20 nA at every corner, gain 58.4 to 70.0 dB there (``doc/ota_wr.md``, which says how
-       each N device meets the rule). Pending ``rx:spec:ota_wr_s1_gain`` (85 °C, 5 and
-       100 nA).
+       each N device meets the rule). The bias block's nl devices carry I_ref, 13.25 nA at
+       ff_85 (row ``bias_nl_floor``, ``doc/bias.md``). Pending ``rx:spec:ota_wr_s1_gain``
+       (85 °C, 5 and 100 nA), ``plan:bias:iref_sigma``.
    * - DR-26
      - The 20-times rule leaves the comparator without hysteresis at 85 °C: the device on the
        side held low leaks (5:4 and 7:8 of 0.5/50 µm at 150 nA: 0.88 mV at tt_85, 0.21 mV at

@@ -144,6 +144,18 @@ bias block draws I_b = 10 nA out of `ib` through an `nl` output of its N mirror.
 `benches/photorec_*.spice` and its rows `signoff/photorec.toml`; `doc/photorec.md` holds its
 figures, the N-MOS rule device by device and the crossings.
 
+`bias` draws `bias`, the receiver's MOS-only current reference of about 10 nA: Oguey and Vittoz's
+kind turned upside down, so that its weak-inversion pair (`ml`, K = 4) and its triode device and
+gate diode (`pl`) are P devices and the nl mirror that makes its three branches equal sits under
+`cn` cascodes. A capacitor start-up (one `cap_cmim`) drives the mirror's gate until the core
+charges it. The outputs are `ml` units on the pair's gate, one unit of I_ref each into `ib`, `ibn`
+and `io`, and an `nl` unit on the mirror's gate that draws I_ref out of `iph`, the
+photoreceptor's `ib`. The table of every consumer's output, in units of I_ref at ff_85, is in
+`blocks/bias/bias.tcl`, and `tests/bias.test` holds it against `sizing/choice.tcl`. Six tilings
+are placed by its own floorplan and routed by the OTA's router. Its benches are
+`benches/bias_*.spice` and its rows `signoff/bias.toml`; `doc/bias.md` holds its design, the
+N-MOS rule device by device, its figures at six corners and the crossings.
+
 ## Sizing
 The sizing code is tclsh in `sizing/`. `sizing/size.tcl` is the front end, and it sources every
 other `sizing/*.tcl`, each of which registers its commands with `size::command`:
@@ -284,6 +296,7 @@ Everything written about the design is in `doc/`:
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
 | `doc/ota_wr.md` | the folded wide-range OTA: circuit, the N-MOS rule device by device, layout, benches, figures against the hand values, and where it misses |
 | `doc/photorec.md` | the log receptor: circuit and gate bias, the N-MOS rule device by device, layout and ring, benches and rows, figures at the six corners and the crossings, supply and area |
+| `doc/bias.md` | the current reference: its kind and hand formula, start-up, outputs and their table, the N-MOS rule device by device, layout, benches and rows, figures at the six corners against the hand values, the crossings, supply and area |
 | `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance, measured on `ota_wr_s1`, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
