@@ -118,7 +118,7 @@ test swings-photorec-generator "a fixture without its generator line fails" -bod
 
 test swings-ranges-garbled "a short range line fails" -body {
     budget base garbled
-} -returnCodes error -match glob -result {*budget_ranges_garbled.fixture:5: 5 fields, not 6}
+} -returnCodes error -match glob -result {*budget_ranges_garbled.fixture:5: 7 fields, not 8}
 
 test swings-ranges-nocorner "a cell without a corner fails" -body {
     budget base nocorner
@@ -131,6 +131,54 @@ test swings-ranges-none "a bound without a value fails rather than passing" -set
 test swings-ranges-nocell "a reader on a cell the fixture does not hold fails" -setup {gm1_on ota_wr_y} -body {
     budget base base
 } -cleanup gm1_back -returnCodes error -result {no ranges of ota_wr_y in the range fixture}
+
+# the three cells' columns: output range, and figures their rows do not measure
+test swings-ranges-cells "the range fixture holds each cell at its own biases, with its output range" -body {
+    set table [budget::swings::read_ranges [case ranges_cells]]
+    list [dict keys [dict get $table ota_wr_w tt_0]] [dict get $table ota_wr_w tt_0 100n linear_mv] \
+        [dict get $table ota_wr_p ss_85 10n out_lo]
+} -result {{10n 100n} unmeasured 0.0800}
+
+test swings-ranges-twice "a cell, corner and bias given twice fails" -body {
+    budget::swings::read_ranges [case ranges_twice]
+} -returnCodes error -match glob -result {*budget_ranges_twice.fixture:35: ota_wr_p tt_0 10n twice}
+
+test swings-ranges-word "a word that is neither a number, none nor unmeasured fails" -body {
+    budget::swings::read_ranges [case ranges_word]
+} -returnCodes error -match glob -result {*budget_ranges_word.fixture:27: not a number: 'unknown'}
+
+test swings-ranges-nobias "a cell without one of its biases at a corner fails" -body {
+    budget::swings::read_ranges [case ranges_nobias]
+} -returnCodes error -match glob -result {*: no ota_wr_w at ss_0 100n}
+
+test swings-bound-unmeasured "a cell whose rows do not measure a figure has no bound of it" -body {
+    budget::swings::bound [budget::swings::read_ranges [case ranges_cells]] ota_wr_p tt_0 icmr_hi
+} -returnCodes error -result {ota_wr_p has no icmr_hi at tt_0: its rows do not measure it}
+
+test swings-bound-passed-over "a bias whose rows do not measure the figure is passed over" -body {
+    set table [budget::swings::read_ranges [case ranges_cells]]
+    list [budget::swings::bound $table ota_wr_w ss_85 linear_mv] [budget::swings::bound $table ota_wr_w ss_85 icmr_hi]
+} -result {{200.00 10n} {0.5700 100n}}
+
+test swings-bound-out-lo-last "the higher out_lo is taken when it comes last" -body {
+    budget::swings::bound [budget::swings::read_ranges [case ranges_cells]] ota_wr_p tt_0 out_lo
+} -result {0.0800 10n}
+
+test swings-bound-out-lo-first "the higher out_lo is taken when it comes first" -body {
+    budget::swings::bound [budget::swings::read_ranges [case ranges_cells]] ota_wr_p tt_85 out_lo
+} -result {0.0800 5n}
+
+test swings-bound-out-hi-first "the lower out_hi is taken when it comes first" -body {
+    budget::swings::bound [budget::swings::read_ranges [case ranges_cells]] ota_wr_p tt_0 out_hi
+} -result {1.0000 5n}
+
+test swings-bound-out-hi-last "the lower out_hi is taken when it comes last" -body {
+    budget::swings::bound [budget::swings::read_ranges [case ranges_cells]] ota_wr_p tt_85 out_hi
+} -result {1.0000 10n}
+
+test swings-reader-unmeasured "a reader drawn as a cell without an input range fails the budget" -setup {gm1_on ota_wr_p} -body {
+    budget base cells
+} -cleanup gm1_back -returnCodes error -result {ota_wr_p has no icmr_lo at tt_0: its rows do not measure it}
 
 test swings-gain "G below 1 fails" -body {
     budget base base 0.4 0.99
@@ -175,6 +223,50 @@ test swings-fit-ranges-failed "a failed measure becomes none" -body {
 test swings-fit-ranges-silent "a value neither in values.csv nor in the log fails" -body {
     fit_ota_ranges::figure {} ota_wr_s1_icmr_hi {tt_0 ibias=5n} [file join $cases ota_ranges_dc_silent.txt] icmr_hi_s1
 } -returnCodes error -match glob -result {*ota_ranges_dc_silent.txt: neither a value nor a failed measure for icmr_hi_s1}
+
+test swings-fit-ranges-lowgain "no output range where the gain at vref is 0.01 dB under the bound becomes none" -body {
+    fit_ota_ranges::figure {} ota_wr_s1_out_lo {tt_85 ibias=5n} [file join $cases ota_ranges_dc_lowgain.txt] \
+        out_lo_s1 gain_db_s1 60
+} -result none
+
+test swings-fit-ranges-nogap "no output range with the gain 0.01 dB over the bound fails" -body {
+    fit_ota_ranges::figure {} ota_wr_s1_out_lo {tt_85 ibias=5n} [file join $cases ota_ranges_dc_nogap.txt] \
+        out_lo_s1 gain_db_s1 60
+} -returnCodes error -match glob -result {*ota_ranges_dc_nogap.txt: gain_db_s1 is 6.001000e+01, not under 60, but no out_lo_s1}
+
+test swings-fit-ranges-narrower "the narrower of two output ranges, in both orders" -body {
+    list [fit_ota_ranges::narrower {0.04 1.03} {0.08 1.00}] [fit_ota_ranges::narrower {0.08 1.00} {0.04 1.03}] \
+        [fit_ota_ranges::narrower {none 1.03} {0.08 1.00}]
+} -result {{0.08 1.0} {0.08 1.0} {none 1.0}}
+
+test swings-fit-ranges-plain "the plain cell's follower range over both supplies, and no input or linear range" -setup {
+    set dir [makeDirectory ranges_spec]
+    set f [open [file join $dir values.csv] w]
+    puts $f "row,where,value,unit,netlist"
+    puts $f "ota_wr_plain_out_lo,tt_0 ibias=5n vdd=1.08,0.0415603,V,layout"
+    puts $f "ota_wr_plain_out_lo,tt_0 ibias=5n vdd=1.2,0.040668,V,layout"
+    puts $f "ota_wr_plain_out_hi,tt_0 ibias=5n vdd=1.08,1.03573,V,layout"
+    puts $f "ota_wr_plain_out_hi,tt_0 ibias=5n vdd=1.2,1.15667,V,layout"
+    close $f
+} -body {
+    set values [fit_ota_ranges::read_values [file join $dir values.csv]]
+    fit_ota_ranges::cell_figures $dir $values ota_wr_plain [dict get $fit_ota_ranges::cells ota_wr_plain] tt_0 5n
+} -cleanup {
+    removeDirectory ranges_spec
+} -result {unmeasured unmeasured unmeasured 0.0415603 1.03573}
+
+test swings-fit-ranges-plain-missing "a plain cell's range in neither values.csv nor a log fails" -setup {
+    set dir [makeDirectory ranges_spec]
+    set f [open [file join $dir values.csv] w]
+    puts $f "row,where,value,unit,netlist"
+    puts $f "ota_wr_plain_out_lo,tt_0 ibias=5n vdd=1.08,0.0415603,V,layout"
+    close $f
+} -body {
+    set values [fit_ota_ranges::read_values [file join $dir values.csv]]
+    fit_ota_ranges::cell_figures $dir $values ota_wr_plain [dict get $fit_ota_ranges::cells ota_wr_plain] tt_0 5n
+} -cleanup {
+    removeDirectory ranges_spec
+} -returnCodes error -match glob -result {no bench log at *ota_wr_plain_ac/tt_0_ibias_5n_vdd_1.08/run.log}
 
 test swings-fit-ranges-missing "a missing values.csv fails" -body {
     fit_ota_ranges::read_values [file join $cases absent values.csv]

@@ -31,6 +31,9 @@ namespace eval budget::swings {
         int2 {plus lp_mid minus lp_out}
     }
     variable nodes {vn vp pf_out lp_mid lp_out}
+
+    # the columns of sizing/ota_ranges.fixture after cell, corner and bias
+    variable range_figures {icmr_lo icmr_hi linear_mv out_lo out_hi}
 }
 
 source [file join $budget::swings::root sizing fixture.tcl]
@@ -91,17 +94,19 @@ proc budget::swings::read_photorec {path} {
     return $table
 }
 
-# sizing/ota_ranges.fixture as cell -> corner -> bias -> {icmr_lo icmr_hi linear_mv};
-# a value may be "none" (no crossing). Every cell it names must hold every corner.
+# sizing/ota_ranges.fixture as cell -> corner -> bias -> {icmr_lo icmr_hi linear_mv out_lo
+# out_hi}. A value may be "none" (no crossing) or "unmeasured" (no row of the cell at that
+# bias). Every cell it names must hold every corner, each at the same biases.
 proc budget::swings::read_ranges {path} {
     variable corners
+    variable range_figures
 
     set table {}
     foreach {number fields} [fixture_lines $path sizing/fit/ota_ranges.tcl] {
-        if {[llength $fields] != 6} {
-            error "$path:$number: [llength $fields] fields, not 6"
+        if {[llength $fields] != [llength $range_figures] + 3} {
+            error "$path:$number: [llength $fields] fields, not [expr {[llength $range_figures] + 3}]"
         }
-        lassign $fields cell corner bias low high linear
+        lassign $fields cell corner bias
         if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
             error "$path:$number: not a cell name: '$cell'"
         }
@@ -114,25 +119,37 @@ proc budget::swings::read_ranges {path} {
         if {[dict exists $table $cell $corner $bias]} {
             error "$path:$number: $cell $corner $bias twice"
         }
-        foreach value [list $low $high $linear] {
-            if {$value ne "none" && ![string is double -strict $value]} {
+        set values {}
+        foreach figure $range_figures value [lrange $fields 3 end] {
+            if {$value ni {none unmeasured} && ![string is double -strict $value]} {
                 error "$path:$number: not a number: '$value'"
             }
+            dict set values $figure $value
         }
-        dict set table $cell $corner $bias [dict create icmr_lo $low icmr_hi $high linear_mv $linear]
+        dict set table $cell $corner $bias $values
     }
-    foreach cell [dict keys $table] {
+    dict for {cell figures} $table {
         foreach corner $corners {
-            if {![dict exists $table $cell $corner]} {
+            if {![dict exists $figures $corner]} {
                 error "$path: no $cell at $corner"
+            }
+        }
+        set biases [lsort -unique [concat {*}[lmap corner $corners { dict keys [dict get $figures $corner] }]]]
+        foreach corner $corners {
+            foreach bias $biases {
+                if {![dict exists $figures $corner $bias]} {
+                    error "$path: no $cell at $corner $bias"
+                }
             }
         }
     }
     return $table
 }
 
-# The least favourable value of FIGURE over the biases of one cell and corner, and its bias.
-# Fails where a bias has no value, because the bias of each instance is not chosen yet.
+# The least favourable value of FIGURE over the biases of one cell and corner, and its bias:
+# the highest lower end (icmr_lo, out_lo) or the lowest of the others. A bias whose rows do not
+# measure the figure is passed over, and a cell with no measured value fails. A bias where the
+# figure is "none" fails, because the bias of each instance is not chosen yet.
 proc budget::swings::bound {ranges cell corner figure} {
     if {![dict exists $ranges $cell]} {
         error "no ranges of $cell in the range fixture"
@@ -140,6 +157,9 @@ proc budget::swings::bound {ranges cell corner figure} {
     set worst {}
     dict for {bias values} [dict get $ranges $cell $corner] {
         set value [dict get $values $figure]
+        if {$value eq "unmeasured"} {
+            continue
+        }
         if {$value eq "none"} {
             error "no $figure of $cell at $corner $bias"
         }
@@ -148,9 +168,12 @@ proc budget::swings::bound {ranges cell corner figure} {
             continue
         }
         set previous [lindex $worst 0]
-        if {$figure eq "icmr_lo" ? $value > $previous : $value < $previous} {
+        if {$figure in {icmr_lo out_lo} ? $value > $previous : $value < $previous} {
             set worst [list $value $bias]
         }
+    }
+    if {$worst eq ""} {
+        error "$cell has no $figure at $corner: its rows do not measure it"
     }
     return $worst
 }
