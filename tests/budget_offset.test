@@ -186,7 +186,29 @@ test offset-fixture-nosigma "a fixture without a sigma row fails" -body {
 
 test offset-fixture-badsigma "a sigma row without its sample count fails" -body {
     budget::offset::read_offsets [case offsets_badsigma.fixture]
-} -returnCodes error -match glob -result {*not CELL sigma CORNER SAMPLES SIGMA_MV*}
+} -returnCodes error -match glob -result {*not CELL sigma CORNER IBIAS SAMPLES SIGMA_MV*}
+
+# cells at their own biases
+test offset-fixture-cells "each cell is read at its own biases, lowest first" -body {
+    set table [budget::offset::read_offsets [case offsets_cells.fixture]]
+    list [budget::offset::biases_of $table ota_wr_x] [dict get $table sigma ota_wr_x]
+} -result {{10n 50n} {tt_0 5n 30 4.7327}}
+
+test offset-fixture-cells-nobias "a cell without one of its biases at a corner fails" -body {
+    budget::offset::read_offsets [case offsets_cells_nobias.fixture]
+} -returnCodes error -match glob -result {*: no offset of ota_wr_x at ff_85 50n}
+
+test offset-mean-own-last "Gm1 on a cell of other biases: the larger offset is kept when its bias comes last" -setup gm1_apart -body {
+    budget::offset::mean [budget::offset::read_offsets [case offsets_cells.fixture]] tt_0
+} -cleanup gm1_back -result {2.0 {gm1 50n int1 5n int2 5n}}
+
+test offset-mean-own-first "Gm1 on a cell of other biases: the larger offset is kept when its bias comes first" -setup gm1_apart -body {
+    budget::offset::mean [budget::offset::read_offsets [case offsets_cells.fixture]] tt_85
+} -cleanup gm1_back -result {2.0 {gm1 10n int1 5n int2 5n}}
+
+test offset-check-bias "a sigma row at another I_B than the check's fails" -body {
+    budget::offset::check ota_wr_x [case offsets_cells.fixture]
+} -returnCodes error -result {sigma of ota_wr_x is at I_B = 5n, the check's is 20 nA}
 
 # generator
 test offset-generator "the generator reads the offset rows of a values.csv" -setup {
@@ -201,7 +223,57 @@ test offset-generator "the generator reads the offset rows of a values.csv" -set
     list [dict get $values systematic {ota_wr_s1 tt_85 5n}] [dict get $values sigma ota_wr_s1]
 } -cleanup {
     removeDirectory offsets_spec
-} -result {-3.54068 {tt_0 30 0.5}}
+} -result {-3.54068 {tt_0 {} 30 0.5}}
+
+test offset-generator-sigma-bias "a sigma row's where may name its I_B" -setup {
+    set dir [makeDirectory offsets_spec]
+    set f [open [file join $dir values.csv] w]
+    puts $f "row,where,value,unit,netlist"
+    puts $f {ota_wr_plain_offset_sigma,"tt_0 ibias=5n, sigma of 30 samples",4.7327003965719,mV,layout}
+    close $f
+} -body {
+    dict get [fit_ota_offsets::read_values [file join $dir values.csv]] sigma ota_wr_plain
+} -cleanup {
+    removeDirectory offsets_spec
+} -result {tt_0 5n 30 4.7327003965719}
+
+# values.csv with every offset row of the three cells, the plain cell's sigma at BIAS
+proc offset_values {dir bias} {
+    set f [open [file join $dir values.csv] w]
+    puts $f "row,where,value,unit,netlist"
+    dict for {cell spec} $fit_ota_offsets::cells {
+        foreach corner $fit_ota_offsets::corners {
+            foreach b [dict get $spec biases] {
+                puts $f "${cell}_offset,$corner ibias=$b,0.125,mV,layout"
+            }
+        }
+    }
+    puts $f {ota_wr_s1_offset_sigma,"tt_0, sigma of 30 samples",1.1318,mV,layout}
+    puts $f {ota_wr_wide_offset_sigma,"tt_0, sigma of 30 samples",7.4853,mV,layout}
+    puts $f "ota_wr_plain_offset_sigma,\"tt_0 ibias=$bias, sigma of 30 samples\",4.7327,mV,layout"
+    close $f
+}
+
+test offset-generator-cells "the generator writes the three cells at their biases, and the reader takes them" -setup {
+    set dir [makeDirectory offsets_spec]
+    offset_values $dir 5n
+} -body {
+    fit_ota_offsets::main $dir [file join $dir ota_offsets.fixture]
+    set table [budget::offset::read_offsets [file join $dir ota_offsets.fixture]]
+    list [lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain} { budget::offset::biases_of $table $cell }] \
+        [dict get $table sigma ota_wr_wide] [dict get $table sigma ota_wr_plain]
+} -cleanup {
+    removeDirectory offsets_spec
+} -result {{{5n 20n 100n} {10n 20n 50n} {5n 10n}} {tt_0 20n 30 7.4853} {tt_0 5n 30 4.7327}}
+
+test offset-generator-other-bias "a sigma row at another I_B than its cell's row fails" -setup {
+    set dir [makeDirectory offsets_spec]
+    offset_values $dir 10n
+} -body {
+    fit_ota_offsets::main $dir [file join $dir ota_offsets.fixture]
+} -cleanup {
+    removeDirectory offsets_spec
+} -returnCodes error -result {ota_wr_plain_offset_sigma at 10n, not at 5n}
 
 test offset-generator-missing "the generator fails without a values.csv" -body {
     fit_ota_offsets::read_values [case absent_values.csv]

@@ -17,7 +17,6 @@ namespace eval budget::offset {
     # Row 3 is measured at tt_0 and tt_85 (architecture, section 2); the fixture holds six corners.
     variable corners {tt_0 tt_85}
     variable all_corners {tt_0 tt_85 ff_0 ff_85 ss_0 ss_85}
-    variable biases {5n 20n 100n}
 
     # Row 3's 5 mV (architecture, section 2) and the design's 3 mV (architecture, section 3.2,
     # Hysteresis width), both for |mean| + 3 sigma at vph.
@@ -130,11 +129,11 @@ proc budget::offset::cell_areas {cell {netlist ""}} {
     return $out
 }
 
-# sizing/ota_offsets.fixture: {systematic cell -> corner -> bias -> mV, sigma cell -> {corner samples mV}}.
-# Every cell it names must hold every corner and bias and a sigma.
+# sizing/ota_offsets.fixture: {systematic cell -> corner -> bias -> mV, sigma cell -> {corner
+# bias samples mV}}. Every cell it names must hold a sigma and every corner, each at the same
+# biases.
 proc budget::offset::read_offsets {path} {
     variable all_corners
-    variable biases
 
     set systematic {}
     set sigma {}
@@ -144,19 +143,20 @@ proc budget::offset::read_offsets {path} {
             error "$path:$number: not a cell name: '$cell'"
         }
         if {[lindex $fields 1] eq "sigma"} {
-            lassign $fields cell - corner samples value
-            if {[llength $fields] != 5 || $corner ni $all_corners || ![string is integer -strict $samples]
-                    || !($samples > 1) || ![string is double -strict $value] || !($value > 0)} {
-                error "$path:$number: not CELL sigma CORNER SAMPLES SIGMA_MV: '[join $fields]'"
+            lassign $fields cell - corner bias samples value
+            if {[llength $fields] != 6 || $corner ni $all_corners || [catch {amps $bias}]
+                    || ![string is integer -strict $samples] || !($samples > 1)
+                    || ![string is double -strict $value] || !($value > 0)} {
+                error "$path:$number: not CELL sigma CORNER IBIAS SAMPLES SIGMA_MV: '[join $fields]'"
             }
             if {[dict exists $sigma $cell]} {
                 error "$path:$number: sigma of $cell twice"
             }
-            dict set sigma $cell [list $corner $samples $value]
+            dict set sigma $cell [list $corner $bias $samples $value]
             continue
         }
         lassign $fields cell corner bias value
-        if {[llength $fields] != 4 || $corner ni $all_corners || $bias ni $biases
+        if {[llength $fields] != 4 || $corner ni $all_corners || [catch {amps $bias}]
                 || ![string is double -strict $value]} {
             error "$path:$number: not CELL CORNER IBIAS VOS_MV: '[join $fields]'"
         }
@@ -166,6 +166,18 @@ proc budget::offset::read_offsets {path} {
         dict set systematic $cell $corner $bias $value
     }
     foreach cell [lsort -unique [concat [dict keys $systematic] [dict keys $sigma]]] {
+        if {![dict exists $systematic $cell]} {
+            error "$path: no offset of $cell"
+        }
+        set biases {}
+        dict for {corner values} [dict get $systematic $cell] {
+            foreach bias [dict keys $values] {
+                if {$bias ni $biases} { lappend biases $bias }
+            }
+        }
+        set biases [lmap pair [lsort -real -index 0 [lmap bias $biases { list [amps $bias] $bias }]] {
+            lindex $pair 1
+        }]
         foreach corner $all_corners {
             foreach bias $biases {
                 if {![dict exists $systematic $cell $corner $bias]} {
@@ -178,6 +190,22 @@ proc budget::offset::read_offsets {path} {
         }
     }
     dict create systematic $systematic sigma $sigma
+}
+
+# A bias of the fixture, such as 20n, in amps
+proc budget::offset::amps {bias} {
+    if {![regexp {^([0-9.]+)([nu])$} $bias -> mantissa suffix] || ![string is double -strict $mantissa]} {
+        error "bias '$bias' is not a current in n or u"
+    }
+    expr {$mantissa * ($suffix eq "n" ? 1e-9 : 1e-6)}
+}
+
+# The biases at which the fixture's table holds CELL's systematic offset, lowest first.
+proc budget::offset::biases_of {offsets cell} {
+    set biases [lmap bias [dict keys [dict get $offsets systematic $cell tt_0]] {
+        list [amps $bias] $bias
+    }]
+    lmap pair [lsort -real -index 0 $biases] { lindex $pair 1 }
 }
 
 # Offset sigma of a drawn cell at a corner and its I_B and I_S, mV at its input: weakinv's
@@ -214,16 +242,20 @@ proc budget::offset::mirror_sigma {type area_in area_out} {
 }
 
 # The mean of d at a corner: Gm1's systematic offset less the two integrators', with each
-# instance at one of the fixture's biases. The fixture holds the rows' biases, not the design's
-# (Gm1's is between them), so the largest |mean| over every choice is kept. Returns {mean_mv biases}.
+# instance at one of the biases of its cell's row. The fixture holds the rows' biases, not the
+# design's (Gm1's is between them), so the largest |mean| over every choice is kept. Returns
+# {mean_mv biases}.
 proc budget::offset::mean {offsets corner} {
     variable instances
-    variable biases
     set choices {{}}
     dict for {name instance} $instances {
+        set cell [cell_of $name]
+        if {![dict exists $offsets systematic $cell]} {
+            error "no offsets of $cell, the cell of $name"
+        }
         set next {}
         foreach choice $choices {
-            foreach bias $biases {
+            foreach bias [biases_of $offsets $cell] {
                 lappend next [concat $choice [list $name $bias]]
             }
         }
@@ -234,9 +266,6 @@ proc budget::offset::mean {offsets corner} {
         set sum 0.0
         dict for {name bias} $choice {
             set cell [cell_of $name]
-            if {![dict exists $offsets systematic $cell]} {
-                error "no offsets of $cell, the cell of $name"
-            }
             set sum [expr {$sum + [dict get $instances $name gain] \
                 * [dict get $offsets systematic $cell $corner $bias]}]
         }
@@ -363,7 +392,8 @@ proc budget::offset::needed {option corner mean_mv comparator bound_mv {units ""
 }
 
 # A cell's computed sigma at the sigma row's currents against the 30-seed signoff figure in the
-# fixture: {computed simulated ratio}, ratio = simulated/computed.
+# fixture: {computed simulated ratio}, ratio = simulated/computed. A sigma row at another I_B than
+# the check's fails.
 proc budget::offset::check {cell {offsets ""} {units ""} {netlist ""}} {
     variable root
     variable check_bias
@@ -373,7 +403,10 @@ proc budget::offset::check {cell {offsets ""} {units ""} {netlist ""}} {
     if {![dict exists $table sigma $cell]} {
         error "no sigma of $cell"
     }
-    lassign [dict get $table sigma $cell] corner samples simulated
+    lassign [dict get $table sigma $cell] corner bias samples simulated
+    if {abs([amps $bias] / $check_bias - 1) > 1e-6} {
+        error [format "sigma of %s is at I_B = %s, the check's is %.4g nA" $cell $bias [expr {$check_bias * 1e9}]]
+    }
     set computed [cell_sigma $cell $corner $check_bias $check_sink $units $netlist]
     list $computed $simulated [expr {$simulated / $computed}]
 }
