@@ -29,6 +29,12 @@ test budget-supply-fixture "the fixture holds each cell's biases, sorted, with I
         [lmap point [dict get $table ota_wr_x] { nanoamps [lindex $point 1] }]
 } -result {6 {5.000 20.000 100.000 300.000} {10.000 20.000 100.000 300.000}}
 
+test budget-supply-fixture-io "a cell with an output stage holds I_O at each bias" -body {
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    list [lmap point [dict get $table ota_wr_p] { nanoamps [lindex $point 2] }] \
+        [lmap point [dict get $table ota_wr_s1] { nanoamps [lindex $point 2] }]
+} -result {{40.000 80.000 160.000} {0.000 0.000 0.000 0.000 0.000 0.000}}
+
 test budget-supply-missing "a missing fixture fails" -body {
     budget::supply::read_fixture [file join $cases supply_absent.fixture]
 } -returnCodes error -match glob -result {no fixture at *supply_absent.fixture}
@@ -39,15 +45,23 @@ test budget-supply-nogenerator "a fixture that does not name its generator fails
 
 test budget-supply-garbled "a word for a current fails" -body {
     budget::supply::read_fixture [file join $cases supply_garbled.fixture]
-} -returnCodes error -match glob -result {*:12: not CELL CORNER IB_NA IS_NA IDD_NA RATIO: 'ota_wr_s1 ff_85    20  20.000     fifty 1.0015'}
+} -returnCodes error -match glob -result {*:12: not CELL CORNER IB_NA IS_NA IO_NA IDD_NA RATIO: 'ota_wr_s1 ff_85    20  20.000   0.000     fifty 1.0015'}
 
-test budget-supply-typed "a ratio that is not idd over 3 I_S fails" -body {
+test budget-supply-typed "a ratio that is not idd over 3 I_S + 2 I_O fails" -body {
     budget::supply::read_fixture [file join $cases supply_typed.fixture]
-} -returnCodes error -match glob -result {*:12: ratio 1.2000 is not 80.120 nA over 3 x 20.000 nA}
+} -returnCodes error -match glob -result {*:12: ratio 1.2000 is not 80.120 nA over 3 x 20.000 nA + 2 x 0.000 nA}
+
+test budget-supply-typed-io "a ratio over 3 I_S that leaves out 2 I_O fails" -body {
+    budget::supply::read_fixture [file join $cases supply_typed_io.fixture]
+} -returnCodes error -match glob -result {*:21: ratio 3.6768 is not 220.610 nA over 3 x 20.000 nA + 2 x 80.000 nA}
 
 test budget-supply-corner "a line of another corner fails" -body {
     budget::supply::read_fixture [file join $cases supply_corner.fixture]
 } -returnCodes error -match glob -result {*:16: corner tt_0, not ff_85}
+
+test budget-supply-twice "a cell at one bias twice fails" -body {
+    budget::supply::read_fixture [file join $cases supply_twice.fixture]
+} -returnCodes error -match glob -result {*supply_twice.fixture:22: ota_wr_p at 10 nA twice}
 
 # the current of an instance
 test budget-supply-idd-point "at a simulated bias the simulated current" -body {
@@ -86,6 +100,27 @@ test budget-supply-sink-under "an I_S 0.09 % under the simulated one passes" -bo
     set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
     nanoamps [budget::supply::idd $table ota_wr_s1 8e-9 9.991e-9]
 } -result 38.269
+
+test budget-supply-idd-io "between two biases of a cell with an output stage, linear: 7.5 nA of ota_wr_p" -body {
+    # 111.068 + (220.610 - 111.068) * 2.5 / 5 = 165.839 nA
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    nanoamps [budget::supply::idd $table ota_wr_p 7.5e-9 15e-9 60e-9]
+} -result 165.839
+
+test budget-supply-io-over "an I_O 0.11 % over the simulated one fails" -body {
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    budget::supply::idd $table ota_wr_p 7.5e-9 15e-9 60.066e-9
+} -returnCodes error -result {I_O 60.07 nA of ota_wr_p at I_B 7.5 nA is not the simulated 60 nA}
+
+test budget-supply-io-under "an I_O 0.09 % under the simulated one passes" -body {
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    nanoamps [budget::supply::idd $table ota_wr_p 7.5e-9 15e-9 59.946e-9]
+} -result 165.839
+
+test budget-supply-io-none "an I_O given to a cell without an output stage fails" -body {
+    set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
+    budget::supply::idd $table ota_wr_s1 20e-9 20e-9 1e-9
+} -returnCodes error -result {I_O 1 nA of ota_wr_s1 at I_B 20 nA is not the simulated 0 nA}
 
 test budget-supply-nocell "a cell the fixture does not hold fails" -body {
     set table [budget::supply::read_fixture [file join $cases supply_base.fixture]]
@@ -128,23 +163,38 @@ test budget-supply-real "the committed fixture gives a row a block and two sums"
     list [llength $rows] [lindex $rows end 1] [lindex $rows end 4]
 } -result {9 {sum specification} 3000}
 
-# the generator's log
-test budget-supply-log "the generator reads I_S and idd at each bias of an ngspice log" -body {
-    set points [fit_ota_supply::read_log [file join $cases supply_log.txt]]
-    list [dict size $points] [nanoamps [dict get $points 5n is]] [nanoamps [dict get $points 20n idd]]
-} -result {6 10.000 80.120}
+test budget-supply-real-cells "the committed fixture holds the three OTA cells, the plain one with its I_O" -body {
+    set table [budget::supply::read_fixture]
+    list [dict keys $table] [nanoamps [lindex [dict get $table ota_wr_plain] 0 2]]
+} -result {{ota_wr_s1 ota_wr_wide ota_wr_plain} 40.000}
 
-test budget-supply-log-short "a log without a bias fails" -body {
+# the generator's log
+test budget-supply-log "the generator reads I_S, I_O and idd of each cell at each bias of an ngspice log" -body {
+    set points [fit_ota_supply::read_log [file join $cases supply_log.txt]]
+    list [dict keys $points] [dict size [dict get $points ota_wr_s1]] \
+        [nanoamps [dict get $points ota_wr_s1 5n is]] [nanoamps [dict get $points ota_wr_s1 20n idd]] \
+        [nanoamps [dict get $points ota_wr_plain 10n io]] [nanoamps [dict get $points ota_wr_wide 10n io]]
+} -result {{ota_wr_s1 ota_wr_wide ota_wr_plain} 7 10.000 60.119 80.000 0.000}
+
+test budget-supply-log-short "a log without a bias of one cell fails" -body {
     fit_ota_supply::read_log [file join $cases supply_log_short.txt]
-} -returnCodes error -match glob -result {*supply_log_short.txt: no point at 100n}
+} -returnCodes error -match glob -result {*supply_log_short.txt: no point of ota_wr_plain at 50n}
 
 test budget-supply-log-garbled "a point without its supply current fails" -body {
     fit_ota_supply::read_log [file join $cases supply_log_garbled.txt]
-} -returnCodes error -match glob -result {*: not 'point BIAS I_S IDD': 'point 20n 2E-08'}
+} -returnCodes error -match glob -result {*: not 'point CELL BIAS I_S I_O IDD': 'point ota_wr_wide 20n 2E-08 0'}
 
 test budget-supply-log-zero "a sink current of zero fails" -body {
     fit_ota_supply::read_log [file join $cases supply_log_zero.txt]
-} -returnCodes error -match glob -result {*: current '0' at 5n is not above 0}
+} -returnCodes error -match glob -result {*: current '0' of ota_wr_s1 at 5n is not above 0}
+
+test budget-supply-log-negative "an I_O below 0 fails" -body {
+    fit_ota_supply::read_log [file join $cases supply_log_negative.txt]
+} -returnCodes error -match glob -result {*: I_O '-8E-08' of ota_wr_plain at 10n is below 0}
+
+test budget-supply-log-twice "a point given twice fails" -body {
+    fit_ota_supply::read_log [file join $cases supply_log_twice.txt]
+} -returnCodes error -match glob -result {*: ota_wr_s1 at 20n twice}
 
 test budget-supply-log-missing "a missing log fails" -body {
     fit_ota_supply::read_log [file join $cases supply_log_absent.txt]

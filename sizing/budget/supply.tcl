@@ -29,9 +29,9 @@ namespace eval budget::supply {
 source [file join $budget::supply::root sizing fixture.tcl]
 source [file join $budget::supply::here design.tcl]
 
-# sizing/ota_supply.fixture as cell -> list of {I_B I_S idd} in amps, sorted by I_B. A missing
-# file, a first line that does not name the generator, another kit or corner, a garbled line, a
-# bias given twice or a ratio that is not idd over 3 I_S fails.
+# sizing/ota_supply.fixture as cell -> list of {I_B I_S I_O idd} in amps, sorted by I_B. A
+# missing file, a first line that does not name the generator, another kit or corner, a garbled
+# line, a bias given twice or a ratio that is not idd over 3 I_S + 2 I_O fails.
 proc budget::supply::read_fixture {{path ""}} {
     variable fixture
     variable generator
@@ -42,22 +42,27 @@ proc budget::supply::read_fixture {{path ""}} {
     set table {}
     set kit [dict get $data kit]
     foreach {number fields line} [dict get $data lines] {
-        lassign $fields cell at ib sink idd ratio
-        if {[llength $fields] != 6 || ![regexp {^[a-z][a-z0-9_]*$} $cell]
-                || 0 in [lmap value [list $ib $sink $idd $ratio] { string is double -strict $value }]
-                || !($ib > 0) || !($sink > 0) || !($idd > 0)} {
-            error "$path:$number: not CELL CORNER IB_NA IS_NA IDD_NA RATIO: '[string trim $line]'"
+        lassign $fields cell at ib sink io idd ratio
+        if {[llength $fields] != 7 || ![regexp {^[a-z][a-z0-9_]*$} $cell]
+                || 0 in [lmap value [list $ib $sink $io $idd $ratio] { string is double -strict $value }]
+                || !($ib > 0) || !($sink > 0) || $io < 0 || !($idd > 0)} {
+            error "$path:$number: not CELL CORNER IB_NA IS_NA IO_NA IDD_NA RATIO: '[string trim $line]'"
         }
         if {$at ne $corner} {
             error "$path:$number: corner $at, not $corner"
         }
-        if {abs($idd / (3 * $sink) / $ratio - 1) > 1e-3} {
-            error "$path:$number: ratio $ratio is not $idd nA over 3 x $sink nA"
+        if {abs($idd / (3 * $sink + 2 * $io) / $ratio - 1) > 1e-3} {
+            error "$path:$number: ratio $ratio is not $idd nA over 3 x $sink nA + 2 x $io nA"
         }
-        if {[dict exists $table $cell] && $ib in [lmap point [dict get $table $cell] {lindex $point 0}]} {
-            error "$path:$number: $cell at $ib nA twice"
+        # the table holds amps, the line nA
+        if {[dict exists $table $cell]} {
+            foreach point [dict get $table $cell] {
+                if {abs([lindex $point 0] * 1e9 - $ib) <= 1e-6 * $ib} {
+                    error "$path:$number: $cell at $ib nA twice"
+                }
+            }
         }
-        dict lappend table $cell [list [expr {$ib * 1e-9}] [expr {$sink * 1e-9}] [expr {$idd * 1e-9}]]
+        dict lappend table $cell [lmap value [list $ib $sink $io $idd] { expr {$value * 1e-9} }]
     }
     if {$kit ne "ihp-sg13g2"} {
         error "$path: no kit line of ihp-sg13g2"
@@ -71,11 +76,12 @@ proc budget::supply::read_fixture {{path ""}} {
     return $table
 }
 
-# Supply current of CELL at I_B and I_S (amps): idd and the fixture's I_S linear in I_B between
-# the two simulated biases around it. The fixture holds one I_S at each I_B, so an instance whose
-# I_S is not the fixture's there fails, as does a bias outside the simulated range, because the
-# OTA's leakage at ff_85 makes the current over I_B grow below the least bias.
-proc budget::supply::idd {table cell ib {sink ""}} {
+# Supply current of CELL at I_B, I_S and I_O (amps): idd and the fixture's I_S and I_O linear in
+# I_B between the two simulated biases around it. The fixture holds one I_S and one I_O at each
+# I_B, so an instance whose I_S or I_O, where given, is not the fixture's there fails, as does a
+# bias outside the simulated range, because the OTA's leakage at ff_85 makes the current over
+# I_B grow below the least bias.
+proc budget::supply::idd {table cell ib {sink ""} {io ""}} {
     if {![string is double -strict $ib] || !($ib > 0)} {
         error "I_B of $cell must be above 0, got $ib"
     }
@@ -90,14 +96,16 @@ proc budget::supply::idd {table cell ib {sink ""}} {
             [expr {$ib * 1e9}] $cell [expr {$low * 1e9}] [expr {$high * 1e9}]]
     }
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-        lassign $a x0 s0 y0
-        lassign $b x1 s1 y1
+        lassign $a x0 s0 o0 y0
+        lassign $b x1 s1 o1 y1
         if {$ib <= $x1 * (1 + 1e-9)} {
             set fraction [expr {($ib - $x0) / ($x1 - $x0)}]
-            set simulated [expr {$s0 + ($s1 - $s0) * $fraction}]
-            if {$sink ne "" && abs($sink / $simulated - 1) > 1e-3} {
-                error [format "I_S %.4g nA of %s at I_B %.4g nA is not the simulated %.4g nA" \
-                    [expr {$sink * 1e9}] $cell [expr {$ib * 1e9}] [expr {$simulated * 1e9}]]
+            foreach label {I_S I_O} given [list $sink $io] first [list $s0 $o0] last [list $s1 $o1] {
+                set simulated [expr {$first + ($last - $first) * $fraction}]
+                if {$given ne "" && abs($given - $simulated) > 1e-3 * max(abs($simulated), 1e-12)} {
+                    error [format "%s %.4g nA of %s at I_B %.4g nA is not the simulated %.4g nA" \
+                        $label [expr {$given * 1e9}] $cell [expr {$ib * 1e9}] [expr {$simulated * 1e9}]]
+                }
             }
             return [expr {$y0 + ($y1 - $y0) * $fraction}]
         }
