@@ -4,6 +4,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. sizing size.tcl]
+source [file join $here .. sizing fit areas.tcl]
 
 proc base {} { budget::area::read_fixture [file join $::cases areas_base.fixture] }
 
@@ -42,6 +43,10 @@ test budget-area-garbled "a line without its height fails" -body {
 test budget-area-notbox "an area that is not the cell's width times height fails" -body {
     budget::area::read_fixture [file join $cases areas_notbox.fixture]
 } -returnCodes error -match glob -result {*:14: area 4501.43 um2 of ota_wr_s1 is not 220.550 x 40.820 um}
+
+test budget-area-twice "a cell given twice fails" -body {
+    budget::area::read_fixture [file join $cases areas_twice.fixture]
+} -returnCodes error -match glob -result {*areas_twice.fixture:17: ota_wr_x twice}
 
 # the capacitor model and its check
 test budget-area-pitch "caparray_11 and caparray_14 give the tiler's 13 um pitch both ways" -body {
@@ -125,5 +130,24 @@ test budget-area-real "the committed fixture gives a row a block, the design's O
     set rows [budget::area::rows]
     list [llength $rows] [lindex $rows end-1 1] [lindex $rows end 1] [lindex $rows end 4]
 } -result {10 {ota_wr_s1 ota_wr} {sum specification} 60000}
+
+# the generator's report
+test budget-area-report "the generator reads the three OTA cells and the photoreceptor from a report" -body {
+    set areas [fit_areas::read_report [file join $cases areas_report.json] $fit_areas::cells]
+    lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap} { dict get $areas $cell }
+} -result {4861.4445 5148.8613 9220.8482 1173.6484}
+
+test budget-area-report-nocell "a report without one of the cells fails" -body {
+    fit_areas::read_report [file join $cases areas_report_noplain.json] $fit_areas::cells
+} -returnCodes error -match glob -result {*areas_report_noplain.json: no figure ota_wr_plain.area_um2}
+
+test budget-area-report-missing "a missing report fails" -body {
+    fit_areas::read_report [file join $cases areas_report_absent.json] $fit_areas::cells
+} -returnCodes error -match glob -result {no signoff report at *areas_report_absent.json*}
+
+test budget-area-real-cells "the committed fixture holds every OTA cell and the photoreceptor" -body {
+    set table [budget::area::read_fixture]
+    lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap} { dict exists $table $cell }
+} -result {1 1 1 1}
 
 cleanupTests
