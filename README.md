@@ -203,12 +203,12 @@ generated fixtures in `sizing/`, each rewritten by its generator in `sizing/fit/
 
 | part | commands | fixtures and generators |
 |---|---|---|
-| swings | `budget-swings VREF G` | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml --only spec`) |
-| offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same spec run) |
+| swings | `budget-swings VREF G` | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml`) |
+| offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same run) |
 | hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
 | window | `budget-window VPLUS_MV VMINUS_MV OFFSET_MV`, `budget-window-plan`, `budget-window-check` | `window.fixture` (`tclsh sizing/fit/window.tcl`, `benches/study_window.spice`) |
 | supply | `budget-supply` | `ota_supply.fixture` (`tclsh sizing/fit/ota_supply.tcl`) |
-| area | `budget-area`, `budget-area-check` | `areas.fixture` (`tclsh sizing/fit/areas.tcl` after `signoff run signoff/rx.toml --only lvs`) |
+| area | `budget-area`, `budget-area-check` | `areas.fixture` (`tclsh sizing/fit/areas.tcl` after `signoff run signoff/rx.toml`) |
 | CI cost | `budget-ci INSTANCES`, `budget-ci-check INSTANCES`, `budget-ci-search INSTANCES PERIODS_A_STEP`, `budget-ci-otas` | `ci_cost.fixture` (`make ci-budget`) |
 
 The choice the budgets are run for (vref, G, the cell of each OTA instance, bias currents,

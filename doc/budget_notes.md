@@ -32,15 +32,17 @@ filter's Gm1 are followers, so each also reads its own output at its minus input
 | second integrator | lp_mid | lp_out | 1 | `ota_wr_s1` |
 
 Here lp_mid is the node between the two integrators. Each reader is held against the cell that
-the design file draws it as. Only the folded `ota_wr_s1` (D = 1) is drawn, so every reader is read
-against it, although Gm1 and the first integrator ask a wider linear range. They take the
-wide-linear-range cell `ota_wr_wide` once it is drawn, and the design file and the range fixture
-then name it. The comparator's inputs are pf_out and lp_out. The comparator is not drawn, so these
-nodes are held only against the OTAs above.
+the design file draws it as. The design file still puts the folded `ota_wr_s1` (D = 1) at every
+instance, so every reader is read against it, although Gm1 and the first integrator ask a wider
+linear range. The wide-linear-range cell `ota_wr_wide` is drawn and the range fixture holds it,
+so this part reads it once the design file names it. The comparator's inputs are pf_out and
+lp_out. The comparator is not drawn, so these nodes are held only against the OTAs above.
 
-Each OTA's bounds are the least favourable over the three bias currents of its rows (5, 20 and
-100 nA), because the rows do not hold the design file's biases of Gm1 (8.0 nA) and Gm2 (217 nA).
-A bound with no value at some bias makes the budget fail, not pass.
+Each OTA's bounds are the least favourable over the bias currents of its rows (5, 20 and 100 nA
+for `ota_wr_s1`), because the rows do not hold the design file's biases of Gm1 (8.0 nA) and Gm2
+(217 nA). A bound with no value at some bias makes the budget fail, not pass. A bias at which the
+cell's rows do not ask the figure is passed over, and a cell whose rows ask it at no bias fails:
+`ota_wr_plain` has no input or linear range of its own, so a reader drawn as it fails.
 
 ### Cases
 
@@ -71,16 +73,26 @@ difference. The ramp of a background move is 10 ms, and the sawtooth falls in 0.
 | fixture | contents | command |
 |---|---|---|
 | `sizing/photorec.fixture` | vph at 30 nA, 60 nA, 1.5 µA and 3 µA, ΔV_bg, pulse heights, sawtooth drops | `tclsh sizing/fit/photorec.tcl` |
-| `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi and linear range of each drawn OTA cell at every corner and bias | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_ranges.tcl` |
+| `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi, linear range and output range of each drawn OTA cell at every corner and at the biases of its rows | `signoff run signoff/rx.toml`, then `tclsh sizing/fit/ota_ranges.tcl` |
 
 The photoreceptor deck `sizing/fit/photorec.spice` is the N-MOS log receptor of architecture
 section 3.1, W/L = 20/1 µm, with its drain at 1.2 V, its source at PH with 0.5 pF, and its gate
 at 1.0 V, the bias below VDD that the study *Background move at the photoreceptor* used. The
 pulses and the sawtooth are those of the locked stimulus. Its figures agree with that study
 within 0.2 mV. The range fixture reads the OTA rows' input ranges from the spec run's
-`values.csv` and the linear range in mV from the `ota_wr_gm` logs of the same run. An input range
-that holds to the end of the DC bench's sweep reads 0 V or 1.2 V, as the bench prints it. The OTA
-figures below come from the spec run on the tree of 7474f81, the folded cell without its tail
+`values.csv` and the linear range in mV from the gm bench's logs of the same run. An input range
+that holds to the end of the DC bench's sweep reads 0 V or 1.2 V, as the bench prints it.
+
+The fixture holds each cell at the biases of its rows: `ota_wr_s1` at 5, 20 and 100 nA,
+`ota_wr_wide` at 10, 20 and 50 nA and, for its input range alone, 100 nA, and `ota_wr_plain` at
+5 and 10 nA. Its output range, out_lo and out_hi, is where the gain falls to the cell's own
+bound: 60 dB for `ota_wr_s1` and 49.5 dB for `ota_wr_wide`, from the DC bench, and for
+`ota_wr_plain` the follower's levels where the open-loop gain at 1 Hz falls to 60 dB, the narrower
+of its ranges at 1.08 and 1.2 V. Where the gain at 0.4 V is already under the bound, the bench
+prints no output range, and the fixture reads `none` (`ota_wr_s1` at 85 °C, 5 and 100 nA). A
+figure that a cell's rows do not ask reads `unmeasured`: the plain cell's input and linear range,
+and the wide cell's linear and output range at 100 nA. No budget reads the output range yet. The
+OTA figures below come from the spec run on the tree of 7474f81, the folded cell without its tail
 devices.
 
 | figure | tt_0 | tt_85 |
@@ -127,8 +139,12 @@ Before the cell was folded, Gm1 was read against the degenerated cell, whose cei
 The input ranges no longer limit vref or G. The linear ranges need the wide-linear-range cell
 where the architecture places it: Gm1 must take 139 mV and the first integrator 72 mV at ss_85,
 while `ota_wr_s1` gives 49.3 mV there at 5 nA. That is `ota_wr_wide` of repair 5a-2, whose rows
-ask at least 140 mV at 85 °C. Once it is drawn, its spec rows and this budget's fixture must show
-that it keeps the input range the folded cell has, because a degenerated input lowers the ceiling.
+ask at least 140 mV at 85 °C. The range fixture made from `signoff run signoff/rx.toml` at
+9f4bc58 holds it: its linear range at ss_85 is 238.8 mV at 10 nA, against Gm1's 139 mV, but its
+input ceiling is 0.568 to 0.608 V at 100 nA (0.589 to 0.623 V at 50 nA) against `ota_wr_s1`'s
+0.675 V or more, so at vref = 0.4 V the inputs of Gm1 and the first integrator have less room
+above vref than on the folded cell. The budget is run on it when the design file switches Gm1
+and the first integrator (repair 5b-2).
 
 ## CI cost
 
@@ -270,16 +286,16 @@ At I_B = 5 nA the sinks carry I_S = 10 nA, four times a pair side's current, so 
 and the instance's σ is 2.87 mV at tt_0, against 1.32 mV at I_B = I_S = 20 nA.
 
 The mean comes from the systematic offsets of the drawn OTA, Gm1's less the two integrators'.
-The fixture holds the rows' three biases (5, 20 and 100 nA), not Gm1's 8.0 nA, so each instance
-may sit at any of them, and the largest |mean| over every choice is kept. With the servo, the
-filters' systematic offsets are nulled as well. The servo and the comparator are not drawn, so
-their own systematic offsets are not in the mean.
+The fixture holds the biases of each cell's row (5, 20 and 100 nA for `ota_wr_s1`), not Gm1's
+8.0 nA, so each instance may sit at any of its cell's biases, and the largest |mean| over every
+choice is kept. With the servo, the filters' systematic offsets are nulled as well. The servo
+and the comparator are not drawn, so their own systematic offsets are not in the mean.
 
 ### Fixture
 
 | fixture | contents | command |
 |---|---|---|
-| `sizing/ota_offsets.fixture` | `CELL_offset` of each drawn OTA cell at every corner and bias, and its `CELL_offset_sigma` (30 samples, tt_0) | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_offsets.tcl` |
+| `sizing/ota_offsets.fixture` | `CELL_offset` of each drawn OTA cell at every corner and at the biases of its row, and its `CELL_offset_sigma` (30 samples, tt_0) with the I_B it was drawn at | `signoff run signoff/rx.toml`, then `tclsh sizing/fit/ota_offsets.tcl` |
 
 The generator reads the rows from the spec run's `values.csv`, on the extracted cells. The
 reader fails on a missing file, a first line that does not name the generator, a garbled line,
@@ -287,6 +303,13 @@ a line given twice, a corner or bias missing and a missing σ row, and the budge
 instance whose cell the fixture does not hold. From the spec run on the tree of 7474f81, the
 folded cell's systematic offsets lie within ±0.11 mV at every corner and bias but two: +0.86 mV
 at ss_0 and +0.42 mV at ss_85, both at 100 nA.
+
+Each σ line names the I_B of its row: 20 nA for `ota_wr_s1` and `ota_wr_wide`, 5 nA for
+`ota_wr_plain`, whose bench takes I_S = 2 I_B and I_O = 8 I_B. The check (section Check against
+the 30-seed runs) computes σ at 20 nA and refuses a σ line at another I_B. From `signoff run
+signoff/rx.toml` at 9f4bc58, `ota_wr_wide`'s systematic offsets lie within −0.25 to +0.42 mV at
+10 to 50 nA, with a σ of 7.49 mV, and `ota_wr_plain`'s within −0.25 to −0.15 mV at 5 and 10 nA,
+with a σ of 4.73 mV. The folded cell's figures are those above.
 
 ### Result
 
@@ -584,33 +607,49 @@ common form, and `budget::supply::check` fails when the sum is above 2.7 µA.
 
 An OTA instance draws the supply current of its drawn cell at its I_B and I_S, taken from
 `sizing/ota_supply.fixture` and interpolated linearly in I_B between the simulated biases. The
-fixture holds one I_S at each I_B, max(I_B, 10 nA) as in the OTA's benches, with a point at 10 nA
-where that rule bends, so the interpolation of I_S is exact. An instance whose I_S is not the
-fixture's at its I_B fails, as does a bias outside the simulated 2 to 300 nA, because leakage at
-ff_85 makes the current over I_B grow toward the least bias. The fixture's generator runs the deck
-`sizing/fit/ota_supply.spice`, which holds the folded `ota_wr_s1` of `blocks/ota_wr/ota_wr.spice`
-at ff_85 with its inputs and output at 0.4 V, ib drawing I_B and ibn taking I_S from the cell's
-own supply, as the bias block's P mirror outputs will feed them:
+fixture holds one I_S (and, for `ota_wr_plain`, one I_O) at each I_B, the rule of the cell's own
+benches, with a point at 10 nA where the folded cells' rule max(I_B, 10 nA) bends, so the
+interpolation of I_S is exact. An instance whose I_S, or I_O where it is given, is not the
+fixture's at its I_B fails, as does a bias outside the simulated range, because leakage at ff_85
+makes the current over I_B grow toward the least bias. The fixture's generator runs the deck
+`sizing/fit/ota_supply.spice`, which holds the three cells of `blocks/ota_wr/ota_wr.spice` at
+ff_85, each on its own supply with its bias ports fed from it, as the bias block's P mirror
+outputs will feed them. `ota_wr_s1` and `ota_wr_wide` have their inputs and output at 0.4 V, ib
+drawing I_B and ibn taking I_S = max(I_B, 10 nA). `ota_wr_plain` is a follower at 0.45 V, the
+splitter's reference, with I_S = 2 I_B into ibn and I_O = 8 I_B into io, as in its benches:
 
     tclsh sizing/fit/ota_supply.tcl     # runs ngspice in build/fit_supply/ff_85, rewrites sizing/ota_supply.fixture
 
-From the generator at 7474f81 (ngspice-45):
+From the generator at 9f4bc58 (ngspice-45), with the current by hand 3 I_S for the folded cells
+and 3 I_S + 2 I_O for the plain cell:
 
-| I_B | I_S | `ota_wr_s1` | over 3 I_S |
-|---|---|---|---|
-| 2 nA | 10 nA | 30.19 nA | 1.006 |
-| 5 nA | 10 nA | 30.23 nA | 1.008 |
-| 10 nA | 10 nA | 30.30 nA | 1.010 |
-| 20 nA | 20 nA | 60.12 nA | 1.002 |
-| 100 nA | 100 nA | 298.2 nA | 0.994 |
-| 300 nA | 300 nA | 878.8 nA | 0.977 |
+| I_B | I_S | `ota_wr_s1` | over 3 I_S | `ota_wr_wide` | over 3 I_S |
+|---|---|---|---|---|---|
+| 2 nA | 10 nA | 30.19 nA | 1.006 | 30.17 nA | 1.006 |
+| 5 nA | 10 nA | 30.23 nA | 1.008 | 30.20 nA | 1.007 |
+| 10 nA | 10 nA | 30.30 nA | 1.010 | 30.27 nA | 1.009 |
+| 20 nA | 20 nA | 60.12 nA | 1.002 | 60.08 nA | 1.001 |
+| 100 nA | 100 nA | 298.2 nA | 0.994 | 298.2 nA | 0.994 |
+| 300 nA | 300 nA | 878.8 nA | 0.977 | 878.9 nA | 0.977 |
 
-The folded cell draws 3 I_S by hand: the tail I_B at ib, the P mirror I_S − I_B/2 a side, and the
-sinks' diode I_S. The simulated current lies within 2.3 % of that. Above 10 nA, where I_S = I_B,
-the cell draws 3 I_B, against 2.5 I_B before it was folded; the bias block's reference branches
-are counted in its own share. The figures are
-of the schematic, not of the extraction, because an OTA's wiring capacitance does not change its DC
-current.
+| I_B | I_S | I_O | `ota_wr_plain` | over 3 I_S + 2 I_O |
+|---|---|---|---|---|
+| 5 nA | 10 nA | 40 nA | 111.1 nA | 1.010 |
+| 10 nA | 20 nA | 80 nA | 220.6 nA | 1.003 |
+| 20 nA | 40 nA | 160 nA | 439.0 nA | 0.998 |
+| 50 nA | 100 nA | 400 nA | 1 086.7 nA | 0.988 |
+| 100 nA | 200 nA | 800 nA | 2 081.1 nA | 0.946 |
+
+The folded cells draw 3 I_S by hand: the tail I_B at ib, the P mirror I_S − I_B/2 a side, and the
+sinks' diode I_S. The simulated current lies within 2.3 % of that, and the two folded cells agree
+within 0.1 %. Above 10 nA, where I_S = I_B, the cell draws 3 I_B, against 2.5 I_B before it
+was folded; the bias block's reference branches are counted in its own share. The plain cell adds
+2 I_O for the output sink's diode and the output stage. It starts at 5 nA, where its I_S of 2 I_B
+reaches the 10 nA of its rows, and its points above 10 nA lie outside its rows, so they are
+figures of the deck only. At 100 nA the cell draws 5.4 % under its hand value. The
+figures are of the schematic, not of the extraction, because an OTA's wiring capacitance does not
+change its DC current. The design file still puts `ota_wr_s1` at every instance, so the result
+below is unchanged by the two new cells.
 
 The bias, the comparator and the servo are not drawn, so each is taken at its share with a margin
 of 0. Their rows are therefore never met, and the budget cannot close until they have simulated
@@ -619,9 +658,10 @@ figures. The photoreceptor carries the photocurrent, which row 5 excludes.
 ### The choice it was run for
 
 The instances, their cells and their currents come from `sizing/budget/design.tcl`, which every
-budget part reads. Every instance is drawn as the folded `ota_wr_s1` for now, and Gm1 and the
-first integrator take `ota_wr_wide` once it is drawn. Gm1 and Gm2 take the I_B that gives their
-transconductance at ff_85, where UT is largest. A pair side's gm at I_B/2 is its current times
+budget part reads. Every instance is drawn as the folded `ota_wr_s1` for now. Gm1 and the first
+integrator are to take `ota_wr_wide` and the splitter's gainamps `ota_wr_plain` (repair 5b-2),
+whose supply, range, offset and area figures the fixtures already hold. Gm1 and Gm2 take the I_B
+that gives their transconductance at ff_85, where UT is largest. A pair side's gm at I_B/2 is its current times
 the P `ml` unit's gm/I from `weakinv::gm_over_i` (Sizing, section gm/I out of weak inversion),
 over D. Gm1 is 100 nS, which gives 8.03 nA (the weak-inversion law 2 n UT gm gives 8.03 nA too),
 and Gm2 is 20 times that, which gives 217.2 nA against 160.6 nA by the law. The gainamps take
@@ -679,12 +719,18 @@ sum is above 60 000 µm², naming the largest block.
 
 ### Where the areas come from
 
-`sizing/areas.fixture` holds signoff's `CELL.area_um2` of the unit capacitor, the sample tilings
-and the drawn OTA cell, with each cell's bounding box from its GDS. Its generator reads the report of
-an lvs run, and fails where signoff's area is not the bounding box:
+`sizing/areas.fixture` holds signoff's `CELL.area_um2` of the unit capacitor, the sample tilings,
+the three OTA cells and `photorec_ntap`, with each cell's bounding box from its GDS. Its generator
+reads the report of a signoff run, and fails where a cell's figure is missing or signoff's area is
+not the bounding box:
 
-    signoff run signoff/rx.toml --only lvs
+    signoff run signoff/rx.toml
     tclsh sizing/fit/areas.tcl          # reads build/signoff/rx/report.json and build/gds, rewrites sizing/areas.fixture
+
+From the run at 9f4bc58, `ota_wr_wide` is 5 148.86 µm² (273.73 × 18.81 µm), `ota_wr_plain`
+9 220.85 µm² (362.17 × 25.46 µm) and `photorec_ntap` 1 173.65 µm² (40.78 × 28.78 µm); the other
+cells are as before. The budget reads only the cells that the design file places, all `ota_wr_s1`
+for now, so its figures below are unchanged.
 
 Each block is estimated as follows:
 
