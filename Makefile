@@ -36,17 +36,12 @@ signoff: layout
 test: layout
 	bash tests/run.sh
 
-# Cost of the ota_wr_speed transient on one ota_wr_s1, for the CI budget: five runs written to
-# sizing/ci_cost.fixture. CI_NETLIST=blocks/ota_wr/ota_wr.spice times the schematic instead of
-# the extraction, into build/ci-budget/ci_cost.fixture.
-CI_NETLIST ?= build/extracted/ota_wr_s1.spice
-CI_BUDGET := build/ci-budget
-CI_FIXTURE := $(if $(filter build/extracted/ota_wr_s1.spice,$(CI_NETLIST)),sizing/ci_cost.fixture,$(CI_BUDGET)/ci_cost.fixture)
-
+# Cost of a simulated period for each kind of bench, at its step limit and reltol in
+# benches/step_limits.spice: five runs of each kind's deck on the extracted cells, written to
+# sizing/ci_cost.fixture.
 ci-budget: layout
-	signoff extract signoff/rx.toml ota_wr_s1
-	@mkdir -p $(CI_BUDGET)
-	PDK_ROOT=$(PDK_ROOT) OMP_NUM_THREADS=1 tclsh sizing/fit/ci_cost.tcl $(CI_NETLIST) $(CI_FIXTURE)
+	signoff extract signoff/rx.toml ota_wr_s1 buffer_s1
+	PDK_ROOT=$(PDK_ROOT) OMP_NUM_THREADS=1 tclsh sizing/fit/ci_cost.tcl
 
 clean:
 	rm -rf build

@@ -47,6 +47,7 @@ while k < steps
   alterparam amp = $mid
   reset
   tran $&tmax_offset $&t_stop 0 $&tmax_offset
+  rusage trantime tranpoints
   meas tran top max v(out) from=$&t_start to=$&t_stop
   if top > half
     set hi = "$mid"
@@ -63,7 +64,6 @@ while k < steps
   end
   let k = k + 1
 end
-rusage trantime tranpoints
 
 * figures
 echo "pulse_mv = $pulse"

@@ -15,25 +15,30 @@ namespace eval budget::ci {
     variable fixed_min 25
 
     # Simulated pulse periods of one CI run, from the CI budget table of architecture section 9
-    # (Sign-off): name, runs, steps a run, periods a step, share of rx_top's instances simulated.
-    # The faults rebuild rx_top and cost as much as a row. hysteresis_width runs the comparator
-    # alone, about a twentieth of rx_top. The AC rows (phase, phase_tight, phase_mismatch and
-    # the halved-C fault) simulate no periods.
+    # (Sign-off): name, runs, steps a run, periods a step, share of rx_top's instances simulated,
+    # and the kind of bench whose cost a period the line takes (benches/step_limits.spice).
+    # The faults rebuild rx_top and cost as much as a row. The unity-ratio fault runs the leak
+    # bench on a comparator without hysteresis, whose edges it must count, so it costs as a
+    # pulse train. idle and its straddle fault hold the comparator's state under background
+    # alone, as the leak count does. bg_move is a moving background under pulses, as the
+    # sawtooth is. hysteresis_width is a trip search on the comparator alone, about a twentieth
+    # of rx_top. The AC rows (phase, phase_tight, phase_mismatch and the halved-C fault) simulate
+    # no periods.
     variable table {
-        detect               36  1  20  1
-        detect_wide          24  1  20  1
-        detect_supply_range  24  1  20  1
-        sawtooth             12  1 179  1
-        leak                 18  1  20  1
-        unity_ratio_fault    18  1  20  1
-        supply               12  1  20  1
-        offset              120 10   5  1
-        idle                120  1   5  1
-        straddle_fault      120  1   5  1
-        bg_move              12  1 385  1
-        dc_shift             12  1  20  1
-        detect_mismatch      30  1  20  1
-        hysteresis_width     60 10   1  0.05
+        detect               36  1  20  1     pulse
+        detect_wide          24  1  20  1     pulse
+        detect_supply_range  24  1  20  1     pulse
+        sawtooth             12  1 179  1     sawtooth
+        leak                 18  1  20  1     leak
+        unity_ratio_fault    18  1  20  1     pulse
+        supply               12  1  20  1     pulse
+        offset              120 10   5  1     offset
+        idle                120  1   5  1     leak
+        straddle_fault      120  1   5  1     leak
+        bg_move              12  1 385  1     sawtooth
+        dc_shift             12  1  20  1     pulse
+        detect_mismatch      30  1  20  1     pulse
+        hysteresis_width     90 10   1  0.05  offset
     }
 
     # The architecture shortens this search first when the budget does not close (fewer
@@ -65,68 +70,95 @@ proc budget::ci::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# The fixture of sizing/fit/ci_cost.tcl as a dict: netlist, instances, periods, tau_us and
-# figures (each run's seconds per period per PSP instance). A missing file, a first line that
-# does not name the generator, a line of another form or a run whose figure is not its wall
-# time over periods and instances fails.
+# The fixture of sizing/fit/ci_cost.tcl as a dict: kind -> {deck limit reltol instances periods
+# figures}, figures being each run's seconds per period per PSP instance. A missing file, a first
+# line that does not name the generator, a line of another form or before the first kind, a kind
+# given twice or without its instances, periods, limit, reltol or a run, and a run whose figure is
+# not its wall time over periods and instances fail.
 proc budget::ci::read_fixture {{path ""}} {
     variable fixture
     variable generator
     if {$path eq ""} { set path $fixture }
     set data [fixture::read $path $generator]
-
-    # header
-    set result [dict create figures {}]
-    set runs {}
     if {[dict get $data kit] ne ""} {
         error "$path: a kit line, which this fixture does not hold"
     }
+
+    # blocks
+    set result {}
+    set kind ""
     foreach {number fields line} [dict get $data lines] {
         set key [lindex $fields 0]
-        if {$key eq "netlist" && [llength $fields] == 2} {
-            dict set result netlist [lindex $fields 1]
-        } elseif {$key in {instances periods tau_us} && [llength $fields] == 2
-                && [string is double -strict [lindex $fields 1]] && [lindex $fields 1] > 0} {
-            if {[dict exists $result $key]} {
-                error "$path:$number: $key given twice"
+        if {$key eq "kind" && [llength $fields] == 3} {
+            set kind [lindex $fields 1]
+            if {[dict exists $result $kind]} {
+                error "$path:$number: kind $kind given twice"
             }
-            dict set result $key [lindex $fields 1]
+            dict set result $kind [dict create deck [lindex $fields 2] runs {}]
+            continue
+        }
+        if {$kind eq ""} {
+            error "$path:$number: '[string trim $line]' before the first kind line"
+        }
+        if {$key in {limit reltol} && [llength $fields] == 2
+                && ![catch {size::number [lindex $fields 1]} value] && $value > 0} {
+            dict set result $kind $key [lindex $fields 1]
+        } elseif {$key in {instances periods} && [llength $fields] == 2
+                && [string is double -strict [lindex $fields 1]] && [lindex $fields 1] > 0} {
+            if {[dict exists $result $kind $key]} {
+                error "$path:$number: $key of $kind given twice"
+            }
+            dict set result $kind $key [lindex $fields 1]
         } elseif {$key eq "run" && [llength $fields] == 6} {
-            lappend runs $number [lrange $fields 1 end]
+            dict set result $kind runs [concat [dict get $result $kind runs] [list $number [lrange $fields 1 end]]]
         } else {
             error "$path:$number: not a fixture line: '[string trim $line]'"
         }
     }
-    foreach key {netlist instances periods tau_us} {
-        if {![dict exists $result $key]} {
-            error "$path: no $key line"
-        }
-    }
-    if {[llength $runs] == 0} {
-        error "$path: no run line"
+    if {[dict size $result] == 0} {
+        error "$path: no kind line"
     }
 
     # runs
-    set instances [dict get $result instances]
-    set periods [dict get $result periods]
-    foreach {number run} $runs {
-        lassign $run index wall transient points figure
-        foreach value [list $wall $transient $points $figure] {
-            if {![string is double -strict $value] || !($value > 0)} {
-                error "$path:$number: not run NUMBER WALL_S TRANSIENT_S TIMEPOINTS FIGURE: 'run [join $run]'"
+    dict for {kind block} $result {
+        foreach key {limit reltol instances periods} {
+            if {![dict exists $block $key]} {
+                error "$path: no $key line for $kind"
             }
         }
-        if {abs($wall / $periods / $instances / $figure - 1) > 1e-3} {
-            error "$path:$number: figure $figure is not wall $wall s over $periods periods and $instances instances"
+        if {[llength [dict get $block runs]] == 0} {
+            error "$path: no run line for $kind"
         }
-        dict lappend result figures $figure
+        set figures {}
+        foreach {number run} [dict get $block runs] {
+            lassign $run index wall transient points figure
+            foreach value [list $wall $transient $points $figure] {
+                if {![string is double -strict $value] || !($value > 0)} {
+                    error "$path:$number: not run NUMBER WALL_S TRANSIENT_S TIMEPOINTS FIGURE: 'run [join $run]'"
+                }
+            }
+            set periods [dict get $block periods]
+            set instances [dict get $block instances]
+            if {abs($wall / $periods / $instances / $figure - 1) > 1e-3} {
+                error "$path:$number: figure $figure is not wall $wall s over $periods periods and $instances instances"
+            }
+            lappend figures $figure
+        }
+        dict set result $kind [dict create deck [dict get $block deck] limit [dict get $block limit] \
+            reltol [dict get $block reltol] instances [dict get $block instances] \
+            periods [dict get $block periods] figures $figures]
     }
     return $result
 }
 
-# The seconds per period per PSP instance the budget takes: the middle of the fixture's runs.
+# The seconds per period per PSP instance the budget takes for each kind: the middle of its
+# runs.
 proc budget::ci::seconds {{path ""}} {
-    return [median [dict get [read_fixture $path] figures]]
+    set result {}
+    dict for {kind block} [read_fixture $path] {
+        dict set result $kind [median [dict get $block figures]]
+    }
+    return $result
 }
 
 # PSP instances of the six OTA instances of architecture section 3.3, each counted in the
@@ -152,7 +184,7 @@ proc budget::ci::periods {{table ""} {step_periods ""}} {
     variable search
     if {$table eq ""} { set table $::budget::ci::table }
     set result {}
-    foreach {name runs steps per_step share} $table {
+    foreach {name runs steps per_step share kind} $table {
         if {$name eq $search && $step_periods ne ""} {
             set per_step $step_periods
         }
@@ -172,34 +204,74 @@ proc budget::ci::largest {pairs} {
     return $best
 }
 
+# The cost a period and PSP instance of each line of the table: SECONDS is kind -> seconds, or
+# one figure for every kind.
+proc budget::ci::line_costs {seconds table} {
+    set result {}
+    foreach {name runs steps per_step share kind} $table {
+        if {[string is double -strict $seconds]} {
+            set cost $seconds
+        } elseif {[dict exists $seconds $kind]} {
+            set cost [dict get $seconds $kind]
+        } else {
+            error "no cost of the $kind kind, which line $name takes"
+        }
+        if {![string is double -strict $cost] || !($cost > 0)} {
+            error "seconds per period per instance must be above 0, got $cost for $kind"
+        }
+        dict set result $name $cost
+    }
+    return $result
+}
+
 # Minutes on the specification's cores for each line, the total with the fixed share, the
 # margin against the limit, the largest line and the instance count that just fits.
 proc budget::ci::budget {instances seconds {table ""} {step_periods ""}} {
     variable limit_min
     variable fixed_min
     variable cores
+    if {$table eq ""} { set table $::budget::ci::table }
     set instances [require_count INSTANCES $instances]
-    if {![string is double -strict $seconds] || !($seconds > 0)} {
-        error "seconds per period per instance must be above 0, got $seconds"
-    }
+    set costs [line_costs $seconds $table]
 
     # minutes a line
     set minutes {}
     set all_periods 0.0
+    set per_instance 0.0
     dict for {name count} [periods $table $step_periods] {
-        dict set minutes $name [expr {$count * $seconds * $instances / $cores / 60.0}]
+        set cost [dict get $costs $name]
+        dict set minutes $name [expr {$count * $cost * $instances / $cores / 60.0}]
         set all_periods [expr {$all_periods + $count}]
+        set per_instance [expr {$per_instance + $count * $cost}]
     }
     set simulation [tcl::mathop::+ 0.0 {*}[dict values $minutes]]
     set total [expr {$simulation + $fixed_min}]
 
     # the count that just fits
     set core_seconds [expr {($limit_min - $fixed_min) * 60.0 * $cores}]
-    set fit [expr {entier(floor($core_seconds / ($all_periods * $seconds) * (1 + 1e-12)))}]
+    set fit [expr {entier(floor($core_seconds / $per_instance * (1 + 1e-12)))}]
 
     return [dict create minutes $minutes periods $all_periods simulation_min $simulation \
         fixed_min $fixed_min total_min $total limit_min $limit_min \
         margin_min [expr {$limit_min - $total}] largest [largest $minutes] instances_fit $fit]
+}
+
+# The most periods a step, from the table's own down to 1, at which the offset search lets
+# INSTANCES fit the limit, or 0 when even 1 does not.
+proc budget::ci::search_fit {instances seconds {table ""}} {
+    variable search
+    variable limit_min
+    if {$table eq ""} { set table $::budget::ci::table }
+    set most 0
+    foreach {name runs steps per_step share kind} $table {
+        if {$name eq $search} { set most [require_count "periods a step of $name" $per_step] }
+    }
+    for {set step_periods $most} {$step_periods >= 1} {incr step_periods -1} {
+        if {[dict get [budget $instances $seconds $table $step_periods] total_min] <= $limit_min} {
+            return $step_periods
+        }
+    }
+    return 0
 }
 
 # The same, failing with the figure reached when the total is above the limit.
@@ -214,15 +286,23 @@ proc budget::ci::check {instances seconds {table ""} {step_periods ""}} {
 }
 
 # commands
-proc budget::ci::lines {result seconds instances} {
+proc budget::ci::lines {result seconds instances {step_periods ""}} {
     dict with result {}
-    set out [list seconds_per_period_instance $seconds instances $instances]
+    set out {}
+    dict for {kind cost} $seconds {
+        lappend out seconds_per_period_instance_$kind $cost
+    }
+    lappend out instances $instances
     dict for {name value} $minutes {
         lappend out ${name}_min $value
     }
     lappend out periods $periods simulation_min $simulation_min fixed_min $fixed_min \
         total_min $total_min limit_min $limit_min margin_min $margin_min \
         largest_[lindex $largest 0]_min [lindex $largest 1] instances_fit $instances_fit
+    if {$step_periods eq ""} {
+        lappend out instances_fit_search_1 [dict get [budget $instances $seconds "" 1] instances_fit] \
+            search_periods_a_step [search_fit $instances $seconds]
+    }
     return $out
 }
 
@@ -242,7 +322,7 @@ proc budget::ci::command_search {instances step_periods} {
     require_count INSTANCES $instances
     set step_periods [require_count PERIODS_A_STEP $step_periods]
     set seconds [seconds]
-    return [lines [budget $instances $seconds "" $step_periods] $seconds $instances]
+    return [lines [budget $instances $seconds "" $step_periods] $seconds $instances $step_periods]
 }
 
 proc budget::ci::command_otas {} {
@@ -251,15 +331,20 @@ proc budget::ci::command_otas {} {
     lappend out otas [dict get $counts total]
 }
 
-# Rows {budget item corner figure bound margin unit source} for the report: the total against
-# the limit at INSTANCES, by default the six OTAs' instances counted in their netlist (Budgets,
-# section CI cost), with the largest line in the item.
+# Rows {budget item corner figure bound margin unit source} for the report, at INSTANCES, by
+# default the six OTAs' instances counted in their netlist (Budgets, section CI cost): the total
+# against the limit, with the largest line and the offset search's periods a step that fit in the
+# item, and the instance cap of rx_top against those instances.
 proc budget::ci::rows {{instances ""}} {
     variable limit_min
     if {$instances eq ""} { set instances [dict get [ota_instances] total] }
-    set result [budget $instances [seconds]]
+    set seconds [seconds]
+    set result [budget $instances $seconds]
     lassign [dict get $result largest] line minutes
-    list [list ci [list total $instances instances, largest $line [format %.1f $minutes] min] - \
-        [dict get $result total_min] $limit_min [dict get $result margin_min] min \
-        "ci_cost.fixture; the six OTAs of blocks/ota_wr/ota_wr.spice"]
+    set source "ci_cost.fixture; the six OTAs of blocks/ota_wr/ota_wr.spice"
+    set cap [dict get $result instances_fit]
+    list [list ci [list total $instances instances, largest $line [format %.1f $minutes] min, \
+                       search fits at [search_fit $instances $seconds] periods a step] - \
+              [dict get $result total_min] $limit_min [dict get $result margin_min] min $source] \
+        [list ci [list instance cap of rx_top] - $cap $instances [expr {$cap - $instances}] instances $source]
 }

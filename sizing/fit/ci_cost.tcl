@@ -1,13 +1,23 @@
 #!/usr/bin/env tclsh
-# Generator of sizing/ci_cost.fixture: tclsh sizing/fit/ci_cost.tcl ?NETLIST? ?FIXTURE?
+# Generator of sizing/ci_cost.fixture: tclsh sizing/fit/ci_cost.tcl ?FIXTURE? ?KIND ...?
 
 source [file join [file dirname [file normalize [info script]]] corner.tcl]
 
 namespace eval fit_ci_cost {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    variable deck [file join $root benches timing ota_wr_speed_timing.spice]
-    variable cell ota_wr_s1
+
+    # The deck timed for each kind of bench of benches/step_limits.spice: the ota_wr_speed bench's
+    # transient on one ota_wr_s1, and the step-limit study's decks on the receiver's stand-in.
+    variable decks {
+        ota      benches/timing/ota_wr_speed_timing.spice
+        pulse    benches/study_step_detect.spice
+        leak     benches/study_step_leak.spice
+        offset   benches/study_step_offset.spice
+        sawtooth benches/study_step_sawtooth.spice
+    }
+    variable includes {benches/stimulus.spice benches/study_step_rx.spice benches/step_limits.spice}
+    variable cells {ota_wr_s1 buffer_s1}
     # Other jobs on the machine slow single runs by up to 2 times, and the budget takes the
     # median, so five runs.
     variable runs 5
@@ -40,51 +50,150 @@ proc fit_ci_cost::instances {path cell} {
     return $count
 }
 
-# The figures of one ngspice log: transient time, time points and simulated periods.
+# PSP instances that a deck simulates: its top-level lines with each X line expanded into the
+# subcircuit it names, from the deck and the files it includes in its folder. A kit device
+# line counts one; a subcircuit defined in none of them (the kit's cap_cmim) counts none.
+proc fit_ci_cost::deck_instances {path} {
+    set folder [file dirname $path]
+    set top {}
+    set subckts {}
+    set files [list $path]
+    set seen {}
+    while {[llength $files]} {
+        set files [lassign $files file]
+        if {$file in $seen} { continue }
+        lappend seen $file
+        if {![file readable $file]} {
+            error "no netlist at $file"
+        }
+        set f [open $file]
+        set text [string tolower [read $f]]
+        close $f
+        set text [regsub -all {\n\+} $text " "]
+        set inside ""
+        set first [expr {$file eq $path}]
+        foreach line [split $text \n] {
+            if {$first} { set first 0; continue }
+            set fields [regexp -all -inline {\S+} $line]
+            set key [lindex $fields 0]
+            if {$key eq ".control"} { set inside .control }
+            if {$inside eq ".control"} {
+                if {$key eq ".endc"} { set inside "" }
+                continue
+            }
+            if {$key eq ".include"} {
+                lappend files [file join $folder [string trim [lindex $fields 1] {"'}]]
+            } elseif {$key eq ".subckt"} {
+                set inside [lindex $fields 1]
+                dict set subckts $inside {}
+            } elseif {$key eq ".ends"} {
+                set inside ""
+            } elseif {[string index $key 0] eq "x"} {
+                set words [lmap w [lrange $fields 1 end] {expr {[string first = $w] < 0 ? $w : [continue]}}]
+                set model [lindex $words end]
+                if {$inside eq ""} {
+                    lappend top $model
+                } else {
+                    dict lappend subckts $inside $model
+                }
+            }
+        }
+    }
+    set count [count_models $top $subckts {}]
+    if {$count == 0} {
+        error "$path: no PSP instance"
+    }
+    return $count
+}
+
+proc fit_ci_cost::count_models {models subckts path} {
+    set count 0
+    foreach model $models {
+        if {[regexp {^sg13_lv_[np]mos$} $model]} {
+            incr count
+        } elseif {[dict exists $subckts $model]} {
+            if {$model in $path} {
+                error "subcircuit $model holds itself"
+            }
+            incr count [count_models [dict get $subckts $model] $subckts [concat $path [list $model]]]
+        }
+    }
+    return $count
+}
+
+# The figures of one ngspice log: transient time and time points, summed over the analyses
+# of a search, and simulated periods.
 proc fit_ci_cost::read_log {path} {
     set f [open $path]
     set text [read $f]
     close $f
-    set result {}
-    foreach {name pattern} {
-        transient_s {\nTransient analysis time\s*=\s*(\S+)}
-        points {\nTransient timepoints\s*=\s*(\S+)}
-        periods {\nperiods = (\S+)}
-        tau_us {\ntau_us = (\S+)}
-    } {
-        if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
-            error "$path: no '$name' figure"
-        }
-        dict set result $name $value
+    set result [dict create transient_s 0.0 points 0]
+    foreach {- value} [regexp -all -inline {\nTransient analysis time\s*=\s*(\S+)} $text] {
+        dict set result transient_s [expr {[dict get $result transient_s] + $value}]
     }
+    foreach {- value} [regexp -all -inline {\nTransient timepoints\s*=\s*(\d+)} $text] {
+        dict incr result points $value
+    }
+    if {[dict get $result points] == 0} {
+        error "$path: no 'points' figure"
+    }
+    if {![regexp {\nperiods = (\S+)} $text -> value] || ![string is double -strict $value]} {
+        error "$path: no 'periods' figure"
+    }
+    dict set result periods $value
     return $result
 }
 
-# One run of the timing deck in RUNDIR: wall time around the whole ngspice run, so it
-# includes reading the models and the operating point, as the budget counts a CI run.
-proc fit_ci_cost::run {netlist rundir} {
-    variable deck
-    variable cell
+# A run folder for DECK: the deck, the files it includes and the extracted cells.
+proc fit_ci_cost::prepare {deck rundir netlists} {
+    variable root
+    variable includes
     global env
     file delete -force $rundir
     file mkdir $rundir
     file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
-    file copy $deck $rundir
-    file copy $netlist [file join $rundir $cell.spice]
-
-    set start [clock microseconds]
-    set status [catch {exec sh -c "cd '$rundir' && ngspice -b [file tail $deck] > timing.log 2>&1"} message]
-    set wall [expr {([clock microseconds] - $start) * 1e-6}]
-    if {$status} {
-        error "ngspice failed ($message), see [file join $rundir timing.log]"
+    file copy [file join $root $deck] $rundir
+    foreach path $includes {
+        file copy [file join $root $path] $rundir
     }
-    return [dict merge [read_log [file join $rundir timing.log]] [dict create wall_s $wall]]
+    dict for {cell path} $netlists {
+        file copy $path [file join $rundir $cell.spice]
+    }
+    return [file join $rundir [file tail $deck]]
 }
 
-proc fit_ci_cost::main {netlist path} {
+# One run of a deck in its folder: wall time around the whole ngspice run, so it includes
+# reading the models and the operating point, as the budget counts a CI run.
+proc fit_ci_cost::run {path} {
+    set rundir [file dirname $path]
+    set name [file tail $path]
+    set log [file rootname $name].log
+    set start [clock microseconds]
+    set status [catch {exec sh -c "cd '$rundir' && ngspice -b '$name' > '$log' 2>&1"} message]
+    set wall [expr {([clock microseconds] - $start) * 1e-6}]
+    if {$status} {
+        error "ngspice failed ($message), see [file join $rundir $log]"
+    }
+    return [dict merge [read_log [file join $rundir $log]] [dict create wall_s $wall]]
+}
+
+# The kind's step limit and reltol from benches/step_limits.spice.
+proc fit_ci_cost::limit_of {kind} {
     variable root
-    variable deck
-    variable cell
+    set f [open [file join $root benches step_limits.spice]]
+    set text [read $f]
+    close $f
+    if {![regexp "\n\\.param tmax_$kind = (\\S+)\n" $text -> limit]
+            || ![regexp "\n\\.param reltol_$kind = (\\S+)\n" $text -> reltol]} {
+        error "benches/step_limits.spice holds no limit of $kind"
+    }
+    return [list $limit $reltol]
+}
+
+proc fit_ci_cost::main {path kinds} {
+    variable root
+    variable decks
+    variable cells
     variable runs
 
     set version [fit::ngspice_environment]
@@ -97,48 +206,68 @@ proc fit_ci_cost::main {netlist path} {
     }
     # nproc alone counts OMP_NUM_THREADS, which is 1 here
     set cores [exec nproc --all]
+    set netlists {}
+    foreach cell $cells {
+        set netlist [file join $root build extracted $cell.spice]
+        if {![file readable $netlist]} {
+            error "no extracted $cell at $netlist: run signoff extract signoff/rx.toml $cell"
+        }
+        dict set netlists $cell $netlist
+    }
     set load [lindex [split [exec cat /proc/loadavg]] 0]
-    set count [instances $netlist $cell]
 
-    # runs, one after the other
-    set lines {}
-    set periods ""
-    for {set number 1} {$number <= $runs} {incr number} {
-        set figures [run $netlist [file join $root build ci-budget run$number]]
-        dict with figures {}
-        lappend lines [format {run %d %.3f %.3f %d %.4e} $number $wall_s $transient_s $points \
-            [expr {$wall_s / $periods / $count}]]
+    # runs, one after the other, deck by deck
+    set blocks {}
+    foreach kind $kinds {
+        set deck [dict get $decks $kind]
+        lassign [limit_of $kind] limit reltol
+        set lines [list "kind $kind $deck" "limit $limit" "reltol $reltol"]
+        set count ""
+        set points {}
+        for {set number 1} {$number <= $runs} {incr number} {
+            set copy [prepare $deck [file join $root build ci-budget $kind run$number] $netlists]
+            if {$count eq ""} {
+                set count [deck_instances $copy]
+                lappend lines "instances $count"
+            }
+            set figures [run $copy]
+            dict with figures {}
+            if {$number == 1} {
+                lappend lines "periods [format %g $periods]"
+            }
+            lappend lines [format {run %d %.3f %.3f %d %.4e} $number $wall_s $transient_s $points \
+                [expr {$wall_s / $periods / $count}]]
+            puts [lindex $lines end]
+        }
+        lappend blocks [join $lines \n]
     }
     set load_end [lindex [split [exec cat /proc/loadavg]] 0]
 
     set f [open $path w]
-    puts $f "# generated by sizing/fit/ci_cost.tcl from [file tail $deck]: make ci-budget"
+    puts $f "# generated by sizing/fit/ci_cost.tcl from the decks below: make ci-budget"
     puts $f "# $version at $commit, $cores cores ($cpu), load average $load before and $load_end after,"
     puts $f "# one ngspice thread, runs one after the other."
-    puts $f "# Each run is the whole ngspice run of the deck on the netlist below, timed around it. The"
-    puts $f "# figure a run is its wall time over the simulated periods of 28.6 us and the netlist's PSP"
-    puts $f "# instances (tau_us confirms the circuit: the ota_wr_speed bench's settling time constant)."
-    set name [file normalize $netlist]
-    if {[string first $root/ $name] == 0} {
-        set name [string range $name [string length $root/] end]
-    }
-    puts $f "netlist $name"
-    puts $f "instances $count"
-    puts $f "periods [format %g $periods]"
-    puts $f "tau_us [format %.2f $tau_us]"
+    puts $f "# Each deck runs at its kind's step limit and reltol (benches/step_limits.spice) on the"
+    puts $f "# extracted cells, and each run is the whole ngspice run, timed around it. The figure a run"
+    puts $f "# is its wall time over the simulated periods of 28.6 us and the deck's PSP instances."
     puts $f "# run number wall_s transient_s timepoints seconds_per_period_per_instance"
-    puts $f [join $lines \n]
+    puts $f [join $blocks \n]
     close $f
-    return $lines
+    return $blocks
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set netlist [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $fit_ci_cost::root build extracted ota_wr_s1.spice]}]
-    set path [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $fit_ci_cost::root sizing ci_cost.fixture]}]
-    if {[catch {fit_ci_cost::main $netlist $path} lines]} {
-        puts stderr "fit_ci_cost: $lines"
+    set path [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $fit_ci_cost::root sizing ci_cost.fixture]}]
+    set kinds [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : [dict keys $fit_ci_cost::decks]}]
+    foreach kind $kinds {
+        if {![dict exists $fit_ci_cost::decks $kind]} {
+            puts stderr "fit_ci_cost: unknown kind '$kind' (kinds: [dict keys $fit_ci_cost::decks])"
+            exit 1
+        }
+    }
+    if {[catch {fit_ci_cost::main $path $kinds} blocks]} {
+        puts stderr "fit_ci_cost: $blocks"
         exit 1
     }
-    puts [join $lines \n]
     puts "fit_ci_cost: wrote $path"
 }
