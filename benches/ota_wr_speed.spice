@@ -16,7 +16,9 @@ ota_wr_speed: follower-integrator time constant of ota_wr_s1 and its DC shift un
 *   offset_mv     = out - inp, settled, before the pulse train
 *   dc_shift_mv   = mean of out over the last pulse cycle minus 0.4 V (information: a linear
 *                   follower gives the input's mean, 0.25*20 mV = 5 mV, plus offset_mv)
+* The transient takes the step limit and reltol of the OTA benches, benches/step_limits.spice.
 
+.include step_limits.spice
 .options reltol=1e-4
 .param ibias = 5n
 .param isink = {max(ibias, 10n)}
@@ -74,7 +76,8 @@ let n_pair = (v_source_high - v_source_low)/(ut*ln(1.05/0.95))
 set n_fit = $&n_pair
 
 * step and pulse train
-tran 100n $&t_stop 0 100n
+option reltol = $&reltol_ota
+tran $&tmax_ota $&t_stop 0 $&tmax_ota
 let c_load = $c_fit
 let n_pair = $n_fit
 meas tran ut find v(ut) at=t_step
