@@ -235,8 +235,10 @@ proc fit_ci_cost::main {path kinds} {
             if {$number == 1} {
                 lappend lines "periods [format %g $periods]"
             }
-            lappend lines [format {run %d %.3f %.3f %d %.4e} $number $wall_s $transient_s $points \
-                [expr {$wall_s / $periods / $count}]]
+            # The figure comes from the wall time as printed, so that a reader can check it.
+            set wall [format %.3f $wall_s]
+            lappend lines [format {run %d %s %.3f %d %.4e} $number $wall $transient_s $points \
+                [expr {$wall / $periods / $count}]]
             puts [lindex $lines end]
         }
         lappend blocks [join $lines \n]
