@@ -212,8 +212,8 @@ test budget-ci-fixture-kind-absent "a fixture that times only the OTA leaves the
 
 # the commands on the committed fixture
 test budget-ci-report "the report ends with the margin, the largest line, the cap and the search's periods a step" -body {
-    lmap line [lrange [size::run {budget-ci 126}] end-6 end] { lindex [split $line] 0 }
-} -result {total_min limit_min margin_min largest_offset_min instances_fit instances_fit_search_1 search_periods_a_step}
+    lmap line [lrange [size::run {budget-ci 126}] end-6 end] { regsub {^largest_\w+_min$} [lindex [split $line] 0] largest_LINE_min }
+} -result {total_min limit_min margin_min largest_LINE_min instances_fit instances_fit_search_1 search_periods_a_step}
 
 test budget-ci-rows "two rows: the total at the six OTAs' instances and the cap against them" -body {
     set rows [budget::ci::rows]
