@@ -24,7 +24,7 @@ test budget-ci-table-periods "the table holds the architecture's 17 500 periods 
 test budget-ci-table-kinds "every line names one of the kinds of benches/step_limits.spice" -body {
     source [file join $here .. sizing fit step_limit.tcl]
     set kinds [dict keys [step_limit::read_limits]]
-    lsort -unique [lmap {name runs steps per_step share kind} $budget::ci::table { expr {$kind in $kinds} }]
+    lsort -unique [lmap {line count steps per_step share kind} $budget::ci::table { expr {$kind in $kinds} }]
 } -result 1
 
 test budget-ci-detect-line "detect's line by hand at 230 instances and 3.0 ms" -body {
