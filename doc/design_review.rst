@@ -228,8 +228,8 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - medium
      - Full table, bg_move held 1 ms after the ramp, offset search shared with idle_margin,
        about 17 500 periods (architecture, section 9).
-     - budget.tcl's CI table against measured seconds per period (3.0 ms a period per PSP
-       instance, ``doc/ci-budget.md``). Pending ``plan:sizing:budget``,
+     - budget.tcl's CI table against measured seconds per period, by kind of bench since the
+       step-limit study (DR-27, ``doc/ci-budget.md``). Pending ``plan:sizing:budget``,
        ``plan:budget:instances``.
    * - DR-25
      - N devices at a few nA sit at V_GS ≈ 0 at 85 °C (5.4 nA at V_GS = 0 in a 4/20 µm unit
@@ -260,7 +260,14 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - medium
      - ``make ci-budget`` times a deck whose comparator toggles at 35 kHz; the instance cap and
        the offset search's periods follow from it (architecture, section 9).
-     - Repair 5b-1, not done yet. Pending ``plan:budget:instances``.
+     - Step-limit study (``doc/studies/step_limit.md``, runs at 9ea3638): on a 93-instance
+       stand-in whose comparator toggles at 35 kHz into 1 pF, 5 µs keeps every edge within
+       0.065 µs but takes only 2.5 to 2.9 times fewer points, and reltol 1e-3 moves edges by
+       0.26 µs and more from 500 ns up; quiet decks take 11.4 to 11.9 times fewer. ``make
+       ci-budget`` at 337dcf3 times each kind at its limit (2.17 ms a period and PSP instance
+       for the pulse train, 2.35 ms for the sawtooth). The budget closes at the six OTAs' 126
+       instances (57.1 min) with a cap of 137. Pending ``plan:budget:instances``,
+       ``plan:study:step_limit_rx``.
    * - DR-28
      - The 20-times rule raises the lowpass current and so its capacitors, unless the sinks'
        current is set apart from the tail's and the pair sits on ``ml`` P units.

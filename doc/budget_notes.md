@@ -135,90 +135,92 @@ that it keeps the input range the folded cell has, because a degenerated input l
 One run of `.ci/run` must end within the specification's limit of 60 minutes on 2 cores. The
 architecture (section 9, Sign-off) gives 25 minutes of that to installs, layout and checks, and
 counts the rest in simulated pulse periods of 28.6 µs: about 17 500 periods for the rx rows, the
-stretch rows and the faults. `sizing/budget/ci.tcl` keeps that table as code and turns every line
-into minutes on the 2 cores:
+stretch rows and the faults. `sizing/budget/ci.tcl` keeps that table as code, each line with the
+kind of bench whose cost it takes, and turns every line into minutes on the 2 cores:
 
-    minutes = periods × seconds per period per PSP instance × instances / 2 / 60
+    minutes = periods × seconds per period per PSP instance of its kind × instances / 2 / 60
 
 A line that simulates only part of the receiver counts its share of the instances. The
 hysteresis_width line runs the comparator alone, which holds about a twentieth of rx_top, so its
-600 periods count as 30. The AC rows simulate no periods and are left out.
+900 periods (tt_0, tt_85 and ff_85, 30 seeds, 10 steps) count as 45. The AC rows simulate no
+periods and are left out.
+
+The kinds are those of the study *Step limit of the benches*, each with its own step limit in
+`benches/step_limits.spice`. The detect rows, the supply and dc_shift rows and the unity-ratio
+fault take the pulse train's cost, because their comparator toggles (the fault's leak bench
+counts the edges of a comparator without hysteresis). The sawtooth and bg_move, a moving
+background under pulses, take the sawtooth's. The leak row, idle and its straddle fault, whose
+comparator holds its state, take the leak count's. The offset search and hysteresis_width, both
+trip searches, take an offset-search step's.
 
 | command | prints |
 |---|---|
-| `budget-ci INSTANCES` | every line's minutes (`NAME_min`), the periods, the simulation's minutes, the fixed 25 minutes, the total, the limit, the margin, the largest line (`largest_NAME_min`) and `instances_fit`, the largest count that fits |
+| `budget-ci INSTANCES` | each kind's cost, every line's minutes (`NAME_min`), the periods, the simulation's minutes, the fixed 25 minutes, the total, the limit, the margin, the largest line (`largest_NAME_min`), `instances_fit` (the instance cap of rx_top with the search at 5 periods a step), `instances_fit_search_1` (the cap at 1 period a step) and `search_periods_a_step` (the most periods a step, 5 down to 1, at which INSTANCES fit, or 0) |
 | `budget-ci-check INSTANCES` | the same, but fails with the total, the largest line and the count that fits when the total is above 60 minutes |
-| `budget-ci-search INSTANCES PERIODS_A_STEP` | the same with the offset search shortened to PERIODS_A_STEP periods a step (5 in the architecture) |
+| `budget-ci-search INSTANCES PERIODS_A_STEP` | the same with the offset search shortened to PERIODS_A_STEP periods a step |
 | `budget-ci-otas` | the PSP instances of each OTA cell that the design file draws, counted in `blocks/ota_wr/ota_wr.spice`, and of the receiver's six OTAs |
 
 For example:
 
-    tclsh sizing/size.tcl budget-ci 138     # ... total_min = 87.9864, margin_min = -27.9864, instances_fit = 76
+    tclsh sizing/size.tcl budget-ci 126     # ... total_min = 57.0654, margin_min = 2.93457, instances_fit = 137
 
 ### The measured cost
 
-The cost of a period comes from `sizing/ci_cost.fixture`. Its generator, `sizing/fit/ci_cost.tcl`,
-runs the timing deck of Simulation cost for the CI budget (section What is timed) five times on the
-extracted `ota_wr_s1`, which holds 23 PSP instances since it was folded, and divides each run's
-wall time by the 30 simulated periods and the 23 instances. It is rewritten with
+The cost of a period comes from `sizing/ci_cost.fixture`, which `make ci-budget` rewrites: five
+runs of each kind's deck at its step limit on the extracted cells, their wall time over the
+periods and the deck's PSP instances (Simulation cost for the CI budget). The budget takes the
+median of each kind. The committed fixture was made at 337dcf3:
 
-    make ci-budget      # extracts ota_wr_s1, runs ngspice five times in build/ci-budget/runN
-
-The committed fixture was made with `make ci-budget` at a098f15 (ngspice-45, 8 cores), with the
-runs one after the other. No other process took more than 20 % of a core during the runs, in
-samples every 2 s:
-
-| run | wall | per period per PSP instance |
+| kind | step limit, reltol | per period per PSP instance |
 |---|---|---|
-| 1 | 2.25 s | 3.26 ms |
-| 2 | 2.07 s | 3.00 ms |
-| 3 | 2.16 s | 3.13 ms |
-| 4 | 2.16 s | 3.13 ms |
-| 5 | 2.21 s | 3.20 ms |
+| ota (the `ota_wr_speed` bench's transient) | 2 µs, 1e-3 | 0.52 ms |
+| pulse train with an edge count | 5 µs, 1e-4 | 2.17 ms |
+| leak count | 5 µs, 1e-3 | 0.51 ms |
+| offset-search step | 5 µs, 1e-3 | 1.17 ms |
+| sawtooth | 5 µs, 1e-4 | 2.35 ms |
 
-The budget takes the median, **3.13 ms per simulated period per PSP instance**. The cell before
-it was folded, 37 instances, gave 3.09 ms at 66305c3, so the cost per instance has not changed
-with the circuit. An earlier fixture, made at 29f23f9 while other jobs ran on the machine, gave a
-median of 4.48 ms (3.05 to 5.49 ms), so a loaded machine can make a period up to 1.8 times dearer.
+The OTA kind takes no line of the table; it is timed for the OTA benches. At 100 ns the OTA deck
+cost 3.13 ms (a098f15), six times its cost now. In the study's runs the stand-in decks'
+transient times fell about twofold where the comparator toggles and 7 to 11 times where it does
+not.
 
 ### The instance count of rx_top
 
 rx_top is not built, so its instance count is an argument. Its six OTA instances (architecture,
 section 3.3) give a lower bound. Each is counted in the netlist of the cell that the design file
-draws it as, which is the folded `ota_wr_s1` (23 PSP instances) for all six today, so the six OTAs
-hold 6 × 23 = 138 instances (`budget-ci-otas`). Before the cell was folded they held 230. The bias,
-the photoreceptor, the comparator, the servo and the gainamps' feedback elements are not counted,
-because they have no netlist yet. They can only add to 138.
+draws it as, which is the folded `ota_wr_s1` (21 PSP instances) for all six today, so the six OTAs
+hold 6 × 21 = 126 instances (`budget-ci-otas`). The bias, the photoreceptor, the comparator, the
+servo and the gainamps' feedback elements are not counted, because they have no netlist yet.
+They can only add to 126.
 
 ### Result
 
-At 138 instances, from `tclsh sizing/size.tcl budget-ci 138` at b284a86 with the fixture of a098f15:
+At 126 instances, from `tclsh sizing/size.tcl budget-ci 126` at 15e9f21 with the fixture of
+337dcf3:
 
-| line | periods | minutes on 2 cores |
-|---|---|---|
-| offset (10 steps × 5 periods) | 6 000 | 21.6 |
-| bg_move | 4 620 | 16.6 |
-| sawtooth | 2 148 | 7.7 |
-| detect | 720 | 2.6 |
-| idle, straddle fault, detect_mismatch | 600 each | 2.2 each |
-| detect_wide, detect_supply_range | 480 each | 1.7 each |
-| leak, unity-ratio fault | 360 each | 1.3 each |
-| supply, dc_shift | 240 each | 0.9 each |
-| hysteresis_width | 30 | 0.1 |
-| simulation | 17 478 | 63.0 |
-| total with the fixed 25 minutes | | 88.0 |
+| line | kind | periods | minutes on 2 cores |
+|---|---|---|---|
+| bg_move | sawtooth | 4 620 | 11.4 |
+| offset (10 steps × 5 periods) | offset | 6 000 | 7.4 |
+| sawtooth | sawtooth | 2 148 | 5.3 |
+| detect | pulse | 720 | 1.6 |
+| detect_mismatch | pulse | 600 | 1.4 |
+| detect_wide, detect_supply_range | pulse | 480 each | 1.1 each |
+| unity-ratio fault | pulse | 360 | 0.8 |
+| supply, dc_shift | pulse | 240 each | 0.5 each |
+| idle, straddle fault | leak | 600 each | 0.3 each |
+| leak | leak | 360 | 0.2 |
+| hysteresis_width | offset | 45 | 0.1 |
+| simulation | | 17 493 | 32.1 |
+| total with the fixed 25 minutes | | | 57.1 |
 
-The budget does not close. The total of 88.0 minutes is 28.0 minutes over the limit (68.4 minutes
-over at 230 instances before the fold), and the largest lines are the offset search and bg_move.
-At most 76 instances fit.
-
-The lever the architecture names is a shorter offset search, with fewer periods a step, and never
-a dropped row. Even at 1 period a step the search still takes 4.3 minutes, and the total is 70.7
-minutes, with 105 instances that fit (`budget-ci-search 138 1`). The rows other than the offset
-search already take 41.4 minutes at 138 instances, more than the 35 minutes left. The search
-alone therefore cannot close the budget, and rx_top needs fewer instances or a cheaper simulated
-period as well. Note that the timed run's cost is set by its 100 ns step limit (Simulation cost
-for the CI budget, section Results), so a bench's step limit moves its cost about in proportion.
+The budget closes at the six OTAs' count with 2.9 minutes to spare, and the instance cap of
+rx_top is 137 with the offset search at its 5 periods a step. The lines whose comparator toggles
+take 23.8 of the 32.1 simulated minutes, and bg_move is the largest. The comparator, the bias,
+the servo and the photoreceptor must fit in the 11 instances left, which they will not: the
+study's comparator stand-in alone holds 29. The lever the architecture names is a shorter offset
+search, never a dropped row: at 1 period a step the cap is 168 instances
+(`budget-ci-search 126 1`: 51.2 minutes at 126).
 
 The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
 runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.
@@ -765,3 +767,7 @@ the folded cell, and only the window closes:
 | offset | without the servo, 3 mV at tt_85 | −15.2 mV | −11.6 mV |
 | hysteresis | the falling trip without the servo at tt_85, architecture's plan | −24.3 mV | −23.0 mV |
 | window | V− above zero plus the offset | +1.50 mV | +1.50 mV |
+
+In the report made at 15e9f21, after the step-limit study and with each line at its kind's cost,
+the CI cost closes at the six OTAs' 126 instances with +2.9 minutes, and its instance cap of
+rx_top is 137 (section CI cost).

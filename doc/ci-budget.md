@@ -2,77 +2,68 @@
 
 The CI budget of the architecture (section 9) is counted in simulated pulse periods of 28.6 µs. To
 turn periods into minutes, `sizing/budget.tcl` needs the cost of one period for each PSP instance
-of an extracted netlist. This page gives that cost, measured on the first block, `ota_wr_s1`.
+of an extracted netlist. That cost depends on the kind of bench: where the comparator toggles at
+35 kHz its edges set the time step, and elsewhere the step limit does (study *Step limit of the
+benches*). This page gives the cost of each kind, measured at its own step limit and reltol.
 
 ## What is timed
 
-The timed circuit is the transient of the `ota_wr_speed` bench, with the extracted `ota_wr_s1` as a
-follower-integrator (out tied to inn) with one 43.2 × 43.2 µm `cap_cmim` load of 2.81 pF, at
-I_B = 5 nA with the sinks at I_S = 10 nA, tt, 0 °C and 1.2 V. Its input takes a 2 mV step at
-20 µs and then 16 pulses at 35 kHz (25 % duty, 20 mV high) from 400 µs on, so a run simulates
-857 µs, or 30 periods. The deck is
-`benches/timing/ota_wr_speed_timing.spice`. It leaves out the bench's n fit and its AC point, so
-every PSP instance simulated is one of the cell's.
+`make ci-budget` extracts `ota_wr_s1` and `buffer_s1` and runs `sizing/fit/ci_cost.tcl`, which
+times one deck for each kind of `benches/step_limits.spice`, five times, one run after the
+other:
 
-The transient settings are the bench's, a 100 ns step limit (`tran 100n 857u 0 100n`), reltol 1e-4
-and ngspice's defaults otherwise. ngspice runs on one thread. Note that ngspice evaluates devices on
-two threads unless `num_threads` is set, and the kit's `.spiceinit` does not set it, so the deck
-sets it to 1.
+| kind | deck | circuit | PSP instances | periods a run | step limit, reltol |
+|---|---|---|---|---|---|
+| ota | `benches/timing/ota_wr_speed_timing.spice` | the `ota_wr_speed` bench's transient: one `ota_wr_s1` follower-integrator on 2.81 pF at I_B = 5 nA, I_S = 10 nA | 21 | 30 | 2 µs, 1e-3 |
+| pulse | `benches/study_step_detect.spice` | the receiver's stand-in, 16 amp-4 pulses, OUT toggling | 93 | 19.5 | 5 µs, 1e-4 |
+| leak | `benches/study_step_leak.spice` | the stand-in, 16 leak pulses, OUT quiet | 93 | 19.5 | 5 µs, 1e-3 |
+| offset | `benches/study_step_offset.spice` | the stand-in, 12 search steps of 5 periods, OUT rising once in a passing step | 93 | 60 | 5 µs, 1e-3 |
+| sawtooth | `benches/study_step_sawtooth.spice` | the stand-in, one 200 Hz sawtooth period under amp-4 pulses | 93 | 178.5 | 5 µs, 1e-4 |
 
-The extracted folded `ota_wr_s1` holds 23 PSP instances (every `sg13_lv_nmos` and
-`sg13_lv_pmos` line, the 10 dummies included, since they are simulated) and 59 parasitic
-capacitors. The wall time is taken around the whole ngspice run, so it includes reading the
-models and the operating point, about 0.16 s a run.
+The stand-in is `rx_stand_in` of `benches/study_step_rx.spice`: the receptor, four extracted
+`ota_wr_s1` and the extracted `buffer_s1`. The generator counts the PSP instances of each deck
+from the deck and the files it includes, each subcircuit instance expanded and the dummies
+counted, since they are simulated. All corners are tt_0, and ngspice runs on one thread. Note
+that ngspice evaluates devices on two threads unless `num_threads` is set, and the kit's
+`.spiceinit` does not set it, so every deck sets it to 1.
+
+The wall time is taken around the whole ngspice run, so it includes reading the models and the
+operating point, as a CI run pays them: about 0.16 s for the OTA deck and 0.46 s for the
+stand-in. The offset search pays a reset and an operating point at each of its 12 steps, so its
+wall time is 3.4 times its transient time.
 
 ## Results
 
-`make ci-budget` makes five runs one after the other and writes them to `sizing/ci_cost.fixture`,
-which the CI budget reads (Budgets, section CI cost). The committed fixture was made at a098f15,
-the folded cell, with ngspice-45 on a machine with 8 cores (`nproc --all`), an "AMD EPYC" under
-KVM as `/proc/cpuinfo` names it. No other process took more than 20 % of a core in samples every
-2 s during the runs. The one-minute load average was 3.7 before and 3.3 after, which was left
-from jobs that had ended before the runs began.
+`make ci-budget` at 337dcf3 (ngspice-45, 8 cores, "AMD EPYC" under KVM) wrote
+`sizing/ci_cost.fixture`. Other sessions' jobs ran on the machine: the one-minute load average,
+sampled every 10 s, was 1.9 at the start and between 1.5 and 7.6 during the runs.
 
-| run | wall | transient alone | per period per PSP instance |
+| kind | wall a run | per period per PSP instance, median | five runs |
 |---|---|---|---|
-| 1 | 2.25 s | 2.10 s | 3.26 ms |
-| 2 | 2.07 s | 1.91 s | 3.00 ms |
-| 3 | 2.16 s | 2.00 s | 3.13 ms |
-| 4 | 2.16 s | 2.00 s | 3.13 ms |
-| 5 | 2.21 s | 2.04 s | 3.20 ms |
+| ota | 0.33 s | **0.52 ms** | 0.51 to 0.53 ms |
+| pulse | 3.93 s | **2.17 ms** | 2.10 to 2.21 ms |
+| leak | 0.92 s | **0.51 ms** | 0.50 to 0.51 ms |
+| offset | 6.53 s | **1.17 ms** | 1.15 to 1.20 ms |
+| sawtooth | 39.0 s | **2.35 ms** | 2.25 to 2.53 ms |
 
-The budget takes the median, **3.13 ms per simulated period per PSP instance** (3.00 to 3.26 ms).
-The cell before it was folded, with 37 PSP instances, gave a median of 3.09 ms at 66305c3, and the
-first three runs at 1c59cf5 gave 2.78 to 3.50 ms with the schematic at 2.77 ms. So the cost per
-instance has not changed with the circuit, and the wall time of a run falls with the instance
-count.
+Three earlier runs were not kept. Two, on the tree of 1e99c79 with documents uncommitted and at
+1856a3d, wrote figures that a sub-second run's rounded wall time put off by more than the
+reader's 1e-3; their medians were 0.53 to 0.55 ms (ota), 2.05 to 2.23 ms (pulse), 0.50 to
+0.51 ms (leak), 1.17 ms (offset) and 2.32 to 2.55 ms (sawtooth). The third, at 337dcf3 with the
+load between 7 and 19, gave 0.63, 2.56, 0.83, 1.31 and 2.58 ms, so a loaded machine makes a
+period up to 1.6 times dearer.
 
-Every run took 8 770 time points, as on the earlier cell, of which 8 571 are the floor set by the
-100 ns step limit. The cost is therefore set by the step limit rather than by the circuit's
-activity, and a bench with another step limit will cost about in proportion to its number of
-time points.
-
-The timed run settles with a time constant of 34.88 µs. `signoff sim signoff/rx.toml ota_wr_speed
---corner tt_0` prints 34.86 µs on the extracted cell at the same commit, which confirms that the
-same circuit was timed.
+The OTA deck at 100 ns cost 3.13 ms a period and PSP instance at a098f15, so its 2 µs limit and
+reltol 1e-3 make it six times cheaper. The stand-in decks whose comparator toggles cost four to
+four and a half times the OTA deck a period and instance, because their edges, not the limit,
+set the time points, as DR-27 found. The quiet stand-in decks cost about what the OTA deck
+costs.
 
 ## What it means for the budget
 
-The architecture allows about 17 500 simulated periods in one CI run, which leaves about 0.24
-core-seconds per period at the 60-minute limit. At 3.13 ms per period per PSP instance, that fits
-a receiver of about
-
-    0.24 s / 3.13 ms = 76 PSP instances
-
-(73 to 79 over the spread of the runs), which is what `budget-ci` prints as `instances_fit`. This
-is an estimate, because the cost of ngspice is not exactly linear in the instance count. The matrix
-grows with the circuit, and a larger extracted netlist carries more parasitic capacitors per
-instance.
-
-The receiver will hold about twice that count. The splitter and the two filters alone hold six
-OTA instances (architecture, section 3.3), all drawn as `ota_wr_s1` for now, so those six OTAs
-come to 138 instances before the comparator, bias, servo and photoreceptor are counted. At 138
-instances a period costs about 0.43 s, so 17 500 periods take about 7 600 core-seconds, 1.8
-times the 4 200 core-seconds that the limit leaves. The offset search at one period a step, which
-the architecture shortens first, leaves 70.7 minutes against 60 (`budget-ci-search 138 1`), so it
-does not close the budget alone either.
+The budget (Budgets, section CI cost) weighs every line of the architecture's table by the cost
+of its kind. At the six OTAs' 126 instances, the only part of rx_top counted today, one CI run
+takes 57.1 minutes on 2 cores against the specification's 60, and at most 137 instances fit with
+the offset search at 5 periods a step (`tclsh sizing/size.tcl budget-ci 126` at 15e9f21). The
+comparator, bias, servo and photoreceptor must share the 11 instances left, which is too few:
+the comparator stand-in alone holds 29. The search at 1 period a step lets 168 instances fit.

@@ -147,11 +147,12 @@ that way, will see the same unless the search's last step lies well above the th
 5 µs is the largest limit tried, because above 1 µs a toggling deck's points hardly fall. The
 limits are in `benches/step_limits.spice`, which the benches include. The one bench of the
 signoff configuration with a transient, `ota_wr_speed`, now runs at the OTA's 2 µs and reltol
-1e-3. `signoff sim signoff/rx.toml ota_wr_speed --corner C --at ibias=5n,20n,100n` at tt_0, ff_85
-and ss_0, on the bench of 79a43c2 and on the moved bench of 1e99c79, moved τ by at most 0.071 µs (tt_0, 100 nA),
-the rise time by at most 0.056 µs and offset_mv and dc_shift_mv by at most 0.013 mV. At ss_0 and
-100 nA the bench stops before its transient in both runs, because the n fit's sweep of the pair
-unit's source does not reach 1.05 times I_B/2 (`meas dc v_source_high` out of interval).
+1e-3. `signoff sim signoff/rx.toml ota_wr_speed --corner C --at ibias=5n,20n,100n` at tt_0,
+ff_85 and ss_0, on the bench of 79a43c2 and on the moved bench of 1e99c79, moved τ by at most
+0.071 µs (tt_0, 100 nA), the rise time by at most 0.056 µs and offset_mv and dc_shift_mv by at
+most 0.013 mV. At ss_0 and 100 nA the bench stops before its transient in both runs, because
+the n fit's sweep of the pair unit's source does not reach 1.05 times I_B/2 (`meas dc
+v_source_high` out of interval).
 
 The choice is the stand-ins'. When rx_top and its benches exist, each bench must repeat this
 comparison on rx_top at its kind's limit before the limit counts for it
