@@ -75,8 +75,10 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - N-MOS source-connected log receptor with its gate below VDD, so V_DS ≥ 4 UT
        everywhere. The plan measured 16.9 to 27.1 mV pulses and a leak ratio of about 9
        (architecture, section 3.1).
-     - Photoreceptor rows: slope at 30 nA ff_85 and 15 µA ss_0, V_DS at 10 nA. Pending
-       ``plan:block:photorec``.
+     - Rows ``photorec_vds`` (V_DS at 10 nA, at least 4 UT; 6.38 UT at ff_85),
+       ``photorec_slope_30n`` and ``photorec_slope_15u``, and the pulse and leak rows of
+       ``signoff/photorec.toml``, on the extracted ``photorec_ntap`` at six corners
+       (``doc/photorec.md``).
    * - DR-8
      - Degeneration grows with G and multiplies mirror mismatch: σ ≈ 19/√A mV at vph for any
        G, and 20 µm² devices give \|mean\| + 3σ ≈ 8.5 mV.
@@ -86,7 +88,7 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        figures are √2 low because they took the kit's per-device mismatch as a pair's (DR-15).
      - σ rows of ``signoff/char.toml`` at 37a2eb5, simulated/hand 0.91 to 1.09 with the pair
        A_VT 5.52 and 3.11 mV·µm. The folded OTA's offset σ row ``ota_wr_s1_offset_sigma`` met
-       on the tree of a098f15, 30 extracted samples 0.87 and 300 schematic samples 1.04 of the
+       on the tree of 7474f81, 30 extracted samples 0.76 and 300 schematic samples 0.97 of the
        hand value, which counts the kit's 4 nm width error of the narrow sinks
        (``doc/ota_wr.md``). The decision budget: pending ``plan:sizing:budget``.
    * - DR-9
@@ -138,8 +140,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Shares held at ff_85 with a sum ≤ 2.7 µA, and a bias row bounding
        I_ref(ff_85)/I_ref(tt) (architecture, section 3.3).
-     - Supply row at ff_85 and the bias row. Pending ``rx:spec:supply``,
-       ``plan:block:bias``.
+     - The bias block's rows at ff_85 (``signoff/bias.toml``): ``bias_unit`` holds I_ref at
+       ff_85, 13.25 nA, within 5 % of the unit its output table counts the budget's currents in,
+       and ``bias_supply`` its own 39.6 nA against 300 nA; I_ref(ff_85)/I_ref(tt) is 1.57 against
+       tt_0 and 1.08 against tt_85 (``doc/bias.md``). Pending ``rx:spec:supply``,
+       ``plan:bias:outputs``.
    * - DR-15
      - The σ budgets took the kit's per-device 3.9 and 2.2 mV·µm as a pair's A_VT, which is
        5.52 and 3.11 mV·µm, so every σ budget was √2 low.
@@ -212,7 +217,7 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - high
      - Weak-inversion loads (DR-20), and budget.tcl takes each OTA's input range from its
        bench as drawn (architecture, sections 3.1 and 3.3).
-     - ota_wr input-range rows on the folded cell (tree of a098f15): from 0 to 0.106 V up to
+     - ota_wr input-range rows on the folded cell (tree of 7474f81): from 0 to 0.106 V up to
        0.675 V or more at every corner and crossing, met. Pending ``plan:cell:ota_wr_wide``
        (Gm1's input ceiling), ``plan:row:bg_move``.
    * - DR-23
@@ -240,10 +245,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        ff_85 or is a driven cascode; the narrow long unit ``nl``; ``ota_wr_s1`` folded
        (architecture, sections 3.1, 3.3 and 4).
      - ``nl`` in ``sizing/units.fixture`` (0.380 nA at V_GS = 0 at ff_85, ``unit-floor n nl``).
-       Folded ``ota_wr_s1`` on the tree of a098f15: systematic offset −0.10 to +0.06 mV at 5 and
-       20 nA at every corner, gain 58.2 to 69.3 dB there (``doc/ota_wr.md``, which says how
-       each N device meets the rule). Pending ``rx:spec:ota_wr_s1_gain`` (85 °C, 5 and
-       100 nA).
+       Folded ``ota_wr_s1`` on the tree of 7474f81: systematic offset −0.11 to +0.06 mV at 5 and
+       20 nA at every corner, gain 58.4 to 70.0 dB there (``doc/ota_wr.md``, which says how
+       each N device meets the rule). The bias block's nl devices carry I_ref, 13.25 nA at
+       ff_85 (row ``bias_nl_floor``, ``doc/bias.md``). Pending ``rx:spec:ota_wr_s1_gain``
+       (85 °C, 5 and 100 nA), ``plan:bias:iref_sigma``.
    * - DR-26
      - The 20-times rule leaves the comparator without hysteresis at 85 °C: the device on the
        side held low leaks (5:4 and 7:8 of 0.5/50 µm at 150 nA: 0.88 mV at tt_85, 0.21 mV at
@@ -273,7 +279,8 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        current is set apart from the tail's and the pair sits on ``ml`` P units.
      - medium
      - Sinks fed apart at ibn, pair on ``ml`` P units (architecture, sections 3.1 and 3.3).
-     - ``ota_wr_s1`` has the ibn port; its least tail is 1.71 nA (the pair's 20 times 42.7 pA at
+     - ``ota_wr_s1`` takes its tail current at ib and its sinks' at ibn, both from P mirror
+       outputs of the bias block; its least tail is 1.71 nA (the pair's 20 times 42.7 pA at
        ff_85) with I_S ≥ 7.60 nA set apart (``doc/ota_wr.md``). The budget's I_B and C per
        instance: pending ``plan:budget:area``, ``plan:budget:swings``.
    * - DR-29
@@ -283,12 +290,16 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        V_DS,sat, vref's spread and the splitter's offsets in the budget (architecture,
        section 3.2).
      - Folded ``ota_wr_s1``'s output reaches down only to 0.249 to 0.338 V
-       (``rx:spec:ota_wr_s1_out_lo``). Pending ``plan:cell:ota_wr_plain``,
-       ``plan:budget:swings``, ``plan:row:bg_move``.
+       (``rx:spec:ota_wr_s1_out_lo``). ``ota_wr_plain`` drives the splitter: rows
+       ``ota_wr_plain_out_lo`` and ``ota_wr_plain_out_hi`` hold 0.126 V and 0.998 V or wider at
+       1.08 V and ff_85 (signoff run at 919a0ff), so the splitter alone leaves vref 0.342 to
+       0.782 V. Pending ``plan:budget:swings``, ``plan:row:bg_move``.
    * - DR-30
      - Gm1's wide-linear-range cell cannot meet the plain cell's 60 dB rows (D = 2.95 gives
        about 51 to 55 dB at 85 °C, 5 nA).
      - medium
      - The variant is a cell of its own, with rows from the phase filter's and lowpass's need
        (architecture, section 3.3).
-     - Pending ``plan:cell:ota_wr_wide``.
+     - ``ota_wr_wide``'s own rows: linear range 238.8 mV or more at 85 °C, gain 49.5 dB from a
+       DC error of 1/300 (doc/ota_wr.md), met at 50.2 dB or more (signoff run at 919a0ff).
+       Pending ``rx:spec:ota_wr_wide_out_lo`` and ``rx:spec:ota_wr_wide_icmr_hi``.

@@ -25,11 +25,12 @@ proc rounded {values digits} {
 
 test weakinv-commands "every command is registered with the front end" -body {
     set names [dict keys $size::commands]
-    lmap name {ut gm-weak gm-pair cap linear-range offset-ota offset-ota-ic offset-ota-folded gm-over-i
-               trips-weak trips-loads trips-strong unit-floor unit-floor-check} {
+    lmap name {ut gm-weak gm-pair cap linear-range linear-range-well linear-range-well-at offset-ota
+               offset-ota-ic offset-ota-folded offset-ota-folded-units gm-over-i trips-weak trips-loads
+               trips-strong unit-floor unit-floor-check} {
         expr {$name in $names}
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # thermal voltage
 test weakinv-ut "UT = kT/q at 0 and 85 C" -body {
@@ -96,6 +97,32 @@ test weakinv-linear-d-one "D just below 1 fails" -body {
     size::run {linear-range 20n 1.2 25m 0.999}
 } -returnCodes error -result {D must be at least 1, got 0.999}
 
+# linear range of the well-input cell: n = 1.25 gives m = 5, 1.23024 * 5 * 25 mV = 153.781 mV and
+# 20 nA/(2 * 5 * 25 mV) = 80 nS
+test weakinv-linear-range-well "1.2302 m UT and I_B/(2 m UT), m = n/(n - 1)" -body {
+    rounded [sized linear-range-well 20n 1.25 25m] 9
+} -result {v_lin_mv 153.781000000 gm 0.000000080 m 5.000000000}
+
+test weakinv-linear-range-well-n "n of 1 fails, just above it passes" -body {
+    list [catch {size::run {linear-range-well 20n 1 25m}} message] $message \
+        [catch {size::run {linear-range-well 20n 1.001 25m}}]
+} -result {1 {N must be above 1, got 1.0} 0}
+
+# ota_wr_wide's simulated linear range at I_B = 10 nA: 211.9 mV at tt_0 (signoff sim
+# signoff/rx.toml ota_wr_wide_gm --corner tt_0 --at ibias=10n) and 243.9 mV at tt_85 (signoff run
+# signoff/rx.toml), both on the extracted cell at 71af059. The formula's gate-swept n reads the well's coupling
+# low, so it gives 0.80 and 0.74 of them; a factor of 2 either way falls outside 0.6 to 1.
+test weakinv-linear-range-well-simulated "the formula at 0.6 to 1 of the simulated range" -body {
+    lmap {corner simulated} {tt_0 211.9 tt_85 243.9} {
+        set ratio [expr {[dict get [weakinv::linear_range_well_at $corner 10e-9] v_lin_mv] / $simulated}]
+        list [expr {$ratio > 0.6 && $ratio < 1}] [format %.2f $ratio]
+    }
+} -result {{1 0.80} {1 0.74}}
+
+test weakinv-linear-range-well-corner "a corner the fixture lacks fails" -body {
+    size::run {linear-range-well-at nokit_0 10n}
+} -returnCodes error -match glob -result {unknown corner 'nokit_0'*}
+
 # offset of an OTA with N mirrors
 test weakinv-offset-nmirror "the N-mirror OTA's hand value before ota_wr was folded, 0.708 mV" -body {
     rounded [sized offset-ota 160 0 1 1.21 160 160 160 160] 3
@@ -140,13 +167,27 @@ test weakinv-offset-folded-at "at I_B = I_S = 20 nA, tt_0, the weights from the 
     rounded [sized offset-ota-folded tt_0 20n 20n 80 25 80] 3
 } -result {sigma_mv 1.528 pair_mv 0.348 sink_mv 1.222 mirror_mv 0.348 current_mv 0.773 weight_sink 1.107 weight_mirror 1.000 gm_pair 0.000 gm_sink 0.000 gm_mirror 0.000}
 
-# 300 schematic samples at tt_0, 20 nA gave 1.553 mV (signoff sim signoff/rx.toml ota_wr_offset
-# --corner tt_0 --schematic --samples 300 on the tree of a098f15): a factor of 2 or of sqrt(2)
+# 300 schematic samples at tt_0, 20 nA gave 1.455 mV (signoff sim signoff/rx.toml ota_wr_offset
+# --corner tt_0 --schematic --samples 300 on the tree of 7474f81): a factor of 2 or of sqrt(2)
 # either way, or a lost current term (1.317 mV), falls outside 0.9 to 1.1
 test weakinv-offset-folded-simulated "the formula within 10 % of 300 simulated samples" -body {
-    set ratio [expr {[dict get [weakinv::offset_ota_folded_at tt_0 20e-9 20e-9 80 25 80] sigma_mv] / 1.553}]
+    set ratio [expr {[dict get [weakinv::offset_ota_folded_at tt_0 20e-9 20e-9 80 25 80] sigma_mv] / 1.455}]
     list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.3f $ratio]
-} -result {1 0.984}
+} -result {1 1.050}
+
+test weakinv-offset-folded-units "ml units give offset-ota-folded's value; cp pair and mirror weigh 4 times" -body {
+    set ml [sized offset-ota-folded-units tt_0 5n 10n ml 80 nl 25 ml 80]
+    set folded [sized offset-ota-folded tt_0 5n 10n 80 25 80]
+    set cp [sized offset-ota-folded-units tt_0 5n 10n cp 5 nl 25 cp 5]
+    list [expr {$ml eq $folded}] [format %.2f [dict get $ml sigma_mv]] [format %.2f [dict get $cp sigma_mv]] \
+        [format %.2f [expr {[dict get $cp pair_mv] / [dict get $ml pair_mv]}]]
+} -result {1 3.18 5.11 4.00}
+
+test weakinv-offset-folded-units-names "an N unit for the pair or an unknown unit fails" -body {
+    lmap arguments {{tt_0 5n 10n nl 5 nl 25 cp 5} {tt_0 5n 10n cp 5 nl 25 xx 5}} {
+        catch {size::run [list offset-ota-folded-units {*}$arguments]} message; set message
+    }
+} -result {{nl is an N unit only, there is no p nl} {unknown unit 'xx' (wi, ml, nl, cn, cp, lg or pl)}}
 
 # sqrt(2) sqrt((4 nm/0.5 um)^2 + (0.5 % um/5 um)^2) = 1.1402 % for one nl unit a side, and for
 # four ml units a side sqrt(2) sqrt((4 nm/(4 um sqrt 4))^2 + (0.33 % um/sqrt 320 um)^2) = 0.0754 %
@@ -365,7 +406,7 @@ test weakinv-fixture "the committed fixture holds the six corners, each with eve
             [lsort [dict keys [dict get $fits ss_85 p]]]
     }
     set out
-} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn ml nl wi} {cp ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn ml nl wi} {cp ml wi}}
+} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl wi} {cp ml pl wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl wi} {cp ml pl wi}}
 
 test weakinv-fixture-values "n of every fit between 1.1 and 1.4, i0 positive" -body {
     set out {}
@@ -474,7 +515,7 @@ test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
 test weakinv-fixture-unknown-unit "an unknown unit or device type fails" -body {
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p xl $path} unit] $unit [catch {weakinv::unit_fit tt_0 q wi $path} type] $type
-} -result {1 {unknown unit 'xl' (wi, ml, nl, cn or cp)} 1 {unknown device type 'q' (n or p)}}
+} -result {1 {unknown unit 'xl' (wi, ml, nl, cn, cp, lg or pl)} 1 {unknown device type 'q' (n or p)}}
 
 test weakinv-fixture-unit-p-nl "asking for a P nl unit fails in both fits" -body {
     set path [file join $cases units_tt0.fixture]
@@ -485,6 +526,18 @@ test weakinv-unit-types "a P cn and an N cp are refused, each naming its unit's 
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p cn $path} p_cn] $p_cn [catch {weakinv::unit_fit tt_0 n cp $path} n_cp] $n_cp
 } -result {1 {cn is an N unit only, there is no p cn} 1 {cp is a P unit only, there is no n cp}}
+
+test weakinv-unit-type-lg "a P lg is refused in both fits, and the N lg reads" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::unit_fit tt_0 p lg $path} fit] $fit [catch {weakinv::unit_low tt_0 p lg $path} low] $low \
+        [weakinv::unit_fit tt_0 n lg $path]
+} -result {1 {lg is an N unit only, there is no p lg} 1 {lg is an N unit only, there is no p lg} {n 1.2264 i0 3.8813e-09 err_pct 0.10}}
+
+test weakinv-unit-type-pl "an N pl is refused in both fits, and the P pl reads" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::unit_fit tt_0 n pl $path} fit] $fit [catch {weakinv::unit_low tt_0 n pl $path} low] $low \
+        [weakinv::unit_low tt_0 p pl $path]
+} -result {1 {pl is a P unit only, there is no n pl} 1 {pl is a P unit only, there is no n pl} {n 1.3592 i0 1.6980e-14 err_pct 5.38 id0 3.4837e-14}}
 
 test weakinv-units-table "the known units, their types and sizes are those of lib/units.tcl" -body {
     namespace eval ::tiles {}
@@ -602,17 +655,17 @@ test fit-units-falling "a current that falls with V_GS fails" -body {
     fit_units::fit $volts $currents 0.025
 } -returnCodes error -result {current does not rise with V_GS between 1 and 10 nA}
 
-test fit-units-sweep "a sweep file reads as rows of eight numbers" -body {
+test fit-units-sweep "a sweep file reads as rows of ten numbers" -body {
     set rows [fit_units::read_sweep [file join $cases units_sweep.dat]]
     list [llength $rows] [lindex $rows 1]
-} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 4.2e-12 5.6e-13 5.6e-13}}
+} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 1.4e-09 4.2e-12 5.6e-13 5.6e-13 5.6e-13}}
 
 test fit-units-sweep-bad "a missing, garbled, short or misnamed sweep fails" -body {
     lmap name {units_absent.dat units_sweep_garbled.dat units_sweep_short.dat units_sweep_header.dat} {
         catch {fit_units::read_sweep [file join $cases $name]} message
         regsub {^.*/} $message {} 
     }
-} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 6 fields, not 8} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn p_wi q_ml p_cp' is not v-sweep n_wi n_ml n_nl n_cn p_wi p_ml p_cp}}
+} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 7 fields, not 10} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn n_lg p_wi q_ml p_cp p_pl' is not v-sweep n_wi n_ml n_nl n_cn n_lg p_wi p_ml p_cp p_pl}}
 
 test fit-units-low-range-ends "over 0.1 to 1 nA, points at exactly the ends are in, points just past are not" -body {
     set volts {0 1 2 3 4 5 6 7 8 9 10 11}

@@ -39,7 +39,9 @@ which installs what is missing and calls `make test`.
   | `ml` | 4/20 | n, p | long-L mirrors and pairs (80 um2) |
   | `nl` | 0.5/50 | n | N devices at a few nA: 0.38 nA at V_GS = 0 at ff_85, so 7.6 nA meets the 20-times rule |
   | `cn` | 8/4 | n | N cascodes over `nl` sinks, 200 times `nl`'s W/L |
-  | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain |
+  | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain; small P devices whose matching counts little (`ota_wr_plain`'s pair and mirror, bias diodes) |
+  | `lg` | 20/1 | n | the photoreceptor's log element from 10 nA to 15 µA (398 nA at V_GS = 0 at ff_85) |
+  | `pl` | 0.4/40 | p | the bias reference's triode device and its gate diode, in moderate inversion at about 10 nA |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
@@ -114,18 +116,46 @@ layout script `blocks/NAME/NAME.tcl` that defines `NAME::build`; `lib/cells.tcl`
 block script, so `make layout` draws the blocks after the library's cells.
 
 `ota_wr` draws `ota_wr_s1`, the folded-cascode OTA in which only P devices mirror signal, from
-five tilings in the schematic's slot order, one for each unit and well: the tail and the P
-mirror's lower devices (`ml`), the P mirror's cascodes (`cp`), the pair in its own well at the
-tail node (`ml`), the N sinks and their diode (`nl`) and the N cascodes (`cn`). The sinks' long row
-lies at the bottom; over it, from the left, the P tilings (the cascodes above the lower devices),
-the N cascodes and the pair, whose n-well keeps at least 2 um from the wells at vdd (NW.b1 is
-1.8 um). The block is routed over the tilings on metal4 and metal5 only: a metal4 vertical rises
-from a via stack on each tiling's track, clear of the tilings' metal4 spines, and where the tracks
-of one net share no x, a metal5 bus joins the verticals. The seven ports (`inp inn out ib ibn vdd
-vss`) are labelled on metal4 in the top cell; `ib` sinks the tail current and `ibn` takes the
-sinks' current, set apart from it. Its benches are `benches/ota_wr_*.spice` and its rows
-`signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets the 20-times
-rule.
+five tilings in the schematic's slot order, one for each unit and well: the P mirror's lower
+devices (`ml`), its cascodes (`cp`), the pair in its own well at the tail node (`ml`), the N sinks
+and their diode (`nl`) and the N cascodes (`cn`). The sinks' long row lies at the bottom; over it,
+from the left, the P tilings, the N cascodes and the pair, whose n-well keeps at least 2 um from
+the wells at vdd (NW.b1 is 1.8 um). The block is routed over the tilings on metal4 and metal5
+only: a metal4 vertical rises from a via stack on each tiling's track, clear of the tilings'
+metal4 spines, and where the tracks of one net share no x, a metal5 bus joins the verticals. The
+seven ports (`inp inn out ib ibn vdd vss`) are labelled on metal4 in the top cell. `ib` is the
+tail node and `ibn` the sinks' diode: each takes its current from a P mirror output of the bias
+block, so bias reaches the OTAs through P devices only. Its benches are `benches/ota_wr_*.spice`
+and its rows `signoff/ota.toml`; `doc/ota_wr.md` holds its figures and how each N device meets
+the 20-times rule.
+
+The same script draws two variants. `ota_wr_wide`, for Gm1 and the first integrator, takes its
+inputs on the pair's n-wells: each input device lies in a one-device tiling in the well of its
+input, with both gates at the fold node, which widens the linear range by the well's slope factor
+with no device under the inputs. `ota_wr_plain`, for the splitter's two drivers, follows the folded
+stage (pair and mirror of `cp` units) with a P common-source output over an `nl` sink fed at an
+eighth port `io`, compensated by one `cap_cmim` of 14.16 um from the output to the cascode's
+source, drawn as a tiling of its own.
+
+`photorec` draws `photorec_ntap`, the N-MOS source-connected log receptor: the `lg` log element
+(drain vdd, source `ph`, gate `ib`), the `cp` diode that holds its gate one V_SG below vdd, and two
+`wi` P units that hold the gate against the element's gate capacitance, each in a tiling of its
+own, routed as `photorec_core` and placed by `tiles::ring_around` in an n-well ring at vdd. The
+bias block draws I_b = 10 nA out of `ib` through an `nl` output of its N mirror. Its benches are
+`benches/photorec_*.spice` and its rows `signoff/photorec.toml`; `doc/photorec.md` holds its
+figures, the N-MOS rule device by device and the crossings.
+
+`bias` draws `bias`, the receiver's MOS-only current reference of about 10 nA: Oguey and Vittoz's
+kind turned upside down, so that its weak-inversion pair (`ml`, K = 4) and its triode device and
+gate diode (`pl`) are P devices and the nl mirror that makes its three branches equal sits under
+`cn` cascodes. A capacitor start-up (one `cap_cmim`) drives the mirror's gate until the core
+charges it. The outputs are `ml` units on the pair's gate, one unit of I_ref each into `ib`, `ibn`
+and `io`, and an `nl` unit on the mirror's gate that draws I_ref out of `iph`, the
+photoreceptor's `ib`. The table of every consumer's output, in units of I_ref at ff_85, is in
+`blocks/bias/bias.tcl`, and `tests/bias.test` holds it against `sizing/choice.tcl`. Six tilings
+are placed by its own floorplan and routed by the OTA's router. Its benches are
+`benches/bias_*.spice` and its rows `signoff/bias.toml`; `doc/bias.md` holds its design, the
+N-MOS rule device by device, its figures at six corners and the crossings.
 
 `buffer` draws `buffer_s1`, two inverters in series (N `cn`, P `cp`) from an N and a P tiling
 joined by metal4 verticals. It is a study cell, not a block of the receiver: the output stage of
@@ -147,8 +177,8 @@ line to stderr and exits 1.
   instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
   same with the trip mirrors' own current, and strong inversion), and a unit's leakage floor.
 
-`sizing/units.fixture` holds n and I0 of the seven unit devices (N and P `wi` and `ml`, N `nl` and
-`cn`, P `cp`) at
+`sizing/units.fixture` holds n and I0 of the nine unit devices (N and P `wi` and `ml`, N `nl`,
+`cn` and `lg`, P `cp` and `pl`) at
 the six corners, fitted over 1 to 10 nA at |V_DS| = 0.3 V. A second block of lines, each led by
 `low`, holds the same fit over 0.1 to 1 nA and the simulated drain current at V_GS = 0 (id0). It
 is generated, and after a change of the kit or of `sizing/fit/units.spice` it is regenerated with
@@ -270,6 +300,8 @@ Everything written about the design is in `doc/`:
 | `doc/design_review.rst` | the design review's table: each finding, its severity, its fix and the test, row or run that covers it |
 | `doc/characterisation.md` | the sample cells' figures at the corners, under mismatch and at the crossings |
 | `doc/ota_wr.md` | the folded wide-range OTA: circuit, the N-MOS rule device by device, layout, benches, figures against the hand values, and where it misses |
+| `doc/photorec.md` | the log receptor: circuit and gate bias, the N-MOS rule device by device, layout and ring, benches and rows, figures at the six corners and the crossings, supply and area |
+| `doc/bias.md` | the current reference: its kind and hand formula, start-up, outputs and their table, the N-MOS rule device by device, layout, benches and rows, figures at the six corners against the hand values, the crossings, supply and area |
 | `doc/sizing.md` | the sizing code's formulas with worked examples, the n and I0 fixture, and each formula's check against simulation |
 | `doc/ci-budget.md` | the simulation cost of one pulse period per PSP instance for each kind of bench, at its step limit, against the CI budget |
 | `doc/blocks.md` | rules for the blocks not built yet |
