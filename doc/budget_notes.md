@@ -216,11 +216,11 @@ At 126 instances, from `tclsh sizing/size.tcl budget-ci 126` at 15e9f21 with the
 
 The budget closes at the six OTAs' count with 2.9 minutes to spare, and the instance cap of
 rx_top is 137 with the offset search at its 5 periods a step. The lines whose comparator toggles
-take 23.8 of the 32.1 simulated minutes, and bg_move is the largest. The comparator, the bias,
-the servo and the photoreceptor must fit in the 11 instances left, which they will not: the
-study's comparator stand-in alone holds 29. The lever the architecture names is a shorter offset
-search, never a dropped row: at 1 period a step the cap is 168 instances
-(`budget-ci-search 126 1`: 51.2 minutes at 126).
+take 23.8 of the 32.1 simulated minutes, and bg_move is the largest. The bias (30 PSP instances) and
+the photoreceptor (`photorec_ntap`, 10) are drawn now and already take rx_top to 166, before the
+comparator and the servo; the study's comparator stand-in alone holds 29. The lever the architecture names is a shorter offset
+search, never a dropped row: at 1 period a step the cap is 168 instances, and 166 take 59.5
+minutes (`budget-ci-search 166 1`), which leaves 2 instances for the comparator and the servo.
 
 The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
 runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.

@@ -64,6 +64,7 @@ costs.
 The budget (Budgets, section CI cost) weighs every line of the architecture's table by the cost
 of its kind. At the six OTAs' 126 instances, the only part of rx_top counted today, one CI run
 takes 57.1 minutes on 2 cores against the specification's 60, and at most 137 instances fit with
-the offset search at 5 periods a step (`tclsh sizing/size.tcl budget-ci 126` at 15e9f21). The
-comparator, bias, servo and photoreceptor must share the 11 instances left, which is too few:
-the comparator stand-in alone holds 29. The search at 1 period a step lets 168 instances fit.
+the offset search at 5 periods a step (`tclsh sizing/size.tcl budget-ci 126` at 15e9f21). The bias
+block (30 instances) and the photoreceptor (10) take rx_top to 166 before the comparator and the
+servo, and the comparator stand-in alone holds 29. The search at 1 period a step lets 168
+instances fit.
