@@ -22,7 +22,10 @@ namespace eval budget::area {
     variable spec_bound 60000
 
     # Blocks with no parts in the design file yet, taken at their share.
-    variable not_drawn {bias photorec comparator servo}
+    variable not_drawn {comparator servo}
+
+    # Blocks drawn whole, each its cell's area from the fixture.
+    variable whole {bias bias photorec photorec_ntap}
 
     # Each drawn block's capacitor arrays: the capacitors of budget::design::capacitors that
     # share one array (architecture, section 3.3: the lowpass's unit caps in one dummy ring).
@@ -140,6 +143,7 @@ proc budget::area::check_sample {table} {
 proc budget::area::blocks {{table ""} {capacitors ""}} {
     variable shares
     variable not_drawn
+    variable whole
     variable arrays
     if {$table eq ""} { set table [read_fixture] }
     if {$capacitors eq ""} { set capacitors [budget::design::capacitors] }
@@ -151,6 +155,11 @@ proc budget::area::blocks {{table ""} {capacitors ""}} {
         if {$block in $not_drawn} {
             dict set out $block [list [dict get $shares $block] \
                 "no parts yet: at its share (architecture, section 3.3)"]
+            continue
+        }
+        if {[dict exists $whole $block]} {
+            set cellname [dict get $whole $block]
+            dict set out $block [list [cell $table $cellname area_um2] "$cellname drawn; areas.fixture"]
             continue
         }
         set total 0.0

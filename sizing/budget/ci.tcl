@@ -178,6 +178,30 @@ proc budget::ci::ota_instances {{path ""}} {
     return [dict merge $counts [dict create total $total]]
 }
 
+# The drawn blocks besides the OTAs that rx_top holds: block -> {netlist cell}
+variable budget::ci::blocks {
+    bias     {blocks/bias/bias.spice bias}
+    photorec {blocks/photorec/photorec.spice photorec_ntap}
+}
+
+# PSP instances of rx_top as far as it is drawn: the six OTAs (ota_instances) and the drawn
+# blocks, each counted in its schematic: name -> count, and total.
+proc budget::ci::drawn_instances {{path ""}} {
+    variable root
+    variable blocks
+    set counts [ota_instances $path]
+    set total [dict get $counts total]
+    set out [dict create otas $total]
+    dict for {block spec} $blocks {
+        lassign $spec netlist cell
+        set count [fit_ci_cost::instances [file join $root $netlist] $cell]
+        dict set out $block $count
+        incr total $count
+    }
+    dict set out total $total
+    return $out
+}
+
 # Each line's periods in rx_top-equivalents, with the search's periods a step replaced by
 # STEP_PERIODS when it is given.
 proc budget::ci::periods {{table ""} {step_periods ""}} {
@@ -332,16 +356,17 @@ proc budget::ci::command_otas {} {
 }
 
 # Rows {budget item corner figure bound margin unit source} for the report, at INSTANCES, by
-# default the six OTAs' instances counted in their netlist (Budgets, section CI cost): the total
+# default rx_top's instances as far as it is drawn (drawn_instances: the six OTAs, the bias block
+# and the photoreceptor, counted in their netlists; Budgets, section CI cost): the total
 # against the limit, with the largest line and the offset search's periods a step that fit in the
 # item, and the instance cap of rx_top against those instances.
 proc budget::ci::rows {{instances ""}} {
     variable limit_min
-    if {$instances eq ""} { set instances [dict get [ota_instances] total] }
+    if {$instances eq ""} { set instances [dict get [drawn_instances] total] }
     set seconds [seconds]
     set result [budget $instances $seconds]
     lassign [dict get $result largest] line minutes
-    set source "ci_cost.fixture; the six OTAs of blocks/ota_wr/ota_wr.spice"
+    set source "ci_cost.fixture; the six OTAs, bias and photorec_ntap in their schematics"
     set cap [dict get $result instances_fit]
     list [list ci [list total $instances instances, largest $line [format %.1f $minutes] min, \
                        search fits at [search_fit $instances $seconds] periods a step] - \

@@ -1,5 +1,9 @@
 # The receiver's baseline choice that every budget part is run for
 
+if {[info procs ::fixture::read] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] fixture.tcl]
+}
+
 namespace eval budget::design {
     # Architecture, section 3.1 (Signs and DC plan): vref about 0.4 V, G = 1 the baseline.
     variable vref 0.4
@@ -16,34 +20,47 @@ namespace eval budget::design {
     variable gm1 100e-9
     variable gm_ratio 20
 
-    # OTA instances: architecture, section 3.3, with the D each asks. Every instance is drawn as
-    # the folded ota_wr_s1 (D = 1) for now. Gm1 (D about 1.2 G) and the first integrator (D about
-    # 0.6 G) take the wide-linear-range cell ota_wr_wide once it is drawn, and the splitter's two
-    # gainamps the uncascoded-output ota_wr_plain. The gainamp's OTA has no D in the architecture.
+    # OTA instances: architecture, section 3.3, with the D each asks, on the drawn cells
+    # (blocks/ota_wr/ota_wr.spice; ota_wr: folded wide-range OTA). Gm1 and the first integrator
+    # take the well-input ota_wr_wide for its linear range (section 3.2, The swing window), and the
+    # second integrator too, so that the three f0-setting transconductors share one gm law over
+    # process and temperature (section 3.3, The filter corner). The splitter's two gainamps take
+    # the uncascoded ota_wr_plain for their output range; Gm2 the plain folded ota_wr_s1.
     variable otas {
-        gainamp_g {block gainamp_g    cell ota_wr_s1 d_asked 1}
-        gainamp_1 {block gainamp_1    cell ota_wr_s1 d_asked 1}
-        gm1       {block phase_filter cell ota_wr_s1 d_asked 1.2}
-        gm2       {block phase_filter cell ota_wr_s1 d_asked 1}
-        int1      {block lowpass      cell ota_wr_s1 d_asked 0.6}
-        int2      {block lowpass      cell ota_wr_s1 d_asked 1}
+        gainamp_g {block gainamp_g    cell ota_wr_plain d_asked 1}
+        gainamp_1 {block gainamp_1    cell ota_wr_plain d_asked 1}
+        gm1       {block phase_filter cell ota_wr_wide  d_asked 1.2}
+        gm2       {block phase_filter cell ota_wr_s1    d_asked 1}
+        int1      {block lowpass      cell ota_wr_wide  d_asked 0.6}
+        int2      {block lowpass      cell ota_wr_wide  d_asked 1}
     }
 
-    # Drawn cells: D, and each part's TYPE UNIT (blocks/ota_wr/ota_wr.spice). The pair's unit sets
-    # gm, and the sinks' unit the least I_S.
+    # Drawn cells: D, each part's TYPE UNIT, how gm is found and how the sinks and the output
+    # sink are fed. The pair's unit sets the floor of I_B, and the sinks' unit that of I_S.
+    # gm model: the pair's gm/I from the unit fixture (weakinv::gm_over_i); gm fixture: the
+    # cell's simulated gm (sizing/ota_gm.fixture), because the well's slope factor is no unit
+    # fit's. sinks max: I_S = max(I_B, sink_least); sinks twice: I_S = 2 I_B. output: I_O over
+    # I_B into the output sink's diode, 0 for none.
     variable cells {
-        ota_wr_s1 {d 1 pair {p ml} sink {n nl} mirror {p ml}}
+        ota_wr_s1    {d 1 pair {p ml} sink {n nl} mirror {p ml} gm model   sinks max   output 0}
+        ota_wr_wide  {d 1 pair {p ml} sink {n nl} mirror {p ml} gm fixture sinks max   output 0}
+        ota_wr_plain {d 1 pair {p cp} sink {n nl} mirror {p cp} gm model   sinks twice output 8}
     }
+    variable gm_fixture [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing ota_gm.fixture]
+
+    # The bias block's unit: I_ref at ff_85 (bias: MOS-only nA reference), in which its outputs
+    # are counted as p/s strings of units (blocks/bias/bias.tcl).
+    variable bias_unit 13.25e-9
 
     # I_B of each instance at ff_85, where the supply is held (architecture, section 3.3).
-    # Gm1 and Gm2 take the current that gives their gm at 85 C (bias_for_gm below). The
-    # gainamps take 20 nA, the middle bias of the OTA's rows (signoff/ota.toml). The
-    # integrators take 5 nA, the least bias of those rows, because each integrator's capacitor
-    # grows with its I_B at a fixed f0 and the lowpass's area share is the tighter budget.
-    variable fixed_bias {gainamp_g 20e-9 gainamp_1 20e-9 int1 5e-9 int2 5e-9}
+    # Gm1 and Gm2 take the current that gives their gm at 85 C (bias_for_gm below). Each
+    # gainamp takes 2/3 of a unit, 8.83 nA, so that its cell's 3 I_S + 2 I_O = 22 I_B stays
+    # within the gainamp's 200 nA share. The integrators take 10 nA, the least bias of
+    # ota_wr_wide's rows: each integrator's capacitor grows with its gm at a fixed f0.
+    variable fixed_bias {gainamp_g 8.833e-9 gainamp_1 8.833e-9 int1 10e-9 int2 10e-9}
 
-    # I_S of each instance: max(I_B, 10 nA), at which the OTA's rows and benches characterise the
-    # cell (signoff/ota.toml), 1.3 times the nl sinks' floor of 7.6 nA.
+    # I_S where the sinks follow the rule max: at least 10 nA, 1.3 times the nl sinks' floor of
+    # 7.6 nA, at which the rows of ota_wr_s1 and ota_wr_wide characterise them.
     variable sink_least 10e-9
 
     # Gainamp capacitors in units: C1/C2 = G. Two units a side is the least 1:1 array of the
@@ -95,21 +112,98 @@ proc budget::design::d_drawn {cell} {
     dict get [cell $cell] d
 }
 
-# Transconductance of CELL at I_B and ff_85: one pair side's gm at I_B/2 over D, with the side's
-# gm/I from weakinv::gm_over_i, so that the ml pair's moderate inversion at tens of nA is counted.
-# In weak inversion it is I_B/(2 n UT D) (Mead).
+# sizing/ota_gm.fixture as cell -> corner -> list of {I_B gm} in amps and siemens, sorted by
+# I_B. A missing file, another generator, a garbled line, a value that is not positive or a bias
+# given twice fails.
+proc budget::design::read_gm {{path ""}} {
+    variable gm_fixture
+    if {$path eq ""} { set path $gm_fixture }
+    set data [::fixture::read $path sizing/fit/ota_gm.tcl]
+    if {[dict get $data kit] ne "ihp-sg13g2"} {
+        error "$path: no kit line of ihp-sg13g2"
+    }
+    set table {}
+    foreach {number fields line} [dict get $data lines] {
+        lassign $fields cell corner bias gm
+        if {[llength $fields] != 4 || ![regexp {^[a-z][a-z0-9_]*$} $cell]
+                || ![regexp {^[a-z]+_[0-9]+$} $corner]
+                || ![regexp {^([0-9.]+)n$} $bias -> nano] || ![string is double -strict $nano]
+                || ![string is double -strict $gm] || !($gm > 0) || !($nano > 0)} {
+            error "$path:$number: not CELL CORNER IBIAS GM_NS: '[string trim $line]'"
+        }
+        set points [expr {[dict exists $table $cell $corner] ? [dict get $table $cell $corner] : {}}]
+        foreach point $points {
+            if {abs([lindex $point 0] - $nano * 1e-9) < 1e-15} {
+                error "$path:$number: $cell $corner $bias twice"
+            }
+        }
+        lappend points [list [expr {$nano * 1e-9}] [expr {$gm * 1e-9}]]
+        dict set table $cell $corner [lsort -real -index 0 $points]
+    }
+    return $table
+}
+
+# gm of CELL at I_B and CORNER from the gm fixture: a power law between the two simulated biases
+# around I_B. A bias outside the simulated range fails, because the law bends there.
+proc budget::design::gm_simulated {cell tail corner {path ""}} {
+    set table [read_gm $path]
+    if {![dict exists $table $cell $corner]} {
+        error "no gm of $cell at $corner in the gm fixture"
+    }
+    set points [dict get $table $cell $corner]
+    if {[llength $points] < 2} {
+        error "fewer than two biases of $cell at $corner in the gm fixture"
+    }
+    set low [lindex $points 0 0]
+    set high [lindex $points end 0]
+    if {$tail < $low * (1 - 1e-9) || $tail > $high * (1 + 1e-9)} {
+        error [format "I_B %.4g nA of %s is outside its simulated gm, %.4g to %.4g nA" \
+            [expr {$tail * 1e9}] $cell [expr {$low * 1e9}] [expr {$high * 1e9}]]
+    }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a x0 y0
+        lassign $b x1 y1
+        if {$tail <= $x1 * (1 + 1e-9)} {
+            set slope [expr {log($y1 / $y0) / log($x1 / $x0)}]
+            return [expr {$y0 * ($tail / $x0) ** $slope}]
+        }
+    }
+}
+
+# Transconductance of CELL at I_B and ff_85. A gate-input cell: one pair side's gm at I_B/2 over
+# D, with the side's gm/I from weakinv::gm_over_i, so that the ml pair's moderate inversion at
+# tens of nA is counted; in weak inversion it is I_B/(2 n UT D) (Mead). A well-input cell: its
+# simulated gm.
 proc budget::design::gm_at {cell tail} {
     variable gm_corner
-    lassign [dict get [cell $cell] pair] type unit
+    set parts [cell $cell]
+    if {[dict get $parts gm] eq "fixture"} {
+        return [gm_simulated $cell $tail $gm_corner]
+    }
+    lassign [dict get $parts pair] type unit
     set side [expr {$tail / 2.0}]
     expr {$side * [dict get [::weakinv::gm_over_i $gm_corner $type $unit $side] gm_over_i] \
         / [d_drawn $cell]}
 }
 
-# I_B for transconductance GM of CELL at ff_85, by bisection on gm_at
+# I_B for transconductance GM of CELL at ff_85, by bisection on gm_at; for a cell whose gm is
+# simulated, within its simulated biases, and a gm outside them fails.
 proc budget::design::bias_for_gm {gm cell} {
+    variable gm_corner
     set lower 1e-12
     set upper 1e-4
+    if {[dict get [cell $cell] gm] eq "fixture"} {
+        set points [dict get [read_gm] $cell $gm_corner]
+        set lower [lindex $points 0 0]
+        set upper [lindex $points end 0]
+        foreach {end bias} [list least $lower most $upper] {
+            set reach [gm_at $cell $bias]
+            if {($end eq "least" && $gm < $reach) || ($end eq "most" && $gm > $reach)} {
+                error [format "gm %.4g nS of %s is outside its simulated %.4g to %.4g nS" [expr {$gm * 1e9}] \
+                    $cell [expr {[gm_at $cell $lower] * 1e9}] [expr {[gm_at $cell $upper] * 1e9}]]
+            }
+        }
+    }
     for {set step 0} {$step < 100} {incr step} {
         set middle [expr {sqrt($lower * $upper)}]
         if {[gm_at $cell $middle] < $gm} { set lower $middle } else { set upper $middle }
@@ -129,26 +223,48 @@ proc budget::design::biases {} {
     return $out
 }
 
-# I_S of every instance, as name -> amps
+# I_S of every instance by its cell's rule, as name -> amps
 proc budget::design::sinks {{biases ""}} {
     variable sink_least
+    variable otas
     if {$biases eq ""} { set biases [biases] }
-    dict map {name tail} $biases { expr {max($tail, $sink_least)} }
+    dict map {name tail} $biases {
+        set rule [dict get [cell [dict get $otas $name cell]] sinks]
+        switch -- $rule {
+            max { expr {max($tail, $sink_least)} }
+            twice { expr {2 * $tail} }
+            default { error "unknown sink rule '$rule'" }
+        }
+    }
+}
+
+# I_O of every instance, 0 where its cell has no output sink, as name -> amps
+proc budget::design::outputs {{biases ""}} {
+    variable otas
+    if {$biases eq ""} { set biases [biases] }
+    dict map {name tail} $biases {
+        expr {[dict get [cell [dict get $otas $name cell]] output] * $tail}
+    }
 }
 
 # Each instance's floors by the 20-times rule at ff_85 (weakinv::unit_floor): a pair side carries
-# I_B/2 and a sink I_S, each at least 20 times its unit's current at V_GS = 0. Returns name ->
-# {ib_floor IB_FLOOR is_floor IS_FLOOR}; an instance below either floor fails.
-proc budget::design::floors {{biases ""} {sinks ""}} {
+# I_B/2, a sink I_S and the output sink I_O, each at least 20 times its unit's current at
+# V_GS = 0. Returns name -> {ib_floor IB_FLOOR is_floor IS_FLOOR}; an instance below a floor fails.
+proc budget::design::floors {{biases ""} {sinks ""} {outputs ""}} {
     variable otas
     if {$biases eq ""} { set biases [biases] }
     if {$sinks eq ""} { set sinks [sinks $biases] }
+    if {$outputs eq ""} { set outputs [outputs $biases] }
     set out {}
     dict for {name wiring} $otas {
         set parts [cell [dict get $wiring cell]]
         set pair [expr {2 * [dict get [::weakinv::unit_floor {*}[dict get $parts pair]] floor_20x]}]
         set sink [dict get [::weakinv::unit_floor {*}[dict get $parts sink]] floor_20x]
-        foreach {label current floor} [list I_B [dict get $biases $name] $pair I_S [dict get $sinks $name] $sink] {
+        set checks [list I_B [dict get $biases $name] $pair I_S [dict get $sinks $name] $sink]
+        if {[dict get $outputs $name] > 0} {
+            lappend checks I_O [dict get $outputs $name] $sink
+        }
+        foreach {label current floor} $checks {
             if {$current < $floor} {
                 error [format "%s of %s is %.4g nA, below its floor of %.4g nA (20 times the V_GS = 0 current at ff_85)" \
                     $label $name [expr {$current * 1e9}] [expr {$floor * 1e9}]]
@@ -159,12 +275,15 @@ proc budget::design::floors {{biases ""} {sinks ""}} {
     return $out
 }
 
-# I_B and I_S of every instance, checked against the floors: name -> {ib IB is IS}
+# I_B, I_S and I_O of every instance, checked against the floors: name -> {ib IB is IS io IO}
 proc budget::design::currents {} {
     set biases [biases]
     set sinks [sinks $biases]
-    floors $biases $sinks
-    dict map {name tail} $biases { list ib $tail is [dict get $sinks $name] }
+    set outputs [outputs $biases]
+    floors $biases $sinks $outputs
+    dict map {name tail} $biases {
+        list ib $tail is [dict get $sinks $name] io [dict get $outputs $name]
+    }
 }
 
 # Capacitor values in farads with their unit counts: name -> {farads units}. C_pf from Gm1 at

@@ -210,11 +210,20 @@ proc budget::offset::biases_of {offsets cell} {
 
 # Offset sigma of a drawn cell at a corner and its I_B and I_S, mV at its input: weakinv's
 # folded-OTA sigma with each part's gm/I from the unit fixture (PATH, by default sizing/units.fixture).
+# Every error moves the same branch currents whichever terminal takes the input, so a cell whose
+# gm is simulated (the well-input ota_wr_wide) divides by its own gm, not the pair's gate gm: its
+# sigma is the gate-input sigma times gm_gate/gm_cell (benches/ota_wr_wide_offset.spice's hand value).
 proc budget::offset::cell_sigma {cell corner tail sink {path ""} {netlist ""}} {
     set area [cell_areas $cell $netlist]
     set units [dict map {part spec} $area { list [dict get $spec type] [dict get $spec unit] }]
-    dict get [weakinv::offset_ota_folded_at $corner $tail $sink [dict get $area pair area] \
-        [dict get $area sink area] [dict get $area mirror area] $units $path] sigma_mv
+    set terms [weakinv::offset_ota_folded_at $corner $tail $sink [dict get $area pair area] \
+        [dict get $area sink area] [dict get $area mirror area] $units $path]
+    set sigma [dict get $terms sigma_mv]
+    if {[dict get [budget::design::cell $cell] gm] eq "fixture"} {
+        set sigma [expr {$sigma * [dict get $terms gm_pair] \
+            / [budget::design::gm_simulated $cell $tail $corner]}]
+    }
+    return $sigma
 }
 
 # Gain from vph to d at a pulse's edge, G |alpha|: about 0.9 of a vph step reaches the comparator

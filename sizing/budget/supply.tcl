@@ -23,7 +23,14 @@ namespace eval budget::supply {
     variable spec_bound 3000
 
     # Blocks whose current is not simulated yet and that the budget takes at their share.
-    variable not_drawn {bias comparator servo}
+    variable not_drawn {comparator servo}
+
+    # The bias block's own supply from its rows (sizing/blocks.fixture). The currents it feeds
+    # the OTAs are counted at the OTAs; the photoreceptor's gate bias I_b, which an nl output of
+    # the bias block draws through the photoreceptor's P diode (photorec: N-MOS log receptor),
+    # is counted here, in units of the bias block's I_ref.
+    variable blocks_fixture [file join $root sizing blocks.fixture]
+    variable photorec_units 1
 }
 
 source [file join $budget::supply::root sizing fixture.tcl]
@@ -112,9 +119,54 @@ proc budget::supply::idd {table cell ib {sink ""} {io ""}} {
     }
 }
 
+# sizing/blocks.fixture as block -> figure -> {corner value}. A missing file, another generator,
+# a garbled line or a figure given twice fails.
+proc budget::supply::read_blocks {{path ""}} {
+    variable blocks_fixture
+    if {$path eq ""} { set path $blocks_fixture }
+    set data [fixture::read $path sizing/fit/blocks.tcl]
+    if {[dict get $data kit] ne "ihp-sg13g2"} {
+        error "$path: no kit line of ihp-sg13g2"
+    }
+    set table {}
+    foreach {number fields line} [dict get $data lines] {
+        lassign $fields block figure corner value
+        if {[llength $fields] != 4 || ![regexp {^[a-z][a-z0-9_]*$} $block]
+                || ![regexp {^[a-z]+_[0-9]+$} $corner] || ![string is double -strict $value]} {
+            error "$path:$number: not BLOCK FIGURE CORNER VALUE: '[string trim $line]'"
+        }
+        if {[dict exists $table $block $figure]} {
+            error "$path:$number: $block $figure twice"
+        }
+        dict set table $block $figure [list $corner $value]
+    }
+    return $table
+}
+
+# The bias block's current in nA at the supply's corner: its own supply and the photoreceptor's
+# I_b. Returns {figure source}; a fixture without the bias block's supply at that corner fails.
+proc budget::supply::bias_block {{path ""}} {
+    variable corner
+    variable photorec_units
+    set table [read_blocks $path]
+    if {![dict exists $table bias supply_na]} {
+        error "no supply_na of bias in the blocks fixture"
+    }
+    lassign [dict get $table bias supply_na] at own
+    if {$at ne $corner} {
+        error "the bias block's supply is at $at, not $corner"
+    }
+    if {!($own > 0)} {
+        error "the bias block's supply is not above 0: $own"
+    }
+    set photorec [expr {$photorec_units * $budget::design::bias_unit * 1e9}]
+    list [expr {$own + $photorec}] [format "bias's own %.1f nA and the photoreceptor's I_b of %s unit, %.2f nA; blocks.fixture" \
+        $own $photorec_units $photorec]
+}
+
 # Each block's current in nA: block -> {figure source}. The OTA blocks sum their instances'
 # simulated currents at their I_B and I_S; the blocks not drawn are taken at their share.
-proc budget::supply::blocks {{currents ""} {path ""}} {
+proc budget::supply::blocks {{currents ""} {path ""} {blocks_path ""}} {
     variable shares
     variable not_drawn
     if {$currents eq ""} { set currents [budget::design::currents] }
@@ -128,6 +180,10 @@ proc budget::supply::blocks {{currents ""} {path ""}} {
                 "not drawn: at its share (architecture, section 3.3)"]
             continue
         }
+        if {$block eq "bias"} {
+            dict set out bias [bias_block $blocks_path]
+            continue
+        }
         set total 0.0
         set parts {}
         dict for {name wiring} $otas {
@@ -137,7 +193,8 @@ proc budget::supply::blocks {{currents ""} {path ""}} {
             set cell [dict get $wiring cell]
             set ib [dict get $currents $name ib]
             set sink [dict get $currents $name is]
-            set current [idd $table $cell $ib $sink]
+            set io [expr {[dict exists $currents $name io] ? [dict get $currents $name io] : ""}]
+            set current [idd $table $cell $ib $sink $io]
             set total [expr {$total + $current}]
             lappend parts [format "%s %s at %.3g/%.3g nA" $name $cell [expr {$ib * 1e9}] [expr {$sink * 1e9}]]
         }

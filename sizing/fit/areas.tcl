@@ -8,7 +8,7 @@ namespace eval fit_areas {
     variable root [file dirname [file dirname $here]]
     variable report [file join $root build signoff rx report.json]
     variable cells {cmim_u caparray_11 caparray_14 nmir14_x1 nmir14_x2 pmir12_x1 pmir12_x2
-        ppair_x2 ppair_x4 ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap}
+        ppair_x2 ppair_x4 ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap bias}
 }
 
 # CELL.area_um2 of every cell from a signoff report, as cell -> um2. The figure may sit at the
