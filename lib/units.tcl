@@ -12,6 +12,8 @@
 #   cp    1       5       P cascode unit: W/L = 0.2 as ml, with a quarter of its drain; P only
 #   lg    20      1       log element of the photoreceptor: W/L = 20, in or near weak inversion
 #                         from 10 nA to 15 uA; N only
+#   vl    0.5     200     very long narrow N unit: 100 um2, W/L = 0.0025, a trip-mirror candidate
+#                         with a third of nl's current at V_GS = 0 (0.13 nA at ff_85); N only
 #
 # The capacitor unit is one cap_cmim of CAP_SIDE x CAP_SIDE um: 10 x 10, 151.6 fF
 # (1.5 fF/um2 and 40 aF/um of edge in the kit's model).
@@ -24,6 +26,7 @@ namespace eval tiles {
         cn {w 8.0 l 4.0 types n}
         cp {w 1.0 l 5.0 types p}
         lg {w 20.0 l 1.0 types n}
+        vl {w 0.5 l 200.0 types n}
     }
     variable CAP_SIDE 10.0
 }

@@ -9,9 +9,9 @@ namespace eval weakinv {
     variable kit ihp-sg13g2
     variable types {n p}
     # each unit of lib/units.tcl, the device types it is drawn in, and its W and L in um
-    variable unit_types {wi {n p} ml {n p} nl {n} cn {n} cp {p} lg {n}}
-    variable unit_sizes {wi {16.0 5.0} ml {4.0 20.0} nl {0.5 50.0} cn {8.0 4.0} cp {1.0 5.0} lg {20.0 1.0}}
-    variable units {wi ml nl cn cp lg}
+    variable unit_types {wi {n p} ml {n p} nl {n} cn {n} cp {p} lg {n} vl {n}}
+    variable unit_sizes {wi {16.0 5.0} ml {4.0 20.0} nl {0.5 50.0} cn {8.0 4.0} cp {1.0 5.0} lg {20.0 1.0} vl {0.5 200.0}}
+    variable units {wi ml nl cn cp lg vl}
     variable k_over_q 8.617333262e-5
     variable pi [expr {acos(-1)}]
 

@@ -129,6 +129,12 @@ test leaf-nmos-lg "nmos_u_lg: one sg13_lv_nmos, W 20 um, L 1 um, body b" -body {
 test leaf-pmos-lg "the log element's unit has no P leaf" -body {
     tiles::leaf p lg
 } -returnCodes error -match glob -result {*unit 'lg' has no p device*}
+test leaf-nmos-vl "nmos_u_vl: one sg13_lv_nmos, W 0.5 um, L 200 um, body b" -body {
+    leaf_device n vl
+} -result {1 sg13_lv_nmos 40000 100 b g {b d g s}}
+test leaf-pmos-vl "the very long narrow unit has no P leaf" -body {
+    tiles::leaf p vl
+} -returnCodes error -match glob -result {*unit 'vl' has no p device*}
 
 test drawn-nmir14 "N mirror 1:4: 1 input, 4 outputs, dummies at the ends, common centroid" -body {
     check_drawn [drawn_devices t_nmir14 {tiles::mirror t_nmir14 n ml {1 4}}] vss {in 1 out 4}

@@ -187,7 +187,7 @@ test weakinv-offset-folded-units-names "an N unit for the pair or an unknown uni
     lmap arguments {{tt_0 5n 10n nl 5 nl 25 cp 5} {tt_0 5n 10n cp 5 nl 25 xx 5}} {
         catch {size::run [list offset-ota-folded-units {*}$arguments]} message; set message
     }
-} -result {{nl is an N unit only, there is no p nl} {unknown unit 'xx' (wi, ml, nl, cn, cp or lg)}}
+} -result {{nl is an N unit only, there is no p nl} {unknown unit 'xx' (wi, ml, nl, cn, cp, lg or vl)}}
 
 # sqrt(2) sqrt((4 nm/0.5 um)^2 + (0.5 % um/5 um)^2) = 1.1402 % for one nl unit a side, and for
 # four ml units a side sqrt(2) sqrt((4 nm/(4 um sqrt 4))^2 + (0.33 % um/sqrt 320 um)^2) = 0.0754 %
@@ -406,7 +406,7 @@ test weakinv-fixture "the committed fixture holds the six corners, each with eve
             [lsort [dict keys [dict get $fits ss_85 p]]]
     }
     set out
-} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl wi} {cp ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl wi} {cp ml wi}}
+} -result {{ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl vl wi} {cp ml wi} {ff_0 ff_85 ss_0 ss_85 tt_0 tt_85} {cn lg ml nl vl wi} {cp ml wi}}
 
 test weakinv-fixture-values "n of every fit between 1.1 and 1.4, i0 positive" -body {
     set out {}
@@ -515,7 +515,7 @@ test weakinv-fixture-unknown-corner "an unknown corner fails" -body {
 test weakinv-fixture-unknown-unit "an unknown unit or device type fails" -body {
     set path [file join $cases units_tt0.fixture]
     list [catch {weakinv::unit_fit tt_0 p xl $path} unit] $unit [catch {weakinv::unit_fit tt_0 q wi $path} type] $type
-} -result {1 {unknown unit 'xl' (wi, ml, nl, cn, cp or lg)} 1 {unknown device type 'q' (n or p)}}
+} -result {1 {unknown unit 'xl' (wi, ml, nl, cn, cp, lg or vl)} 1 {unknown device type 'q' (n or p)}}
 
 test weakinv-fixture-unit-p-nl "asking for a P nl unit fails in both fits" -body {
     set path [file join $cases units_tt0.fixture]
@@ -532,6 +532,12 @@ test weakinv-unit-type-lg "a P lg is refused in both fits, and the N lg reads" -
     list [catch {weakinv::unit_fit tt_0 p lg $path} fit] $fit [catch {weakinv::unit_low tt_0 p lg $path} low] $low \
         [weakinv::unit_fit tt_0 n lg $path]
 } -result {1 {lg is an N unit only, there is no p lg} 1 {lg is an N unit only, there is no p lg} {n 1.2264 i0 3.8813e-09 err_pct 0.10}}
+
+test weakinv-unit-type-vl "a P vl is refused in both fits, and the N vl reads its low fit and id0" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::unit_fit tt_0 p vl $path} fit] $fit [catch {weakinv::unit_low tt_0 p vl $path} low] $low \
+        [weakinv::unit_low tt_0 n vl $path]
+} -result {1 {vl is an N unit only, there is no p vl} 1 {vl is an N unit only, there is no p vl} {n 1.4108 i0 4.2320e-12 err_pct 5.82 id0 2.4946e-12}}
 
 test weakinv-units-table "the known units, their types and sizes are those of lib/units.tcl" -body {
     namespace eval ::tiles {}
@@ -649,17 +655,17 @@ test fit-units-falling "a current that falls with V_GS fails" -body {
     fit_units::fit $volts $currents 0.025
 } -returnCodes error -result {current does not rise with V_GS between 1 and 10 nA}
 
-test fit-units-sweep "a sweep file reads as rows of nine numbers" -body {
+test fit-units-sweep "a sweep file reads as rows of ten numbers" -body {
     set rows [fit_units::read_sweep [file join $cases units_sweep.dat]]
     list [llength $rows] [lindex $rows 1]
-} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 1.4e-09 4.2e-12 5.6e-13 5.6e-13}}
+} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 1.4e-09 2.8e-11 4.2e-12 5.6e-13 5.6e-13}}
 
 test fit-units-sweep-bad "a missing, garbled, short or misnamed sweep fails" -body {
     lmap name {units_absent.dat units_sweep_garbled.dat units_sweep_short.dat units_sweep_header.dat} {
         catch {fit_units::read_sweep [file join $cases $name]} message
         regsub {^.*/} $message {} 
     }
-} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 7 fields, not 9} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn n_lg p_wi q_ml p_cp' is not v-sweep n_wi n_ml n_nl n_cn n_lg p_wi p_ml p_cp}}
+} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 8 fields, not 10} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn n_lg n_vl p_wi q_ml p_cp' is not v-sweep n_wi n_ml n_nl n_cn n_lg n_vl p_wi p_ml p_cp}}
 
 test fit-units-low-range-ends "over 0.1 to 1 nA, points at exactly the ends are in, points just past are not" -body {
     set volts {0 1 2 3 4 5 6 7 8 9 10 11}

@@ -7,7 +7,7 @@ namespace eval fit_units {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
     variable corners {tt_0 {tt 0} tt_85 {tt 85} ff_0 {ff 0} ff_85 {ff 85} ss_0 {ss 0} ss_85 {ss 85}}
-    variable columns {{n wi} {n ml} {n nl} {n cn} {n lg} {p wi} {p ml} {p cp}}
+    variable columns {{n wi} {n ml} {n nl} {n cn} {n lg} {n vl} {p wi} {p ml} {p cp}}
     variable range {1e-9 10e-9}
     variable low_range {1e-10 1e-9}
     variable min_points 10
@@ -110,7 +110,7 @@ proc fit_units::fit {volts currents ut {low 1e-9} {high 10e-9}} {
         err_pct [expr {100*$worst}] points $count]
 }
 
-# Runs the deck at one corner in RUNDIR and returns {TYPE UNIT result ...} for the eight units,
+# Runs the deck at one corner in RUNDIR and returns {TYPE UNIT result ...} for the nine units,
 # each result a dict of the two fits (fit, low) and the current at V_GS = 0 (id0).
 proc fit_units::corner {name process temp rundir} {
     variable here

@@ -40,6 +40,7 @@ which installs what is missing and calls `make test`.
   | `cn` | 8/4 | n | N cascodes over `nl` sinks, 200 times `nl`'s W/L |
   | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain; small P devices whose matching counts little (`ota_wr_plain`'s pair and mirror, bias diodes) |
   | `lg` | 20/1 | n | the photoreceptor's log element from 10 nA to 15 µA (398 nA at V_GS = 0 at ff_85) |
+  | `vl` | 0.5/200 | n | a trip-mirror candidate of a third of `nl`'s current at V_GS = 0 (0.13 nA at ff_85); not chosen (`doc/studies/trip_plan.md`) |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
@@ -159,8 +160,8 @@ line to stderr and exits 1.
   instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
   same with the trip mirrors' own current, and strong inversion), and a unit's leakage floor.
 
-`sizing/units.fixture` holds n and I0 of the eight unit devices (N and P `wi` and `ml`, N `nl`,
-`cn` and `lg`, P `cp`) at
+`sizing/units.fixture` holds n and I0 of the nine unit devices (N and P `wi` and `ml`, N `nl`,
+`cn`, `lg` and `vl`, P `cp`) at
 the six corners, fitted over 1 to 10 nA at |V_DS| = 0.3 V. A second block of lines, each led by
 `low`, holds the same fit over 0.1 to 1 nA and the simulated drain current at V_GS = 0 (id0). It
 is generated, and after a change of the kit or of `sizing/fit/units.spice` it is regenerated with

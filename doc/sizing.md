@@ -48,8 +48,8 @@ The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_ra
 
 ### The n and I0 fixture
 
-`sizing/units.fixture` holds n and I0 of the eight unit devices (`sg13_lv_nmos` and
-`sg13_lv_pmos` in `wi` and `ml`, the N-only `nl`, `cn` and `lg`, and the P-only `cp`) at the six corners
+`sizing/units.fixture` holds n and I0 of the nine unit devices (`sg13_lv_nmos` and
+`sg13_lv_pmos` in `wi` and `ml`, the N-only `nl`, `cn`, `lg` and `vl`, and the P-only `cp`) at the six corners
 of the specification. It
 is generated, and its first line names the generator:
 
@@ -65,7 +65,10 @@ fixture also gives the fit's largest deviation from the sweep in that range. The
 `CORNER TYPE UNIT N I0 ERR_PCT`. Rerunning the generator must reproduce the committed file. It
 did at 20fe383, and at 15d05a9, after the `nl` and `low` lines were added, the lines of the four
 other units came out unchanged. The cascode units `cn` and `cp` joined later, and the lines of
-the five others again came out unchanged.
+the five others again came out unchanged. When the very long narrow unit `vl` (0.5/200 µm) was
+added, every line of the eight others came out unchanged. Its fit over 1 to 10 nA (n = 2.34 to
+2.43, 16 % deviation) lies in moderate to strong inversion, and even its fit over 0.1 to 1 nA
+(n = 1.40 to 1.42, 5 to 6 %) bends, because its I_spec is a few nanoamperes.
 
 | unit | n, tt_0 | I0, tt_0 | n, tt_85 | I0, tt_85 | largest deviation |
 |---|---|---|---|---|---|
