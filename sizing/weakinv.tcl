@@ -31,6 +31,9 @@ namespace eval weakinv {
     # every N device carries this many times its V_GS = 0 current at this corner
     variable floor_ratio 20
     variable floor_corner ff_85
+
+    # the comparator's input pair, whose n sets the trips
+    variable trip_pair {p wi}
 }
 
 # Fails, naming the argument, unless each VALUE is at least (-atleast) or above (-above) LIMIT.
@@ -314,6 +317,59 @@ proc weakinv::trips_strong {beta tail rise fall} {
     return [list rise_mv $rising fall_mv $falling width_mv [expr {$rising - $falling}]]
 }
 
+# Trips of a latch whose trip mirrors are drawn from TYPE UNIT, at a corner: trips_loads with the
+# pair's n (the comparator's P wi pair, fit over 1 to 10 nA) and each diode's own current from
+# the unit's fit below 1 nA. The trip devices run below 1 nA on the side held low, where that fit
+# is the weak-inversion one. Each unit's current at V_GS = 0 is the larger of the fitted I0 and
+# the simulated id0, because a P unit's id0 also holds its drain leakage (0.40 pA against 0.08 pA
+# for P ml at tt_0), which the held node carries as well. Counts are whole units, mirrors given
+# as output over diode: RISE_OUT on the diode's other node over RISE_DIODE, as trips-loads.
+# With TYPE p this is the latch folded onto P loads with its sinks at I_S = I_B, where each fold
+# carries the other side's pair current, so the same fold holds with IB.
+# held_leak_rise is the V_GS = 0 current of the diode on the node held low below the rising
+# trip (the falling mirror's), held_leak_fall the same above the falling trip.
+proc weakinv::trips_units {corner type unit rise_out rise_diode fall_out fall_diode tail {path ""}} {
+    variable trip_pair
+    foreach {name value} [list RISE_OUT $rise_out RISE_DIODE $rise_diode FALL_OUT $fall_out \
+            FALL_DIODE $fall_diode] {
+        require -atleast 1 $name $value
+        if {$value != round($value)} {
+            error "$name must be a whole number of units, got $value"
+        }
+    }
+    require -above 0 IB $tail
+    set pair [unit_fit $corner {*}$trip_pair $path]
+    set low [unit_low $corner $type $unit $path]
+    set ut [ut [corner_temp $corner]]
+    set leak [expr {max([dict get $low i0], [dict get $low id0])}]
+    set i0_rise [expr {$rise_diode * $leak}]
+    set i0_fall [expr {$fall_diode * $leak}]
+    set trips [trips_loads [dict get $pair n] $ut [expr {double($rise_out) / $rise_diode}] \
+        [expr {double($fall_out) / $fall_diode}] $tail $i0_rise $i0_fall [dict get $low n]]
+    concat $trips [list held_leak_rise $i0_fall held_leak_fall $i0_rise \
+        n [dict get $pair n] n_load [dict get $low n]]
+}
+
+# Trips of a stage without a latch whose pair's drains take a tail imbalance: FIXED into the
+# drain of the + input's device, and STEERED into the same drain while OUT is low and into the
+# other while it is high. The stage switches where the pair's currents differ by the imbalance,
+# so in weak inversion the trips are the law's with the ratios of currents
+#   r_rise = (I_B + I_F + I_H)/(I_B - I_F - I_H),  r_fall = (I_B - I_F + I_H)/(I_B + I_F - I_H),
+# and the width n UT ln(r_rise r_fall) is there while I_H > 0. n is the pair's (P wi) at CORNER.
+proc weakinv::trips_imbalance {corner tail fixed steered {path ""}} {
+    variable trip_pair
+    require -above 0 IB $tail I_STEERED $steered
+    require -atleast 0 I_FIXED $fixed
+    if {!($fixed + $steered < $tail)} {
+        error [format "I_FIXED + I_STEERED (%.4g A) must be below IB (%.4g A)" [expr {$fixed + $steered}] $tail]
+    }
+    set n [dict get [unit_fit $corner {*}$trip_pair $path] n]
+    set ut [ut [corner_temp $corner]]
+    set rise [expr {($tail + $fixed + $steered) / ($tail - $fixed - $steered)}]
+    set fall [expr {($tail - $fixed + $steered) / ($tail + $fixed - $steered)}]
+    concat [trips_weak $n $ut $rise $fall] [list r_rise $rise r_fall $fall n $n]
+}
+
 # "an N unit" or "a P unit" for a unit drawn in one type.
 proc weakinv::type_words {unit} {
     variable unit_types
@@ -524,5 +580,8 @@ size::command gm-over-i {CORNER TYPE UNIT I} weakinv::gm_over_i {CORNER TYPE UNI
 size::command trips-weak {N UT R_RISE R_FALL} weakinv::trips_weak
 size::command trips-loads {N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD} weakinv::trips_loads
 size::command trips-strong {BETA IB R_RISE R_FALL} weakinv::trips_strong
+size::command trips-units {CORNER TYPE UNIT RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE IB} weakinv::trips_units \
+    {CORNER TYPE UNIT}
+size::command trips-imbalance {CORNER IB I_FIXED I_STEERED} weakinv::trips_imbalance {CORNER}
 size::command unit-floor {TYPE UNIT} weakinv::unit_floor {TYPE UNIT}
 size::command unit-floor-check {TYPE UNIT I} weakinv::unit_floor_check {TYPE UNIT}

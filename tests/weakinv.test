@@ -27,10 +27,10 @@ test weakinv-commands "every command is registered with the front end" -body {
     set names [dict keys $size::commands]
     lmap name {ut gm-weak gm-pair cap linear-range linear-range-well linear-range-well-at offset-ota
                offset-ota-ic offset-ota-folded offset-ota-folded-units gm-over-i trips-weak trips-loads
-               trips-strong unit-floor unit-floor-check} {
+               trips-strong trips-units trips-imbalance unit-floor unit-floor-check} {
         expr {$name in $names}
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # thermal voltage
 test weakinv-ut "UT = kT/q at 0 and 85 C" -body {
@@ -369,6 +369,85 @@ test weakinv-trips-loads-none "loads so leaky that the trips cross leave no hyst
 test weakinv-trips-loads-negative "a negative load current fails" -body {
     size::run {trips-loads 1.25 24m 3 2 20n -1p 0 1.25}
 } -returnCodes error -result {I0_RISE must be at least 0, got -1e-12}
+
+# comparator trips from a unit's fits, and from a tail imbalance
+test weakinv-trips-units "P ml trip mirrors at tt_0: trips-loads with the case fixture's pair n and the unit's low fit" -body {
+    set path [file join $cases units_tt0.fixture]
+    set units [weakinv::trips_units tt_0 p ml 5 4 7 8 100e-9 $path]
+    set hand [weakinv::trips_loads 1.2047 [weakinv::ut 0] 1.25 0.875 100e-9 [expr {4 * 3.9861e-13}] \
+        [expr {8 * 3.9861e-13}] 1.2056]
+    list [rounded [dict filter $units key *_mv] 4] [rounded $hand 4]
+} -result {{rise_mv 6.2532 fall_mv 3.8425 width_mv 2.4106} {rise_mv 6.2532 fall_mv 3.8425 width_mv 2.4106}}
+
+test weakinv-trips-units-leak "each unit's current at V_GS = 0 is the larger of I0 and id0, in both orders" -body {
+    set path [file join $cases units_tt0.fixture]
+    # P ml: id0 3.9861e-13 above I0 8.1047e-14; N nl: I0 5.9149e-12 above id0 5.2350e-12
+    set p [weakinv::trips_units tt_0 p ml 5 4 7 8 100e-9 $path]
+    set n [weakinv::trips_units tt_0 n nl 5 4 7 8 100e-9 $path]
+    list [format %.5g [dict get $p held_leak_rise]] [format %.5g [dict get $p held_leak_fall]] \
+        [format %.5g [dict get $n held_leak_rise]] [format %.5g [dict get $n held_leak_fall]]
+} -result {3.1889e-12 1.5944e-12 4.7319e-11 2.366e-11}
+
+test weakinv-trips-units-swapped "the mirrors swapped swap and negate the trips, in both orders" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [rounded [dict filter [weakinv::trips_units tt_0 n nl 5 4 7 8 100e-9 $path] key *_mv] 3] \
+        [rounded [dict filter [weakinv::trips_units tt_0 n nl 7 8 5 4 100e-9 $path] key *_mv] 3]
+} -result {{rise_mv 6.036 fall_mv 4.005 width_mv 2.030} {rise_mv -4.005 fall_mv -6.036 width_mv 2.030}}
+
+test weakinv-trips-units-leaky "ml N loads at ff_85 leave no hysteresis and fail" -body {
+    weakinv::trips_units ff_85 n ml 5 4 7 8 100e-9 [file join $cases units_ff85.fixture]
+} -returnCodes error -result {no hysteresis with these loads: the rising trip -9.253 mV is not above the falling trip 18.82 mV}
+
+test weakinv-trips-units-count "a count of 0 or of part of a unit fails, 1 passes" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::trips_units tt_0 p ml 5 0 7 8 100e-9 $path} zero] $zero \
+        [catch {weakinv::trips_units tt_0 p ml 5 4 7.5 8 100e-9 $path} part] $part \
+        [expr {[dict get [weakinv::trips_units tt_0 p ml 2 1 1 1 100e-9 $path] width_mv] > 0}]
+} -result {1 {RISE_DIODE must be at least 1, got 0} 1 {FALL_OUT must be a whole number of units, got 7.5} 1}
+
+test weakinv-trips-units-type "a P nl trip unit and an unknown corner fail" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::trips_units tt_0 p nl 5 4 7 8 100e-9 $path} type] $type \
+        [catch {weakinv::trips_units ss_85 p ml 5 4 7 8 100e-9 $path} corner] $corner
+} -result {1 {nl is an N unit only, there is no p nl} 1 {unknown corner 'ss_85' (fixture has tt_0)}}
+
+test weakinv-trips-units-garbled "a garbled current fails at the front end" -body {
+    size::run {trips-units tt_0 p ml 5 4 7 8 100nA}
+} -returnCodes error -result {trips-units: IB: not a number: '100nA'}
+
+test weakinv-trips-imbalance "10 and 2.5 nA of imbalance on 100 nA at tt_0: the law with the currents' ratios" -body {
+    set out [weakinv::trips_imbalance tt_0 100e-9 10e-9 2.5e-9 [file join $cases units_tt0.fixture]]
+    set hand [weakinv::trips_weak 1.2047 [weakinv::ut 0] [expr {112.5 / 87.5}] [expr {92.5 / 107.5}]]
+    list [rounded [dict filter $out key *_mv] 4] [rounded $hand 4] [format %.5f [dict get $out r_rise]] \
+        [format %.5f [dict get $out r_fall]]
+} -result {{rise_mv 7.1264 fall_mv 4.2615 width_mv 2.8649} {rise_mv 7.1264 fall_mv 4.2615 width_mv 2.8649} 1.28571 0.86047}
+
+test weakinv-trips-imbalance-steered "no steered current is no hysteresis and fails; a little passes" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [catch {weakinv::trips_imbalance tt_0 100e-9 10e-9 0 $path} message] $message \
+        [expr {[dict get [weakinv::trips_imbalance tt_0 100e-9 10e-9 1e-12 $path] width_mv] > 0}]
+} -result {1 {I_STEERED must be above 0, got 0} 1}
+
+test weakinv-trips-imbalance-limit "an imbalance just below the tail passes, at the tail fails" -body {
+    set path [file join $cases units_tt0.fixture]
+    list [expr {[dict get [weakinv::trips_imbalance tt_0 100e-9 97.4e-9 2.5e-9 $path] rise_mv] > 0}] \
+        [catch {weakinv::trips_imbalance tt_0 100e-9 97.5e-9 2.5e-9 $path} message] $message
+} -result {1 1 {I_FIXED + I_STEERED (1e-07 A) must be below IB (1e-07 A)}}
+
+test weakinv-trips-imbalance-order "the fixed current moves both trips, the steered one the width, each way" -body {
+    set path [file join $cases units_tt0.fixture]
+    set a [weakinv::trips_imbalance tt_0 100e-9 10e-9 2.5e-9 $path]
+    set more_fixed [weakinv::trips_imbalance tt_0 100e-9 12e-9 2.5e-9 $path]
+    set more_steered [weakinv::trips_imbalance tt_0 100e-9 10e-9 4e-9 $path]
+    list [expr {[dict get $more_fixed rise_mv] > [dict get $a rise_mv]}] \
+        [expr {[dict get $more_fixed fall_mv] > [dict get $a fall_mv]}] \
+        [expr {[dict get $more_steered width_mv] > [dict get $a width_mv]}] \
+        [expr {[dict get $more_steered fall_mv] < [dict get $a fall_mv]}]
+} -result {1 1 1 1}
+
+test weakinv-trips-imbalance-garbled "a missing argument fails at the front end" -body {
+    size::run {trips-imbalance tt_0 100n 10n}
+} -returnCodes error -result {trips-imbalance takes 4 arguments (CORNER IB I_FIXED I_STEERED), got 3}
 
 # comparator trips, strong inversion
 test weakinv-trips-strong "sqrt(2 I_B/beta) (sqrt(r) - 1)/sqrt(1 + r): 200 mV at r = 4, beta 200 uA/V2, 20 uA" -body {
