@@ -23,8 +23,9 @@ study_trip_plan: the comparator's three trip plans at tt_0, tt_85 and ff_85, aga
 * Figures, mV, at 0 and 85 C: each rising trip from a DC sweep of vd = inp - inn up from
 * -30 mV, each falling trip from a sweep down from +30 mV, 0.02 mV steps, as the zero crossing
 * of the state. Then the delay: vd rests 3 mV below the falling trip, steps in 200 ns to 3 mV
-* above the rising trip, and back after 150 us; each delay runs from the step's middle to the
-* state's zero crossing. The deck is at mos_tt; its copy at mos_ff gives ff_0 and ff_85.
+* above the rising trip, and back after 150 us (cb: 40 us, and again with 6 mV); each delay runs
+* from the step's middle to the state's zero crossing, and none is printed where the state did
+* not cross. The deck is at mos_tt; its copy at mos_ff gives ff_0 and ff_85.
 * A step past a trip fails to converge and ngspice solves the whole circuit afresh, so each
 * comparator has a vd of its own.
 .lib cornerMOSlv.lib mos_tt
@@ -269,26 +270,28 @@ foreach celsius 0 85
   set fall_text = $&fall_mv
   echo "trip_plan $celsius C: cb rise $rise_text fall $fall_text mV"
 
-  * cb: delay, 3 mV past each trip
-  let steps = vector(10)
-  let steps[0] = 0
-  let steps[1] = $fall_text * 1e-3 - 3m
-  let steps[2] = 20u
-  let steps[3] = $fall_text * 1e-3 - 3m
-  let steps[4] = 20.2u
-  let steps[5] = $rise_text * 1e-3 + 3m
-  let steps[6] = 170u
-  let steps[7] = $rise_text * 1e-3 + 3m
-  let steps[8] = 170.2u
-  let steps[9] = $fall_text * 1e-3 - 3m
-  alter @Vsb[pwl] = steps
-  tran 20n 320u
-  let state = 0.6 - v(pbb)
-  meas tran up when state=0 rise=1 from=20u
-  meas tran down when state=0 fall=1 from=170u
-  let up_us = 1e6*(up - 20.1u)
-  let down_us = 1e6*(down - 170.1u)
-  echo "trip_plan $celsius C: cb delay rise $&up_us fall $&down_us us"
+  * cb: delay, 3 and 6 mV past each trip
+  foreach overdrive 3 6
+    let steps = vector(10)
+    let steps[0] = 0
+    let steps[1] = ($fall_text - $overdrive) * 1e-3
+    let steps[2] = 20u
+    let steps[3] = ($fall_text - $overdrive) * 1e-3
+    let steps[4] = 20.2u
+    let steps[5] = ($rise_text + $overdrive) * 1e-3
+    let steps[6] = 60u
+    let steps[7] = ($rise_text + $overdrive) * 1e-3
+    let steps[8] = 60.2u
+    let steps[9] = ($fall_text - $overdrive) * 1e-3
+    alter @Vsb[pwl] = steps
+    tran 20n 100u
+    let state = 0.6 - v(pbb)
+    meas tran up when state=0 rise=1 from=20u
+    meas tran down when state=0 fall=1 from=60u
+    let up_us = 1e6*(up - 20.1u)
+    let down_us = 1e6*(down - 60.1u)
+    echo "trip_plan $celsius C: cb delay $overdrive mV rise $&up_us fall $&down_us us"
+  end
   let steps = vector(4)
   let steps[1] = 0
   let steps[2] = 1
