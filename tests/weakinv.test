@@ -449,6 +449,42 @@ test weakinv-trips-imbalance-garbled "a missing argument fails at the front end"
     size::run {trips-imbalance tt_0 100n 10n}
 } -returnCodes error -result {trips-imbalance takes 4 arguments (CORNER IB I_FIXED I_STEERED), got 3}
 
+# The trip plans against benches/study_trip_plan.spice at 3173464 (plain ngspice-45, mos_tt and a
+# copy at mos_ff; doc/studies/trip_plan.md): simulated rise, fall in mV. Each trip must lie within
+# 0.75 to 1.33 of the committed fixture's figure with its sign and the width within 0.7 to 1.43, so
+# a factor of 2 or the trips exchanged (which negates the width) fails.
+proc trip_misfits {name simulated figures} {
+    set out {}
+    foreach {corner rise fall} $simulated {
+        set hand [{*}$figures $corner]
+        set width [expr {$rise - $fall}]
+        foreach {what value lower upper} [list rise $rise 0.75 1.33 fall $fall 0.75 1.33 width $width 0.7 1.43] {
+            set ratio [expr {$value / [dict get $hand ${what}_mv]}]
+            if {!($ratio >= $lower && $ratio <= $upper)} {
+                lappend out [format "%s %s %s %.3f" $name $corner $what $ratio]
+            }
+        }
+    }
+    return $out
+}
+
+test weakinv-trip-plan-simulated "trips-units (P ml latch) and trips-imbalance against the stand-in at three corners" -body {
+    concat [trip_misfits cc {tt_0 6.18795 3.95286 tt_85 8.26861 5.65307 ff_85 7.96874 6.05352} \
+            {apply {corner {weakinv::trips_units $corner p ml 5 4 7 8 100e-9}}}] \
+        [trip_misfits cb {tt_0 7.40276 4.51779 tt_85 9.88165 6.01807 ff_85 9.88257 6.03791} \
+            {apply {corner {weakinv::trips_imbalance $corner 100e-9 10e-9 2.5e-9}}}]
+} -result {}
+
+test weakinv-trip-plan-simulated-vl "trips-units (N vl latch) against the stand-in at three corners" -body {
+    trip_misfits ca {tt_0 5.52944 4.77271 tt_85 6.72985 6.59317 ff_85 6.75461 6.75432} \
+        {apply {corner {weakinv::trips_units $corner n vl 5 4 7 8 150e-9}}}
+} -result {}
+
+test weakinv-trip-plan-misfit "a trip off by 2 and trips exchanged are caught" -body {
+    set figures {apply {corner {weakinv::trips_imbalance $corner 100e-9 10e-9 2.5e-9}}}
+    list [trip_misfits double {tt_0 14.80552 9.03558} $figures] [trip_misfits swapped {tt_0 4.51779 7.40276} $figures]
+} -result {{{double tt_0 rise 2.078} {double tt_0 fall 2.120} {double tt_0 width 2.014}} {{swapped tt_0 rise 0.634} {swapped tt_0 fall 1.737} {swapped tt_0 width -1.007}}}
+
 # comparator trips, strong inversion
 test weakinv-trips-strong "sqrt(2 I_B/beta) (sqrt(r) - 1)/sqrt(1 + r): 200 mV at r = 4, beta 200 uA/V2, 20 uA" -body {
     rounded [sized trips-strong 200u 20u 4 4] 4
