@@ -16,18 +16,27 @@ namespace eval budget {
 # Arguments of a part's rows proc from the design file, by parameter name; a parameter with a
 # default is left out.
 proc budget::rows_arguments {part} {
-    namespace upvar ::budget::design trips trips trip_unit_um2 unit servo_pair_units servo_units \
+    variable here
+    namespace upvar ::budget::design trips trips trip_plan kind servo_pair_units servo_units \
         comparator_pair_um2 pair comparator_tail tail trip_series series
-    lassign [dict get $trips r10] rise_out rise_diode
-    lassign [dict get $trips r11] fall_out fall_diode
     set values [dict create vref $budget::design::vref gain $budget::design::gain \
         vplus $budget::design::vplus vminus $budget::design::vminus offset $budget::design::offset \
         servo_area [expr {$servo_units * 80.0}]]
+
+    # the trip plan and the comparator's offset parts, from the hysteresis part
     if {[llength [info commands ::budget::offset::comparator]]} {
-        dict set values comparator [budget::offset::comparator $pair $unit $rise_out $rise_diode]
-    }
-    if {[llength [info commands ::budget::hysteresis::plan]]} {
-        dict set values plan [budget::hysteresis::plan $tail $rise_out $rise_diode $fall_out $fall_diode $series]
+        if {![llength [info commands ::budget::hysteresis::plan]]} {
+            uplevel #0 [list source [file join $here budget hysteresis.tcl]]
+        }
+        if {$kind eq "imbalance"} {
+            set plan [budget::hysteresis::plan_imbalance $tail [dict get $trips fixed] [dict get $trips steered]]
+        } else {
+            lassign [dict get $trips r10] rise_out rise_diode
+            lassign [dict get $trips r11] fall_out fall_diode
+            set plan [budget::hysteresis::plan $tail $rise_out $rise_diode $fall_out $fall_diode $series]
+        }
+        dict set values plan $plan
+        dict set values comparator [budget::hysteresis::comparator $plan $pair]
     }
     set out {}
     foreach name [info args ::budget::${part}::rows] {
@@ -285,11 +294,21 @@ proc budget::choice_text {parts} {
     lappend out [format {        servo_crossover %s Hz {%s}} $budget::design::servo_crossover $offset]
     set hysteresis [constraint $parts hysteresis]
     set window [constraint $parts window]
-    dict for {name ratio} $budget::design::trips {
-        lassign $ratio a b
-        lappend out [format {        %s %d:%d - {%s, %s}} $name $a $b $hysteresis $window]
-        lappend out [format {        %s_area %d:%d um2 {%s}} $name \
-            [expr {$a * $budget::design::trip_unit_um2}] [expr {$b * $budget::design::trip_unit_um2}] $hysteresis]
+    lappend out [format {        trip_plan %s - {%s}} $budget::design::trip_plan $hysteresis]
+    lappend out [format {        comparator_tail %.4g A {%s, %s}} $budget::design::comparator_tail $hysteresis \
+        [constraint $parts supply]]
+    if {$budget::design::trip_plan eq "imbalance"} {
+        dict for {name current} $budget::design::trips {
+            lappend out [format {        trip_%s %.4g A {%s, %s; one %d um2 P unit}} $name $current $hysteresis \
+                $window $budget::design::trip_unit_um2]
+        }
+    } else {
+        dict for {name ratio} $budget::design::trips {
+            lassign $ratio a b
+            lappend out [format {        %s %d:%d - {%s, %s}} $name $a $b $hysteresis $window]
+            lappend out [format {        %s_area %d:%d um2 {%s}} $name \
+                [expr {$a * $budget::design::trip_unit_um2}] [expr {$b * $budget::design::trip_unit_um2}] $hysteresis]
+        }
     }
     lappend out "    \}" "\}"
     join $out \n

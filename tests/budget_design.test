@@ -82,4 +82,15 @@ test design-bias-gm-moderate "at 2 uS the ml pair's moderate inversion asks more
     expr {$ib > 1.2 * $weak}
 } -result 1
 
+# the trip plan
+test design-trip-plan "the design's trip entries are the tail-imbalance plan of the trip-plan study" -body {
+    list $budget::design::trip_plan $budget::design::trips $budget::design::trip_unit_um2 \
+        $budget::design::trip_series [nanoamps $budget::design::comparator_tail]
+} -result {imbalance {fixed 10e-9 steered 2.5e-9} 80 1 100.000}
+
+test design-trip-sinks "the comparator's sinks, four nl units at I_S = I_B, carry above their floor" -body {
+    set unit [expr {$budget::design::comparator_tail / 4}]
+    list [expr {$unit >= $sink_floor}] [format %.1f [dict get [weakinv::unit_floor_check n nl $unit] ratio_ff85]]
+} -result {1 65.8}
+
 cleanupTests

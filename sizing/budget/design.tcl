@@ -57,10 +57,14 @@ namespace eval budget::design {
     variable servo_pair_units 4
     variable servo_crossover 1.0
 
-    # Trips: architecture, section 3.2, V+ about 7.5 mV with r10 = 5:4 and V- about 4.5 mV
-    # with r11 = 7:8, trip-mirror loads of at least 250 um2 a side. In ml units of 80 um2 the
-    # smaller side of each mirror is 4 units, 320 um2.
-    variable trips {r10 {5 4} r11 {7 8}}
+    # Trips: the tail-imbalance plan of the trip-plan study (doc/studies/trip_plan.md), which
+    # alone keeps its width at ff_85 and switches within t_dmax. The comparator is a folded stage
+    # with a 1:1 mirror of single P ml units and no latch; 10 nA into the + input's drain and
+    # 2.5 nA steered by OUT set V+ and V- (weakinv::trips_imbalance: 7.13 and 4.26 mV at d, tt_0).
+    # Each current is one P ml unit (80 um2) of the bias block's P mirror, no series stack.
+    # A ratio plan is {r10 {OUT DIODE} r11 {OUT DIODE}} with trip_plan ratio, in N ml units.
+    variable trip_plan imbalance
+    variable trips {fixed 10e-9 steered 2.5e-9}
     variable trip_unit_um2 80
 
     # Trips at vph and the decision offset bound |mean| + 3 sigma that the window is run for:
@@ -69,8 +73,8 @@ namespace eval budget::design {
     variable vplus 7.5
 
     # The comparator, not drawn yet: a P-input pair of two wi units a side (160 um2, as the
-    # library's ppair_x2 sample) with the plan's trip mirrors of single ml units at a 100 nA
-    # tail (architecture, section 3.2, whose trip law assumed such units).
+    # library's ppair_x2 sample) at a 100 nA tail, its sinks at I_S = I_B, so the stage draws
+    # 2 I_B plus the imbalance, 212.5 nA of the comparator's 350 nA at ff_85.
     variable comparator_pair_um2 160
     variable comparator_tail 100e-9
     variable trip_series 1

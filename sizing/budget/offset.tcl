@@ -279,7 +279,12 @@ proc budget::offset::terms {option corner comparator servo_area {units ""} {netl
         error "unknown option '$option' (none or servo)"
     }
     dict set out comparator_pair [pair_sigma p [dict get $comparator pair]]
-    dict set out trip_rise [mirror_sigma n [dict get $comparator rise_diode] [dict get $comparator rise_out]]
+    if {[dict exists $comparator trip_rise_mv]} {
+        dict set out trip_rise [dict get $comparator trip_rise_mv $corner]
+    } else {
+        dict set out trip_rise [mirror_sigma [dict get $comparator type] [dict get $comparator rise_diode] \
+            [dict get $comparator rise_out]]
+    }
     return $out
 }
 
@@ -305,10 +310,12 @@ proc budget::offset::bound_rows {option corner mean_mv sigma_mv source} {
 }
 
 # The comparator's offset parts as a dict, areas in um2: pair a side, and the rising trip
-# mirror's diode and output as unit counts times the unit's area.
-proc budget::offset::comparator {pair unit rise_out rise_diode} {
+# mirror's diode and output as unit counts times the unit's area, of device TYPE. A trip plan
+# without mirrors gives its rising trip's sigma at each corner instead, as trip_rise_mv
+# (budget::hysteresis::comparator).
+proc budget::offset::comparator {pair unit rise_out rise_diode {type n}} {
     weakinv::require -above 0 A_CMP_PAIR $pair A_TRIP_UNIT $unit RISE_OUT $rise_out RISE_DIODE $rise_diode
-    dict create pair $pair rise_out [expr {$rise_out * $unit}] rise_diode [expr {$rise_diode * $unit}]
+    dict create pair $pair rise_out [expr {$rise_out * $unit}] rise_diode [expr {$rise_diode * $unit}] type $type
 }
 
 # Every row of both options at row 3's corners.
