@@ -254,7 +254,15 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - Trip devices chosen with trips-loads at ff_85, n and I0 fitted below 1 nA;
        hysteresis_width adds ff_85; the comparator's delay held against t_dmax (architecture,
        section 3.2).
-     - The fit below 1 nA is in ``sizing/units.fixture`` (``weakinv::unit_low``). Pending
+     - The fit below 1 nA is in ``sizing/units.fixture`` (``weakinv::unit_low``), with the
+       new ``vl`` unit (0.5/200 µm). Shown by ``benches/study_trip_plan.spice`` at 3173464 at
+       tt_0, tt_85 and ff_85 and by ``trips-units``, ``trips-imbalance`` and
+       ``budget-hysteresis-units``/``-imbalance`` at ea672fa (*The comparator's trip plan*):
+       the ``vl`` latch keeps 0.76, 0.14 and 0.0003 mV at d and does not switch within
+       150 µs, the P ``ml`` latch 2.24, 2.62 and 1.92 mV in 101 to 132 µs, and the chosen tail
+       imbalance 2.89, 3.86 and 3.84 mV in 3.4 to 6.2 µs at 6 mV of overdrive (8.1 and 9.2 µs
+       falling at 3 mV, 85 °C); test ``weakinv-trip-plan-simulated``. The stand-in did not
+       reproduce the review's 3.13 and 2.05 mV for 0.5/200 µm units. Pending
        ``plan:budget:hysteresis``, ``plan:row:hysteresis_width``, ``plan:block:comparator``.
    * - DR-27
      - The step-limit gain does not carry to benches whose comparator toggles: a 36-instance

@@ -158,7 +158,8 @@ line to stderr and exits 1.
 - `sizing/weakinv.tcl`: gm of a device and of a pair, the capacitor for an f0 less the node's
   parasitics, the wide-range OTA's linear range with degeneration D, the offset σ of an `ota_wr`
   instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
-  same with the trip mirrors' own current, and strong inversion), and a unit's leakage floor.
+  same with the trip mirrors' own current, from a unit's fits, and strong inversion) or from a
+  tail imbalance, and a unit's leakage floor.
 
 `sizing/units.fixture` holds n and I0 of the nine unit devices (N and P `wi` and `ml`, N `nl`,
 `cn`, `lg` and `vl`, P `cp`) at
@@ -206,7 +207,7 @@ generated fixtures in `sizing/`, each rewritten by its generator in `sizing/fit/
 |---|---|---|
 | swings | `budget-swings VREF G` | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml --only spec`) |
 | offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same spec run) |
-| hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
+| hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2`, `budget-hysteresis-units TYPE UNIT` and the same, `budget-hysteresis-imbalance IB I_FIXED I_STEERED A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
 | window | `budget-window VPLUS_MV VMINUS_MV OFFSET_MV`, `budget-window-plan`, `budget-window-check` | `window.fixture` (`tclsh sizing/fit/window.tcl`, `benches/study_window.spice`) |
 | supply | `budget-supply` | `ota_supply.fixture` (`tclsh sizing/fit/ota_supply.tcl`) |
 | area | `budget-area`, `budget-area-check` | `areas.fixture` (`tclsh sizing/fit/areas.tcl` after `signoff run signoff/rx.toml --only lvs`) |

@@ -350,26 +350,39 @@ folded gave 0.708 mV computed against 0.501 mV in 30 seeds.
 
 The comparator's hysteresis must survive both noise and the trip mirrors' mismatch. Two project
 rows hold it (architecture, section 2): `hysteresis_width` asks the width's mean − 3σ to be at
-least 8 times the rms noise at the decision point, and `idle_margin` asks the falling trip's
-mean − 3σ to lie above the idle level of d by the same amount. `sizing/budget/hysteresis.tcl`
-(namespace `budget::hysteresis`) computes both at tt_0 and tt_85, referred to vph like the
-offset. The module `sizing/budget_hysteresis.tcl` registers
+least 8 times the rms noise at the decision point at tt_0, tt_85 and ff_85, and `idle_margin`
+asks the falling trip's mean − 3σ to lie above the idle level of d by the same amount at tt_0 and
+tt_85. `sizing/budget/hysteresis.tcl` (namespace `budget::hysteresis`) computes both at those
+corners, referred to vph like the offset. The module `sizing/budget_hysteresis.tcl` registers
 
     tclsh sizing/size.tcl budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2
+    tclsh sizing/size.tcl budget-hysteresis-units TYPE UNIT IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2
+    tclsh sizing/size.tcl budget-hysteresis-imbalance IB I_FIXED I_STEERED A_CMP_PAIR_UM2 A_SERVO_UM2
 
-A trip plan is the comparator's tail current, the two trip mirrors as unit counts (output over
-diode), and the number of `ml` units in series in each unit. The trips come from `trips-loads`
-of `sizing/weakinv.tcl`, because the law n·UT·ln r does not hold with `ml` loads (Sizing, section
-Trips). Each diode's I0 is the N `ml` unit's, times its units in parallel, over its units in
-series. Where `trips-loads` finds no hysteresis, the budget still reports the width that the
-fold reaches, and takes the lower of the two folds as the falling trip.
+A plan is of one of two kinds. A ratio plan is a latch: the comparator's tail current, the two
+trip mirrors as unit counts (output over diode), the number of units in series in each unit, and
+the unit (N `ml` for `budget-hysteresis`). Its trips come from `trips-loads` of
+`sizing/weakinv.tcl`, because the law n·UT·ln r does not hold with leaky loads (Sizing, section
+Trips). Each diode's current at V_GS = 0 is the unit's from its fit below 1 nA, the larger of I0
+and id0, times its units in parallel, over its units in series. Where `trips-loads` finds no
+hysteresis, the budget still reports the width that the fold reaches, and takes the lower of the
+two folds as the falling trip. An imbalance plan is the stage of *The comparator's trip plan*: the
+tail I_B, the fixed current I_F and the steered current I_H, with its trips from
+`trips-imbalance`.
 
-Each trip's σ is the N pair A_VT over its mirror's areas, √((1/A_diode + 1/A_out)/2) times
-5.52 mV·µm, at weak-inversion weight. The comparator's pair offset moves both trips alike, so the
-width's σ holds the two mirrors only. The falling trip's σ holds the decision offset of the
-option (the filters, or the servo, and the comparator's pair) and the falling mirror, and the
-offset's mean is taken against it. The idle level of d is zero by design, because both paths have
-unit gain at DC (architecture, section 3.2).
+A ratio plan's trip σ is the pair A_VT of its unit's type over its mirror's areas,
+√((1/A_diode + 1/A_out)/2) times 5.52 mV·µm (N) or 3.11 mV·µm (P), at weak-inversion weight. An
+imbalance plan's trips move with the errors of I_F and I_H, each one P `ml` unit against a
+reference of the same size, its threshold σ times its gm/I: a trip at n·UT·ln((I_B + x)/(I_B − x))
+moves by n·UT·2I_B/(I_B² − x²) a unit of x, with x = I_F + I_H at the rising trip and I_F − I_H at
+the falling one. So I_H's error moves the width by the sum of the two slopes and I_F's by their
+difference, which nearly cancels. The stage's sinks and mirror (`offset-ota-folded`'s parts with
+four `nl` units a sink and a P `ml` mirror at I_S = I_B) move both trips alike. The comparator's
+pair offset moves both trips alike too, so the width's σ holds the trip parts only. The falling
+trip's σ holds the decision offset of the option (the filters, or the servo, and the comparator's
+pair) and the falling trip's own parts, and the offset's mean is taken against it. The offset part
+takes the rising trip's parts from the same plan (`budget::hysteresis::comparator`). The idle
+level of d is zero by design, because both paths have unit gain at DC (architecture, section 3.2).
 
 ### Noise at the decision point
 
@@ -388,6 +401,10 @@ out. The noise is integrated from 1 Hz, the corner of the splitter's DC element,
 | tt_0 | 132.2 µV | 165.4 µV | 211.7 µV | 234.0 µV | 1.872 mV |
 | tt_85 | 155.3 µV | 194.3 µV | 248.7 µV | 274.9 µV | 2.199 mV |
 
+The fixture holds tt_0 and tt_85, and ff_85 takes tt_85's figure: the temperature and the
+capacitors are the same, and the deck at ff_85 gave 1.003 times its tt_85 figure on the tree of
+8ba198a (*The comparator's trip plan*, section Runs).
+
 For scale, kT/C of 2.81 pF is 36.7 µV at 0 °C, so each node carries three to four times the kT/C
 noise voltage. The fixture was made with ngspice-45 on the folded `ota_wr_s1`, with the sinks fed
 I_S = max(I_B, 10 nA) at its ibn port, by `tclsh sizing/fit/decision_noise.tcl` on the tree of
@@ -397,48 +414,32 @@ the pair's.
 
 ### Result
 
-Two plans were evaluated at 7d7d1ec and again at 38ecabf, with the folded cell's offsets and noise, both
-with the comparator pair of 160 µm² a side and the servo pair of 320 µm²:
+Five plans at ea672fa, each with the comparator pair of 160 µm² a side and the servo pair of
+320 µm²:
 
-    tclsh sizing/size.tcl budget-hysteresis 100n 5 4 7 8 1 160 320     # the architecture's plan
-    tclsh sizing/size.tcl budget-hysteresis 200n 4 3 1 1 4 160 320     # four ml units in series a unit
+    tclsh sizing/size.tcl budget-hysteresis 100n 5 4 7 8 1 160 320                   # architecture's plan, N ml
+    tclsh sizing/size.tcl budget-hysteresis 200n 4 3 1 1 4 160 320                   # four N ml in series a unit
+    tclsh sizing/size.tcl budget-hysteresis-units n vl 150n 5 4 7 8 1 160 320        # plan a
+    tclsh sizing/size.tcl budget-hysteresis-units p ml 100n 5 4 7 8 1 160 320        # plan c
+    tclsh sizing/size.tcl budget-hysteresis-imbalance 100n 10n 2.5n 160 320          # plan b, the design's
 
-The architecture's plan is 5:4 rising and 7:8 falling from single `ml` units at 100 nA (diodes of
-320 and 640 µm², outputs of 400 and 560 µm²). The alternative is 4:3 rising and 1:1 falling at
-200 nA, each unit a stack of four `ml` units (320 µm², a quarter of one unit's I0), which is 2 880
-µm² of trip mirrors in all.
+| plan, at vph | width tt_0 | width tt_85 | width ff_85 | width σ | width margin, least | falling margin with servo, least |
+|---|---|---|---|---|---|---|
+| 5:4, 7:8, N `ml`, 100 nA | none | none | none | 0.409 mV | −34.45 mV (ff_85) | −7.52 mV (tt_85) |
+| 4:3, 1:1, four N `ml` in series, 200 nA | 8.05 mV | 4.10 mV | 0.48 mV | 0.388 mV | −2.88 mV (ff_85) | −2.66 mV (tt_0) |
+| a: 5:4, 7:8, N `vl`, 150 nA | 2.53 mV | 1.87 mV | 0.96 mV | 0.366 mV | −2.33 mV (ff_85) | +1.23 mV (tt_0) |
+| c: 5:4, 7:8, P `ml`, 100 nA | 2.66 mV | 2.46 mV | 1.57 mV | 0.230 mV | −1.32 mV (ff_85) | +1.29 mV (tt_0) |
+| b: 10 and 2.5 nA on 100 nA | 3.17 mV | 4.29 mV | 4.32 mV | 0.037 mV | +1.18 mV (tt_0) | +0.96 mV (tt_0) |
 
-| figure, at vph | plan | tt_0 | tt_85 |
-|---|---|---|---|
-| rising trip | architecture | none (5.38 mV fold) | none |
-| falling trip | architecture | none (5.40 mV fold) | none |
-| width | architecture | −0.02 mV | −19.8 mV |
-| width σ | architecture | 0.409 mV | 0.409 mV |
-| width mean − 3σ, margin to 8 × noise | architecture | −1.25 mV, −3.12 mV | −21.05 mV, −23.25 mV |
-| rising trip | alternative | 8.69 mV | 9.54 mV |
-| falling trip | alternative | +0.64 mV | +5.32 mV |
-| width | alternative | 8.06 mV | 4.22 mV |
-| width σ | alternative | 0.388 mV | 0.388 mV |
-| width mean − 3σ, margin to 8 × noise | alternative | 6.89 mV, +5.02 mV | 3.06 mV, +0.86 mV |
-| falling trip mean − 3σ, margin, with the servo | alternative | −0.79 mV, −2.67 mV | 3.89 mV, +1.69 mV |
-| falling trip mean − 3σ, margin, without the servo | alternative | −15.94 mV, −17.82 mV | −12.83 mV, −15.03 mV |
-
-The architecture's plan has no hysteresis at either corner, which agrees with the trips study (cr1:
-0.055 mV at tt_0 and none at tt_85), so it closes neither row. The alternative keeps its
-hysteresis at tt_85, and its width closes at both corners with 0.86 mV to spare at tt_85. Its
-falling trip does not close at tt_0: the 1:1 falling mirror puts it at +0.64 mV, and the row needs
-it 3σ plus 1.87 mV above zero, about 3.4 mV with the servo. A falling ratio below 1 raises it, but
-with `ml` loads it costs the hysteresis at tt_85 or pushes the rising trip toward the weakest
-pulse's peak (+12.2 mV). For example, `budget-hysteresis 300n 4 3 7 8 4 160 320` has no
-hysteresis at tt_85 (fold width −1.07 mV), and `budget-hysteresis 300n 3 2 7 8 8 160 320` closes
-the width and, with the servo, the falling trip at both corners (falling trip +4.46 mV at tt_0),
-but puts the rising trip at 12.19 mV at tt_0, on the weakest pulse's peak, and needs 12 800 µm² of
-trip mirrors, nearly three times the comparator's share of 4 500 µm². The levers that architecture section 3.2 names are left: 1:1 mirrors
-with a tail-current imbalance, or a smaller unit of the comparator's own with far less I0 than
-the `ml` unit. Without the servo the falling trip misses at both corners, because the filters'
-offset is larger than the trip itself. Only these rows changed with the fold: the filters' σ at
-d grew from 1.86 to 4.47 mV at tt_0, so they miss by more (−7.33 and −11.28 mV at 7d7d1ec). The
-trips, the width and the rows with the servo do not depend on the OTAs.
+Only the imbalance plan closes the width at all three corners, and with the servo its falling
+trip closes at tt_0 and tt_85; the trip-plan study chose it, and `sizing/budget/design.tcl` holds
+it. The latches' figures are `trips-units`' and overstate the `vl` latch's width (its simulated
+width is 0.76, 0.14 and 0.0003 mV at d), and the series alternative that closed the width at tt_0
+and tt_85 loses it at ff_85. Without the servo the falling trip misses at both corners for every
+plan (−13.8 mV at tt_0 for the imbalance plan), because the filters' offset is larger than the
+trip itself. The imbalance plan's stage adds 0.47 to 0.59 mV of offset at d (its sinks and
+mirror), so the offset part's servo target closes with 0.79 mV to spare at tt_85 instead of
+1.61 mV at tt_0. The trips, the width and the rows with the servo do not depend on the OTAs.
 
 ## Window
 

@@ -37,12 +37,14 @@ saturated, I = I0 exp(V_GS/(n UT)), which is the reference thesis's model of app
 | `trips-weak` | N UT R_RISE R_FALL | `rise_mv`, `fall_mv`, `width_mv` of the comparator |
 | `trips-loads` | N UT R_RISE R_FALL IB I0_RISE I0_FALL N_LOAD | the same, with the trip mirrors' own current |
 | `trips-strong` | BETA IB R_RISE R_FALL | the same in strong inversion |
+| `trips-units` | CORNER TYPE UNIT RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE IB | `trips-loads` for trip mirrors of a unit at a corner, the leakage from its fit below 1 nA, with `held_leak_rise`, `held_leak_fall` and the n used |
+| `trips-imbalance` | CORNER IB I_FIXED I_STEERED | the trips of a stage set by a fixed and a steered tail imbalance, with `r_rise` and `r_fall` |
 | `unit-floor` | TYPE UNIT | `ileak_ff85`, a unit's simulated current at V_GS = 0 at ff_85, and `floor_20x`, 20 times it |
 | `unit-floor-check` | TYPE UNIT I | `ratio_ff85`, I over that current, and `margin`, I less the floor; fails below the floor |
 
 The procs behind them are `weakinv::ut`, `gm_weak`, `gm_pair`, `cap`, `linear_range`,
 `linear_range_well`, `linear_range_well_at`, `offset_ota_folded_at`, `offset_ota_folded_units`, `gm_over_i`, `offset_ota`, `trips_weak`, `trips_loads`, `trips_strong`,
-`unit_floor` and `unit_floor_check`.
+`trips_units`, `trips_imbalance`, `unit_floor` and `unit_floor_check`.
 `weakinv::unit_fit CORNER TYPE UNIT` returns a unit's n and I0 from the fixture, and
 `weakinv::unit_low CORNER TYPE UNIT` its fit below 1 nA and its current at V_GS = 0.
 
@@ -318,6 +320,31 @@ and 8 units) at I_B = 100 nA it finds no hysteresis at tt_0:
     tclsh sizing/size.tcl trips-loads 1.2047 23.5382m 1.25 0.875 100n 403.8p 807.6p 1.2383
     size: no hysteresis with these loads: the rising trip 4.866 mV is not above the falling trip 4.886 mV
 
+`trips-units` gives `trips-loads` its inputs from the fixture. The pair's n is the P `wi`
+unit's fit over 1 to 10 nA at the corner, and each diode's current at V_GS = 0 is its units times
+the larger of the unit's I0 and id0 below 1 nA, with that fit's n as N_LOAD. The trip devices on
+the side held low run below 1 nA, where that fit is the weak-inversion one, and a P unit's id0 also
+holds its drain leakage, which the held node carries too. With a P unit it gives the same latch
+folded onto P loads with its sinks at I_S = I_B, where each fold carries the other side's pair
+current. `held_leak_rise` is the current at V_GS = 0 of the diode on the node held low below the
+rising trip. At ff_85, the plan of DR-26 in `nl` units at 150 nA has no hysteresis, and the same
+ratios in P `ml` units at 100 nA keep some:
+
+    tclsh sizing/size.tcl trips-units ff_85 n nl 5 4 7 8 150n
+    size: no hysteresis with these loads: the rising trip 5.416 mV is not above the falling trip 7.571 mV
+    tclsh sizing/size.tcl trips-units ff_85 p ml 5 4 7 8 100n   # rise 7.46, fall 6.04, width 1.42 mV
+
+`trips-imbalance` is for a stage without a latch whose pair's drains take a fixed current I_F
+into the + input's drain and a current I_H that OUT steers into that drain while it is low and
+into the other while it is high. The stage switches where the pair's currents differ by the
+imbalance, so the law holds with ratios of currents:
+
+r_rise = (I_B + I_F + I_H)/(I_B − I_F − I_H), r_fall = (I_B − I_F + I_H)/(I_B + I_F − I_H)
+
+There is a width while I_H > 0, and I_F + I_H must stay below I_B. The comparator's plan:
+
+    tclsh sizing/size.tcl trips-imbalance tt_0 100n 10n 2.5n     # rise 7.13, fall 4.26, width 2.86 mV
+
 In strong inversion, with I = (β/2) V_ov² and both input devices saturated, the currents at the
 rising trip are I_B/(1 + r) and r I_B/(1 + r) (the thesis's equations 5.1 and 5.2), and the trip is
 the difference of their overdrives:
@@ -345,6 +372,7 @@ The simulated figures come from these runs, at tt in ngspice-45:
 | offset σ | `signoff sim signoff/rx.toml ota_wr_offset --corner tt_0 --schematic --samples 300` | 20fe383 |
 | trips | `benches/study_trips.spice`, plain ngspice (below) | d6afaeb |
 | folded offset σ, gm/I | `signoff run signoff/rx.toml --only spec` (30 samples, extracted) | e4931ba |
+| trip plans at tt_0, tt_85, ff_85 | `benches/study_trip_plan.spice`, plain ngspice at `mos_tt` and `mos_ff` (*The comparator's trip plan*) | 3173464 |
 
 The OTA rows at 20fe383 were made on `ota_wr_s1` before it was folded, with a `wi` pair and N
 cascode mirrors, and on its sibling with degeneration diodes, which is no longer drawn. Their
@@ -502,12 +530,42 @@ and it predicts each loss of hysteresis. Its worst case, cw1's falling trip at t
 near the edge of the band. The strong-inversion formula is met at tt_0 and misses at tt_85 by the
 same cause, since the N `wi` loads' threshold falls at 85 °C.
 
-So the 5:4 and 7:8 plan of architecture section 3.2 does not hold with `ml` loads at 100 nA.
-`budget.tcl` must choose another plan (larger ratios, loads of far smaller I0, or the
-tail-imbalance variant that section 3.2 also names) with `trips-loads`, and the comparator's own
-bench must confirm it at both temperatures. This stands in `signoff/pending` as
-`plan:sizing:trip_loads`. The weight of a mirror out of weak inversion (`offset-ota-ic`) was not
-compared with a simulation, which stands as `plan:sizing:offset_ic`.
+So the 5:4 and 7:8 plan of architecture section 3.2 does not hold with `ml` loads at 100 nA. The
+weight of a mirror out of weak inversion (`offset-ota-ic`) was not compared with a simulation,
+which stands as `plan:sizing:offset_ic`.
+
+### Trip plans at tt_0, tt_85 and ff_85
+
+`benches/study_trip_plan.spice` holds the three trip plans of architecture section 3.2 at
+transistor level, with ideal tails, bias and injected currents: the latch with N trip mirrors of
+the `vl` unit (ca, 150 nA), the latch folded onto P `ml` trip mirrors (cc, 100 nA), and the
+folded stage with a tail imbalance of 10 nA fixed and 2.5 nA steered (cb, 100 nA). Their design
+and the choice are in *The comparator's trip plan*. It ran once at 3173464 at `mos_tt` and at a
+copy at `mos_ff`, as that study gives. The test `weakinv-trip-plan-simulated` holds each trip
+within 0.75 to 1.33 of `trips-units` or `trips-imbalance` at the committed fixture with its sign,
+and the width within 0.7 to 1.43, so a factor of 2 or exchanged trips (which negate the width)
+fail:
+
+| plan | corner | rising, sim / formula | falling, sim / formula | width, sim / formula |
+|---|---|---|---|---|
+| cc | tt_0 | 6.19 / 6.25 mV | 3.95 / 3.84 mV | 2.24 / 2.41 mV (0.93) |
+| cc | tt_85 | 8.27 / 7.89 mV | 5.65 / 5.66 mV | 2.62 / 2.23 mV (1.17) |
+| cc | ff_85 | 7.97 / 7.46 mV | 6.05 / 6.04 mV | 1.92 / 1.42 mV (1.35) |
+| cb | tt_0 | 7.40 / 7.13 mV | 4.52 / 4.26 mV | 2.89 / 2.86 mV (1.01) |
+| cb | tt_85 | 9.88 / 9.67 mV | 6.02 / 5.78 mV | 3.86 / 3.89 mV (0.99) |
+| cb | ff_85 | 9.88 / 9.71 mV | 6.04 / 5.81 mV | 3.84 / 3.90 mV (0.98) |
+| ca | tt_0 | 5.53 / 6.18 mV | 4.77 / 3.89 mV | 0.76 / 2.29 mV (0.33) |
+| ca | tt_85 | 6.73 / 7.57 mV | 6.59 / 5.88 mV | 0.14 / 1.69 mV (0.08) |
+| ca | ff_85 | 6.755 / 7.13 mV | 6.754 / 6.26 mV | 0.0003 / 0.87 mV |
+
+`trips-imbalance` is met within 4 % and `trips-units` with P `ml` units within 0.93 to 1.35 of
+the width, low at 85 °C, where the drain leakage that id0 holds is counted as if the diode mirrored
+it. With `vl` units `trips-units` places each trip within 0.89 to 1.23 but overstates the width
+3 to 3 000 times, so `weakinv-trip-plan-simulated-vl` stands in `tests/misses`. The fold takes
+the held output device as saturated beyond a few UT of V_DS; a `vl` unit at these currents is in
+moderate to strong inversion, needs more V_DS and keeps rising with it, so each fine ratio loses
+a few per cent. The formula is therefore used for P trip devices and the imbalance plan, and a
+latch of narrow N units needs a simulated fit.
 
 ## Phase filter (`sizing/phase.tcl`)
 
