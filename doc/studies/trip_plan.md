@@ -75,7 +75,7 @@ It gave 247.86 µV at d at tt_85 and 248.50 µV at ff_85, 1.003 times (the fixtu
 made at 1ca76d9, is 248.73 µV).
 
 The `vl` unit's leaf `nmos_u_vl` passed drc, lvs and pex in `signoff run signoff/rx.toml --only
-drc,lvs,pex` on the tree of e5b4dd1 (320 µm² drawn, 68.5 fF of wiring), and its fits in
+drc,lvs,pex` on the tree of 03c357a (320 µm² drawn, 68.5 fF of wiring), and its fits in
 `sizing/units.fixture` were made there by `tclsh sizing/fit/units.tcl`, every other line
 unchanged.
 
