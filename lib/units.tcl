@@ -14,6 +14,8 @@
 #                         from 10 nA to 15 uA; N only
 #   pl    0.4     40      narrow long P unit: nl's W/L = 0.01, in moderate inversion at a few nA,
 #                         for the bias reference's triode device and its gate diode; P only
+#   vl    0.5     200     very long narrow N unit: 100 um2, W/L = 0.0025, a trip-mirror candidate
+#                         with a third of nl's current at V_GS = 0 (0.13 nA at ff_85); N only
 #
 # The capacitor unit is one cap_cmim of CAP_SIDE x CAP_SIDE um: 10 x 10, 151.6 fF
 # (1.5 fF/um2 and 40 aF/um of edge in the kit's model).
@@ -27,6 +29,7 @@ namespace eval tiles {
         cp {w 1.0 l 5.0 types p}
         lg {w 20.0 l 1.0 types n}
         pl {w 0.4 l 40.0 types p}
+        vl {w 0.5 l 200.0 types n}
     }
     variable CAP_SIDE 10.0
 }

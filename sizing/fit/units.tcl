@@ -7,7 +7,7 @@ namespace eval fit_units {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
     variable corners {tt_0 {tt 0} tt_85 {tt 85} ff_0 {ff 0} ff_85 {ff 85} ss_0 {ss 0} ss_85 {ss 85}}
-    variable columns {{n wi} {n ml} {n nl} {n cn} {n lg} {p wi} {p ml} {p cp} {p pl}}
+    variable columns {{n wi} {n ml} {n nl} {n cn} {n lg} {n vl} {p wi} {p ml} {p cp} {p pl}}
     variable range {1e-9 10e-9}
     variable low_range {1e-10 1e-9}
     variable min_points 10

@@ -42,6 +42,7 @@ which installs what is missing and calls `make test`.
   | `cp` | 1/5 | p | P cascodes, `ml`'s W/L with a quarter of its drain; small P devices whose matching counts little (`ota_wr_plain`'s pair and mirror, bias diodes) |
   | `lg` | 20/1 | n | the photoreceptor's log element from 10 nA to 15 µA (398 nA at V_GS = 0 at ff_85) |
   | `pl` | 0.4/40 | p | the bias reference's triode device and its gate diode, in moderate inversion at about 10 nA |
+  | `vl` | 0.5/200 | n | a trip-mirror candidate of a third of `nl`'s current at V_GS = 0 (0.13 nA at ff_85); not chosen (`doc/studies/trip_plan.md`) |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
@@ -175,10 +176,11 @@ line to stderr and exits 1.
 - `sizing/weakinv.tcl`: gm of a device and of a pair, the capacitor for an f0 less the node's
   parasitics, the wide-range OTA's linear range with degeneration D, the offset σ of an `ota_wr`
   instance, and the comparator's trips from its two mirror ratios (the weak-inversion law, the
-  same with the trip mirrors' own current, and strong inversion), and a unit's leakage floor.
+  same with the trip mirrors' own current, from a unit's fits, and strong inversion) or from a
+  tail imbalance, and a unit's leakage floor.
 
 `sizing/units.fixture` holds n and I0 of the nine unit devices (N and P `wi` and `ml`, N `nl`,
-`cn` and `lg`, P `cp` and `pl`) at
+`cn`, `lg` and `vl`, P `cp` and `pl`) at
 the six corners, fitted over 1 to 10 nA at |V_DS| = 0.3 V. A second block of lines, each led by
 `low`, holds the same fit over 0.1 to 1 nA and the simulated drain current at V_GS = 0 (id0). It
 is generated, and after a change of the kit or of `sizing/fit/units.spice` it is regenerated with
@@ -224,6 +226,9 @@ generated fixtures in `sizing/`, each rewritten by its generator in `sizing/fit/
 | swings | `budget-swings VREF G` | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml`) |
 | offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same run) |
 | hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
+| swings | `budget-swings VREF G` | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml --only spec`) |
+| offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same spec run) |
+| hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2`, `budget-hysteresis-units TYPE UNIT` and the same, `budget-hysteresis-imbalance IB I_FIXED I_STEERED A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
 | window | `budget-window VPLUS_MV VMINUS_MV OFFSET_MV`, `budget-window-plan`, `budget-window-check` | `window.fixture` (`tclsh sizing/fit/window.tcl`, `benches/study_window.spice`) |
 | supply | `budget-supply` | `ota_supply.fixture` (`tclsh sizing/fit/ota_supply.tcl`) |
 | area | `budget-area`, `budget-area-check` | `areas.fixture` (`tclsh sizing/fit/areas.tcl` after `signoff run signoff/rx.toml`) |
