@@ -35,11 +35,14 @@ study_dc_element: the first gain stage -G with two weak-inversion P devices acro
 *   gain_mid      the largest |v(out)/v(vph)| of the AC sweep, about G
 *   fc_hz         the low frequency where |v(out)/v(vph)| is 3 dB under gain_mid
 *   k_rise        out's move from t0 to the ramp's end over G times vph's move, background rising
-*   hold_rise     the same 1 ms after the ramp's end, the end of the bg_move row's hold
-*   tau_rise_ms   the time from the ramp's end until out's excursion is down to 1/e of its value
-*                 there; where that takes longer than tafter, tafter over ln of the excursion at
-*                 the ramp's end over that tafter later
-*   k_fall, hold_fall, tau_fall_ms   the same for the background falling
+*   peak_rise     out's largest move from t0 to tafter after the ramp's end, over the same; the
+*                 OTA lags a steep end of the ramp, so the peak can come after its end
+*   hold_rise     out's move 1 ms after the ramp's end, the end of the bg_move row's hold, over
+*                 the same
+*   tau_rise_ms   the time from the hold's end until out's excursion is down to 1/e of its value
+*                 there; where that takes longer than the rest of tafter, that time over ln of
+*                 the excursion at the hold's end over that at tafter
+*   k_fall, peak_fall, hold_fall, tau_fall_ms   the same for the background falling
 *   train_first_mv  mean of out - out(t0) over the first pulse period of the train
 *   train_mean_mv, train_top_mv, train_low_mv  mean, highest and lowest of out - out(t0)
 *                 over the train's last period, train_len after t0
@@ -149,16 +152,19 @@ meas tran out2 find v(out) at=$&t2
 meas tran out3 find v(out) at=$&t3
 meas tran ph0 find v(vph) at=$&t0
 meas tran ph1 find v(vph) at=$&t1
+meas tran peak max v(out) from=$&t0 to=$&t3
 let k = (out1 - out0)/(gain*(ph0 - ph1))
+let peak = (peak - out0)/(gain*(ph0 - ph1))
 let hold = (out2 - out0)/(gain*(ph0 - ph1))
-let level = out0 + (out1 - out0)/exp(1)
+let level = out0 + (out2 - out0)/exp(1)
 let cross = -1
-meas tran cross when v(out)=level cross=1 from=$&t1
-let tau = 1e3*(cross - t1)
+meas tran cross when v(out)=level cross=1 from=$&t2
+let tau = 1e3*(cross - t2)
 if cross < 0
-  let tau = 1e3*tafter/ln((out1 - out0)/(out3 - out0))
+  let tau = 1e3*(t3 - t2)/ln((out2 - out0)/(out3 - out0))
 end
 echo "dce k_rise = $&k"
+echo "dce peak_rise = $&peak"
 echo "dce hold_rise = $&hold"
 echo "dce tau_rise_ms = $&tau"
 
@@ -172,16 +178,19 @@ meas tran out2 find v(out) at=$&t2
 meas tran out3 find v(out) at=$&t3
 meas tran ph0 find v(vph) at=$&t0
 meas tran ph1 find v(vph) at=$&t1
+meas tran peak min v(out) from=$&t0 to=$&t3
 let k = (out1 - out0)/(gain*(ph0 - ph1))
+let peak = (peak - out0)/(gain*(ph0 - ph1))
 let hold = (out2 - out0)/(gain*(ph0 - ph1))
-let level = out0 + (out1 - out0)/exp(1)
+let level = out0 + (out2 - out0)/exp(1)
 let cross = -1
-meas tran cross when v(out)=level cross=1 from=$&t1
-let tau = 1e3*(cross - t1)
+meas tran cross when v(out)=level cross=1 from=$&t2
+let tau = 1e3*(cross - t2)
 if cross < 0
-  let tau = 1e3*tafter/ln((out1 - out0)/(out3 - out0))
+  let tau = 1e3*(t3 - t2)/ln((out2 - out0)/(out3 - out0))
 end
 echo "dce k_fall = $&k"
+echo "dce peak_fall = $&peak"
 echo "dce hold_fall = $&hold"
 echo "dce tau_fall_ms = $&tau"
 

@@ -24,13 +24,14 @@ namespace eval fit_dc_element {
     # The amp-4 pulse train is the study's, and no fixture column: 0 leaves it out.
     variable train 0
 
-    variable figures {dc_mv gain_mid fc_hz k_rise hold_rise tau_rise_ms k_fall hold_fall tau_fall_ms}
+    variable figures {dc_mv gain_mid fc_hz k_rise peak_rise hold_rise tau_rise_ms k_fall peak_fall
+        hold_fall tau_fall_ms}
     variable train_figures {train_first_mv train_mean_mv train_top_mv train_low_mv}
     variable units {ota_wr_plain pmos_u_cp pmos_u_ml pmos_u_wi}
 }
 
 # The "dce " figures of the log at PATH for gain G, with the pulse train's when TRAIN is 1, as a
-# dict. Fails on a missing log, a missing or garbled figure, a k or hold outside 0 to 1 (0
+# dict. Fails on a missing log, a missing or garbled figure, a k, peak or hold outside 0 to 1 (0
 # excluded), a corner that is not above 0 and a mid-band gain more than 5 % off G.
 proc fit_dc_element::read_log {path gain {train 0}} {
     variable figures
@@ -47,13 +48,13 @@ proc fit_dc_element::read_log {path gain {train 0}} {
         if {![regexp -line "^dce ${name} = (\\S+)\\s*$" $text -> value]} {
             error "$path: no $name"
         }
-        if {![string is double -strict $value]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "$path: $name is not a number: '$value'"
         }
         dict set out $name $value
     }
 
-    foreach name {k_rise hold_rise k_fall hold_fall} {
+    foreach name {k_rise peak_rise hold_rise k_fall peak_fall hold_fall} {
         set value [dict get $out $name]
         if {!($value > 0 && $value <= 1)} {
             error "$path: $name = $value is outside 0 to 1"
@@ -63,7 +64,7 @@ proc fit_dc_element::read_log {path gain {train 0}} {
         error "$path: fc_hz = [dict get $out fc_hz] is not above 0"
     }
     set ratio [expr {[dict get $out gain_mid] / $gain}]
-    if {$ratio < 0.95 || $ratio > 1.05} {
+    if {!($ratio >= 0.95 && $ratio <= 1.05)} {
         error "$path: gain_mid = [dict get $out gain_mid] is more than 5 % off G = $gain"
     }
     return $out
@@ -121,17 +122,17 @@ proc fit_dc_element::main {path options command} {
     variable root
     variable corners
 
-    set version [fit::ngspice_environment]
-    set receptor [budget::swings::read_photorec [file join $root sizing photorec.fixture]]
-    set element [dict get $options element]
-    set tmax [dict get $options tmax]
-    set train [dict get $options train]
-
     foreach name [dict get $options corners] {
         if {![dict exists $corners $name]} {
             error "unknown corner '$name'"
         }
     }
+
+    set version [fit::ngspice_environment]
+    set receptor [budget::swings::read_photorec [file join $root sizing photorec.fixture]]
+    set element [dict get $options element]
+    set tmax [dict get $options tmax]
+    set train [dict get $options train]
 
     set lines {}
     foreach {name setting} $corners {
@@ -145,9 +146,9 @@ proc fit_dc_element::main {path options command} {
                     [join [list $name g$gain $ramp e$element $tmax t$train] -]]
                 set values [run $name $process $temp $gain $element $tmax $ramp $train \
                     [dict get $receptor $name] $rundir]
-                lappend lines [format {%-6s %2s %5s %7.4f %7.4f %9.4g %8.2f} $name $gain \
-                    [format %g [expr {1e3 * [seconds $ramp]}]] [dict get $values k_rise] \
-                    [dict get $values k_fall] [dict get $values fc_hz] [dict get $values dc_mv]]
+                lappend lines [format {%-6s %2s %5s %7.4f %7.4f %7.4f %7.4f %9.4g %8.2f} $name $gain \
+                    [format %g [expr {1e3 * [seconds $ramp]}]] {*}[lmap column \
+                    {k_rise k_fall peak_rise peak_fall fc_hz dc_mv} { dict get $values $column }]]
             }
         }
     }
@@ -158,9 +159,10 @@ proc fit_dc_element::main {path options command} {
     puts $f "# C2 two cap_cmim units, C1 2 G units; DC element $element of the deck, step limit $tmax. vph"
     puts $f "# follows the log of a background ramped linearly 30 nA -> 3 uA (rise) or back (fall) in"
     puts $f "# ramp_ms, by dv_bg of sizing/photorec.fixture. k: out's move at the ramp's end over G times"
-    puts $f "# vph's move. fc_hz: the stage's high-pass corner, dc_mv: out - vref at rest."
+    puts $f "# vph's move; peak: out's largest move during the ramp and 10 ms after it, over the same."
+    puts $f "# fc_hz: the stage's high-pass corner, dc_mv: out - vref at rest."
     puts $f "kit ihp-sg13g2"
-    puts $f "# corner gain ramp_ms k_rise k_fall fc_hz dc_mv"
+    puts $f "# corner gain ramp_ms k_rise k_fall peak_rise peak_fall fc_hz dc_mv"
     puts $f [join $lines \n]
     close $f
     return [llength $lines]
