@@ -17,9 +17,10 @@ namespace eval fit_dc_element {
     variable ramps {10m 1m}
 
     # Element 1, two cp units with sources and n-well joined, each gate at its own drain: the
-    # study DC element's choice. The step limit is the study's comparison with 100 ns runs.
+    # study's choice. At 10 us the 1 ms ramp's k_fall moved 0.0011 from a 100 ns run, and at
+    # 1 us every figure stayed within its resolution (study, section Step limit).
     variable element 1
-    variable tmax 10u
+    variable tmax 1u
 
     # The amp-4 pulse train is the study's, and no fixture column: 0 leaves it out.
     variable train 0
