@@ -11,9 +11,9 @@ proc case {name} {
     return [file join $::cases budget_$name.fixture]
 }
 
-# rows of the budget on two case fixtures
+# rows of the budget on three case fixtures, the first gain stage passing k = 0.969
 proc budget {photorec ranges {vref 0.4} {gain 1}} {
-    budget::swings::rows $vref $gain [case photorec_$photorec] [case ranges_$ranges]
+    budget::swings::rows $vref $gain [case photorec_$photorec] [case ranges_$ranges] [case dc_element_base]
 }
 
 # the one row of ITEM at CORNER

@@ -7,10 +7,8 @@ namespace eval budget::swings {
     variable photorec_columns {vph_30n vph_60n vph_1500n vph_3u dv_bg_mv p1_30n_mv p4_30n_mv
         p1_3u_mv p4_3u_mv p4_60n_mv saw_30n_mv saw_1500n_mv}
 
-    # Fraction of a 10 ms ramp that a first-order high-pass at 1 Hz passes (study Splitter swing
-    # under a background move, section Run).
-    variable k 0.969
-    # bg_move row's ramp (architecture, section 2)
+    # bg_move row's ramp (architecture, section 2). The fraction k of it that the first gain
+    # stage passes is read for this ramp from sizing/dc_element.fixture.
     variable ramp 10e-3
     # locked stimulus: pulse rate and duty, sawtooth rate and falling fraction
     variable fpulse 35e3
@@ -89,6 +87,94 @@ proc budget::swings::read_photorec {path} {
         }
     }
     return $table
+}
+
+# sizing/dc_element.fixture as a list of {G RAMP_MS TABLE}, TABLE corner -> {k_rise k_fall
+# peak_rise peak_fall fc_hz dc_mv}. Every G and ramp it names must hold every corner.
+proc budget::swings::read_dc_element {path} {
+    variable corners
+
+    set groups {}
+    foreach {number fields} [fixture_lines $path sizing/fit/dc_element.tcl] {
+        if {[llength $fields] != 9} {
+            error "$path:$number: [llength $fields] fields, not 9"
+        }
+        lassign $fields corner gain ramp k_rise k_fall peak_rise peak_fall fc dc
+        if {$corner ni $corners} {
+            error "$path:$number: unknown corner '$corner'"
+        }
+        foreach name {gain ramp_ms k_rise k_fall peak_rise peak_fall fc_hz dc_mv} value [lrange $fields 1 end] {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path:$number: $name is not a number: '$value'"
+            }
+        }
+        if {$gain < 1} {
+            error "$path:$number: G must be at least 1, got $gain"
+        }
+        foreach name {ramp_ms fc_hz} value [list $ramp $fc] {
+            if {!($value > 0)} {
+                error "$path:$number: $name = $value is not above 0"
+            }
+        }
+
+        # A DC element passes some of the move and never more than all of it.
+        foreach name {k_rise k_fall peak_rise peak_fall} value [list $k_rise $k_fall $peak_rise $peak_fall] {
+            if {!($value > 0 && $value <= 1)} {
+                error "$path:$number: $name = $value is outside 0 to 1"
+            }
+        }
+
+        set group [group $groups $gain $ramp]
+        if {$group < 0} {
+            lappend groups [list $gain $ramp {}]
+            set group [expr {[llength $groups] - 1}]
+        }
+        set table [lindex $groups $group 2]
+        if {[dict exists $table $corner]} {
+            error "$path:$number: $corner at G = $gain and $ramp ms twice"
+        }
+        dict set table $corner [dict create k_rise $k_rise k_fall $k_fall peak_rise $peak_rise \
+            peak_fall $peak_fall fc_hz $fc dc_mv $dc]
+        lset groups $group 2 $table
+    }
+    if {[llength $groups] == 0} {
+        error "$path: no lines"
+    }
+    foreach entry $groups {
+        lassign $entry gain ramp table
+        foreach corner $corners {
+            if {![dict exists $table $corner]} {
+                error "$path: no $corner at G = $gain and a $ramp ms ramp"
+            }
+        }
+    }
+    return $groups
+}
+
+# Index in GROUPS of the entry at GAIN and RAMP_MS, compared as numbers, or -1
+proc budget::swings::group {groups gain ramp} {
+    set index 0
+    foreach entry $groups {
+        lassign $entry g r
+        if {abs($g - $gain) < 1e-9 && abs($r - $ramp) < 1e-9 * $ramp} {
+            return $index
+        }
+        incr index
+    }
+    return -1
+}
+
+# corner -> {k_rise k_fall peak_rise peak_fall fc_hz dc_mv} of sizing/dc_element.fixture at GAIN
+# for the bg_move ramp. Fails where the fixture holds no line for that G and ramp.
+proc budget::swings::passed {path gain} {
+    variable ramp
+    set groups [read_dc_element $path]
+    set ramp_ms [expr {1e3 * $ramp}]
+    set group [group $groups $gain $ramp_ms]
+    if {$group < 0} {
+        error "$path: no k at G = $gain for a [format %g $ramp_ms] ms ramp"
+    }
+    lindex $groups $group 2
 }
 
 # sizing/ota_ranges.fixture as cell -> corner -> bias -> {icmr_lo icmr_hi linear_mv};
@@ -211,10 +297,12 @@ proc budget::swings::ramp_lag {f0 ratio} {
         int1 [expr {1 / $omega}] int2 [expr {1 / $omega}]
 }
 
-# The cases of one corner: name -> {shift pulse slope}, all at vph in V and V/s. shift moves vn
-# up and every other node down; the pulse rides on it.
-proc budget::swings::cases {figures} {
-    variable k
+# The cases of one corner from the receptor's FIGURES and the first gain stage's PASSED: name ->
+# {shift pulse slope}, all at vph in V and V/s. shift moves vn up and every other node down; the
+# pulse rides on it. A background move shifts the nodes by its peak fraction, the largest move
+# the stage passes, because with a fast element the peak comes early in the log-shaped ramp and
+# not at its end.
+proc budget::swings::cases {figures passed} {
     variable ramp
     variable fsaw
     variable saw_fall
@@ -230,14 +318,15 @@ proc budget::swings::cases {figures} {
             [expr {([dict get $figures vph_30n] - [dict get $figures vph_60n]) / $fall}]] \
         saw_1500n [list $saw_1500n $p4_3u \
             [expr {([dict get $figures vph_1500n] - [dict get $figures vph_3u]) / $fall}]] \
-        bg_rise [list [expr {$k * $move}] $p4_3u [expr {$move / $ramp}]] \
-        bg_fall [list [expr {-$k * $move}] [expr {max($p1_30n, $p1_3u)}] [expr {$move / $ramp}]]
+        bg_rise [list [expr {[dict get $passed peak_rise] * $move}] $p4_3u [expr {$move / $ramp}]] \
+        bg_fall [list [expr {-[dict get $passed peak_fall] * $move}] [expr {max($p1_30n, $p1_3u)}] \
+            [expr {$move / $ramp}]]
 }
 
 # Rows {budget item corner figure bound margin unit source}, margin > 0 when met. item is
 # {NODE CASE SIDE READER}: SIDE hi and lo against the reader's input range, linear against its
 # linear range, for the node at the reader's plus input.
-proc budget::swings::rows {vref gain {photorec ""} {ranges ""}} {
+proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""}} {
     variable root
     variable corners
     variable readers
@@ -250,9 +339,11 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""}} {
     }
     if {$photorec eq ""} { set photorec [file join $root sizing photorec.fixture] }
     if {$ranges eq ""} { set ranges [file join $root sizing ota_ranges.fixture] }
+    if {$dc_element eq ""} { set dc_element [file join $root sizing dc_element.fixture] }
     set receptor [read_photorec $photorec]
     set bounds [read_ranges $ranges]
-    set sources "[file tail $photorec], [file tail $ranges]"
+    set passed [passed $dc_element $gain]
+    set sources "[file tail $photorec], [file tail $ranges], [file tail $dc_element]"
 
     # filter models
     set models {}
@@ -264,7 +355,7 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""}} {
 
     set out {}
     foreach corner $corners {
-        dict for {case values} [cases [dict get $receptor $corner]] {
+        dict for {case values} [cases [dict get $receptor $corner] [dict get $passed $corner]] {
             lassign $values shift pulse slope
 
             # node excursions, worst over the models

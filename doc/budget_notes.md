@@ -51,12 +51,17 @@ node down, and the pulses ride on that shift.
 |---|---|---|
 | `pulse` | none | amp 4 on 3 µA |
 | `saw_30n`, `saw_1500n` | sawtooth's top below its period mean, ibg 30 nA and 1.5 µA | amp 4 on the top (60 nA, 3 µA) |
-| `bg_rise` | k·ΔV_bg, 30 nA to 3 µA | amp 4 on 3 µA |
-| `bg_fall` | −k·ΔV_bg, 3 µA to 30 nA | amp 1, the larger of 30 nA and 3 µA |
+| `bg_rise` | k_rise·ΔV_bg, 30 nA to 3 µA | amp 4 on 3 µA |
+| `bg_fall` | −k_fall·ΔV_bg, 3 µA to 30 nA | amp 1, the larger of 30 nA and 3 µA |
 
-k = 0.969 is the fraction of a 10 ms ramp that a 1 Hz high-pass passes (study *Splitter swing
-under a background move*, section Run). For vn and vp these cases are the architecture's rule of
-section 3.1. The amp-1 pulses of the fall matter only for pf_out, which they raise further.
+k_rise and k_fall are the largest fractions of the move that the first gain stage passes during
+the bg_move row's 10 ms ramp and after it, at each corner and at the budget's G, from
+`sizing/dc_element.fixture` (study *The first gain stage's DC element*). They are the fixture's
+peak columns, not its k at the ramp's end: vph follows the log of the background current, so a
+fast element passes most of the rise early in the ramp and little at its end. A G or ramp that
+the fixture does not hold makes the budget fail. For vn and vp these cases are the
+architecture's rule of section 3.1. The amp-1 pulses of the fall matter only for pf_out, which
+they raise further.
 
 The nodes behind the splitter come from the filters' transfer functions, driven by a train of 16
 vp steps of −G·P from rest. pf_out is α·vp + (1 − α)·L(vp) with α = −(r − 1)/(r + 1) for
@@ -72,6 +77,7 @@ difference. The ramp of a background move is 10 ms, and the sawtooth falls in 0.
 |---|---|---|
 | `sizing/photorec.fixture` | vph at 30 nA, 60 nA, 1.5 µA and 3 µA, ΔV_bg, pulse heights, sawtooth drops | `tclsh sizing/fit/photorec.tcl` |
 | `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi and linear range of each drawn OTA cell at every corner and bias | `signoff run signoff/rx.toml --only spec`, then `tclsh sizing/fit/ota_ranges.tcl` |
+| `sizing/dc_element.fixture` | k and peak fraction of the background ramp passed by the first gain stage, rising and falling, its corner and its output's level at rest, at every corner, G = 1 and 2, ramps of 10 and 1 ms | `signoff run signoff/rx.toml --only drc,lvs,pex`, then `tclsh sizing/fit/dc_element.tcl` |
 
 The photoreceptor deck `sizing/fit/photorec.spice` is the N-MOS log receptor of architecture
 section 3.1, W/L = 20/1 µm, with its drain at 1.2 V, its source at PH with 0.5 pF, and its gate
