@@ -103,7 +103,8 @@ proc budget::swings::read_dc_element {path} {
         if {$corner ni $corners} {
             error "$path:$number: unknown corner '$corner'"
         }
-        foreach name {gain ramp_ms k_rise k_fall peak_rise peak_fall fc_hz dc_mv} value [lrange $fields 1 end] {
+        foreach name {gain ramp_ms k_rise k_fall peak_rise peak_fall fc_hz dc_mv} \
+                value [lrange $fields 1 end] {
             if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "$path:$number: $name is not a number: '$value'"
             }
@@ -118,7 +119,8 @@ proc budget::swings::read_dc_element {path} {
         }
 
         # A DC element passes some of the move and never more than all of it.
-        foreach name {k_rise k_fall peak_rise peak_fall} value [list $k_rise $k_fall $peak_rise $peak_fall] {
+        foreach name {k_rise k_fall peak_rise peak_fall} \
+                value [list $k_rise $k_fall $peak_rise $peak_fall] {
             if {!($value > 0 && $value <= 1)} {
                 error "$path:$number: $name = $value is outside 0 to 1"
             }
