@@ -170,9 +170,10 @@ proc budget::fixture_origin {path} {
     list $command $commit
 }
 
-# The fixtures named in the rows' sources, and units.fixture, which the design file reads.
+# The fixtures named in the rows' sources, and units.fixture and ota_gm.fixture, which the design
+# file reads for every part's currents.
 proc budget::fixtures_read {parts} {
-    set names {units.fixture}
+    set names {units.fixture ota_gm.fixture}
     dict for {name part} $parts {
         foreach row [dict get $part rows] {
             foreach word [regexp -all -inline {[a-z_]+\.fixture} [lindex $row 7]] {
@@ -284,6 +285,11 @@ proc budget::choice_text {parts} {
     }
     dict for {name value} $sinks {
         lappend out [format {        is_%s %.4g A {%s, %s}} $name $value [constraint $parts supply] $offset]
+    }
+    dict for {name value} [budget::design::outputs $biases] {
+        if {$value > 0} {
+            lappend out [format {        io_%s %.4g A {%s}} $name $value [constraint $parts supply]]
+        }
     }
     dict for {name value} $capacitors {
         lassign $value farads units

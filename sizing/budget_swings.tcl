@@ -15,3 +15,12 @@ proc budget::swings::command {vref gain} {
 }
 
 size::command budget-swings {VREF G} budget::swings::command
+
+# The vref of the widest window: budget-swings-scan FROM TO STEP G
+proc budget::swings::command_scan {from to step gain} {
+    set best [scan $from $to $step $gain]
+    lassign [dict get $best row] budget item corner
+    list vref [dict get $best vref] "margin_mv ($corner [join $item])" [dict get $best margin_mv]
+}
+
+size::command budget-swings-scan {FROM TO STEP G} budget::swings::command_scan

@@ -6,6 +6,8 @@ set cases [file join $here cases]
 source [file join $here .. sizing size.tcl]
 source [file join $here .. sizing fit areas.tcl]
 
+source [file join $here s1_design.tcl]
+
 proc base {} { budget::area::read_fixture [file join $::cases areas_base.fixture] }
 
 # blocks of the architecture's shares, with the lowpass moved to make a sum
@@ -26,7 +28,7 @@ test budget-area-commands "the commands are registered with the front end" -body
 test budget-area-fixture "the fixture holds the measured cells" -body {
     set table [base]
     list [dict size $table] [dict get $table ota_wr_s1 area_um2] [dict get $table cmim_u area_um2]
-} -result {11 9002.85 141.12}
+} -result {13 9002.85 141.12}
 
 test budget-area-missing "a missing fixture fails" -body {
     budget::area::read_fixture [file join $cases areas_absent.fixture]
@@ -126,16 +128,19 @@ test budget-area-cells "one row for each OTA cell of the design file" -setup {
     lassign $saved budget::design::otas budget::design::cells
 } -result {ota_wr_s1 ota_wr_x}
 
-test budget-area-real "the committed fixture gives a row a block, the design's OTA cell and the sum" -body {
-    set rows [budget::area::rows]
-    list [llength $rows] [lindex $rows end-1 1] [lindex $rows end 1] [lindex $rows end 4]
-} -result {10 {ota_wr_s1 ota_wr} {sum specification} 60000}
+test budget-area-real "committed: the committed fixture and design give a row a block, one for each of the three OTA cells and the sum" -body {
+    with_committed {
+        set rows [budget::area::rows]
+        list [llength $rows] [lmap row [lsearch -all -inline -index 1 $rows {* ota_wr}] { lindex $row 1 0 }] \
+            [lindex $rows end 1] [lindex $rows end 4]
+    }
+} -result {12 {ota_wr_plain ota_wr_s1 ota_wr_wide} {sum specification} 60000}
 
 # the generator's report
-test budget-area-report "the generator reads the three OTA cells and the photoreceptor from a report" -body {
+test budget-area-report "the generator reads the three OTA cells, the photoreceptor and the bias block from a report" -body {
     set areas [fit_areas::read_report [file join $cases areas_report.json] $fit_areas::cells]
-    lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap} { dict get $areas $cell }
-} -result {4861.4445 5148.8613 9220.8482 1173.6484}
+    lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap bias} { dict get $areas $cell }
+} -result {4861.4445 5148.8613 9220.8482 1173.6484 7246.6}
 
 test budget-area-report-nocell "a report without one of the cells fails" -body {
     fit_areas::read_report [file join $cases areas_report_noplain.json] $fit_areas::cells
@@ -145,9 +150,9 @@ test budget-area-report-missing "a missing report fails" -body {
     fit_areas::read_report [file join $cases areas_report_absent.json] $fit_areas::cells
 } -returnCodes error -match glob -result {no signoff report at *areas_report_absent.json*}
 
-test budget-area-real-cells "the committed fixture holds every OTA cell and the photoreceptor" -body {
+test budget-area-real-cells "the committed fixture holds every OTA cell, the photoreceptor and the bias block" -body {
     set table [budget::area::read_fixture]
-    lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap} { dict exists $table $cell }
-} -result {1 1 1 1}
+    lmap cell {ota_wr_s1 ota_wr_wide ota_wr_plain photorec_ntap bias} { dict exists $table $cell }
+} -result {1 1 1 1 1}
 
 cleanupTests

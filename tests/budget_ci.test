@@ -4,6 +4,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. sizing size.tcl]
+source [file join $here s1_design.tcl]
 
 # one line of 1000 periods at 1 ms an instance: INSTANCES core-seconds, INSTANCES/120 minutes
 set one_line {line 1 1 1000 1 pulse}
@@ -129,9 +130,17 @@ test budget-ci-seconds-zero "a cost of zero fails" -body {
     budget::ci::budget 230 {ota 1e-4 pulse 0 leak 1e-3 offset 1e-3 sawtooth 1e-3}
 } -returnCodes error -result {seconds per period per instance must be above 0, got 0 for pulse}
 
-test budget-ci-otas "the six OTAs counted in their cells' netlist" -body {
-    budget::ci::ota_instances
-} -result {ota_wr_s1 21 total 126}
+test budget-ci-otas "committed: the six OTAs counted in their cells' netlist" -body {
+    with_committed { budget::ci::ota_instances }
+} -result {ota_wr_plain 22 ota_wr_wide 23 ota_wr_s1 21 total 134}
+
+test budget-ci-drawn "committed: the OTAs, the bias block and the photoreceptor, each counted in its schematic" -body {
+    with_committed { budget::ci::drawn_instances }
+} -result {otas 134 bias 30 photorec 10 total 174}
+
+test budget-ci-drawn-s1 "the count follows the design: six ota_wr_s1 and the same two blocks" -body {
+    budget::ci::drawn_instances
+} -result {otas 126 bias 30 photorec 10 total 166}
 
 test budget-ci-otas-netlist "the count follows the netlist: a second pair unit on side B" -body {
     budget::ci::ota_instances [file join $cases offset_unequal.spice]
@@ -215,10 +224,10 @@ test budget-ci-report "the report ends with the margin, the largest line, the ca
     lmap line [lrange [size::run {budget-ci 126}] end-6 end] { regsub {^largest_\w+_min$} [lindex [split $line] 0] largest_LINE_min }
 } -result {total_min limit_min margin_min largest_LINE_min instances_fit instances_fit_search_1 search_periods_a_step}
 
-test budget-ci-rows "two rows: the total at the six OTAs' instances and the cap against them" -body {
-    set rows [budget::ci::rows]
+test budget-ci-rows "committed: two rows, the total at the drawn instances and the cap against them" -body {
+    set rows [with_committed { budget::ci::rows }]
     list [llength $rows] [lindex $rows 0 4] [lindex $rows 1 4] [lindex $rows 1 6] \
         [expr {[lindex $rows 1 3] == [dict get [budget::ci::budget 126 [budget::ci::seconds]] instances_fit]}]
-} -result {2 60 126 instances 1}
+} -result {2 60 174 instances 1}
 
 cleanupTests

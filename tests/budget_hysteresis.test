@@ -6,11 +6,7 @@ set cases [file join $here cases]
 source [file join $here .. sizing size.tcl]
 source [file join $here .. sizing fit decision_noise.tcl]
 
-# The case fixtures hold ota_wr_s1's lines only, so the parts run here on a design whose six
-# instances are all that cell; the committed design runs on the committed fixtures in
-# budget_report.test and in the tests marked "committed".
-set committed_otas $budget::design::otas
-set budget::design::otas [dict map {name wiring} $committed_otas { dict set wiring cell ota_wr_s1 }]
+source [file join $here s1_design.tcl]
 
 proc case {name} {
     return [file join $::cases $name]
@@ -104,14 +100,11 @@ test hysteresis-imbalance-sigma "the steered current's error sets the width's si
         [format %.4f [dict get $none width_mv]] [expr {[dict get $spread stage_mv] > 0.4}]
 } -result {0.0333 0.0616 0.0330 1}
 
-test hysteresis-imbalance-closes "the chosen plan's width closes at all three corners on the committed fixtures" -setup {
-    set saved $budget::design::otas
-    set budget::design::otas $committed_otas
-} -body {
-    set rows [budget::hysteresis::rows $chosen [budget::hysteresis::comparator $chosen 160] 320]
+test hysteresis-imbalance-closes "committed: the chosen plan's width closes at all three corners on the committed fixtures" -body {
+    with_committed {
+        set rows [budget::hysteresis::rows $chosen [budget::hysteresis::comparator $chosen 160] 320]
+    }
     lmap row [lsearch -all -inline -exact -index 1 $rows width] { expr {[lindex $row 5] > 0} }
-} -cleanup {
-    set budget::design::otas $saved
 } -result {1 1 1}
 
 test hysteresis-imbalance-limit "an imbalance reaching the tail, a steered current of 0 and a garbled one fail" -body {

@@ -6,11 +6,7 @@ set cases [file join $here cases]
 source [file join $here .. sizing size.tcl]
 source [file join $here .. sizing fit ota_offsets.tcl]
 
-# The case fixtures hold ota_wr_s1's lines only, so the parts run here on a design whose six
-# instances are all that cell; the committed design runs on the committed fixtures in
-# budget_report.test and in the tests marked "committed".
-set committed_otas $budget::design::otas
-set budget::design::otas [dict map {name wiring} $committed_otas { dict set wiring cell ota_wr_s1 }]
+source [file join $here s1_design.tcl]
 
 proc case {name} {
     return [file join $::cases $name]

@@ -4,6 +4,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. sizing size.tcl]
+source [file join $here s1_design.tcl]
 source [file join $here .. sizing fit ota_supply.tcl]
 
 proc nanoamps {amps} { format %.3f [expr {$amps * 1e9}] }
@@ -157,6 +158,37 @@ test budget-supply-phase-filter "the phase filter's current by hand" -body {
     set blocks [budget::supply::blocks "" [file join $cases supply_base.fixture]]
     format %.1f [lindex [dict get $blocks phase_filter] 0]
 } -result 893.8
+
+test budget-supply-phase-filter-committed "committed: the phase filter's current by hand on the committed fixture" -body {
+    # gm1 on ota_wr_wide at 47.077 nA, I_S the same: 60.076 + 238.085 x 27.077 / 80 = 140.661 nA
+    # gm2 on ota_wr_s1 at 217.180 nA, I_S the same: 298.231 + 580.609 x 117.180 / 200 = 638.409 nA
+    set blocks [with_committed { budget::supply::blocks }]
+    format %.1f [lindex [dict get $blocks phase_filter] 0]
+} -result 779.1
+
+# the drawn blocks' fixture
+proc blocks_case {name} { file join $::cases blocks_$name.fixture }
+
+test budget-supply-bias-block "the bias block: its own supply and the photoreceptor's I_b of one unit, by hand 39.608 + 13.25 = 52.858 nA" -body {
+    format %.3f [lindex [budget::supply::bias_block [blocks_case base]] 0]
+} -result 52.858
+
+test budget-supply-bias-block-bad "a fixture at another corner, without the bias block, garbled, repeated, foreign or missing fails" -body {
+    lmap name {corner nobias garbled twice othergen absent} {
+        catch {budget::supply::bias_block [blocks_case $name]} message
+        regsub -all {(^| )/\S*/} $message {\1}
+    }
+} -result {{the bias block's supply is at tt_0, not ff_85} {no supply_na of bias in the blocks fixture} {blocks_garbled.fixture:3: not BLOCK FIGURE CORNER VALUE: 'bias      supply_na  ff_85     39.6O8'} {blocks_twice.fixture:4: bias supply_na twice} {blocks_othergen.fixture:1: does not name its generator sizing/fit/blocks.tcl} {no fixture at blocks_absent.fixture}}
+
+test budget-supply-blocks-generator "the generator takes the bias supply at ff_85 from values.csv; a missing corner, a garbled value or header fails" -body {
+    source [file join $here .. sizing fit blocks.tcl]
+    set out [list [fit_blocks::read_figures [file join $cases blocks_values.csv]]]
+    foreach name {nocorner garbled header} {
+        catch {fit_blocks::read_figures [file join $cases blocks_values_$name.csv]} message
+        lappend out [regsub -all {(^| )/\S*/} $message {\1}]
+    }
+    set out
+} -result {{bias supply_na ff_85 39.608} {blocks_values_nocorner.csv: no bias_supply at ff_85} {blocks_values_garbled.csv: bias_supply at ff_85 is not a number: '3g.6'} {blocks_values_header.csv: header 'row,corner,value' is not row,where,value,unit,netlist}}
 
 test budget-supply-real "the committed fixture gives a row a block and two sums" -body {
     set rows [budget::supply::rows]

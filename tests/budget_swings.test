@@ -7,19 +7,20 @@ source [file join $here .. sizing size.tcl]
 source [file join $here .. sizing fit photorec.tcl]
 source [file join $here .. sizing fit ota_ranges.tcl]
 
-# The case fixtures hold ota_wr_s1's lines only, so the parts run here on a design whose six
-# instances are all that cell; the committed design runs on the committed fixtures in
-# budget_report.test and in the tests marked "committed".
-set committed_otas $budget::design::otas
-set budget::design::otas [dict map {name wiring} $committed_otas { dict set wiring cell ota_wr_s1 }]
+source [file join $here s1_design.tcl]
 
 proc case {name} {
     return [file join $::cases budget_$name.fixture]
 }
 
 # rows of the budget on three case fixtures, the first gain stage passing k = 0.969
+# The nodes' DC levels are taken apart from the swings here: every output at vref at rest, offsets
+# of 1e-6 mV and no spread of vref, so that each case's margin is its swing's alone. The levels
+# have tests of their own below.
+set budget::design::vref_spread 0.0
 proc budget {photorec ranges {vref 0.4} {gain 1}} {
-    budget::swings::rows $vref $gain [case photorec_$photorec] [case ranges_$ranges] [case dc_element_base]
+    budget::swings::rows $vref $gain [case photorec_$photorec] [case ranges_$ranges] \
+        [case dc_element_rest0] [case offsets_tiny]
 }
 
 # the one row of ITEM at CORNER
@@ -35,14 +36,16 @@ proc margin {row} {
     return [format %.3f [lindex $row 5]]
 }
 
-# Gm1 drawn as CELL, apart from the other readers on ota_wr_s1
+# Gm1 drawn as CELL, apart from the other readers on ota_wr_s1; the case cell is drawn as
+# ota_wr_s1 is, so that its gm and currents follow that cell's rules
 proc gm1_on {cell} {
-    set ::saved_otas $budget::design::otas
+    set ::saved_design [list $budget::design::otas $budget::design::cells]
     dict set budget::design::otas gm1 cell $cell
+    dict set budget::design::cells $cell [dict get $budget::design::cells ota_wr_s1]
 }
 
 proc gm1_back {} {
-    set budget::design::otas $::saved_otas
+    lassign $::saved_design budget::design::otas budget::design::cells
 }
 
 test swings-command "budget-swings is registered with the front end" -body {
@@ -91,15 +94,38 @@ test swings-worst-ss85 "the larger pulse at ss_85 makes ss_85 vn's worst corner"
     list [lindex $row 1] [lindex $row 2] [format %.1f [lindex $row 3]]
 } -result {{vn bg_rise hi gm2} ss_85 156.9}
 
-test swings-bias-first "the lower ceiling is taken when it comes first" -body {
-    set row [row [budget base bias_first] {vn bg_rise hi gm2} ff_0]
+# Gm1's I_B of 8.03 nA lies between the rows' 5 and 100 nA, so both bound it
+test swings-bias-first "the lower ceiling of the two biases around I_B is taken when it comes first" -body {
+    set row [row [budget base bias_first] {vp bg_rise hi gm1} ff_0]
     list [format %.1f [lindex $row 4]] [lindex [split [lindex $row 7] ";"] 0]
 } -result {400.0 {ota_wr_s1 icmr_hi at 5n}}
 
-test swings-bias-last "the lower ceiling is taken when it comes last" -body {
-    set row [row [budget base bias_last] {vn bg_rise hi gm2} ff_0]
+test swings-bias-last "the lower ceiling of the two biases around I_B is taken when it comes last" -body {
+    set row [row [budget base bias_last] {vp bg_rise hi gm1} ff_0]
     list [format %.1f [lindex $row 4]] [lindex [split [lindex $row 7] ";"] 0]
 } -result {400.0 {ota_wr_s1 icmr_hi at 100n}}
+
+# Gm2's I_B of 217 nA lies above the rows' 100 nA, so the 100 nA row alone bounds it
+test swings-bias-beyond "beyond the measured biases the end row is taken, even where another is lower" -body {
+    set row [row [budget base bias_first] {vn bg_rise hi gm2} ff_0]
+    list [format %.1f [lindex $row 4]] [lindex [split [lindex $row 7] ";"] 0]
+} -result {450.0 {ota_wr_s1 icmr_hi at 100n}}
+
+# the biases around an instance's I_B
+test swings-bracket "between, at, below and above the measured biases, in both orders of the rows" -body {
+    set out {}
+    foreach name {bias_first bias_last} {
+        set table [budget::swings::read_ranges [case ranges_$name]]
+        foreach tail {8e-9 5e-9 100e-9 2e-9 217e-9} {
+            lappend out [budget::swings::bracket $table ota_wr_s1 ff_0 icmr_hi $tail]
+        }
+    }
+    set out
+} -result {{100n 5n} 5n 100n 5n 100n {100n 5n} 5n 100n 5n 100n}
+
+test swings-bracket-garbled "a bias of the rows that is no current fails" -body {
+    budget::swings::bracket {c {tt_0 {20x {icmr_hi 0.9}}}} c tt_0 icmr_hi 10e-9
+} -returnCodes error -result {bias '20x' is not a current}
 
 # missing and garbled fixtures
 test swings-photorec-missing "a missing photoreceptor fixture fails" -body {
@@ -186,6 +212,95 @@ test swings-reader-unmeasured "a reader drawn as a cell without an input range f
     budget base cells
 } -cleanup gm1_back -returnCodes error -result {ota_wr_p has no icmr_lo at tt_0: its rows do not measure it}
 
+# the output range of each node's driver, a swing just past each end
+# the one row of ITEM at CORNER on the base case at VREF
+proc out_row {item corner vref} {
+    row [budget base base $vref] $item $corner
+}
+# vn's pulse top at tt_0 and vp's pulse bottom there do not move with vref; vref is set so that the
+# margin against out_hi (0.8 V) or out_lo (0.1 V) of the base ranges is MARGIN mV
+proc vref_for {side figure margin} {
+    expr {$side eq "out_hi" ? 0.8 - ($figure + $margin) / 1e3 : 0.1 - ($figure - $margin) / 1e3}
+}
+
+test swings-out-hi "vn 1 mV over its gainamp's out_hi fails, 1 mV under passes" -body {
+    set top [lindex [out_row {vn pulse out_hi gainamp_g} tt_0 0.4] 3]
+    lmap margin {-1 1} {
+        margin [out_row {vn pulse out_hi gainamp_g} tt_0 [vref_for out_hi $top $margin]]
+    }
+} -result {-1.000 1.000}
+
+test swings-out-lo "vp 1 mV under its gainamp's out_lo fails, 1 mV over passes" -body {
+    set low [lindex [out_row {vp pulse out_lo gainamp_1} tt_0 0.4] 3]
+    lmap margin {-1 1} {
+        margin [out_row {vp pulse out_lo gainamp_1} tt_0 [vref_for out_lo $low $margin]]
+    }
+} -result {-1.000 1.000}
+
+test swings-out-drivers "each node's output range row names its driver" -body {
+    set rows [budget base base]
+    lsort -unique [lmap row [lsearch -all -inline -regexp -index 1 $rows {out_(hi|lo)}] {
+        lassign [lindex $row 1] node case side driver
+        list $node $driver
+    }]
+} -result {{lp_mid int1} {lp_out int2} {pf_out gm1} {vn gainamp_g} {vp gainamp_1}}
+
+# the DC levels: each node's rest shift and spread
+test swings-levels "rest shift from its gainamp's DC element, spread from vref and the chain's sigmas, by hand" -setup {
+    set saved $budget::design::vref_spread
+    set budget::design::vref_spread 0.015
+} -body {
+    # vn: shift -40 mV (G), spread 15 + 3 x 1 mV; vp: -20 mV (G = 1), 18 mV;
+    # pf_out: 15 + 3 sqrt(2) = 19.243 mV; lp_out: 15 + 3 sqrt(3) = 20.196 mV
+    set levels [budget::swings::levels tt_0 {tt_0 {dc_mv -40}} {tt_0 {dc_mv -20}} {ota_wr_s1 1.0}]
+    lmap node {vn vp pf_out lp_mid lp_out} {
+        lmap value [dict get $levels $node] { format %.3f [expr {$value * 1e3}] }
+    }
+} -cleanup {
+    set budget::design::vref_spread $saved
+} -result {{-40.000 18.000} {-20.000 18.000} {-20.000 19.243} {-20.000 19.243} {-20.000 20.196}}
+
+test swings-levels-nosigma "a chain's cell without an offset sigma fails" -body {
+    budget::swings::levels tt_0 {tt_0 {dc_mv 0}} {tt_0 {dc_mv 0}} {ota_wr_x 1.0}
+} -returnCodes error -result {no offset sigma of ota_wr_s1, the cell of gainamp_g}
+
+test swings-levels-rows "the rest shift moves both ends of a node's swing, the spread widens them" -setup {
+    set saved $budget::design::vref_spread
+} -body {
+    set bare [row [budget base base] {vp pulse out_lo gainamp_1} tt_0]
+    set budget::design::vref_spread 0.010
+    set spread [row [budget base base] {vp pulse out_lo gainamp_1} tt_0]
+    format %.3f [expr {[lindex $bare 3] - [lindex $spread 3]}]
+} -cleanup {
+    set budget::design::vref_spread $saved
+} -result 10.000
+
+test swings-read-sigmas "the sigma lines of the offset fixture; a garbled, zero, foreign or missing one fails" -body {
+    set out [list [budget::swings::read_sigmas [case offsets_tiny]]]
+    foreach name {garbled zero othergen absent} {
+        catch {budget::swings::read_sigmas [case offsets_$name]} message
+        lappend out [regsub -all {(^| )/\S*/} $message {\1}]
+    }
+    set out
+} -result {{ota_wr_s1 0.000001 ota_wr_wide 0.000001 ota_wr_plain 0.000001 ota_wr_x 0.000001 ota_wr_y 0.000001 ota_wr_p 0.000001} {budget_offsets_garbled.fixture:4: not CELL sigma CORNER IBIAS SAMPLES SIGMA_MV: 'ota_wr_s1 sigma tt_0 20n 30 0.0O1'} {budget_offsets_zero.fixture:4: not CELL sigma CORNER IBIAS SAMPLES SIGMA_MV: 'ota_wr_s1 sigma tt_0 20n 30 0'} {budget_offsets_othergen.fixture:1: does not name its generator sizing/fit/ota_offsets.tcl} {no fixture at budget_offsets_absent.fixture}}
+
+# the scan for vref
+test swings-scan-bad "a scan of no step, backwards or of a word fails" -body {
+    lmap args {{0.3 0.7 0 1} {0.7 0.3 0.01 1} {0.3 x 0.01 1}} {
+        catch {budget::swings::scan {*}$args} message
+        set message
+    }
+} -result {{STEP must be above 0 and TO at least FROM} {STEP must be above 0 and TO at least FROM} {TO is not a number: 'x'}}
+
+test swings-scan "committed: of 0.56, 0.58 and 0.60 V the scan takes 0.58 V, whose least row it names" -body {
+    with_committed {
+        set best [budget::swings::scan 0.56 0.60 0.02 1]
+        set least [lindex [lsort -real -index 5 [budget::swings::rows 0.58 1]] 0]
+    }
+    list [format %.2f [dict get $best vref]] [expr {abs([lindex [dict get $best row] 5] - [lindex $least 5]) < 1e-6}] \
+        [format %.1f [dict get $best margin_mv]]
+} -result {0.58 1 -166.2}
+
 test swings-gain "G below 1 fails" -body {
     budget base base 0.4 0.99
 } -returnCodes error -result {G must be at least 1, got 0.99}
@@ -195,14 +310,18 @@ test swings-sign-fixture "a light pulse lowers vph in the receptor fixture" -bod
     budget rising base
 } -returnCodes error -match glob -result {*: p4_3u_mv must be positive (light lowers vph), got -50.00}
 
-test swings-sign-path "a light pulse raises vn and pf_out and lowers vp, at every corner of the simulated fixture" -body {
-    set rows [budget::swings::rows 0.4 1]
+test swings-sign-path "committed: a light pulse raises vn and pf_out and lowers vp, at every corner of the simulated fixture" -body {
+    # the committed receptor and ranges, the DC levels at rest (vref, no offsets) as in budget
+    set rows [with_committed {
+        set budget::design::vref_spread 0.0
+        budget::swings::rows $budget::design::vref 1 "" "" [case dc_element_rest0] [case offsets_tiny]
+    }]
     set signs {}
     foreach corner $budget::swings::corners {
         lappend signs [expr {[lindex [row $rows {vn pulse hi gm2} $corner] 3] > 0}] \
-            [expr {[lindex [row $rows {vn pulse lo gm2} $corner] 3] == 0}] \
+            [expr {abs([lindex [row $rows {vn pulse lo gm2} $corner] 3]) < 1e-3}] \
             [expr {[lindex [row $rows {vp pulse lo gm1} $corner] 3] < 0}] \
-            [expr {[lindex [row $rows {vp pulse hi gm1} $corner] 3] == 0}] \
+            [expr {abs([lindex [row $rows {vp pulse hi gm1} $corner] 3]) < 1e-3}] \
             [expr {[lindex [row $rows {pf_out pulse hi gm1} $corner] 3] > 0}]
     }
     lsort -unique $signs

@@ -202,15 +202,28 @@ test dc-element-k-pinned "the background cases take the peaks of the fixture's 1
     list [llength $out] [lsort -unique $out]
 } -result {36 1}
 
-test dc-element-k-rows "vn's background rise at tt_0 and G = 1 is the 10 ms ramp's peak times dv_bg" -body {
+test dc-element-k-rows "vn's background rise at tt_0 and G = 1 is the 10 ms ramp's peak times dv_bg, on vn's level at rest" -setup {
+    set saved $budget::design::vref_spread
+    set budget::design::vref_spread 0.0
+} -body {
+    # offsets of 1e-6 mV (3e-6 mV at 3 sigma) and no spread of vref: the swing and the rest level
     set receptor [budget::swings::read_photorec [file join $here .. sizing photorec.fixture]]
-    set rows [budget::swings::rows 0.4 1]
+    set rows [budget::swings::rows 0.4 1 "" "" "" [file join $here cases budget_offsets_tiny.fixture]]
     set row [lsearch -inline -all -exact -index 1 $rows {vn bg_rise hi gm2}]
     set row [lsearch -inline -exact -index 2 $row tt_0]
     set pulse [dict get $receptor tt_0 p4_3u_mv]
     set move [dict get $receptor tt_0 dv_bg_mv]
     set k [lindex [dict get [committed 1 10] tt_0] 0]
-    expr {abs([lindex $row 3] - ($k * $move + $pulse)) < 1e-6}
-} -result 1
+    set rest ""
+    set f [open [file join $here .. sizing dc_element.fixture]]
+    foreach line [split [read $f] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lrange $fields 0 2] eq {tt_0 1 10}} { set rest [lindex $fields end] }
+    }
+    close $f
+    list [expr {abs([lindex $row 3] - ($k * $move + $pulse + $rest)) < 1e-4}] [expr {$rest < -50}]
+} -cleanup {
+    set budget::design::vref_spread $saved
+} -result {1 1}
 
 cleanupTests

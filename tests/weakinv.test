@@ -775,17 +775,17 @@ test fit-units-falling "a current that falls with V_GS fails" -body {
     fit_units::fit $volts $currents 0.025
 } -returnCodes error -result {current does not rise with V_GS between 1 and 10 nA}
 
-test fit-units-sweep "a sweep file reads as rows of ten numbers" -body {
+test fit-units-sweep "a sweep file reads as rows of eleven numbers" -body {
     set rows [fit_units::read_sweep [file join $cases units_sweep.dat]]
     list [llength $rows] [lindex $rows 1]
-} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 1.4e-09 4.2e-12 5.6e-13 5.6e-13 5.6e-13}}
+} -result {3 {1.1e-01 1.4e-09 2.8e-10 1.4e-11 2.8e-10 1.4e-09 2.8e-11 4.2e-12 5.6e-13 5.6e-13 5.6e-13}}
 
 test fit-units-sweep-bad "a missing, garbled, short or misnamed sweep fails" -body {
     lmap name {units_absent.dat units_sweep_garbled.dat units_sweep_short.dat units_sweep_header.dat} {
         catch {fit_units::read_sweep [file join $cases $name]} message
         regsub {^.*/} $message {} 
     }
-} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 7 fields, not 10} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn n_lg p_wi q_ml p_cp p_pl' is not v-sweep n_wi n_ml n_nl n_cn n_lg p_wi p_ml p_cp p_pl}}
+} -result {units_absent.dat {units_sweep_garbled.dat:3: not a number: '2.8e-1O'} {units_sweep_short.dat:3: 8 fields, not 11} {units_sweep_header.dat: header 'v-sweep n_wi n_ml n_nl n_cn n_lg n_vl p_wi q_ml p_cp p_pl' is not v-sweep n_wi n_ml n_nl n_cn n_lg n_vl p_wi p_ml p_cp p_pl}}
 
 test fit-units-low-range-ends "over 0.1 to 1 nA, points at exactly the ends are in, points just past are not" -body {
     set volts {0 1 2 3 4 5 6 7 8 9 10 11}

@@ -11,29 +11,31 @@ namespace eval bias {
 
     # Every consumer's output in units of I_ref: a count of ml units on x (P, into the port) or
     # of nl units on y (N, out of it), and p/s for p strings of s units in series. The OTAs'
-    # currents are named as in sizing/choice.tcl; the photoreceptor's, the comparator's tail and
-    # the servo's are stated here. The drawn ports hold one unit of each kind; "-" waits for the
-    # receiver.
+    # currents are named as in sizing/choice.tcl (ib_, is_ and io_, budget of issue 16); the
+    # photoreceptor's, the comparator's tail and the servo's are stated here. The third column is
+    # the drawn port that carries the output, "-" where it waits for the receiver.
     variable outputs {
-        ib_gainamp_g 3/2 -
-        ib_gainamp_1 3/2 -
-        ib_int1      1/3 -
-        ib_int2      1/3 -
-        ib_gm1       2/3 -
-        ib_gm2       16  -
-        is_gainamp_g 3/2 -
-        is_gainamp_1 3/2 -
-        is_int1      1   ibn
-        is_int2      1   -
-        is_gm1       1   -
-        is_gm2       16  -
-        photorec     1   iph
-        comparator   8   -
-        servo        1   -
+        ib_gainamp_g 2/3  -
+        ib_gainamp_1 2/3  -
+        ib_int1      3/4  -
+        ib_int2      3/4  -
+        ib_gm1       7/2  -
+        ib_gm2       16   -
+        is_gainamp_g 4/3  -
+        is_gainamp_1 4/3  -
+        is_int1      3/4  -
+        is_int2      3/4  -
+        is_gm1       7/2  -
+        is_gm2       16   -
+        io_gainamp_g 5    -
+        io_gainamp_1 5    -
+        photorec     1    iph
+        comparator   8    -
+        servo        1    -
     }
 
-    # the drawn samples of the other two kinds, each one ml unit
-    variable samples {ib 1 io 1}
+    # the drawn samples of the other kinds, each one unit: ml units into ib, ibn and io
+    variable samples {ib 1 ibn 1 io 1}
 
     # the consumers whose current is stated here, not in the choice
     variable stated {photorec comparator servo}

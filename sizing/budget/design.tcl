@@ -5,9 +5,16 @@ if {[info procs ::fixture::read] eq ""} {
 }
 
 namespace eval budget::design {
-    # Architecture, section 3.1 (Signs and DC plan): vref about 0.4 V, G = 1 the baseline.
-    variable vref 0.4
+    # vref from the swing window: the vref of the largest least margin over every swing row,
+    # `tclsh sizing/size.tcl budget-swings-scan 0.30 0.70 0.01 1` (Budgets, section Swings; the
+    # architecture's section 3.1 put it near 0.4 V). G = 1, the baseline: G = 2 doubles every
+    # swing and scans worse.
+    variable vref 0.58
     variable gain 1
+
+    # vref's own spread over corners, either way, that the swing budget allows. vref's generator
+    # is not drawn yet: this is its bound (architecture, section 3.2, The swing window).
+    variable vref_spread 0.015
 
     # Filter corner: architecture, section 3.3 (Blocks), f0 between 5 and 8 kHz. The capacitors
     # are sized for 5 kHz at ff_85, where UT is largest and gm least for a given I_B, so f0 rises
@@ -84,10 +91,13 @@ namespace eval budget::design {
     variable trips {fixed 10e-9 steered 2.5e-9}
     variable trip_unit_um2 80
 
-    # Trips at vph and the decision offset bound |mean| + 3 sigma that the window is run for:
-    # architecture, section 3.2 (V+ about 7.5 mV, V- about 4.5 mV, 3 sigma of 3 mV), until the
-    # hysteresis and offset parts supply them.
-    variable vplus 7.5
+    # Trips at vph and the decision offset bound |mean| + 3 sigma that the window is run for: the
+    # chosen plan's trips at tt_0 over the gain from vph to d, 0.905
+    # (`tclsh sizing/size.tcl trips-imbalance tt_0 100n 10n 2.5n`: 7.13 and 4.26 mV at d), and the
+    # design's 3 sigma of 3 mV (architecture, section 3.2). At 85 C both trips rise with UT to
+    # 10.68 and 6.39 mV at vph, as do the pulses' peaks (sizing/window.fixture), so the window is
+    # run at the cold end, where it is narrowest.
+    variable vplus 7.88
 
     # The comparator, not drawn yet: a P-input pair of two wi units a side (160 um2, as the
     # library's ppair_x2 sample) at a 100 nA tail, its sinks at I_S = I_B, so the stage draws
@@ -95,7 +105,7 @@ namespace eval budget::design {
     variable comparator_pair_um2 160
     variable comparator_tail 100e-9
     variable trip_series 1
-    variable vminus 4.5
+    variable vminus 4.71
     variable offset 3.0
 
     # The library's capacitor unit: one cap_cmim of 10 x 10 um, 151.6 fF (README, Library).

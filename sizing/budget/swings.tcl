@@ -30,6 +30,19 @@ namespace eval budget::swings {
     }
     variable nodes {vn vp pf_out lp_mid lp_out}
 
+    # Who drives each node, for its output range, and whose offsets set its DC level: vn and vp
+    # come from the splitter's two gainamps, each holding its output at vref through its DC
+    # element (vn's DC does not pass the second stage's C1); pf_out, lp_mid and lp_out follow vp
+    # through Gm1 and the integrators (architecture, section 3.1, Signs and DC plan).
+    variable drivers {vn gainamp_g vp gainamp_1 pf_out gm1 lp_mid int1 lp_out int2}
+    variable chains {
+        vn     {gainamp_g}
+        vp     {gainamp_1}
+        pf_out {gainamp_1 gm1}
+        lp_mid {gainamp_1 int1}
+        lp_out {gainamp_1 int1 int2}
+    }
+
     # the columns of sizing/ota_ranges.fixture after cell, corner and bias
     variable range_figures {icmr_lo icmr_hi linear_mv out_lo out_hi}
 }
@@ -169,6 +182,69 @@ proc budget::swings::group {groups gain ramp} {
     return -1
 }
 
+# The sigma lines of sizing/ota_offsets.fixture as cell -> sigma in mV. A missing file, another
+# generator or a sigma that is not a positive number fails.
+proc budget::swings::read_sigmas {path} {
+    set out {}
+    foreach {number fields} [fixture_lines $path sizing/fit/ota_offsets.tcl] {
+        if {[lindex $fields 1] ne "sigma"} {
+            continue
+        }
+        set value [lindex $fields end]
+        if {[llength $fields] != 6 || ![string is double -strict $value] || !($value > 0)} {
+            error "$path:$number: not CELL sigma CORNER IBIAS SAMPLES SIGMA_MV: '[join $fields]'"
+        }
+        dict set out [lindex $fields 0] $value
+    }
+    return $out
+}
+
+# Each node's DC level about vref at one corner: {shift spread} in V. shift is the level at rest
+# of the gainamp that sets it (its DC element's, sizing/dc_element.fixture: vn at G, the others at
+# the second stage's G = 1). spread is vref's own spread plus 3 sigma of the offsets along the
+# node's chain of OTAs, in quadrature (sizing/ota_offsets.fixture, each cell's sigma at its row).
+proc budget::swings::levels {corner passed_g passed_1 sigmas} {
+    variable chains
+    set out {}
+    dict for {node chain} $chains {
+        set shift [expr {1e-3 * [dict get [expr {$node eq "vn" ? $passed_g : $passed_1}] $corner dc_mv]}]
+        set squares 0.0
+        foreach name $chain {
+            set cell [dict get $budget::design::otas $name cell]
+            if {![dict exists $sigmas $cell]} {
+                error "no offset sigma of $cell, the cell of $name"
+            }
+            set squares [expr {$squares + [dict get $sigmas $cell] ** 2}]
+        }
+        set spread [expr {$budget::design::vref_spread + 3e-3 * sqrt($squares)}]
+        dict set out $node [list $shift $spread]
+    }
+    return $out
+}
+
+# The biases of CELL's rows that bracket an instance's I_B TAIL (amps) for FIGURE: the measured
+# bias at or below it and the one at or above it, or the end one where TAIL lies beyond them.
+proc budget::swings::bracket {ranges cell corner figure tail} {
+    set below {}
+    set above {}
+    dict for {bias values} [dict get $ranges $cell $corner] {
+        if {[dict get $values $figure] eq "unmeasured"} {
+            continue
+        }
+        if {![regexp {^([0-9.]+)([nu])$} $bias -> mantissa unit]} {
+            error "bias '$bias' is not a current"
+        }
+        set amps [expr {$mantissa * ($unit eq "n" ? 1e-9 : 1e-6)}]
+        if {$amps <= $tail * (1 + 1e-9) && ($below eq "" || $amps > [lindex $below 0])} {
+            set below [list $amps $bias]
+        }
+        if {$amps >= $tail * (1 - 1e-9) && ($above eq "" || $amps < [lindex $above 0])} {
+            set above [list $amps $bias]
+        }
+    }
+    lsort -unique [lmap pair [list $below $above] { if {$pair eq ""} continue; lindex $pair 1 }]
+}
+
 # corner -> {k_rise k_fall peak_rise peak_fall fc_hz dc_mv} of sizing/dc_element.fixture at GAIN
 # for the bg_move ramp. Fails where the fixture holds no line for that G and ramp.
 proc budget::swings::passed {path gain} {
@@ -238,14 +314,15 @@ proc budget::swings::read_ranges {path} {
 # the highest lower end (icmr_lo, out_lo) or the lowest of the others. A bias whose rows do not
 # measure the figure is passed over, and a cell with no measured value fails. A bias where the
 # figure is "none" fails, because the bias of each instance is not chosen yet.
-proc budget::swings::bound {ranges cell corner figure} {
+proc budget::swings::bound {ranges cell corner figure {tail ""}} {
     if {![dict exists $ranges $cell]} {
         error "no ranges of $cell in the range fixture"
     }
+    set near [expr {$tail eq "" ? "" : [bracket $ranges $cell $corner $figure $tail]}]
     set worst {}
     dict for {bias values} [dict get $ranges $cell $corner] {
         set value [dict get $values $figure]
-        if {$value eq "unmeasured"} {
+        if {$value eq "unmeasured" || ($near ne "" && $bias ni $near)} {
             continue
         }
         if {$value eq "none"} {
@@ -351,11 +428,12 @@ proc budget::swings::cases {figures passed} {
 # Rows {budget item corner figure bound margin unit source}, margin > 0 when met. item is
 # {NODE CASE SIDE READER}: SIDE hi and lo against the reader's input range, linear against its
 # linear range, for the node at the reader's plus input.
-proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""}} {
+proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""} {offsets ""}} {
     variable root
     variable corners
     variable readers
     variable nodes
+    variable drivers
     variable f0s
     variable ratios
 
@@ -368,7 +446,10 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""}} 
     set receptor [read_photorec $photorec]
     set bounds [read_ranges $ranges]
     set passed [passed $dc_element $gain]
-    set sources "[file tail $photorec], [file tail $ranges], [file tail $dc_element]"
+    set passed_1 [passed $dc_element 1]
+    if {$offsets eq ""} { set offsets [file join $root sizing ota_offsets.fixture] }
+    set sigmas [read_sigmas $offsets]
+    set sources "[file tail $photorec], [file tail $ranges], [file tail $dc_element], [file tail $offsets]"
 
     # filter models
     set models {}
@@ -379,7 +460,9 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""}} 
     }
 
     set out {}
+    set tails [budget::design::biases]
     foreach corner $corners {
+        set level [levels $corner $passed $passed_1 $sigmas]
         dict for {case values} [cases [dict get $receptor $corner] [dict get $passed $corner]] {
             lassign $values shift pulse slope
 
@@ -396,14 +479,32 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""}} 
                     if {$low eq "" || $a < $low} { set low $a }
                     if {$top eq "" || $b > $top} { set top $b }
                 }
-                dict set swing $node [list $low $top]
+                # the node's DC level: its rest shift, widened by its spread either way
+                lassign [dict get $level $node] rest spread
+                dict set swing $node [list [expr {$low + $rest - $spread}] [expr {$top + $rest + $spread}]]
+            }
+
+            # output range of each node's driver
+            dict for {node driver} $drivers {
+                set cell [dict get $budget::design::otas $driver cell]
+                lassign [bound $bounds $cell $corner out_lo [dict get $tails $driver]] floor floor_bias
+                lassign [bound $bounds $cell $corner out_hi [dict get $tails $driver]] ceiling ceiling_bias
+                lassign [dict get $swing $node] low top
+                set room [expr {1e3 * ($ceiling - $vref)}]
+                set figure [expr {1e3 * $top}]
+                lappend out [list swings [list $node $case out_hi $driver] $corner $figure $room \
+                    [expr {$room - $figure}] mV "$cell out_hi at $ceiling_bias; $sources"]
+                set room [expr {1e3 * ($floor - $vref)}]
+                set figure [expr {1e3 * $low}]
+                lappend out [list swings [list $node $case out_lo $driver] $corner $figure $room \
+                    [expr {$figure - $room}] mV "$cell out_lo at $floor_bias; $sources"]
             }
 
             # input range of every reader of each node
             dict for {reader wiring} $readers {
                 set cell [dict get $budget::design::otas $reader cell]
-                lassign [bound $bounds $cell $corner icmr_lo] floor floor_bias
-                lassign [bound $bounds $cell $corner icmr_hi] ceiling ceiling_bias
+                lassign [bound $bounds $cell $corner icmr_lo [dict get $tails $reader]] floor floor_bias
+                lassign [bound $bounds $cell $corner icmr_hi [dict get $tails $reader]] ceiling ceiling_bias
                 foreach node [lsort -unique [list [dict get $wiring plus] [dict get $wiring minus]]] {
                     lassign [dict get $swing $node] low top
                     set room [expr {1e3 * ($ceiling - $vref)}]
@@ -417,7 +518,7 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""}} 
                 }
 
                 # linear range: the pulse's step and the lag behind a ramp
-                lassign [bound $bounds $cell $corner linear_mv] linear linear_bias
+                lassign [bound $bounds $cell $corner linear_mv [dict get $tails $reader]] linear linear_bias
                 set difference 0
                 foreach model $models {
                     set value [expr {1e3 * $gain * ($pulse * [dict get [lindex $model 2] $reader] \
@@ -453,4 +554,31 @@ proc budget::swings::closes {rows} {
         }
     }
     return 1
+}
+
+# The least margin over every row at each vref from FROM to TO in STEP (V), and the vref of the
+# largest least margin: {best VREF margin_mv M row ROW}. The least margin is the vref window's
+# measure: positive where every swing fits.
+proc budget::swings::scan {from to step gain} {
+    foreach {name value} [list FROM $from TO $to STEP $step] {
+        if {![string is double -strict $value]} {
+            error "$name is not a number: '$value'"
+        }
+    }
+    if {!($step > 0) || !($to >= $from)} {
+        error "STEP must be above 0 and TO at least FROM"
+    }
+    set best {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set vref [expr {$from + $index * $step}]
+        set least {}
+        foreach row [rows $vref $gain] {
+            if {$least eq "" || [lindex $row 5] < [lindex $least 5]} { set least $row }
+        }
+        if {$best eq "" || [lindex $least 5] > [dict get $best margin_mv]} {
+            set best [dict create vref $vref margin_mv [lindex $least 5] row $least]
+        }
+    }
+    return $best
 }

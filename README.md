@@ -223,19 +223,19 @@ generated fixtures in `sizing/`, each rewritten by its generator in `sizing/fit/
 
 | part | commands | fixtures and generators |
 |---|---|---|
-| swings | `budget-swings VREF G` | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml`), `dc_element.fixture` (`tclsh sizing/fit/dc_element.tcl` after `signoff run signoff/rx.toml --only drc,lvs,pex`, `benches/study_dc_element.spice`) |
-| offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same run) |
-| hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
+| swings | `budget-swings VREF G`, `budget-swings-scan FROM TO STEP G` (the vref of the largest least margin) | `photorec.fixture` (`tclsh sizing/fit/photorec.tcl`), `ota_ranges.fixture` (`tclsh sizing/fit/ota_ranges.tcl` after `signoff run signoff/rx.toml`), `dc_element.fixture` (`tclsh sizing/fit/dc_element.tcl` after `signoff run signoff/rx.toml --only drc,lvs,pex`, `benches/study_dc_element.spice`), the sigma lines of `ota_offsets.fixture` |
 | offset | `budget-offset A_CMP_PAIR_UM2 A_TRIP_UNIT_UM2 RISE_OUT RISE_DIODE A_SERVO_UM2`, `budget-offset-check` | `ota_offsets.fixture` (`tclsh sizing/fit/ota_offsets.tcl` after the same spec run) |
 | hysteresis | `budget-hysteresis IB RISE_OUT RISE_DIODE FALL_OUT FALL_DIODE SERIES A_CMP_PAIR_UM2 A_SERVO_UM2`, `budget-hysteresis-units TYPE UNIT` and the same, `budget-hysteresis-imbalance IB I_FIXED I_STEERED A_CMP_PAIR_UM2 A_SERVO_UM2` | `decision_noise.fixture` (`tclsh sizing/fit/decision_noise.tcl`, `benches/study_decision_noise.spice`) |
 | window | `budget-window VPLUS_MV VMINUS_MV OFFSET_MV`, `budget-window-plan`, `budget-window-check` | `window.fixture` (`tclsh sizing/fit/window.tcl`, `benches/study_window.spice`) |
-| supply | `budget-supply` | `ota_supply.fixture` (`tclsh sizing/fit/ota_supply.tcl`) |
-| area | `budget-area`, `budget-area-check` | `areas.fixture` (`tclsh sizing/fit/areas.tcl` after `signoff run signoff/rx.toml`) |
+| supply | `budget-supply` | `ota_supply.fixture` (`tclsh sizing/fit/ota_supply.tcl`), `blocks.fixture` (the bias block's own supply; `tclsh sizing/fit/blocks.tcl` after `signoff run signoff/rx.toml`) |
+| area | `budget-area`, `budget-area-check` | `areas.fixture` (`tclsh sizing/fit/areas.tcl` after `signoff run signoff/rx.toml`; the OTA cells, the bias block and the photoreceptor as drawn) |
 | CI cost | `budget-ci INSTANCES`, `budget-ci-check INSTANCES`, `budget-ci-search INSTANCES PERIODS_A_STEP`, `budget-ci-otas` | `ci_cost.fixture` (`make ci-budget`), timed at the step limits of `benches/step_limits.spice`, which `tclsh sizing/fit/step_limit.tcl` writes with `step_limit.fixture` |
 
 The choice the budgets are run for (vref, G, the cell of each OTA instance, bias currents,
 capacitors, the servo and the trip plan) is written by hand in `sizing/budget/design.tcl`, each
-value with its source. `tclsh sizing/budget.tcl --report` gathers every part into `doc/budget.md`
+value with its source; the well-input cell's gm, which sets Gm1's bias and the integrators'
+capacitors, comes from `ota_gm.fixture` (`tclsh sizing/fit/ota_gm.tcl` after `signoff run
+signoff/rx.toml`). `tclsh sizing/budget.tcl --report` gathers every part into `doc/budget.md`
 (generated), and `--choice` writes the choice with the budgets that constrain it to
 `sizing/choice.tcl` (generated). A part that is missing or fails is reported so, never as met.
 `doc/budget_notes.md` explains each part, its inputs, its results and its checks.
