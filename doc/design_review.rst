@@ -266,7 +266,9 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        150 µs, the P ``ml`` latch 2.24, 2.62 and 1.92 mV in 101 to 132 µs, and the chosen tail
        imbalance 2.89, 3.86 and 3.84 mV in 3.4 to 6.2 µs at 6 mV of overdrive (8.1 and 9.2 µs
        falling at 3 mV, 85 °C); test ``weakinv-trip-plan-simulated``. The stand-in did not
-       reproduce the review's 3.13 and 2.05 mV for 0.5/200 µm units. Pending
+       reproduce the review's 3.13 and 2.05 mV for 0.5/200 µm units. On the drawn cells of
+       issue 16 (``budget-hysteresis-imbalance 100n 10n 2.5n 160 320`` at 067d2cb) the width
+       closes by 1.18, 1.98 and 2.00 mV at vph at tt_0, tt_85 and ff_85. Pending
        ``plan:budget:hysteresis``, ``plan:row:hysteresis_width``, ``plan:block:comparator``.
    * - DR-27
      - The step-limit gain does not carry to benches whose comparator toggles: a 36-instance
@@ -289,8 +291,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
      - Sinks fed apart at ibn, pair on ``ml`` P units (architecture, sections 3.1 and 3.3).
      - ``ota_wr_s1`` takes its tail current at ib and its sinks' at ibn, both from P mirror
        outputs of the bias block; its least tail is 1.71 nA (the pair's 20 times 42.7 pA at
-       ff_85) with I_S ≥ 7.60 nA set apart (``doc/ota_wr.md``). The budget's I_B and C per
-       instance: pending ``plan:budget:area``, ``plan:budget:swings``.
+       ff_85) with I_S ≥ 7.60 nA set apart (``doc/ota_wr.md``). Issue 16's budget on the drawn
+       cells (``tclsh sizing/budget.tcl --report`` at 067d2cb): the integrators on
+       ``ota_wr_wide`` at I_B = I_S = 10 nA, each 6 units of C (0.91 pF), the lowpass 60.5 nA
+       of its 150 nA and 15 398 µm² of its 12 000 µm²; every instance meets its floors
+       (``budget::design::floors``). Pending ``plan:budget:area``, ``plan:budget:swings``.
    * - DR-29
      - With cascoded outputs vref has a window of about 30 mV (0.466 to 0.497 V).
      - high
@@ -301,7 +306,11 @@ not built yet names its key in ``signoff/pending``, where it stands until that p
        (``rx:spec:ota_wr_s1_out_lo``). ``ota_wr_plain`` drives the splitter: rows
        ``ota_wr_plain_out_lo`` and ``ota_wr_plain_out_hi`` hold 0.126 V and 0.998 V or wider at
        1.08 V and ff_85 (signoff run at 919a0ff), so the splitter alone leaves vref 0.342 to
-       0.782 V. Pending ``plan:budget:swings``, ``plan:row:bg_move``.
+       0.782 V. Issue 16's swing budget counts V_DS,sat through each driver's simulated output
+       range, vref's spread of 15 mV, 3 σ of the offsets along each node's chain and the DC
+       element's level at rest (``budget-swings-scan 0.30 0.70 0.01 1`` at 067d2cb): its best
+       vref is 0.58 V, still 166.2 mV short at ss_85 on Gm1's input ceiling (*Budgets*,
+       section Swings). Pending ``plan:budget:swings``, ``plan:row:bg_move``.
    * - DR-30
      - Gm1's wide-linear-range cell cannot meet the plain cell's 60 dB rows (D = 2.95 gives
        about 51 to 55 dB at 85 °C, 5 nA).

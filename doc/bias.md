@@ -118,15 +118,17 @@ half. The OTAs' currents are named as in `sizing/choice.tcl`; the others are sta
 | photoreceptor's gate (`nl`) | 1 | 13.25 nA (the receptor's V_DS row holds from about 2 nA) | `iph` |
 | comparator's tail | 8 | 106 nA (about 100 nA) | no |
 | servo | 1 | 13.25 nA (about 10 nA) | no |
-| each OTA's ib, is | 1/3 to 16, from the choice | | `ib`, `ibn` (is_int1) |
-| ota_wr_plain's io | from the choice, 8 I_B | | `io`, one unit |
+| each OTA's ib, is | 2/3 to 16, from the choice | | no |
+| ota_wr_plain's io | 5, from the choice's 8 I_B | 66.3 nA (70.7 nA asked) | no |
 
-At the committed choice the list takes 81 output instances, 32 of them for Gm2's 217 nA, which
-the receiver's instance count cannot hold. `tests/bias.test` reads the choice and fails where an
-output lies more than 10 % from the choice's current, or where either lacks the other. At the
-committed choice five do (the integrators' I_B of 5 nA against 1/3 unit, and 10 nA of I_S against
-one unit), so the test stands in `tests/misses` and the rest of the list in `signoff/pending`
-(`plan:bias:outputs`) until the budget's choice takes its currents in these units.
+The drawn ports `ib`, `ibn` and `io` each hold one `ml` unit as a sample of its kind. The OTAs'
+entries follow the choice of the budget on the drawn cells (issue 16, `sizing/choice.tcl` at
+067d2cb): each gainamp's I_B 2/3, I_S 4/3 and I_O 5 units, each integrator's 3/4 and 3/4, Gm1's
+7/2 and 7/2, Gm2's 16 and 16. `tests/bias.test` reads the choice and fails where an output lies
+more than 10 % from the choice's current, or where either lacks the other; every output meets it,
+the farthest the gainamps' I_O at 6.2 % under. Counted as p strings of s units, the list takes 164
+output devices, 32 of them for Gm2's 217 nA, which the receiver's instance count cannot hold
+(`plan:bias:outputs` in `signoff/pending`).
 
 ### The N-MOS rule
 

@@ -26,23 +26,22 @@ filter's Gm1 are followers, so each also reads its own output at its minus input
 
 | reader | plus input | minus input | asked D | cell read against |
 |---|---|---|---|---|
-| Gm1 (phase filter) | vp | pf_out | about 1.2 G | `ota_wr_s1` |
+| Gm1 (phase filter) | vp | pf_out | about 1.2 G | `ota_wr_wide` |
 | Gm2 (phase filter) | vn | C_pf's other plate, which follows vn | 1 | `ota_wr_s1` |
-| first integrator | vp | lp_mid | about 0.6 G | `ota_wr_s1` |
-| second integrator | lp_mid | lp_out | 1 | `ota_wr_s1` |
+| first integrator | vp | lp_mid | about 0.6 G | `ota_wr_wide` |
+| second integrator | lp_mid | lp_out | 1 | `ota_wr_wide` |
 
 Here lp_mid is the node between the two integrators. Each reader is held against the cell that
-the design file draws it as. The design file still puts the folded `ota_wr_s1` (D = 1) at every
-instance, so every reader is read against it, although Gm1 and the first integrator ask a wider
-linear range. The wide-linear-range cell `ota_wr_wide` is drawn and the range fixture holds it,
-so this part reads it once the design file names it. The comparator's inputs are pf_out and
-lp_out. The comparator is not drawn, so these nodes are held only against the OTAs above.
+the design file draws it as: Gm1 and both integrators on the well-input `ota_wr_wide`, Gm2 on the
+folded `ota_wr_s1`. The comparator's inputs are pf_out and lp_out. The comparator is not drawn, so
+these nodes are held only against the OTAs above.
 
-Each OTA's bounds are the least favourable over the bias currents of its rows (5, 20 and 100 nA
-for `ota_wr_s1`), because the rows do not hold the design file's biases of Gm1 (8.0 nA) and Gm2
-(217 nA). A bound with no value at some bias makes the budget fail, not pass. A bias at which the
-cell's rows do not ask the figure is passed over, and a cell whose rows ask it at no bias fails:
-`ota_wr_plain` has no input or linear range of its own, so a reader drawn as it fails.
+Each bound is read at the rows around the instance's own I_B: the row at or below it and the row
+at or above it, the less favourable of the two, or the end row where I_B lies beyond the rows
+(Gm2's 217 nA against `ota_wr_s1`'s 100 nA). A bound with no value at such a row makes the budget
+fail, not pass. A bias at which the cell's rows do not ask the figure is passed over, and a cell
+whose rows ask it at no bias fails: `ota_wr_plain` has no input or linear range of its own, so a
+reader drawn as it fails.
 
 ### Cases
 
@@ -73,6 +72,24 @@ kept. For example, at r = 20 pf_out rises by 0.905·G·P at a leading edge, and 
 (1 − α)·G·P = 1.905·G·P across its inputs. A ramp adds the filters' lag, slope/(2π f0), to each
 difference. The ramp of a background move is 10 ms, and the sawtooth falls in 0.5 ms.
 
+### Levels and output ranges
+
+Each node's swing rides on its DC level, which is not vref exactly. The part shifts each node by
+the level at rest of the gainamp that sets it, from the DC element's column `dc_mv` of
+`sizing/dc_element.fixture` (vn at the budget's G, the others at the second stage's G = 1): the
+element's gate current times its resistance pulls the output from vref by −92 mV at tt_0 and
+−236 mV at ss_0, and by 0.3 to 2 mV at 85 °C (study *The first gain stage's DC element*). It then
+widens each end of the swing by vref's own spread, 15 mV either way (the design file's bound; the
+vref generator is not drawn), and by 3 σ of the offsets along the node's chain of OTAs in
+quadrature, from the sigma lines of `sizing/ota_offsets.fixture`: vn follows gainamp_g, vp
+gainamp_1, pf_out gainamp_1 and Gm1, lp_mid gainamp_1 and the first integrator, lp_out both
+integrators after gainamp_1.
+
+Every node is also held against its driver's output range, from the range fixture at the rows
+around the driver's I_B: vn and vp against `ota_wr_plain`'s (the gainamps), pf_out against Gm1's,
+lp_mid and lp_out against the integrators'. These rows are `NODE CASE out_hi DRIVER` and
+`NODE CASE out_lo DRIVER`.
+
 ### Fixtures
 
 | fixture | contents | command |
@@ -80,6 +97,7 @@ difference. The ramp of a background move is 10 ms, and the sawtooth falls in 0.
 | `sizing/photorec.fixture` | vph at 30 nA, 60 nA, 1.5 µA and 3 µA, ΔV_bg, pulse heights, sawtooth drops | `tclsh sizing/fit/photorec.tcl` |
 | `sizing/ota_ranges.fixture` | icmr_lo, icmr_hi, linear range and output range of each drawn OTA cell at every corner and at the biases of its rows | `signoff run signoff/rx.toml`, then `tclsh sizing/fit/ota_ranges.tcl` |
 | `sizing/dc_element.fixture` | k and peak fraction of the background ramp passed by the first gain stage, rising and falling, its corner and its output's level at rest, at every corner, G = 1 and 2, ramps of 10 and 1 ms | `signoff run signoff/rx.toml --only drc,lvs,pex`, then `tclsh sizing/fit/dc_element.tcl` |
+| `sizing/ota_offsets.fixture` | each cell's offset σ at its row (the sigma lines) | `signoff run signoff/rx.toml`, then `tclsh sizing/fit/ota_offsets.tcl` |
 
 The photoreceptor deck `sizing/fit/photorec.spice` is the N-MOS log receptor of architecture
 section 3.1, W/L = 20/1 µm, with its drain at 1.2 V, its source at PH with 0.5 pF, and its gate
@@ -97,9 +115,9 @@ bound: 60 dB for `ota_wr_s1` and 49.5 dB for `ota_wr_wide`, from the DC bench, a
 of its ranges at 1.08 and 1.2 V. Where the gain at 0.4 V is already under the bound, the bench
 prints no output range, and the fixture reads `none` (`ota_wr_s1` at 85 °C, 5 and 100 nA). A
 figure that a cell's rows do not ask reads `unmeasured`: the plain cell's input and linear range,
-and the wide cell's linear and output range at 100 nA. No budget reads the output range yet. The
-OTA figures below come from the spec run on the tree of 7474f81, the folded cell without its tail
-devices.
+and the wide cell's linear and output range at 100 nA. The output range rows read the output
+range. The OTA figures below come from the spec run on the tree of 7474f81, the folded cell
+without its tail devices.
 
 | figure | tt_0 | tt_85 |
 |---|---|---|
@@ -114,43 +132,54 @@ The folded cell's floor reaches 0 V at 0 °C, and its ceiling falls as I_B grows
 grows with I_B, because the `ml` pair leaves weak inversion (Sizing, section Folded OTA), so the
 least linear range is the one at 5 nA.
 
-### Result at vref = 0.4 V and G = 1
+### Result on the drawn cells
 
-The fixtures and the budget were made at 7474f81 from the spec run on that tree, with
-`tclsh sizing/size.tcl budget-swings 0.4 1`. The budget does not close.
+vref is the one free level of the window, so the part scans it: `budget-swings-scan FROM TO STEP
+G` runs the budget at each vref and keeps the vref of the largest least margin. At 067d2cb, with
+the fixtures of the signoff run at 8b54cf2:
+
+    tclsh sizing/size.tcl budget-swings-scan 0.30 0.70 0.01 1   # vref = 0.58, margin -166.192 mV
+    tclsh sizing/size.tcl budget-swings 0.58 1
+
+The design file takes vref = 0.58 V and G = 1. The budget does not close:
 
 | node | least margin | corner | case, side | reader and bound |
 |---|---|---|---|---|
-| vn | +32.1 mV | ff_0 | `saw_1500n`, linear | Gm2, `ota_wr_s1` linear range 37.4 mV at 5 nA |
-| vp | −89.8 mV | ss_85 | `saw_1500n`, linear | Gm1, `ota_wr_s1` linear range 49.3 mV at 5 nA |
-| pf_out | +95.0 mV | ff_85 | `bg_rise`, floor | Gm1, `ota_wr_s1` icmr_lo 0.106 V at 100 nA |
-| lp_mid | +23.0 mV | ff_0 | `saw_1500n`, linear | second integrator, `ota_wr_s1` linear range 37.4 mV at 5 nA |
-| lp_out | +129.6 mV | ff_85 | `bg_rise`, floor | second integrator, `ota_wr_s1` icmr_lo 0.106 V at 100 nA |
+| vn | −50.1 mV | ss_85 | `bg_rise`, ceiling | Gm2, `ota_wr_s1` icmr_hi at 100 nA |
+| vp | −127.4 mV | ss_85 | `bg_fall`, ceiling | Gm1, `ota_wr_wide` icmr_hi at 50 nA |
+| pf_out | −166.2 mV | ss_85 | `bg_fall`, ceiling | Gm1, `ota_wr_wide` icmr_hi at 50 nA |
+| lp_mid | −107.5 mV | ss_85 | `bg_fall`, ceiling | first integrator, `ota_wr_wide` icmr_hi at 10 nA |
+| lp_out | −115.7 mV | ss_85 | `bg_fall`, ceiling | second integrator, `ota_wr_wide` icmr_hi at 10 nA |
 
-Only the linear ranges miss:
+At ss_85 the well-input cell's input ceiling lies 13.6 mV above vref = 0.58 V at 50 nA, and 45.8 mV
+at 10 nA, while pf_out reaches 179.8 mV above it. The linear ranges now hold: the wide cell gives
+238.8 mV at ss_85 and 10 nA against Gm1's 139 mV.
 
-| row | figure | bound | margin | corner |
+Three attempts are recorded, each at 067d2cb:
+
+| attempt | command | best vref | least margin | row |
 |---|---|---|---|---|
-| Gm1 linear range, vp − pf_out | 139.1 mV | 49.3 mV (`ota_wr_s1`, 5 nA) | −89.8 mV | ss_85 |
-| first integrator linear range, vp − lp_mid | 71.9 mV | 49.3 mV (`ota_wr_s1`, 5 nA) | −22.6 mV | ss_85 |
+| the architecture's vref of 0.4 V | `budget-swings 0.4 1` | 0.40 V | −337.9 mV | pf_out `bg_rise` out_lo of Gm1 at ss_0 |
+| the scan at G = 1 | `budget-swings-scan 0.30 0.70 0.01 1` | 0.58 V | −166.2 mV | pf_out `bg_fall` icmr_hi of Gm1 at ss_85 |
+| the scan at G = 2 | `budget-swings-scan 0.30 0.70 0.01 2` | 0.59 V | −315.3 mV | pf_out `bg_fall` icmr_hi of Gm1 at ss_85 |
 
-Both are set by the amp-4 pulse on 3 µA (70.3 mV at ss_85) and the sawtooth's fall. Every input
-range holds at every corner, the least by +95.0 mV (pf_out's floor on a background rise at ff_85
-against 0.106 V at 100 nA).
-Before the cell was folded, Gm1 was read against the degenerated cell, whose ceiling at ss_0 and
-100 nA (0.431 V) missed by 102.4 mV, and its linear range by 39.0 mV.
+The same scan with every `dc_mv` of the DC element fixture set to 0, that is a DC element with no
+level at rest (`budget::swings::rows` on such a copy, at 067d2cb), gives its best, −81.6 mV, at
+vref = 0.49 V, on pf_out's `bg_rise` floor against Gm1's out_lo of 0.394 V at ss_85 and 50 nA.
+So the window fails on two counts. The DC element's level at rest moves the splitter's outputs by
+up to 236 mV at ss_0 and 92 mV at tt_0, which the 85 °C rows cannot share. And the well-input cell's
+window at ss_85, from its out_lo of 0.394 V to its input ceiling of 0.594 V at 50 nA, is about
+200 mV wide, while pf_out swings about 357 mV from its `bg_rise` floor to its `bg_fall` top,
+before the spreads.
 
 ### What would close it
 
-The input ranges no longer limit vref or G. The linear ranges need the wide-linear-range cell
-where the architecture places it: Gm1 must take 139 mV and the first integrator 72 mV at ss_85,
-while `ota_wr_s1` gives 49.3 mV there at 5 nA. That is `ota_wr_wide` of repair 5a-2, whose rows
-ask at least 140 mV at 85 °C. The range fixture made from `signoff run signoff/rx.toml` at
-9f4bc58 holds it: its linear range at ss_85 is 238.8 mV at 10 nA, against Gm1's 139 mV, but its
-input ceiling is 0.568 to 0.608 V at 100 nA (0.589 to 0.623 V at 50 nA) against `ota_wr_s1`'s
-0.675 V or more, so at vref = 0.4 V the inputs of Gm1 and the first integrator have less room
-above vref than on the folded cell. The budget is run on it when the design file switches Gm1
-and the first integrator (repair 5b-2).
+- The DC element's level at rest: a larger C2 with a smaller element current, or a second-stage
+  element whose gate current does not cross its resistance (study *The first gain stage's DC
+  element*, section Other elements), so that the outputs rest at vref at every corner.
+- The window of Gm1 at 85 °C: the well-input cell's input ceiling and out_lo at ss_85 (pending
+  rows `rx:spec:ota_wr_wide_icmr_hi` and `rx:spec:ota_wr_wide_out_lo`), or Gm1 at the least bias
+  of its rows, which raises its ceiling by about 30 mV, with C_pf scaled to its gm.
 
 ## CI cost
 
@@ -208,12 +237,12 @@ not.
 
 ### The instance count of rx_top
 
-rx_top is not built, so its instance count is an argument. Its six OTA instances (architecture,
-section 3.3) give a lower bound. Each is counted in the netlist of the cell that the design file
-draws it as, which is the folded `ota_wr_s1` (21 PSP instances) for all six today, so the six OTAs
-hold 6 × 21 = 126 instances (`budget-ci-otas`). The bias, the photoreceptor, the comparator, the
-servo and the gainamps' feedback elements are not counted, because they have no netlist yet.
-They can only add to 126.
+rx_top is not built, so its instance count is counted from what is drawn. Each of the six OTA
+instances (architecture, section 3.3) is counted in the netlist of the cell that the design file
+draws it as: two `ota_wr_plain` (22 PSP instances each), three `ota_wr_wide` (23) and one
+`ota_wr_s1` (21), 134 in all (`budget-ci-otas`). The bias block (30) and `photorec_ntap` (10) are
+counted in their schematics, so the drawn part of rx_top holds 174 PSP instances. The comparator,
+the servo and the gainamps' capacitors and DC elements are not counted yet; they can only add.
 
 ### Result
 
@@ -244,6 +273,14 @@ comparator and the servo; the study's comparator stand-in alone holds 29. The le
 search, never a dropped row: at 1 period a step the cap is 168 instances, and 166 take 59.5
 minutes (`budget-ci-search 166 1`), which leaves 2 instances for the comparator and the servo.
 
+On the drawn cells, from `tclsh sizing/size.tcl budget-ci 174` at 067d2cb with the same fixture,
+the total is 69.3 minutes, 9.3 over the limit, with bg_move at 15.7 minutes the largest line. Even
+the offset search at 1 period a step leaves 61.1 minutes (`budget-ci-search 174 1`), 1.1 over, and
+the cap at 1 period a step is 168 instances. The budget does not close, before the comparator and
+the servo are counted. The levers are fewer PSP instances in rx_top (the bias block's outputs on
+fewer devices, section Supply; the gainamps on the 21-instance folded cell), and a cheaper period
+of the benches whose comparator toggles.
+
 The fixed 25 minutes are the architecture's share. Today's `make test`, which draws every cell,
 runs the checks and one whole sign-off run, took 130 s in `.ci/run` on a clean clone at 3b87999.
 
@@ -270,10 +307,10 @@ vp is common to both paths and cancels at d (architecture, section 3).
 
 | instance | cell read | I_B, I_S | gain to d | source of the gain |
 |---|---|---|---|---|
-| Gm1 | `ota_wr_s1` | 8.0 nA, 10 nA | +1 | a follower, so pf_out sits at vref plus its offset (architecture, section 3.1, table) |
+| Gm1 | `ota_wr_wide` | 47.1 nA, 47.1 nA | +1 | a follower, so pf_out sits at vref plus its offset (architecture, section 3.1, table) |
 | Gm2 | `ota_wr_s1` | 217 nA, 217 nA | 0 | it drives C_pf's other plate, and C_pf blocks its DC (architecture, section 3: vn's DC does not reach pf_out) |
-| first integrator | `ota_wr_s1` | 5 nA, 10 nA | −1 | followers in cascade, so lp_out carries both offsets (section 3.1, table) |
-| second integrator | `ota_wr_s1` | 5 nA, 10 nA | −1 | as above |
+| first integrator | `ota_wr_wide` | 10 nA, 10 nA | −1 | followers in cascade, so lp_out carries both offsets (section 3.1, table) |
+| second integrator | `ota_wr_wide` | 10 nA, 10 nA | −1 | as above |
 | comparator pair | argument | | +1 | it compares d itself |
 | rising trip mirror | argument | | +1 | in weak inversion its threshold error moves the rising trip one for one |
 | servo pair | argument | | +1 | the servo nulls mean(d) to its own offset, in place of the four filter instances (sections 3.2 and 3.3) |
@@ -291,7 +328,10 @@ its gm over the pair's, with gm/I from the charge-based EKV model of each unit f
 are read from the cell's netlist (a P `ml` pair and mirror of 80 µm² a side, N `nl` sinks of
 25 µm²). The pairs and mirrors use the pair A_VT, 3.11 mV·µm for P-MOS and 5.52 mV·µm for N-MOS.
 At I_B = 5 nA the sinks carry I_S = 10 nA, four times a pair side's current, so they weigh 2.43
-and the instance's σ is 2.87 mV at tt_0, against 1.32 mV at I_B = I_S = 20 nA.
+and the instance's σ is 2.87 mV at tt_0, against 1.32 mV at I_B = I_S = 20 nA. The well-input
+cell's inputs are its pair's wells, whose gm is about a quarter of the gate's, so its σ at the
+input is the folded cell's terms, which are currents referred to the pair's gate gm, times the
+gate gm over the cell's simulated gm (`sizing/ota_gm.fixture`).
 
 The mean comes from the systematic offsets of the drawn OTA, Gm1's less the two integrators'.
 The fixture holds the biases of each cell's row (5, 20 and 100 nA for `ota_wr_s1`), not Gm1's
@@ -321,45 +361,27 @@ with a σ of 4.73 mV. The folded cell's figures are those above.
 
 ### Result
 
-The fixture was written at 7474f81 from the spec run on that tree, and the budget run there, where the folded cell's σ counts the sinks' width and current-factor errors (Sizing, section Offset of the folded OTA).
-The comparator is taken with two P `wi` units a side (160 µm², as the comparators of the trips
-study), the rising trip mirror of the architecture's plan (5:4 of single `ml` units, 80 µm² each)
-and a servo pair of 320 µm² a side:
+On the drawn cells, from the budget report (`tclsh sizing/budget.tcl --report` at 067d2cb, which
+runs the part with the design file's comparator pair of 160 µm² a side, its tail-imbalance trip
+plan and the servo pair of 320 µm² a side), with `ota_offsets.fixture` from the signoff run at
+8b54cf2:
 
-    tclsh sizing/size.tcl budget-offset 160 80 5 4 320
+| option | corner | \|mean\| + 3σ at vph | margin to 5 mV | margin to 3 mV |
+|---|---|---|---|---|
+| without the servo | tt_0 | 49.57 mV | −44.57 mV | −46.57 mV |
+| without the servo | tt_85 | 48.02 mV | −43.02 mV | −45.02 mV |
+| with the servo | tt_0 | 1.88 mV | +3.12 mV | +1.12 mV |
+| with the servo | tt_85 | 2.21 mV | +2.79 mV | +0.79 mV |
 
-| term, mV at d | tt_0 | tt_85 |
-|---|---|---|
-| Gm1 (8.0 nA, 10 nA) | 2.025 | 2.179 |
-| Gm2 | 0 | 0 |
-| each integrator (5 nA, 10 nA) | 3.184 | 3.487 |
-| comparator pair | 0.246 | 0.246 |
-| rising trip mirror | 0.293 | 0.293 |
-| servo pair | 0.174 | 0.174 |
-
-| option | corner | σ at d | mean at d | \|mean\| + 3σ at vph | margin to 5 mV | margin to 3 mV |
-|---|---|---|---|---|---|---|
-| without the servo | tt_0 | 4.953 mV | −0.141 mV | 16.58 mV | −11.58 mV | −13.58 mV |
-| without the servo | tt_85 | 5.405 mV | +0.209 mV | 18.15 mV | −13.15 mV | −15.15 mV |
-| with the servo | tt_0, tt_85 | 0.420 mV | 0 | 1.39 mV | +3.61 mV | +1.61 mV |
-
-Without the servo the budget does not close at either corner, and it misses by more than before
-the fold (−11.61 mV at tt_85 then). The mean is now small: the folded cell's systematic offsets
-largely cancel between Gm1 and the integrators. The σ has grown instead, because the integrators
-run their pair at 2.5 nA a side against sinks of 10 nA, so the sinks' N mismatch reaches the input
-2.4 times over, and their narrow width adds a current error as large again. The filters' matched area would have to grow 41.3 times at tt_0 and 52.7 times at
-tt_85 to reach 3 mV. The levers that act on the largest term are an I_S nearer the sinks' floor
-of 7.6 nA at low I_B, a higher I_B for the integrators (whose capacitors grow with it), and larger
-sinks.
-
-With the servo the budget closes at both corners with 1.39 mV, as before, because the servo's
-terms do not depend on the OTAs. Any servo pair above 14.4 µm² a side reaches 3 mV, because the
-comparator's terms leave 0.82 mV of σ at d for it. So the servo's mismatch does not set its area.
-Its own systematic offset, which no run gives yet, may. With the alternative trip mirror of
-section Hysteresis (4:3 of 320 µm² units) the figure is 1.14 mV.
-
-The mean at the other corners, from the same command: −0.10 mV (ff_0), +0.16 mV (ff_85),
-−1.71 mV (ss_0) and −0.93 mV (ss_85) at d. Row 3 is not measured there.
+Without the servo the budget misses by three times more than on the folded cell (16.58 mV at
+tt_0 at 7474f81). `tclsh sizing/size.tcl budget-offset 160 80 1 1 320` at the same commit breaks
+the σ down: the filters give 14.78 mV of σ at d at tt_0, each integrator on the well-input cell
+8.89 mV of it, because the cell's simulated gm at 10 nA (29.7 nS at tt_0) is about a quarter of
+its pair's gate gm, so every current error of its pair, sinks and mirror reaches the input four
+times larger; the mean is −0.52 mV. The filters' matched area would have to grow 2 342 times at
+tt_0 to reach 3 mV. With the servo the budget closes at both corners, by 0.79 mV at tt_85 against
+3 mV, where the comparator's pair and the trip plan's currents set the σ. The offset budget
+therefore rests on the servo, which is not drawn (plan:block:servo).
 
 ### Check against the 30-seed runs
 
@@ -471,6 +493,11 @@ plan (−13.8 mV at tt_0 for the imbalance plan), because the filters' offset is
 trip itself. The imbalance plan's stage adds 0.47 to 0.59 mV of offset at d (its sinks and
 mirror), so the offset part's servo target closes with 0.79 mV to spare at tt_85 instead of
 1.61 mV at tt_0. The trips, the width and the rows with the servo do not depend on the OTAs.
+
+On the drawn cells (`tclsh sizing/size.tcl budget-hysteresis-imbalance 100n 10n 2.5n 160 320` at
+067d2cb) the width closes by 1.18 mV (tt_0), 1.98 mV (tt_85) and 2.00 mV (ff_85), and the falling
+trip with the servo by 0.96 mV (tt_0) and 1.98 mV (tt_85); without the servo it misses by 46.7 mV
+at tt_0, because the filters' offset on the well-input cells is larger (section Offset).
 
 ## Window
 
@@ -657,62 +684,71 @@ was folded; the bias block's reference branches are counted in its own share. Th
 reaches the 10 nA of its rows, and its points above 10 nA lie outside its rows, so they are
 figures of the deck only. At 100 nA the cell draws 5.4 % under its hand value. The
 figures are of the schematic, not of the extraction, because an OTA's wiring capacitance does not
-change its DC current. The design file still puts `ota_wr_s1` at every instance, so the result
-below is unchanged by the two new cells.
+change its DC current.
 
-The bias, the comparator and the servo are not drawn, so each is taken at its share with a margin
-of 0. Their rows are therefore never met, and the budget cannot close until they have simulated
-figures. The photoreceptor carries the photocurrent, which row 5 excludes.
+The bias block is drawn: its own supply current at ff_85, 39.6 nA of reference branches, comes
+from its row `bias_supply` of the signoff run through `sizing/blocks.fixture` (`tclsh
+sizing/fit/blocks.tcl`), and the photoreceptor's gate bias of one unit, 13.25 nA, is counted with
+it. The currents that the bias block's outputs deliver are counted in the OTAs that take them.
+The comparator and the servo are not drawn, so each is taken at its share with a margin of 0.
+Their rows are therefore never met, and the budget cannot close until they have simulated figures.
+The photoreceptor carries the photocurrent, which row 5 excludes.
 
 ### The choice it was run for
 
 The instances, their cells and their currents come from `sizing/budget/design.tcl`, which every
-budget part reads. Every instance is drawn as the folded `ota_wr_s1` for now. Gm1 and the first
-integrator are to take `ota_wr_wide` and the splitter's gainamps `ota_wr_plain` (repair 5b-2),
-whose supply, range, offset and area figures the fixtures already hold. Gm1 and Gm2 take the I_B
-that gives their transconductance at ff_85, where UT is largest. A pair side's gm at I_B/2 is its current times
-the P `ml` unit's gm/I from `weakinv::gm_over_i` (Sizing, section gm/I out of weak inversion),
-over D. Gm1 is 100 nS, which gives 8.03 nA (the weak-inversion law 2 n UT gm gives 8.03 nA too),
-and Gm2 is 20 times that, which gives 217.2 nA against 160.6 nA by the law. The gainamps take
-20 nA and the integrators 5 nA, as the design file explains. Every instance's sinks take
-I_S = max(I_B, 10 nA).
+budget part reads. Each drawn cell has its rule there: the pair's and sinks' units, how gm is
+found, how the sinks are fed and the output sink's current.
 
-Note that the model reads the `ml` pair's gm at ff_85 and 50 nA a side 1.3 times higher than the
-gm bench does (Sizing, section Folded OTA), so Gm2's 217 nA is too small by about that much. It
-also lies above the rows' 100 nA, where the `nl` sinks are in moderate inversion and the cell's
-gain misses its row. The currents are the design file's, so another choice can be run without
-editing the part.
+| instance | cell | I_B at ff_85 | I_S | I_O |
+|---|---|---|---|---|
+| gainamp_g, gainamp_1 | `ota_wr_plain` | 8.83 nA (2/3 of the bias unit) | 2 I_B, 17.7 nA | 8 I_B, 70.7 nA |
+| Gm1 | `ota_wr_wide` | 47.1 nA, for 100 nS | I_B | none |
+| Gm2 | `ota_wr_s1` | 217.2 nA, for 2 µS | I_B | none |
+| first and second integrator | `ota_wr_wide` | 10 nA, the least of the cell's rows | max(I_B, 10 nA) | none |
+
+Gm1 and Gm2 take the I_B that gives their transconductance at ff_85, where UT is largest. The
+folded cell's gm is a pair side's current at I_B/2 times the P `ml` unit's gm/I from
+`weakinv::gm_over_i` (Sizing, section gm/I out of weak inversion), over D; for Gm2's 2 µS that
+gives 217.2 nA, against 160.6 nA by the weak-inversion law. Note that this model reads the `ml`
+pair's gm at ff_85 and 50 nA a side 1.3 times higher than the gm bench does (Sizing, section
+Folded OTA), so Gm2's 217 nA is too small by about that much, and it lies above the rows' 100 nA.
+The well-input cell's gm is no unit fit's, because its input is the well, so it is read from its
+gm bench on the extracted cell at the biases of its rows (`sizing/ota_gm.fixture`, `tclsh
+sizing/fit/ota_gm.tcl`), as a power law between the two rows around I_B: at ff_85 it gives
+24.9 nS at 10 nA and 105.4 nS at 50 nA, so 100 nS takes 47.1 nA. A gm outside the simulated
+biases fails. Each gainamp's I_B keeps its 3 I_S + 2 I_O = 22 I_B within the gainamp's 200 nA.
 
 The design file also holds each instance's floors by the 20-times rule at ff_85
-(`budget::design::floors`): a pair side must carry 20 times the P `ml` unit's current at
-V_GS = 0, so I_B ≥ 1.71 nA, and a sink 20 times the `nl` unit's, so I_S ≥ 7.60 nA
-(`tclsh sizing/size.tcl unit-floor p ml` and `unit-floor n nl`). Every part that reads the
-currents fails on an instance below a floor. The choice above meets both, the least I_S (10 nA)
-by 1.3 times.
+(`budget::design::floors`): a pair side must carry 20 times its unit's current at V_GS = 0 (P `ml`
+1.71 nA of I_B, and P `cp` for the plain cell), and every sink and output sink 20 times the `nl`
+unit's, 7.60 nA (`tclsh sizing/size.tcl unit-floor p ml` and `unit-floor n nl`). Every part that
+reads the currents fails on an instance below a floor. The choice meets them, the least sink
+(10 nA) by 1.3 times.
 
 ### Result
 
-From `tclsh sizing/size.tcl budget-supply` at 7474f81, with the fixture made there:
+From `tclsh sizing/size.tcl budget-supply` at 067d2cb, with `ota_supply.fixture` from 9f4bc58 and
+`blocks.fixture` from the signoff run at 8b54cf2:
 
 | block | instances, I_B / I_S | current at ff_85 | share | margin |
 |---|---|---|---|---|
-| bias | not drawn | (300 nA) | 300 nA | 0 |
-| gainamp, each | `ota_wr_s1` at 20 / 20 nA | 60.1 nA | 200 nA | +139.9 nA |
-| phase_filter | Gm1 at 8.03 / 10 nA, Gm2 at 217.2 / 217.2 nA | 668.7 nA | 450 nA | −218.7 nA |
-| lowpass | two at 5 / 10 nA | 60.5 nA | 150 nA | +89.5 nA |
+| bias | its own 39.6 nA and the photoreceptor's 13.25 nA | 52.9 nA | 300 nA | +247.1 nA |
+| gainamp, each | `ota_wr_plain` at 8.83 / 17.7 nA, I_O 70.7 nA | 195.0 nA | 200 nA | +5.0 nA |
+| phase_filter | Gm1 `ota_wr_wide` at 47.1 / 47.1 nA, Gm2 `ota_wr_s1` at 217.2 / 217.2 nA | 779.1 nA | 450 nA | −329.1 nA |
+| lowpass | two `ota_wr_wide` at 10 / 10 nA | 60.5 nA | 150 nA | +89.5 nA |
 | comparator | not drawn | (350 nA) | 350 nA | 0 |
 | servo | not drawn | (100 nA) | 100 nA | 0 |
-| sum | | 1 599.4 nA | 2 700 nA | +1 100.6 nA |
+| sum | | 1 732.5 nA | 2 700 nA | +967.5 nA |
 
-The budget does not close. The phase filter takes 668.7 nA of its 450 nA, about 638 nA of it
-Gm2's, because the folded cell draws 3 I_B where the former cell drew 2.5 I_B, and the `ml` pair
-needs more than the weak-inversion current for 2 µS. Before the fold the phase filter took
-437.7 nA at 4d5cffa and closed by 12.3 nA. The sum still closes, with 1 100.6 nA to spare against
-the architecture's 2.7 µA and 1 400.6 nA against the specification's 3 µA. Within the phase
-filter's share, Gm2 can take at most about 140 nA, which gives 1.40 µS by the model (70 nA a side at 20.1 /V), a Gm2/Gm1 of 14 against the
-architecture's 20 to 30. The levers are a smaller Gm1 with C_pf scaled to it, a larger share for
-the phase filter from the sum's spare current, or sinks below I_B for Gm2 (the cell needs I_S
-above I_B/2 only).
+The budget does not close, on the phase filter alone. Gm2 draws 638.4 nA and Gm1 140.7 nA: the
+well-input cell gives about 2.1 nS a nA at 47 nA, where the folded `ml` pair gives about 12 nS a
+nA at its 8 nA, so Gm1 alone now takes about a third of the share (it took 30.3 nA on
+`ota_wr_s1`). The sum closes with 967.5 nA against the architecture's 2.7 µA and 1 267.5 nA
+against the specification's 3 µA, so a larger share for the phase filter is available from it.
+Other levers are a Gm2 on a weak-inversion pair (a `wi` pair carries 2 µS nearer the weak-inversion
+current), a smaller Gm1 with C_pf scaled to it, and sinks below I_B for Gm2 (the folded cell needs
+I_S above I_B/2 only).
 
 ## Area
 
@@ -729,29 +765,31 @@ sum is above 60 000 µm², naming the largest block.
 ### Where the areas come from
 
 `sizing/areas.fixture` holds signoff's `CELL.area_um2` of the unit capacitor, the sample tilings,
-the three OTA cells and `photorec_ntap`, with each cell's bounding box from its GDS. Its generator
+the three OTA cells, `photorec_ntap` and the bias block, with each cell's bounding box from its
+GDS. Its generator
 reads the report of a signoff run, and fails where a cell's figure is missing or signoff's area is
 not the bounding box:
 
     signoff run signoff/rx.toml
     tclsh sizing/fit/areas.tcl          # reads build/signoff/rx/report.json and build/gds, rewrites sizing/areas.fixture
 
-From the run at 9f4bc58, `ota_wr_wide` is 5 148.86 µm² (273.73 × 18.81 µm), `ota_wr_plain`
-9 220.85 µm² (362.17 × 25.46 µm) and `photorec_ntap` 1 173.65 µm² (40.78 × 28.78 µm); the other
-cells are as before. The budget reads only the cells that the design file places, all `ota_wr_s1`
-for now, so its figures below are unchanged.
+From the run at 8b54cf2, `ota_wr_s1` is 4 861.44 µm² (258.45 × 18.81 µm), `ota_wr_wide`
+5 148.86 µm² (273.73 × 18.81 µm), `ota_wr_plain` 9 220.85 µm² (362.17 × 25.46 µm),
+`photorec_ntap` 1 173.65 µm² (40.78 × 28.78 µm) and `bias` 7 246.60 µm² (308.76 × 23.47 µm).
 
 Each block is estimated as follows:
 
 | block | estimate |
 |---|---|
-| gainamp, each | one `ota_wr_s1`, measured, and a C1:C2 array of 2:2 units |
-| phase_filter | Gm1 and Gm2 as `ota_wr_s1`, measured, and C_pf as one array of 21 units |
-| lowpass | two `ota_wr_s1`, measured, and both integrators' capacitors in one 14:14 array |
-| bias, photorec, comparator, servo | no parts yet, so each is taken at its share with a margin of 0 |
+| gainamp, each | one `ota_wr_plain`, measured, and a C1:C2 array of 2:2 units |
+| phase_filter | Gm1 as `ota_wr_wide` and Gm2 as `ota_wr_s1`, measured, and C_pf as one array of 21 units |
+| lowpass | two `ota_wr_wide`, measured, and both integrators' capacitors in one 6:6 array |
+| bias, photorec | drawn whole, measured |
+| comparator, servo | no parts yet, so each is taken at its share with a margin of 0 |
 
 The capacitor values come from the design file. C_pf is Gm1/(2π f0) at f0 = 5 kHz, 3.18 pF, and
-each integrator is its own gm at ff_85 over 2π f0, 2.12 pF at 5 nA. Each is rounded up to whole
+each integrator is its own gm at ff_85 over 2π f0, 0.79 pF for the well-input cell's 24.9 nS at
+10 nA, 6 units. Each is rounded up to whole
 units of 151.6 fF. An array's size is taken from the tiler's own arrangement
 (`tiles::cap_arrange`), with its dummy ring, so a 21-unit array is 5 × 9 slots. Its area is
 (columns · pitch_x + over_x) · (rows · pitch_y + over_y). The pitch and overhead are measured on
@@ -768,29 +806,28 @@ also one row of units of caparray_11 too many or too few.
 
 ### Result
 
-From `tclsh sizing/size.tcl budget-area` at 7474f81, with the fixture made there from the lvs run
-on the same tree (the folded cell without its tail devices):
+From `tclsh sizing/size.tcl budget-area` at 067d2cb, with the fixture from the signoff run at
+8b54cf2:
 
 | block | area | share | margin |
 |---|---|---|---|
-| bias | (5 000 µm²) | 5 000 µm² | 0 |
-| photorec | (1 000 µm²) | 1 000 µm² | 0 |
-| gainamp, each | 7 594 µm² (4 861 + 2 732) | 4 000 µm² | −3 594 µm² |
-| phase_filter | 17 342 µm² (2 × 4 861 + 7 620) | 9 000 µm² | −8 342 µm² |
-| lowpass | 18 876 µm² (2 × 4 861 + 9 153) | 12 000 µm² | −6 876 µm² |
+| bias | 7 247 µm², drawn | 5 000 µm² | −2 247 µm² |
+| photorec | 1 174 µm², drawn | 1 000 µm² | −174 µm² |
+| gainamp, each | 11 953 µm² (9 221 + 2 732) | 4 000 µm² | −7 953 µm² |
+| phase_filter | 17 630 µm² (5 149 + 4 861 + 7 620) | 9 000 µm² | −8 630 µm² |
+| lowpass | 15 398 µm² (2 × 5 149 + 5 100) | 12 000 µm² | −3 398 µm² |
 | comparator | (4 500 µm²) | 4 500 µm² | 0 |
 | servo | (6 000 µm²) | 6 000 µm² | 0 |
-| sum, before rings and routing | 67 906 µm² | 60 000 µm² | −7 906 µm² |
+| sum, before rings and routing | 75 854 µm² | 60 000 µm² | −15 854 µm² |
 
-The budget does not close. The sum is 7 906 µm² over the specification's 60 000 µm² before
-rx_top's rings and routing (33 153 µm² over before the fold), and the largest block is the
-lowpass. The six OTA cells take 29 169 µm², because the folded `ota_wr_s1` is 4 861 µm² against
-the architecture's share of 2 500 µm² an instance. Its row of five `nl` sinks, each 0.5/50 µm
-drawn with the gate along x, sets its width of 258.45 µm. The capacitors take 22 237 µm², as
-before. The levers are the OTA cell's own (an `nl` unit drawn with its gate along y, fewer `ml`
-units where matching does not count), the offset servo, which removes the filters' offsets so
-that their devices need not be sized for mismatch (architecture, section 3.2), and a smaller
-integrator bias, because each integrator's capacitor is proportional to its I_B at a fixed f0.
+The budget does not close. The six OTA cells take 38 750 µm², the capacitors 18 184 µm². The plain
+cell, at 9 221 µm² with its compensation capacitor, is the largest cell, and the phase filter the
+largest block. Two alternatives were run at 067d2cb with the same fixture
+(`budget::area::rows` on a changed design): the gainamps on `ota_wr_s1` give 67 135 µm², and every
+OTA cell at the architecture's 2 500 µm² gives 52 104 µm², so the sum closes only if the OTA cells
+reach their share. The levers are the OTA cells' own (an `nl` unit drawn with its gate along y,
+which sets the folded cells' width, plan:area:ota_wr), the bias block's (plan:area:bias), and the
+offset servo, which lets the filters shed their matching area (architecture, section 3.2).
 
 ## The driver
 
@@ -826,3 +863,21 @@ the folded cell, and only the window closes:
 In the report made at 15e9f21, after the step-limit study and with each line at its kind's cost,
 the CI cost closes at the six OTAs' 126 instances with +2.9 minutes, and its instance cap of
 rx_top is 137 (section CI cost).
+
+On the drawn cells, in the report made by `tclsh sizing/budget.tcl --report` at 067d2cb (vref
+0.58 V, G = 1; Gm1 and the integrators on `ota_wr_wide`, the gainamps on `ota_wr_plain`, Gm2 on
+`ota_wr_s1`), only the window closes:
+
+| budget | worst row | margin |
+|---|---|---|
+| swings | pf_out's `bg_fall` top against Gm1's input ceiling at ss_85 | −166.2 mV |
+| CI cost | the instance cap against the 174 drawn instances | −37 instances (−9.3 min) |
+| supply | the phase filter's share | −329.1 nA |
+| area | the sum | −15 854 µm² |
+| offset | without the servo, 3 mV at tt_0 | −46.6 mV (with the servo +0.79 mV at tt_85) |
+| hysteresis | the falling trip without the servo at tt_0 | −46.7 mV (width +1.18 mV, falling with the servo +0.96 mV) |
+| window | V+ below the weakest pulse at ss_0 | +1.49 mV |
+
+Rows 1, 3 and 4 of the specification do not close together on paper: the swings and the area, CI
+cost and supply budgets stay open, each with its levers in its section and its row in the pending
+list.
