@@ -233,6 +233,23 @@ proc tiles::draw_caparray {cell plan} {
                 tracks $drawn spines $spines]
 }
 
+# The plates of one cap_cmim drawn at the origin, each dropped onto a Metal3 track under the
+# plate: the bottom plate from its tab to the track at Y_BOT, the top plate from a TopMetal1
+# tongue past the plate's edge onto a Metal5 island (TV1.d: 0.42) to the track at Y_TOP. Returns
+# the two stubs' via regions {x0 y0 x1 y1}, which a block's vertical must not land on.
+proc tiles::cap_single_plates {y_bot y_top} {
+    lassign [cap_tab_centre] tx ty
+    cap_stub $tx $ty $y_bot
+    set cx 6.9
+    set yi -2.6
+    rect m6 [expr {$cx - 0.9}] [expr {$yi - 0.45}] [expr {$cx + 0.9}] 1.6
+    rect m5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.9}] [expr {$yi + 0.62}]
+    rect v5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.31}] [expr {$yi + 0.62}]
+    cap_stub [expr {$cx + 0.6}] [expr {$yi + 0.31}] $y_top
+    list [list [expr {$tx - 0.45}] $ty [expr {$tx + 0.45}] $y_bot] \
+        [list [expr {$cx + 0.15}] $yi [expr {$cx + 1.05}] $y_top]
+}
+
 # Via4 at (x, y) on a Metal5 tab, Metal4 stub up to a Metal3 track at yt, Via3.
 proc tiles::cap_stub {x y yt} {
     rect m4 [expr {$x - 0.13}] [expr {$y - 0.23}] [expr {$x + 0.13}] [expr {$yt + 0.23}]

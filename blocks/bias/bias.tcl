@@ -146,21 +146,12 @@ proc bias::draw_cap {cell} {
     variable REACH
     tiles::new_cell $cell
     tiles::draw_cap_unit 0 0
-    lassign [tiles::cap_tab_centre] tx ty
     set y_bot 0.6
     set y_top 1.2
     set x1 [expr {10.6 + $REACH}]
 
-    # bottom plate
-    tiles::cap_stub $tx $ty $y_bot
-
-    # top plate: a tongue from the pad past the plate's edge onto a Metal5 island (TV1.d: 0.42)
-    set cx 6.9
-    set yi -2.6
-    tiles::rect m6 [expr {$cx - 0.9}] [expr {$yi - 0.45}] [expr {$cx + 0.9}] 1.6
-    tiles::rect m5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.9}] [expr {$yi + 0.62}]
-    tiles::rect v5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.31}] [expr {$yi + 0.62}]
-    tiles::cap_stub [expr {$cx + 0.6}] [expr {$yi + 0.31}] $y_top
+    # the plates onto their tracks
+    tiles::cap_single_plates $y_bot $y_top
 
     # tracks, and the stretch right of the plate that the router may tap
     set tracks {}

@@ -76,20 +76,11 @@ proc ota_wr::draw_cc {cell} {
     tiles::new_cell $cell
     tiles::draw_cap_unit 0 0 $CC_SIDE
     set right [expr {$CC_SIDE + $CAP_MARGIN}]
-    lassign [tiles::cap_tab_centre] tx ty
     set y_bot 0.6
     set y_top 1.2
 
-    # bottom plate
-    tiles::cap_stub $tx $ty $y_bot
-
-    # top plate: a tongue from the pad past the plate's edge onto a Metal5 island (TV1.d: 0.42)
-    set cx 6.9
-    set yi -2.6
-    tiles::rect m6 [expr {$cx - 0.9}] [expr {$yi - 0.45}] [expr {$cx + 0.9}] 1.6
-    tiles::rect m5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.9}] [expr {$yi + 0.62}]
-    tiles::rect v5 [expr {$cx - 0.31}] $yi [expr {$cx + 0.31}] [expr {$yi + 0.62}]
-    tiles::cap_stub [expr {$cx + 0.6}] [expr {$yi + 0.31}] $y_top
+    # the plates onto their tracks
+    set vias [tiles::cap_single_plates $y_bot $y_top]
 
     # tracks under the plate, and their labels
     set tracks {}
@@ -105,9 +96,7 @@ proc ota_wr::draw_cc {cell} {
         "* $cell: written by blocks/ota_wr/ota_wr.tcl" ".subckt $cell fb out" \
         [cc_line] ".ends $cell"] \n]\n
 
-    # the stubs' vias, which a block vertical must not land on
-    set vias [list [list [expr {$tx - 0.45}] $ty [expr {$tx + 0.45}] $y_bot] \
-                  [list [expr {$cx + 0.15}] $yi [expr {$cx + 1.05}] $y_top]]
+    # the stubs' vias (cap_single_plates), which a block vertical must not land on
     return [dict create cell $cell bbox $bb ports {fb out} tracks $tracks spines {} vias $vias]
 }
 

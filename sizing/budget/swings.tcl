@@ -425,6 +425,18 @@ proc budget::swings::cases {figures passed} {
             [expr {$move / $ramp}]]
 }
 
+# The two rows of a node's swing {LOW TOP} (V about vref) against a range from FLOOR to CEILING
+# (V): the top under the ceiling as ITEM_HI, the bottom over the floor as ITEM_LO, in mV.
+proc budget::swings::range_rows {item_hi item_lo corner swing vref ceiling floor source_hi source_lo} {
+    lassign $swing low top
+    set room [expr {1e3 * ($ceiling - $vref)}]
+    set figure [expr {1e3 * $top}]
+    set hi [list swings $item_hi $corner $figure $room [expr {$room - $figure}] mV $source_hi]
+    set room [expr {1e3 * ($floor - $vref)}]
+    set figure [expr {1e3 * $low}]
+    list $hi [list swings $item_lo $corner $figure $room [expr {$figure - $room}] mV $source_lo]
+}
+
 # Rows {budget item corner figure bound margin unit source}, margin > 0 when met. item is
 # {NODE CASE SIDE READER}: SIDE hi and lo against the reader's input range, linear against its
 # linear range, for the node at the reader's plus input.
@@ -489,15 +501,9 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""} {
                 set cell [dict get $budget::design::otas $driver cell]
                 lassign [bound $bounds $cell $corner out_lo [dict get $tails $driver]] floor floor_bias
                 lassign [bound $bounds $cell $corner out_hi [dict get $tails $driver]] ceiling ceiling_bias
-                lassign [dict get $swing $node] low top
-                set room [expr {1e3 * ($ceiling - $vref)}]
-                set figure [expr {1e3 * $top}]
-                lappend out [list swings [list $node $case out_hi $driver] $corner $figure $room \
-                    [expr {$room - $figure}] mV "$cell out_hi at $ceiling_bias; $sources"]
-                set room [expr {1e3 * ($floor - $vref)}]
-                set figure [expr {1e3 * $low}]
-                lappend out [list swings [list $node $case out_lo $driver] $corner $figure $room \
-                    [expr {$figure - $room}] mV "$cell out_lo at $floor_bias; $sources"]
+                lappend out {*}[range_rows [list $node $case out_hi $driver] [list $node $case out_lo $driver] \
+                    $corner [dict get $swing $node] $vref $ceiling $floor \
+                    "$cell out_hi at $ceiling_bias; $sources" "$cell out_lo at $floor_bias; $sources"]
             }
 
             # input range of every reader of each node
@@ -506,15 +512,9 @@ proc budget::swings::rows {vref gain {photorec ""} {ranges ""} {dc_element ""} {
                 lassign [bound $bounds $cell $corner icmr_lo [dict get $tails $reader]] floor floor_bias
                 lassign [bound $bounds $cell $corner icmr_hi [dict get $tails $reader]] ceiling ceiling_bias
                 foreach node [lsort -unique [list [dict get $wiring plus] [dict get $wiring minus]]] {
-                    lassign [dict get $swing $node] low top
-                    set room [expr {1e3 * ($ceiling - $vref)}]
-                    set figure [expr {1e3 * $top}]
-                    lappend out [list swings [list $node $case hi $reader] $corner $figure $room \
-                        [expr {$room - $figure}] mV "$cell icmr_hi at $ceiling_bias; $sources"]
-                    set room [expr {1e3 * ($floor - $vref)}]
-                    set figure [expr {1e3 * $low}]
-                    lappend out [list swings [list $node $case lo $reader] $corner $figure $room \
-                        [expr {$figure - $room}] mV "$cell icmr_lo at $floor_bias; $sources"]
+                    lappend out {*}[range_rows [list $node $case hi $reader] [list $node $case lo $reader] \
+                        $corner [dict get $swing $node] $vref $ceiling $floor \
+                        "$cell icmr_hi at $ceiling_bias; $sources" "$cell icmr_lo at $floor_bias; $sources"]
                 }
 
                 # linear range: the pulse's step and the lag behind a ramp
