@@ -125,7 +125,7 @@ test swings-bracket "between, at, below and above the measured biases, in both o
 
 test swings-bracket-garbled "a bias of the rows that is no current fails" -body {
     budget::swings::bracket {c {tt_0 {20x {icmr_hi 0.9}}}} c tt_0 icmr_hi 10e-9
-} -returnCodes error -result {bias '20x' is not a current}
+} -returnCodes error -result {bias '20x' is not a current in n or u}
 
 # missing and garbled fixtures
 test swings-photorec-missing "a missing photoreceptor fixture fails" -body {

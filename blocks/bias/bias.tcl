@@ -11,7 +11,7 @@ namespace eval bias {
 
     # Every consumer's output in units of I_ref: a count of ml units on x (P, into the port) or
     # of nl units on y (N, out of it), and p/s for p strings of s units in series. The OTAs'
-    # currents are named as in sizing/choice.tcl (ib_, is_ and io_, budget of issue 16); the
+    # currents are named as in sizing/choice.tcl (its ib_, is_ and io_ entries); the
     # photoreceptor's, the comparator's tail and the servo's are stated here. The third column is
     # the drawn port that carries the output, "-" where it waits for the receiver.
     variable outputs {

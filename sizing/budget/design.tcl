@@ -93,7 +93,7 @@ namespace eval budget::design {
 
     # Trips at vph and the decision offset bound |mean| + 3 sigma that the window is run for: the
     # chosen plan's trips at tt_0 over the gain from vph to d, 0.905
-    # (`tclsh sizing/size.tcl trips-imbalance tt_0 100n 10n 2.5n`: 7.13 and 4.26 mV at d), and the
+    # (`tclsh sizing/size.tcl trips-imbalance tt_0 100n 10n 2.5n` at 7cb79f6: 7.13 and 4.26 mV at d), and the
     # design's 3 sigma of 3 mV (architecture, section 3.2). At 85 C both trips rise with UT to
     # 10.68 and 6.39 mV at vph, as do the pulses' peaks (sizing/window.fixture), so the window is
     # run at the cold end, where it is narrowest.

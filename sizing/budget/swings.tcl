@@ -182,21 +182,21 @@ proc budget::swings::group {groups gain ramp} {
     return -1
 }
 
-# The sigma lines of sizing/ota_offsets.fixture as cell -> sigma in mV. A missing file, another
-# generator or a sigma that is not a positive number fails.
-proc budget::swings::read_sigmas {path} {
-    set out {}
-    foreach {number fields} [fixture_lines $path sizing/fit/ota_offsets.tcl] {
-        if {[lindex $fields 1] ne "sigma"} {
-            continue
-        }
-        set value [lindex $fields end]
-        if {[llength $fields] != 6 || ![string is double -strict $value] || !($value > 0)} {
-            error "$path:$number: not CELL sigma CORNER IBIAS SAMPLES SIGMA_MV: '[join $fields]'"
-        }
-        dict set out [lindex $fields 0] $value
+# The offset part, whose fixture reader and bias parser this part shares; sourced on first use,
+# because the offset part sources this one.
+proc budget::swings::offset_part {} {
+    variable here
+    if {[info procs ::budget::offset::read_offsets] eq ""} {
+        uplevel #0 [list source [file join $here offset.tcl]]
     }
-    return $out
+}
+
+# The sigma lines of sizing/ota_offsets.fixture as cell -> sigma in mV, read by the offset part's
+# reader (budget::offset::read_offsets), which fails on a missing file, another generator, a
+# garbled or repeated line, a sigma that is not a positive number or a cell without its lines.
+proc budget::swings::read_sigmas {path} {
+    offset_part
+    dict map {cell spec} [dict get [budget::offset::read_offsets $path] sigma] { lindex $spec 3 }
 }
 
 # Each node's DC level about vref at one corner: {shift spread} in V. shift is the level at rest
@@ -225,16 +225,14 @@ proc budget::swings::levels {corner passed_g passed_1 sigmas} {
 # The biases of CELL's rows that bracket an instance's I_B TAIL (amps) for FIGURE: the measured
 # bias at or below it and the one at or above it, or the end one where TAIL lies beyond them.
 proc budget::swings::bracket {ranges cell corner figure tail} {
+    offset_part
     set below {}
     set above {}
     dict for {bias values} [dict get $ranges $cell $corner] {
         if {[dict get $values $figure] eq "unmeasured"} {
             continue
         }
-        if {![regexp {^([0-9.]+)([nu])$} $bias -> mantissa unit]} {
-            error "bias '$bias' is not a current"
-        }
-        set amps [expr {$mantissa * ($unit eq "n" ? 1e-9 : 1e-6)}]
+        set amps [budget::offset::amps $bias]
         if {$amps <= $tail * (1 + 1e-9) && ($below eq "" || $amps > [lindex $below 0])} {
             set below [list $amps $bias]
         }
@@ -311,9 +309,10 @@ proc budget::swings::read_ranges {path} {
 }
 
 # The least favourable value of FIGURE over the biases of one cell and corner, and its bias:
-# the highest lower end (icmr_lo, out_lo) or the lowest of the others. A bias whose rows do not
-# measure the figure is passed over, and a cell with no measured value fails. A bias where the
-# figure is "none" fails, because the bias of each instance is not chosen yet.
+# the highest lower end (icmr_lo, out_lo) or the lowest of the others. With an instance's I_B
+# TAIL only the rows around it count (bracket); without it, every bias. A bias whose rows do not
+# measure the figure is passed over, and a cell with no measured value fails. A counted bias
+# where the figure is "none" fails rather than passing.
 proc budget::swings::bound {ranges cell corner figure {tail ""}} {
     if {![dict exists $ranges $cell]} {
         error "no ranges of $cell in the range fixture"

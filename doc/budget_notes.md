@@ -716,7 +716,7 @@ Folded OTA), so Gm2's 217 nA is too small by about that much, and it lies above 
 The well-input cell's gm is no unit fit's, because its input is the well, so it is read from its
 gm bench on the extracted cell at the biases of its rows (`sizing/ota_gm.fixture`, `tclsh
 sizing/fit/ota_gm.tcl`), as a power law between the two rows around I_B: at ff_85 it gives
-24.9 nS at 10 nA and 105.4 nS at 50 nA, so 100 nS takes 47.1 nA. A gm outside the simulated
+24.9 nS at 10 nA and 105.4 nS at 50 nA (signoff run at 8b54cf2), so 100 nS takes 47.1 nA. A gm outside the simulated
 biases fails. Each gainamp's I_B keeps its 3 I_S + 2 I_O = 22 I_B within the gainamp's 200 nA.
 
 The design file also holds each instance's floors by the 20-times rule at ff_85
