@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= python3
 
 .PHONY: all layout check-layout signoff test ci-budget clean
 all: signoff
@@ -17,15 +18,20 @@ build/layout.stamp: $(wildcard lib/*.tcl) $(wildcard blocks/*/*.tcl) scripts/lay
 	@touch $@
 
 # Our own layout checks on every cell that `make layout` drew, as its log names them.
-# Convention: `$(MAGIC) checks/NAME.tcl CELL...` from the root reads build/mag/CELL.mag, prints lines starting `NAME: ` and exits non-zero on a failure.
+# Convention: `$(MAGIC) checks/NAME.tcl CELL...` from the root reads build/mag/CELL.mag and
+# `$(PYTHON_EXE) checks/NAME.py CELL...` (KLayout's Python module) reads build/gds/CELL.gds;
+# each prints lines starting `NAME: ` and exits non-zero on a failure.
 check-layout: layout
 	@mkdir -p build/checks
 	@cells=$$(sed -n 's/^layout: drew [0-9]* cells: //p' build/layout.log); \
 	if [ -z "$$cells" ]; then echo "check-layout: build/layout.log names no cell"; exit 1; fi; \
 	status=0; \
-	for check in checks/*.tcl; do \
-	    name=$$(basename $$check .tcl); \
-	    $(MAGIC) $$check $$cells > build/checks/$$name.log 2>&1 || status=1; \
+	for check in checks/*.tcl checks/*.py; do \
+	    name=$$(basename $${check%.*}); \
+	    case $$check in \
+	        *.tcl) $(MAGIC) $$check $$cells > build/checks/$$name.log 2>&1 || status=1 ;; \
+	        *.py) $(PYTHON_EXE) $$check $$cells > build/checks/$$name.log 2>&1 || status=1 ;; \
+	    esac; \
 	    grep "^$$name: " build/checks/$$name.log || tail -20 build/checks/$$name.log; \
 	done; exit $$status
 

@@ -7,6 +7,8 @@
 #   b   m1 strap over the tap (psd for n, nsd in the n-well for p), full cell width
 #   g   m1 over the poly contact, above the diffusion
 #   s | gate (l wide, w high) | d     m1 columns over the contacts
+#   (t)  a second psd tap below the diffusion, full cell width, in an N unit whose
+#        diffusion would otherwise reach farther than LU.b's 20 um from a tap (lg)
 #
 # The cell spans x from -MARGIN to 2*COL + l + MARGIN, so units abut at pitch
 # 2*COL + l + 2*MARGIN with their straps and n-wells merged.
@@ -19,6 +21,7 @@ namespace eval tiles {
     variable COL 0.38      ;# S/D column: 0.11 gate gap (Cnt.f), 0.16 contact, 0.11
     variable MARGIN 0.35   ;# half the space between units; n-well encloses pdiff by 0.35 (NW.c 0.31)
     variable TPITCH 0.60   ;# routing track pitch; tracks are 0.26 wide
+    variable LU_B 20.0     ;# LU.b: most space from any part of N+Activ to a substrate tie
     variable build_dir build
 }
 
@@ -57,6 +60,19 @@ proc tiles::unit_geom {unit} {
                 gy [expr {$w + 0.28}] top [expr {$w + 1.12}]]
 }
 
+# Whether an N unit needs the tap below its diffusion: the top tap lies 0.58 um above the
+# diffusion, so its far edge is w + 0.58 from that tap.
+proc tiles::bottom_tap {type unit} {
+    variable LU_B
+    set w [dict get [need_unit $unit] w]
+    return [expr {$type eq "n" && $w + 0.58 > $LU_B}]
+}
+
+# Contact from a unit's bottom tap up into the m1 column at x, for a column on the body net.
+proc tiles::bottom_tap_contact {x y} {
+    rect psc [expr {$x - 0.08}] [expr {$y - 0.58}] [expr {$x + 0.08}] [expr {$y - 0.42}]
+}
+
 # Paint one unit at (x, y). No labels: the caller labels what is a port.
 proc tiles::draw_unit {type unit x y} {
     variable COL
@@ -80,6 +96,12 @@ proc tiles::draw_unit {type unit x y} {
     rect [dict get $L tap] [expr {$x - $MARGIN + 0.24}] [expr {$y + $w + 0.58}] [expr {$x + $wx + $MARGIN - 0.24}] [expr {$y + $w + 0.88}]
     rect m1 [expr {$x - $MARGIN}] [expr {$y + $w + 0.65}] [expr {$x + $wx + $MARGIN}] [expr {$y + $w + 0.81}]
     rect [dict get $L tapc] [expr {$x - $MARGIN + 0.31}] [expr {$y + $w + 0.65}] [expr {$x + $wx + $MARGIN - 0.31}] [expr {$y + $w + 0.81}]
+    # bottom tap 0.35 below the diffusion, where the pSD that Magic writes 0.03 around it
+    # stays 0.32 from the gate (pSD.j: 0.30); full width, so that the taps of a row join
+    # into one strip; the caller contacts it
+    if {[bottom_tap $type $unit]} {
+        rect psd [expr {$x - $MARGIN}] [expr {$y - 0.65}] [expr {$x + $wx + $MARGIN}] [expr {$y - 0.35}]
+    }
     if {$type eq "p"} {
         rect nwell [expr {$x - $MARGIN}] [expr {$y - 0.31}] [expr {$x + $wx + $MARGIN}] [expr {$y + $w + 1.12}]
     }
@@ -127,6 +149,13 @@ proc tiles::leaf {type unit} {
     new_cell $cell
     set g [draw_unit $type $unit 0 0]
     dict with g {}
+    # the bottom tap's strap, joined to the body strap by m1 along the left side
+    if {[bottom_tap $type $unit]} {
+        variable MARGIN
+        rect m1 [expr {-$MARGIN}] -0.58 [expr {$wx + $MARGIN}] -0.42
+        rect psc [expr {-$MARGIN + 0.07}] -0.58 [expr {$wx + $MARGIN - 0.07}] -0.42
+        rect m1 [expr {-$MARGIN}] -0.58 [expr {-$MARGIN + 0.16}] [expr {$w + 0.81}]
+    }
     port_label s m1 0.11 0.02 0.27 [expr {$w - 0.02}] 1
     port_label d m1 [expr {$dx - 0.08}] 0.02 [expr {$dx + 0.08}] [expr {$w - 0.02}] 2
     port_label g m1 [expr {$gx - 0.08}] [expr {$w + 0.20}] [expr {$gx + 0.08}] [expr {$w + 0.36}] 3
@@ -217,6 +246,11 @@ proc tiles::draw_plan {cell plan} {
             }
             via1_down [expr {$x + $sx}] [expr {$y + 0.02}] $ytr($sn,b)
             via1_down [expr {$x + $dx}] [expr {$y + 0.02}] $ytr($d,b)
+            # the row's bottom tap strip is contacted where a column is on the body net
+            if {[bottom_tap $type $unit]} {
+                if {$sn eq $dn} { bottom_tap_contact [expr {$x + $sx}] $y }
+                if {$d eq $dn} { bottom_tap_contact [expr {$x + $dx}] $y }
+            }
             if {$gn ne {}} {
                 set xg [expr {$x + $gx}]
                 set yg [expr {$y + $gy}]

@@ -126,6 +126,26 @@ test leaf-pmos-nl "the narrow long unit has no P leaf" -body {
 test leaf-nmos-lg "nmos_u_lg: one sg13_lv_nmos, W 20 um, L 1 um, body b" -body {
     leaf_device n lg
 } -result {1 sg13_lv_nmos 200 4000 b g {b d g s}}
+# The lg unit's bottom tap, there for LU.b (checks/latchup.py measures the distances): the
+# net that Magic traces from a point of its strip, by the port labels that net reaches.
+proc net_labels {cell x y} {
+    load $cell -silent
+    box ${x}um ${y}um ${x}um ${y}um
+    select net
+    set labels [lsort -unique [lmap t [lindex [what -list] 1] {lindex $t 0}]]
+    select clear
+    return $labels
+}
+test leaf-nmos-lg-bottom-tap "nmos_u_lg: the strap of its bottom tap reaches b and nothing else" -body {
+    tiles::leaf n lg
+    net_labels nmos_u_lg 1.0 -0.50
+} -result b
+test drawn-lg-bottom-tap "a row of lg units: the bottom tap strip reaches the body net vss only" -body {
+    tiles::draw_plan nlg_row [tiles::plan n lg {{D 0 D}} {{vdd ib ph vss}} vss {ph ib vdd vss}]
+    # the row stands 2.10 um up (three tracks below it), its strip 0.35 to 0.65 um below
+    # that; (3.34, 1.70) is under the middle unit's gate, clear of metal
+    net_labels nlg_row 3.34 1.70
+} -result vss
 test leaf-pmos-lg "the log element's unit has no P leaf" -body {
     tiles::leaf p lg
 } -returnCodes error -match glob -result {*unit 'lg' has no p device*}

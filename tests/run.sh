@@ -43,6 +43,9 @@ count_suite dummies build/tests/dummies.log
 magic -dnull -noconsole -rcfile "$MAGICRC" tests/draw.tcl rings.test > build/tests/rings.log 2>&1
 count_suite rings build/tests/rings.log
 
+magic -dnull -noconsole -rcfile "$MAGICRC" tests/draw.tcl latchup.test > build/tests/latchup.log 2>&1
+count_suite latchup build/tests/latchup.log
+
 # Our own layout checks on every drawn cell, counted as one item.
 if make -s check-layout > build/tests/check-layout.log 2>&1; then
     passed=$((passed + 1))

@@ -20,13 +20,14 @@ On a fresh machine, from the project's root:
     make test     # the tests: draws the cells, runs the tcltest suites, the layout checks and one
                   # sign-off run; prints signoff/pending and tests/misses and ends with `N passed, N failed`
 
-`make layout` draws only; `make check-layout` runs our own layout checks (`checks/*.tcl`, see
-Layout checks) on every cell that `make layout` drew, as its log names them, and fails if any
-check fails; `make test` counts it as one item. `make clean` removes `build/`. `make ci-budget` times five transients of each
-kind of bench (the OTA's and the step-limit study's stand-ins of the receiver's benches) at its
-step limit on the extracted cells and writes their cost per simulated period and PSP instance to
-`sizing/ci_cost.fixture`. CI runs `.ci/run`,
-which installs what is missing and calls `make test`.
+`make layout` draws only; `make check-layout` runs our own layout checks (`checks/*.tcl` and
+`checks/*.py`, see Layout checks) on every cell that `make layout` drew, as its log names them,
+and fails if any check fails; `make test` counts it as one item. `make clean` removes `build/`.
+`make ci-budget` times five transients of each kind of bench (the OTA's and the step-limit study's
+stand-ins of the receiver's benches) at its step limit on the extracted cells and writes their
+cost per simulated period and PSP instance to `sizing/ci_cost.fixture`. CI runs `.ci/run`, which
+installs what is missing (Debian packages, and KLayout's Python module from PyPI for the
+latch-up check) and calls `make test`.
 
 ## Library
 - `lib/units.tcl`: the unit table, one finger a unit, so each unit is one simulated instance, and
@@ -45,6 +46,9 @@ which installs what is missing and calls `make test`.
   | `vl` | 0.5/200 | n | a trip-mirror candidate of a third of `nl`'s current at V_GS = 0 (0.13 nA at ff_85); not chosen (`doc/studies/trip_plan.md`) |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
+  an N unit whose diffusion would reach farther than LU.b's 20 um from its tap above (`lg`, 20.58 um)
+  gets a second tap below it, strapped to `b` in the leaf and, in a row, one strip contacted to
+  every column on the body net;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
   diode-connected input; one dummy at each end of every row, tied off) and
   `tiles::ccpair CELL TYPE UNIT N ?ROWS?` (ABBA in one row, ABBA over BAAB in two), both drawn by
@@ -241,11 +245,16 @@ signoff/rx.toml`). `tclsh sizing/budget.tcl --report` gathers every part into `d
 `doc/budget_notes.md` explains each part, its inputs, its results and its checks.
 
 ## Layout checks
-`signoff` judges DRC, LVS and extraction but neither dummies nor rings, so those checks are ours. Each
-is a Magic script run as `magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a
-CELL is a name in `build/mag` or a path ending in `.mag`. It prints one line a failure, naming the
-cell and the place in the cell's um, and a summary line, and exits non-zero on any failure. A layout
-it cannot read (a missing file, a subcell that no file holds, a garbled line, another kit) fails.
+`signoff` judges DRC, LVS and extraction but neither dummies nor rings, and the kit's KLayout deck
+flags under LU.b only an N+Activ shape that no substrate tie's 20 um reach touches, so these
+checks are ours. The dummy and ring checks are Magic scripts run as
+`magic -dnull -noconsole -rcfile <kit rc> checks/NAME.tcl CELL ...`, where a CELL is a name in
+`build/mag` or a path ending in `.mag`; the latch-up check is KLayout Python, run as
+`$PYTHON_EXE checks/latchup.py CELL ...` on `build/gds` or a path ending in `.gds`. Each prints one
+line a failure, naming the cell and the place in the cell's um, and a summary line, and exits
+non-zero on any failure. A layout it cannot read fails: for the Magic checks a missing file, a
+subcell that no file holds, a garbled line or another kit; for the latch-up check a missing or
+garbled file or one without the named cell.
 
 `checks/dummies.tcl` flattens each cell, lets Magic extract its devices and connectivity, and reads
 nothing but that geometry:
@@ -284,6 +293,21 @@ ring's net or whether its strap reaches the rest of the circuit (lvs), or at the
 contact cuts. In a cell whose name asks for no ring, it judges neither the ring's diffusion nor
 what the ring encloses, and a ring cut into straight pieces there reads as tap bars and is not
 seen. A closed loop that is not rectangular is reported as a failure but not measured.
+
+`checks/latchup.py` judges LU.b, the most space from any part of N+Activ in the p-well to a
+substrate tie, at every part: it takes the kit deck's layers (N+Activ is Activ without pSD or
+nSD:block, a tie is Activ with pSD, both outside NWell and PWell:block) and the limit from the
+kit's `sg13g2_tech_default.json`, grows each tie by that limit and fails a cell with any part of
+N+Activ left outside, naming each part's centre. For every cell it gives the farthest distance
+from its N+Activ to a tie, to the next whole nm. The reach is a 256-sided polygon inscribed in the
+circle, so a distance along x or y is exact and one along a diagonal reads at most 1.5 nm long,
+never short. N+Activ with no tie in the cell fails; a cell without N+Activ passes. `-dir DIR`
+reads names from another folder; a kit file without a positive `LU_b` fails. The planted fault
+`tests/faults/bottom_tap_removed.patch` draws the `lg` unit without its bottom tap, and the check
+then fails `nmos_u_lg` and the photoreceptor's cells. It looks at the cell alone, so a tie that
+the level above would add is not seen, and at nothing else of latch-up: LU.a (P+Activ in an
+n-well to an n-well tie) and the ties' reach beyond their contacts (LU.c to LU.d1) stand in the
+kit's `sg13g2_maximal.drc`.
 
 ## Sign-off
 `signoff/rx.toml` includes the locked specification `signoff/rx.limits.toml` (a copy of the
