@@ -1,5 +1,6 @@
 # Runs a tcltest file inside Magic (the kit's rc file), tests/draw.test unless another is
-# named after this script: `make test` calls it via tests/run.sh for draw.test and dummies.test.
+# named after this script: `make test` calls it via tests/run.sh for draw.test, dummies.test,
+# rings.test and latchup.test.
 set script [file normalize [info script]]
 set at [lsearch -exact [lmap a $argv {file normalize $a}] $script]
 set suite [expr {$at >= 0 && $at + 1 < [llength $argv] ? [lindex $argv $at+1] : "draw.test"}]
