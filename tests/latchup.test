@@ -6,6 +6,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root lib draw.tcl]
+source [file join $here cases rings.tcl]
 source [file join $here cases latchup.tcl]
 set tiles::build_dir [file join $root build tests latchup_lib]
 set painted [file join $root build tests latchup]

@@ -3,25 +3,12 @@
 # bare n diffusion (ndiff), 1 um wide. The distances in the comments are the hand figures
 # that the tests expect: from the farthest corner or edge of the N+Activ to the nearest tie.
 
-proc lu_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc lu_new {name} {
-    load $name -silent
-    select top cell
-    catch {erase *}
-    box values 0 0 0 0
-    catch {delete}
-}
-
-# Saved from inside dir: a save to a path renames the cell to that path.
+# The painting helpers are tests/cases/rings.tcl's (case_rect, case_new, case_save), which
+# tests/latchup.test sources first; each case is also written as GDS beside its .mag.
 proc lu_save {dir name} {
+    case_save $dir $name
     set top [pwd]
-    load $name -silent
     cd $dir
-    save $name
     gds write $name.gds
     cd $top
 }
@@ -29,24 +16,24 @@ proc lu_save {dir name} {
 # A tie bar from (0, 0) to (x1, 0.3), and an N+Activ column at x0 .. x0 + 1 whose top
 # edge lies far um above the bar's top (its bottom 0.6 um above it).
 proc lu_bar {x1} {
-    lu_rect psd 0 0 $x1 0.3
+    case_rect psd 0 0 $x1 0.3
 }
 proc lu_column {x0 far} {
-    lu_rect ndiff $x0 0.9 [expr {$x0 + 1.0}] [expr {0.3 + $far}]
+    case_rect ndiff $x0 0.9 [expr {$x0 + 1.0}] [expr {0.3 + $far}]
 }
 
 proc latchup_cases {dir} {
     file mkdir $dir
     # one column: 10.6, exactly 20.0, and 20.005 um (one grid step past LU.b)
     foreach {name far} {lu_within 10.6 lu_at 20.0 lu_past 20.005} {
-        lu_new $name
+        case_new $name
         lu_bar 2.0
         lu_column 0.5 $far
         lu_save $dir $name
     }
     # two columns over one bar, the farther first or second: 18.0 and 15.0 um
     foreach {name a b} {lu_order_ab 18.0 15.0 lu_order_ba 15.0 18.0} {
-        lu_new $name
+        case_new $name
         lu_bar 4.0
         lu_column 0.5 $a
         lu_column 2.5 $b
@@ -54,7 +41,7 @@ proc latchup_cases {dir} {
     }
     # two columns both past LU.b: 21.0 and 20.5 um, in both orders
     foreach {name a b} {lu_past_ab 21.0 20.5 lu_past_ba 20.5 21.0} {
-        lu_new $name
+        case_new $name
         lu_bar 4.0
         lu_column 0.5 $a
         lu_column 2.5 $b
@@ -63,24 +50,24 @@ proc latchup_cases {dir} {
     # a diagonal: a tie of 0.3 x 0.3 um at the origin and a 1 x 1 um N+Activ whose near
     # corner is (9, 12) um from the tie's corner (15 um) and far corner (10, 13) um from it:
     # sqrt(269) = 16.4012 um
-    lu_new lu_diagonal
-    lu_rect psd 0 0 0.3 0.3
-    lu_rect ndiff 9.3 12.3 10.3 13.3
+    case_new lu_diagonal
+    case_rect psd 0 0 0.3 0.3
+    case_rect ndiff 9.3 12.3 10.3 13.3
     lu_save $dir lu_diagonal
     # an n-well tap 30 um from every tie counts for nothing: only the 10.6 um column counts
-    lu_new lu_nwell
+    case_new lu_nwell
     lu_bar 2.0
     lu_column 0.5 10.6
-    lu_rect nwell 29.5 29.5 32.5 32.5
-    lu_rect nsd 30.0 30.0 32.0 32.0
+    case_rect nwell 29.5 29.5 32.5 32.5
+    case_rect nsd 30.0 30.0 32.0 32.0
     lu_save $dir lu_nwell
     # N+Activ and no tie at all
-    lu_new lu_notie
+    case_new lu_notie
     lu_column 0.5 5.0
     lu_save $dir lu_notie
     # a tie and no N+Activ
-    lu_new lu_none
+    case_new lu_none
     lu_bar 2.0
-    lu_rect m1 0 0 2.0 0.3
+    case_rect m1 0 0 2.0 0.3
     lu_save $dir lu_none
 }
