@@ -92,6 +92,10 @@ test latchup-diagonal "a distance along a diagonal reads as the hand figure, wit
     list $code [expr {$v >= 16.401 && $v <= 16.404}]
 } -result {0 1}
 
+test latchup-triangle "a tie that is no box grows as well: 6.000 um, the hand figure" -body {
+    check $painted lu_triangle
+} -result {0 {{ok lu_triangle: N+Activ at most 6.000 um from a substrate tie (LU.b 20.000 um)} {PASS, 1 cells, 0 failures}}}
+
 # what counts
 test latchup-nwell "N+Activ in an n-well is no part of the rule" -body {
     check $painted lu_nwell
@@ -139,13 +143,37 @@ test latchup-garbled "a file that is no GDS fails" -body {
     set f [open [file join $painted lu_garbled.gds] w]
     puts $f "HEADER 600 this is no stream"
     close $f
-    lindex [check $painted lu_garbled] 0
-} -result 1
+    check $painted lu_garbled
+} -match glob -result {1 {{FAIL lu_garbled: *} {FAIL, 1 cells, 1 failures}}}
+
+test latchup-dbu "a GDS in another database unit fails" -body {
+    global env
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+layout.dbu = 0.0005
+layout.write(sys.argv[2])
+} [file join $painted lu_within.gds] [file join $painted lu_dbu.gds]
+    check $painted [file join $painted lu_dbu.gds]
+} -match glob -result {1 {{FAIL lu_dbu: *database unit of 0.0005 um, not 0.001} {FAIL, 1 cells, 1 failures}}}
+
+test latchup-path "a path ending in .gds is read as given, its cell named by the file" -body {
+    check [file join $painted nosuch] [file join $painted lu_within.gds]
+} -result {0 {{ok lu_within: N+Activ at most 10.600 um from a substrate tie (LU.b 20.000 um)} {PASS, 1 cells, 0 failures}}}
 
 test latchup-othercell "a GDS file without the named cell fails" -body {
     file copy -force [file join $painted lu_within.gds] [file join $painted lu_other.gds]
     check $painted lu_other
 } -match glob -result {1 {{FAIL lu_other: *holds no cell lu_other} {FAIL, 1 cells, 1 failures}}}
+
+test latchup-dir-nofolder "-dir without a folder fails" -body {
+    global env root
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    list [catch {exec $python [file join $root checks latchup.py] -dir} out] [lindex [split $out \n] 0]
+} -result {1 {latchup: FAIL -dir needs a folder}}
 
 test latchup-nocell "no cell given fails" -body {
     check $painted

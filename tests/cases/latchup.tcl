@@ -61,6 +61,13 @@ proc latchup_cases {dir} {
     case_rect nwell 29.5 29.5 32.5 32.5
     case_rect nsd 30.0 30.0 32.0 32.0
     lu_save $dir lu_nwell
+    # a tie that is no box: the triangle (2, 0), (0, 2), (2, 2) um and a column from y = 3
+    # to 8 um over x = 0 to 1, whose top corners lie 6 um above the triangle's top edge
+    case_new lu_triangle
+    box 0um 0um 2um 2um
+    splitpaint ne psd
+    case_rect ndiff 0 3 1 8
+    lu_save $dir lu_triangle
     # N+Activ and no tie at all
     case_new lu_notie
     lu_column 0.5 5.0

@@ -46,8 +46,8 @@ latch-up check) and calls `make test`.
   | `vl` | 0.5/200 | n | a trip-mirror candidate of a third of `nl`'s current at V_GS = 0 (0.13 nA at ff_85); not chosen (`doc/studies/trip_plan.md`) |
 - `lib/draw.tcl`: leaf cells `nmos_u_UNIT`, `pmos_u_UNIT` painted by hand (box, paint, label) with
   source, drain, gate and body contacts, ports on metal1, the P unit in its n-well with its tie;
-  an N unit whose diffusion would reach farther than LU.b's 20 um from its tap above (`lg`, 20.58 um)
-  gets a second tap below it, strapped to `b` in the leaf and, in a row, one strip contacted to
+  an N unit whose diffusion would reach farther than LU.b's 20 um from its tap above (`lg`: 20 um
+  of diffusion and 0.58 um to the tap, 20.58 um by the drawn dimensions) gets a second tap below it, strapped to `b` in the leaf and, in a row, one strip contacted to
   every column on the body net;
   the tilers `tiles::mirror CELL TYPE UNIT RATIO ?ROWS?` (ratio as unit counts, first the
   diode-connected input; one dummy at each end of every row, tied off) and
@@ -301,13 +301,19 @@ kit's `sg13g2_tech_default.json`, grows each tie by that limit and fails a cell 
 N+Activ left outside, naming each part's centre. For every cell it gives the farthest distance
 from its N+Activ to a tie, to the next whole nm. The reach is a 256-sided polygon inscribed in the
 circle, so a distance along x or y is exact and one along a diagonal reads at most 1.5 nm long,
-never short. N+Activ with no tie in the cell fails; a cell without N+Activ passes. `-dir DIR`
-reads names from another folder; a kit file without a positive `LU_b` fails. The planted fault
+never short; a tie that is no box grows by KLayout's Minkowski sum with the same polygon. N+Activ
+with no tie in the cell fails; a cell without N+Activ passes. `-dir DIR` reads names from another
+folder; a GDS whose database unit is not 0.001 um, and a kit file without a positive `LU_b`,
+fail. The planted fault
 `tests/faults/bottom_tap_removed.patch` draws the `lg` unit without its bottom tap, and the check
-then fails `nmos_u_lg` and the photoreceptor's cells. It looks at the cell alone, so a tie that
-the level above would add is not seen, and at nothing else of latch-up: LU.a (P+Activ in an
-n-well to an n-well tie) and the ties' reach beyond their contacts (LU.c to LU.d1) stand in the
-kit's `sg13g2_maximal.drc`.
+then fails `nmos_u_lg` and the photoreceptor's cells (`make check-layout` on a copy at 9a5c131
+with the patch applied):
+
+    latchup: FAIL nmos_u_lg: N+Activ 20.580 um from a substrate tie, past LU.b's 20.000 um: 1 part at (0.880, 0.290)
+
+It looks at the cell alone, so a tie that the level above would add is not seen, and at nothing
+else of latch-up: LU.a (P+Activ in an n-well to an n-well tie) and the ties' reach beyond their
+contacts (LU.c to LU.d1) stand in the kit's `sg13g2_maximal.drc`.
 
 ## Sign-off
 `signoff/rx.toml` includes the locked specification `signoff/rx.limits.toml` (a copy of the

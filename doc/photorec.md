@@ -112,7 +112,7 @@ edge would lie 20.58 µm from that tie, past LU.b's 20 µm. The row therefore ha
 substrate tap strip 0.35 µm below the diffusion, contacted under the dummies' columns at vss
 (`tiles::bottom_tap` in `lib/draw.tcl`). `checks/latchup.py` finds every part of the cell's
 N+Activ at most 10.465 µm from a tie, the hand figure (20 + 0.58 + 0.35) / 2 (`make
-check-layout` at 9a5c131).
+check-layout` in `.ci/run` on a clean clone at 9a5c131).
 
 The cell is 40.78 × 28.78 µm, 1 174 µm² (the core 35.2 × 23.6 µm), and passes signoff's drc, lvs
 and pex (`signoff run signoff/rx.toml` at 9a5c131). That is 17 % over the architecture's share of
@@ -152,8 +152,9 @@ The measurements are tested on log stand-ins in `tests/photorec.test`.
 ## Results
 
 The figures come from `signoff run signoff/rx.toml` at 2b4c3cf, on the extracted netlist. Every
-row holds at the six corners. The run at 9a5c131, on the layout with the bottom tap strip, gives
-the same worst figures to the table's digits: V_DS 6.38 UT, slopes 1.055 and 0.994 of their
+row holds at the six corners. `signoff run signoff/rx.toml` at 9a5c131 (in `.ci/run` on a clean
+clone), on the layout with the bottom tap strip, gives the same worst figures to the table's
+digits: V_DS 6.38 UT, slopes 1.055 and 0.994 of their
 references, fall 0.693 µs.
 
 | figure | tt_0 | tt_85 | ff_0 | ff_85 | ss_0 | ss_85 |
